@@ -1,0 +1,337 @@
+# ----------------------------------------------------------------------
+#  characterise.py   delay, slew, energy, capacitance and leakage
+# ----------------------------------------------------------------------
+
+import dataclasses
+import itertools
+import math
+
+import numpy as np
+
+from jiage import logic, spice
+from jiage.netlist import read_subcircuit
+
+SLEW_SHARE = 0.6
+PROBE_WINDOW_S = 100e-9
+STEPS_PER_WINDOW = 800
+SETTLE_EXTENSION = 4.0
+MIDPOINT_TOLERANCE = 0.02
+MIDPOINT_FLOOR_S = 1e-12
+REFINE_ROUNDS = 3
+POINTS_PER_DECK = 32
+SETTLED_SHARE = 0.02
+
+
+@dataclasses.dataclass
+class Member:
+    """One corner of a group that shares its grid: a fresh corner, or an aged corner and its fresh twin."""
+    corner: object
+    netlist: object
+
+
+@dataclasses.dataclass
+class Point:
+    slew: float
+    load: float
+    state: int
+    output: str
+
+
+# Deck text
+
+def ports(kit, subcircuit):
+    supplies = {name: ("vdd" if level else "0") for name, level in kit.supplies.items()}
+    return [supplies.get(port, port) for port in subcircuit.ports]
+
+
+def threshold(kit, corner, share):
+    return corner.supply_v * share
+
+
+def edge_plan(slew_s, settle_s):
+    """Input rises at t1 and falls at t2, each ramp lasting slew / 0.6 from rail to rail."""
+    ramp = slew_s / SLEW_SHARE
+    start = max(10e-12, 0.05 * ramp)
+    second = start + ramp + settle_s
+    stop = second + ramp + settle_s
+    return ramp, start, second, stop
+
+
+class Estimate:
+    """Settling time after the input ramp, from a probe at the largest load: intrinsic delay plus 10 RC."""
+
+    def __init__(self, delay_s, transition_s, load_f):
+        self.resistance = max(transition_s / (math.log(4) * load_f), 1.0)
+        self.intrinsic_s = max(delay_s - math.log(2) * self.resistance * load_f, 0.0)
+
+    def settle_s(self, load_f):
+        return 3 * self.intrinsic_s + 10 * self.resistance * (load_f + 2e-15) + 20e-12
+
+
+def point_fields(kit, corner, arc_edges, point, name, settle_s):
+    ramp, start, second, stop = edge_plan(point.slew, settle_s)
+    supply = corner.supply_v
+    step = stop / STEPS_PER_WINDOW
+    edges = []
+    for tag, input_edge, output_edge, begin, end in (("a", "rise", arc_edges[0], start, second),
+                                                      ("b", "fall", arc_edges[1], second, stop)):
+        low, high = 0.2 * supply, 0.8 * supply
+        edges.append({"tag": tag, "input": input_edge, "output": output_edge,
+                      "slew_from": low if output_edge == "rise" else high,
+                      "slew_to": high if output_edge == "rise" else low,
+                      "start": spice.engineering(begin), "end": spice.engineering(end)})
+    pwl = [0, 0, start, 0, start + ramp, supply, second, supply, second + ramp, 0]
+    return {"name": name, "slew": spice.engineering(point.slew), "load": spice.engineering(point.load),
+            "output": point.output, "other_load": spice.engineering(point.load), "edges": edges,
+            "pwl": [spice.engineering(value) for value in pwl], "step": spice.engineering(step),
+            "stop": spice.engineering(stop * 1.002), "window": (start, second, stop), "state": {}}
+
+
+def delay_deck(kit, corner, cell, netlist, pin, arcs, points, settles, label):
+    subcircuit = read_subcircuit(netlist, cell)
+    outputs = sorted({arc.output for arc in arcs})
+    sides = [name for name in arcs[0].state]
+    rendered = []
+    for index, (point, settle) in enumerate(zip(points, settles)):
+        arc = arcs[point.state]
+        fields = point_fields(kit, corner, arc.edges, point, f"p{index}", settle)
+        fields["state"] = {side: corner.supply_v * level for side, level in arc.state.items()}
+        rendered.append(fields)
+    text = spice.render("delay.sp.j2", cell=cell, pin=pin, models=kit.model_lines(corner), netlist=netlist.resolve(),
+                        temperature=corner.temperature_c, options="", supply=corner.supply_v, sides=sides,
+                        ports=ports(kit, subcircuit), outputs=outputs, points=rendered, half=corner.supply_v / 2)
+    return spice.Deck(f"{cell} {pin} {corner.name} {label}", text, kit, [netlist]), rendered
+
+
+def read_point(values, fields, supply, load):
+    """Delay, transition and internal energy of both edges of one point, or None where an edge did not settle."""
+    name = fields["name"]
+    result = {}
+    for edge in fields["edges"]:
+        tag = name + edge["tag"]
+        delay, transition, charge, final = (values.get(prefix + tag.lower(), math.nan) for prefix in "dsqv")
+        target = supply if edge["output"] == "rise" else 0.0
+        if not all(map(math.isfinite, (delay, transition, charge, final))) or abs(final - target) > SETTLED_SHARE * supply:
+            return None
+        before = "s" if edge["tag"] == "a" else "a"
+        leak = [values.get(f"l{name}{mark}".lower(), math.nan) for mark in (before, edge["tag"])]
+        begin, end = float(edge["start"]), float(edge["end"])
+        energy = -supply * charge + supply * (leak[0] + leak[1]) / 2 * (end - begin)
+        if edge["output"] == "rise":
+            energy -= load * supply * supply
+        result[edge["output"]] = {"delay_s": delay, "transition_s": transition, "energy_j": energy,
+                                  "input_charge_c": values.get(f"c{tag}".lower(), math.nan)}
+    return result
+
+
+# Grid refinement
+
+def midpoints(axis):
+    return [(low + high) / 2 for low, high in zip(axis[:-1], axis[1:])]
+
+
+def interpolation_misses(table, slews, loads, candidates, key):
+    """Axis values whose midpoint reads more than the tolerance off linear interpolation."""
+    add_slews, add_loads = set(), set()
+    for (slew, load), measured in candidates.items():
+        if slew not in slews:
+            index = int(np.searchsorted(slews, slew))
+            neighbours = [table.get((slews[index - 1], load)), table.get((slews[index], load))]
+            axis = add_slews
+        else:
+            index = int(np.searchsorted(loads, load))
+            neighbours = [table.get((slew, loads[index - 1])), table.get((slew, loads[index]))]
+            axis = add_loads
+        if None in neighbours or measured is None:
+            continue
+        for edge in measured:
+            for quantity in ("delay_s", "transition_s"):
+                estimate = (neighbours[0][edge][quantity] + neighbours[1][edge][quantity]) / 2
+                truth = measured[edge][quantity]
+                if abs(estimate - truth) > max(MIDPOINT_TOLERANCE * abs(truth), MIDPOINT_FLOOR_S):
+                    axis.add(slew if axis is add_slews else load)
+    return add_slews, add_loads
+
+
+@dataclasses.dataclass
+class Group:
+    kit: object
+    cell: str
+    view: object
+    members: list
+    arcs: list
+    slews: list
+    loads: list
+    results: dict = dataclasses.field(default_factory=dict)
+    estimates: dict = dataclasses.field(default_factory=dict)
+    rounds: int = 0
+    refined: bool = False
+    decks_run: int = 0
+
+    def pins(self):
+        return sorted({arc.pin for arc in self.arcs}, key=self.view.inputs.index)
+
+    def arcs_of(self, pin):
+        return [arc for arc in self.arcs if arc.pin == pin]
+
+
+def probe_decks(group):
+    decks = []
+    for member_index, member in enumerate(group.members):
+        for pin in group.pins():
+            arcs = group.arcs_of(pin)
+            points = [Point(group.slews[0], group.loads[-1], index, arc.output) for index, arc in enumerate(arcs)]
+            settle = [PROBE_WINDOW_S] * len(points)
+            deck, fields = delay_deck(group.kit, member.corner, group.cell, member.netlist, pin, arcs, points, settle,
+                                      "probe")
+            decks.append((deck, ("probe", member_index, pin, points, fields)))
+    return decks
+
+
+def take_probe(group, tag, values, deck):
+    _, member_index, pin, points, fields = tag
+    supply = group.members[member_index].corner.supply_v
+    for point, field in zip(points, fields):
+        measured = read_point(values, field, supply, point.load)
+        if measured is None:
+            raise spice.SpiceError(f"deck {deck.name}: the probe at {point.load * 1e12:g} pF did not settle "
+                                   f"within {PROBE_WINDOW_S * 1e9:g} ns")
+        worst = max(measured.values(), key=lambda edge: edge["transition_s"])
+        group.estimates[(member_index, pin, point.state)] = Estimate(worst["delay_s"], worst["transition_s"],
+                                                                     point.load)
+
+
+def grid_decks(group, wanted, label, extension=1.0):
+    """Decks for the wanted (member, pin, state, output, slew, load) points, in chunks across the cores."""
+    decks = []
+    by_pin = {}
+    for key in wanted:
+        by_pin.setdefault(key[:2], []).append(key)
+    for (member_index, pin), keys in sorted(by_pin.items()):
+        member = group.members[member_index]
+        arcs = group.arcs_of(pin)
+        for start in range(0, len(keys), POINTS_PER_DECK):
+            chunk = keys[start:start + POINTS_PER_DECK]
+            points = [Point(key[4], key[5], key[2], key[3]) for key in chunk]
+            settles = [extension * group.estimates[(member_index, pin, point.state)].settle_s(point.load)
+                       for point in points]
+            deck, fields = delay_deck(group.kit, member.corner, group.cell, member.netlist, pin, arcs, points,
+                                      settles, f"{label} {start // POINTS_PER_DECK}")
+            decks.append((deck, ("grid", chunk, fields, extension)))
+    return decks
+
+
+def take_grid(group, tag, values, deck):
+    _, chunk, fields, extension = tag
+    unsettled = []
+    for key, field in zip(chunk, fields):
+        supply = group.members[key[0]].corner.supply_v
+        measured = read_point(values, field, supply, key[5])
+        if measured is None:
+            if extension > 1.0:
+                raise spice.SpiceError(f"deck {deck.name}: point {field['name']} (slew {field['slew']}, load "
+                                       f"{field['load']}) did not settle after the window was extended")
+            unsettled.append(key)
+        else:
+            group.results[key] = measured
+    return unsettled
+
+
+def keys(group, slews, loads):
+    found = []
+    for member_index in range(len(group.members)):
+        for pin in group.pins():
+            for state_index, arc in enumerate(group.arcs_of(pin)):
+                for slew, load in itertools.product(slews, loads):
+                    found.append((member_index, pin, state_index, arc.output, slew, load))
+    return found
+
+
+def candidates(group):
+    return ([(slew, load) for slew in midpoints(group.slews) for load in group.loads]
+            + [(slew, load) for slew in group.slews for load in midpoints(group.loads)])
+
+
+def refine(group):
+    """Axis values to add so that linear interpolation holds in every table of every member."""
+    add_slews, add_loads = set(), set()
+    for member_index in range(len(group.members)):
+        for pin in group.pins():
+            for state_index, arc in enumerate(group.arcs_of(pin)):
+                prefix = (member_index, pin, state_index, arc.output)
+                table = {key[4:]: value for key, value in group.results.items() if key[:4] == prefix}
+                measured = {point: table.get(point) for point in candidates(group)}
+                slews, loads = interpolation_misses(table, group.slews, group.loads, measured, None)
+                add_slews |= slews
+                add_loads |= loads
+    return sorted(add_slews), sorted(add_loads)
+
+
+def characterise(groups):
+    """Measure every group, refining each grid until linear interpolation holds at every midpoint."""
+    batch = [(group, deck) for group in groups for deck in probe_decks(group)]
+    for (group, (deck, tag)), values in zip(batch, spice.run_all([deck for _, (deck, _) in batch])):
+        take_probe(group, tag, values, deck)
+
+    active = list(groups)
+    while active:
+        batch = []
+        for group in active:
+            wanted = keys(group, group.slews, group.loads)
+            if not group.refined:
+                wanted += [(*key[:4], slew, load) for key in keys(group, group.slews[:1], group.loads[:1])
+                           for slew, load in candidates(group)]
+            wanted = sorted({key for key in wanted if key not in group.results})
+            batch += [(group, deck) for deck in grid_decks(group, wanted, f"round {group.rounds}")]
+        retry = []
+        outcomes = spice.run_all([deck for _, (deck, _) in batch], may_fail=True)
+        for (group, (deck, tag)), values in zip(batch, outcomes):
+            group.decks_run += 1
+            unsettled = take_grid(group, tag, values, deck)
+            if unsettled:
+                retry += [(group, extra) for extra in grid_decks(group, unsettled, f"round {group.rounds} extended",
+                                                                 SETTLE_EXTENSION)]
+        for (group, (deck, tag)), values in zip(retry, spice.run_all([deck for _, (deck, _) in retry], may_fail=True)):
+            group.decks_run += 1
+            take_grid(group, tag, values, deck)
+
+        still = []
+        for group in active:
+            if group.refined:
+                continue
+            add_slews, add_loads = refine(group)
+            group.rounds += 1
+            if (add_slews or add_loads) and group.rounds <= REFINE_ROUNDS:
+                group.slews = sorted(set(group.slews) | set(add_slews))
+                group.loads = sorted(set(group.loads) | set(add_loads))
+            else:
+                group.refined = True
+            still.append(group)
+        active = [group for group in still if not group.refined or
+                  any(key not in group.results for key in keys(group, group.slews, group.loads))]
+    return groups
+
+
+# Leakage
+
+def leakage(kit, corner, cell, view, netlist):
+    """Supply current in every input state, as leakage power in watts."""
+    subcircuit = read_subcircuit(netlist, cell)
+    inputs = view.inputs
+    vectors = [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
+    cases = [{"name": index, "levels": {pin: corner.supply_v * bit for pin, bit in vector.items()}}
+             for index, vector in enumerate(vectors)]
+    text = spice.render("leakage.sp.j2", cell=cell, models=kit.model_lines(corner), netlist=netlist.resolve(),
+                        temperature=corner.temperature_c, supply=corner.supply_v, inputs=inputs,
+                        ports=ports(kit, subcircuit), vectors=cases)
+    return spice.Deck(f"{cell} leakage {corner.name}", text, kit, [netlist]), vectors
+
+
+def read_leakage(values, vectors, supply, deck):
+    found = []
+    for index, vector in enumerate(vectors):
+        current = values.get(f"leak{index}")
+        if current is None:
+            raise spice.SpiceError(f"deck {deck.name} printed no supply current for state {index}")
+        found.append((vector, -current * supply))
+    return found

@@ -1,0 +1,188 @@
+# ----------------------------------------------------------------------
+#  cli.py   jiage run: every corner of every kit
+# ----------------------------------------------------------------------
+
+import argparse
+import dataclasses
+import json
+import sys
+import time
+from pathlib import Path
+
+from jiage import aging, characterise, liberty, logic, netlist, spice, stress
+from jiage.kit import BUILD, KitError, all_kits, load_kit
+from jiage.profile import ProfileError, load_profile
+
+
+def typical(kit):
+    return next(corner for corner in kit.corners if corner.typical)
+
+
+def fresh_netlists(kit, cells):
+    """Extract or copy each cell once, then place it at every fresh corner."""
+    for cell in cells:
+        source = BUILD / "extract" / kit.name / f"{cell}.sp"
+        if not source.exists():
+            netlist.write_fresh(kit, cell, source)
+        for corner in kit.corners:
+            if not corner.aged:
+                target = kit.netlist_path(corner, cell)
+                if not target.exists() or target.read_bytes() != source.read_bytes():
+                    netlist.copy_netlist(source, target)
+
+
+def age(kit, corner, cell, profile, parameters):
+    """Stress at the profile's conditions, threshold shifts, and the product's aged netlist."""
+    fresh = kit.netlist_path(kit.corner(corner.fresh), cell)
+    view = kit.cell_view(cell, typical(kit))
+    stressed = stress.stress(kit, cell, view, fresh, profile)
+    shifts = {}
+    for name, device in stressed.items():
+        shifts[name] = aging.threshold_shift(name, device.probability, device.vgs_v, kit.tox_nm, profile.years,
+                                             profile.temperature_c, parameters)
+    out = kit.characterised_netlist(corner, cell)
+    netlist.write_aged(fresh, cell, kit.pmos, {name: shift.dvth_v for name, shift in shifts.items()}, out,
+                       f"by jiage/netlist.py, profile {profile.name}")
+    record = BUILD / "shift" / corner.name / f"{cell}.json"
+    record.parent.mkdir(parents=True, exist_ok=True)
+    record.write_text(json.dumps({name: {**dataclasses.asdict(shift), "vectors": stressed[name].vectors}
+                                  for name, shift in shifts.items()}, indent=1, default=str))
+    return shifts
+
+
+def groups_for(kit, cells, corners):
+    """Each fresh corner alone, except a fresh twin, which shares its grid with its aged corner."""
+    found = []
+    twins = {corner.fresh for corner in corners if corner.aged}
+    for cell in cells:
+        for corner in corners:
+            if corner.name in twins:
+                continue
+            members = [corner]
+            if corner.aged:
+                members = [kit.corner(corner.fresh), corner]
+            header = kit.corner(members[0].name)
+            view = kit.cell_view(cell, header)
+            found.append(characterise.Group(
+                kit, cell, view,
+                [characterise.Member(member, kit.characterised_netlist(member, cell)) for member in members],
+                logic.arcs(view), [value * 1e-9 for value in view.index_1], [value * 1e-12 for value in view.index_2]))
+    return found
+
+
+def measured_cell(group, member_index, capacitance, leakage):
+    member = group.members[member_index]
+    view = group.view
+    arcs = []
+    for pin in group.pins():
+        for state_index, arc in enumerate(group.arcs_of(pin)):
+            tables = {name: [] for name in liberty.TABLES + liberty.POWER_TABLES}
+            for slew in group.slews:
+                row = {name: [] for name in tables}
+                for load in group.loads:
+                    result = group.results[(member_index, pin, state_index, arc.output, slew, load)]
+                    for edge in ("rise", "fall"):
+                        row[f"cell_{edge}"].append(result[edge]["delay_s"])
+                        row[f"{edge}_transition"].append(result[edge]["transition_s"])
+                        row[f"{edge}_power"].append(result[edge]["energy_j"])
+                for name in tables:
+                    tables[name].append(row[name])
+            arcs.append({"pin": pin, "output": arc.output, "sense": arc.sense, "state": arc.state, "tables": tables})
+    grid = f"{len(group.slews)}x{len(group.loads)}"
+    return {"cell": group.cell, "corner": member.corner.name, "netlist": str(member.netlist),
+            "area_um2": view.area_um2, "inputs": view.inputs,
+            "outputs": [{"name": pin.name, "function": pin.function} for pin in view.outputs],
+            "slews_s": group.slews, "loads_f": group.loads, "arcs": arcs,
+            "template": f"delay_{group.cell}_{grid}", "power_template": f"energy_{group.cell}_{grid}",
+            "capacitance_f": capacitance, "leakage": leakage, "rounds": group.rounds, "decks": group.decks_run}
+
+
+def pin_capacitance(group, member_index):
+    """Charge over swing on the ramp at the smallest slew and load, rise and fall, the larger over side states."""
+    supply = group.members[member_index].corner.supply_v
+    found = {}
+    for pin in group.pins():
+        rise, fall = [], []
+        for state_index, arc in enumerate(group.arcs_of(pin)):
+            result = group.results[(member_index, pin, state_index, arc.output, group.slews[0], group.loads[0])]
+            rise.append(abs(result[arc.edges[0]]["input_charge_c"]) / supply)
+            fall.append(abs(result[arc.edges[1]]["input_charge_c"]) / supply)
+        found[pin] = [max(rise), max(fall)]
+    return found
+
+
+def run(profile_path, kit_names=None, corner_kinds=("fresh", "aged"), cell_names=None):
+    started = time.time()
+    kits = [load_kit(name) for name in kit_names] if kit_names else all_kits()
+    parameters = aging.load_parameters()
+    plans = []
+    for kit in kits:
+        cells = [cell for cell in kit.built if not cell_names or cell in cell_names]
+        profile = load_profile(profile_path, kit.pins_by_cell(typical(kit)))
+        corners = [corner for corner in kit.corners
+                   if ("aged" if corner.aged else "fresh") in corner_kinds and (not corner.aged or
+                                                                                corner.profile == profile.name)]
+        for corner in corners:
+            kit.liberty_out(corner).unlink(missing_ok=True)
+        if not cells or not corners:
+            continue
+        fresh_netlists(kit, cells)
+        for corner in corners:
+            if corner.aged:
+                for cell in cells:
+                    age(kit, corner, cell, profile, parameters)
+        plans.append((kit, cells, corners))
+
+    groups = [group for kit, cells, corners in plans for group in groups_for(kit, cells, corners)]
+    characterise.characterise(groups)
+
+    # Leakage per state at every corner
+    members = [(group, index) for group in groups for index in range(len(group.members))]
+    decks = [characterise.leakage(group.kit, group.members[index].corner, group.cell, group.view,
+                                  group.members[index].netlist) for group, index in members]
+    leakages = {}
+    for (group, index), (deck, vectors), values in zip(members, decks, spice.run_all([deck for deck, _ in decks])):
+        found = characterise.read_leakage(values, vectors, group.members[index].corner.supply_v, deck)
+        leakages[(group.cell, group.members[index].corner.name)] = [{"state": state, "power_w": power}
+                                                                    for state, power in found]
+
+    # Tables and Liberty
+    for kit, cells, corners in plans:
+        for corner in corners:
+            measured = []
+            for group in groups:
+                for index, member in enumerate(group.members):
+                    if group.kit is kit and member.corner.name == corner.name:
+                        entry = measured_cell(group, index, pin_capacitance(group, index),
+                                              leakages[(group.cell, corner.name)])
+                        liberty.save_tables(kit.tables_out(corner, group.cell), entry)
+                        measured.append(entry)
+            note = (f"Aged by the mission profile {corner.profile} from the fresh corner {corner.fresh}."
+                    if corner.aged else "Fresh corner at the kit's conditions.")
+            liberty.write(kit, corner, sorted(measured, key=lambda entry: cells.index(entry["cell"])),
+                          kit.liberty_out(corner), note)
+            print(f"wrote {kit.liberty_out(corner)}")
+    print(f"jiage run took {time.time() - started:.0f} s on {spice.jobs()} workers")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="jiage")
+    commands = parser.add_subparsers(dest="command", required=True)
+    build = commands.add_parser("run", help="write every corner of every kit into build/lib")
+    build.add_argument("profile")
+    build.add_argument("--kit", action="append")
+    build.add_argument("--corners", choices=("all", "fresh", "aged"), default="all")
+    build.add_argument("--cells", nargs="*")
+    arguments = parser.parse_args(argv)
+    kinds = ("fresh", "aged") if arguments.corners == "all" else (arguments.corners,)
+    try:
+        run(arguments.profile, arguments.kit, kinds, arguments.cells)
+    except (KitError, ProfileError, aging.AgingError, spice.SpiceError, netlist.NetlistError,
+            logic.LogicError, liberty.LibertyError) as error:
+        print(f"jiage: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,7 @@
+# ----------------------------------------------------------------------
+#  garbled.toml   profile that does not parse
+# ----------------------------------------------------------------------
+
+years       = 10
+temperature = 105 C
+supply      = "nominal"

@@ -1,0 +1,46 @@
+# Jiage
+
+Jiage writes end-of-life timing corners for standard-cell libraries. A mission profile states how long and how hot a chip lives, at which supply, and how often each input pin is low. Jiage computes the NBTI threshold shift of every PMOS of a cell from it, places that shift as a DC source in series with the PMOS gate, measures the cell again in ngspice and writes an NLDM Liberty corner that OpenSTA and Yosys read. The fresh corner at the same conditions is written by the same run, so the aging shift of every arc can be read off the two files.
+
+## 1 Use
+
+On a fresh machine two commands are needed. The first installs what is missing and writes every corner of both kits into build/lib/. The second installs the test tools and runs the tests.
+
+```
+make library
+make test
+```
+
+`make library` runs `jiage run profiles/eol10y.toml` and then writes the reference aged netlists that verification simulates. `make check` runs the project's own checks on the written corners (device shift, aging shift, capacitance, leakage and energy against a second method).
+
+## 2 Requirements
+
+The machine must hold ngspice, Magic, OpenSTA and Yosys on the PATH, and the kits sky130A and ihp-sg13g2 under $PDK_ROOT. The Python packages are listed in pyproject.toml and are installed by `make library` and `make test`.
+
+The project's sign-off is the command `signoff`, which must be on the PATH. It reads each written Liberty with OpenSTA and Yosys, simulates the cells again and compares them with the kits' own tables. Each kit has one configuration, signoff/sky130hd_nbti.toml and signoff/sg13g2_nbti.toml.
+
+```
+signoff run signoff/sky130hd_nbti.toml
+signoff run signoff/sg13g2_nbti.toml
+```
+
+Only a run whose last line is SIGNOFF PASS is signed off. Every figure that is not met yet, and every cell, check and study that is not built yet, stands in signoff/pending with its reason, and no release is cut while that file holds a row.
+
+## 3 Layout
+
+The repository is laid out as below.
+
+| path | contents |
+|---|---|
+| jiage/ | kit, profile, stress, aging, netlist, characterise, liberty, spice and cli modules |
+| jiage/decks/ | SPICE deck templates |
+| jiage/templates/ | Liberty templates |
+| jiage/magic/ | the Magic script that extracts a sky130 cell with resistance |
+| jiage/parameters/nbti.toml | the threshold-shift parameters with their sources |
+| jiage/verify/ | reference writer, device-shift, aging-shift and second-method checks |
+| kits/ | one description per kit |
+| profiles/ | mission profiles |
+| signoff/ | signoff configurations, the locked limits and the pending list |
+| tests/ | pytest tests, with cases/ for inputs written here and faults/ for planted bugs |
+| doc/ | datasheet and design review |
+| reports/ | short reports, each naming the run that made it |
