@@ -17,6 +17,8 @@ STEPS_PER_WINDOW = 800
 SETTLE_EXTENSION = 4.0
 MIDPOINT_TOLERANCE = 0.02
 MIDPOINT_FLOOR_S = 1e-12
+SHIFT_TOLERANCE = 0.10
+SHIFT_FLOOR_S = 0.25e-12
 REFINE_ROUNDS = 3
 POINTS_PER_DECK = 32
 SETTLED_SHARE = 0.02
@@ -58,14 +60,15 @@ def edge_plan(slew_s, settle_s):
 
 
 class Estimate:
-    """Settling time after the input ramp, from a probe at the largest load: intrinsic delay plus 10 RC."""
+    """Settling time after the input ramp, from probes at the smallest and largest load, linear in load between."""
 
-    def __init__(self, delay_s, transition_s, load_f):
-        self.resistance = max(transition_s / (math.log(4) * load_f), 1.0)
-        self.intrinsic_s = max(delay_s - math.log(2) * self.resistance * load_f, 0.0)
+    def __init__(self, small, large):
+        self.small, self.large = small, large
 
     def settle_s(self, load_f):
-        return 3 * self.intrinsic_s + 10 * self.resistance * (load_f + 2e-15) + 20e-12
+        share = (load_f - self.small[0]) / (self.large[0] - self.small[0])
+        delay, transition = (low + share * (high - low) for low, high in zip(self.small[1:], self.large[1:]))
+        return 2 * delay + 4 * transition + 20e-12
 
 
 def point_fields(kit, corner, arc_edges, point, name, settle_s):
@@ -104,7 +107,9 @@ def delay_deck(kit, corner, cell, netlist, pin, arcs, points, settles, label):
 
 
 def read_point(values, fields, supply, load):
-    """Delay, transition and internal energy of both edges of one point, or None where an edge did not settle."""
+    """Delay, transition and supply energy of both edges of one point, or None where an edge did not settle.
+    The supply energy still holds the leakage over the window, which is taken off from the leakage decks, because
+    a sampled supply current rings from step to step under the trapezoidal rule."""
     name = fields["name"]
     result = {}
     for edge in fields["edges"]:
@@ -113,13 +118,12 @@ def read_point(values, fields, supply, load):
         target = supply if edge["output"] == "rise" else 0.0
         if not all(map(math.isfinite, (delay, transition, charge, final))) or abs(final - target) > SETTLED_SHARE * supply:
             return None
-        before = "s" if edge["tag"] == "a" else "a"
-        leak = [values.get(f"l{name}{mark}".lower(), math.nan) for mark in (before, edge["tag"])]
         begin, end = float(edge["start"]), float(edge["end"])
-        energy = -supply * charge + supply * (leak[0] + leak[1]) / 2 * (end - begin)
+        energy = -supply * charge
         if edge["output"] == "rise":
             energy -= load * supply * supply
-        result[edge["output"]] = {"delay_s": delay, "transition_s": transition, "energy_j": energy,
+        result[edge["output"]] = {"delay_s": delay, "transition_s": transition, "supply_energy_j": energy,
+                                  "window_s": end - begin, "input_edge": edge["input"],
                                   "input_charge_c": values.get(f"c{tag}".lower(), math.nan)}
     return result
 
@@ -130,26 +134,31 @@ def midpoints(axis):
     return [(low + high) / 2 for low, high in zip(axis[:-1], axis[1:])]
 
 
-def interpolation_misses(table, slews, loads, candidates, key):
-    """Axis values whose midpoint reads more than the tolerance off linear interpolation."""
+def interpolation_misses(table, slews, loads, tolerance, floor_s):
+    """Axis values whose midpoint reads more than the tolerance off linear interpolation of its neighbours.
+    The table maps (slew, load) to {quantity: value} and holds the grid and the midpoints along each axis."""
     add_slews, add_loads = set(), set()
-    for (slew, load), measured in candidates.items():
+    for (slew, load), truth in table.items():
         if slew not in slews:
             index = int(np.searchsorted(slews, slew))
+            if index in (0, len(slews)):
+                continue
             neighbours = [table.get((slews[index - 1], load)), table.get((slews[index], load))]
-            axis = add_slews
-        else:
+            axis, value = add_slews, slew
+        elif load not in loads:
             index = int(np.searchsorted(loads, load))
+            if index in (0, len(loads)):
+                continue
             neighbours = [table.get((slew, loads[index - 1])), table.get((slew, loads[index]))]
-            axis = add_loads
-        if None in neighbours or measured is None:
+            axis, value = add_loads, load
+        else:
             continue
-        for edge in measured:
-            for quantity in ("delay_s", "transition_s"):
-                estimate = (neighbours[0][edge][quantity] + neighbours[1][edge][quantity]) / 2
-                truth = measured[edge][quantity]
-                if abs(estimate - truth) > max(MIDPOINT_TOLERANCE * abs(truth), MIDPOINT_FLOOR_S):
-                    axis.add(slew if axis is add_slews else load)
+        if None in neighbours:
+            continue
+        for quantity, measured in truth.items():
+            estimate = (neighbours[0][quantity] + neighbours[1][quantity]) / 2
+            if abs(estimate - measured) > max(tolerance * abs(measured), floor_s):
+                axis.add(value)
     return add_slews, add_loads
 
 
@@ -180,7 +189,8 @@ def probe_decks(group):
     for member_index, member in enumerate(group.members):
         for pin in group.pins():
             arcs = group.arcs_of(pin)
-            points = [Point(group.slews[0], group.loads[-1], index, arc.output) for index, arc in enumerate(arcs)]
+            points = [Point(group.slews[0], load, index, arc.output) for index, arc in enumerate(arcs)
+                      for load in (group.loads[0], group.loads[-1])]
             settle = [PROBE_WINDOW_S] * len(points)
             deck, fields = delay_deck(group.kit, member.corner, group.cell, member.netlist, pin, arcs, points, settle,
                                       "probe")
@@ -191,14 +201,16 @@ def probe_decks(group):
 def take_probe(group, tag, values, deck):
     _, member_index, pin, points, fields = tag
     supply = group.members[member_index].corner.supply_v
+    found = {}
     for point, field in zip(points, fields):
         measured = read_point(values, field, supply, point.load)
         if measured is None:
             raise spice.SpiceError(f"deck {deck.name}: the probe at {point.load * 1e12:g} pF did not settle "
                                    f"within {PROBE_WINDOW_S * 1e9:g} ns")
         worst = max(measured.values(), key=lambda edge: edge["transition_s"])
-        group.estimates[(member_index, pin, point.state)] = Estimate(worst["delay_s"], worst["transition_s"],
-                                                                     point.load)
+        found.setdefault(point.state, []).append((point.load, worst["delay_s"], worst["transition_s"]))
+    for state, (small, large) in found.items():
+        group.estimates[(member_index, pin, state)] = Estimate(small, large)
 
 
 def grid_decks(group, wanted, label, extension=1.0):
@@ -252,16 +264,31 @@ def candidates(group):
             + [(slew, load) for slew in group.slews for load in midpoints(group.loads)])
 
 
+def flat(result):
+    return {f"{edge}_{quantity}": result[edge][quantity] for edge in result for quantity in ("delay_s", "transition_s")}
+
+
 def refine(group):
-    """Axis values to add so that linear interpolation holds in every table of every member."""
+    """Axis values to add so that linear interpolation holds in every table of every member, and in the
+    aged-minus-fresh shift of twins, which is far smaller than the tables it is taken from."""
     add_slews, add_loads = set(), set()
-    for member_index in range(len(group.members)):
-        for pin in group.pins():
-            for state_index, arc in enumerate(group.arcs_of(pin)):
+    points = set(itertools.product(group.slews, group.loads)) | set(candidates(group))
+    for pin in group.pins():
+        for state_index, arc in enumerate(group.arcs_of(pin)):
+            tables = []
+            for member_index in range(len(group.members)):
                 prefix = (member_index, pin, state_index, arc.output)
-                table = {key[4:]: value for key, value in group.results.items() if key[:4] == prefix}
-                measured = {point: table.get(point) for point in candidates(group)}
-                slews, loads = interpolation_misses(table, group.slews, group.loads, measured, None)
+                tables.append({point: flat(group.results[(*prefix, *point)]) for point in points
+                               if (*prefix, *point) in group.results})
+                slews, loads = interpolation_misses(tables[-1], group.slews, group.loads, MIDPOINT_TOLERANCE,
+                                                    MIDPOINT_FLOOR_S)
+                add_slews |= slews
+                add_loads |= loads
+            for aged in tables[1:]:
+                shift = {point: {name: value - tables[0][point][name] for name, value in aged[point].items()}
+                         for point in aged if point in tables[0]}
+                slews, loads = interpolation_misses(shift, group.slews, group.loads, SHIFT_TOLERANCE,
+                                                    SHIFT_FLOOR_S)
                 add_slews |= slews
                 add_loads |= loads
     return sorted(add_slews), sorted(add_loads)

@@ -70,6 +70,19 @@ def groups_for(kit, cells, corners):
     return found
 
 
+def leakage_of(leakage, state):
+    for entry in leakage:
+        if entry["state"] == state:
+            return entry["power_w"]
+    raise KeyError(f"no leakage state {state}")
+
+
+def internal_energy_j(result, arc, pin, leakage):
+    """Supply energy of one edge less the mean leakage of the states before and after it."""
+    low, high = leakage_of(leakage, {**arc.state, pin: 0}), leakage_of(leakage, {**arc.state, pin: 1})
+    return result["supply_energy_j"] - (low + high) / 2 * result["window_s"]
+
+
 def measured_cell(group, member_index, capacitance, leakage):
     member = group.members[member_index]
     view = group.view
@@ -84,7 +97,7 @@ def measured_cell(group, member_index, capacitance, leakage):
                     for edge in ("rise", "fall"):
                         row[f"cell_{edge}"].append(result[edge]["delay_s"])
                         row[f"{edge}_transition"].append(result[edge]["transition_s"])
-                        row[f"{edge}_power"].append(result[edge]["energy_j"])
+                        row[f"{edge}_power"].append(internal_energy_j(result[edge], arc, pin, leakage))
                 for name in tables:
                     tables[name].append(row[name])
             arcs.append({"pin": pin, "output": arc.output, "sense": arc.sense, "state": arc.state, "tables": tables})

@@ -35,8 +35,9 @@ def evaluate(function, values):
             return 1 - primary()
         if token == "(":
             value = disjunction()
-            if take() != ")":
+            if peek() != ")":
                 raise LogicError(f"unbalanced parentheses in {function!r}")
+            take()
         elif token in ("0", "1"):
             value = int(token)
         elif token and re.match(r"[A-Za-z_]", token):

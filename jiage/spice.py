@@ -24,7 +24,7 @@ _ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timest
                     r"unable to open|could not find|undefined parameter|unknown subckt|too (few|many) parameters",
                     re.I)
 _VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
-_FAILED = re.compile(r"^\s*(?:error: measure\s+|\.?meas(?:ure)?\s+\w+\s+)?([A-Za-z_]\w*)\s*(?:=\s*)?failed!?", re.I)
+_FAILED = re.compile(r"^\s*(?:\.?meas(?:ure)?\s+\w+\s+(\w+)\s.*failed!|error: measure\s+(\w+)\s)", re.I)
 
 
 class SpiceError(RuntimeError):
@@ -94,7 +94,7 @@ def parse(text, deck, may_fail=False):
     errors = [line.strip() for line in text.splitlines() if _ERROR.search(line) and not _FAILED.match(line)]
     if errors:
         raise SpiceError(f"deck {deck.name} failed: {errors[0][:160]}; see {deck.folder / 'ngspice.log'}")
-    failed = [match[1] for match in map(_FAILED.match, text.splitlines()) if match and "failed" in match[0].lower()]
+    failed = list(dict.fromkeys(match[1] or match[2] for match in map(_FAILED.match, text.splitlines()) if match))
     if failed and not may_fail:
         raise SpiceError(f"deck {deck.name}: measure {failed[0]} failed; see {deck.folder / 'ngspice.log'}")
     values = {name.lower(): math.nan for name in failed}

@@ -33,13 +33,11 @@ alter Cload_{{ output }} = {{ point.other_load }}
 {% endfor %}
 alter @Vin[pwl] = [ {{ point.pwl | join(" ") }} ]
 tran {{ point.step }} {{ point.stop }} 0 {{ point.step }}
-meas tran l{{ point.name }}s find i(Vdd) at={{ point.edges[0].start }}
 {% for edge in point.edges %}
 meas tran d{{ point.name }}{{ edge.tag }} trig v({{ pin }}) val={{ half }} {{ edge.input }}=1 targ v({{ point.output }}) val={{ half }} {{ edge.output }}=1
 meas tran s{{ point.name }}{{ edge.tag }} trig v({{ point.output }}) val={{ edge.slew_from }} {{ edge.output }}=1 targ v({{ point.output }}) val={{ edge.slew_to }} {{ edge.output }}=1
 meas tran q{{ point.name }}{{ edge.tag }} integ i(Vdd) from={{ edge.start }} to={{ edge.end }}
 meas tran v{{ point.name }}{{ edge.tag }} find v({{ point.output }}) at={{ edge.end }}
-meas tran l{{ point.name }}{{ edge.tag }} find i(Vdd) at={{ edge.end }}
 meas tran c{{ point.name }}{{ edge.tag }} integ i(Vin) from={{ edge.start }} to={{ edge.end }}
 {% endfor %}
 {% endfor %}

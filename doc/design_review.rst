@@ -1,0 +1,108 @@
+.. ----------------------------------------------------------------------
+..  design_review.rst   review findings and what covers them
+.. ----------------------------------------------------------------------
+
+Design review
+=============
+
+1 Findings
+----------
+
+The plan was read by three reviewers before design work started, and a second
+reading of the plan raised two more cases (S1 and S2). Each finding is listed
+below with the case that fails, its severity, the fix and the test or run that
+covers it. A finding whose part is not built yet stands on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The p-swap fault changes nothing on the inverters, whose only pin sits
+       at p = 0.5, and on the a2bb2o output PMOS, whose stress is symmetric in p.
+     - high
+     - The fault lands with the mux select pins, which eol10y holds low 90 % of
+       the time. Every series source is compared with the reference writer's.
+     - Pending row jiage:fault:p_swap until the mux cells are built.
+       tests/test_device_shift.py.
+   * - R2
+     - sky130 characterised on one netlist and checked on another. The plain
+       SPICE gives 25 ps where the kit gives 37 ps on clkinv_8 at ss.
+     - high
+     - One Magic RC extraction per cell, placed at build/netlist/CORNER/CELL.sp,
+       is characterised, read by the reference writer and simulated by signoff.
+     - tests/test_reference.py::test_input_is_characterised_fresh_netlist,
+       signoff's reference check on both sky130 fresh corners.
+   * - R3
+     - The budget counted 21 timing groups where about 40 tables per corner are
+       needed, on grids that need added points.
+     - high
+     - One deck per pin and corner chunk, windows fitted to each point,
+       measured costs kept in reports/budget.md.
+     - reports/budget.md.
+   * - R4
+     - A disabled three-state output floats at 1.3 to 1.5 V in the stress deck,
+       so the data pull-up counts as stressed.
+     - high
+     - The disabled output is tied through 1 kOhm to a bus low with bus_low, in
+       the stress deck and in the reference labels.
+     - Not built yet, pending row jiage:stress:bus_rule.
+   * - R5
+     - Signoff's 5 % or 2 ps bound is wider than the aging shift, so a fresh
+       table renamed as aged passes it.
+     - medium
+     - The aging-shift check compares the library shift with direct runs at
+       fixed off-grid points, 20 % or 0.5 ps.
+     - jiage/verify/aging_shift.py, tests/test_aging_shift.py, and the three
+       planted faults of each kit.
+   * - R6
+     - A factor of 2 in Z's capacitance, the disable delay, pin capacitance,
+       leakage or energy passes signoff's factor of 1.35.
+     - medium
+     - Own checks against a second method at one point (5 %, 5 %, 10 %).
+     - jiage/verify/second_method.py and tests/test_second_method.py. The
+       three-state part is pending as jiage:check:three_state.
+   * - R7
+     - With continuity only at the reference point the shift jumps at
+       6.5 MV/cm by 11 % at 105 C and by a factor of 2 at 25 C.
+     - medium
+     - The two mechanisms are summed with one prefactor, and the range ends at
+       7 MV/cm.
+     - tests/test_aging.py::test_continuous_at_break, ::test_shift_by_hand on
+       both sides of the break at 25 C and 105 C, ::test_out_of_range.
+   * - R8
+     - A device that is never stressed gets a field averaged over no vectors,
+       which is NaN.
+     - medium
+     - D = 0 gives a shift of exactly 0 with no field computed.
+     - tests/test_aging.py::test_unstressed_device and ::test_dc_device,
+       tests/test_reference.py::test_unstressed_and_out_of_range.
+   * - R9
+     - A C-only extraction misses the kit's slow tables by 15.7 %.
+     - high
+     - sky130 cells are extracted with resistance as well.
+     - Signoff's reference check on both sky130 fresh corners, and the C-only
+       figures in doc/datasheet.rst.
+   * - S1
+     - An aged table and its fresh twin refined apart get different grids, so
+       the library shows a shift of -3.5 ps where +1.5 ps is true.
+     - high
+     - The aged corner and its fresh twin are characterised as one group that
+       shares one grid, the union of the points either needs. The aging-shift
+       check also looks in the first and a middle slew interval.
+     - tests/test_characterise.py::test_twins_share_grid, and the aging-shift
+       check's refusal of differing axes (tests/test_aging_shift.py).
+   * - S2
+     - A disable arc has no end event, since a released Z keeps its level, so
+       a pull resistor sets the delay.
+     - high
+     - The disable delay runs from the enable's 50 % crossing to the driver's
+       output current falling to 10 % of its value before the edge, with Z held
+       at its level by an ideal source. The product deck and the hand-set deck
+       use this one definition.
+     - Not built yet, pending row jiage:check:three_state.

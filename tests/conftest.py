@@ -1,0 +1,31 @@
+# ----------------------------------------------------------------------
+#  conftest.py   shared fixtures
+# ----------------------------------------------------------------------
+
+import pytest
+
+
+class PlainKit:
+    """A kit stand-in with no device models, for decks of resistors and sources."""
+
+    data = {"version": "plain"}
+
+    def spiceinit(self):
+        return ""
+
+    def environment(self):
+        return {"OMP_NUM_THREADS": "1"}
+
+
+@pytest.fixture
+def plain_kit():
+    return PlainKit()
+
+
+@pytest.fixture
+def build_folder(tmp_path, monkeypatch):
+    """Point every build path at a fresh folder."""
+    from jiage import cli, kit, spice
+    for module in (cli, kit, spice):
+        monkeypatch.setattr(module, "BUILD", tmp_path / "build")
+    return tmp_path / "build"

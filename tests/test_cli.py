@@ -1,0 +1,52 @@
+# ----------------------------------------------------------------------
+#  test_cli.py   a failed run writes no Liberty
+# ----------------------------------------------------------------------
+
+import pytest
+
+from jiage import characterise, cli, spice, stress
+from jiage.kit import load_kit
+
+
+@pytest.fixture
+def stale_liberty(build_folder):
+    kit = load_kit("sg13g2_stdcell")
+    paths = [kit.liberty_out(corner) for corner in kit.corners]
+    for path in paths:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("library (stale) { }\n")
+    return paths
+
+
+def failing(message):
+    def raise_error(*arguments, **keywords):
+        raise spice.SpiceError(message)
+    return raise_error
+
+
+def test_failed_run_leaves_no_liberty(stale_liberty, monkeypatch, capsys):
+    monkeypatch.setattr(stress, "stress", failing("deck sg13g2_inv_8 stress failed with exit code 1"))
+    assert cli.main(["run", "profiles/eol10y.toml", "--kit", "sg13g2_stdcell"]) == 1
+    assert "deck sg13g2_inv_8 stress failed" in capsys.readouterr().err
+    assert not any(path.exists() for path in stale_liberty)
+
+
+def test_failed_measure_leaves_no_liberty(stale_liberty, monkeypatch, capsys):
+    monkeypatch.setattr(stress, "stress", lambda *arguments: {})
+    monkeypatch.setattr(cli.netlist, "write_aged", lambda *arguments, **keywords: None)
+    monkeypatch.setattr(characterise, "characterise", failing("deck sg13g2_inv_8 A probe: measure dp0a failed"))
+    assert cli.main(["run", "profiles/eol10y.toml", "--kit", "sg13g2_stdcell"]) == 1
+    assert "measure dp0a failed" in capsys.readouterr().err
+    assert not any(path.exists() for path in stale_liberty)
+
+
+def test_unknown_kit(capsys):
+    assert cli.main(["run", "profiles/eol10y.toml", "--kit", "nokit"]) == 1
+    assert "no kit named nokit" in capsys.readouterr().err
+
+
+def test_garbled_profile(tmp_path, capsys):
+    profile = tmp_path / "broken.toml"
+    profile.write_text("years = = 3\n")
+    assert cli.main(["run", str(profile), "--kit", "sg13g2_stdcell"]) == 1
+    assert "broken.toml" in capsys.readouterr().err

@@ -1,0 +1,73 @@
+# ----------------------------------------------------------------------
+#  test_spice.py   ngspice runs, failures and the deck cache
+# ----------------------------------------------------------------------
+
+import math
+import shutil
+
+import pytest
+
+from jiage import spice
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+DIVIDER = """* divider
+.include {netlist}
+V1 in 0 1.0
+X1 in out half
+.control
+op
+let vout = v(out)
+print vout
+{extra}
+.endc
+.end
+"""
+
+
+def write_netlist(path, resistor):
+    path.write_text(f".subckt half a b\nR1 a b 1k\nR2 b 0 {resistor}\n.ends\n")
+
+
+def test_values_and_cache(build_folder, plain_kit, tmp_path):
+    netlist = tmp_path / "half.sp"
+    write_netlist(netlist, "1k")
+    deck = spice.Deck("divider", DIVIDER.format(netlist=netlist, extra=""), plain_kit, [netlist])
+    assert spice.run(deck)["vout"] == pytest.approx(0.5)
+    assert (deck.folder / "done").exists()
+    assert spice.run(deck)["vout"] == pytest.approx(0.5)
+
+
+def test_key_follows_included_netlist(build_folder, plain_kit, tmp_path):
+    netlist = tmp_path / "half.sp"
+    write_netlist(netlist, "1k")
+    deck = spice.Deck("divider", DIVIDER.format(netlist=netlist, extra=""), plain_kit, [netlist])
+    before = deck.key
+    write_netlist(netlist, "3k")
+    assert deck.key != before
+    assert spice.run(deck)["vout"] == pytest.approx(0.75)
+
+
+def test_failed_run_names_deck(build_folder, plain_kit, tmp_path):
+    netlist = tmp_path / "half.sp"
+    netlist.write_text(".subckt half a b\nR1 a b 1k\n.ends\n")
+    text = DIVIDER.format(netlist=netlist, extra="").replace("X1 in out half", "X1 in out missing_cell")
+    with pytest.raises(spice.SpiceError, match="deck broken divider"):
+        spice.run(spice.Deck("broken divider", text, plain_kit, [netlist]))
+
+
+def test_failed_measure_names_deck(build_folder, plain_kit, tmp_path):
+    netlist = tmp_path / "half.sp"
+    write_netlist(netlist, "1k")
+    extra = "tran 1n 10n\nmeas tran never when v(out)=2.0"
+    deck = spice.Deck("measure divider", DIVIDER.format(netlist=netlist, extra=extra), plain_kit, [netlist])
+    with pytest.raises(spice.SpiceError, match="deck measure divider: measure never failed"):
+        spice.run(deck)
+    assert math.isnan(spice.run(deck, may_fail=True)["never"])
+
+
+def test_missing_include(build_folder, plain_kit, tmp_path):
+    deck = spice.Deck("lost", DIVIDER.format(netlist=tmp_path / "none.sp", extra=""), plain_kit,
+                      [tmp_path / "none.sp"])
+    with pytest.raises(spice.SpiceError, match="does not exist"):
+        spice.run(deck)
