@@ -175,7 +175,13 @@ def run(profile_path, kit_names=None, corner_kinds=("fresh", "aged"), cell_names
             liberty.write(kit, corner, sorted(measured, key=lambda entry: cells.index(entry["cell"])),
                           kit.liberty_out(corner), note)
             print(f"wrote {kit.liberty_out(corner)}")
-    print(f"jiage run took {time.time() - started:.0f} s on {spice.jobs()} workers")
+    elapsed = time.time() - started
+    budget = BUILD / "budget" / "run.json"
+    budget.parent.mkdir(parents=True, exist_ok=True)
+    budget.write_text(json.dumps({"wall_s": elapsed, "workers": spice.jobs(), "decks": spice.LEDGER,
+                                  "grids": {f"{group.cell} {group.members[-1].corner.name}":
+                                            [len(group.slews), len(group.loads)] for group in groups}}, indent=1))
+    print(f"jiage run took {elapsed:.0f} s on {spice.jobs()} workers")
 
 
 def main(argv=None):

@@ -6,6 +6,7 @@ import hashlib
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 from pathlib import Path
@@ -16,6 +17,8 @@ import joblib
 from jiage.kit import BUILD
 
 DECKS = Path(__file__).resolve().parent / "decks"
+
+LEDGER = []
 
 _environment = jinja2.Environment(loader=jinja2.FileSystemLoader(DECKS), undefined=jinja2.StrictUndefined,
                                   keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
@@ -79,15 +82,25 @@ def run(deck, may_fail=False):
     (folder / "deck.sp").write_text(deck.text)
     (folder / ".spiceinit").write_text(deck.kit.spiceinit() + "set num_threads=1\n")
     environment = {**os.environ, **deck.kit.environment(), "SPICE_USERINIT_DIR": str(folder.resolve())}
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
                               env=environment)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_s = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    (folder / "cpu_s").write_text(f"{cpu_s:.3f}\n")
     text = log.read_text()
     if done.returncode != 0:
         raise SpiceError(f"deck {deck.name} failed with exit code {done.returncode}; see {log}")
     values = parse(text, deck, may_fail)
     (folder / "done").write_text("")
     return values
+
+
+def cpu_s(deck):
+    """CPU time of the run that filled the deck's cache folder, or 0 where it predates the record."""
+    record = deck.folder / "cpu_s"
+    return float(record.read_text()) if record.exists() else 0.0
 
 
 def parse(text, deck, may_fail=False):
@@ -110,10 +123,16 @@ def run_all(decks, may_fail=False):
     """Every deck on its own worker, one ngspice thread each."""
     if not decks:
         return []
+    cached = [(deck.folder / "done").exists() for deck in decks]
     if len(decks) == 1 or jobs() == 1:
-        return [run(deck, may_fail) for deck in decks]
-    return joblib.Parallel(n_jobs=min(jobs(), len(decks)), backend="loky")(
-        joblib.delayed(run)(deck, may_fail) for deck in decks)
+        results = [run(deck, may_fail) for deck in decks]
+    else:
+        results = joblib.Parallel(n_jobs=min(jobs(), len(decks)), backend="loky")(
+            joblib.delayed(run)(deck, may_fail) for deck in decks)
+    for deck, was_cached in zip(decks, cached):
+        LEDGER.append({"deck": deck.name, "cpu_s": cpu_s(deck), "cached": was_cached,
+                       "transients": deck.text.count("\ntran "), "operating_points": deck.text.count("\nop\n")})
+    return results
 
 
 def engineering(value):

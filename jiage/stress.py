@@ -58,7 +58,7 @@ def stress(kit, cell, view, netlist, profile):
                         devices=[{"name": device.name, "gate": reference(device.gate),
                                   "drain": reference(device.drain), "source": reference(device.source)}
                                  for device in devices])
-    values = spice.run(spice.Deck(f"{cell} stress", text, kit, [netlist]))
+    values = spice.run_all([spice.Deck(f"{cell} stress", text, kit, [netlist])])[0]
 
     # Stressed while the gate is low against the higher of drain and source
     found = {}
