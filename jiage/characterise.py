@@ -18,7 +18,7 @@ SETTLE_EXTENSION = 4.0
 MIDPOINT_TOLERANCE = 0.02
 MIDPOINT_FLOOR_S = 1e-12
 SHIFT_TOLERANCE = 0.10
-SHIFT_FLOOR_S = 0.25e-12
+SHIFT_FLOOR_S = 0.5e-12
 REFINE_ROUNDS = 3
 POINTS_PER_DECK = 32
 SETTLED_SHARE = 0.02
@@ -100,7 +100,7 @@ def delay_deck(kit, corner, cell, netlist, pin, arcs, points, settles, label):
         fields = point_fields(kit, corner, arc.edges, point, f"p{index}", settle)
         fields["state"] = {side: corner.supply_v * level for side, level in arc.state.items()}
         rendered.append(fields)
-    text = spice.render("delay.sp.j2", cell=cell, pin=pin, models=kit.model_lines(corner), netlist=netlist.resolve(),
+    text = spice.render("delay.sp.j2", cell=cell, pin=pin, models=kit.model_lines(corner), netlist=netlist.name,
                         temperature=corner.temperature_c, options="", supply=corner.supply_v, sides=sides,
                         ports=ports(kit, subcircuit), outputs=outputs, points=rendered, half=corner.supply_v / 2)
     return spice.Deck(f"{cell} {pin} {corner.name} {label}", text, kit, [netlist]), rendered
@@ -135,10 +135,25 @@ def midpoints(axis):
 
 
 def interpolation_misses(table, slews, loads, tolerance, floor_s):
-    """Axis values whose midpoint reads more than the tolerance off linear interpolation of its neighbours.
-    The table maps (slew, load) to {quantity: value} and holds the grid and the midpoints along each axis."""
+    """Axis values whose midpoint reads more than the tolerance off linear interpolation of its neighbours, and
+    both axis values of a cell whose centre reads off bilinear interpolation of its corners. The table maps
+    (slew, load) to {quantity: value} and holds the grid, the midpoints along each axis and the centres."""
     add_slews, add_loads = set(), set()
     for (slew, load), truth in table.items():
+        if slew not in slews and load not in loads:
+            row, column = int(np.searchsorted(slews, slew)), int(np.searchsorted(loads, load))
+            if row in (0, len(slews)) or column in (0, len(loads)):
+                continue
+            corners = [table.get((slews[row - offset], loads[column - other]))
+                       for offset in (0, 1) for other in (0, 1)]
+            if None in corners:
+                continue
+            for quantity, measured in truth.items():
+                estimate = sum(corner[quantity] for corner in corners) / 4
+                if abs(estimate - measured) > max(tolerance * abs(measured), floor_s):
+                    add_slews.add(slew)
+                    add_loads.add(load)
+            continue
         if slew not in slews:
             index = int(np.searchsorted(slews, slew))
             if index in (0, len(slews)):
@@ -176,6 +191,7 @@ class Group:
     rounds: int = 0
     refined: bool = False
     decks_run: int = 0
+    checked: set = dataclasses.field(default_factory=set)
 
     def pins(self):
         return sorted({arc.pin for arc in self.arcs}, key=self.view.inputs.index)
@@ -259,9 +275,18 @@ def keys(group, slews, loads):
     return found
 
 
+def intervals(axis):
+    return list(zip(axis[:-1], axis[1:]))
+
+
 def candidates(group):
-    return ([(slew, load) for slew in midpoints(group.slews) for load in group.loads]
-            + [(slew, load) for slew in group.slews for load in midpoints(group.loads)])
+    """Midpoints of the intervals not checked yet, along every line of the other axis, and the centres of the
+    grid cells that such an interval bounds, where bilinear interpolation errs most."""
+    slews = [((low + high) / 2, (low, high) not in group.checked) for low, high in intervals(group.slews)]
+    loads = [((low + high) / 2, (low, high) not in group.checked) for low, high in intervals(group.loads)]
+    return ([(slew, load) for slew, new in slews if new for load in group.loads]
+            + [(slew, load) for load, new in loads if new for slew in group.slews]
+            + [(slew, load) for slew, new_slew in slews for load, new_load in loads if new_slew or new_load])
 
 
 def flat(result):
@@ -327,6 +352,7 @@ def characterise(groups):
             if group.refined:
                 continue
             add_slews, add_loads = refine(group)
+            group.checked |= set(intervals(group.slews)) | set(intervals(group.loads))
             group.rounds += 1
             if (add_slews or add_loads) and group.rounds <= REFINE_ROUNDS:
                 group.slews = sorted(set(group.slews) | set(add_slews))
@@ -348,7 +374,7 @@ def leakage(kit, corner, cell, view, netlist):
     vectors = [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
     cases = [{"name": index, "levels": {pin: corner.supply_v * bit for pin, bit in vector.items()}}
              for index, vector in enumerate(vectors)]
-    text = spice.render("leakage.sp.j2", cell=cell, models=kit.model_lines(corner), netlist=netlist.resolve(),
+    text = spice.render("leakage.sp.j2", cell=cell, models=kit.model_lines(corner), netlist=netlist.name,
                         temperature=corner.temperature_c, supply=corner.supply_v, inputs=inputs,
                         ports=ports(kit, subcircuit), vectors=cases)
     return spice.Deck(f"{cell} leakage {corner.name}", text, kit, [netlist]), vectors

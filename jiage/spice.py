@@ -45,7 +45,8 @@ def jobs():
 # Deck
 
 class Deck:
-    """One ngspice run: the deck text, the files it includes, and the kit it loads."""
+    """One ngspice run: the deck text, the files it includes, and the kit it loads. Included files are copied
+    beside the deck and named by file name alone, so a copy of the project finds the same cache entries."""
 
     def __init__(self, name, text, kit, includes=()):
         self.name = name
@@ -80,6 +81,8 @@ def run(deck, may_fail=False):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / "deck.sp").write_text(deck.text)
+    for path in deck.includes:
+        shutil.copyfile(path, folder / path.name)
     (folder / ".spiceinit").write_text(deck.kit.spiceinit() + "set num_threads=1\n")
     environment = {**os.environ, **deck.kit.environment(), "SPICE_USERINIT_DIR": str(folder.resolve())}
     before = resource.getrusage(resource.RUSAGE_CHILDREN)

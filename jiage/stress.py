@@ -52,7 +52,8 @@ def stress(kit, cell, view, netlist, profile):
     probability = {pin: profile.probability(cell, pin) for pin in inputs}
     cases = [{"name": index, "levels": {pin: supply_v * bit for pin, bit in vector.items()}, "bits": vector}
              for index, vector in enumerate(vectors(inputs))]
-    text = spice.render("stress.sp.j2", cell=cell, models=kit.model_lines(kit.corners[0]), netlist=netlist.resolve(),
+    typical = next(corner for corner in kit.corners if corner.typical)
+    text = spice.render("stress.sp.j2", cell=cell, models=kit.model_lines(typical), netlist=netlist.name,
                         temperature=profile.temperature_c, supply=supply_v, inputs=inputs, buses=[], ports=supplies,
                         vectors=cases,
                         devices=[{"name": device.name, "gate": reference(device.gate),

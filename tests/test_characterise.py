@@ -38,7 +38,7 @@ def group_with(tables):
 def bump_at(slew_value, share):
     def function(slew, load):
         value = linear(slew, load)
-        return value * (1 + share) if slew == slew_value else value
+        return value * (1 + share) if slew == slew_value and load in LOADS else value
     return function
 
 
@@ -76,3 +76,15 @@ def test_shift_refined_where_tables_pass():
 def test_settle_estimate_is_linear_in_load():
     estimate = characterise.Estimate((1e-15, 10e-12, 10e-12), (11e-15, 110e-12, 210e-12))
     assert estimate.settle_s(6e-15) == pytest.approx(2 * 60e-12 + 4 * 110e-12 + 20e-12)
+
+
+def test_centre_checked_off_both_axes():
+    """A cell whose edges interpolate well but whose centre does not gets split in both axes."""
+    slew_mid, load_mid = (SLEWS[1] + SLEWS[2]) / 2, (LOADS[0] + LOADS[1]) / 2
+
+    def dip(slew, load):
+        value = linear(slew, load)
+        return value * 0.9 if (slew, load) == (slew_mid, load_mid) else value
+
+    slews, loads = characterise.refine(group_with([dip]))
+    assert (slews, loads) == ([slew_mid], [load_mid])

@@ -8,7 +8,7 @@ load $cell
 select top cell
 
 # Capacitance and resistance
-extract path .
+extract path [pwd]
 extract do resistance
 extract all
 ext2sim labels on

@@ -8,7 +8,9 @@ load $cell
 select top cell
 
 # Capacitance
-extract path .
+# Give the output folder as an absolute path, because with "extract path ."
+# Magic 8.3 writes the .ext into the kit's layout folder.
+extract path [pwd]
 extract all
 
 # Netlist with every capacitor kept

@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------
 
 import argparse
+import dataclasses
+import json
 import re
 import sys
 from dataclasses import dataclass
@@ -12,6 +14,7 @@ import jinja2
 import numpy as np
 from liberty.parser import parse_liberty
 
+from jiage import kit as kit_module
 from jiage import spice
 from jiage.kit import KitError, all_kits, load_kit
 
@@ -586,6 +589,11 @@ def run(kit_names, cells):
         rows.extend(corner_rows)
 
     failed = [row for row in rows if not row.passed]
+    record = kit_module.BUILD / "verify" / "aging_shift.json"
+    record.parent.mkdir(parents=True, exist_ok=True)
+    record.write_text(json.dumps({"rows": [{**dataclasses.asdict(row), "passed": row.passed, "floor_only": row.floor_only}
+                                           for row in rows],
+                                  "not_checked": broken}, indent=1))
     if rows:
         row = worst(rows)
         print(f"worst {row.kit} {row.corner} {row.cell} {row.arc} {row.table} at {row.slew_s * 1e9:.5f} ns "

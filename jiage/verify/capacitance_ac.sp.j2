@@ -16,9 +16,6 @@ V{{ side }} {{ side }} 0 0
 {% endfor %}
 V{{ pin }} {{ pin }} 0 dc 0 ac {{ amplitude }}
 Xdut {{ ports | join(" ") }} {{ cell }}
-{% for output in outputs %}
-Cload_{{ output }} {{ output }} 0 {{ load }}
-{% endfor %}
 
 .control
 {% for state in states %}

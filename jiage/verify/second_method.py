@@ -11,7 +11,7 @@ from pathlib import Path
 
 import jinja2
 import numpy as np
-from liberty.parser import parse_liberty
+from liberty.parser import LibertyParserError, parse_liberty
 
 from jiage import spice
 from jiage.kit import KitError, all_kits, load_kit
@@ -20,6 +20,8 @@ CAPACITANCE_BOUND = 0.05
 LEAKAGE_BOUND     = 0.05
 ENERGY_BOUND      = 0.10
 
+# The Miller term peaks within about 60 mV of the switching threshold, so
+# the swing is sampled every 5 to 7.5 mV and checked on every other level.
 AC_FREQUENCY_HZ   = 1e6
 AC_AMPLITUDE_V    = 1.0
 AC_LEVELS         = 241
@@ -57,8 +59,8 @@ class ProductPoint:
     capacitance_states: tuple
     rise_capacitance_f: float
     fall_capacitance_f: float
-    leakage_state:      dict
     leakage_w:          float
+    leakage_state:      dict
     output:             str
     energy_state:       dict
     slew_s:             float
@@ -91,53 +93,32 @@ def parse_when(text, inputs, where):
 def read_library(path):
     path = Path(path)
     try:
-        text = path.read_text()
+        text = path.read_text(errors="replace")
     except OSError as error:
         raise SecondMethodError(f"cannot read {path} ({error.strerror})") from None
     try:
         return parse_liberty(text)
-    except Exception as error:
+    except LibertyParserError as error:
         raise SecondMethodError(f"{path} is not readable Liberty ({str(error).splitlines()[0][:120]})") from None
 
 
-def product_point(path, cell):
-    """The figures checked for one cell, in SI units."""
-    library = read_library(path)
-    where = f"{path} {cell}"
-
-    # Units
+def library_units(library, path):
+    """Seconds, farads, watts and joules per Liberty unit."""
     try:
         count, prefix = library["capacitive_load_unit"]
-        capacitance_unit = float(count) * SCALE[str(prefix).lower()[:-1]]
+        capacitance = float(count) * SCALE[str(prefix).lower()[:-1]]
     except (KeyError, TypeError, ValueError):
         raise SecondMethodError(f"{path}: cannot read capacitive_load_unit") from None
     for key in ("time_unit", "voltage_unit", "leakage_power_unit"):
         if library.get(key) is None:
             raise SecondMethodError(f"{path} has no {key}")
-    time_unit = unit_scale(library["time_unit"], "s", path)
-    voltage_unit = unit_scale(library["voltage_unit"], "v", path)
-    leakage_unit = unit_scale(library["leakage_power_unit"], "w", path)
-    energy_unit = capacitance_unit * voltage_unit ** 2
+    voltage = unit_scale(library["voltage_unit"], "v", path)
+    return {"time": unit_scale(library["time_unit"], "s", path), "capacitance": capacitance,
+            "leakage": unit_scale(library["leakage_power_unit"], "w", path), "energy": capacitance * voltage ** 2}
 
-    # Pins
-    groups = library.get_groups("cell", cell)
-    if len(groups) != 1:
-        raise SecondMethodError(f"{path} has {len(groups)} cells named {cell}")
-    group = groups[0]
-    pins = {text_of(pin.args[0]): pin for pin in group.get_groups("pin")}
-    inputs = tuple(name for name, pin in pins.items() if text_of(pin.get("direction")) == "input")
-    outputs = tuple(name for name, pin in pins.items() if text_of(pin.get("direction")) == "output")
-    if not inputs or not outputs:
-        raise SecondMethodError(f"{where} has no input or no output pin")
-    pin = inputs[0]
-    sides = set(inputs) - {pin}
 
-    # Capacitance and its side states
-    try:
-        rise_f = float(pins[pin]["rise_capacitance"]) * capacitance_unit
-        fall_f = float(pins[pin]["fall_capacitance"]) * capacitance_unit
-    except (KeyError, TypeError, ValueError):
-        raise SecondMethodError(f"{where} pin {pin} has no rise_capacitance or fall_capacitance") from None
+def capacitance_states(pins, outputs, pin, sides, where):
+    """Side states of every arc from the pin, the states its capacitance is the largest over."""
     states = []
     for output in outputs:
         for timing in pins[output].get_groups("timing"):
@@ -145,50 +126,86 @@ def product_point(path, cell):
                 state = parse_when(timing["when"], sides, where)
                 if state not in states:
                     states.append(state)
-    if not states:
-        states = [{}]
+    states = states or [{}]
     if any(set(state) != sides for state in states):
         raise SecondMethodError(f"{where}: the arcs from {pin} do not set every side input")
+    return tuple(states)
 
-    # Leakage, the largest state
-    leakages = []
+
+def largest_leakage(group, inputs, units, where):
+    found = []
     for entry in group.get_groups("leakage_power"):
         if entry.get("when") is None or entry.get("value") is None:
             raise SecondMethodError(f"{where} has a leakage_power group without when or value")
-        leakages.append((float(entry["value"]) * leakage_unit, parse_when(entry["when"], inputs, where)))
-    if not leakages:
+        found.append((float(entry["value"]) * units["leakage"], parse_when(entry["when"], inputs, where)))
+    if not found:
         raise SecondMethodError(f"{where} has no leakage_power")
-    leakage_w, leakage_state = max(leakages, key=lambda item: item[0])
-    if set(leakage_state) != set(inputs):
+    leakage_w, state = max(found, key=lambda item: item[0])
+    if set(state) != set(inputs):
         raise SecondMethodError(f"{where}: a leakage state does not set every input")
+    return leakage_w, state
 
-    # Energy at the middle of the grid
+
+def power_table(power, name, where):
+    found = power.get_groups(name)
+    if len(found) != 1:
+        raise SecondMethodError(f"{where} has no single {name} table")
+    try:
+        return [np.array(found[0].get_array(key), dtype=float).ravel() for key in ("index_1", "index_2", "values")]
+    except (ValueError, TypeError):
+        raise SecondMethodError(f"{where} has an unreadable {name} table") from None
+
+
+def middle_energy(pins, outputs, pin, sides, units, where):
+    """Output, side state, slew, load and rise_power plus fall_power at the middle of the grid."""
     arcs = [(output, power) for output in outputs for power in pins[output].get_groups("internal_power")
             if text_of(power.get("related_pin")) == pin]
     if not arcs:
         raise SecondMethodError(f"{where} has no internal_power from {pin}")
     output, power = next((arc for arc in arcs if arc[1].get("when") is not None), arcs[0])
-    energy_state = parse_when(power["when"], sides, where) if power.get("when") is not None else {}
-    if set(energy_state) != sides:
+    state = parse_when(power["when"], sides, where) if power.get("when") is not None else {}
+    if set(state) != sides:
         raise SecondMethodError(f"{where}: the internal_power from {pin} does not set every side input")
-    tables = {}
-    for name in ("rise_power", "fall_power"):
-        found = power.get_groups(name)
-        if len(found) != 1:
-            raise SecondMethodError(f"{where} {pin} to {output} has no single {name} table")
-        try:
-            tables[name] = [np.array(found[0].get_array(key), dtype=float) for key in ("index_1", "index_2", "values")]
-        except Exception:
-            raise SecondMethodError(f"{where} {pin} to {output} has an unreadable {name} table") from None
-    index_1, index_2, rise = tables["rise_power"]
-    fall = tables["fall_power"][2]
-    if rise.shape != (index_1.size, index_2.size) or fall.shape != rise.shape:
-        raise SecondMethodError(f"{where} {pin} to {output}: power tables do not match their indices")
-    row, column = index_1.size // 2, index_2.size // 2
 
-    return ProductPoint(pin, inputs, outputs, tuple(states), rise_f, fall_f, leakage_state, leakage_w, output,
-                        energy_state, float(index_1.flat[row]) * time_unit, float(index_2.flat[column]) * capacitance_unit,
-                        float(rise[row, column] + fall[row, column]) * energy_unit)
+    where = f"{where} {pin} to {output}"
+    index_1, index_2, rise = power_table(power, "rise_power", where)
+    fall_1, fall_2, fall = power_table(power, "fall_power", where)
+    if not (np.array_equal(index_1, fall_1) and np.array_equal(index_2, fall_2)):
+        raise SecondMethodError(f"{where}: rise_power and fall_power have different indices")
+    if rise.size != index_1.size * index_2.size or fall.size != rise.size:
+        raise SecondMethodError(f"{where}: the power tables do not match their indices")
+    row, column = index_1.size // 2, index_2.size // 2
+    energy = rise.reshape(index_1.size, index_2.size) + fall.reshape(index_1.size, index_2.size)
+    return (output, state, float(index_1[row]) * units["time"], float(index_2[column]) * units["capacitance"],
+            float(energy[row, column]) * units["energy"])
+
+
+def product_point(path, cell):
+    """The figures checked for one cell, in SI units."""
+    library = read_library(path)
+    where = f"{path} {cell}"
+    units = library_units(library, path)
+
+    groups = library.get_groups("cell", cell)
+    if len(groups) != 1:
+        raise SecondMethodError(f"{path} has {len(groups)} cells named {cell}")
+    pins = {text_of(pin.args[0]): pin for pin in groups[0].get_groups("pin")}
+    inputs = tuple(name for name, pin in pins.items() if text_of(pin.get("direction")) == "input")
+    outputs = tuple(name for name, pin in pins.items() if text_of(pin.get("direction")) == "output")
+    if not inputs or not outputs:
+        raise SecondMethodError(f"{where} has no input or no output pin")
+    pin = inputs[0]
+    sides = set(inputs) - {pin}
+
+    try:
+        rise_f = float(pins[pin]["rise_capacitance"]) * units["capacitance"]
+        fall_f = float(pins[pin]["fall_capacitance"]) * units["capacitance"]
+    except (KeyError, TypeError, ValueError):
+        raise SecondMethodError(f"{where} pin {pin} has no rise_capacitance or fall_capacitance") from None
+
+    return ProductPoint(pin, inputs, outputs, capacitance_states(pins, outputs, pin, sides, where), rise_f, fall_f,
+                        *largest_leakage(groups[0], inputs, units, where),
+                        *middle_energy(pins, outputs, pin, sides, units, where))
 
 
 # Second method
@@ -241,7 +258,7 @@ def capacitance_deck(kit, corner, cell, netlist, point):
               for s, state in enumerate(point.capacitance_states)]
     text = _decks.get_template("capacitance_ac.sp.j2").render(
         **deck_fields(kit, corner, cell, netlist), pin=point.pin, sides=sorted(set(point.inputs) - {point.pin}),
-        outputs=point.outputs, load=number(point.load_f), amplitude=number(AC_AMPLITUDE_V),
+        amplitude=number(AC_AMPLITUDE_V),
         frequency=number(AC_FREQUENCY_HZ), states=states, levels=levels)
     return spice.Deck(f"{cell} {point.pin} {corner.name} second method capacitance", text, kit, [netlist])
 
@@ -402,9 +419,9 @@ def line(*fields):
 
 
 def row_text(row):
-    return line(row.kit, row.corner, row.cell, f"{row.figure} ({row.unit})", f"{row.product * row.scale:.5g}",
-                f"{row.second * row.scale:.5g}", f"{row.error:.2%}", f"{row.bound:.0%}") + \
-        ("" if row.passed else "  FAIL")
+    text = line(row.kit, row.corner, row.cell, f"{row.figure} ({row.unit})", f"{row.product * row.scale:.5g}",
+                f"{row.second * row.scale:.5g}", f"{row.error:.2%}", f"{row.bound:.0%}")
+    return text if row.passed else text + "  FAIL"
 
 
 def jobs(kit_names, cells, corners):

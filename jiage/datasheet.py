@@ -1,0 +1,193 @@
+# ----------------------------------------------------------------------
+#  datasheet.py   doc/datasheet.rst from the build's records
+# ----------------------------------------------------------------------
+
+import argparse
+import json
+import statistics
+import subprocess
+import sys
+from pathlib import Path
+
+from jiage import aging
+from jiage.kit import BUILD, all_kits
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+def read(path):
+    path = Path(path)
+    if not path.exists():
+        raise DatasheetError(f"{path} is missing, so its part of the datasheet cannot be written")
+    return json.loads(path.read_text())
+
+
+def table(header, rows):
+    """A reStructuredText list table."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {value}" for value in row[1:]]
+    return lines + [""]
+
+
+def section(number, title):
+    text = f"{number} {title}"
+    return [text, "-" * len(text), ""]
+
+
+# Parts
+
+def corners_part():
+    rows = []
+    for kit in all_kits():
+        for corner in kit.corners:
+            kind = f"aged by {corner.profile} from {corner.fresh}" if corner.aged else "fresh"
+            rows.append([kit.name, corner.name, corner.section, f"{corner.supply_v:.2f}", f"{corner.temperature_c:g}",
+                         kind, str(kit.liberty_out(corner).name)])
+    return (section(2, "Corners")
+            + ["Every corner below is written into build/lib/ by one run. Each aged corner sits at the kit's slow "
+               "corner and is written with its fresh twin on one shared grid.", ""]
+            + table(["kit", "corner", "models", "supply (V)", "temperature (C)", "kind", "Liberty file"], rows))
+
+
+def cells_part():
+    rows = []
+    for kit in all_kits():
+        for cell in kit.built:
+            for corner in kit.corners:
+                measured = read(kit.tables_out(corner, cell))
+                arcs = ", ".join(sorted({f"{arc['pin']} to {arc['output']} {arc['sense']}"
+                                         + (f" when {arc['state']}" if arc["state"] else "")
+                                         for arc in measured["arcs"]}))
+                rows.append([cell, corner.name, arcs, f"{len(measured['slews_s'])} x {len(measured['loads_f'])}",
+                             str(measured["rounds"])])
+    return (section(3, "Cells and arcs")
+            + ["The built cells are listed below with their arcs and the grid that refinement settled on at each "
+               "corner. Every arc carries cell_rise, cell_fall, rise_transition and fall_transition, and "
+               "internal_power with rise_power and fall_power. Each input pin has rise and fall capacitance, and "
+               "each input state a leakage_power.", ""]
+            + table(["cell", "corner", "arcs", "grid (slews x loads)", "refinement rounds"], rows))
+
+
+def shifts_part(parameters):
+    rows = []
+    for kit in all_kits():
+        for corner in kit.corners:
+            if not corner.aged:
+                continue
+            for cell in kit.built:
+                shifts = read(BUILD / "shift" / corner.name / f"{cell}.json")
+                values = sorted({round(entry["dvth_v"] * 1e3, 3) for entry in shifts.values()})
+                entry = next(iter(shifts.values()))
+                rows.append([cell, corner.name, str(len(shifts)), f"{entry['probability']:.2f}",
+                             f"{float(entry['field_mv_cm']):.2f}", f"{entry['dc_v'] * 1e3:.2f}",
+                             f"{entry['duty']:.3f}", ", ".join(f"{value:.2f}" for value in values)])
+    half = aging.duty_factor(0.5, parameters["duty"]["class"])
+    return (section(4, "Threshold shifts")
+            + ["The shift of every PMOS at the aged corners is listed below, from the stress operating points and "
+               "the model of jiage/parameters/nbti.toml. Both inverters hold their input low half of the time.", ""]
+            + table(["cell", "corner", "PMOS", "stress probability", "oxide field (MV/cm)", "DC shift (mV)",
+                     "duty factor", "shift (mV)"], rows)
+            + [f"The duty factor at a stress probability of 0.5 is {half:.3f}, so an AC shift is half the DC one. "
+               "On the Circuit-Level Reliability Degradation Due to AC NBTI Stress reports a logic-threshold shift "
+               "3 times lower under 0.5 duty than under DC (III-A), against the factor of 2 used here.", ""])
+
+
+def worst_arc(report):
+    worst = None
+    for item in report["checks"]["arcs"]["items"]:
+        if "table_ps" not in item:
+            continue
+        simulated = statistics.mean(item["ngspice_ps"])
+        error = abs(item["table_ps"] - simulated) / simulated * 100
+        if worst is None or error > worst[0]:
+            worst = (error, item["name"], item["table_ps"], simulated)
+    if worst is None:
+        raise DatasheetError("signoff's report holds no compared arc")
+    return worst
+
+
+def accuracy_part():
+    rows = []
+    for name in ("sky130hd_nbti", "sg13g2_nbti"):
+        report = read(BUILD / "signoff" / name / "report.json")
+        figures = report["figures"]
+        error, item, table_ps, simulated = worst_arc(report)
+        for figure, value in sorted(figures.items()):
+            if figure.startswith("kit_median_error_"):
+                corner = figure[len("kit_median_error_"):].rsplit("_", 2)[0]
+                rows.append([name, corner, f"{value:.2f}", "10" if "extracted" in figure else "25", ""])
+        rows.append([name, "worst arc", f"{error:.2f}", "5 or 2 ps",
+                     f"{item}, table {table_ps:.2f} ps against ngspice {simulated:.2f} ps"])
+    study = read(BUILD / "studies" / "extraction.json")
+    study_rows = [[entry["cell"], entry["corner"], entry["extraction"], f"{entry['median_pct']:.2f}",
+                   entry["simulation"]] for entry in study["results"]]
+    return (section(5, "Accuracy against the kits")
+            + ["Signoff compares every fresh corner with the kit's shipped tables (median error of all delay and "
+               "slew entries) and every corner with fresh ngspice runs on and between grid points. Its figures "
+               "are listed below, from build/signoff/NAME/report.json.", ""]
+            + table(["configuration", "corner", "error (%)", "bound (%)", "worst item"], rows)
+            + ["The same median was measured on sky130_fd_sc_hd__clkinv_8 with a C-only and an RC extraction, on "
+               "the kit's own 7 x 7 grid, by jiage/studies/extraction.py. A C-only netlist cannot meet the 10 % "
+               "bound at the slow corner, which is why every sky130 cell is extracted with resistance.", ""]
+            + table(["cell", "corner", "extraction", "median error (%)", "simulation"], study_rows))
+
+
+def aging_part():
+    record = read(BUILD / "verify" / "aging_shift.json")
+    rows = []
+    for row in record["rows"]:
+        shift = row["direct_aged_s"] - row["direct_fresh_s"]
+        library = row["library_aged_s"] - row["library_fresh_s"]
+        rows.append([row["cell"], row["table"], f"{row['slew_s'] * 1e9:.4f}", f"{row['load_f'] * 1e12:.4f}",
+                     f"{row['direct_fresh_s'] * 1e12:.1f}", f"{shift * 1e12:.2f}",
+                     f"{shift / row['direct_fresh_s'] * 100:.2f}", f"{library * 1e12:.2f}"])
+    return (section(6, "Aging shift")
+            + ["The shift of every arc at the aged corners is listed below at the aging-shift check's fixed "
+               "off-grid points, from direct ngspice runs of the fresh and the reference aged netlist and from "
+               "the two Liberty tables interpolated there (jiage/verify/aging_shift.py).", ""]
+            + table(["cell", "table", "slew (ns)", "load (pF)", "fresh (ps)", "shift (ps)", "shift (%)",
+                     "library shift (ps)"], rows))
+
+
+def write(out, label):
+    parameters = aging.load_parameters()
+    lines = [".. ----------------------------------------------------------------------",
+             "..  datasheet.rst   written corners, cells, arcs and their errors",
+             ".. ----------------------------------------------------------------------",
+             "",
+             ".. Generated by jiage/datasheet.py from the build's records; do not edit.",
+             "",
+             "Jiage aged corners",
+             "==================",
+             ""]
+    lines += section(1, "Design")
+    lines += ["Jiage writes an end-of-life corner next to each kit's slow corner. The NBTI threshold shift of each "
+              "PMOS, from the mission profile eol10y (10 years at 105 C and the nominal supply), is placed as a DC "
+              "source in series with its gate, and the cell is measured again in ngspice. The fresh corners at the "
+              "kits' typical and slow conditions are written by the same run.", "",
+              f"Every figure below was made by the run `{label}`.", ""]
+    lines += corners_part() + cells_part() + shifts_part(parameters) + accuracy_part() + aging_part()
+    Path(out).write_text("\n".join(lines))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m jiage.datasheet")
+    parser.add_argument("--out", default="doc/datasheet.rst")
+    parser.add_argument("--label", default="make library, make check and both signoff runs")
+    arguments = parser.parse_args(argv)
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    try:
+        write(arguments.out, f"{arguments.label} at commit {commit}")
+    except DatasheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {arguments.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

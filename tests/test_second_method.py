@@ -1,0 +1,97 @@
+# ----------------------------------------------------------------------
+#  test_second_method.py   second-method bounds, worst row and inputs
+# ----------------------------------------------------------------------
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+import jiage.kit
+from jiage.verify import second_method
+from jiage.verify.second_method import SecondFigures, product_point, swing_average
+
+CASES  = Path(__file__).resolve().parent / "cases" / "second_method"
+LIB    = "sg13g2_stdcell_typ_1p20V_25C.lib"
+CELL   = "sg13g2_inv_8"
+CHOSEN = ["--kit", "sg13g2_stdcell", "--cells", CELL, "--corners", "typ_1p20V_25C"]
+
+PRODUCT = product_point(CASES / LIB, CELL)
+
+
+@pytest.fixture
+def build(tmp_path, monkeypatch):
+    monkeypatch.setattr(jiage.kit, "BUILD", tmp_path / "build")
+    (tmp_path / "build" / "lib").mkdir(parents=True)
+    return tmp_path / "build" / "lib"
+
+
+def mock_second(monkeypatch, capacitance=0.0, leakage=0.0, energy=0.0):
+    """Second-method figures off the product's by the given relative errors."""
+    figures = SecondFigures(PRODUCT.fall_capacitance_f / (1 + capacitance),
+                            PRODUCT.leakage_w / (1 + leakage),
+                            PRODUCT.energy_j / (1 + energy))
+    monkeypatch.setattr(second_method, "simulate", lambda kit, corner, cell, point: figures)
+
+
+def run(capsys):
+    code = second_method.main(CHOSEN)
+    return code, capsys.readouterr().out.strip().splitlines()
+
+
+# Bounds
+
+@pytest.mark.parametrize("figure, error, passed", [
+    ("capacitance", 0.051, False), ("capacitance", 0.049, True),
+    ("leakage",     0.051, False), ("leakage",     0.049, True),
+    ("energy",      0.102, False), ("energy",      0.098, True),
+])
+def test_bound(build, monkeypatch, capsys, figure, error, passed):
+    shutil.copyfile(CASES / LIB, build / LIB)
+    mock_second(monkeypatch, **{figure: error})
+    code, lines = run(capsys)
+    assert code == (0 if passed else 1)
+    assert lines[-1] == ("SECOND METHOD PASS" if passed else "SECOND METHOD FAIL")
+
+
+# Worst row
+
+@pytest.mark.parametrize("leakage, energy, expected", [
+    (0.040, 0.095, "rise+fall_power"),
+    (0.045, 0.060, "leakage_power"),
+])
+def test_worst_row(build, monkeypatch, capsys, leakage, energy, expected):
+    shutil.copyfile(CASES / LIB, build / LIB)
+    mock_second(monkeypatch, leakage=leakage, energy=energy)
+    code, lines = run(capsys)
+    assert code == 0
+    assert lines[-2].startswith(f"worst typ_1p20V_25C {CELL} {expected}")
+
+
+# Inputs
+
+def test_missing_liberty(build, monkeypatch, capsys):
+    mock_second(monkeypatch)
+    code, lines = run(capsys)
+    assert code == 1
+    assert "cannot check" in lines[1] and lines[-1] == "SECOND METHOD FAIL"
+
+
+def test_garbled_liberty(build, monkeypatch, capsys):
+    shutil.copyfile(CASES / "garbled.lib", build / LIB)
+    mock_second(monkeypatch)
+    code, lines = run(capsys)
+    assert code == 1
+    assert "not readable Liberty" in lines[1] and lines[-1] == "SECOND METHOD FAIL"
+
+
+def test_unknown_kit(capsys):
+    assert second_method.main(["--kit", "nokit"]) == 1
+    assert capsys.readouterr().out.strip().endswith("SECOND METHOD FAIL")
+
+
+# Swing average
+
+def test_swing_average_by_hand():
+    # 0.6 * (1 + 3) / 2 + 0.6 * (3 + 2) / 2 = 2.7 fF V over 1.2 V
+    assert swing_average([0.0, 0.6, 1.2], [1e-15, 3e-15, 2e-15]) == pytest.approx(2.25e-15, rel=1e-12)
