@@ -59,15 +59,29 @@ def groups_for(kit, cells, corners):
             if corner.name in twins:
                 continue
             members = [corner]
-            if corner.aged:
+            if corner.aged and corner.fresh in [other.name for other in corners]:
                 members = [kit.corner(corner.fresh), corner]
-            header = kit.corner(members[0].name)
+            header = kit.corner(members[0].name if not corner.aged else corner.fresh)
             view = kit.cell_view(cell, header)
-            found.append(characterise.Group(
+            group = characterise.Group(
                 kit, cell, view,
                 [characterise.Member(member, kit.characterised_netlist(member, cell)) for member in members],
-                logic.arcs(view), [value * 1e-9 for value in view.index_1], [value * 1e-12 for value in view.index_2]))
+                logic.arcs(view), [value * 1e-9 for value in view.index_1], [value * 1e-12 for value in view.index_2])
+            if len(members) == 1 and corner.aged:
+                twin_grid(group, kit, kit.corner(corner.fresh), cell)
+            found.append(group)
     return found
+
+
+def twin_grid(group, kit, twin, cell):
+    """An aged corner built alone is measured on the grid that its fresh twin was written with."""
+    record = kit.tables_out(twin, cell)
+    if not record.exists():
+        raise KitError(f"{group.members[0].corner.name} alone needs its fresh twin {twin.name} built first "
+                       f"({record} is missing)")
+    measured = json.loads(record.read_text())
+    group.slews, group.loads = measured["slews_s"], measured["loads_f"]
+    group.refined = True
 
 
 def leakage_of(leakage, state):

@@ -50,3 +50,16 @@ def test_garbled_profile(tmp_path, capsys):
     profile.write_text("years = = 3\n")
     assert cli.main(["run", str(profile), "--kit", "sg13g2_stdcell"]) == 1
     assert "broken.toml" in capsys.readouterr().err
+
+
+def test_aged_alone_takes_twin_grid(build_folder):
+    kit = load_kit("sg13g2_stdcell")
+    aged, twin = kit.corner("slow_1p08V_125C_eol10y"), kit.corner("slow_1p08V_125C")
+    with pytest.raises(cli.KitError, match="needs its fresh twin slow_1p08V_125C built first"):
+        cli.groups_for(kit, ["sg13g2_inv_8"], [aged])
+    record = kit.tables_out(twin, "sg13g2_inv_8")
+    record.parent.mkdir(parents=True)
+    record.write_text('{"slews_s": [1e-11, 2e-11, 4e-11], "loads_f": [1e-15, 3e-15]}')
+    group, = cli.groups_for(kit, ["sg13g2_inv_8"], [aged])
+    assert [member.corner.name for member in group.members] == [aged.name]
+    assert (group.slews, group.loads, group.refined) == ([1e-11, 2e-11, 4e-11], [1e-15, 3e-15], True)

@@ -9,10 +9,6 @@
 .include {{ netlist }}
 .temp {{ temperature }}
 
-* Tight reltol, because the internal energy left after C V^2 is taken off
-* is only a few percent of the supply energy at mid-grid loads.
-.option reltol=1e-4
-
 * Supply and inputs
 Vdd vdd 0 {{ supply }}
 {% for side, level in sides.items() %}

@@ -37,6 +37,7 @@ ENERGY_START_S    = 100e-12
 ENERGY_HOLD_S     = 5e-9
 ENERGY_STEP_S     = 2e-12
 STEPS_PER_RAMP    = 100
+RETRY_STEP_SHARE  = 0.5
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
 
@@ -313,15 +314,16 @@ def energy_plan(slew_s):
     return ramp, start, fall, end
 
 
-def energy_deck(kit, corner, cell, netlist, point):
+def energy_deck(kit, corner, cell, netlist, point, step_share=1.0):
     supply = corner.supply_v
     ramp, start, fall, end = energy_plan(point.slew_s)
+    step = step_share * min(ENERGY_STEP_S, ramp / STEPS_PER_RAMP)
     pwl = [0, 0, start, 0, start + ramp, supply, fall, supply, fall + ramp, 0]
     text = _decks.get_template("energy_window.sp.j2").render(
         **deck_fields(kit, corner, cell, netlist), pin=point.pin, output=point.output, outputs=point.outputs,
         sides={side: number(supply * bit) for side, bit in point.energy_state.items()},
         load=number(point.load_f), pwl=[number(value) for value in pwl],
-        step=number(min(ENERGY_STEP_S, ramp / STEPS_PER_RAMP)), start=number(start), fall=number(fall),
+        step=number(step), start=number(start), fall=number(fall),
         end=number(end), stop=number(end * 1.002))
     return spice.Deck(f"{cell} {point.pin} {corner.name} second method energy", text, kit, [netlist])
 
@@ -341,16 +343,30 @@ def read_energy(values, corner, point, deck):
     return -supply * values["charge"] - leakage_j - point.load_f * supply ** 2
 
 
+def run_energy(kit, corner, cell, netlist, point):
+    """The energy deck, run once more at a smaller step if ngspice stops.
+
+    PSP at the slow IHP corner can stop with a too-small time step where the
+    falling ramp begins, depending only on where the steps land.
+    """
+    deck = energy_deck(kit, corner, cell, netlist, point)
+    try:
+        return deck, spice.run(deck)
+    except spice.SpiceError:
+        deck = energy_deck(kit, corner, cell, netlist, point, RETRY_STEP_SHARE)
+        return deck, spice.run(deck)
+
+
 def simulate(kit, corner, cell, point):
     netlist = kit.characterised_netlist(corner, cell)
     if not netlist.exists():
         raise SecondMethodError(f"no characterised netlist {netlist}")
-    decks = [capacitance_deck(kit, corner, cell, netlist, point), leakage_deck(kit, corner, cell, netlist, point),
-             energy_deck(kit, corner, cell, netlist, point)]
-    capacitance, leakage, energy = spice.run_all(decks)
+    decks = [capacitance_deck(kit, corner, cell, netlist, point), leakage_deck(kit, corner, cell, netlist, point)]
+    capacitance, leakage = spice.run_all(decks)
+    energy_run, energy = run_energy(kit, corner, cell, netlist, point)
     return SecondFigures(read_capacitance(capacitance, corner, point, decks[0]),
                          read_leakage(leakage, corner, decks[1]),
-                         read_energy(energy, corner, point, decks[2]))
+                         read_energy(energy, corner, point, energy_run))
 
 
 # Comparison
