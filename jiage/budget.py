@@ -109,7 +109,8 @@ def write(path, run, found, rows, signoff, label):
         lines.append(f"| {name} | {slews} | {loads} |")
     lines += [
         "",
-        "Signoff's checks took the wall times below, each from its report.json.",
+        "Signoff's checks took the wall times below, each from its report.json. The planted faults each rebuild "
+        "the aged corner alone in a copy of the project, on the fresh twin's grid.",
         "",
         "| signoff run | wall time (s) |",
         "|---|---|",
@@ -154,7 +155,10 @@ def main(argv=None):
     signoff = {}
     for report in sorted((BUILD / "signoff").glob("*/report.json")):
         checks = json.loads(report.read_text())["checks"]
-        signoff[report.parent.name] = sum(check.get("seconds", 0) or 0 for check in checks.values())
+        faults = (checks.get("faults") or {}).get("seconds") or 0
+        signoff[f"{report.parent.name}, planted faults"] = faults
+        signoff[f"{report.parent.name}, other checks"] = sum(check.get("seconds", 0) or 0
+                                                             for check in checks.values()) - faults
     try:
         found = summary(run, loads)
     except BudgetError as error:

@@ -19,7 +19,7 @@ MIDPOINT_TOLERANCE = 0.02
 MIDPOINT_FLOOR_S = 1e-12
 SHIFT_TOLERANCE = 0.10
 SHIFT_FLOOR_S = 0.5e-12
-REFINE_ROUNDS = 3
+REFINE_ROUNDS = 6
 POINTS_PER_DECK = 32
 SETTLED_SHARE = 0.02
 
@@ -135,43 +135,25 @@ def midpoints(axis):
 
 
 def interpolation_misses(table, slews, loads, tolerance, floor_s):
-    """Axis values whose midpoint reads more than the tolerance off linear interpolation of its neighbours, and
-    both axis values of a cell whose centre reads off bilinear interpolation of its corners. The table maps
-    (slew, load) to {quantity: value} and holds the grid, the midpoints along each axis and the centres."""
+    """Axis values whose check point reads more than the tolerance off linear interpolation of its neighbours
+    on the same line. The table maps (slew, load) to {quantity: value} and holds the grid and the check points."""
     add_slews, add_loads = set(), set()
     for (slew, load), truth in table.items():
-        if slew not in slews and load not in loads:
-            row, column = int(np.searchsorted(slews, slew)), int(np.searchsorted(loads, load))
-            if row in (0, len(slews)) or column in (0, len(loads)):
-                continue
-            corners = [table.get((slews[row - offset], loads[column - other]))
-                       for offset in (0, 1) for other in (0, 1)]
-            if None in corners:
-                continue
-            for quantity, measured in truth.items():
-                estimate = sum(corner[quantity] for corner in corners) / 4
-                if abs(estimate - measured) > max(tolerance * abs(measured), floor_s):
-                    add_slews.add(slew)
-                    add_loads.add(load)
-            continue
-        if slew not in slews:
-            index = int(np.searchsorted(slews, slew))
-            if index in (0, len(slews)):
-                continue
-            neighbours = [table.get((slews[index - 1], load)), table.get((slews[index], load))]
-            axis, value = add_slews, slew
-        elif load not in loads:
-            index = int(np.searchsorted(loads, load))
-            if index in (0, len(loads)):
-                continue
-            neighbours = [table.get((slew, loads[index - 1])), table.get((slew, loads[index]))]
-            axis, value = add_loads, load
+        if slew not in slews and load in loads:
+            axis, value, grid, line = add_slews, slew, slews, lambda x: (x, load)
+        elif load not in loads and slew in slews:
+            axis, value, grid, line = add_loads, load, loads, lambda x: (slew, x)
         else:
             continue
-        if None in neighbours:
+        index = int(np.searchsorted(grid, value))
+        if index in (0, len(grid)):
             continue
+        low, high = table.get(line(grid[index - 1])), table.get(line(grid[index]))
+        if low is None or high is None:
+            continue
+        share = (value - grid[index - 1]) / (grid[index] - grid[index - 1])
         for quantity, measured in truth.items():
-            estimate = (neighbours[0][quantity] + neighbours[1][quantity]) / 2
+            estimate = low[quantity] + share * (high[quantity] - low[quantity])
             if abs(estimate - measured) > max(tolerance * abs(measured), floor_s):
                 axis.add(value)
     return add_slews, add_loads
@@ -279,14 +261,25 @@ def intervals(axis):
     return list(zip(axis[:-1], axis[1:]))
 
 
+def checkpoints(low, high):
+    """Where an interval is checked: its middle, and in an interval wider than a factor of 4 its geometric
+    middle too, because the kits' geometric grids leave the curvature of the first interval near its low end."""
+    points = [(low + high) / 2]
+    if low > 0 and high / low > 4:
+        points.append((low * high) ** 0.5)
+    return points
+
+
 def candidates(group):
-    """Midpoints of the intervals not checked yet, along every line of the other axis, and the centres of the
-    grid cells that such an interval bounds, where bilinear interpolation errs most."""
-    slews = [((low + high) / 2, (low, high) not in group.checked) for low, high in intervals(group.slews)]
-    loads = [((low + high) / 2, (low, high) not in group.checked) for low, high in intervals(group.loads)]
-    return ([(slew, load) for slew, new in slews if new for load in group.loads]
-            + [(slew, load) for load, new in loads if new for slew in group.slews]
-            + [(slew, load) for slew, new_slew in slews for load, new_load in loads if new_slew or new_load])
+    """Check points of the intervals not checked yet, along every line of the other axis."""
+    found = []
+    for low, high in intervals(group.slews):
+        if (low, high) not in group.checked:
+            found += [(slew, load) for slew in checkpoints(low, high) for load in group.loads]
+    for low, high in intervals(group.loads):
+        if (low, high) not in group.checked:
+            found += [(slew, load) for load in checkpoints(low, high) for slew in group.slews]
+    return found
 
 
 def flat(result):

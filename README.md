@@ -11,7 +11,15 @@ make library
 make test
 ```
 
-`make library` runs `jiage run profiles/eol10y.toml` and then writes the reference aged netlists that verification simulates. `make check` runs the project's own checks on the written corners (device shift, aging shift, capacitance, leakage and energy against a second method).
+`make library` runs `jiage run profiles/eol10y.toml` and then writes the reference aged netlists that verification simulates. `make test` installs pytest with the package and runs the tests under tests/. `make check` runs the project's own checks on the written corners. They compare each PMOS's series source with the reference writer's, the aging shift of each arc with direct ngspice runs, and pin capacitance, leakage and internal energy with a second method. CI runs all three, then signoff on both kits, from .ci/run.
+
+The datasheet and the budget report are written from a finished build and committed.
+
+```
+python3 -m jiage.studies.extraction
+python3 -m jiage.budget
+python3 -m jiage.datasheet
+```
 
 ## 2 Requirements
 
