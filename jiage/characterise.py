@@ -8,7 +8,7 @@ import math
 
 import numpy as np
 
-from jiage import logic, spice
+from jiage import spice
 from jiage.netlist import read_subcircuit
 
 SLEW_SHARE = 0.6
@@ -46,10 +46,6 @@ def ports(kit, subcircuit):
     return [supplies.get(port, port) for port in subcircuit.ports]
 
 
-def threshold(kit, corner, share):
-    return corner.supply_v * share
-
-
 def edge_plan(slew_s, settle_s):
     """Input rises at t1 and falls at t2, each ramp lasting slew / 0.6 from rail to rail."""
     ramp = slew_s / SLEW_SHARE
@@ -71,7 +67,7 @@ class Estimate:
         return 2 * delay + 4 * transition + 20e-12
 
 
-def point_fields(kit, corner, arc_edges, point, name, settle_s):
+def point_fields(corner, arc_edges, point, name, settle_s):
     ramp, start, second, stop = edge_plan(point.slew, settle_s)
     supply = corner.supply_v
     step = stop / STEPS_PER_WINDOW
@@ -87,7 +83,7 @@ def point_fields(kit, corner, arc_edges, point, name, settle_s):
     return {"name": name, "slew": spice.engineering(point.slew), "load": spice.engineering(point.load),
             "output": point.output, "other_load": spice.engineering(point.load), "edges": edges,
             "pwl": [spice.engineering(value) for value in pwl], "step": spice.engineering(step),
-            "stop": spice.engineering(stop * 1.002), "window": (start, second, stop), "state": {}}
+            "stop": spice.engineering(stop * 1.002), "state": {}}
 
 
 def delay_deck(kit, corner, cell, netlist, pin, arcs, points, settles, label):
@@ -97,11 +93,11 @@ def delay_deck(kit, corner, cell, netlist, pin, arcs, points, settles, label):
     rendered = []
     for index, (point, settle) in enumerate(zip(points, settles)):
         arc = arcs[point.state]
-        fields = point_fields(kit, corner, arc.edges, point, f"p{index}", settle)
+        fields = point_fields(corner, arc.edges, point, f"p{index}", settle)
         fields["state"] = {side: corner.supply_v * level for side, level in arc.state.items()}
         rendered.append(fields)
     text = spice.render("delay.sp.j2", cell=cell, pin=pin, models=kit.model_lines(corner), netlist=netlist.name,
-                        temperature=corner.temperature_c, options="", supply=corner.supply_v, sides=sides,
+                        temperature=corner.temperature_c, supply=corner.supply_v, sides=sides,
                         ports=ports(kit, subcircuit), outputs=outputs, points=rendered, half=corner.supply_v / 2)
     return spice.Deck(f"{cell} {pin} {corner.name} {label}", text, kit, [netlist]), rendered
 
@@ -116,7 +112,8 @@ def read_point(values, fields, supply, load):
         tag = name + edge["tag"]
         delay, transition, charge, final = (values.get(prefix + tag.lower(), math.nan) for prefix in "dsqv")
         target = supply if edge["output"] == "rise" else 0.0
-        if not all(map(math.isfinite, (delay, transition, charge, final))) or abs(final - target) > SETTLED_SHARE * supply:
+        settled = abs(final - target) <= SETTLED_SHARE * supply
+        if not all(map(math.isfinite, (delay, transition, charge, final))) or not settled:
             return None
         begin, end = float(edge["start"]), float(edge["end"])
         energy = -supply * charge
@@ -129,10 +126,6 @@ def read_point(values, fields, supply, load):
 
 
 # Grid refinement
-
-def midpoints(axis):
-    return [(low + high) / 2 for low, high in zip(axis[:-1], axis[1:])]
-
 
 def interpolation_misses(table, slews, loads, tolerance, floor_s):
     """Axis values whose check point reads more than the tolerance off linear interpolation of its neighbours

@@ -7,7 +7,6 @@ import dataclasses
 import json
 import sys
 import time
-from pathlib import Path
 
 from jiage import aging, characterise, liberty, logic, netlist, spice, stress
 from jiage.kit import BUILD, KitError, all_kits, load_kit

@@ -136,10 +136,6 @@ class Kit:
             extra["PDK"] = "ihp-sg13g2"
         return extra
 
-    def version_files(self):
-        """The files whose text keys the cache, apart from the model files."""
-        return []
-
     # Shipped views
 
     def shipped_liberty(self, corner):

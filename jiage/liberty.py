@@ -76,8 +76,8 @@ def table(name, template, index_1, index_2, values, factor):
             "index_2": ", ".join(number(value) for value in index_2), "rows": rows(values, factor)}
 
 
-def sdf_condition(when):
-    return when.replace("!", "~").replace("&", "&&").replace("~", "!").replace("&&&&", "&&") if when else None
+def sdf_condition(state):
+    return " && ".join(f"{name} == 1'b{level}" for name, level in state.items()) or None
 
 
 def condition(state):
@@ -99,14 +99,15 @@ def cell_context(kit, measured, units):
             group = [arc for arc in measured["arcs"] if arc["pin"] == pin and arc["output"] == output["name"]]
             if not group:
                 continue
-            entries = [(arc["sense"], condition(arc["state"]), arc["tables"]) for arc in group]
+            entries = [(arc["sense"], arc["state"], arc["tables"]) for arc in group]
             if len(group) > 1 or group[0]["state"]:
                 senses = {arc["sense"] for arc in group}
                 worst = {name: np.max([arc["tables"][name] for arc in group], axis=0).tolist()
                          for name in TABLES + POWER_TABLES}
-                entries.append((senses.pop() if len(senses) == 1 else "non_unate", None, worst))
-            for sense, when, tables in entries:
-                timing.append({"related_pin": pin, "sense": sense, "when": when, "sdf_cond": sdf_condition(when),
+                entries.append((senses.pop() if len(senses) == 1 else "non_unate", {}, worst))
+            for sense, state, tables in entries:
+                when = condition(state) or None
+                timing.append({"related_pin": pin, "sense": sense, "when": when, "sdf_cond": sdf_condition(state),
                                "tables": [table(name, template, slews, loads, tables[name], time_scale)
                                           for name in TABLES]})
                 power.append({"related_pin": pin, "when": when,

@@ -61,3 +61,8 @@ def test_written_file_parses(tmp_path):
 def test_unknown_unit():
     with pytest.raises(liberty.LibertyError, match="not handled"):
         liberty.scale({"time_unit": "1fortnight"}, "time_unit")
+
+
+def test_sdf_condition_follows_state():
+    assert liberty.sdf_condition({"A1": 1, "B1": 0}) == "A1 == 1'b1 && B1 == 1'b0"
+    assert liberty.sdf_condition({}) is None

@@ -8,7 +8,6 @@
 {% endfor %}
 .include {{ netlist }}
 .temp {{ temperature }}
-.option {{ options }}
 
 * Supplies and inputs
 Vdd vdd 0 {{ supply }}
