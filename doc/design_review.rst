@@ -42,9 +42,11 @@ covers it. A finding whose part is not built yet stands on signoff/pending.
      - The budget counted 21 timing groups where about 40 tables per corner are
        needed, on grids that need added points.
      - high
-     - One deck per pin and corner chunk, windows fitted to each point,
-       measured costs kept in reports/budget.md.
-     - reports/budget.md.
+     - One deck per pin, corner and chunk of points, windows fitted to each
+       point, and an aged corner built alone on its twin's grid. Measured
+       costs are kept in reports/budget.md, whose 2-core estimate for all
+       nine cells is over 60 minutes, so a performance step comes next.
+     - reports/budget.md and the pending row jiage:budget:two_core.
    * - R4
      - A disabled three-state output floats at 1.3 to 1.5 V in the stress deck,
        so the data pull-up counts as stressed.
@@ -95,8 +97,9 @@ covers it. A finding whose part is not built yet stands on signoff/pending.
      - The aged corner and its fresh twin are characterised as one group that
        shares one grid, the union of the points either needs. The aging-shift
        check also looks in the first and a middle slew interval.
-     - tests/test_characterise.py::test_twins_share_grid, and the aging-shift
-       check's refusal of differing axes (tests/test_aging_shift.py).
+     - tests/test_characterise.py::test_twins_share_grid and
+       ::test_shift_refined_where_tables_pass, and the aging-shift check's
+       refusal of differing axes (tests/test_aging_shift.py).
    * - S2
      - A disable arc has no end event, since a released Z keeps its level, so
        a pull resistor sets the delay.
