@@ -41,11 +41,6 @@ class Point:
 
 # Deck text
 
-def ports(kit, subcircuit):
-    supplies = {name: ("vdd" if level else "0") for name, level in kit.supplies.items()}
-    return [supplies.get(port, port) for port in subcircuit.ports]
-
-
 def edge_plan(slew_s, settle_s):
     """Input rises at t1 and falls at t2, each ramp lasting slew / 0.6 from rail to rail."""
     ramp = slew_s / SLEW_SHARE
@@ -98,7 +93,8 @@ def delay_deck(kit, corner, cell, netlist, pin, arcs, points, settles, label):
         rendered.append(fields)
     text = spice.render("delay.sp.j2", cell=cell, pin=pin, models=kit.model_lines(corner), netlist=netlist.name,
                         temperature=corner.temperature_c, supply=corner.supply_v, sides=sides,
-                        ports=ports(kit, subcircuit), outputs=outputs, points=rendered, half=corner.supply_v / 2)
+                        ports=kit.deck_nodes(subcircuit.ports), outputs=outputs, points=rendered,
+                        half=corner.supply_v / 2)
     return spice.Deck(f"{cell} {pin} {corner.name} {label}", text, kit, [netlist]), rendered
 
 
@@ -240,14 +236,15 @@ def take_grid(group, tag, values, deck):
     return unsettled
 
 
-def keys(group, slews, loads):
-    found = []
-    for member_index in range(len(group.members)):
-        for pin in group.pins():
-            for state_index, arc in enumerate(group.arcs_of(pin)):
-                for slew, load in itertools.product(slews, loads):
-                    found.append((member_index, pin, state_index, arc.output, slew, load))
-    return found
+def prefixes(group):
+    """(member, pin, state, output) of every table of the group."""
+    return [(member_index, pin, state_index, arc.output) for member_index in range(len(group.members))
+            for pin in group.pins() for state_index, arc in enumerate(group.arcs_of(pin))]
+
+
+def keys(group, points):
+    points = list(points)
+    return [(*prefix, slew, load) for prefix in prefixes(group) for slew, load in points]
 
 
 def intervals(axis):
@@ -315,10 +312,9 @@ def characterise(groups):
     while active:
         batch = []
         for group in active:
-            wanted = keys(group, group.slews, group.loads)
+            wanted = keys(group, itertools.product(group.slews, group.loads))
             if not group.refined:
-                wanted += [(*key[:4], slew, load) for key in keys(group, group.slews[:1], group.loads[:1])
-                           for slew, load in candidates(group)]
+                wanted += keys(group, candidates(group))
             wanted = sorted({key for key in wanted if key not in group.results})
             batch += [(group, deck) for deck in grid_decks(group, wanted, f"round {group.rounds}")]
         retry = []
@@ -347,8 +343,37 @@ def characterise(groups):
                 group.refined = True
             still.append(group)
         active = [group for group in still if not group.refined or
-                  any(key not in group.results for key in keys(group, group.slews, group.loads))]
+                  any(key not in group.results for key in keys(group, itertools.product(group.slews, group.loads)))]
     return groups
+
+
+# Capacitance and energy
+
+def pin_capacitance(group, member_index):
+    """Charge over swing on the ramp at the smallest slew and load, rise and fall, the larger over side states."""
+    supply = group.members[member_index].corner.supply_v
+    found = {}
+    for pin in group.pins():
+        rise, fall = [], []
+        for state_index, arc in enumerate(group.arcs_of(pin)):
+            result = group.results[(member_index, pin, state_index, arc.output, group.slews[0], group.loads[0])]
+            rise.append(abs(result[arc.edges[0]]["input_charge_c"]) / supply)
+            fall.append(abs(result[arc.edges[1]]["input_charge_c"]) / supply)
+        found[pin] = [max(rise), max(fall)]
+    return found
+
+
+def leakage_of(leakage, state):
+    for entry in leakage:
+        if entry["state"] == state:
+            return entry["power_w"]
+    raise KeyError(f"no leakage state {state}")
+
+
+def internal_energy_j(result, arc, pin, leakage):
+    """Supply energy of one edge less the mean leakage of the states before and after it."""
+    low, high = leakage_of(leakage, {**arc.state, pin: 0}), leakage_of(leakage, {**arc.state, pin: 1})
+    return result["supply_energy_j"] - (low + high) / 2 * result["window_s"]
 
 
 # Leakage
@@ -362,7 +387,7 @@ def leakage(kit, corner, cell, view, netlist):
              for index, vector in enumerate(vectors)]
     text = spice.render("leakage.sp.j2", cell=cell, models=kit.model_lines(corner), netlist=netlist.name,
                         temperature=corner.temperature_c, supply=corner.supply_v, inputs=inputs,
-                        ports=ports(kit, subcircuit), vectors=cases)
+                        ports=kit.deck_nodes(subcircuit.ports), vectors=cases)
     return spice.Deck(f"{cell} leakage {corner.name}", text, kit, [netlist]), vectors
 
 

@@ -60,7 +60,7 @@ def groups_for(kit, cells, corners):
             members = [corner]
             if corner.aged and corner.fresh in [other.name for other in corners]:
                 members = [kit.corner(corner.fresh), corner]
-            header = kit.corner(members[0].name if not corner.aged else corner.fresh)
+            header = kit.corner(corner.fresh) if corner.aged else corner
             view = kit.cell_view(cell, header)
             group = characterise.Group(
                 kit, cell, view,
@@ -83,19 +83,6 @@ def twin_grid(group, kit, twin, cell):
     group.refined = True
 
 
-def leakage_of(leakage, state):
-    for entry in leakage:
-        if entry["state"] == state:
-            return entry["power_w"]
-    raise KeyError(f"no leakage state {state}")
-
-
-def internal_energy_j(result, arc, pin, leakage):
-    """Supply energy of one edge less the mean leakage of the states before and after it."""
-    low, high = leakage_of(leakage, {**arc.state, pin: 0}), leakage_of(leakage, {**arc.state, pin: 1})
-    return result["supply_energy_j"] - (low + high) / 2 * result["window_s"]
-
-
 def measured_cell(group, member_index, capacitance, leakage):
     member = group.members[member_index]
     view = group.view
@@ -110,7 +97,7 @@ def measured_cell(group, member_index, capacitance, leakage):
                     for edge in ("rise", "fall"):
                         row[f"cell_{edge}"].append(result[edge]["delay_s"])
                         row[f"{edge}_transition"].append(result[edge]["transition_s"])
-                        row[f"{edge}_power"].append(internal_energy_j(result[edge], arc, pin, leakage))
+                        row[f"{edge}_power"].append(characterise.internal_energy_j(result[edge], arc, pin, leakage))
                 for name in tables:
                     tables[name].append(row[name])
             arcs.append({"pin": pin, "output": arc.output, "sense": arc.sense, "state": arc.state, "tables": tables})
@@ -121,20 +108,6 @@ def measured_cell(group, member_index, capacitance, leakage):
             "slews_s": group.slews, "loads_f": group.loads, "arcs": arcs,
             "template": f"delay_{group.cell}_{grid}", "power_template": f"energy_{group.cell}_{grid}",
             "capacitance_f": capacitance, "leakage": leakage, "rounds": group.rounds, "decks": group.decks_run}
-
-
-def pin_capacitance(group, member_index):
-    """Charge over swing on the ramp at the smallest slew and load, rise and fall, the larger over side states."""
-    supply = group.members[member_index].corner.supply_v
-    found = {}
-    for pin in group.pins():
-        rise, fall = [], []
-        for state_index, arc in enumerate(group.arcs_of(pin)):
-            result = group.results[(member_index, pin, state_index, arc.output, group.slews[0], group.loads[0])]
-            rise.append(abs(result[arc.edges[0]]["input_charge_c"]) / supply)
-            fall.append(abs(result[arc.edges[1]]["input_charge_c"]) / supply)
-        found[pin] = [max(rise), max(fall)]
-    return found
 
 
 def run(profile_path, kit_names=None, corner_kinds=("fresh", "aged"), cell_names=None):
@@ -179,7 +152,7 @@ def run(profile_path, kit_names=None, corner_kinds=("fresh", "aged"), cell_names
             for group in groups:
                 for index, member in enumerate(group.members):
                     if group.kit is kit and member.corner.name == corner.name:
-                        entry = measured_cell(group, index, pin_capacitance(group, index),
+                        entry = measured_cell(group, index, characterise.pin_capacitance(group, index),
                                               leakages[(group.cell, corner.name)])
                         liberty.save_tables(kit.tables_out(corner, group.cell), entry)
                         measured.append(entry)

@@ -177,7 +177,8 @@ def write(out, label):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jiage.datasheet")
     parser.add_argument("--out", default="doc/datasheet.rst")
-    parser.add_argument("--label", default="make library, make check, both signoff runs and python3 -m jiage.studies.extraction")
+    parser.add_argument("--label", default="make library, make check, both signoff runs and "
+                                           "python3 -m jiage.studies.extraction")
     arguments = parser.parse_args(argv)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     try:

@@ -107,6 +107,11 @@ class Kit:
             levels[self.data["pwell"]] = 0.0
         return levels
 
+    def deck_nodes(self, ports):
+        """The deck's node for each port of a cell: supply and well ports on vdd or 0, signals by name."""
+        nodes = {name: ("vdd" if level else "0") for name, level in self.supplies.items()}
+        return [nodes.get(port, port) for port in ports]
+
     def corner(self, name):
         for corner in self.corners:
             if corner.name == name:

@@ -53,7 +53,8 @@ def evaluate(function, values):
 
     def conjunction():
         value = exclusive()
-        while peek() in ("&", "*") or (peek() is not None and (peek() in ("(", "!") or re.match(r"[A-Za-z_01]", peek()))):
+        # Juxtaposed operands are ANDed, as Liberty writes "A B"
+        while peek() in ("&", "*") or (peek() is not None and re.match(r"[(!A-Za-z_01]", peek())):
             if peek() in ("&", "*"):
                 take()
             value &= exclusive()

@@ -18,12 +18,6 @@ class DeviceStress:
     vectors: list
 
 
-def port_nodes(kit, subcircuit, outputs):
-    """The deck's node for each port of the cell."""
-    supplies = {name: ("vdd" if level else "0") for name, level in kit.supplies.items()}
-    return [supplies.get(port, port) for port in subcircuit.ports]
-
-
 def vectors(inputs):
     for bits in itertools.product((0, 1), repeat=len(inputs)):
         yield dict(zip(inputs, bits))
@@ -41,7 +35,7 @@ def stress(kit, cell, view, netlist, profile):
     subcircuit = read_subcircuit(netlist, cell)
     devices = subcircuit.devices(kit.pmos)
     ports = set(subcircuit.ports)
-    supplies = port_nodes(kit, subcircuit, view.outputs)
+    supplies = kit.deck_nodes(subcircuit.ports)
     outer = dict(zip(subcircuit.ports, supplies))
 
     def reference(node):

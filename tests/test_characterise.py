@@ -96,3 +96,9 @@ def test_off_centre_check_point():
 def test_settle_estimate_is_linear_in_load():
     estimate = characterise.Estimate((1e-15, 10e-12, 10e-12), (11e-15, 110e-12, 210e-12))
     assert estimate.settle_s(6e-15) == pytest.approx(2 * 60e-12 + 4 * 110e-12 + 20e-12)
+
+
+def test_keys_cover_every_member_from_a_generator():
+    group = group_with([linear, linear])
+    found = characterise.keys(group, itertools.product(SLEWS[:2], LOADS[:1]))
+    assert [key[0] for key in found] == [0, 0, 1, 1]

@@ -339,6 +339,7 @@ def settle_s(arc, slew, load):
 # Direct runs
 
 def subcircuit_ports(path, cell):
+    """Read here rather than through jiage/netlist.py, which the planted faults patch."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -591,8 +592,8 @@ def run(kit_names, cells):
     failed = [row for row in rows if not row.passed]
     record = kit_module.BUILD / "verify" / "aging_shift.json"
     record.parent.mkdir(parents=True, exist_ok=True)
-    record.write_text(json.dumps({"rows": [{**dataclasses.asdict(row), "passed": row.passed, "floor_only": row.floor_only}
-                                           for row in rows],
+    rows_out = [{**dataclasses.asdict(row), "passed": row.passed, "floor_only": row.floor_only} for row in rows]
+    record.write_text(json.dumps({"rows": rows_out,
                                   "not_checked": broken}, indent=1))
     if rows:
         row = worst(rows)

@@ -15,6 +15,7 @@ from liberty.parser import LibertyParserError, parse_liberty
 
 from jiage import spice
 from jiage.kit import KitError, all_kits, load_kit
+from jiage.netlist import NetlistError, read_subcircuit
 
 CAPACITANCE_BOUND = 0.05
 LEAKAGE_BOUND     = 0.05
@@ -227,25 +228,13 @@ def swing_average(levels_v, capacitance_f):
     return float(np.trapezoid(capacitance_f, levels_v) / (levels_v[-1] - levels_v[0]))
 
 
-def subcircuit_ports(netlist, cell):
-    lines = []
-    for line in Path(netlist).read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    for line in lines:
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
-            return words[2:]
-    raise SecondMethodError(f"{netlist} has no subcircuit {cell}")
-
-
 def deck_fields(kit, corner, cell, netlist):
-    supplies = {name: ("vdd" if level else "0") for name, level in kit.supplies.items()}
+    try:
+        ports = read_subcircuit(netlist, cell).ports
+    except (OSError, NetlistError) as error:
+        raise SecondMethodError(str(error)) from None
     return {"cell": cell, "models": kit.model_lines(corner), "netlist": netlist.resolve(),
-            "temperature": corner.temperature_c, "supply": corner.supply_v,
-            "ports": [supplies.get(port, port) for port in subcircuit_ports(netlist, cell)]}
+            "temperature": corner.temperature_c, "supply": corner.supply_v, "ports": kit.deck_nodes(ports)}
 
 
 def number(value):
