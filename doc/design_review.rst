@@ -9,9 +9,11 @@ Design review
 ----------
 
 The plan was read by three reviewers before design work started, and a second
-reading of the plan raised two more cases (S1 and S2). Each finding is listed
-below with the case that fails, its severity, the fix and the test or run that
-covers it. A finding whose part is not built yet stands on signoff/pending.
+reading of the plan raised two more cases (S1 and S2). After the first build, a
+reading of the budget section raised B1 to B5. Each finding is listed below
+with the case that fails, its severity, the fix and the test or run that covers
+it. A finding whose part is not built yet, or whose figure is not met yet,
+stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -109,3 +111,57 @@ covers it. A finding whose part is not built yet stands on signoff/pending.
        at its level by an ideal source. The product deck and the hand-set deck
        use this one definition.
      - Not built yet, pending row jiage:check:three_state.
+   * - B1
+     - With only the model and step levers, the nine cells still need about
+       64 minutes of characterisation on 2 cores, because one grid carries
+       every pin's points and each interval is checked along a whole line.
+     - high
+     - Each pin and output edge has its own grid, so a point simulates one
+       input edge. Refinement checks each open grid cell at its centre, a
+       part of a cell that passed is not checked again, and a cell that
+       misses is split along the axis whose curvature explains the miss.
+       The bound is 5 % or 2 ps less twice the measured step error.
+     - tests/test_characterise.py (::test_centre_just_past_bound,
+       ::test_step_error_narrows_bound, ::test_split_along_the_curved_axis,
+       ::test_passed_cells_are_not_checked_again), signoff's arcs check on
+       every table, and reports/budget.md with the timed 2-core run and the
+       nine-cell estimate. The estimate is still over 60 minutes, so the
+       pending row jiage:budget:two_core stands.
+   * - B2
+     - The step limit of a 200th of the window misses the rule of a 20th of
+       the 5 % bound (0.52 % measured).
+     - high
+     - The step is chosen by a committed sweep on one twin deck per kit
+       (jiage/studies/step.py), over every other kit index value of both
+       axes and the middle point, against a 6400th of the window. The build
+       reads the result from jiage/parameters/step.toml.
+     - The sweep rows in jiage/parameters/step.toml and reports/budget.md,
+       tests/test_characterise.py::test_step_rule, signoff's arcs check.
+   * - B3
+     - Step noise of one table value (3.2 ps) is larger than the aging-shift
+       tolerance at a 615 ps point with a 9 ps shift.
+     - high
+     - The aged corner and its fresh twin of a point are simulated side by
+       side in one transient, so their time points match, and the step also
+       holds the aged-minus-fresh difference to a quarter of the aging-shift
+       tolerance. The shift criterion of refinement is 10 % or 0.25 ps.
+     - tests/test_characterise.py::test_twins_of_equal_netlists_read_equal
+       and ::test_twin_deck_text, the aging-shift check on every build with
+       its worst ratio printed per kit, and the three planted faults of each
+       kit.
+   * - B4
+     - Signoff loads the kit's full models in its own decks, and its time was
+       not measured on a multi-input cell.
+     - medium
+     - Signoff's time is measured on a scratch build that holds
+       sky130_fd_sc_hd__a2bb2o_1 and sg13g2_a21oi_1, and each planted fault
+       rebuilds only the cell it is shown on.
+     - reports/budget.md, section 5, and the fault entries of both
+       signoff configurations (--cells).
+   * - B5
+     - The levers were measured on one deck under other load, against other
+       baselines than the build's.
+     - medium
+     - Each lever is given before and after over a whole inverter build per
+       kit, with the build at de039b7 as the baseline.
+     - reports/budget.md, section 1.

@@ -1,171 +1,844 @@
 # ----------------------------------------------------------------------
-#  budget.py   measured CPU budget and the 2-core estimate
+#  budget.py   CPU budget report from the measured runs
 # ----------------------------------------------------------------------
 
 import argparse
+import dataclasses
 import json
+import math
+import re
+import statistics
 import subprocess
 import sys
-import time
+import tomllib
 from pathlib import Path
 
-from jiage import logic, spice
-from jiage.kit import BUILD, all_kits
+from jiage import logic, models, spice
+from jiage.kit import ROOT, KitError, all_kits
+from jiage.studies import step
 
-CI_LIMIT_S = 3600
-LOAD_DECK = """* {name} model loading alone
-{models}
-.temp 25
-Vdd vdd 0 1
-Rload vdd 0 1k
-.control
-op
-let loaded = 1
-print loaded
-.endc
-.end
-"""
+CORES         = 2
+CI_LIMIT_MIN  = 60
+CI_PLAN_MIN   = 55
+LOAD_RUNS     = 3
+FINE_STEPS    = 800
+BEFORE_COMMIT = "de039b7"
+
+CI_STEPS      = ("apt-get install", "make install", "make library", "make check", "make test")
+CI_TOTAL      = ".ci/run"
+SIGNOFF_STEP  = "signoff run "
+
+# Rows of architecture.md section 13.3, 2-core targets in minutes
+TARGETS = (
+    ("install",           3, "install (apt and pip)"),
+    ("extraction",        1, "Magic RC extraction, 5 sky130 cells"),
+    ("characterisation", 25, "delay, slew, capacitance, leakage and energy, 9 cells, 6 corners"),
+    ("checks",            3, "stress operating points and own checks"),
+    ("signoff",          15, "signoff run, both kits, with single-cell fault builds"),
+    ("studies",           6, "studies in CI (closed forms, current loss, noise margin, Monte Carlo on one inverter)"),
+    ("tests",             2, "tests"),
+)
+SHORT = {"extraction": "Magic RC extraction"}
+
+TOOK   = re.compile(r"^== took (\d+) s: (.+?)\s*$")
+FAILED = re.compile(r"^== FAILED: (.+?)\s*$")
 
 
 class BudgetError(RuntimeError):
     pass
 
 
-def model_load_s(kit):
-    """CPU time of an ngspice run that loads the kit's models and solves one resistor."""
-    corner = next(corner for corner in kit.corners if corner.typical)
-    text = LOAD_DECK.format(name=kit.name, models="\n".join(kit.model_lines(corner)))
-    deck = spice.Deck(f"{kit.name} model load {time.time():.0f}", text + f"* {time.time()}\n", kit)
-    spice.run(deck)
-    return spice.cpu_s(deck)
+@dataclasses.dataclass
+class DeckEntry:
+    name: str
+    kit: str
+    cell: str
+    stage: str
+    cpu_s: float
+    cached: bool
+    transients: int
+    instance_points: int
+    pin: str | None = None
+    corner: str | None = None
+
+    @property
+    def delay(self):
+        return self.transients > 0
 
 
-def sub_arcs(kit):
+@dataclasses.dataclass
+class GridEntry:
+    kit: str
+    cell: str
+    corner: str
+    pin: str
+    edge: str | None
+    slews: int
+    loads: int
+    tables: int
+    members: int
+    kept_points: int
+    check_points: int
+    rounds: int
+    fixed: bool | None
+
+
+@dataclasses.dataclass
+class Run:
+    path: Path
+    wall_s: float
+    workers: int
+    decks: list
+    grids: list
+
+    def decks_of(self, kit):
+        return [deck for deck in self.decks if deck.kit == kit]
+
+    def cpu_s(self, kit, stages=None):
+        return sum(deck.cpu_s for deck in self.decks_of(kit)
+                   if not deck.cached and (stages is None or stages(deck.stage)))
+
+    def cells_of(self, kit):
+        return list(dict.fromkeys(deck.cell for deck in self.decks_of(kit)))
+
+
+@dataclasses.dataclass
+class OldRun(Run):
+    shared_grids: dict = dataclasses.field(default_factory=dict)
+
+
+# Record fields
+
+def read_json(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise BudgetError(f"the {what} {path} is missing")
+    try:
+        return json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise BudgetError(f"the {what} {path} is not readable JSON ({error})") from None
+
+
+def read_toml(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise BudgetError(f"the {what} {path} is missing")
+    try:
+        return tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise BudgetError(f"the {what} {path} is not readable TOML ({error})") from None
+
+
+def field(entry, name, kind, where):
+    """One field of a record entry, checked for its type; counts and times must not be negative."""
+    if not isinstance(entry, dict):
+        raise BudgetError(f"{where} is not a table")
+    if name not in entry:
+        raise BudgetError(f"{where} has no {name}")
+    value = entry[name]
+    number = isinstance(value, (int, float)) and not isinstance(value, bool)
+    if kind is float:
+        good = number and math.isfinite(value) and value >= 0
+    elif kind is int:
+        good = number and value == int(value) and value >= 0
+        value = int(value) if good else value
+    else:
+        good = isinstance(value, kind)
+    if not good:
+        names = {float: "a time", int: "a count", bool: "true or false", str: "a name", list: "a list",
+                 dict: "a table"}
+        raise BudgetError(f"{where}: {name} is {value!r}, not {names[kind]}")
+    return value
+
+
+def kit_of(cell, kits, where):
+    for kit in kits:
+        if cell in kit.cells:
+            return kit.name
+    raise BudgetError(f"{where}: no kit in kits/*.toml holds the cell {cell!r}")
+
+
+def corner_of(name, kit_name, kits, where):
+    kit = next(kit for kit in kits if kit.name == kit_name)
+    if name not in [corner.name for corner in kit.corners]:
+        raise BudgetError(f"{where}: {kit_name} has no corner {name!r}")
+    return name
+
+
+# Run records
+
+def read_run(path, kits):
+    """A run record of the current code: twin decks with stages and instance points, a grid per pin."""
+    path = Path(path)
+    record = read_json(path, "run record")
+    wall_s = field(record, "wall_s", float, path)
+    workers = field(record, "workers", int, path)
+    decks = []
+    for index, entry in enumerate(field(record, "decks", list, path), 1):
+        where = f"{path}, deck {index}"
+        name = field(entry, "deck", str, where)
+        cell = (name.split() or [""])[0]
+        decks.append(DeckEntry(name, kit_of(cell, kits, where), cell, field(entry, "stage", str, where),
+                               field(entry, "cpu_s", float, where), field(entry, "cached", bool, where),
+                               field(entry, "transients", int, where), field(entry, "instance_points", int, where)))
+    if "grids" not in record:
+        raise BudgetError(f"{path} has no grids")
+    return Run(path, wall_s, workers, decks, read_grids(record["grids"], path, kits))
+
+
+def read_grids(grids, path, kits):
+    """Grid entries as a list, or as a table keyed by cell, corner, pin and edge as earlier runs wrote them."""
+    if isinstance(grids, dict):
+        entries = []
+        for key, entry in grids.items():
+            names = key.split()
+            if len(names) not in (3, 4) or not isinstance(entry, dict):
+                raise BudgetError(f"{path}: the grid {key!r} is not named by cell, corner, pin and edge")
+            entries.append({**entry, "cell": names[0], "corner": names[1], "pin": names[2],
+                            **({"edge": names[3]} if len(names) == 4 else {})})
+    elif isinstance(grids, list):
+        entries = grids
+    else:
+        raise BudgetError(f"{path}: grids is neither a list nor a table")
+    found = []
+    for index, entry in enumerate(entries, 1):
+        where = f"{path}, grid {index}"
+        cell = field(entry, "cell", str, where)
+        kit = entry.get("kit") or kit_of(cell, kits, where)
+        if kit != kit_of(cell, kits, where):
+            raise BudgetError(f"{where}: {cell} is not a cell of {kit}")
+        found.append(GridEntry(
+            kit, cell, corner_of(field(entry, "corner", str, where), kit, kits, where), field(entry, "pin", str, where),
+            field(entry, "edge", str, where) if "edge" in entry else None,
+            *(field(entry, name, int, where) for name in ("slews", "loads", "tables", "members", "kept_points",
+                                                          "check_points", "rounds")),
+            field(entry, "fixed", bool, where) if "fixed" in entry else None))
+    if not found:
+        raise BudgetError(f"{path} holds no grid")
+    return found
+
+
+def read_old_run(path, kits):
+    """A run record of commit de039b7: one instance a deck, one grid shared by a cell's pins at a corner group."""
+    path = Path(path)
+    record = read_json(path, "earlier run record")
+    wall_s = field(record, "wall_s", float, path)
+    workers = field(record, "workers", int, path)
+    decks = []
+    for index, entry in enumerate(field(record, "decks", list, path), 1):
+        where = f"{path}, deck {index}"
+        name = field(entry, "deck", str, where)
+        words = name.split() or [""]
+        kit = kit_of(words[0], kits, where)
+        transients = field(entry, "transients", int, where)
+        probe = "probe" in name
+        pin = corner = None
+        if transients and not probe:
+            if len(words) < 3:
+                raise BudgetError(f"{where}: the delay deck {name!r} names no pin and corner")
+            pin, corner = words[1], corner_of(words[2], kit, kits, where)
+        decks.append(DeckEntry(name, kit, words[0], "probe" if probe else "delay" if transients else "other",
+                               field(entry, "cpu_s", float, where), field(entry, "cached", bool, where),
+                               transients, transients, pin, corner))
+    shared = {}
+    for key, entry in field(record, "grids", dict, path).items():
+        names = key.split()
+        if len(names) != 2 or not isinstance(entry, list) or len(entry) != 2 or not all(
+                isinstance(count, int) and not isinstance(count, bool) and count > 0 for count in entry):
+            raise BudgetError(f"{path}: the grid {key!r} is not a cell and corner with counts of slews and loads")
+        kit = kit_of(names[0], kits, f"{path}, grid {key!r}")
+        shared[(names[0], corner_of(names[1], kit, kits, f"{path}, grid {key!r}"))] = tuple(entry)
+    if not shared:
+        raise BudgetError(f"{path} holds no grid")
+    return OldRun(path, wall_s, workers, decks, [], shared)
+
+
+def old_points(old, cell, corner, pin):
+    """Kept and check points of one pin before, or None where the earlier build has no such grid. A shared grid
+    is kept on every pin, and every delay transient of the pin beyond it was a check point."""
+    if (cell, corner) not in old.shared_grids:
+        return None
+    slews, loads = old.shared_grids[(cell, corner)]
+    simulated = sum(deck.transients for deck in old.decks
+                    if deck.cell == cell and deck.corner == corner and deck.pin == pin)
+    if not simulated:
+        return None
+    if simulated < slews * loads:
+        raise BudgetError(f"{old.path}: {cell} {pin} at {corner} simulated {simulated} points, fewer than its "
+                          f"grid of {slews} by {loads}")
+    return slews * loads, simulated - slews * loads
+
+
+# Step sweep
+
+def read_step(path, kits):
+    path = Path(path)
+    data = read_toml(path, "step sweep")
+    made = re.search(r"at commit (\w+)", path.read_text())
+    if not made:
+        raise BudgetError(f"{path} does not name the commit that swept it")
+    sweeps = {}
+    for kit in kits:
+        where = f"{path}, [{kit.name}]"
+        if kit.name not in data:
+            raise BudgetError(f"{path} has no sweep of {kit.name}")
+        table = data[kit.name]
+        entry = {"steps_per_window": field(table, "steps_per_window", int, where),
+                 "single_error": field(table, "single_error", float, where),
+                 "load_s": field(table, "load_s", float, where),
+                 "cell": field(table, "cell", str, where), "pin": field(table, "pin", str, where),
+                 "corners": field(table, "corners", list, where)}
+        if not entry["corners"] or not all(isinstance(name, str) for name in entry["corners"]):
+            raise BudgetError(f"{where}: corners is not a list of corner names")
+        rows = []
+        for index, row in enumerate(field(table, "sweep", list, where), 1):
+            at = f"{where} sweep row {index}"
+            rows.append({"steps_per_window": field(row, "steps_per_window", int, at),
+                         "single_error": field(row, "single_error", float, at),
+                         "single_at": field(row, "single_at", str, at),
+                         "difference_usage": field(row, "difference_usage", float, at),
+                         "difference_at": field(row, "difference_at", str, at),
+                         "cpu_per_point_s": field(row, "cpu_per_point_s", float, at)})
+        rows.sort(key=lambda row: -row["steps_per_window"])
+        steps = [row["steps_per_window"] for row in rows]
+        if len(set(steps)) != len(steps):
+            raise BudgetError(f"{where}: a step appears twice in the sweep")
+        if FINE_STEPS not in steps:
+            raise BudgetError(f"{where}: the sweep has no row at {FINE_STEPS} steps per window")
+        try:
+            picked = step.chosen(rows)["steps_per_window"]
+        except step.StudyError as error:
+            raise BudgetError(f"{where}: {error}") from None
+        if picked != entry["steps_per_window"]:
+            raise BudgetError(f"{where}: steps_per_window is {entry['steps_per_window']}, but the rule picks "
+                              f"{picked} from the sweep rows")
+        sweeps[kit.name] = {**entry, "rows": rows}
+    return made[1], sweeps
+
+
+def per_instance_s(sweep, steps):
+    """CPU of one instance point at the given step. Each transient of the sweep simulates every corner listed."""
+    row = next(row for row in sweep["rows"] if row["steps_per_window"] == steps)
+    return row["cpu_per_point_s"] / len(sweep["corners"])
+
+
+# CI logs
+
+def read_ci_log(path, required):
+    path = Path(path)
+    if not path.is_file():
+        raise BudgetError(f"the CI log {path} is missing")
+    steps = {}
+    for line in path.read_text(errors="replace").splitlines():
+        failed = FAILED.match(line)
+        if failed:
+            raise BudgetError(f"{path}: the step {failed[1]} failed, so the run's times are not a budget")
+        took = TOOK.match(line)
+        if took:
+            if took[2] in steps:
+                raise BudgetError(f"{path} times {took[2]} twice")
+            steps[took[2]] = int(took[1])
+    for name in required:
+        if name not in steps:
+            raise BudgetError(f"{path} has no '== took' line for {name}")
+    return steps
+
+
+def signoff_kit(config, kits):
+    """The kit that a signoff configuration of this project checks, through its limits file."""
+    path = ROOT / config
+    settings = read_toml(path, "signoff configuration")
+    name = settings.get("kit")
+    if name is None and "include" in settings:
+        name = read_toml(ROOT / settings["include"], "signoff limits").get("kit")
+    for kit in kits:
+        if kit.data.get("signoff_kit") == name:
+            return kit.name
+    raise BudgetError(f"{path} checks the signoff kit {name!r}, which no kit in kits/*.toml names")
+
+
+def signoff_steps(steps, path, kits):
+    """Wall time of each kit's signoff run, from the log."""
+    found = {}
+    for name, seconds in steps.items():
+        if name.startswith(SIGNOFF_STEP):
+            found[signoff_kit(name.removeprefix(SIGNOFF_STEP).split()[0], kits)] = (name, seconds)
+    for kit in kits:
+        if kit.name not in found:
+            raise BudgetError(f"{path} has no '== took' line for a signoff run of {kit.name}")
+    return found
+
+
+# Scratch build
+
+def read_signoff(folder, kits):
+    """Each check's seconds per kit, from signoff's report.json files."""
+    found = {}
+    for path in sorted(Path(folder).glob("*/report.json")):
+        report = read_json(path, "signoff report")
+        checks = field(report, "checks", dict, path)
+        seconds = {name: field(check, "seconds", float, f"{path}, check {name}") for name, check in checks.items()}
+        if "faults" not in seconds:
+            raise BudgetError(f"{path} has no check named faults")
+        kit = signoff_kit(f"signoff/{path.parent.name}.toml", kits)
+        if kit in found:
+            raise BudgetError(f"{folder} holds two signoff reports of {kit}")
+        found[kit] = {"name": path.parent.name, "verdict": str(report.get("verdict", "not recorded")),
+                      "seconds": seconds}
+    for kit in kits:
+        if kit.name not in found:
+            raise BudgetError(f"{folder} holds no signoff report of {kit.name}")
+    return found
+
+
+def read_scratch(folder, kits):
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise BudgetError(f"the scratch build {folder} is missing")
+    run = read_run(folder / "build" / "budget" / "run.json", kits)
+    for kit in kits:
+        if not run.decks_of(kit.name):
+            raise BudgetError(f"{run.path} holds no deck of {kit.name}")
+    log = folder / "ci.log"
+    steps = read_ci_log(log, ("make library",))
+    return {"run": run, "steps": steps, "signoff_wall": signoff_steps(steps, log, kits),
+            "signoff": read_signoff(folder / "build" / "signoff", kits)}
+
+
+# Measurements
+
+def side_state_arcs(kit):
     """Side-state arcs per cell of the kit, from the shipped functions."""
     typical = next(corner for corner in kit.corners if corner.typical)
     return {cell: len(logic.arcs(kit.cell_view(cell, typical))) for cell in kit.cells}
 
 
-def summary(run, loads):
-    """CPU per grid point and per deck, by kit, from the ledger of one run."""
+def slow_corner(kit):
+    for corner in kit.corners:
+        if not corner.typical and not corner.aged:
+            return corner
+    raise BudgetError(f"kit {kit.name} has no slow fresh corner")
+
+
+def measure_loads(kits):
+    """Median CPU of a model load per kit, the full section against the product decks' lines."""
     found = {}
-    for kit in all_kits():
-        decks = [entry for entry in run["decks"] if not entry["cached"] and entry["deck"].startswith(tuple(kit.cells))]
-        grid = [entry for entry in decks if entry["transients"] > 0]
-        if not grid:
-            raise BudgetError(f"the ledger holds no delay deck of {kit.name} that ran in this build")
-        points = sum(entry["transients"] for entry in grid)
-        load = loads[kit.name]
-        cpu = sum(entry["cpu_s"] for entry in decks)
-        found[kit.name] = {
-            "decks": len(decks), "delay_decks": len(grid), "points": points, "cpu_s": cpu,
-            "per_point_s": (sum(entry["cpu_s"] for entry in grid) - load * len(grid)) / points,
-            "per_deck_s": sum(entry["cpu_s"] for entry in grid) / len(grid), "load_s": load}
+    for kit in kits:
+        corner = slow_corner(kit)
+        lines, shared = models.product_lines(kit, corner)
+        full, product = [], []
+        for index in range(LOAD_RUNS):
+            full.append(step.model_load_s(kit, corner, kit.model_lines(corner), (), f"budget full {index}"))
+            product.append(step.model_load_s(kit, corner, lines, shared, f"budget product {index}"))
+        found[kit.name] = {"section": corner.section, "full_s": statistics.median(full),
+                           "product_s": statistics.median(product)}
     return found
 
 
-def estimate(found, run):
-    """CPU of every cell of the kits, scaled from the built cells by their count of side-state arcs."""
+# Estimate
+
+def is_stress(stage):
+    return stage == "stress"
+
+
+def kit_figures(scratch, arcs):
+    """Per kit, the scratch build's CPU, its cells' arcs against every cell's, and signoff's times."""
+    run = scratch["run"]
+    figures = {}
+    for kit, cell_arcs in arcs.items():
+        built = run.cells_of(kit)
+        missing = [cell for cell in built if cell not in cell_arcs]
+        if missing:
+            raise BudgetError(f"{run.path}: {missing[0]} is not a cell of {kit}")
+        built_arcs = sum(cell_arcs[cell] for cell in built)
+        if not built_arcs:
+            raise BudgetError(f"{run.path}: the cells of {kit} that were built have no side-state arc")
+        faults_s = scratch["signoff"][kit]["seconds"]["faults"]
+        signoff_s = scratch["signoff_wall"][kit][1]
+        if faults_s > signoff_s:
+            raise BudgetError(f"the planted faults of {kit} took {faults_s:.0f} s, longer than its whole signoff "
+                              f"run ({signoff_s} s)")
+        figures[kit] = {"cells": len(cell_arcs), "arcs": sum(cell_arcs.values()), "built": built,
+                        "built_arcs": built_arcs,
+                        "cpu_s": run.cpu_s(kit, lambda stage: not is_stress(stage)),
+                        "stress_s": run.cpu_s(kit, is_stress), "signoff_s": signoff_s, "faults_s": faults_s}
+    return figures
+
+
+def estimate(figures, ci_steps):
+    """Seconds on 2 cores per row of section 13.3, None where no input times the row, and the per-kit terms."""
+    terms = {}
+    for kit, entry in figures.items():
+        scale = entry["arcs"] / entry["built_arcs"]
+        terms[kit] = {"per_arc_s": entry["cpu_s"] / entry["built_arcs"],
+                      "characterisation_s": entry["cpu_s"] * scale / CORES,
+                      "stress_s": entry["stress_s"] * scale / CORES,
+                      "signoff_s": (entry["signoff_s"] - entry["faults_s"]) * scale + entry["faults_s"]}
+    rows = {"install": ci_steps["apt-get install"] + ci_steps["make install"],
+            "extraction": None,
+            "characterisation": sum(term["characterisation_s"] for term in terms.values()),
+            "checks": sum(term["stress_s"] for term in terms.values()) + ci_steps["make check"],
+            "signoff": sum(term["signoff_s"] for term in terms.values()),
+            "studies": 0.0,
+            "tests": ci_steps["make test"]}
+    return rows, terms
+
+
+# Tables
+
+def fixed(value, digits=1):
+    return "" if value is None else f"{value:.{digits}f}"
+
+
+def minutes(seconds):
+    return "" if seconds is None else f"{seconds / 60:.1f}"
+
+
+def table(headers, rows):
+    """A Markdown table with its columns padded, numbers to the right."""
+    rows = [[str(cell) for cell in row] for row in rows]
+    widths = [max(len(text) for text in column) for column in zip(headers, *rows)]
+    numeric = [all(re.fullmatch(r"-?[\d.,]+ ?%?|", row[index]) for row in rows) for index in range(len(headers))]
+
+    def line(cells, header=False):
+        padded = [text.ljust(width) if header or not number else text.rjust(width)
+                  for text, width, number in zip(cells, widths, numeric)]
+        return "| " + " | ".join(padded) + " |"
+
+    return [line(headers, True), "|" + "|".join("-" * (width + 2) for width in widths) + "|",
+            *(line(row) for row in rows), ""]
+
+
+def grid_table(grids):
+    edges = any(grid.edge for grid in grids)
+    headers = ["cell", "corner", "pin", *(["edge"] if edges else []), "slews", "loads", "tables", "members",
+               "kept points", "check points", "check per kept", "rounds", "fixed"]
     rows = []
-    for kit in all_kits():
-        arcs = sub_arcs(kit)
-        built = sum(arcs[cell] for cell in kit.built)
-        scale = sum(arcs.values()) / built
-        rows.append({"kit": kit.name, "cells": len(kit.cells), "built": len(kit.built), "sub_arcs": sum(arcs.values()),
-                     "built_sub_arcs": built, "cpu_s": found[kit.name]["cpu_s"] * scale})
-    return rows
+    for grid in grids:
+        rows.append([grid.cell, grid.corner, grid.pin, *([grid.edge or ""] if edges else []), grid.slews, grid.loads,
+                     grid.tables, grid.members, grid.kept_points, grid.check_points,
+                     f"{grid.check_points / grid.kept_points:.2f}" if grid.kept_points else "",
+                     grid.rounds, {True: "yes", False: "no", None: "not recorded"}[grid.fixed]])
+    return table(headers, rows)
 
 
-def write(path, run, found, rows, signoff, label):
-    cpu_build = sum(row["cpu_s"] for row in rows)
-    signoff_s = sum(signoff.values())
-    two_core = cpu_build / 2 + signoff_s * 4 + 600
+def steps_table(steps):
+    return table(["step", "time (s)", "time (min)"],
+                 [[f"`{name}`", seconds, minutes(seconds)] for name, seconds in steps.items()])
+
+
+# Report
+
+def introduction(inputs, step_commit):
+    labels = inputs["labels"]
     lines = [
         "# CPU budget",
         "",
-        f"The figures below were measured by `{label}`. Each ngspice run is one thread, and its CPU time is read",
-        "from the operating system for the child process, so cached decks are not counted again.",
+        f"CI must end within {CI_LIMIT_MIN} minutes on a machine that may have only {CORES} cores. A build costs "
+        "the model load of every deck, the CPU of every simulated point, which the step limit sets, and the "
+        "number of points, which refinement sets. Each ngspice run is one thread, and its CPU time is read from "
+        "the operating system for the child process. Decks that were found in the cache are not counted for CPU.",
         "",
-        "## 1 Measured costs",
+        "The figures were read from the files below, except the model loads of section 1.1, which were measured "
+        "while this report was generated.",
         "",
-        "Model loading, delay decks and grid points were measured per kit as listed below.",
-        "",
-        "| kit | model load (s) | delay decks | grid points | CPU per deck (s) | CPU per point after loading (s) | "
-        "CPU of the build (s) |",
-        "|---|---|---|---|---|---|---|",
     ]
-    for kit, entry in found.items():
-        lines.append(f"| {kit} | {entry['load_s']:.1f} | {entry['delay_decks']} | {entry['points']} | "
-                     f"{entry['per_deck_s']:.1f} | {entry['per_point_s']:.2f} | {entry['cpu_s']:.0f} |")
+    return lines + table(["input", "file", "run"],
+                         [["build after", f"`{inputs['run']}`", labels["run"]],
+                          ["build before", f"`{inputs['before']}`", labels["before"]],
+                          ["step sweep", f"`{inputs['step']}`", f"the step study at commit {step_commit}"],
+                          ["timed CI run", f"`{inputs['ci_log']}`", labels["ci"]],
+                          ["scratch build", f"`{inputs['scratch']}`", labels["scratch"]]])
+
+
+def levers_section(labels, names, run, old, loads, step_commit, sweeps):
+    lines = [
+        "## 1 Levers",
+        "",
+        f"Each lever is compared over a whole inverter build per kit. The build before is {labels['before']}, "
+        f"and the build after is {labels['run']}.",
+        "",
+        "### 1.1 Model load",
+        "",
+        f"Each load is the median CPU of {LOAD_RUNS} ngspice runs, made by this generator at commit "
+        f"{labels['commit']}, that load the models of the kit's slow corner section and solve one resistor. The "
+        "full section is the kit's own, and the product lines are those that product decks load. The load CPU is "
+        "the load times the delay decks (probes and rounds) of the build after that were not cached.",
+        "",
+    ]
+    rows = []
+    for kit in names:
+        decks = sum(1 for deck in run.decks_of(kit) if deck.delay and not deck.cached)
+        entry = loads[kit]
+        rows.append([kit, entry["section"], fixed(entry["full_s"], 2), fixed(entry["product_s"], 2), decks,
+                     fixed(entry["full_s"] * decks), fixed(entry["product_s"] * decks)])
+    lines += table(["kit", "section", "full load (s)", "product load (s)", "delay decks", "load CPU, full (s)",
+                    "load CPU, product (s)"], rows)
+
     lines += [
+        "### 1.2 Step limit",
         "",
-        f"The whole build took {run['wall_s']:.0f} s of wall time on {run['workers']} workers. Its grids after "
-        "refinement are listed below, per cell and aged or fresh corner group.",
+        f"The CPU of an instance point is read from the sweep of section 2 (step study at commit {step_commit}) at "
+        f"an {FINE_STEPS}th of the window and at the step that the rule picks. A sweep transient simulates the "
+        "aged corner and its fresh twin, so its CPU is divided between the two instances.",
         "",
-        "| cell and corner | slews | loads |",
-        "|---|---|---|",
     ]
-    for name, (slews, loads) in sorted(run["grids"].items()):
-        lines.append(f"| {name} | {slews} | {loads} |")
+    lines += table(["kit", f"CPU per instance point at {FINE_STEPS} steps (s)", "chosen steps per window",
+                    "CPU per instance point at the chosen step (s)"],
+                   [[kit, fixed(per_instance_s(sweeps[kit], FINE_STEPS), 4), sweeps[kit]["steps_per_window"],
+                     fixed(per_instance_s(sweeps[kit], sweeps[kit]["steps_per_window"]), 4)] for kit in names])
+
+    edges = any(grid.edge for grid in run.grids)
     lines += [
+        "### 1.3 Points",
         "",
-        "Signoff's checks took the wall times below, each from its report.json. The planted faults each rebuild "
-        "the aged corner alone in a copy of the project, on the fresh twin's grid.",
+        "Before, one grid served every pin of a cell at a corner group, so its figures repeat on each pin"
+        + (" and edge" if edges else "") + ". Its check points are the delay transients that ran for the pin at "
+        "that corner, less the kept points. After, each pin has its own grid"
+        + (", one per output edge where an edge is named" if edges else "") + ". A twin group is listed under "
+        "its aged corner, and its points serve the fresh twin too.",
         "",
-        "| signoff run | wall time (s) |",
-        "|---|---|",
     ]
-    for name, seconds in sorted(signoff.items()):
-        lines.append(f"| {name} | {seconds:.0f} |")
+    rows = []
+    for grid in run.grids:
+        before = old_points(old, grid.cell, grid.corner, grid.pin)
+        rows.append([grid.cell, grid.corner, grid.pin, *([grid.edge or ""] if edges else []),
+                     *(before if before else ("not built", "")), grid.kept_points, grid.check_points])
+    lines += table(["cell", "corner", "pin", *(["edge"] if edges else []), "kept before", "check before",
+                    "kept after", "check after"], rows)
     lines += [
+        "The instance points below are counted over every deck of each build, cached or not. An instance point "
+        "is one transient of one cell instance, and a twin deck simulates two.",
         "",
-        "## 2 Estimate for all nine cells",
-        "",
-        "The CPU time of each kit's build is scaled from its built cells to every cell of the kit by the count of "
-        "side-state arcs, which sets the number of tables measured.",
-        "",
-        "| kit | cells | built | side-state arcs | of them built | estimated CPU (s) |",
-        "|---|---|---|---|---|---|",
     ]
-    for row in rows:
-        lines.append(f"| {row['kit']} | {row['cells']} | {row['built']} | {row['sub_arcs']} | "
-                     f"{row['built_sub_arcs']} | {row['cpu_s']:.0f} |")
+    lines += table(["kit", "instance points before", "instance points after"],
+                   [[kit, sum(deck.instance_points for deck in old.decks_of(kit)),
+                     sum(deck.instance_points for deck in run.decks_of(kit))] for kit in names])
+
     lines += [
+        "### 1.4 Build",
         "",
-        f"On 2 cores the build of all nine cells would take about {cpu_build / 2 / 60:.0f} minutes. With signoff's "
-        "wall time taken 4 times, as if it used all 8 cores, and 10 minutes for installation and tests, CI would "
-        "take about "
-        f"{two_core / 60:.0f} minutes, against a limit of {CI_LIMIT_S // 60}.",
+        "The CPU of each whole build per kit is listed below, over the decks that were not cached.",
         "",
     ]
+    lines += table(["kit", "decks before", "cached before", "CPU before (s)", "decks after", "cached after",
+                    "CPU after (s)"],
+                   [[kit, len(old.decks_of(kit)), sum(deck.cached for deck in old.decks_of(kit)),
+                     fixed(old.cpu_s(kit)), len(run.decks_of(kit)), sum(deck.cached for deck in run.decks_of(kit)),
+                     fixed(run.cpu_s(kit))] for kit in names])
+    return lines + [
+        f"The build before took {old.wall_s:.0f} s of wall time on {old.workers} workers, and the build after "
+        f"took {run.wall_s:.0f} s on {run.workers} workers.",
+        "",
+    ]
+
+
+def sweep_section(names, step_commit, sweeps):
+    lines = [
+        "## 2 Step sweep",
+        "",
+        f"The step limit of the product decks was chosen by the step study at commit {step_commit}. On one twin "
+        "deck per kit, every step limit below was compared with a fine-step reference. The rule admits a step "
+        f"when the worst single-value error is within {step.SINGLE_BOUND * 100:g} % and the aged-minus-fresh "
+        "difference uses no more than a quarter of the aging-shift tolerance, at that step and at every finer "
+        "one. The largest admitted step is used. The difference usage is given as a share of that quarter, and "
+        "the CPU per transient is the deck's CPU less one model load, divided by its transients.",
+        "",
+    ]
+    for number, kit in enumerate(names, 1):
+        sweep = sweeps[kit]
+        lines += [
+            f"### 2.{number} {kit}",
+            "",
+            f"The sweep ran {sweep['cell']} pin {sweep['pin']} at {' and '.join(sweep['corners'])}, with a model "
+            f"load of {sweep['load_s']:.3f} s. Its rows are listed below.",
+            "",
+        ]
+        lines += table(["steps per window", "single error (%)", "where", "difference usage (%)", "where",
+                        "CPU per transient (s)"],
+                       [[row["steps_per_window"], f"{row['single_error'] * 100:.3f}", row["single_at"],
+                         f"{row['difference_usage'] * 100:.0f}", row["difference_at"],
+                         fixed(row["cpu_per_point_s"], 4)] for row in sweep["rows"]])
+        lines += [f"The rule picks {sweep['steps_per_window']} steps per window for {kit}.", ""]
+    return lines
+
+
+def grids_section(labels, names, run):
+    lines = [
+        "## 3 Grids and check points",
+        "",
+        f"The grids of the build after ({labels['run']}) are listed below as refinement left them. A grid serves "
+        "the tables counted beside it, and a twin group's grid (two members) serves the aged corner and its "
+        "fresh twin.",
+        "",
+    ]
+    lines += grid_table(run.grids)
+    for kit in names:
+        kept = sum(grid.kept_points for grid in run.grids if grid.kit == kit)
+        check = sum(grid.check_points for grid in run.grids if grid.kit == kit)
+        if kept:
+            lines.append(f"{kit} kept {kept} points and simulated {check} check points, "
+                         f"{check / kept:.2f} for every kept point.")
+    return lines + [""]
+
+
+def ci_section(labels, ci_steps):
+    total = ci_steps[CI_TOTAL]
+    lines = [
+        f"## 4 Timed CI run on {CORES} cores",
+        "",
+        f"`.ci/run` was timed on a clean clone ({labels['ci']}). Its steps took the times below.",
+        "",
+    ]
+    return lines + steps_table(ci_steps) + [
+        f"The whole run took {total / 60:.1f} minutes, "
+        + ("within" if total <= CI_LIMIT_MIN * 60 else "over") + f" the limit of {CI_LIMIT_MIN}.",
+        "",
+    ]
+
+
+def scratch_section(labels, kits, scratch):
+    names = [kit.name for kit in kits]
+    sample = scratch["run"]
+    added = [cell for kit in kits for cell in sample.cells_of(kit.name) if cell not in kit.built]
+    lines = [
+        "## 5 Scratch build",
+        "",
+        f"The scratch build ({labels['scratch']}) holds "
+        + (f"{' and '.join(added)} besides the inverters" if added else "the inverters alone")
+        + ". It was built to measure the cost of multi-input cells and is not committed as a library. It took "
+        f"{sample.wall_s:.0f} s of wall time on {sample.workers} workers, and its decks that were not cached took "
+        "the CPU below.",
+        "",
+    ]
+    lines += table(["kit", "cells", "decks", "cached", "CPU (s)", "of it stress (s)"],
+                   [[kit, ", ".join(sample.cells_of(kit)), len(sample.decks_of(kit)),
+                     sum(deck.cached for deck in sample.decks_of(kit)), fixed(sample.cpu_s(kit)),
+                     fixed(sample.cpu_s(kit, is_stress))] for kit in names])
+    lines += ["Its grids after refinement are listed below.", ""]
+    lines += grid_table(sample.grids)
+    lines += ["Its steps took the times below, from its log.", ""]
+    lines += steps_table(scratch["steps"])
+
+    reports = scratch["signoff"]
+    checks = list(dict.fromkeys(name for kit in names for name in reports[kit]["seconds"]))
+    lines += [
+        "Signoff's checks took the times below, from each run's report.json. The checks run side by side and "
+        "the planted faults after them, so the wall time of each signoff run is read from the log. Each planted "
+        "fault rebuilds the one cell on which it is shown.",
+        "",
+    ]
+    rows = [[name, *(fixed(reports[kit]["seconds"].get(name)) for kit in names)] for name in checks]
+    rows.append(["whole run, from the log", *(scratch["signoff_wall"][kit][1] for kit in names)])
+    lines += table(["check", *(f"{reports[kit]['name']} (s)" for kit in names)], rows)
+    verdicts = [f"{reports[kit]['verdict']} on {reports[kit]['name']}" for kit in names]
+    return lines + [f"The verdicts were {' and '.join(verdicts)}.", ""]
+
+
+def estimate_section(labels, names, figures, rows, terms):
+    lines = [
+        "## 6 Estimate for all nine cells",
+        "",
+        f"The estimate is scaled from the scratch build ({labels['scratch']}), not from the inverters. The CPU "
+        "per side-state arc of each kit is taken from the scratch build's cells and multiplied by the side-state "
+        f"arcs of every cell of the kit, then divided by {CORES} cores. Stress decks are scaled the same way. "
+        "Signoff's time other than the planted faults is scaled by arcs too, and the faults are taken as "
+        "measured, because each fault build rebuilds one cell. Install, own checks and tests are taken from the "
+        f"timed CI run ({labels['ci']}).",
+        "",
+    ]
+    lines += table(["kit", "cells", "side-state arcs", "built in the scratch build", "their arcs", "CPU per arc (s)",
+                    "characterisation (min)", "stress (min)", "signoff (min)"],
+                   [[kit, figures[kit]["cells"], figures[kit]["arcs"], ", ".join(figures[kit]["built"]),
+                     figures[kit]["built_arcs"], fixed(terms[kit]["per_arc_s"]),
+                     minutes(terms[kit]["characterisation_s"]), minutes(terms[kit]["stress_s"]),
+                     minutes(terms[kit]["signoff_s"])] for kit in names])
+    sources = {"install": "`apt-get install` and `make install` in the CI log",
+               "extraction": "not timed apart from `make library` by any input",
+               "characterisation": "scratch build, scaled by arcs",
+               "checks": "stress decks scaled by arcs, and `make check` in the CI log",
+               "signoff": "scratch build, scaled by arcs, with the faults as measured",
+               "studies": "not built in CI",
+               "tests": "`make test` in the CI log"}
+    total = sum(seconds for seconds in rows.values() if seconds is not None)
+    lines += ["Each row of architecture.md section 13.3 is listed below with its target on 2 cores.", ""]
+    lines += table(["step", "target (min)", "estimate (min)", "from"],
+                   [[title, target, minutes(rows[key]) if rows[key] is not None else "not timed", sources[key]]
+                    for key, target, title in TARGETS]
+                   + [["total", sum(target for _, target, _ in TARGETS), minutes(total), ""]])
+    untimed = [SHORT.get(key, title) for key, _, title in TARGETS if rows[key] is None]
+    lines += [
+        f"The nine cells would take about {total / 60:.1f} minutes of CI on {CORES} cores against the limit of "
+        f"{CI_LIMIT_MIN}, which is " + ("within" if total <= CI_PLAN_MIN * 60 else "over")
+        + f" the {CI_PLAN_MIN} minutes planned."
+        + (f" The total leaves out {' and '.join(untimed)}, which no input times." if untimed else ""),
+        "",
+    ]
+    return lines, total
+
+
+def write(path, inputs, kits, run, old, loads, step_commit, sweeps, ci_steps, scratch, figures, rows, terms):
+    """Write the report and return the nine-cell total in seconds."""
+    labels = inputs["labels"]
+    names = [kit.name for kit in kits]
+    estimate_lines, total = estimate_section(labels, names, figures, rows, terms)
+    lines = (introduction(inputs, step_commit)
+             + levers_section(labels, names, run, old, loads, step_commit, sweeps)
+             + sweep_section(names, step_commit, sweeps)
+             + grids_section(labels, names, run)
+             + ci_section(labels, ci_steps)
+             + scratch_section(labels, kits, scratch)
+             + estimate_lines)
     Path(path).write_text("\n".join(lines))
+    return total
+
+
+# Command line
+
+def head_commit():
+    found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, cwd=ROOT)
+    return found.stdout.strip() or "unknown"
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m jiage.budget")
+    parser = argparse.ArgumentParser(prog="python3 -m jiage.budget",
+                                     description="Write the CPU budget report from the measured runs.")
+    parser.add_argument("--run", default="build/budget/run.json", help="run record of the inverter build")
+    parser.add_argument("--before", required=True, help=f"run record of the inverter build at {BEFORE_COMMIT}")
+    parser.add_argument("--step", default="jiage/parameters/step.toml", help="the committed step sweep")
+    parser.add_argument("--ci-log", required=True, help="output of a timed .ci/run on 2 cores")
+    parser.add_argument("--ci-label", required=True, help="how the CI run was made (commit, taskset, JIAGE_JOBS)")
+    parser.add_argument("--scratch", required=True, help="folder of the scratch build with multi-input cells")
+    parser.add_argument("--scratch-label", required=True, help="how the scratch build was made")
     parser.add_argument("--out", default="reports/budget.md")
-    parser.add_argument("--label", default="make library on this machine")
+    parser.add_argument("--label", help="the run of --run (default: the inverter build at the current commit)")
+    parser.add_argument("--before-label", default=f"the inverter build at commit {BEFORE_COMMIT}",
+                        help="the run of --before")
     arguments = parser.parse_args(argv)
-    record = BUILD / "budget" / "run.json"
-    if not record.exists():
-        print(f"budget: {record} is missing, so the build has not run", file=sys.stderr)
-        return 1
-    run = json.loads(record.read_text())
-    loads = {kit.name: model_load_s(kit) for kit in all_kits()}
-    signoff = {}
-    for report in sorted((BUILD / "signoff").glob("*/report.json")):
-        checks = json.loads(report.read_text())["checks"]
-        faults = (checks.get("faults") or {}).get("seconds") or 0
-        signoff[f"{report.parent.name}, planted faults"] = faults
-        signoff[f"{report.parent.name}, other checks"] = sum(check.get("seconds", 0) or 0
-                                                             for check in checks.values()) - faults
+    commit = head_commit()
+    labels = {"run": arguments.label or f"the inverter build at commit {commit}",
+              "before": arguments.before_label, "ci": arguments.ci_label, "scratch": arguments.scratch_label,
+              "commit": commit}
+    inputs = {"run": arguments.run, "before": arguments.before, "step": arguments.step,
+              "ci_log": arguments.ci_log, "scratch": arguments.scratch, "labels": labels}
     try:
-        found = summary(run, loads)
-    except BudgetError as error:
+        kits = all_kits()
+        run = read_run(arguments.run, kits)
+        old = read_old_run(arguments.before, kits)
+        step_commit, sweeps = read_step(arguments.step, kits)
+        ci_log = read_ci_log(arguments.ci_log, CI_STEPS + (CI_TOTAL,))
+        signoff_steps(ci_log, arguments.ci_log, kits)
+        scratch = read_scratch(arguments.scratch, kits)
+        figures = kit_figures(scratch, {kit.name: side_state_arcs(kit) for kit in kits})
+        rows, terms = estimate(figures, ci_log)
+        loads = measure_loads(kits)
+        total = write(arguments.out, inputs, kits, run, old, loads, step_commit, sweeps, ci_log, scratch, figures,
+                      rows, terms)
+    except (BudgetError, KitError, logic.LogicError, spice.SpiceError) as error:
         print(f"budget: {error}", file=sys.stderr)
         return 1
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    write(arguments.out, run, found, estimate(found, run), signoff, f"{arguments.label}, commit {commit}")
+    print(f"nine-cell estimate on {CORES} cores: {total / 60:.1f} min against {CI_LIMIT_MIN} "
+          f"(plan {CI_PLAN_MIN})")
     print(f"wrote {arguments.out}")
     return 0
 

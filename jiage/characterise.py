@@ -5,49 +5,86 @@
 import dataclasses
 import itertools
 import math
+import sys
+import tomllib
+from pathlib import Path
 
 import numpy as np
 
-from jiage import spice
-from jiage.netlist import read_subcircuit
+from jiage import models, spice
+from jiage.kit import KitError
+from jiage.netlist import Subcircuit, read_subcircuit
 
-SLEW_SHARE = 0.6
-PROBE_WINDOW_S = 100e-9
-STEPS_PER_WINDOW = 800
-SETTLE_EXTENSION = 4.0
-MIDPOINT_TOLERANCE = 0.02
-MIDPOINT_FLOOR_S = 1e-12
-SHIFT_TOLERANCE = 0.10
-SHIFT_FLOOR_S = 0.5e-12
-REFINE_ROUNDS = 6
-POINTS_PER_DECK = 32
-SETTLED_SHARE = 0.02
+SLEW_SHARE             = 0.6
+PROBE_WINDOW_S         = 100e-9
+SETTLE_EXTENSION       = 4.0
+SETTLED_SHARE          = 0.02
+
+# Signoff's between-point bound, held less twice the step error
+BETWEEN_POINTS         = 0.05
+BETWEEN_POINTS_FLOOR_S = 2e-12
+
+# Half the aging-shift bound of 20 % or 0.5 ps
+SHIFT_TOLERANCE        = 0.10
+SHIFT_FLOOR_S          = 0.25e-12
+
+REFINE_ROUNDS          = 8
+MOST_UNITS_PER_DECK    = 32
+LEAST_UNITS_PER_DECK   = 4
+STEP_RULE              = Path(__file__).resolve().parent / "parameters" / "step.toml"
+
+QUANTITIES = ("delay_s", "transition_s")
+EDGES      = ("rise", "fall")
 
 
 @dataclasses.dataclass
 class Member:
-    """One corner of a group that shares its grid: a fresh corner, or an aged corner and its fresh twin."""
+    """One corner of a group: a fresh corner alone, or a fresh twin and its aged corner."""
     corner: object
     netlist: object
 
 
-@dataclasses.dataclass
+@dataclasses.dataclass(frozen=True)
 class Point:
-    slew: float
-    load: float
+    """One transient of one side state, ramping the input so that the output makes the given edge."""
     state: int
     output: str
+    edge: str
+    slew: float
+    load: float
+
+
+# Step rule
+
+@dataclasses.dataclass(frozen=True)
+class StepRule:
+    steps_per_window: int
+    single_error: float
+
+
+def step_rule(kit, path=STEP_RULE):
+    """Step limit of the kit's decks and its measured worst relative error, from the committed step sweep."""
+    try:
+        entry = tomllib.loads(Path(path).read_text())[kit.name]
+        return StepRule(int(entry["steps_per_window"]), float(entry["single_error"]))
+    except FileNotFoundError:
+        raise KitError(f"{path} is missing, so no step limit is set (python3 -m jiage.studies.step)") from None
+    except (KeyError, ValueError, TypeError, tomllib.TOMLDecodeError) as error:
+        raise KitError(f"{path} sets no usable step rule for kit {kit.name} ({error})") from None
 
 
 # Deck text
 
 def edge_plan(slew_s, settle_s):
-    """Input rises at t1 and falls at t2, each ramp lasting slew / 0.6 from rail to rail."""
+    """The input ramp starts at start and lasts slew / 0.6 from rail to rail."""
     ramp = slew_s / SLEW_SHARE
     start = max(10e-12, 0.05 * ramp)
-    second = start + ramp + settle_s
-    stop = second + ramp + settle_s
-    return ramp, start, second, stop
+    return ramp, start, start + ramp + settle_s
+
+
+def input_edge(arc, edge):
+    """The input edge that makes the arc's output take the given edge."""
+    return "rise" if arc.edges[0] == edge else "fall"
 
 
 class Estimate:
@@ -62,51 +99,88 @@ class Estimate:
         return 2 * delay + 4 * transition + 20e-12
 
 
-def point_fields(corner, arc_edges, point, name, settle_s):
-    ramp, start, second, stop = edge_plan(point.slew, settle_s)
+def point_fields(corner, arc, point, name, settle_s, steps):
+    ramp, start, stop = edge_plan(point.slew, settle_s)
     supply = corner.supply_v
-    step = stop / STEPS_PER_WINDOW
-    edges = []
-    for tag, input_edge, output_edge, begin, end in (("a", "rise", arc_edges[0], start, second),
-                                                      ("b", "fall", arc_edges[1], second, stop)):
-        low, high = 0.2 * supply, 0.8 * supply
-        edges.append({"tag": tag, "input": input_edge, "output": output_edge,
-                      "slew_from": low if output_edge == "rise" else high,
-                      "slew_to": high if output_edge == "rise" else low,
-                      "start": spice.engineering(begin), "end": spice.engineering(end)})
-    pwl = [0, 0, start, 0, start + ramp, supply, second, supply, second + ramp, 0]
+    ramp_edge = input_edge(arc, point.edge)
+    low, high = 0.2 * supply, 0.8 * supply
+    edge = {"tag": "a", "input": ramp_edge, "output": point.edge,
+            "slew_from": low if point.edge == "rise" else high, "slew_to": high if point.edge == "rise" else low,
+            "start": spice.engineering(start), "end": spice.engineering(stop)}
+    before, after = (0, supply) if ramp_edge == "rise" else (supply, 0)
+    pwl = [0, before, start, before, start + ramp, after]
     return {"name": name, "slew": spice.engineering(point.slew), "load": spice.engineering(point.load),
-            "output": point.output, "other_load": spice.engineering(point.load), "edges": edges,
-            "pwl": [spice.engineering(value) for value in pwl], "step": spice.engineering(step),
+            "output": point.output, "other_load": spice.engineering(point.load), "edges": [edge],
+            "pwl": [spice.engineering(value) for value in pwl], "step": spice.engineering(stop / steps),
             "stop": spice.engineering(stop * 1.002), "state": {}}
 
 
-def delay_deck(kit, corner, cell, netlist, pin, arcs, points, settles, label):
+def twin_netlist(netlist, cell, name):
+    """A copy of the aged netlist under its own subcircuit name, so that its fresh twin can share the deck."""
     subcircuit = read_subcircuit(netlist, cell)
-    outputs = sorted({arc.output for arc in arcs})
-    sides = [name for name in arcs[0].state]
+    text = (f"* {cell} from {Path(netlist).name}, renamed {name} by jiage/characterise.py to share a deck "
+            f"with its fresh twin\n" + Subcircuit(name, subcircuit.ports, subcircuit.lines).text())
+    path = Path(netlist).with_name(f"{cell}.twin.sp")
+    if not path.exists() or path.read_text() != text:
+        path.write_text(text)
+    return path
+
+
+def duts(group, pin):
+    """Each member as one instance with its own supply, input source and loads."""
+    found = []
+    outputs = {arc.output for arc in group.arcs}
+    for index, member in enumerate(group.members):
+        tag = f"m{index}"
+        netlist, name = Path(member.netlist), group.cell
+        if index:
+            name = f"{group.cell}__twin"
+            netlist = twin_netlist(member.netlist, group.cell, name)
+        ports = group.kit.deck_nodes(read_subcircuit(netlist, name).ports)
+        nodes = [f"vdd_{tag}" if node == "vdd" else f"{node}_{tag}" if node == pin or node in outputs else node
+                 for node in ports]
+        found.append({"tag": tag, "netlist": netlist, "subcircuit": name, "nodes": nodes,
+                      "corner": member.corner.name})
+    return found
+
+
+def delay_deck(group, pin, points, settles, label, steps=None):
+    """One deck of points of one input pin, every member of the group simulated side by side in each transient,
+    so that the aged corner and its fresh twin see the same time points."""
+    kit, corner = group.kit, group.members[0].corner
+    for member in group.members[1:]:
+        if (member.corner.supply_v, member.corner.temperature_c) != (corner.supply_v, corner.temperature_c):
+            raise KitError(f"{member.corner.name} and {corner.name} differ in supply or temperature, so they "
+                           f"cannot share a deck")
+    lines, shared = models.product_lines(kit, corner)
+    instances = duts(group, pin)
+    for instance in instances:
+        models.check_netlist(kit, instance["netlist"], instance["subcircuit"])
+    arcs = group.arcs_of(pin)
     rendered = []
     for index, (point, settle) in enumerate(zip(points, settles)):
         arc = arcs[point.state]
-        fields = point_fields(corner, arc.edges, point, f"p{index}", settle)
+        fields = point_fields(corner, arc, point, f"p{index}", settle, steps or group.steps)
         fields["state"] = {side: corner.supply_v * level for side, level in arc.state.items()}
         rendered.append(fields)
-    text = spice.render("delay.sp.j2", cell=cell, pin=pin, models=kit.model_lines(corner), netlist=netlist.name,
-                        temperature=corner.temperature_c, supply=corner.supply_v, sides=sides,
-                        ports=kit.deck_nodes(subcircuit.ports), outputs=outputs, points=rendered,
-                        half=corner.supply_v / 2)
-    return spice.Deck(f"{cell} {pin} {corner.name} {label}", text, kit, [netlist]), rendered
+    text = spice.render("delay.sp.j2", cell=group.cell, pin=pin, models=lines, duts=instances,
+                        temperature=corner.temperature_c, supply=corner.supply_v, sides=list(arcs[0].state),
+                        outputs=sorted({arc.output for arc in arcs}), points=rendered, half=corner.supply_v / 2)
+    corners = "+".join(member.corner.name for member in group.members)
+    deck = spice.Deck(f"{group.cell} {pin} {corners} {label}", text, kit,
+                      [instance["netlist"] for instance in instances], shared, len(instances))
+    return deck, rendered
 
 
-def read_point(values, fields, supply, load):
-    """Delay, transition and supply energy of both edges of one point, or None where an edge did not settle.
-    The supply energy still holds the leakage over the window, which is taken off from the leakage decks, because
-    a sampled supply current rings from step to step under the trapezoidal rule."""
+def read_point(values, fields, tag, supply, load):
+    """Delay, transition and supply energy of one point of one member by output edge, or None where the output
+    did not settle. The supply energy still holds the leakage over the window, which is taken off from the leakage
+    decks, because a sampled supply current rings from step to step under the trapezoidal rule."""
     name = fields["name"]
     result = {}
     for edge in fields["edges"]:
-        tag = name + edge["tag"]
-        delay, transition, charge, final = (values.get(prefix + tag.lower(), math.nan) for prefix in "dsqv")
+        key = f"{name}{edge['tag']}{tag}".lower()
+        delay, transition, charge, final = (values.get(prefix + key, math.nan) for prefix in "dsqv")
         target = supply if edge["output"] == "rise" else 0.0
         settled = abs(final - target) <= SETTLED_SHARE * supply
         if not all(map(math.isfinite, (delay, transition, charge, final))) or not settled:
@@ -117,35 +191,30 @@ def read_point(values, fields, supply, load):
             energy -= load * supply * supply
         result[edge["output"]] = {"delay_s": delay, "transition_s": transition, "supply_energy_j": energy,
                                   "window_s": end - begin, "input_edge": edge["input"],
-                                  "input_charge_c": values.get(f"c{tag}".lower(), math.nan)}
+                                  "input_charge_c": values.get(f"c{key}", math.nan)}
     return result
 
 
-# Grid refinement
+# Groups and grids
 
-def interpolation_misses(table, slews, loads, tolerance, floor_s):
-    """Axis values whose check point reads more than the tolerance off linear interpolation of its neighbours
-    on the same line. The table maps (slew, load) to {quantity: value} and holds the grid and the check points."""
-    add_slews, add_loads = set(), set()
-    for (slew, load), truth in table.items():
-        if slew not in slews and load in loads:
-            axis, value, grid, line = add_slews, slew, slews, lambda x: (x, load)
-        elif load not in loads and slew in slews:
-            axis, value, grid, line = add_loads, load, loads, lambda x: (slew, x)
-        else:
-            continue
-        index = int(np.searchsorted(grid, value))
-        if index in (0, len(grid)):
-            continue
-        low, high = table.get(line(grid[index - 1])), table.get(line(grid[index]))
-        if low is None or high is None:
-            continue
-        share = (value - grid[index - 1]) / (grid[index] - grid[index - 1])
-        for quantity, measured in truth.items():
-            estimate = low[quantity] + share * (high[quantity] - low[quantity])
-            if abs(estimate - measured) > max(tolerance * abs(measured), floor_s):
-                axis.add(value)
-    return add_slews, add_loads
+@dataclasses.dataclass
+class Grid:
+    """Index grid of one input pin's tables of one output edge, with the grid cells that passed their check."""
+    slews: list
+    loads: list
+    passed: list = dataclasses.field(default_factory=list)
+    misses: list = dataclasses.field(default_factory=list)
+    simulated: set = dataclasses.field(default_factory=set)
+    rounds: int = 0
+    refined: bool = False
+
+    @property
+    def points(self):
+        return list(itertools.product(self.slews, self.loads))
+
+    @property
+    def check_points(self):
+        return len(self.simulated - set(self.points))
 
 
 @dataclasses.dataclass
@@ -157,12 +226,19 @@ class Group:
     arcs: list
     slews: list
     loads: list
+    steps: int = 0
+    step_error: float = 0.0
     results: dict = dataclasses.field(default_factory=dict)
     estimates: dict = dataclasses.field(default_factory=dict)
-    rounds: int = 0
-    refined: bool = False
+    grids: dict = dataclasses.field(default_factory=dict)
     decks_run: int = 0
-    checked: set = dataclasses.field(default_factory=set)
+
+    def __post_init__(self):
+        for key in self.grid_keys():
+            self.grids.setdefault(key, Grid(list(self.slews), list(self.loads)))
+
+    def grid_keys(self):
+        return [(pin, edge) for pin in self.pins() for edge in EDGES]
 
     def pins(self):
         return sorted({arc.pin for arc in self.arcs}, key=self.view.inputs.index)
@@ -170,82 +246,112 @@ class Group:
     def arcs_of(self, pin):
         return [arc for arc in self.arcs if arc.pin == pin]
 
+    def fix(self, grids):
+        """Take given grids as final, as an aged corner rebuilt on its fresh twin's grid does."""
+        for key, (slews, loads) in grids.items():
+            if key not in self.grids:
+                raise KitError(f"{self.cell} has no input pin and output edge {' '.join(key)} to take a grid for")
+            self.grids[key] = Grid(list(slews), list(loads), refined=True)
+        missing = [" ".join(key) for key in self.grid_keys() if key not in grids]
+        if missing:
+            raise KitError(f"no grid is given for {', '.join(missing)} of {self.cell}")
+
+
+def table_key(member, pin, point):
+    return (member, pin, point.state, point.output, point.edge, point.slew, point.load)
+
+
+def pin_points(group, pin, edge, places):
+    """Every side state's point of one output edge at each (slew, load) place."""
+    return [Point(state, arc.output, edge, slew, load) for slew, load in places
+            for state, arc in enumerate(group.arcs_of(pin))]
+
+
+# Probes and grid decks
 
 def probe_decks(group):
     decks = []
-    for member_index, member in enumerate(group.members):
-        for pin in group.pins():
-            arcs = group.arcs_of(pin)
-            points = [Point(group.slews[0], load, index, arc.output) for index, arc in enumerate(arcs)
-                      for load in (group.loads[0], group.loads[-1])]
-            settle = [PROBE_WINDOW_S] * len(points)
-            deck, fields = delay_deck(group.kit, member.corner, group.cell, member.netlist, pin, arcs, points, settle,
-                                      "probe")
-            decks.append((deck, ("probe", member_index, pin, points, fields)))
+    for pin in group.pins():
+        points = []
+        for edge in EDGES:
+            grid = group.grids[(pin, edge)]
+            points += pin_points(group, pin, edge, [(grid.slews[0], grid.loads[0]), (grid.slews[0], grid.loads[-1])])
+        deck, fields = delay_deck(group, pin, points, [PROBE_WINDOW_S] * len(points), "probe")
+        decks.append((group, deck, ("probe", pin, points, fields)))
     return decks
 
 
 def take_probe(group, tag, values, deck):
-    _, member_index, pin, points, fields = tag
-    supply = group.members[member_index].corner.supply_v
+    _, pin, points, fields = tag
     found = {}
     for point, field in zip(points, fields):
-        measured = read_point(values, field, supply, point.load)
-        if measured is None:
-            raise spice.SpiceError(f"deck {deck.name}: the probe at {point.load * 1e12:g} pF did not settle "
-                                   f"within {PROBE_WINDOW_S * 1e9:g} ns")
-        worst = max(measured.values(), key=lambda edge: edge["transition_s"])
-        found.setdefault(point.state, []).append((point.load, worst["delay_s"], worst["transition_s"]))
-    for state, (small, large) in found.items():
-        group.estimates[(member_index, pin, state)] = Estimate(small, large)
+        worst = None
+        for index, member in enumerate(group.members):
+            measured = read_point(values, field, f"m{index}", member.corner.supply_v, point.load)
+            if measured is None:
+                raise spice.SpiceError(f"deck {deck.name}: the probe at {point.load * 1e12:g} pF did not settle "
+                                       f"within {PROBE_WINDOW_S * 1e9:g} ns")
+            result = measured[point.edge]
+            pair = (result["delay_s"], result["transition_s"])
+            worst = pair if worst is None else tuple(map(max, worst, pair))
+        found.setdefault((point.state, point.edge), []).append((point.load, *worst))
+    for (state, edge), (small, large) in found.items():
+        group.estimates[(pin, state, edge)] = Estimate(small, large)
 
 
-def grid_decks(group, wanted, label, extension=1.0):
-    """Decks for the wanted (member, pin, state, output, slew, load) points, in chunks across the cores."""
+def units_per_deck(requests):
+    """Member points per deck, so that every worker gets at least two decks in a round and no deck holds more
+    than 32 member points."""
+    total = sum(len(points) * len(group.members) for group, _, points in requests)
+    return min(MOST_UNITS_PER_DECK, max(LEAST_UNITS_PER_DECK, math.ceil(total / (2 * spice.jobs()))))
+
+
+def grid_decks(requests, label, extension=1.0):
+    """Decks for the requested (group, pin, points), sized by count and largest first."""
+    size = units_per_deck(requests)
     decks = []
-    by_pin = {}
-    for key in wanted:
-        by_pin.setdefault(key[:2], []).append(key)
-    for (member_index, pin), keys in sorted(by_pin.items()):
-        member = group.members[member_index]
-        arcs = group.arcs_of(pin)
-        for start in range(0, len(keys), POINTS_PER_DECK):
-            chunk = keys[start:start + POINTS_PER_DECK]
-            points = [Point(key[4], key[5], key[2], key[3]) for key in chunk]
-            settles = [extension * group.estimates[(member_index, pin, point.state)].settle_s(point.load)
-                       for point in points]
-            deck, fields = delay_deck(group.kit, member.corner, group.cell, member.netlist, pin, arcs, points,
-                                      settles, f"{label} {start // POINTS_PER_DECK}")
-            decks.append((deck, ("grid", chunk, fields, extension)))
+    for group, pin, points in requests:
+        points = sorted(points, key=lambda point: (point.slew, point.load, point.edge, point.state, point.output))
+        count = math.ceil(len(points) * len(group.members) / size)
+        for part in range(count):
+            chunk = points[part::count]
+            settles = [extension * group.estimates[(pin, point.state, point.edge)].settle_s(point.load)
+                       for point in chunk]
+            deck, fields = delay_deck(group, pin, chunk, settles, f"{label} {part}")
+            decks.append((group, deck, ("grid", pin, chunk, fields, extension)))
+    decks.sort(key=lambda entry: -len(entry[2][2]) * len(entry[0].members))
     return decks
 
 
 def take_grid(group, tag, values, deck):
-    _, chunk, fields, extension = tag
+    _, pin, chunk, fields, extension = tag
     unsettled = []
-    for key, field in zip(chunk, fields):
-        supply = group.members[key[0]].corner.supply_v
-        measured = read_point(values, field, supply, key[5])
-        if measured is None:
+    for point, field in zip(chunk, fields):
+        measured = [read_point(values, field, f"m{index}", member.corner.supply_v, point.load)
+                    for index, member in enumerate(group.members)]
+        if any(result is None for result in measured):
             if extension > 1.0:
                 raise spice.SpiceError(f"deck {deck.name}: point {field['name']} (slew {field['slew']}, load "
                                        f"{field['load']}) did not settle after the window was extended")
-            unsettled.append(key)
-        else:
-            group.results[key] = measured
+            unsettled.append(point)
+            continue
+        for index, result in enumerate(measured):
+            group.results[table_key(index, pin, point)] = result[point.edge]
+        group.grids[(pin, point.edge)].simulated.add((point.slew, point.load))
     return unsettled
 
 
-def prefixes(group):
-    """(member, pin, state, output) of every table of the group."""
-    return [(member_index, pin, state_index, arc.output) for member_index in range(len(group.members))
-            for pin in group.pins() for state_index, arc in enumerate(group.arcs_of(pin))]
+def wanted(group, pin, edge):
+    """Points not simulated yet: the grid, and the check points of the grid cells still open."""
+    grid = group.grids[(pin, edge)]
+    places = grid.points
+    if not grid.refined:
+        places += [place for cell in open_cells(grid) for place in cell_checks(*cell)]
+    return [point for point in pin_points(group, pin, edge, dict.fromkeys(places))
+            if table_key(0, pin, point) not in group.results]
 
 
-def keys(group, points):
-    points = list(points)
-    return [(*prefix, slew, load) for prefix in prefixes(group) for slew, load in points]
-
+# Refinement
 
 def intervals(axis):
     return list(zip(axis[:-1], axis[1:]))
@@ -260,90 +366,166 @@ def checkpoints(low, high):
     return points
 
 
-def candidates(group):
-    """Check points of the intervals not checked yet, along every line of the other axis."""
+def cell_checks(slew_low, slew_high, load_low, load_high):
+    return list(itertools.product(checkpoints(slew_low, slew_high), checkpoints(load_low, load_high)))
+
+
+def open_cells(grid):
+    """Grid cells not inside a cell that passed. A part of a passed cell passes too, because the interpolation
+    error shrinks with the square of the interval."""
+    return [(*slews, *loads) for slews in intervals(grid.slews) for loads in intervals(grid.loads)
+            if not any(done[0] <= slews[0] and slews[1] <= done[1] and done[2] <= loads[0] and loads[1] <= done[3]
+                       for done in grid.passed)]
+
+
+def value_bound(value, step_error):
+    return max(BETWEEN_POINTS * abs(value), BETWEEN_POINTS_FLOOR_S) - 2 * step_error * abs(value)
+
+
+def shift_bound(value, step_error):
+    return max(SHIFT_TOLERANCE * abs(value), SHIFT_FLOOR_S)
+
+
+def tables(group, pin, edge):
+    """Every table of a pin and output edge as (bound, function of (slew, load) giving the value or None): delay
+    and transition of each state and member, and the aged-minus-fresh shift of each."""
     found = []
-    for low, high in intervals(group.slews):
-        if (low, high) not in group.checked:
-            found += [(slew, load) for slew in checkpoints(low, high) for load in group.loads]
-    for low, high in intervals(group.loads):
-        if (low, high) not in group.checked:
-            found += [(slew, load) for load in checkpoints(low, high) for slew in group.slews]
+    for state, arc in enumerate(group.arcs_of(pin)):
+        for quantity in QUANTITIES:
+            def value(slew, load, member, state=state, output=arc.output, quantity=quantity):
+                result = group.results.get((member, pin, state, output, edge, slew, load))
+                return None if result is None else result[quantity]
+
+            for member in range(len(group.members)):
+                found.append((value_bound, lambda slew, load, member=member, value=value: value(slew, load, member)))
+            for member in range(1, len(group.members)):
+                def shift(slew, load, member=member, value=value):
+                    aged, fresh = value(slew, load, member), value(slew, load, 0)
+                    return None if aged is None or fresh is None else aged - fresh
+                found.append((shift_bound, shift))
     return found
 
 
-def flat(result):
-    return {f"{edge}_{quantity}": result[edge][quantity] for edge in result for quantity in ("delay_s", "transition_s")}
+def bilinear(function, cell, slew, load):
+    slew_low, slew_high, load_low, load_high = cell
+    t = (slew - slew_low) / (slew_high - slew_low)
+    u = (load - load_low) / (load_high - load_low)
+    return ((1 - t) * (1 - u) * function(slew_low, load_low) + (1 - t) * u * function(slew_low, load_high)
+            + t * (1 - u) * function(slew_high, load_low) + t * u * function(slew_high, load_high))
 
 
-def refine(group):
-    """Axis values to add so that linear interpolation holds in every table of every member, and in the
-    aged-minus-fresh shift of twins, which is far smaller than the tables it is taken from."""
-    add_slews, add_loads = set(), set()
-    points = set(itertools.product(group.slews, group.loads)) | set(candidates(group))
-    for pin in group.pins():
-        for state_index, arc in enumerate(group.arcs_of(pin)):
-            tables = []
-            for member_index in range(len(group.members)):
-                prefix = (member_index, pin, state_index, arc.output)
-                tables.append({point: flat(group.results[(*prefix, *point)]) for point in points
-                               if (*prefix, *point) in group.results})
-                slews, loads = interpolation_misses(tables[-1], group.slews, group.loads, MIDPOINT_TOLERANCE,
-                                                    MIDPOINT_FLOOR_S)
-                add_slews |= slews
-                add_loads |= loads
-            for aged in tables[1:]:
-                shift = {point: {name: value - tables[0][point][name] for name, value in aged[point].items()}
-                         for point in aged if point in tables[0]}
-                slews, loads = interpolation_misses(shift, group.slews, group.loads, SHIFT_TOLERANCE,
-                                                    SHIFT_FLOOR_S)
-                add_slews |= slews
-                add_loads |= loads
-    return sorted(add_slews), sorted(add_loads)
+def cell_usage(group, label, cell, checks):
+    """Largest share of its bound that interpolation uses at the cell's check points, and where."""
+    worst, where = 0.0, None
+    for bound, function in checks:
+        for slew, load in cell_checks(*cell):
+            measured = function(slew, load)
+            if measured is None:
+                raise spice.SpiceError(f"{group.cell} {label}: no result at the check point {slew:g} s, {load:g} F")
+            usage = abs(bilinear(function, cell, slew, load) - measured) / bound(measured, group.step_error)
+            if usage > worst:
+                worst, where = usage, (slew, load)
+    return worst, where
 
 
-def characterise(groups):
-    """Measure every group, refining each grid until linear interpolation holds at every midpoint."""
-    batch = [(group, deck) for group in groups for deck in probe_decks(group)]
-    for (group, (deck, tag)), values in zip(batch, spice.run_all([deck for _, (deck, _) in batch])):
-        take_probe(group, tag, values, deck)
+def quadratic_error(axis, index, value, line):
+    """Error of linear interpolation at value in the interval axis[index:index + 2], as a quadratic through it
+    and its neighbour sees it, and the quadratic's value. None where the axis has no neighbour."""
+    neighbour = index + 2 if index + 2 < len(axis) else index - 1
+    if neighbour < 0:
+        return None
+    nodes = [axis[index], axis[index + 1], axis[neighbour]]
+    values = [line(node) for node in nodes]
+    if any(entry is None for entry in values):
+        return None
+    curve = sum(values[k] * math.prod((value - nodes[m]) / (nodes[k] - nodes[m]) for m in range(3) if m != k)
+                for k in range(3))
+    share = (value - nodes[0]) / (nodes[1] - nodes[0])
+    return abs(curve - (values[0] + share * (values[1] - values[0]))), curve
 
-    active = list(groups)
-    while active:
-        batch = []
-        for group in active:
-            wanted = keys(group, itertools.product(group.slews, group.loads))
-            if not group.refined:
-                wanted += keys(group, candidates(group))
-            wanted = sorted({key for key in wanted if key not in group.results})
-            batch += [(group, deck) for deck in grid_decks(group, wanted, f"round {group.rounds}")]
-        retry = []
-        outcomes = spice.run_all([deck for _, (deck, _) in batch], may_fail=True)
-        for (group, (deck, tag)), values in zip(batch, outcomes):
-            group.decks_run += 1
-            unsettled = take_grid(group, tag, values, deck)
-            if unsettled:
-                retry += [(group, extra) for extra in grid_decks(group, unsettled, f"round {group.rounds} extended",
-                                                                 SETTLE_EXTENSION)]
-        for (group, (deck, tag)), values in zip(retry, spice.run_all([deck for _, (deck, _) in retry], may_fail=True)):
+
+def axis_usage(group, grid, cell, place, checks, axis):
+    """Share of the bound that interpolation along one axis alone is expected to use at the place, from the grid
+    lines through the cell's corners. Infinite where the axis has no neighbour interval to judge by."""
+    worst = 0.0
+    for bound, function in checks:
+        for edge in ((cell[2], cell[3]) if axis == 0 else (cell[0], cell[1])):
+            if axis == 0:
+                found = quadratic_error(grid.slews, grid.slews.index(cell[0]), place[0],
+                                        lambda slew: function(slew, edge))
+            else:
+                found = quadratic_error(grid.loads, grid.loads.index(cell[2]), place[1],
+                                        lambda load: function(edge, load))
+            if found is None:
+                return math.inf
+            worst = max(worst, found[0] / bound(found[1], group.step_error))
+    return worst
+
+
+def refine_grid(group, pin, edge):
+    """Check every open grid cell at its check points; a cell that misses is split along the axis whose
+    curvature explains the miss, and along the other too where that alone would miss."""
+    grid = group.grids[(pin, edge)]
+    checks = tables(group, pin, edge)
+    add_slews, add_loads, misses = set(), set(), []
+    for cell in open_cells(grid):
+        usage, place = cell_usage(group, f"{pin} {edge}", cell, checks)
+        if usage <= 1.0:
+            grid.passed.append(cell)
+            continue
+        misses.append({"cell": cell, "usage": usage})
+        along_slew = axis_usage(group, grid, cell, place, checks, 0)
+        along_load = axis_usage(group, grid, cell, place, checks, 1)
+        if along_slew >= along_load or along_slew > 1.0:
+            add_slews.add(place[0])
+        if along_load > along_slew or along_load > 1.0:
+            add_loads.add(place[1])
+    grid.rounds += 1
+    grid.misses = misses
+    if misses and grid.rounds < REFINE_ROUNDS:
+        grid.slews = sorted(set(grid.slews) | add_slews)
+        grid.loads = sorted(set(grid.loads) | add_loads)
+    else:
+        grid.refined = True
+        if misses:
+            print(f"jiage: {group.cell} {pin} {edge} keeps {len(misses)} grid cells over the between-point bound "
+                  f"after {grid.rounds} rounds", file=sys.stderr)
+
+
+def run_round(batch, stage):
+    outcomes = spice.run_all([deck for _, deck, _ in batch], may_fail=True, stage=stage)
+    retry = {}
+    for (group, deck, tag), values in zip(batch, outcomes):
+        group.decks_run += 1
+        unsettled = take_grid(group, tag, values, deck)
+        if unsettled:
+            retry.setdefault((id(group), tag[1]), (group, tag[1], []))[2].extend(unsettled)
+    if retry:
+        extra = grid_decks(list(retry.values()), f"{stage} extended", SETTLE_EXTENSION)
+        outcomes = spice.run_all([deck for _, deck, _ in extra], may_fail=True, stage=f"{stage} extended")
+        for (group, deck, tag), values in zip(extra, outcomes):
             group.decks_run += 1
             take_grid(group, tag, values, deck)
 
-        still = []
-        for group in active:
-            if group.refined:
-                continue
-            add_slews, add_loads = refine(group)
-            group.checked |= set(intervals(group.slews)) | set(intervals(group.loads))
-            group.rounds += 1
-            if (add_slews or add_loads) and group.rounds <= REFINE_ROUNDS:
-                group.slews = sorted(set(group.slews) | set(add_slews))
-                group.loads = sorted(set(group.loads) | set(add_loads))
-            else:
-                group.refined = True
-            still.append(group)
-        active = [group for group in still if not group.refined or
-                  any(key not in group.results for key in keys(group, itertools.product(group.slews, group.loads)))]
+
+def characterise(groups):
+    """Measure every group, refining each grid until interpolation holds in every grid cell."""
+    batch = [entry for group in groups for entry in probe_decks(group)]
+    for (group, deck, tag), values in zip(batch, spice.run_all([deck for _, deck, _ in batch], stage="probe")):
+        take_probe(group, tag, values, deck)
+
+    round_index = 0
+    while True:
+        requests = [(group, pin, points) for group in groups for pin in group.pins()
+                    for points in [wanted(group, pin, "rise") + wanted(group, pin, "fall")] if points]
+        if not requests:
+            break
+        run_round(grid_decks(requests, f"round {round_index}"), f"round {round_index}")
+        for group in groups:
+            for pin, edge in group.grid_keys():
+                if not group.grids[(pin, edge)].refined:
+                    refine_grid(group, pin, edge)
+        round_index += 1
     return groups
 
 
@@ -354,12 +536,14 @@ def pin_capacitance(group, member_index):
     supply = group.members[member_index].corner.supply_v
     found = {}
     for pin in group.pins():
-        rise, fall = [], []
+        charges = {"rise": [], "fall": []}
         for state_index, arc in enumerate(group.arcs_of(pin)):
-            result = group.results[(member_index, pin, state_index, arc.output, group.slews[0], group.loads[0])]
-            rise.append(abs(result[arc.edges[0]]["input_charge_c"]) / supply)
-            fall.append(abs(result[arc.edges[1]]["input_charge_c"]) / supply)
-        found[pin] = [max(rise), max(fall)]
+            for ramp_edge, edge in zip(("rise", "fall"), arc.edges):
+                grid = group.grids[(pin, edge)]
+                result = group.results[(member_index, pin, state_index, arc.output, edge, grid.slews[0],
+                                        grid.loads[0])]
+                charges[ramp_edge].append(abs(result["input_charge_c"]) / supply)
+        found[pin] = [max(charges["rise"]), max(charges["fall"])]
     return found
 
 
@@ -385,10 +569,12 @@ def leakage(kit, corner, cell, view, netlist):
     vectors = [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
     cases = [{"name": index, "levels": {pin: corner.supply_v * bit for pin, bit in vector.items()}}
              for index, vector in enumerate(vectors)]
-    text = spice.render("leakage.sp.j2", cell=cell, models=kit.model_lines(corner), netlist=netlist.name,
+    lines, shared = models.product_lines(kit, corner)
+    models.check_netlist(kit, netlist, cell)
+    text = spice.render("leakage.sp.j2", cell=cell, models=lines, netlist=Path(netlist).name,
                         temperature=corner.temperature_c, supply=corner.supply_v, inputs=inputs,
                         ports=kit.deck_nodes(subcircuit.ports), vectors=cases)
-    return spice.Deck(f"{cell} leakage {corner.name}", text, kit, [netlist]), vectors
+    return spice.Deck(f"{cell} leakage {corner.name}", text, kit, [netlist], shared), vectors
 
 
 def read_leakage(values, vectors, supply, deck):

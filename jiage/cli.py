@@ -50,37 +50,40 @@ def age(kit, corner, cell, profile, parameters):
 
 
 def groups_for(kit, cells, corners):
-    """Each fresh corner alone, except a fresh twin, which shares its grid with its aged corner."""
+    """Each fresh corner alone, and each aged corner with its fresh twin, simulated side by side in one deck.
+    A twin that is not being written is measured on the grids it was written with."""
     found = []
+    names = [corner.name for corner in corners]
     twins = {corner.fresh for corner in corners if corner.aged}
+    rule = characterise.step_rule(kit)
     for cell in cells:
         for corner in corners:
             if corner.name in twins:
                 continue
-            members = [corner]
-            if corner.aged and corner.fresh in [other.name for other in corners]:
-                members = [kit.corner(corner.fresh), corner]
-            header = kit.corner(corner.fresh) if corner.aged else corner
-            view = kit.cell_view(cell, header)
+            members = [kit.corner(corner.fresh), corner] if corner.aged else [corner]
+            view = kit.cell_view(cell, members[0])
             group = characterise.Group(
                 kit, cell, view,
                 [characterise.Member(member, kit.characterised_netlist(member, cell)) for member in members],
-                logic.arcs(view), [value * 1e-9 for value in view.index_1], [value * 1e-12 for value in view.index_2])
-            if len(members) == 1 and corner.aged:
-                twin_grid(group, kit, kit.corner(corner.fresh), cell)
+                logic.arcs(view), [value * 1e-9 for value in view.index_1], [value * 1e-12 for value in view.index_2],
+                rule.steps_per_window, rule.single_error)
+            if corner.aged and corner.fresh not in names:
+                group.fix(twin_grids(kit, kit.corner(corner.fresh), cell, corner))
             found.append(group)
     return found
 
 
-def twin_grid(group, kit, twin, cell):
-    """An aged corner built alone is measured on the grid that its fresh twin was written with."""
+def twin_grids(kit, twin, cell, corner):
+    """The grid of each pin that the fresh twin was written with."""
     record = kit.tables_out(twin, cell)
     if not record.exists():
-        raise KitError(f"{group.members[0].corner.name} alone needs its fresh twin {twin.name} built first "
-                       f"({record} is missing)")
+        raise KitError(f"{corner.name} alone needs its fresh twin {twin.name} built first ({record} is missing)")
     measured = json.loads(record.read_text())
-    group.slews, group.loads = measured["slews_s"], measured["loads_f"]
-    group.refined = True
+    try:
+        return {(pin, edge): (grid["slews_s"], grid["loads_f"]) for pin, edges in measured["grids"].items()
+                for edge, grid in edges.items()}
+    except (KeyError, TypeError, AttributeError):
+        raise KitError(f"{record} holds no grid per pin and output edge") from None
 
 
 def measured_cell(group, member_index, capacitance, leakage):
@@ -89,25 +92,28 @@ def measured_cell(group, member_index, capacitance, leakage):
     arcs = []
     for pin in group.pins():
         for state_index, arc in enumerate(group.arcs_of(pin)):
-            tables = {name: [] for name in liberty.TABLES + liberty.POWER_TABLES}
-            for slew in group.slews:
-                row = {name: [] for name in tables}
-                for load in group.loads:
-                    result = group.results[(member_index, pin, state_index, arc.output, slew, load)]
-                    for edge in ("rise", "fall"):
-                        row[f"cell_{edge}"].append(result[edge]["delay_s"])
-                        row[f"{edge}_transition"].append(result[edge]["transition_s"])
-                        row[f"{edge}_power"].append(characterise.internal_energy_j(result[edge], arc, pin, leakage))
-                for name in tables:
-                    tables[name].append(row[name])
+            tables = {}
+            for edge in characterise.EDGES:
+                grid = group.grids[(pin, edge)]
+                rows = [[group.results[(member_index, pin, state_index, arc.output, edge, slew, load)]
+                         for load in grid.loads] for slew in grid.slews]
+                tables[f"cell_{edge}"] = [[result["delay_s"] for result in row] for row in rows]
+                tables[f"{edge}_transition"] = [[result["transition_s"] for result in row] for row in rows]
+                tables[f"{edge}_power"] = [[characterise.internal_energy_j(result, arc, pin, leakage)
+                                            for result in row] for row in rows]
             arcs.append({"pin": pin, "output": arc.output, "sense": arc.sense, "state": arc.state, "tables": tables})
-    grid = f"{len(group.slews)}x{len(group.loads)}"
+    grids = {}
+    for (pin, edge), grid in group.grids.items():
+        grids.setdefault(pin, {})[edge] = {
+            "slews_s": grid.slews, "loads_f": grid.loads, "template": f"delay_{group.cell}_{pin}_{edge}",
+            "power_template": f"energy_{group.cell}_{pin}_{edge}", "kept_points": len(grid.points),
+            "check_points": grid.check_points, "rounds": grid.rounds,
+            "misses": [[*miss["cell"], miss["usage"]] for miss in grid.misses]}
     return {"cell": group.cell, "corner": member.corner.name, "netlist": str(member.netlist),
             "area_um2": view.area_um2, "inputs": view.inputs,
             "outputs": [{"name": pin.name, "function": pin.function} for pin in view.outputs],
-            "slews_s": group.slews, "loads_f": group.loads, "arcs": arcs,
-            "template": f"delay_{group.cell}_{grid}", "power_template": f"energy_{group.cell}_{grid}",
-            "capacitance_f": capacitance, "leakage": leakage, "rounds": group.rounds, "decks": group.decks_run}
+            "grids": grids, "arcs": arcs, "capacitance_f": capacitance, "leakage": leakage,
+            "steps_per_window": group.steps, "decks": group.decks_run}
 
 
 def run(profile_path, kit_names=None, corner_kinds=("fresh", "aged"), cell_names=None):
@@ -135,12 +141,14 @@ def run(profile_path, kit_names=None, corner_kinds=("fresh", "aged"), cell_names
     groups = [group for kit, cells, corners in plans for group in groups_for(kit, cells, corners)]
     characterise.characterise(groups)
 
-    # Leakage per state at every corner
-    members = [(group, index) for group in groups for index in range(len(group.members))]
+    # Leakage per state at every corner written
+    members = [(group, index) for kit, _, corners in plans for group in groups if group.kit is kit
+               for index, member in enumerate(group.members) if member.corner in corners]
     decks = [characterise.leakage(group.kit, group.members[index].corner, group.cell, group.view,
                                   group.members[index].netlist) for group, index in members]
     leakages = {}
-    for (group, index), (deck, vectors), values in zip(members, decks, spice.run_all([deck for deck, _ in decks])):
+    outcomes = spice.run_all([deck for deck, _ in decks], stage="leakage")
+    for (group, index), (deck, vectors), values in zip(members, decks, outcomes):
         found = characterise.read_leakage(values, vectors, group.members[index].corner.supply_v, deck)
         leakages[(group.cell, group.members[index].corner.name)] = [{"state": state, "power_w": power}
                                                                     for state, power in found]
@@ -164,9 +172,13 @@ def run(profile_path, kit_names=None, corner_kinds=("fresh", "aged"), cell_names
     elapsed = time.time() - started
     budget = BUILD / "budget" / "run.json"
     budget.parent.mkdir(parents=True, exist_ok=True)
+    grids = [{"cell": group.cell, "corner": group.members[-1].corner.name, "pin": pin, "edge": edge,
+              "kit": group.kit.name, "slews": len(grid.slews), "loads": len(grid.loads),
+              "tables": 2 * len(group.arcs_of(pin)), "members": len(group.members), "kept_points": len(grid.points),
+              "check_points": grid.check_points, "rounds": grid.rounds, "fixed": grid.rounds == 0}
+             for group in groups for (pin, edge), grid in group.grids.items()]
     budget.write_text(json.dumps({"wall_s": elapsed, "workers": spice.jobs(), "decks": spice.LEDGER,
-                                  "grids": {f"{group.cell} {group.members[-1].corner.name}":
-                                            [len(group.slews), len(group.loads)] for group in groups}}, indent=1))
+                                  "grids": grids}, indent=1))
     print(f"jiage run took {elapsed:.0f} s on {spice.jobs()} workers")
 
 
@@ -178,8 +190,12 @@ def main(argv=None):
     build.add_argument("--kit", action="append")
     build.add_argument("--corners", choices=("all", "fresh", "aged"), default="all")
     build.add_argument("--cells", nargs="*")
+    build.add_argument("--backend", choices=spice.BACKENDS, default="loky",
+                       help="loky workers, or a Dask cluster on this machine")
+    build.add_argument("--quiet", action="store_true", help="no progress lines on stderr")
     arguments = parser.parse_args(argv)
     kinds = ("fresh", "aged") if arguments.corners == "all" else (arguments.corners,)
+    spice.configure(arguments.backend, arguments.quiet)
     try:
         run(arguments.profile, arguments.kit, kinds, arguments.cells)
     except (KitError, ProfileError, aging.AgingError, spice.SpiceError, netlist.NetlistError,

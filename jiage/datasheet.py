@@ -62,14 +62,16 @@ def cells_part():
                 arcs = ", ".join(sorted({f"{arc['pin']} to {arc['output']} {arc['sense']}"
                                          + (f" when {arc['state']}" if arc["state"] else "")
                                          for arc in measured["arcs"]}))
-                rows.append([cell, corner.name, arcs, f"{len(measured['slews_s'])} x {len(measured['loads_f'])}",
-                             str(measured["rounds"])])
+                grids = ", ".join(f"{pin} {len(grid['slews_s'])} x {len(grid['loads_f'])}"
+                                  for pin, grid in measured["grids"].items())
+                rounds = ", ".join(f"{pin} {grid['rounds']}" for pin, grid in measured["grids"].items())
+                rows.append([cell, corner.name, arcs, grids, rounds])
     return (section(3, "Cells and arcs")
-            + ["The built cells are listed below with their arcs and the grid that refinement settled on at each "
-               "corner. Every arc carries cell_rise, cell_fall, rise_transition and fall_transition, and "
+            + ["The built cells are listed below with their arcs and the grid that refinement settled on for each "
+               "input pin at each corner. Every arc carries cell_rise, cell_fall, rise_transition and fall_transition, and "
                "internal_power with rise_power and fall_power. Each input pin has rise and fall capacitance, and "
                "each input state a leakage_power.", ""]
-            + table(["cell", "corner", "arcs", "grid (slews x loads)", "refinement rounds"], rows))
+            + table(["cell", "corner", "arcs", "grid per pin (slews x loads)", "refinement rounds per pin"], rows))
 
 
 def shifts_part(parameters):

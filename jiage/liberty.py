@@ -71,8 +71,15 @@ def rows(values, factor):
     return [", ".join(number(value * factor) for value in row) for row in values]
 
 
-def table(name, template, index_1, index_2, values, factor):
-    return {"name": name, "template": template, "index_1": ", ".join(number(value) for value in index_1),
+def edge_of(name):
+    return "rise" if "rise" in name else "fall"
+
+
+def table(name, grid, values, factor, units, template="template"):
+    """One table on the grid of its pin and output edge."""
+    index_1 = [value * scale(units, "time_unit") for value in grid["slews_s"]]
+    index_2 = [value * scale(units, "capacitive_load_unit") for value in grid["loads_f"]]
+    return {"name": name, "template": grid[template], "index_1": ", ".join(number(value) for value in index_1),
             "index_2": ", ".join(number(value) for value in index_2), "rows": rows(values, factor)}
 
 
@@ -88,9 +95,6 @@ def cell_context(kit, measured, units):
     time_scale = scale(units, "time_unit")
     energy_scale = scale(units, "capacitive_load_unit")
     leakage_scale = scale(units, "leakage_power_unit")
-    slews = [value * time_scale for value in measured["slews_s"]]
-    loads = [value * energy_scale for value in measured["loads_f"]]
-    template, power_template = measured["template"], measured["power_template"]
 
     outputs = {}
     for output in measured["outputs"]:
@@ -99,6 +103,7 @@ def cell_context(kit, measured, units):
             group = [arc for arc in measured["arcs"] if arc["pin"] == pin and arc["output"] == output["name"]]
             if not group:
                 continue
+            grids = measured["grids"][pin]
             entries = [(arc["sense"], arc["state"], arc["tables"]) for arc in group]
             if len(group) > 1 or group[0]["state"]:
                 senses = {arc["sense"] for arc in group}
@@ -108,13 +113,15 @@ def cell_context(kit, measured, units):
             for sense, state, tables in entries:
                 when = condition(state) or None
                 timing.append({"related_pin": pin, "sense": sense, "when": when, "sdf_cond": sdf_condition(state),
-                               "tables": [table(name, template, slews, loads, tables[name], time_scale)
+                               "tables": [table(name, grids[edge_of(name)], tables[name], time_scale, units)
                                           for name in TABLES]})
                 power.append({"related_pin": pin, "when": when,
-                              "tables": [table(name, power_template, slews, loads, tables[name], energy_scale)
-                                         for name in POWER_TABLES]})
+                              "tables": [table(name, grids[edge_of(name)], tables[name], energy_scale, units,
+                                               "power_template") for name in POWER_TABLES]})
+        largest = min(grid["loads_f"][-1] for edges in measured["grids"].values()
+                      for grid in edges.values()) * energy_scale
         outputs[output["name"]] = {"name": output["name"], "function": output["function"], "timing": timing,
-                                   "power": power, "max_capacitance": number(loads[-1])}
+                                   "power": power, "max_capacitance": number(largest)}
 
     inputs = [{"name": pin, "capacitance": number(max(values) * energy_scale),
                "rise_capacitance": number(values[0] * energy_scale),
@@ -135,17 +142,19 @@ def cell_context(kit, measured, units):
 
 
 def templates(cells, units):
+    """One delay and one energy template per input pin and output edge, on the grid its tables were measured on."""
     time_scale = scale(units, "time_unit")
     energy_scale = scale(units, "capacitive_load_unit")
     found = {}
     for measured in cells:
-        slews = ", ".join(number(value * time_scale) for value in measured["slews_s"])
-        loads = ", ".join(number(value * energy_scale) for value in measured["loads_f"])
-        found[measured["template"]] = {"group": "lu_table_template", "name": measured["template"],
+        for grid in (grid for edges in measured["grids"].values() for grid in edges.values()):
+            slews = ", ".join(number(value * time_scale) for value in grid["slews_s"])
+            loads = ", ".join(number(value * energy_scale) for value in grid["loads_f"])
+            found[grid["template"]] = {"group": "lu_table_template", "name": grid["template"],
                                        "variable_1": "input_net_transition",
                                        "variable_2": "total_output_net_capacitance",
                                        "index_1": slews, "index_2": loads}
-        found[measured["power_template"]] = {"group": "power_lut_template", "name": measured["power_template"],
+            found[grid["power_template"]] = {"group": "power_lut_template", "name": grid["power_template"],
                                              "variable_1": "input_transition_time",
                                              "variable_2": "total_output_net_capacitance",
                                              "index_1": slews, "index_2": loads}

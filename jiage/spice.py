@@ -2,6 +2,7 @@
 #  spice.py   ngspice runs, deck rendering and the deck cache
 # ----------------------------------------------------------------------
 
+import atexit
 import hashlib
 import math
 import os
@@ -9,6 +10,7 @@ import re
 import resource
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import jinja2
@@ -16,7 +18,8 @@ import joblib
 
 from jiage.kit import BUILD
 
-DECKS = Path(__file__).resolve().parent / "decks"
+DECKS    = Path(__file__).resolve().parent / "decks"
+BACKENDS = ("loky", "dask")
 
 LEDGER = []
 
@@ -46,20 +49,28 @@ def jobs():
 
 class Deck:
     """One ngspice run: the deck text, the files it includes, and the kit it loads. Included files are copied
-    beside the deck and named by file name alone, so a copy of the project finds the same cache entries."""
+    beside the deck and named by file name alone, so a copy of the project finds the same cache entries. Shared
+    files (the reduced model file) are hard-linked instead, because they are large and never rewritten in place."""
 
-    def __init__(self, name, text, kit, includes=()):
+    def __init__(self, name, text, kit, includes=(), shared=(), instances=1):
         self.name = name
         self.text = text
         self.kit = kit
         self.includes = [Path(path) for path in includes]
+        self.shared = [Path(path) for path in shared]
+        self.instances = instances
+
+    @property
+    def instance_points(self):
+        """Transients times the cell instances simulated in each, the measure of a deck's work."""
+        return self.text.count("\ntran ") * self.instances
 
     @property
     def key(self):
         digest = hashlib.sha256(self.text.encode())
         digest.update(self.kit.spiceinit().encode())
         digest.update(self.kit.data["version"].encode())
-        for path in self.includes:
+        for path in self.includes + self.shared:
             if not path.exists():
                 raise SpiceError(f"deck {self.name} includes {path}, which does not exist")
             digest.update(path.read_bytes())
@@ -83,6 +94,11 @@ def run(deck, may_fail=False):
     (folder / "deck.sp").write_text(deck.text)
     for path in deck.includes:
         shutil.copyfile(path, folder / path.name)
+    for path in deck.shared:
+        try:
+            os.link(path, folder / path.name)
+        except OSError:
+            shutil.copyfile(path, folder / path.name)
     (folder / ".spiceinit").write_text(deck.kit.spiceinit() + "set num_threads=1\n")
     environment = {**os.environ, **deck.kit.environment(), "SPICE_USERINIT_DIR": str(folder.resolve())}
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -122,19 +138,94 @@ def parse(text, deck, may_fail=False):
     return values
 
 
-def run_all(decks, may_fail=False):
-    """Every deck on its own worker, one ngspice thread each."""
+# Job control
+
+_options = {"backend": "loky", "quiet": False}
+_dask = {}
+
+
+def configure(backend="loky", quiet=False):
+    """How run_all spreads its decks over workers, and whether it reports progress on stderr."""
+    if backend not in BACKENDS:
+        raise ValueError(f"unknown backend {backend!r}; choose one of {', '.join(BACKENDS)}")
+    _options.update(backend=backend, quiet=quiet)
+
+
+def cluster_client():
+    """The Dask client of one local cluster with a single-threaded worker process per job, started once."""
+    if not _dask:
+        from dask.distributed import Client, LocalCluster
+        cluster = LocalCluster(n_workers=jobs(), threads_per_worker=1, processes=True, dashboard_address=None)
+        _dask.update(cluster=cluster, client=Client(cluster))
+
+        # Registered after distributed is imported, so that this runs before its own exit handlers
+        atexit.register(close_cluster)
+    return _dask["client"]
+
+
+def close_cluster():
+    if _dask:
+        atexit.unregister(close_cluster)
+        _dask.pop("client").close()
+        _dask.pop("cluster").close()
+
+
+def run_as_parent(deck, may_fail, folder, environment, build):
+    """One deck on a worker. Workers outlive the state of the parent that started them, so each call first takes
+    on the parent's working folder, environment and build path, which decide where the deck's cache folder is."""
+    global BUILD
+    os.chdir(folder)
+    os.environ.clear()
+    os.environ.update(environment)
+    BUILD = build
+    return run(deck, may_fail)
+
+
+def duration(seconds):
+    if seconds < 120:
+        return f"{seconds:.0f} s"
+    if seconds < 7200:
+        return f"{seconds / 60:.0f} min"
+    return f"{seconds / 3600:.1f} h"
+
+
+def run_all(decks, may_fail=False, stage="ngspice"):
+    """Every deck on its own worker, one ngspice thread each. Results come back in the order of the decks."""
     if not decks:
         return []
     cached = [(deck.folder / "done").exists() for deck in decks]
-    if len(decks) == 1 or jobs() == 1:
-        results = [run(deck, may_fail) for deck in decks]
-    else:
-        results = joblib.Parallel(n_jobs=min(jobs(), len(decks)), backend="loky")(
-            joblib.delayed(run)(deck, may_fail) for deck in decks)
-    for deck, was_cached in zip(decks, cached):
-        LEDGER.append({"deck": deck.name, "cpu_s": cpu_s(deck), "cached": was_cached,
-                       "transients": deck.text.count("\ntran "), "operating_points": deck.text.count("\nop\n")})
+    workers = min(jobs(), len(decks))
+
+    # Dispatch, and collect as the decks finish
+    if workers == 1:
+        return collect(decks, (run(deck, may_fail) for deck in decks), cached, workers, stage)
+    backend = _options["backend"]
+    settings = {"client": cluster_client()} if backend == "dask" else {}
+    context = (os.getcwd(), dict(os.environ), BUILD)
+    with joblib.parallel_config(backend=backend, n_jobs=workers, **settings):
+        arriving = joblib.Parallel(return_as="generator", batch_size=1)(
+            joblib.delayed(run_as_parent)(deck, may_fail, *context) for deck in decks)
+        return collect(decks, arriving, cached, workers, stage)
+
+
+def collect(decks, arriving, cached, workers, stage):
+    """Results in the order of the decks, with a progress line every tenth of them and a ledger entry each."""
+    results, spent = [], []
+    step = math.ceil(len(decks) / 10)
+    for done, (deck, values) in enumerate(zip(decks, arriving), 1):
+        results.append(values)
+        spent.append(cpu_s(deck))
+        if _options["quiet"] or (done % step and done < len(decks)):
+            continue
+        waiting = cached[done:].count(False)
+        remaining = "done" if done == len(decks) else f"about {duration(sum(spent) / done * waiting / workers)} left"
+        print(f"jiage: {stage}  {done} of {len(decks)} decks  CPU {sum(spent):.0f} s  {remaining}",
+              file=sys.stderr, flush=True)
+
+    for deck, was_cached, deck_cpu_s in zip(decks, cached, spent):
+        LEDGER.append({"deck": deck.name, "stage": stage, "cpu_s": deck_cpu_s, "cached": was_cached,
+                       "transients": deck.text.count("\ntran "), "instance_points": deck.instance_points,
+                       "operating_points": deck.text.count("\nop\n")})
     return results
 
 

@@ -6,7 +6,7 @@ import dataclasses
 import itertools
 import math
 
-from jiage import spice
+from jiage import models, spice
 from jiage.netlist import read_subcircuit
 
 
@@ -47,13 +47,15 @@ def stress(kit, cell, view, netlist, profile):
     cases = [{"name": index, "levels": {pin: supply_v * bit for pin, bit in vector.items()}, "bits": vector}
              for index, vector in enumerate(vectors(inputs))]
     typical = next(corner for corner in kit.corners if corner.typical)
-    text = spice.render("stress.sp.j2", cell=cell, models=kit.model_lines(typical), netlist=netlist.name,
+    lines, shared = models.product_lines(kit, typical)
+    models.check_netlist(kit, netlist, cell)
+    text = spice.render("stress.sp.j2", cell=cell, models=lines, netlist=netlist.name,
                         temperature=profile.temperature_c, supply=supply_v, inputs=inputs, buses=[], ports=supplies,
                         vectors=cases,
                         devices=[{"name": device.name, "gate": reference(device.gate),
                                   "drain": reference(device.drain), "source": reference(device.source)}
                                  for device in devices])
-    values = spice.run_all([spice.Deck(f"{cell} stress", text, kit, [netlist])])[0]
+    values = spice.run_all([spice.Deck(f"{cell} stress", text, kit, [netlist], shared)], stage="stress")[0]
 
     # Stressed while the gate is low against the higher of drain and source
     found = {}

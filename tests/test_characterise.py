@@ -1,52 +1,155 @@
 # ----------------------------------------------------------------------
-#  test_characterise.py   grid refinement and twin grids
+#  test_characterise.py   grid refinement, twin decks and deck sizing
 # ----------------------------------------------------------------------
 
-import itertools
+import math
+import shutil
 
 import pytest
 
-from jiage import characterise
-from jiage.kit import CellView, Pin
+from jiage import characterise, spice
+from jiage.kit import CellView, KitError, Pin, load_kit
 from jiage.logic import Arc
 
-SLEWS = [1e-11, 3e-11, 9e-11]
-LOADS = [1e-15, 4e-15, 16e-15]
-
-
-def result(delay_s):
-    edge = {"delay_s": delay_s, "transition_s": 20e-12}
-    return {"rise": dict(edge), "fall": dict(edge)}
+SLEWS = [1e-11, 3e-11, 9e-11, 27e-11]
+LOADS = [1e-15, 4e-15, 16e-15, 64e-15]
+CASES = "tests/cases"
 
 
 def linear(slew, load):
-    return 10e-12 + 0.5 * slew + 2e3 * load
+    return 100e-12 + 0.5 * slew + 2e3 * load
 
 
-def group_with(tables):
+def group_with(functions, step_error=0.0):
     """A one-arc group whose members' delays come from the given functions of slew and load."""
     arc = Arc("A", "Y", "negative_unate", {})
     view = CellView("inv", [Pin("A", "input"), Pin("Y", "output", "(!A)")], 1.0, SLEWS, LOADS, SLEWS)
-    group = characterise.Group(None, "inv", view, [None] * len(tables), [arc], list(SLEWS), list(LOADS))
-    points = set(itertools.product(SLEWS, LOADS)) | set(characterise.candidates(group))
-    for member, function in enumerate(tables):
-        for slew, load in points:
-            group.results[(member, "A", 0, "Y", slew, load)] = result(function(slew, load))
+    group = characterise.Group(None, "inv", view, [None] * len(functions), [arc], list(SLEWS), list(LOADS),
+                               400, step_error)
+    group.functions = functions
     return group
 
 
-def bump_at(slew_value, load_value, share):
+EDGE = ("A", "fall")
+
+
+def simulate(group):
+    """Fill every point the output fall grid still wants from the group's functions, as a round of decks would."""
+    for point in characterise.wanted(group, *EDGE):
+        for member, function in enumerate(group.functions):
+            result = {"delay_s": function(point.slew, point.load), "transition_s": 20e-12}
+            group.results[characterise.table_key(member, "A", point)] = result
+        group.grids[EDGE].simulated.add((point.slew, point.load))
+
+
+def refine_once(group):
+    simulate(group)
+    before = (list(group.grids[EDGE].slews), list(group.grids[EDGE].loads))
+    characterise.refine_grid(group, *EDGE)
+    grid = group.grids[EDGE]
+    return sorted(set(grid.slews) - set(before[0])), sorted(set(grid.loads) - set(before[1]))
+
+
+def centre(slew_index, load_index):
+    return ((SLEWS[slew_index] + SLEWS[slew_index + 1]) / 2, (LOADS[load_index] + LOADS[load_index + 1]) / 2)
+
+
+def bump_at(place, share):
     def function(slew, load):
         value = linear(slew, load)
-        return value * (1 + share) if (slew, load) == (slew_value, load_value) else value
+        return value * (1 + share) if (slew, load) == place else value
     return function
 
 
-MIDDLE = (SLEWS[1] + SLEWS[2]) / 2
-
+# Refinement
 
 def test_linear_table_needs_nothing():
-    assert characterise.refine(group_with([linear])) == ([], [])
+    group = group_with([linear])
+    assert refine_once(group) == ([], [])
+    assert group.grids[EDGE].refined and len(group.grids[EDGE].passed) == 9
+
+
+@pytest.mark.parametrize("share, split", [(0.0530, True), (0.0520, False)])
+def test_centre_just_past_bound(share, split):
+    """The bound is 5 % of the measured value, so a bump of share s reads s / (1 + s) off."""
+    group = group_with([bump_at(centre(1, 2), share)])
+    added = refine_once(group)
+    assert bool(added[0] or added[1]) is split
+
+
+@pytest.mark.parametrize("share, split", [(0.0475, True), (0.0467, False)])
+def test_step_error_narrows_bound(share, split):
+    """With a measured step error of 0.25 %, a check point must read within 4.5 %."""
+    group = group_with([bump_at(centre(1, 2), share)], step_error=0.0025)
+    added = refine_once(group)
+    assert bool(added[0] or added[1]) is split
+
+
+@pytest.mark.parametrize("bump_s, split", [(2.1e-12, True), (1.9e-12, False)])
+def test_floor_of_two_picoseconds(bump_s, split):
+    """A small delay is held to 2 ps, not to 5 % of itself."""
+    def small(slew, load):
+        value = 1e-12 + 1e-3 * slew
+        return value + bump_s if (slew, load) == centre(0, 0) else value
+    added = refine_once(group_with([small]))
+    assert bool(added[0] or added[1]) is split
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_twins_share_grid(order):
+    """A point needed by either twin alone is added to the one grid both use."""
+    functions = [linear, bump_at(centre(2, 2), 0.08)]
+    if order:
+        functions.reverse()
+    slews, loads = refine_once(group_with(functions))
+    assert centre(2, 2)[0] in slews or centre(2, 2)[1] in loads
+
+
+def test_shift_refined_where_tables_pass():
+    """Each table reads within 5 %, but the aged-minus-fresh shift at the centre does not."""
+    slews, loads = refine_once(group_with([linear, bump_at(centre(2, 2), 0.03)]))
+    assert slews or loads
+
+
+def curved_along(axis):
+    def function(slew, load):
+        variable = slew / SLEWS[-1] if axis == 0 else load / LOADS[-1]
+        return linear(slew, load) + 400e-12 * variable ** 2
+    return function
+
+
+@pytest.mark.parametrize("axis", [0, 1])
+def test_split_along_the_curved_axis(axis):
+    """A table curved along one axis only gets points on that axis only, whichever axis it is."""
+    slews, loads = refine_once(group_with([curved_along(axis)]))
+    assert (bool(slews), bool(loads)) == ((True, False) if axis == 0 else (False, True))
+
+
+def test_passed_cells_are_not_checked_again():
+    group = group_with([curved_along(0)])
+    refine_once(group)
+    grid = group.grids[EDGE]
+    opened = characterise.open_cells(grid)
+    assert opened and all(cell[0] >= SLEWS[1] for cell in opened)
+    assert all(not (done[0] <= cell[0] and cell[1] <= done[1] and done[2] <= cell[2] and cell[3] <= done[3])
+               for cell in opened for done in grid.passed)
+
+
+def test_refinement_converges_within_rounds():
+    group = group_with([curved_along(0)])
+    while not group.grids[EDGE].refined:
+        refine_once(group)
+    grid = group.grids[EDGE]
+    assert not grid.misses and grid.rounds < characterise.REFINE_ROUNDS
+    assert grid.check_points > 0
+
+
+def test_missing_check_point_fails():
+    group = group_with([linear])
+    simulate(group)
+    del group.results[characterise.table_key(0, "A", characterise.Point(0, "Y", "fall", *centre(0, 0)))]
+    with pytest.raises(spice.SpiceError, match="A fall: no result at the check point"):
+        characterise.refine_grid(group, *EDGE)
 
 
 def test_checkpoints_of_wide_interval():
@@ -54,43 +157,24 @@ def test_checkpoints_of_wide_interval():
     assert characterise.checkpoints(1.0, 16.0) == [8.5, 4.0]
 
 
-def test_candidates_skip_checked_intervals():
+def test_quadratic_error_exact_on_parabola():
+    axis = [1.0, 2.0, 4.0]
+    error, value = characterise.quadratic_error(axis, 0, 1.5, lambda x: x * x)
+    assert value == pytest.approx(2.25)
+    assert error == pytest.approx(0.25)
+    assert characterise.quadratic_error([1.0, 2.0], 0, 1.5, lambda x: x) is None
+
+
+# Grids taken as given
+
+def test_fix_takes_every_pin_and_edge():
     group = group_with([linear])
-    assert len(characterise.candidates(group)) == 2 * 3 + 2 * 3
-    group.checked |= set(characterise.intervals(SLEWS)) | {(LOADS[0], LOADS[1])}
-    assert characterise.candidates(group) == [(slew, (LOADS[1] + LOADS[2]) / 2) for slew in SLEWS]
-
-
-@pytest.mark.parametrize("share, added", [(0.021, True), (0.019, False)])
-def test_midpoint_just_past_tolerance(share, added):
-    slews, loads = characterise.refine(group_with([bump_at(MIDDLE, LOADS[2], share)]))
-    assert (slews, loads) == (([MIDDLE] if added else []), [])
-
-
-@pytest.mark.parametrize("order", [0, 1])
-def test_twins_share_grid(order):
-    """A point needed by either twin alone is added to the one grid both use."""
-    tables = [linear, bump_at(MIDDLE, LOADS[2], 0.03)]
-    if order:
-        tables.reverse()
-    slews, loads = characterise.refine(group_with(tables))
-    assert (slews, loads) == ([MIDDLE], [])
-
-
-def test_shift_refined_where_tables_pass():
-    """Each table reads within 2 %, but the aged-minus-fresh shift at the midpoint does not."""
-    slews, _ = characterise.refine(group_with([linear, bump_at(MIDDLE, LOADS[2], 0.015)]))
-    assert slews == [MIDDLE]
-
-
-def test_off_centre_check_point():
-    """A geometric check point is compared with interpolation at its own position, not the middle."""
-    table = {(slew, load): {"delay_s": linear(slew, load)} for slew in SLEWS for load in LOADS}
-    point = (SLEWS[2], (LOADS[1] * LOADS[2]) ** 0.5)
-    table[point] = {"delay_s": linear(*point)}
-    assert characterise.interpolation_misses(table, SLEWS, LOADS, 0.02, 1e-15) == (set(), set())
-    table[point] = {"delay_s": linear(*point) * 1.03}
-    assert characterise.interpolation_misses(table, SLEWS, LOADS, 0.02, 1e-15) == (set(), {point[1]})
+    group.fix({("A", "rise"): ([1e-11, 2e-11], [1e-15, 2e-15]), ("A", "fall"): ([1e-11, 3e-11], [1e-15, 2e-15])})
+    assert group.grids[EDGE].refined and group.grids[EDGE].slews == [1e-11, 3e-11]
+    with pytest.raises(KitError, match="no grid is given for A rise of inv"):
+        group_with([linear]).fix({("A", "fall"): ([1e-11], [1e-15])})
+    with pytest.raises(KitError, match="no input pin and output edge B rise"):
+        group_with([linear]).fix({("A", "rise"): ([1e-11], [1e-15]), ("B", "rise"): ([1e-11], [1e-15])})
 
 
 def test_settle_estimate_is_linear_in_load():
@@ -98,7 +182,110 @@ def test_settle_estimate_is_linear_in_load():
     assert estimate.settle_s(6e-15) == pytest.approx(2 * 60e-12 + 4 * 110e-12 + 20e-12)
 
 
-def test_keys_cover_every_member_from_a_generator():
-    group = group_with([linear, linear])
-    found = characterise.keys(group, itertools.product(SLEWS[:2], LOADS[:1]))
-    assert [key[0] for key in found] == [0, 0, 1, 1]
+# Deck sizing
+
+def requests(points_per_pin, members=1, pins=1):
+    group = group_with([linear] * members)
+    points = [characterise.Point(0, "Y", "rise", 1e-11 * (index + 1), 1e-15) for index in range(points_per_pin)]
+    return [(group, "A", points)] * pins
+
+
+@pytest.mark.parametrize("workers, points, size", [(2, 400, 32), (8, 400, 25), (8, 20, 4), (2, 20, 5),
+                                                   (8, 512, 32), (8, 513, 32), (2, 127, 32), (2, 129, 32)])
+def test_units_per_deck(monkeypatch, workers, points, size):
+    monkeypatch.setenv("JIAGE_JOBS", str(workers))
+    assert characterise.units_per_deck(requests(points)) == size
+
+
+@pytest.mark.parametrize("workers", [2, 8])
+def test_every_worker_busy(monkeypatch, build_folder, workers):
+    """A round of 64 twin points makes at least two decks a worker, each point in exactly one of them."""
+    monkeypatch.setenv("JIAGE_JOBS", str(workers))
+    group = twin_group(build_folder)
+    for edge in characterise.EDGES:
+        group.estimates[("A", 0, edge)] = characterise.Estimate((1e-15, 1e-11, 1e-11), (1e-14, 5e-11, 9e-11))
+    points = [characterise.Point(0, "Y", characterise.EDGES[index % 2], 1e-11 * (index + 1), 1e-15 * (1 + index % 4))
+              for index in range(64)]
+    decks = characterise.grid_decks([(group, "A", points)], "busy")
+    chunks = [tag[2] for _, _, tag in decks]
+    assert len(decks) >= 2 * workers
+    assert sorted((point.slew, point.load, point.edge) for chunk in chunks for point in chunk) == \
+        sorted((point.slew, point.load, point.edge) for point in points)
+    assert max(len(chunk) for chunk in chunks) * 2 <= characterise.MOST_UNITS_PER_DECK
+
+
+# Step rule
+
+def test_step_rule(tmp_path):
+    kit = load_kit("sg13g2_stdcell")
+    path = tmp_path / "step.toml"
+    path.write_text("[sg13g2_stdcell]\nsteps_per_window = 600\nsingle_error = 0.0011\n")
+    assert characterise.step_rule(kit, path) == characterise.StepRule(600, 0.0011)
+    with pytest.raises(KitError, match="is missing"):
+        characterise.step_rule(kit, tmp_path / "none.toml")
+    path.write_text("[nokit]\nsteps_per_window = 600\nsingle_error = 0.0011\n")
+    with pytest.raises(KitError, match="no usable step rule for kit sg13g2_stdcell"):
+        characterise.step_rule(kit, path)
+    path.write_text("[sg13g2_stdcell]\nsteps_per_window = = 600\n")
+    with pytest.raises(KitError, match="no usable step rule"):
+        characterise.step_rule(kit, path)
+
+
+# Twin decks
+
+def twin_group(build_folder):
+    kit = load_kit("sg13g2_stdcell")
+    fresh, aged = build_folder / "fresh" / "sg13g2_inv_8.sp", build_folder / "aged" / "sg13g2_inv_8.sp"
+    for path in (fresh, aged):
+        path.parent.mkdir(parents=True)
+        shutil.copyfile(f"{CASES}/netlists/sg13g2_inv_8.sp", path)
+    view = CellView("sg13g2_inv_8", [Pin("A", "input"), Pin("Y", "output", "(!A)")], 1.0, [0.02, 0.1],
+                    [0.001, 0.01], [0.02, 0.1])
+    members = [characterise.Member(kit.corner("slow_1p08V_125C"), fresh),
+               characterise.Member(kit.corner("slow_1p08V_125C_eol10y"), aged)]
+    return characterise.Group(kit, "sg13g2_inv_8", view, members, [Arc("A", "Y", "negative_unate", {})],
+                              [2e-11, 1e-10], [1e-15, 1e-14], 600, 0.001)
+
+
+def test_twin_deck_text(build_folder):
+    group = twin_group(build_folder)
+    points = [characterise.Point(0, "Y", "rise", 2e-11, 1e-15)]
+    deck, _ = characterise.delay_deck(group, "A", points, [1e-9], "text")
+    assert "alter @Vin_m1[pwl] = [ 0 1.08 1e-11 1.08 4.33333e-11 0 ]" in deck.text
+    assert "Xm0 Y_m0 A_m0 vdd_m0 0 sg13g2_inv_8\n" in deck.text
+    assert "Xm1 Y_m1 A_m1 vdd_m1 0 sg13g2_inv_8__twin\n" in deck.text
+    assert ".subckt sg13g2_inv_8__twin " in (build_folder / "aged" / "sg13g2_inv_8.twin.sp").read_text()
+    assert [path.name for path in deck.includes] == ["sg13g2_inv_8.sp", "sg13g2_inv_8.twin.sp"]
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_twins_of_equal_netlists_read_equal(build_folder):
+    """Two equal netlists side by side in one deck give equal delays, transitions and energies."""
+    group = twin_group(build_folder)
+    points = [characterise.Point(0, "Y", "fall", 2e-11, 1e-15), characterise.Point(0, "Y", "rise", 1e-10, 1e-14)]
+    deck, fields = characterise.delay_deck(group, "A", points, [2e-9, 2e-9], "equal twins")
+    values = spice.run(deck)
+    for point, field in zip(points, fields):
+        fresh = characterise.read_point(values, field, "m0", 1.08, point.load)
+        aged = characterise.read_point(values, field, "m1", 1.08, point.load)
+        assert list(fresh) == list(aged) == [point.edge]
+        for name in ("delay_s", "transition_s", "supply_energy_j", "input_charge_c"):
+            assert aged[point.edge][name] == pytest.approx(fresh[point.edge][name], rel=1e-9)
+        assert 0 < fresh[point.edge]["delay_s"] < 1e-9
+
+
+def test_twins_at_other_conditions_refused(build_folder):
+    group = twin_group(build_folder)
+    group.members[0] = characterise.Member(group.kit.corner("typ_1p20V_25C"), group.members[0].netlist)
+    with pytest.raises(KitError, match="cannot share a deck"):
+        characterise.delay_deck(group, "A", [characterise.Point(0, "Y", "rise", 2e-11, 1e-15)], [1e-9], "bad")
+
+
+def test_unsettled_point_names_deck():
+    values = {"dp0am0": 1e-11, "sp0am0": 1e-11, "qp0am0": -1e-15, "vp0am0": 0.5}
+    field = {"name": "p0", "edges": [{"tag": "a", "output": "rise", "input": "rise", "start": "0", "end": "1e-9"}]}
+    assert characterise.read_point(values, field, "m0", 1.08, 1e-15) is None
+    values["vp0am0"] = 1.08
+    assert characterise.read_point(values, field, "m0", 1.08, 1e-15)["rise"]["delay_s"] == 1e-11
+    del values["sp0am0"]
+    assert characterise.read_point(values, field, "m0", 1.08, 1e-15) is None

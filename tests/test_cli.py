@@ -53,6 +53,7 @@ def test_garbled_profile(tmp_path, capsys):
 
 
 def test_aged_alone_takes_twin_grid(build_folder):
+    """An aged corner rebuilt alone is simulated beside its fresh twin, on the grids the twin was written with."""
     kit = load_kit("sg13g2_stdcell")
     aged, twin = kit.corner("slow_1p08V_125C_eol10y"), kit.corner("slow_1p08V_125C")
     with pytest.raises(cli.KitError, match="needs its fresh twin slow_1p08V_125C built first"):
@@ -60,6 +61,20 @@ def test_aged_alone_takes_twin_grid(build_folder):
     record = kit.tables_out(twin, "sg13g2_inv_8")
     record.parent.mkdir(parents=True)
     record.write_text('{"slews_s": [1e-11, 2e-11, 4e-11], "loads_f": [1e-15, 3e-15]}')
+    with pytest.raises(cli.KitError, match="holds no grid per pin and output edge"):
+        cli.groups_for(kit, ["sg13g2_inv_8"], [aged])
+    record.write_text('{"grids": {"A": {"rise": {"slews_s": [1e-11, 2e-11, 4e-11], "loads_f": [1e-15, 3e-15]}, '
+                      '"fall": {"slews_s": [1e-11, 4e-11], "loads_f": [1e-15, 3e-15]}}}}')
     group, = cli.groups_for(kit, ["sg13g2_inv_8"], [aged])
-    assert [member.corner.name for member in group.members] == [aged.name]
-    assert (group.slews, group.loads, group.refined) == ([1e-11, 2e-11, 4e-11], [1e-15, 3e-15], True)
+    assert [member.corner.name for member in group.members] == [twin.name, aged.name]
+    grid = group.grids[("A", "rise")]
+    assert (grid.slews, grid.loads, grid.refined) == ([1e-11, 2e-11, 4e-11], [1e-15, 3e-15], True)
+    assert group.grids[("A", "fall")].slews == [1e-11, 4e-11]
+
+
+def test_twins_built_together_are_refined(build_folder):
+    kit = load_kit("sg13g2_stdcell")
+    groups = cli.groups_for(kit, ["sg13g2_inv_8"], kit.corners)
+    assert [[member.corner.name for member in group.members] for group in groups] == \
+        [["typ_1p20V_25C"], ["slow_1p08V_125C", "slow_1p08V_125C_eol10y"]]
+    assert not any(grid.refined for group in groups for grid in group.grids.values())

@@ -5,6 +5,7 @@
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 import jiage.kit
@@ -95,3 +96,13 @@ def test_unknown_kit(capsys):
 def test_swing_average_by_hand():
     # 0.6 * (1 + 3) / 2 + 0.6 * (3 + 2) / 2 = 2.7 fF V over 1.2 V
     assert swing_average([0.0, 0.6, 1.2], [1e-15, 3e-15, 2e-15]) == pytest.approx(2.25e-15, rel=1e-12)
+
+
+def test_energy_point_common_to_both_edges():
+    """Each output edge has its own grid, so the energy is taken where both tables have a point."""
+    rise = (np.array([0.01, 0.02, 0.05, 0.1]), np.array([0.001, 0.01]))
+    fall = (np.array([0.01, 0.03, 0.05, 0.1]), np.array([0.001, 0.004, 0.01]))
+    assert second_method.common_point(rise[0], rise[1], fall[0], fall[1], "cell") == (0.05, 0.01)
+    assert second_method.common_point(fall[0], fall[1], *rise, "cell") == (0.05, 0.01)
+    with pytest.raises(second_method.SecondMethodError, match="share no grid point"):
+        second_method.common_point(rise[0], rise[1], fall[0] + 1.0, fall[1], "cell")

@@ -71,3 +71,59 @@ def test_missing_include(build_folder, plain_kit, tmp_path):
                       [tmp_path / "none.sp"])
     with pytest.raises(spice.SpiceError, match="does not exist"):
         spice.run(deck)
+
+
+# Backends and progress
+
+@pytest.fixture
+def two_jobs(monkeypatch):
+    monkeypatch.setenv("JIAGE_JOBS", "2")
+    monkeypatch.setattr(spice, "LEDGER", [])
+    yield
+    spice.configure()
+    spice.close_cluster()
+
+
+def dividers(folder, plain_kit, count=6):
+    decks = []
+    for index in range(count):
+        netlist = folder / f"half{index}.sp"
+        write_netlist(netlist, f"{index + 1}k")
+        decks.append(spice.Deck(f"divider {index}", DIVIDER.format(netlist=netlist, extra=""), plain_kit, [netlist]))
+    return decks
+
+
+def test_backends_agree(build_folder, plain_kit, tmp_path, monkeypatch, two_jobs):
+    decks = dividers(tmp_path, plain_kit)
+    results = {}
+    for backend in spice.BACKENDS:
+        monkeypatch.setattr(spice, "BUILD", build_folder / backend)
+        spice.configure(backend, quiet=True)
+        results[backend] = spice.run_all(decks)
+        assert all((deck.folder / "cpu_s").exists() for deck in decks)
+    assert results["loky"] == results["dask"]
+    assert [values["vout"] for values in results["dask"]] == pytest.approx([n / (n + 1) for n in range(1, 7)])
+    assert not any(entry["cached"] for entry in spice.LEDGER)
+    assert len(spice.LEDGER) == 2 * len(decks)
+
+
+def test_unknown_backend():
+    with pytest.raises(ValueError, match="unknown backend 'ray'"):
+        spice.configure("ray")
+
+
+def test_progress_on_stderr(build_folder, plain_kit, tmp_path, capfd, two_jobs):
+    decks = dividers(tmp_path, plain_kit, 12)
+    spice.run_all(decks, stage="round 2")
+    out, err = capfd.readouterr()
+    lines = err.splitlines()
+    assert out == ""
+    assert 1 < len(lines) <= 10
+    assert all(line.startswith("jiage: round 2  ") and " of 12 decks  CPU " in line for line in lines)
+    assert lines[-1].startswith("jiage: round 2  12 of 12 decks") and lines[-1].endswith("  done")
+
+
+def test_quiet(build_folder, plain_kit, tmp_path, capfd, two_jobs):
+    spice.configure(quiet=True)
+    spice.run_all(dividers(tmp_path, plain_kit), stage="probe")
+    assert capfd.readouterr() == ("", "")

@@ -6,38 +6,52 @@
 {% for line in models %}
 {{ line }}
 {% endfor %}
-.include {{ netlist }}
+
+* KLU, because this ngspice defaults to Sparse, which takes a third longer on
+* the RC extractions and prints the same measures
+.option klu
+{% for dut in duts %}
+.include {{ dut.netlist.name }}
+{% endfor %}
 .temp {{ temperature }}
 
-* Supplies and inputs
-Vdd vdd 0 {{ supply }}
+* Side inputs
 {% for side in sides %}
 V{{ side }} {{ side }} 0 0
 {% endfor %}
-Vin {{ pin }} 0 pwl(0 0 1n 0)
-Xdut {{ ports | join(" ") }} {{ cell }}
+
+{% for dut in duts %}
+* {{ dut.corner }}: own supply and input source, so that its supply and input charge are its own
+Vdd_{{ dut.tag }} vdd_{{ dut.tag }} 0 {{ supply }}
+Vin_{{ dut.tag }} {{ pin }}_{{ dut.tag }} 0 pwl(0 0 1n 0)
+X{{ dut.tag }} {{ dut.nodes | join(" ") }} {{ dut.subcircuit }}
 {% for output in outputs %}
-Cload_{{ output }} {{ output }} 0 1f
+Cload_{{ output }}_{{ dut.tag }} {{ output }}_{{ dut.tag }} 0 1f
 {% endfor %}
 
+{% endfor %}
 .control
 {% for point in points %}
 * point {{ point.name }}: slew {{ point.slew }} load {{ point.load }}
 {% for side, level in point.state.items() %}
 alter V{{ side }} dc = {{ level }}
 {% endfor %}
-alter Cload_{{ point.output }} = {{ point.load }}
+{% for dut in duts %}
+alter Cload_{{ point.output }}_{{ dut.tag }} = {{ point.load }}
 {% for output in outputs if output != point.output %}
-alter Cload_{{ output }} = {{ point.other_load }}
+alter Cload_{{ output }}_{{ dut.tag }} = {{ point.other_load }}
 {% endfor %}
-alter @Vin[pwl] = [ {{ point.pwl | join(" ") }} ]
+alter @Vin_{{ dut.tag }}[pwl] = [ {{ point.pwl | join(" ") }} ]
+{% endfor %}
 tran {{ point.step }} {{ point.stop }} 0 {{ point.step }}
+{% for dut in duts %}
 {% for edge in point.edges %}
-meas tran d{{ point.name }}{{ edge.tag }} trig v({{ pin }}) val={{ half }} {{ edge.input }}=1 targ v({{ point.output }}) val={{ half }} {{ edge.output }}=1
-meas tran s{{ point.name }}{{ edge.tag }} trig v({{ point.output }}) val={{ edge.slew_from }} {{ edge.output }}=1 targ v({{ point.output }}) val={{ edge.slew_to }} {{ edge.output }}=1
-meas tran q{{ point.name }}{{ edge.tag }} integ i(Vdd) from={{ edge.start }} to={{ edge.end }}
-meas tran v{{ point.name }}{{ edge.tag }} find v({{ point.output }}) at={{ edge.end }}
-meas tran c{{ point.name }}{{ edge.tag }} integ i(Vin) from={{ edge.start }} to={{ edge.end }}
+meas tran d{{ point.name }}{{ edge.tag }}{{ dut.tag }} trig v({{ pin }}_{{ dut.tag }}) val={{ half }} {{ edge.input }}=1 targ v({{ point.output }}_{{ dut.tag }}) val={{ half }} {{ edge.output }}=1
+meas tran s{{ point.name }}{{ edge.tag }}{{ dut.tag }} trig v({{ point.output }}_{{ dut.tag }}) val={{ edge.slew_from }} {{ edge.output }}=1 targ v({{ point.output }}_{{ dut.tag }}) val={{ edge.slew_to }} {{ edge.output }}=1
+meas tran q{{ point.name }}{{ edge.tag }}{{ dut.tag }} integ i(Vdd_{{ dut.tag }}) from={{ edge.start }} to={{ edge.end }}
+meas tran v{{ point.name }}{{ edge.tag }}{{ dut.tag }} find v({{ point.output }}_{{ dut.tag }}) at={{ edge.end }}
+meas tran c{{ point.name }}{{ edge.tag }}{{ dut.tag }} integ i(Vin_{{ dut.tag }}) from={{ edge.start }} to={{ edge.end }}
+{% endfor %}
 {% endfor %}
 {% endfor %}
 .endc

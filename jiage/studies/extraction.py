@@ -171,11 +171,11 @@ def measured_table(group, name, pin, output, states):
         for j, load in enumerate(group.loads):
             values = []
             for state in states:
-                key = (0, pin, state, output, slew, load)
+                key = (0, pin, state, output, edge, slew, load)
                 if key not in group.results:
                     raise StudyError(f"{group.cell} {group.members[0].corner.name}: no result at slew "
                                      f"{slew * 1e9:g} ns, load {load * 1e12:g} pF")
-                values.append(group.results[key][edge][quantity])
+                values.append(group.results[key][quantity])
             table[i, j] = max(values)
     return table
 
@@ -211,6 +211,7 @@ def compare(group, shipped):
 def groups_for(kit, cells):
     """One group per cell, fresh corner and extraction, each on the kit's own grid."""
     found = []
+    rule = characterise.step_rule(kit)
     for cell in cells:
         for corner in kit.corners:
             if corner.aged:
@@ -219,10 +220,10 @@ def groups_for(kit, cells):
             netlists = {"C-only": checked_netlist(c_only_netlist(cell), cell, resistance=False),
                         "RC":     checked_netlist(kit.netlist_path(corner, cell), cell, resistance=True)}
             for extraction, netlist in netlists.items():
+                slews, loads = [value * 1e-9 for value in view.index_1], [value * 1e-12 for value in view.index_2]
                 group = characterise.Group(kit, cell, view, [characterise.Member(corner, netlist)], logic.arcs(view),
-                                           [value * 1e-9 for value in view.index_1],
-                                           [value * 1e-12 for value in view.index_2])
-                group.refined = True
+                                           slews, loads, rule.steps_per_window, rule.single_error)
+                group.fix({key: (slews, loads) for key in group.grid_keys()})
                 found.append((extraction, group))
     return found
 

@@ -595,8 +595,8 @@ def run(kit_names, cells):
     rows_out = [{**dataclasses.asdict(row), "passed": row.passed, "floor_only": row.floor_only} for row in rows]
     record.write_text(json.dumps({"rows": rows_out,
                                   "not_checked": broken}, indent=1))
-    if rows:
-        row = worst(rows)
+    for kit_name in dict.fromkeys(row.kit for row in rows):
+        row = worst([row for row in rows if row.kit == kit_name])
         print(f"worst {row.kit} {row.corner} {row.cell} {row.arc} {row.table} at {row.slew_s * 1e9:.5f} ns "
               f"and {row.load_f * 1e12:.5f} pF, error {row.error_s * 1e12:.3f} ps against a bound of "
               f"{row.bound_s * 1e12:.3f} ps ({row.usage:.0%} of it)")

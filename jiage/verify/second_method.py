@@ -159,7 +159,7 @@ def power_table(power, name, where):
 
 
 def middle_energy(pins, outputs, pin, sides, units, where):
-    """Output, side state, slew, load and rise_power plus fall_power at the middle of the grid."""
+    """Output, side state, slew, load and rise_power plus fall_power at the middle grid point of both tables."""
     arcs = [(output, power) for output in outputs for power in pins[output].get_groups("internal_power")
             if text_of(power.get("related_pin")) == pin]
     if not arcs:
@@ -172,14 +172,22 @@ def middle_energy(pins, outputs, pin, sides, units, where):
     where = f"{where} {pin} to {output}"
     index_1, index_2, rise = power_table(power, "rise_power", where)
     fall_1, fall_2, fall = power_table(power, "fall_power", where)
-    if not (np.array_equal(index_1, fall_1) and np.array_equal(index_2, fall_2)):
-        raise SecondMethodError(f"{where}: rise_power and fall_power have different indices")
-    if rise.size != index_1.size * index_2.size or fall.size != rise.size:
+    if rise.size != index_1.size * index_2.size or fall.size != fall_1.size * fall_2.size:
         raise SecondMethodError(f"{where}: the power tables do not match their indices")
-    row, column = index_1.size // 2, index_2.size // 2
-    energy = rise.reshape(index_1.size, index_2.size) + fall.reshape(index_1.size, index_2.size)
-    return (output, state, float(index_1[row]) * units["time"], float(index_2[column]) * units["capacitance"],
-            float(energy[row, column]) * units["energy"])
+    slew, load = common_point(index_1, index_2, fall_1, fall_2, where)
+    rise = rise.reshape(index_1.size, index_2.size)[list(index_1).index(slew), list(index_2).index(load)]
+    fall = fall.reshape(fall_1.size, fall_2.size)[list(fall_1).index(slew), list(fall_2).index(load)]
+    return (output, state, float(slew) * units["time"], float(load) * units["capacitance"],
+            float(rise + fall) * units["energy"])
+
+
+def common_point(index_1, index_2, fall_1, fall_2, where):
+    """The middle slew and load that both power tables hold, since each output edge has its own grid."""
+    slews = sorted(set(index_1.tolist()) & set(fall_1.tolist()))
+    loads = sorted(set(index_2.tolist()) & set(fall_2.tolist()))
+    if not slews or not loads:
+        raise SecondMethodError(f"{where}: rise_power and fall_power share no grid point")
+    return slews[len(slews) // 2], loads[len(loads) // 2]
 
 
 def product_point(path, cell):

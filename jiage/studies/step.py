@@ -1,0 +1,228 @@
+# ----------------------------------------------------------------------
+#  step.py   step limit sweep against a fine-step reference
+# ----------------------------------------------------------------------
+
+import argparse
+import json
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from jiage import aging, characterise, cli, logic, models, spice
+from jiage.kit import BUILD, KitError, all_kits
+from jiage.profile import ProfileError, load_profile
+
+REFERENCE_STEPS = 6400
+SWEEP_STEPS     = (3200, 1600, 800, 600, 400, 300, 250, 200, 150, 100)
+SINGLE_BOUND    = 0.0025
+PROFILE         = Path(__file__).resolve().parents[2] / "profiles" / "eol10y.toml"
+
+# A quarter of the aging-shift tolerance of 20 % or 0.5 ps
+DIFFERENCE_SHARE   = 0.25
+DIFFERENCE_BOUND   = 0.20
+DIFFERENCE_FLOOR_S = 0.5e-12
+
+LOAD_DECK = """* {name} model loading alone
+{models}
+.temp 25
+Vdd vdd 0 1
+Rload vdd 0 1k
+.control
+op
+let loaded = 1
+print loaded
+.endc
+.end
+"""
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+def model_load_s(kit, corner, lines, shared=(), label=""):
+    """CPU time of an ngspice run that loads the given model lines and solves one resistor, never cached."""
+    text = LOAD_DECK.format(name=f"{kit.name} {corner.section} {label}", models="\n".join(lines))
+    deck = spice.Deck(f"{kit.name} {corner.section} model load {label}", text + f"* {time.time_ns()}\n", kit,
+                      shared=shared)
+    spice.run(deck)
+    return spice.cpu_s(deck)
+
+
+# Sweep
+
+def twin_group(kit, profile, parameters):
+    """The kit's first built cell at its aged corner and fresh twin, with the product's netlists."""
+    cell = kit.built[0]
+    corner = next(corner for corner in kit.corners if corner.aged and corner.profile == profile.name)
+    cli.fresh_netlists(kit, [cell])
+    cli.age(kit, corner, cell, profile, parameters)
+    members = [kit.corner(corner.fresh), corner]
+    view = kit.cell_view(cell, members[0])
+    return characterise.Group(kit, cell, view,
+                              [characterise.Member(member, kit.characterised_netlist(member, cell))
+                               for member in members],
+                              logic.arcs(view), [value * 1e-9 for value in view.index_1],
+                              [value * 1e-12 for value in view.index_2], SWEEP_STEPS[2])
+
+
+def sweep_points(group, pin):
+    """Every other index value of both kit axes, from the smallest to the largest, and the middle of both. Three
+    points alone missed a difference error of 0.32 ps at 2.5 ns and 0.41 pF on sky130 at 400 steps."""
+    grid = group.grids[(pin, "rise")]
+    slews, loads = grid.slews[::2] + grid.slews[-1:] * (len(grid.slews) % 2 == 0), \
+        grid.loads[::2] + grid.loads[-1:] * (len(grid.loads) % 2 == 0)
+    places = [(slew, load) for slew in slews for load in loads]
+    places.append((grid.slews[len(grid.slews) // 2], grid.loads[len(grid.loads) // 2]))
+    places = list(dict.fromkeys(places))
+    return [point for edge in characterise.EDGES for point in characterise.pin_points(group, pin, edge, places)]
+
+
+def measure(group, pin, points, steps_list):
+    """Every member's delay and transition at every point, for each step limit."""
+    settles = [group.estimates[(pin, point.state, point.edge)].settle_s(point.load) for point in points]
+    decks = [characterise.delay_deck(group, pin, points, settles, f"step sweep {steps}", steps)
+             for steps in steps_list]
+    outcomes = spice.run_all([deck for deck, _ in decks], stage="step sweep")
+    found = {}
+    for steps, (deck, fields), values in zip(steps_list, decks, outcomes):
+        table = {}
+        for point, field in zip(points, fields):
+            for index, member in enumerate(group.members):
+                measured = characterise.read_point(values, field, f"m{index}", member.corner.supply_v, point.load)
+                if measured is None:
+                    raise StudyError(f"deck {deck.name}: point {field['name']} did not settle")
+                for edge, result in measured.items():
+                    for quantity in characterise.QUANTITIES:
+                        table[(index, point, edge, quantity)] = result[quantity]
+        found[steps] = {"values": table, "cpu_s": spice.cpu_s(deck), "transients": len(points)}
+    return found
+
+
+def errors(table, reference, members):
+    """Worst relative error of single values, and the worst share of a quarter of the aging-shift tolerance that
+    the aged-minus-fresh difference uses, each with where it was found."""
+    single, single_at = 0.0, ""
+    difference, difference_at = 0.0, ""
+    for key, value in table.items():
+        truth = reference[key]
+        error = abs(value - truth) / abs(truth)
+        if error > single:
+            single, single_at = error, label(key)
+        member, point, edge, quantity = key
+        if member == 0:
+            continue
+        shift = value - table[(0, point, edge, quantity)]
+        true_shift = truth - reference[(0, point, edge, quantity)]
+        bound = DIFFERENCE_SHARE * max(DIFFERENCE_BOUND * abs(true_shift), DIFFERENCE_FLOOR_S)
+        usage = abs(shift - true_shift) / bound
+        if usage > difference:
+            difference, difference_at = usage, label(key) + f", shift {true_shift * 1e12:.3f} ps"
+    return single, single_at, difference, difference_at
+
+
+def label(key):
+    member, point, edge, quantity = key
+    name = "cell" if quantity == "delay_s" else "transition"
+    return (f"member {member} state {point.state} {edge} {name} at {point.slew * 1e9:.4g} ns, "
+            f"{point.load * 1e12:.4g} pF")
+
+
+def chosen(rows):
+    """The fewest steps per window whose errors, and those of every finer step, keep within the rule."""
+    best = None
+    for row in sorted(rows, key=lambda entry: -entry["steps_per_window"]):
+        if row["single_error"] > SINGLE_BOUND or row["difference_usage"] > 1.0:
+            break
+        best = row
+    if best is None:
+        raise StudyError(f"no swept step keeps within {SINGLE_BOUND:.2%} and a quarter of the aging-shift "
+                         f"tolerance")
+    return best
+
+
+def study(kit, profile, parameters):
+    group = twin_group(kit, profile, parameters)
+    pin = group.pins()[0]
+    batch = characterise.probe_decks(group)
+    for (_, deck, tag), values in zip(batch, spice.run_all([deck for _, deck, _ in batch], stage="step probe")):
+        characterise.take_probe(group, tag, values, deck)
+    points = sweep_points(group, pin)
+    found = measure(group, pin, points, (REFERENCE_STEPS, *SWEEP_STEPS))
+    corner = group.members[0].corner
+    lines, shared = models.product_lines(kit, corner)
+    load_s = sorted(model_load_s(kit, corner, lines, shared, f"sweep {index}") for index in range(3))[1]
+    reference = found[REFERENCE_STEPS]["values"]
+    rows = []
+    for steps in SWEEP_STEPS:
+        single, single_at, difference, difference_at = errors(found[steps]["values"], reference, group.members)
+        entry = found[steps]
+        rows.append({"steps_per_window": steps, "single_error": single, "single_at": single_at,
+                     "difference_usage": difference, "difference_at": difference_at,
+                     "cpu_per_point_s": max(entry["cpu_s"] - load_s, 0.0) / entry["transients"]})
+    return {"kit": kit.name, "cell": group.cell, "pin": pin,
+            "corners": [member.corner.name for member in group.members], "reference": REFERENCE_STEPS,
+            "load_s": load_s, "points": len(points), "rows": rows, "chosen": chosen(rows)}
+
+
+# Output
+
+def toml_text(results, commit):
+    lines = ["# ----------------------------------------------------------------------",
+             "#  step.toml   step limit of the product decks, per kit",
+             "# ----------------------------------------------------------------------",
+             f"# Generated by python3 -m jiage.studies.step at commit {commit} from its own",
+             "# ngspice runs; do not edit. single_error is the worst relative error of a",
+             "# delay or transition against a step limit of a 6400th of the window.", ""]
+    for result in results:
+        best = result["chosen"]
+        lines += [f"[{result['kit']}]",
+                  f"steps_per_window = {best['steps_per_window']}",
+                  f"single_error     = {best['single_error']:.6f}",
+                  f"cell             = \"{result['cell']}\"",
+                  f"pin              = \"{result['pin']}\"",
+                  f"corners          = {json.dumps(result['corners'])}",
+                  f"load_s           = {result['load_s']:.3f}", ""]
+        for row in result["rows"]:
+            lines += [f"[[{result['kit']}.sweep]]",
+                      f"steps_per_window = {row['steps_per_window']}",
+                      f"single_error     = {row['single_error']:.6f}",
+                      f"single_at        = \"{row['single_at']}\"",
+                      f"difference_usage = {row['difference_usage']:.4f}",
+                      f"difference_at    = \"{row['difference_at']}\"",
+                      f"cpu_per_point_s  = {row['cpu_per_point_s']:.4f}", ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m jiage.studies.step",
+                                     description="Sweep the step limit of one twin deck per kit and write the step rule.")
+    parser.add_argument("--out", default=str(characterise.STEP_RULE))
+    arguments = parser.parse_args(argv)
+    try:
+        kits = all_kits()
+        parameters = aging.load_parameters()
+        results = []
+        for kit in kits:
+            typical = next(corner for corner in kit.corners if corner.typical)
+            profile = load_profile(PROFILE, kit.pins_by_cell(typical))
+            results.append(study(kit, profile, parameters))
+    except (StudyError, KitError, ProfileError, spice.SpiceError, aging.AgingError, logic.LogicError) as error:
+        print(f"step study: {error}", file=sys.stderr)
+        return 1
+    for result in results:
+        best = result["chosen"]
+        print(f"{result['kit']}: {best['steps_per_window']} steps per window, single error "
+              f"{best['single_error']:.3%}, difference at {best['difference_usage']:.0%} of its bound")
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    Path(arguments.out).write_text(toml_text(results, commit))
+    record = BUILD / "studies" / "step.json"
+    record.parent.mkdir(parents=True, exist_ok=True)
+    record.write_text(json.dumps(results, indent=1, default=str))
+    print(f"wrote {arguments.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,8 @@
+* ----------------------------------------------------------------------
+*  lvt_inverter.sp   inverter on a device the reduced models omit
+* ----------------------------------------------------------------------
+
+.subckt lvt_inverter A VGND VNB VPB VPWR Y
+X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X1 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+.ends

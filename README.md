@@ -13,13 +13,29 @@ make test
 
 `make library` runs `jiage run profiles/eol10y.toml` and then writes the reference aged netlists that verification simulates. `make test` installs pytest with the package and runs the tests under tests/. `make check` runs the project's own checks on the written corners. They compare each PMOS's series source with the reference writer's, the aging shift of each arc with direct ngspice runs, and pin capacitance, leakage and internal energy with a second method. CI runs all three, then signoff on both kits, from .ci/run.
 
-The datasheet and the budget report are written from a finished build and committed.
+`jiage run` takes these options.
+
+| option | meaning |
+|---|---|
+| --kit NAME | one kit only, repeatable |
+| --corners all, fresh or aged | which corners to write; an aged corner alone is simulated beside its fresh twin on the grids the twin was written with |
+| --cells CELL ... | only these cells |
+| --backend loky or dask | joblib's loky workers, or a dask.distributed LocalCluster of the same size |
+| --quiet | no progress lines on stderr |
+
+The number of workers is JIAGE_JOBS, every core when it is not set. Each worker runs one single-threaded ngspice at a time.
+
+The step limit of the product decks is read from jiage/parameters/step.toml, which the step sweep writes. The sweep, the datasheet and the budget report are written from their own runs and committed.
 
 ```
+python3 -m jiage.studies.step
 python3 -m jiage.studies.extraction
-python3 -m jiage.budget
 python3 -m jiage.datasheet
+python3 -m jiage.budget --before BEFORE/run.json --ci-log CI.log --ci-label TEXT \
+                        --scratch SCRATCH --scratch-label TEXT
 ```
+
+The budget report reads the run record of a whole build (build/budget/run.json), that of the same build by an earlier commit, the log of a timed `.ci/run` and a scratch build that holds one multi-input cell per kit.
 
 ## 2 Requirements
 
@@ -45,6 +61,8 @@ The repository is laid out as below.
 | jiage/templates/ | Liberty templates |
 | jiage/magic/ | the Magic script that extracts a sky130 cell with resistance |
 | jiage/parameters/nbti.toml | the threshold-shift parameters with their sources |
+| jiage/parameters/step.toml | the step limit per kit, written by the step sweep |
+| jiage/studies/ | the step sweep and the extraction study |
 | jiage/verify/ | reference writer, device-shift, aging-shift and second-method checks |
 | kits/ | one description per kit |
 | profiles/ | mission profiles |
