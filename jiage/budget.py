@@ -187,19 +187,10 @@ def read_run(path, kits):
 
 
 def read_grids(grids, path, kits):
-    """Grid entries as a list, or as a table keyed by cell, corner, pin and edge as earlier runs wrote them."""
-    if isinstance(grids, dict):
-        entries = []
-        for key, entry in grids.items():
-            names = key.split()
-            if len(names) not in (3, 4) or not isinstance(entry, dict):
-                raise BudgetError(f"{path}: the grid {key!r} is not named by cell, corner, pin and edge")
-            entries.append({**entry, "cell": names[0], "corner": names[1], "pin": names[2],
-                            **({"edge": names[3]} if len(names) == 4 else {})})
-    elif isinstance(grids, list):
-        entries = grids
-    else:
-        raise BudgetError(f"{path}: grids is neither a list nor a table")
+    """Grid entries, one a pin and output edge of a cell at a corner group."""
+    if not isinstance(grids, list):
+        raise BudgetError(f"{path}: grids is not a list")
+    entries = grids
     found = []
     for index, entry in enumerate(entries, 1):
         where = f"{path}, grid {index}"

@@ -170,13 +170,10 @@ def test_step_that_the_rule_does_not_pick_fails(scratch, measured, tmp_path, cap
 
 # Record forms
 
-def test_grids_keyed_by_name_read_like_a_list(tmp_path):
-    kits = all_kits()
+def test_grids_not_a_list_fail(tmp_path):
     record = json.loads((CASES / "after.json").read_text())
-    record["grids"] = {" ".join(filter(None, (entry["cell"], entry["corner"], entry["pin"], entry.get("edge")))):
-                       {key: value for key, value in entry.items() if key not in ("cell", "corner", "pin", "edge",
-                                                                                   "kit")}
-                       for entry in record["grids"]}
+    record["grids"] = {"inv tt A": record["grids"][0]}
     keyed = tmp_path / "run.json"
     keyed.write_text(json.dumps(record))
-    assert budget.read_run(keyed, kits).grids == budget.read_run(CASES / "after.json", kits).grids
+    with pytest.raises(budget.BudgetError, match="grids is not a list"):
+        budget.read_run(keyed, all_kits())
