@@ -32,6 +32,7 @@ REFINE_ROUNDS          = 8
 MOST_UNITS_PER_DECK    = 32
 LEAST_UNITS_PER_DECK   = 4
 STEP_RULE              = Path(__file__).resolve().parent / "parameters" / "step.toml"
+LEAKAGE_GMIN           = 1e-15
 
 QUANTITIES = ("delay_s", "transition_s")
 EDGES      = ("rise", "fall")
@@ -548,40 +549,54 @@ def pin_capacitance(group, member_index):
 
 
 def leakage_of(leakage, state):
+    """The supply's share of a state's leakage, the part that the supply energy of a transient holds."""
     for entry in leakage:
         if entry["state"] == state:
-            return entry["power_w"]
+            return entry["supply_power_w"]
     raise KeyError(f"no leakage state {state}")
 
 
 def internal_energy_j(result, arc, pin, leakage):
-    """Supply energy of one edge less the mean leakage of the states before and after it."""
+    """Supply energy of one edge less the mean supply leakage of the states before and after it."""
     low, high = leakage_of(leakage, {**arc.state, pin: 0}), leakage_of(leakage, {**arc.state, pin: 1})
     return result["supply_energy_j"] - (low + high) / 2 * result["window_s"]
 
 
 # Leakage
 
-def leakage(kit, corner, cell, view, netlist):
-    """Supply current in every input state, as leakage power in watts."""
+def state_text(state):
+    return " ".join(f"{pin}={bit}" for pin, bit in state.items())
+
+
+def leakage(kit, corner, cell, view, netlist, gmin=LEAKAGE_GMIN):
+    """One deck per input state, each the supply current at one operating point, so that a state whose
+    operating point fails is named by its deck."""
     subcircuit = read_subcircuit(netlist, cell)
-    inputs = view.inputs
-    vectors = [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
-    cases = [{"name": index, "levels": {pin: corner.supply_v * bit for pin, bit in vector.items()}}
-             for index, vector in enumerate(vectors)]
     lines, shared = models.product_lines(kit, corner)
     models.check_netlist(kit, netlist, cell)
-    text = spice.render("leakage.sp.j2", cell=cell, models=lines, netlist=Path(netlist).name,
-                        temperature=corner.temperature_c, supply=corner.supply_v, inputs=inputs,
-                        ports=kit.deck_nodes(subcircuit.ports), vectors=cases)
-    return spice.Deck(f"{cell} leakage {corner.name}", text, kit, [netlist], shared), vectors
-
-
-def read_leakage(values, vectors, supply, deck):
     found = []
-    for index, vector in enumerate(vectors):
-        current = values.get(f"leak{index}")
-        if current is None:
-            raise spice.SpiceError(f"deck {deck.name} printed no supply current for state {index}")
-        found.append((vector, -current * supply))
+    for bits in itertools.product((0, 1), repeat=len(view.inputs)):
+        state = dict(zip(view.inputs, bits))
+        text = spice.render("leakage.sp.j2", cell=cell, state=state_text(state), models=lines,
+                            netlist=Path(netlist).name, temperature=corner.temperature_c, supply=corner.supply_v,
+                            gmin=f"{gmin:g}", levels={pin: corner.supply_v * bit for pin, bit in state.items()},
+                            ports=kit.deck_nodes(subcircuit.ports))
+        deck = spice.Deck(f"{cell} leakage {state_text(state)} {corner.name}", text, kit, [netlist], shared)
+        found.append((deck, state))
     return found
+
+
+def read_leakage(values, state, supply, deck):
+    """Leakage power in watts of one state, from every source that its deck printed: the supply's share, and
+    the whole, which adds the power that each high input feeds into the gates."""
+    currents = {"supply": values.get("leak")}
+    currents |= {pin: values.get(f"input_{pin}".lower()) for pin in state}
+    missing = [name for name, current in currents.items() if current is None or not math.isfinite(current)]
+    if missing:
+        raise spice.SpiceError(f"deck {deck.name} printed no current of {missing[0]} for {state_text(state)}")
+    if currents["supply"] > 0:
+        raise spice.SpiceError(f"deck {deck.name}: the supply sinks {currents['supply']:.4g} A with "
+                               f"{state_text(state)}")
+    supply_w = -currents["supply"] * supply
+    inputs_w = -sum(currents[pin] * supply * bit for pin, bit in state.items())
+    return {"power_w": supply_w + inputs_w, "supply_power_w": supply_w}

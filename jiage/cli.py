@@ -113,6 +113,7 @@ def measured_cell(group, member_index, capacitance, leakage):
             "area_um2": view.area_um2, "inputs": view.inputs,
             "outputs": [{"name": pin.name, "function": pin.function} for pin in view.outputs],
             "grids": grids, "arcs": arcs, "capacitance_f": capacitance, "leakage": leakage,
+            "leakage_gmin_s": characterise.LEAKAGE_GMIN,
             "steps_per_window": group.steps, "decks": group.decks_run}
 
 
@@ -144,14 +145,15 @@ def run(profile_path, kit_names=None, corner_kinds=("fresh", "aged"), cell_names
     # Leakage per state at every corner written
     members = [(group, index) for kit, _, corners in plans for group in groups if group.kit is kit
                for index, member in enumerate(group.members) if member.corner in corners]
-    decks = [characterise.leakage(group.kit, group.members[index].corner, group.cell, group.view,
-                                  group.members[index].netlist) for group, index in members]
+    decks = [(group, index, deck, state) for group, index in members
+             for deck, state in characterise.leakage(group.kit, group.members[index].corner, group.cell, group.view,
+                                                     group.members[index].netlist)]
     leakages = {}
-    outcomes = spice.run_all([deck for deck, _ in decks], stage="leakage")
-    for (group, index), (deck, vectors), values in zip(members, decks, outcomes):
-        found = characterise.read_leakage(values, vectors, group.members[index].corner.supply_v, deck)
-        leakages[(group.cell, group.members[index].corner.name)] = [{"state": state, "power_w": power}
-                                                                    for state, power in found]
+    outcomes = spice.run_all([deck for *_, deck, _ in decks], stage="leakage")
+    for (group, index, deck, state), values in zip(decks, outcomes):
+        corner = group.members[index].corner
+        power = characterise.read_leakage(values, state, corner.supply_v, deck)
+        leakages.setdefault((group.cell, corner.name), []).append({"state": state, **power})
 
     # Tables and Liberty
     for kit, cells, corners in plans:

@@ -4,13 +4,15 @@
 
 import argparse
 import json
+import re
 import statistics
 import subprocess
 import sys
 from pathlib import Path
 
-from jiage import aging
-from jiage.kit import BUILD, all_kits
+from jiage import aging, logic
+from jiage.kit import BUILD, all_kits, read_liberty_cell
+from jiage.liberty import UNIT_SCALE
 
 
 class DatasheetError(RuntimeError):
@@ -155,6 +157,84 @@ def aging_part():
                      "library shift (ps)"], rows))
 
 
+def kit_leakage_w(kit, corner, cell):
+    """The shipped leakage_power groups of a cell as (when, watts)."""
+    path = kit.shipped_liberty(corner)
+    library = read_liberty_cell(path, cell)
+    unit = str(library.get("leakage_power_unit") or "").strip('"').lower().replace(" ", "")
+    if unit not in UNIT_SCALE:
+        raise DatasheetError(f"{path} has leakage_power_unit {unit or 'none'}, which is not handled")
+    found = []
+    for group in library.get_group("cell", cell).get_groups("leakage_power"):
+        if group.get("when") is not None:
+            found.append((str(group["when"]).strip('"'), float(group["value"]) / UNIT_SCALE[unit]))
+    return found
+
+
+def kit_value(shipped, state, outputs):
+    """The kit's figure for one input state, from the one when that holds in it. The kits' conditions name the
+    outputs too, so each output takes its function's value."""
+    levels = {**state, **{pin.name: logic.evaluate(pin.function, state) for pin in outputs}}
+    matching = [value for when, value in shipped if logic.evaluate(when, levels) == 1]
+    if len(matching) != 1:
+        raise DatasheetError(f"{len(matching)} of the kit's leakage_power groups hold with {state}")
+    return matching[0]
+
+
+SIGNOFF_LEAKAGE = re.compile(r"all sources in ngspice give ([\d.eE+-]+) (fW|pW|nW|uW) at the configured gmin and "
+                             r"([\d.eE+-]+) (fW|pW|nW|uW) at 1e-15")
+POWER_UNITS = {"fW": 1e-15, "pW": 1e-12, "nW": 1e-9, "uW": 1e-6}
+
+
+def signoff_leakage():
+    """Signoff's own figures of each state it compared, at its configured gmin and at 1e-15, in watts."""
+    found = {}
+    for name in ("sky130hd_nbti", "sg13g2_nbti"):
+        report = read(BUILD / "signoff" / name / "report.json")
+        for item in report["checks"]["arcs"]["items"]:
+            cell, corner, kind, condition = (item["name"].split("/", 3) + ["", "", "", ""])[:4]
+            if kind != "leakage" or condition == "mean":
+                continue
+            match = SIGNOFF_LEAKAGE.search(item.get("text", ""))
+            if not match:
+                raise DatasheetError(f"cannot read signoff's leakage item {item['name']}: {item.get('text')!r}")
+            found[(cell, corner, re.sub(r"\s+", "", condition))] = (
+                float(match[1]) * POWER_UNITS[match[2]], float(match[3]) * POWER_UNITS[match[4]])
+    return found
+
+
+def leakage_part():
+    rows, inputs = [], []
+    theirs_by_signoff = signoff_leakage()
+    for kit in all_kits():
+        for cell in kit.built:
+            for corner in kit.corners:
+                measured = read(kit.tables_out(corner, cell))
+                shipped = [] if corner.aged else kit_leakage_w(kit, corner, cell)
+                outputs = [] if corner.aged else kit.cell_view(cell, corner).outputs
+                for entry in measured["leakage"]:
+                    state = " ".join(f"{pin}={bit}" for pin, bit in entry["state"].items())
+                    theirs = f"{kit_value(shipped, entry['state'], outputs) * 1e12:.3f}" if shipped else "none shipped"
+                    condition = "&".join(pin if bit else f"!{pin}" for pin, bit in entry["state"].items())
+                    compared = theirs_by_signoff.get((cell, corner.name, condition))
+                    signoff = [f"{value * 1e12:.3f}" for value in compared] if compared else ["not compared"] * 2
+                    rows.append([cell, corner.name, state, f"{entry['power_w'] * 1e12:.3f}", *signoff, theirs])
+                    share = (entry["power_w"] - entry["supply_power_w"]) / entry["power_w"]
+                    inputs.append((share, f"{cell} at {corner.name} with {state}"))
+    share, where = max(inputs)
+    return (section(7, "Leakage")
+            + ["Leakage power is the power that the supply and every high input deliver at one operating point "
+               "of each input state, at gmin 1e-15 (jiage/decks/leakage.sp.j2). The inputs count because a high "
+               f"input feeds gate leakage, up to {share:.0%} of the total ({where}). At ngspice's own gmin "
+               "of 1e-12 the conductance that ngspice places across every device junction carries more current "
+               "than the devices on the sky130 RC extractions. The written value of each state is listed below "
+               "with signoff's own ngspice figures at its configured gmin and at 1e-15 (from "
+               "build/signoff/NAME/report.json), and with the kit's shipped value at the same corner as a "
+               "comparison. The kit ships no aged corner.", ""]
+            + table(["cell", "corner", "state", "Liberty (pW)", "signoff at its gmin (pW)", "signoff at 1e-15 (pW)",
+                     "kit (pW)"], rows))
+
+
 def write(out, label):
     parameters = aging.load_parameters()
     lines = [".. ----------------------------------------------------------------------",
@@ -172,7 +252,8 @@ def write(out, label):
               "source in series with its gate, and the cell is measured again in ngspice. The fresh corners at the "
               "kits' typical and slow conditions are written by the same run.", "",
               f"Every figure below was made by the run `{label}`.", ""]
-    lines += corners_part() + cells_part() + shifts_part(parameters) + accuracy_part() + aging_part()
+    lines += (corners_part() + cells_part() + shifts_part(parameters) + accuracy_part() + aging_part()
+              + leakage_part())
     Path(out).write_text("\n".join(lines))
 
 

@@ -25,7 +25,7 @@ def plain_kit():
 @pytest.fixture
 def build_folder(tmp_path, monkeypatch):
     """Point every build path at a fresh folder."""
-    from jiage import cli, kit, models, spice
-    for module in (cli, kit, models, spice):
+    from jiage import cli, datasheet, kit, models, spice
+    for module in (cli, datasheet, kit, models, spice):
         monkeypatch.setattr(module, "BUILD", tmp_path / "build")
     return tmp_path / "build"

@@ -10,8 +10,10 @@
 .temp {{ temperature }}
 
 * Gear integration, because trapezoidal steps ring in i(Vdd) once the
-* step grows over the hold, by far more than the leakage itself.
-.option method=gear abstol=1e-15
+* step grows over the hold, by far more than the leakage itself. gmin as
+* in the product's leakage decks, so that both take the devices' current
+* and not that of gmin from every node of the extraction.
+.option method=gear abstol=1e-15 gmin={{ gmin }}
 
 * Supply and inputs
 Vdd vdd 0 {{ supply }}
@@ -24,5 +26,8 @@ Xdut {{ ports | join(" ") }} {{ cell }}
 tran {{ step }} {{ stop }} 0 {{ maximum_step }}
 meas tran half find i(Vdd) at={{ half }}
 meas tran held find i(Vdd) at={{ hold }}
+{% for input in inputs %}
+meas tran held_{{ input.name }} find i(V{{ input.name }}) at={{ hold }}
+{% endfor %}
 .endc
 .end

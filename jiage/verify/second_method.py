@@ -31,6 +31,7 @@ COARSE_TOLERANCE  = 0.005
 LEAKAGE_SWITCH_S  = 1e-9
 LEAKAGE_RAMP_S    = 100e-12
 LEAKAGE_HOLD_S    = 1e-3
+LEAKAGE_GMIN      = 1e-15
 SETTLED_SHARE     = 0.01
 
 SLEW_SHARE        = 0.6
@@ -288,18 +289,23 @@ def leakage_deck(kit, corner, cell, netlist, point):
         **deck_fields(kit, corner, cell, netlist), inputs=inputs, switch=number(LEAKAGE_SWITCH_S),
         switched=number(LEAKAGE_SWITCH_S + LEAKAGE_RAMP_S), step=number(LEAKAGE_RAMP_S / 10),
         maximum_step=number(LEAKAGE_HOLD_S / 100), stop=number(LEAKAGE_HOLD_S * 1.002),
-        half=number(LEAKAGE_HOLD_S / 2), hold=number(LEAKAGE_HOLD_S))
+        half=number(LEAKAGE_HOLD_S / 2), hold=number(LEAKAGE_HOLD_S), gmin=number(LEAKAGE_GMIN))
     return spice.Deck(f"{cell} {corner.name} second method leakage", text, kit, [netlist])
 
 
-def read_leakage(values, corner, deck):
+def read_leakage(values, corner, deck, state):
+    """Power of the supply and of each high input at the end of the hold, once the supply current has settled."""
     half, held = values.get("half"), values.get("held")
     if half is None or held is None:
         raise SecondMethodError(f"deck {deck.name} printed no supply current")
     if not held < 0 or abs(half - held) > SETTLED_SHARE * abs(held):
         raise SecondMethodError(f"deck {deck.name}: supply current {held:.4g} A has not settled "
                                 f"({half:.4g} A halfway through the hold)")
-    return -held * corner.supply_v
+    inputs = {name: values.get(f"held_{name}".lower()) for name in state}
+    missing = [name for name, current in inputs.items() if current is None]
+    if missing:
+        raise SecondMethodError(f"deck {deck.name} printed no current of input {missing[0]}")
+    return -corner.supply_v * (held + sum(current * state[name] for name, current in inputs.items()))
 
 
 def energy_plan(slew_s):
@@ -362,7 +368,7 @@ def simulate(kit, corner, cell, point):
     capacitance, leakage = spice.run_all(decks)
     energy_run, energy = run_energy(kit, corner, cell, netlist, point)
     return SecondFigures(read_capacitance(capacitance, corner, point, decks[0]),
-                         read_leakage(leakage, corner, decks[1]),
+                         read_leakage(leakage, corner, decks[1], point.leakage_state),
                          read_energy(energy, corner, point, energy_run))
 
 
