@@ -95,8 +95,8 @@ class Run:
         return [deck for deck in self.decks if deck.kit == kit]
 
     def cpu_s(self, kit, stages=None):
-        return sum(deck.cpu_s for deck in self.decks_of(kit)
-                   if not deck.cached and (stages is None or stages(deck.stage)))
+        """CPU of every deck, a cached one at the CPU of the run that filled its cache folder."""
+        return sum(deck.cpu_s for deck in self.decks_of(kit) if stages is None or stages(deck.stage))
 
     def cells_of(self, kit):
         return list(dict.fromkeys(deck.cell for deck in self.decks_of(kit)))
@@ -554,12 +554,12 @@ def levers_section(labels, names, run, old, loads, step_commit, sweeps):
         f"Each load is the median CPU of {LOAD_RUNS} ngspice runs, made by this generator at commit "
         f"{labels['commit']}, that load the models of the kit's slow corner section and solve one resistor. The "
         "full section is the kit's own, and the product lines are those that product decks load. The load CPU is "
-        "the load times the delay decks (probes and rounds) of the build after that were not cached.",
+        "the load times the delay decks (probes and rounds) of the build after.",
         "",
     ]
     rows = []
     for kit in names:
-        decks = sum(1 for deck in run.decks_of(kit) if deck.delay and not deck.cached)
+        decks = sum(1 for deck in run.decks_of(kit) if deck.delay)
         entry = loads[kit]
         rows.append([kit, entry["section"], fixed(entry["full_s"], 2), fixed(entry["product_s"], 2), decks,
                      fixed(entry["full_s"] * decks), fixed(entry["product_s"] * decks)])
@@ -609,7 +609,8 @@ def levers_section(labels, names, run, old, loads, step_commit, sweeps):
     lines += [
         "### 1.4 Build",
         "",
-        "The CPU of each whole build per kit is listed below, over the decks that were not cached.",
+        "The CPU of each whole build per kit is listed below, over every deck, a deck taken from the cache at "
+        "the CPU of the run that filled it.",
         "",
     ]
     lines += table(["kit", "decks before", "cached before", "CPU before (s)", "decks after", "cached after",
@@ -698,8 +699,8 @@ def scratch_section(labels, kits, scratch):
         f"The scratch build ({labels['scratch']}) holds "
         + (f"{' and '.join(added)} besides the inverters" if added else "the inverters alone")
         + ". It was built to measure the cost of multi-input cells and is not committed as a library. It took "
-        f"{sample.wall_s:.0f} s of wall time on {sample.workers} workers, and its decks that were not cached took "
-        "the CPU below.",
+        f"{sample.wall_s:.0f} s of wall time on {sample.workers} workers, and its decks took the CPU below, a deck "
+        "taken from the cache at the CPU of the run that filled it.",
         "",
     ]
     lines += table(["kit", "cells", "decks", "cached", "CPU (s)", "of it stress (s)"],

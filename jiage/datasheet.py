@@ -51,7 +51,7 @@ def corners_part():
                          kind, str(kit.liberty_out(corner).name)])
     return (section(2, "Corners")
             + ["Every corner below is written into build/lib/ by one run. Each aged corner sits at the kit's slow "
-               "corner and is written with its fresh twin on one shared grid.", ""]
+               "corner and is simulated beside its fresh twin in the same transients, on shared grids.", ""]
             + table(["kit", "corner", "models", "supply (V)", "temperature (C)", "kind", "Liberty file"], rows))
 
 
@@ -64,16 +64,18 @@ def cells_part():
                 arcs = ", ".join(sorted({f"{arc['pin']} to {arc['output']} {arc['sense']}"
                                          + (f" when {arc['state']}" if arc["state"] else "")
                                          for arc in measured["arcs"]}))
-                grids = ", ".join(f"{pin} {len(grid['slews_s'])} x {len(grid['loads_f'])}"
-                                  for pin, grid in measured["grids"].items())
-                rounds = ", ".join(f"{pin} {grid['rounds']}" for pin, grid in measured["grids"].items())
+                grids = ", ".join(f"{pin} {edge} {len(grid['slews_s'])} x {len(grid['loads_f'])}"
+                                  for pin, edges in measured["grids"].items() for edge, grid in edges.items())
+                rounds = ", ".join(f"{pin} {edge} {grid['rounds']}"
+                                   for pin, edges in measured["grids"].items() for edge, grid in edges.items())
                 rows.append([cell, corner.name, arcs, grids, rounds])
     return (section(3, "Cells and arcs")
             + ["The built cells are listed below with their arcs and the grid that refinement settled on for each "
-               "input pin at each corner. Every arc carries cell_rise, cell_fall, rise_transition and fall_transition, and "
+               "input pin and output edge at each corner. Every arc carries cell_rise, cell_fall, rise_transition and fall_transition, and "
                "internal_power with rise_power and fall_power. Each input pin has rise and fall capacitance, and "
                "each input state a leakage_power.", ""]
-            + table(["cell", "corner", "arcs", "grid per pin (slews x loads)", "refinement rounds per pin"], rows))
+            + table(["cell", "corner", "arcs", "grid per pin and output edge (slews x loads)",
+                     "refinement rounds per pin and output edge"], rows))
 
 
 def shifts_part(parameters):

@@ -66,9 +66,9 @@ def test_report_from_small_inputs(scratch, measured, tmp_path, capsys):
     assert "The rule picks 400 steps per window for sky130_fd_sc_hd." in text
     assert "sky130_fd_sc_hd__a2bb2o_1 and" in text or "and sky130_fd_sc_hd__a2bb2o_1" in text
 
-    # 120 + 655 + 62.87 + 1108 + 0 + 90 s, see the hand calculation below
-    assert "about 33.9 minutes" in text
-    assert "33.9 min" in capsys.readouterr().out
+    # 120 + 775.93 + 62.87 + 1108 + 0 + 90 s, see the hand calculation below
+    assert "about 35.9 minutes" in text
+    assert "35.9 min" in capsys.readouterr().out
 
 
 def test_points_before_come_from_the_shared_grid(scratch, measured, tmp_path):
@@ -111,13 +111,14 @@ def test_characterisation_row_is_cpu_over_two_cores(scratch):
     figures = budget.kit_figures(found, ARCS)
     rows, terms = budget.estimate(figures, budget.read_ci_log(CASES / "ci.txt", budget.CI_STEPS))
 
-    # sky130 uncached decks other than stress took 40 + 120 + 105 + 5 s on cells of 1 + 8 arcs, of 39 in all
-    assert figures["sky130_fd_sc_hd"]["cpu_s"] == pytest.approx(270.0)
-    assert terms["sky130_fd_sc_hd"]["characterisation_s"] == pytest.approx(270.0 / 9 * 39 / 2)
+    # sky130 decks other than stress took 40 + 120 + 105 + 5 s, and the cached one 50 s when it ran, on cells of
+    # 1 + 8 arcs, of 39 in all
+    assert figures["sky130_fd_sc_hd"]["cpu_s"] == pytest.approx(320.0)
+    assert terms["sky130_fd_sc_hd"]["characterisation_s"] == pytest.approx(320.0 / 9 * 39 / 2)
 
-    # IHP took 10 + 25 + 14 + 1 s on cells of 1 + 4 arcs, of 14 in all
-    assert terms["sg13g2_stdcell"]["characterisation_s"] == pytest.approx(50.0 / 5 * 14 / 2)
-    assert rows["characterisation"] == pytest.approx(585.0 + 70.0)
+    # IHP took 10 + 25 + 14 + 1 + 9 s on cells of 1 + 4 arcs, of 14 in all
+    assert terms["sg13g2_stdcell"]["characterisation_s"] == pytest.approx(59.0 / 5 * 14 / 2)
+    assert rows["characterisation"] == pytest.approx(693.33 + 82.6, abs=0.01)
 
 
 # Inputs that fail
