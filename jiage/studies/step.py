@@ -52,9 +52,8 @@ def model_load_s(kit, corner, lines, shared=(), label=""):
 
 # Sweep
 
-def twin_group(kit, profile, parameters):
-    """The kit's first built cell at its aged corner and fresh twin, with the product's netlists."""
-    cell = kit.built[0]
+def twin_group(kit, cell, profile, parameters):
+    """One built cell at the kit's aged corner and its fresh twin, with the product's netlists."""
     corner = next(corner for corner in kit.corners if corner.aged and corner.profile == profile.name)
     cli.fresh_netlists(kit, [cell])
     cli.age(kit, corner, cell, profile, parameters)
@@ -143,27 +142,40 @@ def chosen(rows):
 
 
 def study(kit, profile, parameters):
-    group = twin_group(kit, profile, parameters)
-    pin = group.pins()[0]
-    batch = characterise.probe_decks(group)
-    for (_, deck, tag), values in zip(batch, spice.run_all([deck for _, deck, _ in batch], stage="step probe")):
-        characterise.take_probe(group, tag, values, deck)
-    points = sweep_points(group, pin)
-    found = measure(group, pin, points, (REFERENCE_STEPS, *SWEEP_STEPS))
-    corner = group.members[0].corner
+    """The sweep on the first input pin of every built cell of the kit, each row holding the worst over the
+    cells, because a multi-stage cell's transition shift is noisier than an inverter's."""
+    found, cells = {}, []
+    for cell in kit.built:
+        group = twin_group(kit, cell, profile, parameters)
+        pin = group.pins()[0]
+        batch = characterise.probe_decks(group)
+        for (_, deck, tag), values in zip(batch, spice.run_all([deck for _, deck, _ in batch], stage="step probe")):
+            characterise.take_probe(group, tag, values, deck)
+        points = sweep_points(group, pin)
+        found[cell] = measure(group, pin, points, (REFERENCE_STEPS, *SWEEP_STEPS))
+        cells.append({"cell": cell, "pin": pin, "points": len(points), "members": group.members})
+    corner = cells[0]["members"][0].corner
     lines, shared = models.product_lines(kit, corner)
     load_s = sorted(model_load_s(kit, corner, lines, shared, f"sweep {index}") for index in range(3))[1]
-    reference = found[REFERENCE_STEPS]["values"]
     rows = []
     for steps in SWEEP_STEPS:
-        single, single_at, difference, difference_at = errors(found[steps]["values"], reference, group.members)
-        entry = found[steps]
-        rows.append({"steps_per_window": steps, "single_error": single, "single_at": single_at,
-                     "difference_usage": difference, "difference_at": difference_at,
-                     "cpu_per_point_s": max(entry["cpu_s"] - load_s, 0.0) / entry["transients"]})
-    return {"kit": kit.name, "cell": group.cell, "pin": pin,
-            "corners": [member.corner.name for member in group.members], "reference": REFERENCE_STEPS,
-            "load_s": load_s, "points": len(points), "rows": rows, "chosen": chosen(rows)}
+        worst = [0.0, "", 0.0, ""]
+        for entry in cells:
+            measured = found[entry["cell"]]
+            single, single_at, difference, difference_at = errors(
+                measured[steps]["values"], measured[REFERENCE_STEPS]["values"], entry["members"])
+            if single >= worst[0]:
+                worst[:2] = single, f"{entry['cell']} {single_at}"
+            if difference >= worst[2]:
+                worst[2:] = difference, f"{entry['cell']} {difference_at}"
+        cpu_s = sum(max(found[entry["cell"]][steps]["cpu_s"] - load_s, 0.0) for entry in cells)
+        transients = sum(found[entry["cell"]][steps]["transients"] for entry in cells)
+        rows.append({"steps_per_window": steps, "single_error": worst[0], "single_at": worst[1],
+                     "difference_usage": worst[2], "difference_at": worst[3], "cpu_per_point_s": cpu_s / transients})
+    return {"kit": kit.name, "cell": ", ".join(entry["cell"] for entry in cells),
+            "pin": ", ".join(entry["pin"] for entry in cells),
+            "corners": [member.corner.name for member in cells[0]["members"]], "reference": REFERENCE_STEPS,
+            "load_s": load_s, "points": sum(entry["points"] for entry in cells), "rows": rows, "chosen": chosen(rows)}
 
 
 # Output
