@@ -124,17 +124,19 @@ stands on signoff/pending.
      - tests/test_characterise.py (::test_centre_just_past_bound,
        ::test_step_error_narrows_bound, ::test_split_along_the_curved_axis,
        ::test_passed_cells_are_not_checked_again), signoff's arcs check on
-       every table, and reports/budget.md with the timed 2-core run and the
-       nine-cell estimate. The estimate is still over 60 minutes, so the
+       every table, and reports/budget.md with the timed 2-core run. The
+       scratch build with a multi-input cell per kit did not finish, so the
+       report gives a lower bound and not the nine-cell estimate, and the
        pending row jiage:budget:two_core stands.
    * - B2
      - The step limit of a 200th of the window misses the rule of a 20th of
        the 5 % bound (0.52 % measured).
      - high
-     - The step is chosen by a committed sweep on one twin deck per kit
-       (jiage/studies/step.py), over every other kit index value of both
-       axes and the middle point, against a 6400th of the window. The build
-       reads the result from jiage/parameters/step.toml.
+     - The step is chosen by a committed sweep on one twin deck per built
+       cell (jiage/studies/step.py), over every other kit index value of both
+       axes and the middle point, against a 6400th of the window, and the
+       finest step that any cell needs is taken. The build reads the result
+       from jiage/parameters/step.toml.
      - The sweep rows in jiage/parameters/step.toml and reports/budget.md,
        tests/test_characterise.py::test_step_rule, signoff's arcs check.
    * - B3
@@ -156,8 +158,10 @@ stands on signoff/pending.
      - Signoff's time is measured on a scratch build that holds
        sky130_fd_sc_hd__a2bb2o_1 and sg13g2_a21oi_1, and each planted fault
        rebuilds only the cell it is shown on.
-     - reports/budget.md, section 5, and the fault entries of both
-       signoff configurations (--cells).
+     - The fault entries of both signoff configurations (--cells). The
+       scratch build did not finish this round, so signoff was not timed on
+       a multi-input cell (reports/budget.md, section 5), and the pending row
+       jiage:budget:two_core stands.
    * - B5
      - The levers were measured on one deck under other load, against other
        baselines than the build's.

@@ -22,6 +22,7 @@ CI_LIMIT_MIN  = 60
 CI_PLAN_MIN   = 55
 LOAD_RUNS     = 3
 FINE_STEPS    = 800
+OLD_STEPS     = 400
 BEFORE_COMMIT = "de039b7"
 
 CI_STEPS      = ("apt-get install", "make install", "make library", "make check", "make test")
@@ -294,8 +295,9 @@ def read_step(path, kits):
         steps = [row["steps_per_window"] for row in rows]
         if len(set(steps)) != len(steps):
             raise BudgetError(f"{where}: a step appears twice in the sweep")
-        if FINE_STEPS not in steps:
-            raise BudgetError(f"{where}: the sweep has no row at {FINE_STEPS} steps per window")
+        for needed in (FINE_STEPS, OLD_STEPS):
+            if needed not in steps:
+                raise BudgetError(f"{where}: the sweep has no row at {needed} steps per window")
         try:
             picked = step.chosen(rows)["steps_per_window"]
         except step.StudyError as error:
@@ -394,6 +396,32 @@ def read_scratch(folder, kits):
     steps = read_ci_log(log, ("make library",))
     return {"run": run, "steps": steps, "signoff_wall": signoff_steps(steps, log, kits),
             "signoff": read_signoff(folder / "build" / "signoff", kits)}
+
+
+PROGRESS = re.compile(r"^jiage: (.+?)  (\d+) of (\d+) decks  CPU (\d+) s  (done|about .+ left)$")
+
+
+def read_progress(path):
+    """Stages of a build from its progress lines: decks done of the total and CPU so far, by stage in order."""
+    path = Path(path)
+    if not path.is_file():
+        raise BudgetError(f"the build log {path} is missing")
+    stages = {}
+    for line in path.read_text(errors="replace").splitlines():
+        found = PROGRESS.match(line)
+        if found:
+            stages[found[1]] = {"done": int(found[2]), "total": int(found[3]), "cpu_s": float(found[4]),
+                                "finished": found[5] == "done"}
+    if not stages:
+        raise BudgetError(f"{path} holds no progress line")
+    return stages
+
+
+def read_unfinished(logs, step_path, kits):
+    """An unfinished scratch build: the progress of each attempt, and the step sweep over its cells."""
+    attempts = [(Path(path), read_progress(path)) for path in logs]
+    _, sweeps = read_step(step_path, kits)
+    return {"attempts": attempts, "sweeps": sweeps}
 
 
 # Measurements
@@ -528,7 +556,8 @@ def introduction(inputs, step_commit):
         f"CI must end within {CI_LIMIT_MIN} minutes on a machine that may have only {CORES} cores. A build costs "
         "the model load of every deck, the CPU of every simulated point, which the step limit sets, and the "
         "number of points, which refinement sets. Each ngspice run is one thread, and its CPU time is read from "
-        "the operating system for the child process. Decks that were found in the cache are not counted for CPU.",
+        "the operating system for the child process. A deck found in the cache counts at the CPU of the run that "
+        "filled it.",
         "",
         "The figures were read from the files below, except the model loads of section 1.1, which were measured "
         "while this report was generated.",
@@ -539,7 +568,8 @@ def introduction(inputs, step_commit):
                           ["build before", f"`{inputs['before']}`", labels["before"]],
                           ["step sweep", f"`{inputs['step']}`", f"the step study at commit {step_commit}"],
                           ["timed CI run", f"`{inputs['ci_log']}`", labels["ci"]],
-                          ["scratch build", f"`{inputs['scratch']}`", labels["scratch"]]])
+                          ["scratch build", ", ".join(f"`{path}`" for path in inputs["scratch"]),
+                           labels["scratch"]]])
 
 
 def levers_section(labels, names, run, old, loads, step_commit, sweeps):
@@ -570,13 +600,15 @@ def levers_section(labels, names, run, old, loads, step_commit, sweeps):
         "### 1.2 Step limit",
         "",
         f"The CPU of an instance point is read from the sweep of section 2 (step study at commit {step_commit}) at "
-        f"an {FINE_STEPS}th of the window and at the step that the rule picks. A sweep transient simulates the "
-        "aged corner and its fresh twin, so its CPU is divided between the two instances.",
+        f"a {OLD_STEPS}th of the window and at the step that the rule picks. The build before stepped at an "
+        f"{FINE_STEPS}th of a window that held both edges, about the step of a {OLD_STEPS}th of today's window, "
+        "which holds one edge. A sweep transient simulates the aged corner and its fresh twin, so its CPU is "
+        "divided between the two instances.",
         "",
     ]
-    lines += table(["kit", f"CPU per instance point at {FINE_STEPS} steps (s)", "chosen steps per window",
+    lines += table(["kit", f"CPU per instance point at {OLD_STEPS} steps (s)", "chosen steps per window",
                     "CPU per instance point at the chosen step (s)"],
-                   [[kit, fixed(per_instance_s(sweeps[kit], FINE_STEPS), 4), sweeps[kit]["steps_per_window"],
+                   [[kit, fixed(per_instance_s(sweeps[kit], OLD_STEPS), 4), sweeps[kit]["steps_per_window"],
                      fixed(per_instance_s(sweeps[kit], sweeps[kit]["steps_per_window"]), 4)] for kit in names])
 
     edges = any(grid.edge for grid in run.grids)
@@ -769,10 +801,83 @@ def estimate_section(labels, names, figures, rows, terms):
     return lines, total
 
 
+def unfinished_section(labels, kits, unfinished):
+    names = [kit.name for kit in kits]
+    lines = [
+        "## 5 Scratch build",
+        "",
+        f"The scratch build ({labels['scratch']}) holds one multi-input cell per kit besides the inverters. It "
+        "was built to measure the cost of multi-input cells and is not committed as a library. It did not finish, "
+        "so it wrote no run record and signoff was not run on it. Each attempt is listed below by the stages that "
+        "its progress lines report, with the decks done of each stage and the CPU of its finished decks.",
+        "",
+    ]
+    for path, stages in unfinished["attempts"]:
+        lines += [f"The attempt logged in {path.name} reached the stages below.", ""]
+        lines += table(["stage", "decks done", "decks in the stage", "CPU (s)", "finished"],
+                       [[name, entry["done"], entry["total"], fixed(entry["cpu_s"], 0),
+                         "yes" if entry["finished"] else "no"] for name, entry in stages.items()])
+    lines += [
+        "The step sweep over the scratch build's cells, with the same rule as the committed sweep, gave the rows "
+        "below.",
+        "",
+    ]
+    for kit in names:
+        sweep = unfinished["sweeps"][kit]
+        lines += [f"On {kit} ({sweep['cell']}) the rule picks {sweep['steps_per_window']} steps per window.", ""]
+        lines += table(["steps per window", "single error (%)", "where", "difference usage (%)", "where"],
+                       [[row["steps_per_window"], f"{row['single_error'] * 100:.3f}", row["single_at"],
+                         f"{row['difference_usage'] * 100:.0f}", row["difference_at"]] for row in sweep["rows"]])
+    return lines
+
+
+def lower_bound_section(labels, unfinished, ci_steps):
+    """Nine-cell rows that the runs time, and a lower bound for the rest."""
+    spent = sum(entry["cpu_s"] for _, stages in unfinished["attempts"][-1:] for entry in stages.values())
+    measured = {"install": ci_steps["apt-get install"] + ci_steps["make install"],
+                "checks": ci_steps["make check"], "tests": ci_steps["make test"],
+                "signoff": sum(seconds for name, seconds in ci_steps.items() if name.startswith(SIGNOFF_STEP)),
+                "characterisation": spent / CORES}
+    sources = {"install": "`apt-get install` and `make install` in the CI log",
+               "checks": "`make check` in the CI log, for the inverters alone",
+               "tests": "`make test` in the CI log",
+               "signoff": "both signoff runs in the CI log, for the inverters alone",
+               "characterisation": "CPU of the last scratch attempt's finished decks, which did not finish, over "
+                                   f"{CORES} cores"}
+    lines = [
+        "## 6 Estimate for all nine cells",
+        "",
+        f"No scratch build finished, so no estimate is scaled from a multi-input cell. The rows below are the "
+        f"ones that a run times, each a lower bound for the nine cells: the CI run ({labels['ci']}) for the "
+        "inverters, and the CPU that the unfinished scratch build had spent on its cells.",
+        "",
+    ]
+    rows = [[title, target, minutes(measured[key]) if key in measured else "not timed",
+             sources.get(key, "no run times it")] for key, target, title in TARGETS]
+    total = sum(measured.values())
+    lines += table(["step", "target (min)", "at least (min)", "from"],
+                   rows + [["total", sum(target for _, target, _ in TARGETS), minutes(total), ""]])
+    lines += [f"The nine cells would take more than {total / 60:.1f} minutes of CI on {CORES} cores against the "
+              f"limit of {CI_LIMIT_MIN}.", ""]
+    return lines, total
+
+
 def write(path, inputs, kits, run, old, loads, step_commit, sweeps, ci_steps, scratch, figures, rows, terms):
-    """Write the report and return the nine-cell total in seconds."""
+    """Write the report and return the nine-cell total in seconds, a lower bound where the scratch build did not
+    finish."""
     labels = inputs["labels"]
     names = [kit.name for kit in kits]
+    if "attempts" in scratch:
+        estimate_lines, total = lower_bound_section(labels, scratch, ci_steps)
+        lines = (introduction(inputs, step_commit)
+                 + levers_section(labels, names, run, old, loads, step_commit, sweeps)
+                 + sweep_section(names, step_commit, sweeps)
+                 + grids_section(labels, names, run)
+                 + ci_section(labels, ci_steps)
+                 + unfinished_section(labels, kits, scratch)
+                 + estimate_lines)
+        Path(path).write_text("\n".join(lines))
+        return total
     estimate_lines, total = estimate_section(labels, names, figures, rows, terms)
     lines = (introduction(inputs, step_commit)
              + levers_section(labels, names, run, old, loads, step_commit, sweeps)
@@ -800,7 +905,10 @@ def main(argv=None):
     parser.add_argument("--step", default="jiage/parameters/step.toml", help="the committed step sweep")
     parser.add_argument("--ci-log", required=True, help="output of a timed .ci/run on 2 cores")
     parser.add_argument("--ci-label", required=True, help="how the CI run was made (commit, taskset, JIAGE_JOBS)")
-    parser.add_argument("--scratch", required=True, help="folder of the scratch build with multi-input cells")
+    parser.add_argument("--scratch", help="folder of the scratch build with multi-input cells")
+    parser.add_argument("--scratch-log", nargs="+", help="progress logs of a scratch build that did not finish")
+    parser.add_argument("--scratch-step", help="the step sweep over the cells of a scratch build that did not "
+                                               "finish")
     parser.add_argument("--scratch-label", required=True, help="how the scratch build was made")
     parser.add_argument("--out", default="reports/budget.md")
     parser.add_argument("--label", help="the run of --run (default: the inverter build at the current commit)")
@@ -812,7 +920,9 @@ def main(argv=None):
               "before": arguments.before_label, "ci": arguments.ci_label, "scratch": arguments.scratch_label,
               "commit": commit}
     inputs = {"run": arguments.run, "before": arguments.before, "step": arguments.step,
-              "ci_log": arguments.ci_log, "scratch": arguments.scratch, "labels": labels}
+              "ci_log": arguments.ci_log, "labels": labels,
+              "scratch": arguments.scratch_log + [arguments.scratch_step] if arguments.scratch_log
+              else [arguments.scratch]}
     try:
         kits = all_kits()
         run = read_run(arguments.run, kits)
@@ -820,16 +930,25 @@ def main(argv=None):
         step_commit, sweeps = read_step(arguments.step, kits)
         ci_log = read_ci_log(arguments.ci_log, CI_STEPS + (CI_TOTAL,))
         signoff_steps(ci_log, arguments.ci_log, kits)
-        scratch = read_scratch(arguments.scratch, kits)
-        figures = kit_figures(scratch, {kit.name: side_state_arcs(kit) for kit in kits})
-        rows, terms = estimate(figures, ci_log)
+        if arguments.scratch_log:
+            if not arguments.scratch_step:
+                raise BudgetError("--scratch-log needs --scratch-step")
+            scratch = read_unfinished(arguments.scratch_log, arguments.scratch_step, kits)
+            figures = rows = terms = None
+        elif arguments.scratch:
+            scratch = read_scratch(arguments.scratch, kits)
+            figures = kit_figures(scratch, {kit.name: side_state_arcs(kit) for kit in kits})
+            rows, terms = estimate(figures, ci_log)
+        else:
+            raise BudgetError("give the scratch build, as --scratch, or as --scratch-log and --scratch-step")
         loads = measure_loads(kits)
         total = write(arguments.out, inputs, kits, run, old, loads, step_commit, sweeps, ci_log, scratch, figures,
                       rows, terms)
     except (BudgetError, KitError, logic.LogicError, spice.SpiceError) as error:
         print(f"budget: {error}", file=sys.stderr)
         return 1
-    print(f"nine-cell estimate on {CORES} cores: {total / 60:.1f} min against {CI_LIMIT_MIN} "
+    bound = "at least " if arguments.scratch_log else ""
+    print(f"nine-cell estimate on {CORES} cores: {bound}{total / 60:.1f} min against {CI_LIMIT_MIN} "
           f"(plan {CI_PLAN_MIN})")
     print(f"wrote {arguments.out}")
     return 0

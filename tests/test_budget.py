@@ -178,3 +178,35 @@ def test_grids_not_a_list_fail(tmp_path):
     keyed.write_text(json.dumps(record))
     with pytest.raises(budget.BudgetError, match="grids is not a list"):
         budget.read_run(keyed, all_kits())
+
+
+# A scratch build that did not finish
+
+def test_unfinished_scratch_gives_a_lower_bound(measured, tmp_path, capsys):
+    """120 s of install, 60 s of checks, 90 s of tests and 400 + 120 s of signoff from the CI log, and the
+    finished decks' 2 + 30 + 900 + 64 s of CPU over 2 cores, 1288 s in all."""
+    out = tmp_path / "budget.md"
+    given = arguments(None, out, **{"--scratch-log": CASES / "scratch_progress.txt", "--scratch-step":
+                                    CASES / "step.toml"})
+    given = given[:given.index("--scratch")] + given[given.index("--scratch") + 2:]
+    assert budget.main(given) == 0
+    text = out.read_text()
+    row = next(line for line in text.splitlines() if line.startswith("| round 1 "))
+    assert [cell.strip() for cell in row.strip("|").split("|")] == ["round 1", "20", "200", "64", "no"]
+    assert "more than 21.5 minutes" in text
+    assert "at least 21.5 min" in capsys.readouterr().out
+
+
+def test_progress_log_without_progress_fails(tmp_path):
+    log = tmp_path / "build.txt"
+    log.write_text("jiage run took 10 s on 2 workers\n")
+    with pytest.raises(budget.BudgetError, match="holds no progress line"):
+        budget.read_progress(log)
+
+
+def test_scratch_log_needs_its_sweep(measured, tmp_path, capsys):
+    out = tmp_path / "budget.md"
+    given = arguments(None, out, **{"--scratch-log": CASES / "scratch_progress.txt"})
+    given = given[:given.index("--scratch")] + given[given.index("--scratch") + 2:]
+    assert budget.main(given) == 1
+    assert "--scratch-log needs --scratch-step" in capsys.readouterr().err
