@@ -157,6 +157,17 @@ def test_checkpoints_of_wide_interval():
     assert characterise.checkpoints(1.0, 16.0) == [8.5, 4.0]
 
 
+def test_bilinear_off_grid_in_both_axes():
+    """Corners 1, 3, 4 and 14 all differ. At (0.3, 0.7) of the cell, 1 + 2 s + 3 l + 8 s l reads 5.38, and in the
+    last interval of a two-cell grid the same holds."""
+    def function(slew, load):
+        return 1 + 2 * slew + 3 * load + 8 * slew * load
+    assert characterise.bilinear(function, (0.0, 1.0, 0.0, 1.0), 0.3, 0.7) == pytest.approx(5.38)
+    assert characterise.bilinear(function, (1.0, 2.0, 1.0, 3.0), 1.3, 2.4) == pytest.approx(function(1.3, 2.4))
+    assert characterise.bilinear(function, (1.0, 2.0, 1.0, 3.0), 1.3, 2.4) != pytest.approx(
+        function(1.0, 1.0) + 0.3 * (function(2.0, 1.0) - function(1.0, 1.0)))
+
+
 def test_quadratic_error_exact_on_parabola():
     axis = [1.0, 2.0, 4.0]
     error, value = characterise.quadratic_error(axis, 0, 1.5, lambda x: x * x)
