@@ -371,8 +371,6 @@ def read_signoff(folder, kits):
         report = read_json(path, "signoff report")
         checks = field(report, "checks", dict, path)
         seconds = {name: field(check, "seconds", float, f"{path}, check {name}") for name, check in checks.items()}
-        if "faults" not in seconds:
-            raise BudgetError(f"{path} has no check named faults")
         kit = signoff_kit(f"signoff/{path.parent.name}.toml", kits)
         if kit in found:
             raise BudgetError(f"{folder} holds two signoff reports of {kit}")
@@ -393,7 +391,7 @@ def read_scratch(folder, kits):
         if not run.decks_of(kit.name):
             raise BudgetError(f"{run.path} holds no deck of {kit.name}")
     log = folder / "ci.log"
-    steps = read_ci_log(log, ("make library",))
+    steps = read_ci_log(log, ())
     return {"run": run, "steps": steps, "signoff_wall": signoff_steps(steps, log, kits),
             "signoff": read_signoff(folder / "build" / "signoff", kits)}
 
@@ -472,7 +470,9 @@ def kit_figures(scratch, arcs):
         built_arcs = sum(cell_arcs[cell] for cell in built)
         if not built_arcs:
             raise BudgetError(f"{run.path}: the cells of {kit} that were built have no side-state arc")
-        faults_s = scratch["signoff"][kit]["seconds"]["faults"]
+        seconds = scratch["signoff"][kit]["seconds"]
+        faults_run = "faults" in seconds
+        faults_s = seconds.get("faults", 0.0)
         signoff_s = scratch["signoff_wall"][kit][1]
         if faults_s > signoff_s:
             raise BudgetError(f"the planted faults of {kit} took {faults_s:.0f} s, longer than its whole signoff "
@@ -480,7 +480,8 @@ def kit_figures(scratch, arcs):
         figures[kit] = {"cells": len(cell_arcs), "arcs": sum(cell_arcs.values()), "built": built,
                         "built_arcs": built_arcs,
                         "cpu_s": run.cpu_s(kit, lambda stage: not is_stress(stage)),
-                        "stress_s": run.cpu_s(kit, is_stress), "signoff_s": signoff_s, "faults_s": faults_s}
+                        "stress_s": run.cpu_s(kit, is_stress), "signoff_s": signoff_s, "faults_s": faults_s,
+                        "faults_run": faults_run}
     return figures
 
 
@@ -730,9 +731,10 @@ def scratch_section(labels, kits, scratch):
         "",
         f"The scratch build ({labels['scratch']}) holds "
         + (f"{' and '.join(added)} besides the inverters" if added else "the inverters alone")
-        + ". It was built to measure the cost of multi-input cells and is not committed as a library. It took "
-        f"{sample.wall_s:.0f} s of wall time on {sample.workers} workers, and its decks took the CPU below, a deck "
-        "taken from the cache at the CPU of the run that filled it.",
+        + ". It was built to measure the cost of multi-input cells and is not committed as a library. Its last "
+        f"build run took {sample.wall_s:.0f} s of wall time on {sample.workers} workers, and the steps at the end of "
+        "this section give each run from its log. Its decks took the CPU below, a deck taken from the cache at the "
+        "CPU of the run that filled it.",
         "",
     ]
     lines += table(["kit", "cells", "decks", "cached", "CPU (s)", "of it stress (s)"],
@@ -756,7 +758,10 @@ def scratch_section(labels, kits, scratch):
     rows.append(["whole run, from the log", *(scratch["signoff_wall"][kit][1] for kit in names)])
     lines += table(["check", *(f"{reports[kit]['name']} (s)" for kit in names)], rows)
     verdicts = [f"{reports[kit]['verdict']} on {reports[kit]['name']}" for kit in names]
-    return lines + [f"The verdicts were {' and '.join(verdicts)}.", ""]
+    unrun = [reports[kit]["name"] for kit in names if "faults" not in reports[kit]["seconds"]]
+    return lines + [f"The verdicts were {' and '.join(verdicts)}."
+                    + (f" The planted faults were not run on {' and '.join(unrun)}, whose run was limited to the "
+                       "other checks." if unrun else ""), ""]
 
 
 def estimate_section(labels, names, figures, rows, terms):
@@ -785,6 +790,10 @@ def estimate_section(labels, names, figures, rows, terms):
                "studies": "not built in CI",
                "tests": "`make test` in the CI log"}
     total = sum(seconds for seconds in rows.values() if seconds is not None)
+    unrun = [kit for kit in names if not figures[kit].get("faults_run", True)]
+    if unrun:
+        sources["signoff"] = (f"scratch build, scaled by arcs, with the faults as measured, but for "
+                              f"{' and '.join(unrun)}, whose faults were not run")
     lines += ["Each row of architecture.md section 13.3 is listed below with its target on 2 cores.", ""]
     lines += table(["step", "target (min)", "estimate (min)", "from"],
                    [[title, target, minutes(rows[key]) if rows[key] is not None else "not timed", sources[key]]
@@ -792,8 +801,9 @@ def estimate_section(labels, names, figures, rows, terms):
                    + [["total", sum(target for _, target, _ in TARGETS), minutes(total), ""]])
     untimed = [SHORT.get(key, title) for key, _, title in TARGETS if rows[key] is None]
     lines += [
-        f"The nine cells would take about {total / 60:.1f} minutes of CI on {CORES} cores against the limit of "
-        f"{CI_LIMIT_MIN}, which is " + ("within" if total <= CI_PLAN_MIN * 60 else "over")
+        f"The nine cells would take {'at least' if unrun else 'about'} {total / 60:.1f} minutes of CI on {CORES} "
+        f"cores against the limit of {CI_LIMIT_MIN}, which is "
+        + ("over" if total > CI_PLAN_MIN * 60 else "within" if not unrun else "a lower bound within")
         + f" the {CI_PLAN_MIN} minutes planned."
         + (f" The total leaves out {' and '.join(untimed)}, which no input times." if untimed else ""),
         "",
@@ -947,7 +957,8 @@ def main(argv=None):
     except (BudgetError, KitError, logic.LogicError, spice.SpiceError) as error:
         print(f"budget: {error}", file=sys.stderr)
         return 1
-    bound = "at least " if arguments.scratch_log else ""
+    bound = "at least " if arguments.scratch_log or not all(entry.get("faults_run", True)
+                                                            for entry in figures.values()) else ""
     print(f"nine-cell estimate on {CORES} cores: {bound}{total / 60:.1f} min against {CI_LIMIT_MIN} "
           f"(plan {CI_PLAN_MIN})")
     print(f"wrote {arguments.out}")

@@ -210,3 +210,17 @@ def test_scratch_log_needs_its_sweep(measured, tmp_path, capsys):
     given = given[:given.index("--scratch")] + given[given.index("--scratch") + 2:]
     assert budget.main(given) == 1
     assert "--scratch-log needs --scratch-step" in capsys.readouterr().err
+
+
+def test_unrun_faults_make_the_signoff_row_a_lower_bound(scratch, measured, tmp_path):
+    """A scratch signoff run limited to the checks other than faults is scaled whole, and the total is said to be
+    at least that figure."""
+    report = next((scratch / "build" / "signoff").glob("sky130*/report.json"))
+    data = json.loads(report.read_text())
+    del data["checks"]["faults"]
+    report.write_text(json.dumps(data))
+    out = tmp_path / "budget.md"
+    assert budget.main(arguments(scratch, out)) == 0
+    text = out.read_text()
+    assert "whose faults were not run" in text
+    assert "The nine cells would take at least" in text
