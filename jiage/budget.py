@@ -564,12 +564,13 @@ def introduction(inputs, step_commit):
         "while this report was generated.",
         "",
     ]
+    # File names only, because the runs' folders are those of the machine that made them
     return lines + table(["input", "file", "run"],
-                         [["build after", f"`{inputs['run']}`", labels["run"]],
-                          ["build before", f"`{inputs['before']}`", labels["before"]],
+                         [["build after", f"`{Path(inputs['run']).name}`", labels["run"]],
+                          ["build before", f"`{Path(inputs['before']).name}`", labels["before"]],
                           ["step sweep", f"`{inputs['step']}`", f"the step study at commit {step_commit}"],
-                          ["timed CI run", f"`{inputs['ci_log']}`", labels["ci"]],
-                          ["scratch build", ", ".join(f"`{path}`" for path in inputs["scratch"]),
+                          ["timed CI run", f"`{Path(inputs['ci_log']).name}`", labels["ci"]],
+                          ["scratch build", ", ".join(f"`{Path(path).name}`" for path in inputs["scratch"]),
                            labels["scratch"]]])
 
 

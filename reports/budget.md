@@ -18,12 +18,12 @@ Each lever is compared over a whole inverter build per kit. The build before is 
 
 ### 1.1 Model load
 
-Each load is the median CPU of 3 ngspice runs, made by this generator at commit af27ca8, that load the models of the kit's slow corner section and solve one resistor. The full section is the kit's own, and the product lines are those that product decks load. The load CPU is the load times the delay decks (probes and rounds) of the build after.
+Each load is the median CPU of 3 ngspice runs, made by this generator at commit ed73ad6, that load the models of the kit's slow corner section and solve one resistor. The full section is the kit's own, and the product lines are those that product decks load. The load CPU is the load times the delay decks (probes and rounds) of the build after.
 
 | kit             | section | full load (s) | product load (s) | delay decks | load CPU, full (s) | load CPU, product (s) |
 |-----------------|---------|---------------|------------------|-------------|--------------------|-----------------------|
-| sg13g2_stdcell  | mos_ss  |          0.22 |             0.23 |         116 |               25.6 |                  26.1 |
-| sky130_fd_sc_hd | ss      |          7.64 |             0.24 |         102 |              779.6 |                  25.0 |
+| sg13g2_stdcell  | mos_ss  |          0.20 |             0.19 |         116 |               22.9 |                  21.8 |
+| sky130_fd_sc_hd | ss      |          8.63 |             0.24 |         102 |              880.2 |                  24.4 |
 
 ### 1.2 Step limit
 
@@ -146,7 +146,7 @@ The whole run took 27.2 minutes, within the limit of 60.
 
 ## 5 Scratch build
 
-The scratch build (a scratch tree at af27ca8 with sky130_fd_sc_hd__a2bb2o_1 and sg13g2_a21oi_1 added to the built cells and its own step sweep over them (3200 steps per window on sky130, 400 on IHP), built on 6 workers, signoff on 2, the sky130 signoff run limited to the checks other than faults, and at the aged corners the product's aged netlists of the two new cells, which have no gate tables for the reference writer yet) holds sg13g2_a21oi_1 and sky130_fd_sc_hd__a2bb2o_1 besides the inverters. It was built to measure the cost of multi-input cells and is not committed as a library. It took 22 s of wall time on 6 workers, and its decks took the CPU below, a deck taken from the cache at the CPU of the run that filled it.
+The scratch build (a scratch tree at af27ca8 with sky130_fd_sc_hd__a2bb2o_1 and sg13g2_a21oi_1 added to the built cells and its own step sweep over them (3200 steps per window on sky130, 400 on IHP), built on 6 workers, signoff on 2, the sky130 signoff run limited to the checks other than faults, and at the aged corners the product's aged netlists of the two new cells, which have no gate tables for the reference writer yet) holds sg13g2_a21oi_1 and sky130_fd_sc_hd__a2bb2o_1 besides the inverters. It was built to measure the cost of multi-input cells and is not committed as a library. Its last build run took 22 s of wall time on 6 workers, and the steps at the end of this section give each run from its log. Its decks took the CPU below, a deck taken from the cache at the CPU of the run that filled it.
 
 | kit             | cells                                                | decks | cached | CPU (s) | of it stress (s) |
 |-----------------|------------------------------------------------------|-------|--------|---------|------------------|
