@@ -4,26 +4,26 @@ CI must end within 60 minutes on a machine that may have only 2 cores. A build c
 
 The figures were read from the files below, except the model loads of section 1.1, which were measured while this report was generated.
 
-| input         | file                                   | run                                                                                                                                                                                                                                                                                                                                                                                                                     |
-|---------------|----------------------------------------|-------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| build after   | `/work/ci2/main/build/budget/run.json` | the make library of that CI run at 447fe7b, on 2 workers                                                                                                                                                                                                                                                                                                                                                                |
-| build before  | `/work/baseline/build/budget/run.json` | the inverter build at commit de039b7                                                                                                                                                                                                                                                                                                                                                                                    |
-| step sweep    | `jiage/parameters/step.toml`           | the step study at commit 5bddb07                                                                                                                                                                                                                                                                                                                                                                                        |
-| timed CI run  | `/work/ci2/ci.log`                     | a clean clone of 447fe7b with an empty HOME, taskset on two cores and JIAGE_JOBS=2                                                                                                                                                                                                                                                                                                                                      |
-| scratch build | `/work/scratch/main`                   | a scratch tree at af27ca8 with sky130_fd_sc_hd__a2bb2o_1 and sg13g2_a21oi_1 added to the built cells and its own step sweep over them (3200 steps per window on sky130, 400 on IHP), built on 6 workers, signoff on 2, the sky130 signoff run limited to the checks other than faults, and at the aged corners the product's aged netlists of the two new cells, which have no gate tables for the reference writer yet |
+| input         | file                         | run                                                                                                                                                                                                                                                                                                                                                                                                                     |
+|---------------|------------------------------|-------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| build after   | `run.json`                   | the make library step of the timed CI run at 447fe7b, on 2 workers                                                                                                                                                                                                                                                                                                                                                      |
+| build before  | `run.json`                   | the inverter build at commit de039b7                                                                                                                                                                                                                                                                                                                                                                                    |
+| step sweep    | `jiage/parameters/step.toml` | the step study at commit 5bddb07                                                                                                                                                                                                                                                                                                                                                                                        |
+| timed CI run  | `ci.log`                     | a clean clone of 447fe7b with an empty HOME, taskset on two cores and JIAGE_JOBS=2                                                                                                                                                                                                                                                                                                                                      |
+| scratch build | `main`                       | a scratch tree at af27ca8 with sky130_fd_sc_hd__a2bb2o_1 and sg13g2_a21oi_1 added to the built cells and its own step sweep over them (3200 steps per window on sky130, 400 on IHP), built on 6 workers, signoff on 2, the sky130 signoff run limited to the checks other than faults, and at the aged corners the product's aged netlists of the two new cells, which have no gate tables for the reference writer yet |
 
 ## 1 Levers
 
-Each lever is compared over a whole inverter build per kit. The build before is the inverter build at commit de039b7, and the build after is the make library of that CI run at 447fe7b, on 2 workers.
+Each lever is compared over a whole inverter build per kit. The build before is the inverter build at commit de039b7, and the build after is the make library step of the timed CI run at 447fe7b, on 2 workers.
 
 ### 1.1 Model load
 
-Each load is the median CPU of 3 ngspice runs, made by this generator at commit ed73ad6, that load the models of the kit's slow corner section and solve one resistor. The full section is the kit's own, and the product lines are those that product decks load. The load CPU is the load times the delay decks (probes and rounds) of the build after.
+Each load is the median CPU of 3 ngspice runs, made by this generator at commit 12e63b3, that load the models of the kit's slow corner section and solve one resistor. The full section is the kit's own, and the product lines are those that product decks load. The load CPU is the load times the delay decks (probes and rounds) of the build after.
 
 | kit             | section | full load (s) | product load (s) | delay decks | load CPU, full (s) | load CPU, product (s) |
 |-----------------|---------|---------------|------------------|-------------|--------------------|-----------------------|
-| sg13g2_stdcell  | mos_ss  |          0.20 |             0.19 |         116 |               22.9 |                  21.8 |
-| sky130_fd_sc_hd | ss      |          8.63 |             0.24 |         102 |              880.2 |                  24.4 |
+| sg13g2_stdcell  | mos_ss  |          0.13 |             0.13 |         116 |               15.2 |                  15.5 |
+| sky130_fd_sc_hd | ss      |          8.21 |             0.26 |         102 |              837.4 |                  26.4 |
 
 ### 1.2 Step limit
 
@@ -111,7 +111,7 @@ The rule picks 300 steps per window for sky130_fd_sc_hd.
 
 ## 3 Grids and check points
 
-The grids of the build after (the make library of that CI run at 447fe7b, on 2 workers) are listed below as refinement left them. A grid serves the tables counted beside it, and a twin group's grid (two members) serves the aged corner and its fresh twin.
+The grids of the build after (the make library step of the timed CI run at 447fe7b, on 2 workers) are listed below as refinement left them. A grid serves the tables counted beside it, and a twin group's grid (two members) serves the aged corner and its fresh twin.
 
 | cell                      | corner                 | pin | edge | slews | loads | tables | members | kept points | check points | check per kept | rounds | fixed |
 |---------------------------|------------------------|-----|------|-------|-------|--------|---------|-------------|--------------|----------------|--------|-------|
