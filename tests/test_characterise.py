@@ -2,7 +2,6 @@
 #  test_characterise.py   grid refinement, twin decks and deck sizing
 # ----------------------------------------------------------------------
 
-import math
 import shutil
 
 import pytest
@@ -269,7 +268,6 @@ def test_twin_deck_text(build_folder):
     assert [path.name for path in deck.includes] == ["sg13g2_inv_8.sp", "sg13g2_inv_8.twin.sp"]
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_twins_of_equal_netlists_read_equal(build_folder):
     """Two equal netlists side by side in one deck give equal delays, transitions and energies."""
     group = twin_group(build_folder)

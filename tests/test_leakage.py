@@ -14,9 +14,6 @@ from jiage.verify import second_method
 DIVIDER = "tests/cases/netlists/resistor_divider.sp"
 VIEW = CellView("resistor_divider", [Pin("A", "input"), Pin("Y", "output", "A")], 1.0, [0.02], [0.001], [0.02])
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-
-
 def divider_leakage(build_folder, gmin):
     kit = load_kit("sg13g2_stdcell")
     corner = kit.corner("typ_1p20V_25C")
@@ -42,7 +39,6 @@ def by_hand(gmin):
             1: {"power_w": high + supply ** 2 / (3 * resistance), "supply_power_w": high}}
 
 
-@needs_ngspice
 @pytest.mark.parametrize("gmin", [characterise.LEAKAGE_GMIN, 1e-12])
 def test_divider_by_hand(build_folder, gmin):
     found = divider_leakage(build_folder, gmin)
@@ -51,7 +47,6 @@ def test_divider_by_hand(build_folder, gmin):
             assert found[state][name] == pytest.approx(by_hand(gmin)[state][name], rel=1e-4)
 
 
-@needs_ngspice
 def test_simulator_gmin_misses_hand(build_folder):
     """At ngspice's own gmin of 1e-12 the diode's gmin adds 1.5 % to the state with A low, which the figure by
     hand at 1e-15 catches."""

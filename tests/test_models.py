@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------
 
 import dataclasses
-import shutil
 from pathlib import Path
 
 import pytest
@@ -14,7 +13,6 @@ from jiage.kit import Corner, Kit, KitError, load_kit
 NETLISTS = Path(__file__).resolve().parent / "cases" / "netlists"
 CLKINV   = NETLISTS / "sky130_fd_sc_hd__clkinv_8.sp"
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 EDGES = """* sky130_fd_sc_hd__clkinv_8 delay and transition, {label} models
 {models}
@@ -138,7 +136,6 @@ def test_netlist_outside_reduced_models(build_folder, sky130):
 
 # Simulation
 
-@needs_ngspice
 def test_reduced_models_give_equal_measures(build_folder, sky130):
     corner = sky130.corner("ss_100C_1v60")
     ports = " ".join(sky130.deck_nodes(["A", "VGND", "VNB", "VPB", "VPWR", "Y"]))

@@ -3,13 +3,10 @@
 # ----------------------------------------------------------------------
 
 import math
-import shutil
 
 import pytest
 
 from jiage import spice
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 DIVIDER = """* divider
 .include {netlist}
