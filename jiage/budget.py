@@ -191,9 +191,8 @@ def read_grids(grids, path, kits):
     """Grid entries, one a pin and output edge of a cell at a corner group."""
     if not isinstance(grids, list):
         raise BudgetError(f"{path}: grids is not a list")
-    entries = grids
     found = []
-    for index, entry in enumerate(entries, 1):
+    for index, entry in enumerate(grids, 1):
         where = f"{path}, grid {index}"
         cell = field(entry, "cell", str, where)
         kit = entry.get("kit") or kit_of(cell, kits, where)

@@ -113,7 +113,7 @@ def measured_cell(group, member_index, capacitance, leakage):
             "area_um2": view.area_um2, "inputs": view.inputs,
             "outputs": [{"name": pin.name, "function": pin.function} for pin in view.outputs],
             "grids": grids, "arcs": arcs, "capacitance_f": capacitance, "leakage": leakage,
-            "leakage_gmin_s": characterise.LEAKAGE_GMIN,
+            "leakage_gmin_siemens": characterise.LEAKAGE_GMIN,
             "steps_per_window": group.steps, "decks": group.decks_run}
 
 
