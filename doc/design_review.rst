@@ -134,11 +134,15 @@ stands on signoff/pending.
      - high
      - The step is chosen by a committed sweep on one twin deck per built
        cell (jiage/studies/step.py), over every other kit index value of both
-       axes and the middle point, against a 6400th of the window, and the
-       finest step that any cell needs is taken. The build reads the result
-       from jiage/parameters/step.toml.
+       axes and the middle point, against a 6400th of the window. Each cell
+       gets its own rule, swept with ngspice's own tolerances and with a
+       tight truncation-error test (chgtol 1e-20, trtol 0.1), and the setting
+       with the least CPU per point that keeps the rule is taken. The build
+       reads the result from jiage/parameters/step.toml.
      - The sweep rows in jiage/parameters/step.toml and reports/budget.md,
-       tests/test_characterise.py::test_step_rule, signoff's arcs check.
+       tests/test_characterise.py::test_step_rule and
+       ::test_deck_carries_the_cells_options, tests/test_budget.py (the pick
+       across option sets in both orders), signoff's arcs check.
    * - B3
      - Step noise of one table value (3.2 ps) is larger than the aging-shift
        tolerance at a 615 ps point with a 9 ps shift.

@@ -263,6 +263,7 @@ def old_points(old, cell, corner, pin):
 # Step sweep
 
 def read_step(path, kits):
+    """The committed step rule, per kit a table per swept cell, each checked against the rule of the study."""
     path = Path(path)
     data = read_toml(path, "step sweep")
     made = re.search(r"at commit (\w+)", path.read_text())
@@ -270,47 +271,81 @@ def read_step(path, kits):
         raise BudgetError(f"{path} does not name the commit that swept it")
     sweeps = {}
     for kit in kits:
-        where = f"{path}, [{kit.name}]"
         if kit.name not in data:
             raise BudgetError(f"{path} has no sweep of {kit.name}")
-        table = data[kit.name]
-        entry = {"steps_per_window": field(table, "steps_per_window", int, where),
-                 "single_error": field(table, "single_error", float, where),
-                 "load_s": field(table, "load_s", float, where),
-                 "cell": field(table, "cell", str, where), "pin": field(table, "pin", str, where),
-                 "corners": field(table, "corners", list, where)}
-        if not entry["corners"] or not all(isinstance(name, str) for name in entry["corners"]):
-            raise BudgetError(f"{where}: corners is not a list of corner names")
-        rows = []
-        for index, row in enumerate(field(table, "sweep", list, where), 1):
-            at = f"{where} sweep row {index}"
-            rows.append({"steps_per_window": field(row, "steps_per_window", int, at),
-                         "single_error": field(row, "single_error", float, at),
-                         "single_at": field(row, "single_at", str, at),
-                         "difference_usage": field(row, "difference_usage", float, at),
-                         "difference_at": field(row, "difference_at", str, at),
-                         "cpu_per_point_s": field(row, "cpu_per_point_s", float, at)})
-        rows.sort(key=lambda row: -row["steps_per_window"])
-        steps = [row["steps_per_window"] for row in rows]
-        if len(set(steps)) != len(steps):
-            raise BudgetError(f"{where}: a step appears twice in the sweep")
-        for needed in (FINE_STEPS, OLD_STEPS):
-            if needed not in steps:
-                raise BudgetError(f"{where}: the sweep has no row at {needed} steps per window")
-        try:
-            picked = step.chosen(rows)["steps_per_window"]
-        except step.StudyError as error:
-            raise BudgetError(f"{where}: {error}") from None
-        if picked != entry["steps_per_window"]:
-            raise BudgetError(f"{where}: steps_per_window is {entry['steps_per_window']}, but the rule picks "
-                              f"{picked} from the sweep rows")
-        sweeps[kit.name] = {**entry, "rows": rows}
+        cells = field(data, kit.name, dict, path)
+        if not cells:
+            raise BudgetError(f"{path}, [{kit.name}] holds no cell table")
+        sweeps[kit.name] = {}
+        for cell, table in cells.items():
+            where = f"{path}, [{kit.name}.{cell}]"
+            if not isinstance(table, dict):
+                raise BudgetError(f"{path}, [{kit.name}]: {cell} is not a cell table")
+            if cell not in kit.cells:
+                raise BudgetError(f"{where}: {cell} is not a cell of {kit.name}")
+            sweeps[kit.name][cell] = read_cell_sweep(table, where, kit, kits)
     return made[1], sweeps
 
 
-def per_instance_s(sweep, steps):
-    """CPU of one instance point at the given step. Each transient of the sweep simulates every corner listed."""
-    row = next(row for row in sweep["rows"] if row["steps_per_window"] == steps)
+def read_cell_sweep(table, where, kit, kits):
+    entry = {"steps_per_window": field(table, "steps_per_window", int, where),
+             "options":          field(table, "options", str, where),
+             "single_error":     field(table, "single_error", float, where),
+             "pin":              field(table, "pin", str, where),
+             "corners":          field(table, "corners", list, where),
+             "points":           field(table, "points", int, where),
+             "load_s":           field(table, "load_s", float, where)}
+    if not entry["corners"] or not all(isinstance(name, str) for name in entry["corners"]):
+        raise BudgetError(f"{where}: corners is not a list of corner names")
+    for name in entry["corners"]:
+        corner_of(name, kit.name, kits, where)
+
+    # Sweep rows
+    rows = []
+    for index, row in enumerate(field(table, "sweep", list, where), 1):
+        at = f"{where} sweep row {index}"
+        rows.append({"options":          field(row, "options", str, at),
+                     "steps_per_window": field(row, "steps_per_window", int, at),
+                     "single_error":     field(row, "single_error", float, at),
+                     "single_at":        field(row, "single_at", str, at),
+                     "difference_usage": field(row, "difference_usage", float, at),
+                     "difference_at":    field(row, "difference_at", str, at),
+                     "cpu_per_point_s":  field(row, "cpu_per_point_s", float, at)})
+    rows.sort(key=lambda row: (row["options"], -row["steps_per_window"]))
+    settings = [(row["options"], row["steps_per_window"]) for row in rows]
+    for options, steps in settings:
+        if settings.count((options, steps)) > 1:
+            raise BudgetError(f"{where}: {steps} steps per window with options \"{options}\" appear twice in "
+                              "the sweep")
+    for needed in (FINE_STEPS, OLD_STEPS):
+        if ("", needed) not in settings:
+            raise BudgetError(f"{where}: the sweep has no row at {needed} steps per window with ngspice's own "
+                              "tolerances")
+
+    # Recorded rule
+    try:
+        picked = step.chosen(rows)
+    except step.StudyError as error:
+        raise BudgetError(f"{where}: {error}") from None
+    if (picked["steps_per_window"], picked["options"]) != (entry["steps_per_window"], entry["options"]):
+        raise BudgetError(f"{where}: steps_per_window is {entry['steps_per_window']} and options is "
+                          f"\"{entry['options']}\", but the rule picks {picked['steps_per_window']} with "
+                          f"\"{picked['options']}\" from the sweep rows")
+    return {**entry, "rows": rows}
+
+
+def options_name(options):
+    return f"`{options}`" if options else "ngspice's own"
+
+
+def tolerances(options):
+    return f"`{options}`" if options else "ngspice's own tolerances"
+
+
+def per_instance_s(sweep, steps, options=""):
+    """CPU of one instance point of a cell's sweep at the given setting. Each transient of the sweep simulates
+    every corner listed."""
+    row = next(row for row in sweep["rows"] if (row["steps_per_window"], row["options"]) == (steps, options))
     return row["cpu_per_point_s"] / len(sweep["corners"])
 
 
@@ -429,6 +464,12 @@ def side_state_arcs(kit):
     return {cell: len(logic.arcs(kit.cell_view(cell, typical))) for cell in kit.cells}
 
 
+def input_counts(kit):
+    """Input pins per cell of the kit, from the shipped views."""
+    typical = next(corner for corner in kit.corners if corner.typical)
+    return {cell: len(kit.cell_view(cell, typical).inputs) for cell in kit.cells}
+
+
 def slow_corner(kit):
     for corner in kit.corners:
         if not corner.typical and not corner.aged:
@@ -457,8 +498,9 @@ def is_stress(stage):
     return stage == "stress"
 
 
-def kit_figures(scratch, arcs):
-    """Per kit, the scratch build's CPU, its cells' arcs against every cell's, and signoff's times."""
+def kit_figures(scratch, arcs, inputs):
+    """Per kit, the measured CPU of each cell that the scratch build holds, the arcs of its multi-input cells and
+    of the cells it does not hold, and signoff's times."""
     run = scratch["run"]
     figures = {}
     for kit, cell_arcs in arcs.items():
@@ -469,6 +511,20 @@ def kit_figures(scratch, arcs):
         built_arcs = sum(cell_arcs[cell] for cell in built)
         if not built_arcs:
             raise BudgetError(f"{run.path}: the cells of {kit} that were built have no side-state arc")
+
+        # Cells measured and scaled
+        multi = [cell for cell in built if inputs[kit][cell] > 1]
+        unbuilt = [cell for cell in cell_arcs if cell not in built]
+        decks = run.decks_of(kit)
+        cpu_s = {cell: sum(deck.cpu_s for deck in decks if deck.cell == cell and not is_stress(deck.stage))
+                 for cell in built}
+        stress_s = {cell: sum(deck.cpu_s for deck in decks if deck.cell == cell and is_stress(deck.stage))
+                    for cell in built}
+        idle = [cell for cell in multi if not cpu_s[cell]]
+        if idle:
+            raise BudgetError(f"{run.path} holds no characterisation deck of {idle[0]}, so it gives no CPU per arc")
+
+        # Signoff
         seconds = scratch["signoff"][kit]["seconds"]
         faults_run = "faults" in seconds
         faults_s = seconds.get("faults", 0.0)
@@ -477,21 +533,32 @@ def kit_figures(scratch, arcs):
             raise BudgetError(f"the planted faults of {kit} took {faults_s:.0f} s, longer than its whole signoff "
                               f"run ({signoff_s} s)")
         figures[kit] = {"cells": len(cell_arcs), "arcs": sum(cell_arcs.values()), "built": built,
-                        "built_arcs": built_arcs,
-                        "cpu_s": run.cpu_s(kit, lambda stage: not is_stress(stage)),
-                        "stress_s": run.cpu_s(kit, is_stress), "signoff_s": signoff_s, "faults_s": faults_s,
+                        "built_arcs": built_arcs, "multi": multi,
+                        "multi_arcs": sum(cell_arcs[cell] for cell in multi), "unbuilt": unbuilt,
+                        "unbuilt_arcs": sum(cell_arcs[cell] for cell in unbuilt), "cpu_s": cpu_s,
+                        "stress_s": stress_s, "signoff_s": signoff_s, "faults_s": faults_s,
                         "faults_run": faults_run}
     return figures
 
 
 def estimate(figures, ci_steps):
-    """Seconds on 2 cores per row of section 13.3, None where no input times the row, and the per-kit terms."""
+    """Seconds on 2 cores per row of section 13.3, None where no input times the row, and the per-kit terms. A
+    built cell counts at its measured CPU, and a cell not built at the CPU per arc of the built multi-input
+    cells."""
     terms = {}
     for kit, entry in figures.items():
+        per_arc_s = stress_per_arc_s = None
+        if entry["multi_arcs"]:
+            per_arc_s = sum(entry["cpu_s"][cell] for cell in entry["multi"]) / entry["multi_arcs"]
+            stress_per_arc_s = sum(entry["stress_s"][cell] for cell in entry["multi"]) / entry["multi_arcs"]
+        elif entry["unbuilt_arcs"]:
+            raise BudgetError(f"the scratch build holds no multi-input cell of {kit}, so "
+                              f"{', '.join(entry['unbuilt'])}, which it did not build, cannot be scaled")
+        unbuilt = entry["unbuilt_arcs"]
         scale = entry["arcs"] / entry["built_arcs"]
-        terms[kit] = {"per_arc_s": entry["cpu_s"] / entry["built_arcs"],
-                      "characterisation_s": entry["cpu_s"] * scale / CORES,
-                      "stress_s": entry["stress_s"] * scale / CORES,
+        terms[kit] = {"per_arc_s": per_arc_s,
+                      "characterisation_s": (sum(entry["cpu_s"].values()) + (per_arc_s or 0.0) * unbuilt) / CORES,
+                      "stress_s": (sum(entry["stress_s"].values()) + (stress_per_arc_s or 0.0) * unbuilt) / CORES,
                       "signoff_s": (entry["signoff_s"] - entry["faults_s"]) * scale + entry["faults_s"]}
     rows = {"install": ci_steps["apt-get install"] + ci_steps["make install"],
             "extraction": None,
@@ -554,10 +621,10 @@ def introduction(inputs, step_commit):
         "# CPU budget",
         "",
         f"CI must end within {CI_LIMIT_MIN} minutes on a machine that may have only {CORES} cores. A build costs "
-        "the model load of every deck, the CPU of every simulated point, which the step limit sets, and the "
-        "number of points, which refinement sets. Each ngspice run is one thread, and its CPU time is read from "
-        "the operating system for the child process. A deck found in the cache counts at the CPU of the run that "
-        "filled it.",
+        "the model load of every deck, the CPU of every simulated point, which the step limit and integration "
+        "options set, and the number of points, which refinement sets. Each ngspice run is one thread, and its "
+        "CPU time is read from the operating system for the child process. A deck found in the cache counts at "
+        "the CPU of the run that filled it.",
         "",
         "The figures were read from the files below, except the model loads of section 1.1, which were measured "
         "while this report was generated.",
@@ -600,17 +667,22 @@ def levers_section(labels, names, run, old, loads, step_commit, sweeps):
     lines += [
         "### 1.2 Step limit",
         "",
-        f"The CPU of an instance point is read from the sweep of section 2 (step study at commit {step_commit}) at "
-        f"a {OLD_STEPS}th of the window and at the step that the rule picks. The build before stepped at an "
-        f"{FINE_STEPS}th of a window that held both edges, about the step of a {OLD_STEPS}th of today's window, "
+        f"The CPU of an instance point is read from the sweeps of section 2 (step study at commit {step_commit}) "
+        f"at a {OLD_STEPS}th of the window with ngspice's own tolerances, and at the step and integration options "
+        f"that the rule picks for each cell. The build before stepped at an {FINE_STEPS}th of a window that held "
+        f"both edges with ngspice's own tolerances. That is about the step of a {OLD_STEPS}th of today's window, "
         "which holds one edge. A sweep transient simulates the aged corner and its fresh twin, so its CPU is "
         "divided between the two instances.",
         "",
     ]
-    lines += table(["kit", f"CPU per instance point at {OLD_STEPS} steps (s)", "chosen steps per window",
-                    "CPU per instance point at the chosen step (s)"],
-                   [[kit, fixed(per_instance_s(sweeps[kit], OLD_STEPS), 4), sweeps[kit]["steps_per_window"],
-                     fixed(per_instance_s(sweeps[kit], sweeps[kit]["steps_per_window"]), 4)] for kit in names])
+    rows = []
+    for kit in names:
+        for cell, sweep in sweeps[kit].items():
+            rows.append([kit, cell, fixed(per_instance_s(sweep, OLD_STEPS), 4), sweep["steps_per_window"],
+                         options_name(sweep["options"]),
+                         fixed(per_instance_s(sweep, sweep["steps_per_window"], sweep["options"]), 4)])
+    lines += table(["kit", "cell", f"CPU per instance point at {OLD_STEPS} steps (s)", "chosen steps per window",
+                    "chosen options", "CPU per instance point at the chosen setting (s)"], rows)
 
     edges = any(grid.edge for grid in run.grids)
     lines += [
@@ -662,30 +734,40 @@ def sweep_section(names, step_commit, sweeps):
     lines = [
         "## 2 Step sweep",
         "",
-        f"The step limit of the product decks was chosen by the step study at commit {step_commit}. On one twin "
-        "deck per kit, every step limit below was compared with a fine-step reference. The rule admits a step "
-        f"when the worst single-value error is within {step.SINGLE_BOUND * 100:g} % and the aged-minus-fresh "
-        "difference uses no more than a quarter of the aging-shift tolerance, at that step and at every finer "
-        "one. The largest admitted step is used. The difference usage is given as a share of that quarter, and "
-        "the CPU per transient is the deck's CPU less one model load, divided by its transients.",
+        f"The step limit and integration options of the product decks were chosen by the step study at commit "
+        f"{step_commit}. On one twin deck per built cell, every step limit below was run with each set of "
+        f"integration options and compared with a reference at {step.REFERENCE_STEPS} steps per window with "
+        "ngspice's own tolerances. The rule is taken per cell and per set of options. Within a set, a step is "
+        f"admitted when the worst single-value error is within {step.SINGLE_BOUND * 100:g} % and the "
+        "aged-minus-fresh difference uses no more than a quarter of the aging-shift tolerance, at that step and "
+        "at every finer one, and the largest admitted step is kept. Of the settings that the sets keep, the one "
+        "with the least CPU per point is used. The difference usage is given as a share of that quarter, and the "
+        "CPU per transient is the deck's CPU less one model load, divided by its transients.",
         "",
     ]
-    for number, kit in enumerate(names, 1):
-        sweep = sweeps[kit]
-        lines += [
-            f"### 2.{number} {kit}",
-            "",
-            f"The sweep ran {sweep['cell']} pin {sweep['pin']} at {' and '.join(sweep['corners'])}, with a model "
-            f"load of {sweep['load_s']:.3f} s. Its rows are listed below.",
-            "",
-        ]
-        lines += table(["steps per window", "single error (%)", "where", "difference usage (%)", "where",
-                        "CPU per transient (s)"],
-                       [[row["steps_per_window"], f"{row['single_error'] * 100:.3f}", row["single_at"],
-                         f"{row['difference_usage'] * 100:.0f}", row["difference_at"],
-                         fixed(row["cpu_per_point_s"], 4)] for row in sweep["rows"]])
-        lines += [f"The rule picks {sweep['steps_per_window']} steps per window for {kit}.", ""]
+    number = 0
+    for kit in names:
+        for cell, sweep in sweeps[kit].items():
+            number += 1
+            lines += [
+                f"### 2.{number} {kit} {cell}",
+                "",
+                f"The sweep ran {cell} pin {sweep['pin']} at {' and '.join(sweep['corners'])}, {sweep['points']} "
+                f"points a setting, with a model load of {sweep['load_s']:.3f} s. Its rows are listed below.",
+                "",
+            ]
+            lines += sweep_table(sweep["rows"], cpu=True)
+            lines += [f"The rule picks {sweep['steps_per_window']} steps per window with "
+                      f"{tolerances(sweep['options'])} for {cell}.", ""]
     return lines
+
+
+def sweep_table(rows, cpu):
+    return table(["options", "steps per window", "single error (%)", "where", "difference usage (%)", "where",
+                  *(["CPU per transient (s)"] if cpu else [])],
+                 [[options_name(row["options"]), row["steps_per_window"],
+                   f"{row['single_error'] * 100:.3f}", row["single_at"], f"{row['difference_usage'] * 100:.0f}",
+                   row["difference_at"], *([fixed(row["cpu_per_point_s"], 4)] if cpu else [])] for row in rows])
 
 
 def grids_section(labels, names, run):
@@ -768,24 +850,31 @@ def estimate_section(labels, names, figures, rows, terms):
     lines = [
         "## 6 Estimate for all nine cells",
         "",
-        f"The estimate is scaled from the scratch build ({labels['scratch']}), not from the inverters. The CPU "
-        "per side-state arc of each kit is taken from the scratch build's cells and multiplied by the side-state "
-        f"arcs of every cell of the kit, then divided by {CORES} cores. Stress decks are scaled the same way. "
-        "Signoff's time other than the planted faults is scaled by arcs too, and the faults are taken as "
-        "measured, because each fault build rebuilds one cell. Install, own checks and tests are taken from the "
-        f"timed CI run ({labels['ci']}).",
+        f"The estimate is scaled from the multi-input cells of the scratch build ({labels['scratch']}), not from "
+        "the inverters. Each cell that the scratch build holds counts at its own measured CPU. Each other cell of "
+        "the kit is taken at the CPU per side-state arc of the kit's multi-input cells in the scratch build, the "
+        "cells with more than one input, times its own side-state arcs. The sum is divided by "
+        f"{CORES} cores. Stress decks are estimated the same way. Signoff's time other than the planted faults is "
+        "scaled by the side-state arcs of every cell against those of the built cells, and the faults are taken "
+        "as measured, because each fault build rebuilds one cell. Install, own checks and tests are taken from "
+        f"the timed CI run ({labels['ci']}).",
+        "",
+        "The figures of each kit are listed below, with the characterisation CPU of each built cell.",
         "",
     ]
-    lines += table(["kit", "cells", "side-state arcs", "built in the scratch build", "their arcs", "CPU per arc (s)",
-                    "characterisation (min)", "stress (min)", "signoff (min)"],
+    lines += table(["kit", "cells", "side-state arcs", "built in the scratch build", "their CPU (s)",
+                    "multi-input CPU per arc (s)", "arcs not built", "characterisation (min)", "stress (min)",
+                    "signoff (min)"],
                    [[kit, figures[kit]["cells"], figures[kit]["arcs"], ", ".join(figures[kit]["built"]),
-                     figures[kit]["built_arcs"], fixed(terms[kit]["per_arc_s"]),
+                     ", ".join(fixed(figures[kit]["cpu_s"][cell]) for cell in figures[kit]["built"]),
+                     fixed(terms[kit]["per_arc_s"]), figures[kit]["unbuilt_arcs"],
                      minutes(terms[kit]["characterisation_s"]), minutes(terms[kit]["stress_s"]),
                      minutes(terms[kit]["signoff_s"])] for kit in names])
     sources = {"install": "`apt-get install` and `make install` in the CI log",
                "extraction": "not timed apart from `make library` by any input",
-               "characterisation": "scratch build, scaled by arcs",
-               "checks": "stress decks scaled by arcs, and `make check` in the CI log",
+               "characterisation": "scratch build's cells as measured, the rest scaled by arcs from its "
+                                   "multi-input cells",
+               "checks": "stress decks estimated the same way, and `make check` in the CI log",
                "signoff": "scratch build, scaled by arcs, with the faults as measured",
                "studies": "not built in CI",
                "tests": "`make test` in the CI log"}
@@ -833,11 +922,10 @@ def unfinished_section(labels, kits, unfinished):
         "",
     ]
     for kit in names:
-        sweep = unfinished["sweeps"][kit]
-        lines += [f"On {kit} ({sweep['cell']}) the rule picks {sweep['steps_per_window']} steps per window.", ""]
-        lines += table(["steps per window", "single error (%)", "where", "difference usage (%)", "where"],
-                       [[row["steps_per_window"], f"{row['single_error'] * 100:.3f}", row["single_at"],
-                         f"{row['difference_usage'] * 100:.0f}", row["difference_at"]] for row in sweep["rows"]])
+        for cell, sweep in unfinished["sweeps"][kit].items():
+            lines += [f"On {kit} {cell} the rule picks {sweep['steps_per_window']} steps per window with "
+                      f"{tolerances(sweep['options'])}.", ""]
+            lines += sweep_table(sweep["rows"], cpu=False)
     return lines
 
 
@@ -947,7 +1035,8 @@ def main(argv=None):
             figures = rows = terms = None
         elif arguments.scratch:
             scratch = read_scratch(arguments.scratch, kits)
-            figures = kit_figures(scratch, {kit.name: side_state_arcs(kit) for kit in kits})
+            figures = kit_figures(scratch, {kit.name: side_state_arcs(kit) for kit in kits},
+                                  {kit.name: input_counts(kit) for kit in kits})
             rows, terms = estimate(figures, ci_log)
         else:
             raise BudgetError("give the scratch build, as --scratch, or as --scratch-log and --scratch-step")

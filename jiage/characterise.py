@@ -5,6 +5,7 @@
 import dataclasses
 import itertools
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -32,6 +33,7 @@ REFINE_ROUNDS          = 8
 MOST_UNITS_PER_DECK    = 32
 LEAST_UNITS_PER_DECK   = 4
 STEP_RULE              = Path(__file__).resolve().parent / "parameters" / "step.toml"
+INTEGRATION_OPTION     = re.compile(r"(chgtol|trtol|reltol)=\d+(\.\d+)?(e-?\d+)?")
 LEAKAGE_GMIN           = 1e-15
 
 QUANTITIES = ("delay_s", "transition_s")
@@ -61,17 +63,33 @@ class Point:
 class StepRule:
     steps_per_window: int
     single_error: float
+    options: str = ""
 
 
-def step_rule(kit, path=STEP_RULE):
-    """Step limit of the kit's decks and its measured worst relative error, from the committed step sweep."""
+def step_rule(kit, cell, path=STEP_RULE):
+    """Step limit, integration options and measured worst relative error of one cell's decks, from the committed
+    step sweep. A cell that the sweep has not run has no rule."""
     try:
-        entry = tomllib.loads(Path(path).read_text())[kit.name]
-        return StepRule(int(entry["steps_per_window"]), float(entry["single_error"]))
+        data = tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
         raise KitError(f"{path} is missing, so no step limit is set (python3 -m jiage.studies.step)") from None
-    except (KeyError, ValueError, TypeError, tomllib.TOMLDecodeError) as error:
-        raise KitError(f"{path} sets no usable step rule for kit {kit.name} ({error})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise KitError(f"{path} cannot be read ({error})") from None
+    try:
+        entry = data[kit.name][cell]
+        rule = StepRule(int(entry["steps_per_window"]), float(entry["single_error"]), str(entry["options"]))
+    except KeyError as error:
+        raise KitError(f"{path} sets no step rule for {cell} of kit {kit.name} (no {error}); run "
+                       f"python3 -m jiage.studies.step") from None
+    except (ValueError, TypeError) as error:
+        raise KitError(f"{path} sets no usable step rule for {cell} of kit {kit.name} ({error})") from None
+    if rule.steps_per_window <= 0 or not 0 <= rule.single_error < 1:
+        raise KitError(f"{path} sets no usable step rule for {cell} of kit {kit.name}")
+    unknown = [token for token in rule.options.split() if not INTEGRATION_OPTION.fullmatch(token)]
+    if unknown:
+        raise KitError(f"{path} sets the option {unknown[0]} for {cell} of kit {kit.name}, which is not an "
+                       f"integration tolerance")
+    return rule
 
 
 # Deck text
@@ -145,7 +163,7 @@ def duts(group, pin):
     return found
 
 
-def delay_deck(group, pin, points, settles, label, steps=None):
+def delay_deck(group, pin, points, settles, label, steps=None, options=None):
     """One deck of points of one input pin, every member of the group simulated side by side in each transient,
     so that the aged corner and its fresh twin see the same time points."""
     kit, corner = group.kit, group.members[0].corner
@@ -165,6 +183,7 @@ def delay_deck(group, pin, points, settles, label, steps=None):
         fields["state"] = {side: corner.supply_v * level for side, level in arc.state.items()}
         rendered.append(fields)
     text = spice.render("delay.sp.j2", cell=group.cell, pin=pin, models=lines, duts=instances,
+                        options=group.options if options is None else options,
                         temperature=corner.temperature_c, supply=corner.supply_v, sides=list(arcs[0].state),
                         outputs=sorted({arc.output for arc in arcs}), points=rendered, half=corner.supply_v / 2)
     corners = "+".join(member.corner.name for member in group.members)
@@ -229,6 +248,7 @@ class Group:
     loads: list
     steps: int = 0
     step_error: float = 0.0
+    options: str = ""
     results: dict = dataclasses.field(default_factory=dict)
     estimates: dict = dataclasses.field(default_factory=dict)
     grids: dict = dataclasses.field(default_factory=dict)

@@ -55,8 +55,8 @@ def groups_for(kit, cells, corners):
     found = []
     names = [corner.name for corner in corners]
     twins = {corner.fresh for corner in corners if corner.aged}
-    rule = characterise.step_rule(kit)
     for cell in cells:
+        rule = characterise.step_rule(kit, cell)
         for corner in corners:
             if corner.name in twins:
                 continue
@@ -66,7 +66,7 @@ def groups_for(kit, cells, corners):
                 kit, cell, view,
                 [characterise.Member(member, kit.characterised_netlist(member, cell)) for member in members],
                 logic.arcs(view), [value * 1e-9 for value in view.index_1], [value * 1e-12 for value in view.index_2],
-                rule.steps_per_window, rule.single_error)
+                rule.steps_per_window, rule.single_error, rule.options)
             if corner.aged and corner.fresh not in names:
                 group.fix(twin_grids(kit, kit.corner(corner.fresh), cell, corner))
             found.append(group)
@@ -114,7 +114,7 @@ def measured_cell(group, member_index, capacitance, leakage):
             "outputs": [{"name": pin.name, "function": pin.function} for pin in view.outputs],
             "grids": grids, "arcs": arcs, "capacitance_f": capacitance, "leakage": leakage,
             "leakage_gmin_siemens": characterise.LEAKAGE_GMIN,
-            "steps_per_window": group.steps, "decks": group.decks_run}
+            "steps_per_window": group.steps, "integration_options": group.options, "decks": group.decks_run}
 
 
 def run(profile_path, kit_names=None, corner_kinds=("fresh", "aged"), cell_names=None):

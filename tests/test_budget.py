@@ -10,6 +10,7 @@ import pytest
 
 from jiage import budget
 from jiage.kit import all_kits
+from jiage.studies import step
 
 CASES = Path(__file__).parent / "cases" / "budget"
 
@@ -18,6 +19,14 @@ ARCS = {
     "sky130_fd_sc_hd": {"sky130_fd_sc_hd__clkinv_8": 1, "sky130_fd_sc_hd__a2bb2o_1": 8,
                         "sky130_fd_sc_hd__mux2i_2": 8, "sky130_fd_sc_hd__fa_1": 20, "sky130_fd_sc_hd__ebufn_2": 2},
 }
+
+INPUTS = {
+    "sg13g2_stdcell":  {"sg13g2_inv_8": 1, "sg13g2_a21oi_1": 3, "sg13g2_mux2_1": 3, "sg13g2_ebufn_2": 2},
+    "sky130_fd_sc_hd": {"sky130_fd_sc_hd__clkinv_8": 1, "sky130_fd_sc_hd__a2bb2o_1": 4,
+                        "sky130_fd_sc_hd__mux2i_2": 3, "sky130_fd_sc_hd__fa_1": 3, "sky130_fd_sc_hd__ebufn_2": 2},
+}
+
+CHANGED = "chgtol=1e-20 trtol=0.1"
 
 LOADS = {
     "sg13g2_stdcell":  {"section": "mos_ss", "full_s": 0.14, "product_s": 0.14},
@@ -44,6 +53,7 @@ def scratch(tmp_path):
 @pytest.fixture
 def measured(monkeypatch):
     monkeypatch.setattr(budget, "side_state_arcs", lambda kit: ARCS[kit.name])
+    monkeypatch.setattr(budget, "input_counts", lambda kit: INPUTS[kit.name])
     monkeypatch.setattr(budget, "measure_loads", lambda kits: {kit.name: LOADS[kit.name] for kit in kits})
 
 
@@ -63,12 +73,26 @@ def test_report_from_small_inputs(scratch, measured, tmp_path, capsys):
     for title in ("## 1 Levers", "## 2 Step sweep", "## 3 Grids and check points", "## 4 Timed CI run on 2 cores",
                   "## 5 Scratch build", "## 6 Estimate for all nine cells"):
         assert title in text
-    assert "The rule picks 400 steps per window for sky130_fd_sc_hd." in text
+    assert "### 2.3 sky130_fd_sc_hd sky130_fd_sc_hd__a2bb2o_1" in text
+    assert "The rule picks 400 steps per window with ngspice's own tolerances for sky130_fd_sc_hd__clkinv_8." in text
+    assert f"The rule picks 800 steps per window with `{CHANGED}` for sky130_fd_sc_hd__a2bb2o_1." in text
     assert "sky130_fd_sc_hd__a2bb2o_1 and" in text or "and sky130_fd_sc_hd__a2bb2o_1" in text
 
-    # 120 + 775.93 + 62.87 + 1108 + 0 + 90 s, see the hand calculation below
-    assert "about 35.9 minutes" in text
-    assert "35.9 min" in capsys.readouterr().out
+    # 120 + 769.63 + 62.49 + 1108 + 0 + 90 s, see the hand calculation below
+    assert "about 35.8 minutes" in text
+    assert "35.8 min" in capsys.readouterr().out
+
+
+def test_step_limit_rows_per_cell(scratch, measured, tmp_path):
+    out = tmp_path / "budget.md"
+    assert budget.main(arguments(scratch, out)) == 0
+    section = out.read_text().split("### 1.2")[1].split("### 1.3")[0]
+    rows = [[cell.strip() for cell in line.strip("|").split("|")] for line in section.splitlines()
+            if line.startswith("| sky130_fd_sc_hd ")]
+
+    # 0.8 and 1.0 s a transient of two instances
+    assert rows == [["sky130_fd_sc_hd", "sky130_fd_sc_hd__clkinv_8", "0.3500", "400", "ngspice's own", "0.3500"],
+                    ["sky130_fd_sc_hd", "sky130_fd_sc_hd__a2bb2o_1", "0.4000", "800", f"`{CHANGED}`", "0.5000"]]
 
 
 def test_points_before_come_from_the_shared_grid(scratch, measured, tmp_path):
@@ -85,40 +109,100 @@ def test_points_before_come_from_the_shared_grid(scratch, measured, tmp_path):
 
 # Estimate
 
-def test_estimate_scales_by_arcs_in_either_order():
-    first = {"cells": 5, "arcs": 40, "built": ["a", "b"], "built_arcs": 10, "cpu_s": 300.0, "stress_s": 2.0,
-             "signoff_s": 200.0, "faults_s": 50.0}
-    second = {"cells": 4, "arcs": 12, "built": ["c", "d"], "built_arcs": 4, "cpu_s": 40.0, "stress_s": 1.0,
-              "signoff_s": 60.0, "faults_s": 20.0}
+def test_estimate_scales_unbuilt_cells_in_either_order():
+    sky130 = {"cells": 5, "arcs": 39, "built": ["sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__a2bb2o_1"],
+              "built_arcs": 9, "multi": ["sky130_fd_sc_hd__a2bb2o_1"], "multi_arcs": 8,
+              "unbuilt": ["sky130_fd_sc_hd__mux2i_2", "sky130_fd_sc_hd__fa_1", "sky130_fd_sc_hd__ebufn_2"],
+              "unbuilt_arcs": 30,
+              "cpu_s": {"sky130_fd_sc_hd__clkinv_8": 20.0, "sky130_fd_sc_hd__a2bb2o_1": 280.0},
+              "stress_s": {"sky130_fd_sc_hd__clkinv_8": 0.5, "sky130_fd_sc_hd__a2bb2o_1": 1.5},
+              "signoff_s": 200.0, "faults_s": 50.0}
+    sg13g2 = {"cells": 4, "arcs": 14, "built": ["sg13g2_inv_8", "sg13g2_a21oi_1"], "built_arcs": 5,
+              "multi": ["sg13g2_a21oi_1"], "multi_arcs": 4, "unbuilt": ["sg13g2_mux2_1", "sg13g2_ebufn_2"],
+              "unbuilt_arcs": 9, "cpu_s": {"sg13g2_inv_8": 10.0, "sg13g2_a21oi_1": 40.0},
+              "stress_s": {"sg13g2_inv_8": 0.4, "sg13g2_a21oi_1": 0.6}, "signoff_s": 60.0, "faults_s": 20.0}
     steps = {"apt-get install": 30, "make install": 60, "make check": 50, "make test": 70}
-    results = [budget.estimate({"one": first, "two": second}, steps),
-               budget.estimate({"two": second, "one": first}, steps)]
+    results = [budget.estimate({"sky130_fd_sc_hd": sky130, "sg13g2_stdcell": sg13g2}, steps),
+               budget.estimate({"sg13g2_stdcell": sg13g2, "sky130_fd_sc_hd": sky130}, steps)]
     for rows, terms in results:
-        assert terms["one"]["characterisation_s"] == pytest.approx(300.0 * 4 / 2)
-        assert terms["two"]["characterisation_s"] == pytest.approx(40.0 * 3 / 2)
-        assert terms["one"]["signoff_s"] == pytest.approx(150.0 * 4 + 50.0)
-        assert terms["two"]["signoff_s"] == pytest.approx(40.0 * 3 + 20.0)
-        assert rows["characterisation"] == pytest.approx(600.0 + 60.0)
-        assert rows["checks"] == pytest.approx(2.0 * 4 / 2 + 1.0 * 3 / 2 + 50)
+        assert terms["sky130_fd_sc_hd"]["per_arc_s"] == pytest.approx(280.0 / 8)
+        assert terms["sky130_fd_sc_hd"]["characterisation_s"] == pytest.approx((300.0 + 35.0 * 30) / 2)
+        assert terms["sg13g2_stdcell"]["characterisation_s"] == pytest.approx((50.0 + 10.0 * 9) / 2)
+        assert terms["sky130_fd_sc_hd"]["stress_s"] == pytest.approx((2.0 + 1.5 / 8 * 30) / 2)
+        assert terms["sg13g2_stdcell"]["stress_s"] == pytest.approx((1.0 + 0.6 / 4 * 9) / 2)
+        assert terms["sky130_fd_sc_hd"]["signoff_s"] == pytest.approx(150.0 * 39 / 9 + 50.0)
+        assert terms["sg13g2_stdcell"]["signoff_s"] == pytest.approx(40.0 * 14 / 5 + 20.0)
+        assert rows["characterisation"] == pytest.approx(675.0 + 70.0)
+        assert rows["checks"] == pytest.approx(3.8125 + 1.175 + 50)
         assert rows["install"] == 90 and rows["tests"] == 70 and rows["studies"] == 0
         assert rows["extraction"] is None
     assert results[0][0] == results[1][0]
 
 
-def test_characterisation_row_is_cpu_over_two_cores(scratch):
+def test_characterisation_counts_built_cells_as_measured(scratch):
     kits = all_kits()
     found = budget.read_scratch(scratch, kits)
-    figures = budget.kit_figures(found, ARCS)
+    figures = budget.kit_figures(found, ARCS, INPUTS)
     rows, terms = budget.estimate(figures, budget.read_ci_log(CASES / "ci.txt", budget.CI_STEPS))
 
-    # sky130 decks other than stress took 40 + 120 + 105 + 5 s, and the cached one 50 s when it ran, on cells of
-    # 1 + 8 arcs, of 39 in all
-    assert figures["sky130_fd_sc_hd"]["cpu_s"] == pytest.approx(320.0)
-    assert terms["sky130_fd_sc_hd"]["characterisation_s"] == pytest.approx(320.0 / 9 * 39 / 2)
+    # sky130 clkinv_8 took 40 s, and a2bb2o_1 took 120 + 105 + 5 s and the cached deck 50 s when it ran, so 280 s
+    # on 8 arcs. The cells not built have 8 + 20 + 2 arcs.
+    assert figures["sky130_fd_sc_hd"]["cpu_s"] == {"sky130_fd_sc_hd__clkinv_8": 40.0,
+                                                   "sky130_fd_sc_hd__a2bb2o_1": 280.0}
+    assert terms["sky130_fd_sc_hd"]["characterisation_s"] == pytest.approx((320.0 + 280.0 / 8 * 30) / 2)
 
-    # IHP took 10 + 25 + 14 + 1 + 9 s on cells of 1 + 4 arcs, of 14 in all
-    assert terms["sg13g2_stdcell"]["characterisation_s"] == pytest.approx(59.0 / 5 * 14 / 2)
-    assert rows["characterisation"] == pytest.approx(693.33 + 82.6, abs=0.01)
+    # IHP inv_8 took 10 s, and a21oi_1 25 + 14 + 1 + 9 s on 4 arcs. The cells not built have 6 + 3 arcs.
+    assert terms["sg13g2_stdcell"]["characterisation_s"] == pytest.approx((59.0 + 49.0 / 4 * 9) / 2)
+    assert rows["characterisation"] == pytest.approx(685.0 + 84.625)
+
+
+def test_unbuilt_cell_scales_from_the_multi_input_cell(scratch):
+    """clkinv_8 took 40 s on its one arc and a2bb2o_1 280 s on 8 arcs. mux2i_2 of 8 arcs is taken at 35 s an arc,
+    not at the inverter's 40 s, so (40 + 280 + 8 * 35) / 2 = 300 s."""
+    found = budget.read_scratch(scratch, all_kits())
+    arcs = {"sky130_fd_sc_hd": {"sky130_fd_sc_hd__clkinv_8": 1, "sky130_fd_sc_hd__a2bb2o_1": 8,
+                                "sky130_fd_sc_hd__mux2i_2": 8}}
+    figures = budget.kit_figures(found, arcs, INPUTS)
+    _, terms = budget.estimate(figures, budget.read_ci_log(CASES / "ci.txt", budget.CI_STEPS))
+    assert figures["sky130_fd_sc_hd"]["multi"] == ["sky130_fd_sc_hd__a2bb2o_1"]
+    assert terms["sky130_fd_sc_hd"]["per_arc_s"] == pytest.approx(35.0)
+    assert terms["sky130_fd_sc_hd"]["characterisation_s"] == pytest.approx(300.0)
+
+
+def test_scratch_without_multi_input_cell_fails(scratch):
+    record = scratch / "build" / "budget" / "run.json"
+    data = json.loads(record.read_text())
+    data["decks"] = [deck for deck in data["decks"] if not deck["deck"].startswith("sg13g2_a21oi_1")]
+    record.write_text(json.dumps(data))
+    found = budget.read_scratch(scratch, all_kits())
+    figures = budget.kit_figures(found, ARCS, INPUTS)
+    with pytest.raises(budget.BudgetError, match="holds no multi-input cell of sg13g2_stdcell"):
+        budget.estimate(figures, budget.read_ci_log(CASES / "ci.txt", budget.CI_STEPS))
+
+
+# Step rule
+
+def test_rule_picks_across_option_sets_in_either_order(tmp_path):
+    """On a2bb2o_1, ngspice's own tolerances admit 3200 steps at 4.0 s a transient, and the changed options 800
+    steps at 1.0 s, so the second set is picked whichever set comes first."""
+    sweep = budget.read_step(CASES / "step.toml", all_kits())[1]["sky130_fd_sc_hd"]["sky130_fd_sc_hd__a2bb2o_1"]
+    for given in (sweep["rows"], sweep["rows"][::-1]):
+        picked = step.chosen([dict(row) for row in given])
+        assert (picked["steps_per_window"], picked["options"]) == (800, CHANGED)
+
+    # The sweep rows of the file in the other order
+    text = (CASES / "step.toml").read_text()
+    blocks = text.split("\n\n")
+    head = "[[sky130_fd_sc_hd.sky130_fd_sc_hd__a2bb2o_1.sweep]]"
+    places = [index for index, block in enumerate(blocks) if block.startswith(head)]
+    assert len(places) == 8
+    for index, block in zip(places, [blocks[index] for index in places][::-1]):
+        blocks[index] = block
+    turned = tmp_path / "step.toml"
+    turned.write_text("\n\n".join(blocks))
+    found = budget.read_step(turned, all_kits())[1]["sky130_fd_sc_hd"]["sky130_fd_sc_hd__a2bb2o_1"]
+    assert (found["steps_per_window"], found["options"]) == (800, CHANGED)
+    assert found["rows"] == sweep["rows"]
 
 
 # Inputs that fail
@@ -158,15 +242,46 @@ def test_missing_signoff_report_fails(scratch, measured, tmp_path, capsys):
     assert not out.exists()
 
 
-def test_step_that_the_rule_does_not_pick_fails(scratch, measured, tmp_path, capsys):
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("[sky130_fd_sc_hd.sky130_fd_sc_hd__clkinv_8]\nsteps_per_window = 400",
+                               "[sky130_fd_sc_hd.sky130_fd_sc_hd__clkinv_8]\nsteps_per_window = 200"),
+     'the rule picks 400 with ""'),
+    (lambda text: text.replace(f'steps_per_window = 800\noptions          = "{CHANGED}"\nsingle_error     = 0.0012\n'
+                               'pin', 'steps_per_window = 800\noptions          = ""\nsingle_error     = 0.0012\npin'),
+     f'the rule picks 800 with "{CHANGED}"'),
+])
+def test_step_that_the_rule_does_not_pick_fails(scratch, measured, tmp_path, capsys, change, message):
     sweep = tmp_path / "step.toml"
-    sweep.write_text((CASES / "step.toml").read_text().replace("steps_per_window = 400\nsingle_error     = 0.0020\n"
-                                                               "cell", "steps_per_window = 200\nsingle_error     "
-                                                               "= 0.0020\ncell", 1))
+    text = (CASES / "step.toml").read_text()
+    sweep.write_text(change(text))
+    assert sweep.read_text() != text
     out = tmp_path / "budget.md"
     assert budget.main(arguments(scratch, out, **{"--step": sweep})) == 1
-    assert "the rule picks 400" in capsys.readouterr().err
+    assert message in capsys.readouterr().err
     assert not out.exists()
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace('options          = ""\nsingle_error     = 0.0015\npin', 'single_error     = '
+                               '0.0015\npin', 1), r"\[sg13g2_stdcell.sg13g2_inv_8\] has no options"),
+    (lambda text: text[:text.index("[sg13g2")] + "[sg13g2_stdcell]\n\n" + text[text.index("[sky130"):],
+     r"\[sg13g2_stdcell\] holds no cell table"),
+    (lambda text: text.replace("[sky130_fd_sc_hd.", "[nokit.").replace("[[sky130_fd_sc_hd.", "[[nokit."),
+     "has no sweep of sky130_fd_sc_hd"),
+    (lambda text: text.replace('options          = ""\nsteps_per_window = 800\nsingle_error     = 0.0010',
+                               f'options          = "{CHANGED}"\nsteps_per_window = 800\nsingle_error     = 0.0010'),
+     f'800 steps per window with options "{CHANGED}" appear twice'),
+    (lambda text: text.replace('options          = ""\nsteps_per_window = 400\nsingle_error     = 0.0030',
+                               'options          = ""\nsteps_per_window = 300\nsingle_error     = 0.0030'),
+     "no row at 400 steps per window with ngspice's own tolerances"),
+])
+def test_garbled_step_sweep_fails(tmp_path, change, message):
+    sweep = tmp_path / "step.toml"
+    text = (CASES / "step.toml").read_text()
+    sweep.write_text(change(text))
+    assert sweep.read_text() != text
+    with pytest.raises(budget.BudgetError, match=message):
+        budget.read_step(sweep, all_kits())
 
 
 # Record forms

@@ -229,16 +229,29 @@ def test_every_worker_busy(monkeypatch, build_folder, workers):
 def test_step_rule(tmp_path):
     kit = load_kit("sg13g2_stdcell")
     path = tmp_path / "step.toml"
-    path.write_text("[sg13g2_stdcell]\nsteps_per_window = 600\nsingle_error = 0.0011\n")
-    assert characterise.step_rule(kit, path) == characterise.StepRule(600, 0.0011)
+    entry = "[sg13g2_stdcell.sg13g2_inv_8]\nsteps_per_window = 600\nsingle_error = 0.0011\n"
+    path.write_text(entry + "options = \"chgtol=1e-20 trtol=0.1\"\n")
+    assert characterise.step_rule(kit, "sg13g2_inv_8", path) == characterise.StepRule(600, 0.0011,
+                                                                                     "chgtol=1e-20 trtol=0.1")
     with pytest.raises(KitError, match="is missing"):
-        characterise.step_rule(kit, tmp_path / "none.toml")
-    path.write_text("[nokit]\nsteps_per_window = 600\nsingle_error = 0.0011\n")
-    with pytest.raises(KitError, match="no usable step rule for kit sg13g2_stdcell"):
-        characterise.step_rule(kit, path)
-    path.write_text("[sg13g2_stdcell]\nsteps_per_window = = 600\n")
+        characterise.step_rule(kit, "sg13g2_inv_8", tmp_path / "none.toml")
+    with pytest.raises(KitError, match="no step rule for sg13g2_a21oi_1 of kit sg13g2_stdcell"):
+        characterise.step_rule(kit, "sg13g2_a21oi_1", path)
+    path.write_text(entry.replace("sg13g2_stdcell", "nokit", 1) + "options = \"\"\n")
+    with pytest.raises(KitError, match="no step rule for sg13g2_inv_8 of kit sg13g2_stdcell"):
+        characterise.step_rule(kit, "sg13g2_inv_8", path)
+    path.write_text(entry)
+    with pytest.raises(KitError, match="no 'options'"):
+        characterise.step_rule(kit, "sg13g2_inv_8", path)
+    path.write_text(entry + "options = \"trtol=0.1 .include evil.sp\"\n")
+    with pytest.raises(KitError, match="the option .include for sg13g2_inv_8 of kit sg13g2_stdcell, which is not an integration"):
+        characterise.step_rule(kit, "sg13g2_inv_8", path)
+    path.write_text(entry.replace("600", "0") + "options = \"\"\n")
     with pytest.raises(KitError, match="no usable step rule"):
-        characterise.step_rule(kit, path)
+        characterise.step_rule(kit, "sg13g2_inv_8", path)
+    path.write_text("[sg13g2_stdcell.sg13g2_inv_8]\nsteps_per_window = = 600\n")
+    with pytest.raises(KitError, match="cannot be read"):
+        characterise.step_rule(kit, "sg13g2_inv_8", path)
 
 
 # Twin decks
@@ -266,6 +279,17 @@ def test_twin_deck_text(build_folder):
     assert "Xm1 Y_m1 A_m1 vdd_m1 0 sg13g2_inv_8__twin\n" in deck.text
     assert ".subckt sg13g2_inv_8__twin " in (build_folder / "aged" / "sg13g2_inv_8.twin.sp").read_text()
     assert [path.name for path in deck.includes] == ["sg13g2_inv_8.sp", "sg13g2_inv_8.twin.sp"]
+
+
+def test_deck_carries_the_cells_options(build_folder):
+    group = twin_group(build_folder)
+    points = [characterise.Point(0, "Y", "rise", 2e-11, 1e-15)]
+    group.options = "chgtol=1e-20 trtol=0.1"
+    assert "\n.option chgtol=1e-20 trtol=0.1\n" in characterise.delay_deck(group, "A", points, [1e-9], "own")[0].text
+    text = characterise.delay_deck(group, "A", points, [1e-9], "given", 600, "")[0].text
+    assert "chgtol" not in text and "tran 1.73889e-12 " in text
+    group.options = ""
+    assert "chgtol" not in characterise.delay_deck(group, "A", points, [1e-9], "none")[0].text
 
 
 def test_twins_of_equal_netlists_read_equal(build_folder):

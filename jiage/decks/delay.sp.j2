@@ -10,6 +10,10 @@
 * KLU, because this ngspice defaults to Sparse, which takes a third longer on
 * the RC extractions and prints the same measures
 .option klu
+{% if options %}
+* Integration tolerances of this cell, from the step sweep (jiage/parameters/step.toml)
+.option {{ options }}
+{% endif %}
 {% for dut in duts %}
 .include {{ dut.netlist.name }}
 {% endfor %}

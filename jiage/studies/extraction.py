@@ -211,8 +211,8 @@ def compare(group, shipped):
 def groups_for(kit, cells):
     """One group per cell, fresh corner and extraction, each on the kit's own grid."""
     found = []
-    rule = characterise.step_rule(kit)
     for cell in cells:
+        rule = characterise.step_rule(kit, cell)
         for corner in kit.corners:
             if corner.aged:
                 continue
@@ -222,7 +222,8 @@ def groups_for(kit, cells):
             for extraction, netlist in netlists.items():
                 slews, loads = [value * 1e-9 for value in view.index_1], [value * 1e-12 for value in view.index_2]
                 group = characterise.Group(kit, cell, view, [characterise.Member(corner, netlist)], logic.arcs(view),
-                                           slews, loads, rule.steps_per_window, rule.single_error)
+                                           slews, loads, rule.steps_per_window, rule.single_error,
+                                           rule.options)
                 group.fix({key: (slews, loads) for key in group.grid_keys()})
                 found.append((extraction, group))
     return found

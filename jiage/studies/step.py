@@ -16,6 +16,12 @@ from jiage.profile import ProfileError, load_profile
 REFERENCE_STEPS = 6400
 SWEEP_STEPS     = (3200, 1600, 800, 600, 400, 300, 250, 200, 150, 100)
 SINGLE_BOUND    = 0.0025
+
+# Integration tolerances swept with each step: ngspice's own, and a tight truncation-error test. With the
+# default charge floor of 1e-14 C, more than the gate charge of a small cell's devices, the test never shortens
+# a step, so a multi-stage cell whose output edge is far shorter than the window needed 3200 steps per window on
+# sky130. Without the floor and at a tenth of the default trtol, the steps shorten on the edges alone.
+OPTION_SETS     = ("", "chgtol=1e-20 trtol=0.1")
 PROFILE         = Path(__file__).resolve().parents[2] / "profiles" / "eol10y.toml"
 
 # A quarter of the aging-shift tolerance of 20 % or 0.5 ps
@@ -78,14 +84,15 @@ def sweep_points(group, pin):
     return [point for edge in characterise.EDGES for point in characterise.pin_points(group, pin, edge, places)]
 
 
-def measure(group, pin, points, steps_list):
-    """Every member's delay and transition at every point, for each step limit."""
+def measure(group, pin, points, settings):
+    """Every member's delay and transition at every point, for each (steps per window, options) setting."""
     settles = [group.estimates[(pin, point.state, point.edge)].settle_s(point.load) for point in points]
-    decks = [characterise.delay_deck(group, pin, points, settles, f"step sweep {steps}", steps)
-             for steps in steps_list]
+    decks = [characterise.delay_deck(group, pin, points, settles, f"step sweep {steps} {options}".strip(), steps,
+                                     options)
+             for steps, options in settings]
     outcomes = spice.run_all([deck for deck, _ in decks], stage="step sweep")
     found = {}
-    for steps, (deck, fields), values in zip(steps_list, decks, outcomes):
+    for setting, (deck, fields), values in zip(settings, decks, outcomes):
         table = {}
         for point, field in zip(points, fields):
             for index, member in enumerate(group.members):
@@ -95,7 +102,7 @@ def measure(group, pin, points, steps_list):
                 for edge, result in measured.items():
                     for quantity in characterise.QUANTITIES:
                         table[(index, point, edge, quantity)] = result[quantity]
-        found[steps] = {"values": table, "cpu_s": spice.cpu_s(deck), "transients": len(points)}
+        found[setting] = {"values": table, "cpu_s": spice.cpu_s(deck), "transients": len(points)}
     return found
 
 
@@ -128,76 +135,86 @@ def label(key):
             f"{point.load * 1e12:.4g} pF")
 
 
-def chosen(rows):
-    """The fewest steps per window whose errors, and those of every finer step, keep within the rule."""
+def admitted(rows):
+    """The fewest steps per window of one set of options whose errors, and those of every finer step, keep within
+    the rule, or None."""
     best = None
     for row in sorted(rows, key=lambda entry: -entry["steps_per_window"]):
         if row["single_error"] > SINGLE_BOUND or row["difference_usage"] > 1.0:
             break
         best = row
-    if best is None:
-        raise StudyError(f"no swept step keeps within {SINGLE_BOUND:.2%} and a quarter of the aging-shift "
-                         f"tolerance")
     return best
 
 
+def chosen(rows):
+    """Of the row that each set of options admits, the one with the least CPU per point."""
+    families = {}
+    for row in rows:
+        families.setdefault(row["options"], []).append(row)
+    found = [best for best in map(admitted, families.values()) if best is not None]
+    if not found:
+        raise StudyError(f"no swept step keeps within {SINGLE_BOUND:.2%} and a quarter of the aging-shift "
+                         f"tolerance")
+    return min(found, key=lambda row: (row["cpu_per_point_s"], -row["steps_per_window"]))
+
+
+def study_cell(kit, cell, profile, parameters, load_s):
+    """The sweep on the cell's first input pin at the kit's aged corner and its fresh twin."""
+    group = twin_group(kit, cell, profile, parameters)
+    pin = group.pins()[0]
+    batch = characterise.probe_decks(group)
+    for (_, deck, tag), values in zip(batch, spice.run_all([deck for _, deck, _ in batch], stage="step probe")):
+        characterise.take_probe(group, tag, values, deck)
+    points = sweep_points(group, pin)
+    reference = (REFERENCE_STEPS, "")
+    settings = [(steps, options) for options in OPTION_SETS for steps in SWEEP_STEPS]
+    measured = measure(group, pin, points, [reference, *settings])
+    rows = []
+    for steps, options in settings:
+        single, single_at, difference, difference_at = errors(
+            measured[(steps, options)]["values"], measured[reference]["values"], group.members)
+        cpu_s = max(measured[(steps, options)]["cpu_s"] - load_s, 0.0)
+        rows.append({"options": options, "steps_per_window": steps, "single_error": single, "single_at": single_at,
+                     "difference_usage": difference, "difference_at": difference_at,
+                     "cpu_per_point_s": cpu_s / len(points)})
+    return {"kit": kit.name, "cell": cell, "pin": pin, "corners": [member.corner.name for member in group.members],
+            "reference": REFERENCE_STEPS, "load_s": load_s, "points": len(points), "rows": rows,
+            "chosen": chosen(rows)}
+
+
 def study(kit, profile, parameters):
-    """The sweep on the first input pin of every built cell of the kit, each row holding the worst over the
-    cells, because a multi-stage cell's transition shift is noisier than an inverter's."""
-    found, cells = {}, []
-    for cell in kit.built:
-        group = twin_group(kit, cell, profile, parameters)
-        pin = group.pins()[0]
-        batch = characterise.probe_decks(group)
-        for (_, deck, tag), values in zip(batch, spice.run_all([deck for _, deck, _ in batch], stage="step probe")):
-            characterise.take_probe(group, tag, values, deck)
-        points = sweep_points(group, pin)
-        found[cell] = measure(group, pin, points, (REFERENCE_STEPS, *SWEEP_STEPS))
-        cells.append({"cell": cell, "pin": pin, "points": len(points), "members": group.members})
-    corner = cells[0]["members"][0].corner
+    """The sweep on every built cell of the kit, each cell with its own rule, because a multi-stage cell's output
+    edge is far shorter against its window than an inverter's."""
+    corner = kit.corner(next(corner for corner in kit.corners if corner.aged).fresh)
     lines, shared = models.product_lines(kit, corner)
     load_s = sorted(model_load_s(kit, corner, lines, shared, f"sweep {index}") for index in range(3))[1]
-    rows = []
-    for steps in SWEEP_STEPS:
-        worst = [0.0, "", 0.0, ""]
-        for entry in cells:
-            measured = found[entry["cell"]]
-            single, single_at, difference, difference_at = errors(
-                measured[steps]["values"], measured[REFERENCE_STEPS]["values"], entry["members"])
-            if single >= worst[0]:
-                worst[:2] = single, f"{entry['cell']} {single_at}"
-            if difference >= worst[2]:
-                worst[2:] = difference, f"{entry['cell']} {difference_at}"
-        cpu_s = sum(max(found[entry["cell"]][steps]["cpu_s"] - load_s, 0.0) for entry in cells)
-        transients = sum(found[entry["cell"]][steps]["transients"] for entry in cells)
-        rows.append({"steps_per_window": steps, "single_error": worst[0], "single_at": worst[1],
-                     "difference_usage": worst[2], "difference_at": worst[3], "cpu_per_point_s": cpu_s / transients})
-    return {"kit": kit.name, "cell": ", ".join(entry["cell"] for entry in cells),
-            "pin": ", ".join(entry["pin"] for entry in cells),
-            "corners": [member.corner.name for member in cells[0]["members"]], "reference": REFERENCE_STEPS,
-            "load_s": load_s, "points": sum(entry["points"] for entry in cells), "rows": rows, "chosen": chosen(rows)}
+    return [study_cell(kit, cell, profile, parameters, load_s) for cell in kit.built]
 
 
 # Output
 
 def toml_text(results, commit):
     lines = ["# ----------------------------------------------------------------------",
-             "#  step.toml   step limit of the product decks, per kit",
+             "#  step.toml   step limit and integration options of the product decks",
              "# ----------------------------------------------------------------------",
              f"# Generated by python3 -m jiage.studies.step at commit {commit} from its own",
-             "# ngspice runs; do not edit. single_error is the worst relative error of a",
-             "# delay or transition against a step limit of a 6400th of the window.", ""]
+             "# ngspice runs; do not edit. One table per kit and built cell. single_error",
+             "# is the worst relative error of a delay or transition against a step limit",
+             "# of a 6400th of the window with ngspice's own tolerances.", ""]
     for result in results:
         best = result["chosen"]
-        lines += [f"[{result['kit']}]",
+        name = f"{result['kit']}.{result['cell']}"
+        lines += [f"[{name}]",
                   f"steps_per_window = {best['steps_per_window']}",
+                  f"options          = \"{best['options']}\"",
                   f"single_error     = {best['single_error']:.6f}",
-                  f"cell             = \"{result['cell']}\"",
                   f"pin              = \"{result['pin']}\"",
                   f"corners          = {json.dumps(result['corners'])}",
+                  f"points           = {result['points']}",
                   f"load_s           = {result['load_s']:.3f}", ""]
         for row in result["rows"]:
-            lines += [f"[[{result['kit']}.sweep]]",
+            lines += [f"[[{name}.sweep]]",
+                      f"options          = \"{row['options']}\"",
                       f"steps_per_window = {row['steps_per_window']}",
                       f"single_error     = {row['single_error']:.6f}",
                       f"single_at        = \"{row['single_at']}\"",
@@ -219,14 +236,15 @@ def main(argv=None):
         for kit in kits:
             typical = next(corner for corner in kit.corners if corner.typical)
             profile = load_profile(PROFILE, kit.pins_by_cell(typical))
-            results.append(study(kit, profile, parameters))
+            results += study(kit, profile, parameters)
     except (StudyError, KitError, ProfileError, spice.SpiceError, aging.AgingError, logic.LogicError) as error:
         print(f"step study: {error}", file=sys.stderr)
         return 1
     for result in results:
         best = result["chosen"]
-        print(f"{result['kit']}: {best['steps_per_window']} steps per window, single error "
-              f"{best['single_error']:.3%}, difference at {best['difference_usage']:.0%} of its bound")
+        print(f"{result['kit']} {result['cell']}: {best['steps_per_window']} steps per window, options "
+              f"'{best['options']}', single error {best['single_error']:.3%}, difference at "
+              f"{best['difference_usage']:.0%} of its bound, {best['cpu_per_point_s']:.4f} s a transient")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     Path(arguments.out).write_text(toml_text(results, commit))
     record = BUILD / "studies" / "step.json"
