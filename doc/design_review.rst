@@ -132,15 +132,16 @@ stands on signoff/pending.
      - The step limit of a 200th of the window misses the rule of a 20th of
        the 5 % bound (0.52 % measured).
      - high
-     - The step is chosen by a committed sweep on one twin deck per built
-       cell (jiage/studies/step.py), over every other kit index value of both
-       axes and the middle point, against a 6400th of the window. Each cell
-       gets its own rule, swept with ngspice's own tolerances and with a
-       tight truncation-error test (chgtol 1e-20, trtol 0.1), and the setting
-       with the least CPU per point that keeps the rule is taken. The build
-       reads the result from jiage/parameters/step.toml.
+     - The step is chosen by a committed sweep on twin decks of every built
+       cell and input pin (jiage/studies/step.py), over every other kit index
+       value of both axes and the middle point, against a 6400th of the
+       window. Each pin gets its own rule, swept with ngspice's own
+       tolerances and with a tight truncation-error test (chgtol 1e-20, trtol
+       0.1), and the setting with the least CPU per point that keeps the rule
+       is taken. The build reads the result from jiage/parameters/step.toml.
      - The sweep rows in jiage/parameters/step.toml and reports/budget.md,
-       tests/test_characterise.py::test_step_rule and
+       tests/test_characterise.py::test_step_rules,
+       ::test_each_pin_deck_takes_its_own_rule and
        ::test_deck_carries_the_cells_options, tests/test_budget.py (the pick
        across option sets in both orders), signoff's arcs check.
    * - B3

@@ -263,7 +263,8 @@ def old_points(old, cell, corner, pin):
 # Step sweep
 
 def read_step(path, kits):
-    """The committed step rule, per kit a table per swept cell, each checked against the rule of the study."""
+    """The committed step rules, per kit a table per swept cell and in it one per input pin, each checked against
+    the rule of the study."""
     path = Path(path)
     data = read_toml(path, "step sweep")
     made = re.search(r"at commit (\w+)", path.read_text())
@@ -283,15 +284,32 @@ def read_step(path, kits):
                 raise BudgetError(f"{path}, [{kit.name}]: {cell} is not a cell table")
             if cell not in kit.cells:
                 raise BudgetError(f"{where}: {cell} is not a cell of {kit.name}")
-            sweeps[kit.name][cell] = read_cell_sweep(table, where, kit, kits)
+            sweeps[kit.name][cell] = read_cell_sweeps(table, path, kit, cell, kits)
     return made[1], sweeps
 
 
-def read_cell_sweep(table, where, kit, kits):
+def read_cell_sweeps(table, path, kit, cell, kits):
+    """The sweep of each input pin of one cell, a table per pin inside the cell's table."""
+    where = f"{path}, [{kit.name}.{cell}]"
+    if not any(isinstance(entry, dict) for entry in table.values()):
+        raise BudgetError(f"{where} holds no pin table")
+    typical = next(corner for corner in kit.corners if corner.typical)
+    inputs = kit.cell_view(cell, typical).inputs
+    pins = {}
+    for pin, entry in table.items():
+        at = f"{path}, [{kit.name}.{cell}.{pin}]"
+        if not isinstance(entry, dict):
+            raise BudgetError(f"{where}: {pin} is not a pin table")
+        if pin not in inputs:
+            raise BudgetError(f"{at}: {pin} is not an input pin of {cell}")
+        pins[pin] = read_pin_sweep(entry, at, kit, kits)
+    return pins
+
+
+def read_pin_sweep(table, where, kit, kits):
     entry = {"steps_per_window": field(table, "steps_per_window", int, where),
              "options":          field(table, "options", str, where),
              "single_error":     field(table, "single_error", float, where),
-             "pin":              field(table, "pin", str, where),
              "corners":          field(table, "corners", list, where),
              "points":           field(table, "points", int, where),
              "load_s":           field(table, "load_s", float, where)}
@@ -342,8 +360,13 @@ def tolerances(options):
     return f"`{options}`" if options else "ngspice's own tolerances"
 
 
+def each_pin(cells):
+    """Cell, pin and sweep of every swept input pin of one kit, in the order of the file."""
+    return [(cell, pin, sweep) for cell, pins in cells.items() for pin, sweep in pins.items()]
+
+
 def per_instance_s(sweep, steps, options=""):
-    """CPU of one instance point of a cell's sweep at the given setting. Each transient of the sweep simulates
+    """CPU of one instance point of a pin's sweep at the given setting. Each transient of the sweep simulates
     every corner listed."""
     row = next(row for row in sweep["rows"] if (row["steps_per_window"], row["options"]) == (steps, options))
     return row["cpu_per_point_s"] / len(sweep["corners"])
@@ -669,19 +692,19 @@ def levers_section(labels, names, run, old, loads, step_commit, sweeps):
         "",
         f"The CPU of an instance point is read from the sweeps of section 2 (step study at commit {step_commit}) "
         f"at a {OLD_STEPS}th of the window with ngspice's own tolerances, and at the step and integration options "
-        f"that the rule picks for each cell. The build before stepped at an {FINE_STEPS}th of a window that held "
-        f"both edges with ngspice's own tolerances. That is about the step of a {OLD_STEPS}th of today's window, "
-        "which holds one edge. A sweep transient simulates the aged corner and its fresh twin, so its CPU is "
-        "divided between the two instances.",
+        f"that the rule picks for each cell and input pin. The build before stepped at an {FINE_STEPS}th of a "
+        f"window that held both edges with ngspice's own tolerances. That is about the step of a {OLD_STEPS}th of "
+        "today's window, which holds one edge. A sweep transient simulates the aged corner and its fresh twin, so "
+        "its CPU is divided between the two instances.",
         "",
     ]
     rows = []
     for kit in names:
-        for cell, sweep in sweeps[kit].items():
-            rows.append([kit, cell, fixed(per_instance_s(sweep, OLD_STEPS), 4), sweep["steps_per_window"],
+        for cell, pin, sweep in each_pin(sweeps[kit]):
+            rows.append([kit, cell, pin, fixed(per_instance_s(sweep, OLD_STEPS), 4), sweep["steps_per_window"],
                          options_name(sweep["options"]),
                          fixed(per_instance_s(sweep, sweep["steps_per_window"], sweep["options"]), 4)])
-    lines += table(["kit", "cell", f"CPU per instance point at {OLD_STEPS} steps (s)", "chosen steps per window",
+    lines += table(["kit", "cell", "pin", f"CPU per instance point at {OLD_STEPS} steps (s)", "chosen steps per window",
                     "chosen options", "CPU per instance point at the chosen setting (s)"], rows)
 
     edges = any(grid.edge for grid in run.grids)
@@ -735,30 +758,32 @@ def sweep_section(names, step_commit, sweeps):
         "## 2 Step sweep",
         "",
         f"The step limit and integration options of the product decks were chosen by the step study at commit "
-        f"{step_commit}. On one twin deck per built cell, every step limit below was run with each set of "
-        f"integration options and compared with a reference at {step.REFERENCE_STEPS} steps per window with "
-        "ngspice's own tolerances. The rule is taken per cell and per set of options. Within a set, a step is "
-        f"admitted when the worst single-value error is within {step.SINGLE_BOUND * 100:g} % and the "
-        "aged-minus-fresh difference uses no more than a quarter of the aging-shift tolerance, at that step and "
-        "at every finer one, and the largest admitted step is kept. Of the settings that the sets keep, the one "
-        "with the least CPU per point is used. The difference usage is given as a share of that quarter, and the "
-        "CPU per transient is the deck's CPU less one model load, divided by its transients.",
+        f"{step_commit}. On a twin deck per input pin of each built cell, every step limit below was run with "
+        f"each set of integration options and compared with a reference at {step.REFERENCE_STEPS} steps per "
+        "window with ngspice's own tolerances. The rule is taken per cell and input pin and per set of "
+        "integration options. Pins are kept apart because a select pin's path can end in a far shorter output "
+        "edge than a data pin's. Within a set, a step is admitted when the worst single-value error is within "
+        f"{step.SINGLE_BOUND * 100:g} % and the aged-minus-fresh difference uses no more than a quarter of the "
+        "aging-shift tolerance, at that step and at every finer one, and the largest admitted step is kept. Of "
+        "the settings that the sets keep, the one with the least CPU per point is used. The difference usage is "
+        "given as a share of that quarter, and the CPU per transient is the deck's CPU less one model load, "
+        "divided by its transients.",
         "",
     ]
     number = 0
     for kit in names:
-        for cell, sweep in sweeps[kit].items():
+        for cell, pin, sweep in each_pin(sweeps[kit]):
             number += 1
             lines += [
-                f"### 2.{number} {kit} {cell}",
+                f"### 2.{number} {kit} {cell} {pin}",
                 "",
-                f"The sweep ran {cell} pin {sweep['pin']} at {' and '.join(sweep['corners'])}, {sweep['points']} "
+                f"The sweep ran {cell} pin {pin} at {' and '.join(sweep['corners'])}, {sweep['points']} "
                 f"points a setting, with a model load of {sweep['load_s']:.3f} s. Its rows are listed below.",
                 "",
             ]
             lines += sweep_table(sweep["rows"], cpu=True)
             lines += [f"The rule picks {sweep['steps_per_window']} steps per window with "
-                      f"{tolerances(sweep['options'])} for {cell}.", ""]
+                      f"{tolerances(sweep['options'])} for {cell} pin {pin}.", ""]
     return lines
 
 
@@ -917,13 +942,13 @@ def unfinished_section(labels, kits, unfinished):
                        [[name, entry["done"], entry["total"], fixed(entry["cpu_s"], 0),
                          "yes" if entry["finished"] else "no"] for name, entry in stages.items()])
     lines += [
-        "The step sweep over the scratch build's cells, with the same rule as the committed sweep, gave the rows "
-        "below.",
+        "The step sweep over the input pins of the scratch build's cells, with the same rule as the committed "
+        "sweep, gave the rows below.",
         "",
     ]
     for kit in names:
-        for cell, sweep in unfinished["sweeps"][kit].items():
-            lines += [f"On {kit} {cell} the rule picks {sweep['steps_per_window']} steps per window with "
+        for cell, pin, sweep in each_pin(unfinished["sweeps"][kit]):
+            lines += [f"On {kit} {cell} pin {pin} the rule picks {sweep['steps_per_window']} steps per window with "
                       f"{tolerances(sweep['options'])}.", ""]
             lines += sweep_table(sweep["rows"], cpu=False)
     return lines

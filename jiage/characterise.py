@@ -66,30 +66,33 @@ class StepRule:
     options: str = ""
 
 
-def step_rule(kit, cell, path=STEP_RULE):
-    """Step limit, integration options and measured worst relative error of one cell's decks, from the committed
-    step sweep. A cell that the sweep has not run has no rule."""
+def step_rules(kit, cell, pins, path=STEP_RULE):
+    """Step limit, integration options and measured worst relative error of the decks of each input pin of one
+    cell, from the committed step sweep. A pin that the sweep has not run has no rule."""
     try:
         data = tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
         raise KitError(f"{path} is missing, so no step limit is set (python3 -m jiage.studies.step)") from None
     except tomllib.TOMLDecodeError as error:
         raise KitError(f"{path} cannot be read ({error})") from None
-    try:
-        entry = data[kit.name][cell]
-        rule = StepRule(int(entry["steps_per_window"]), float(entry["single_error"]), str(entry["options"]))
-    except KeyError as error:
-        raise KitError(f"{path} sets no step rule for {cell} of kit {kit.name} (no {error}); run "
-                       f"python3 -m jiage.studies.step") from None
-    except (ValueError, TypeError) as error:
-        raise KitError(f"{path} sets no usable step rule for {cell} of kit {kit.name} ({error})") from None
-    if rule.steps_per_window <= 0 or not 0 <= rule.single_error < 1:
-        raise KitError(f"{path} sets no usable step rule for {cell} of kit {kit.name}")
-    unknown = [token for token in rule.options.split() if not INTEGRATION_OPTION.fullmatch(token)]
-    if unknown:
-        raise KitError(f"{path} sets the option {unknown[0]} for {cell} of kit {kit.name}, which is not an "
-                       f"integration tolerance")
-    return rule
+    rules = {}
+    for pin in pins:
+        where = f"{cell} pin {pin} of kit {kit.name}"
+        try:
+            entry = data[kit.name][cell][pin]
+            rule = StepRule(int(entry["steps_per_window"]), float(entry["single_error"]), str(entry["options"]))
+        except KeyError as error:
+            raise KitError(f"{path} sets no step rule for {where} (no {error}); run python3 -m jiage.studies.step") \
+                from None
+        except (ValueError, TypeError) as error:
+            raise KitError(f"{path} sets no usable step rule for {where} ({error})") from None
+        if rule.steps_per_window <= 0 or not 0 <= rule.single_error < 1:
+            raise KitError(f"{path} sets no usable step rule for {where}")
+        unknown = [token for token in rule.options.split() if not INTEGRATION_OPTION.fullmatch(token)]
+        if unknown:
+            raise KitError(f"{path} sets the option {unknown[0]} for {where}, which is not an integration tolerance")
+        rules[pin] = rule
+    return rules
 
 
 # Deck text
@@ -179,11 +182,11 @@ def delay_deck(group, pin, points, settles, label, steps=None, options=None):
     rendered = []
     for index, (point, settle) in enumerate(zip(points, settles)):
         arc = arcs[point.state]
-        fields = point_fields(corner, arc, point, f"p{index}", settle, steps or group.steps)
+        fields = point_fields(corner, arc, point, f"p{index}", settle, steps or group.rule(pin).steps_per_window)
         fields["state"] = {side: corner.supply_v * level for side, level in arc.state.items()}
         rendered.append(fields)
     text = spice.render("delay.sp.j2", cell=group.cell, pin=pin, models=lines, duts=instances,
-                        options=group.options if options is None else options,
+                        options=group.rule(pin).options if options is None else options,
                         temperature=corner.temperature_c, supply=corner.supply_v, sides=list(arcs[0].state),
                         outputs=sorted({arc.output for arc in arcs}), points=rendered, half=corner.supply_v / 2)
     corners = "+".join(member.corner.name for member in group.members)
@@ -246,9 +249,7 @@ class Group:
     arcs: list
     slews: list
     loads: list
-    steps: int = 0
-    step_error: float = 0.0
-    options: str = ""
+    rules: dict = dataclasses.field(default_factory=dict)
     results: dict = dataclasses.field(default_factory=dict)
     estimates: dict = dataclasses.field(default_factory=dict)
     grids: dict = dataclasses.field(default_factory=dict)
@@ -260,6 +261,11 @@ class Group:
 
     def grid_keys(self):
         return [(pin, edge) for pin in self.pins() for edge in EDGES]
+
+    def rule(self, pin):
+        if pin not in self.rules:
+            raise KitError(f"{self.cell} has no step rule for pin {pin}")
+        return self.rules[pin]
 
     def pins(self):
         return sorted({arc.pin for arc in self.arcs}, key=self.view.inputs.index)
@@ -435,15 +441,16 @@ def bilinear(function, cell, slew, load):
             + t * (1 - u) * function(slew_high, load_low) + t * u * function(slew_high, load_high))
 
 
-def cell_usage(group, label, cell, checks):
+def cell_usage(group, pin, label, cell, checks):
     """Largest share of its bound that interpolation uses at the cell's check points, and where."""
+    step_error = group.rule(pin).single_error
     worst, where = 0.0, None
     for bound, function in checks:
         for slew, load in cell_checks(*cell):
             measured = function(slew, load)
             if measured is None:
                 raise spice.SpiceError(f"{group.cell} {label}: no result at the check point {slew:g} s, {load:g} F")
-            usage = abs(bilinear(function, cell, slew, load) - measured) / bound(measured, group.step_error)
+            usage = abs(bilinear(function, cell, slew, load) - measured) / bound(measured, step_error)
             if usage > worst:
                 worst, where = usage, (slew, load)
     return worst, where
@@ -465,9 +472,10 @@ def quadratic_error(axis, index, value, line):
     return abs(curve - (values[0] + share * (values[1] - values[0]))), curve
 
 
-def axis_usage(group, grid, cell, place, checks, axis):
+def axis_usage(group, pin, grid, cell, place, checks, axis):
     """Share of the bound that interpolation along one axis alone is expected to use at the place, from the grid
     lines through the cell's corners. Infinite where the axis has no neighbour interval to judge by."""
+    step_error = group.rule(pin).single_error
     worst = 0.0
     for bound, function in checks:
         for edge in ((cell[2], cell[3]) if axis == 0 else (cell[0], cell[1])):
@@ -479,7 +487,7 @@ def axis_usage(group, grid, cell, place, checks, axis):
                                         lambda load: function(edge, load))
             if found is None:
                 return math.inf
-            worst = max(worst, found[0] / bound(found[1], group.step_error))
+            worst = max(worst, found[0] / bound(found[1], step_error))
     return worst
 
 
@@ -490,13 +498,13 @@ def refine_grid(group, pin, edge):
     checks = tables(group, pin, edge)
     add_slews, add_loads, misses = set(), set(), []
     for cell in open_cells(grid):
-        usage, place = cell_usage(group, f"{pin} {edge}", cell, checks)
+        usage, place = cell_usage(group, pin, f"{pin} {edge}", cell, checks)
         if usage <= 1.0:
             grid.passed.append(cell)
             continue
         misses.append({"cell": cell, "usage": usage})
-        along_slew = axis_usage(group, grid, cell, place, checks, 0)
-        along_load = axis_usage(group, grid, cell, place, checks, 1)
+        along_slew = axis_usage(group, pin, grid, cell, place, checks, 0)
+        along_load = axis_usage(group, pin, grid, cell, place, checks, 1)
         if along_slew >= along_load or along_slew > 1.0:
             add_slews.add(place[0])
         if along_load > along_slew or along_load > 1.0:

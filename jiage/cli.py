@@ -56,7 +56,8 @@ def groups_for(kit, cells, corners):
     names = [corner.name for corner in corners]
     twins = {corner.fresh for corner in corners if corner.aged}
     for cell in cells:
-        rule = characterise.step_rule(kit, cell)
+        pins = {arc.pin for arc in logic.arcs(kit.cell_view(cell, typical(kit)))}
+        rules = characterise.step_rules(kit, cell, sorted(pins))
         for corner in corners:
             if corner.name in twins:
                 continue
@@ -66,7 +67,7 @@ def groups_for(kit, cells, corners):
                 kit, cell, view,
                 [characterise.Member(member, kit.characterised_netlist(member, cell)) for member in members],
                 logic.arcs(view), [value * 1e-9 for value in view.index_1], [value * 1e-12 for value in view.index_2],
-                rule.steps_per_window, rule.single_error, rule.options)
+                rules)
             if corner.aged and corner.fresh not in names:
                 group.fix(twin_grids(kit, kit.corner(corner.fresh), cell, corner))
             found.append(group)
@@ -114,7 +115,8 @@ def measured_cell(group, member_index, capacitance, leakage):
             "outputs": [{"name": pin.name, "function": pin.function} for pin in view.outputs],
             "grids": grids, "arcs": arcs, "capacitance_f": capacitance, "leakage": leakage,
             "leakage_gmin_siemens": characterise.LEAKAGE_GMIN,
-            "steps_per_window": group.steps, "integration_options": group.options, "decks": group.decks_run}
+            "step_rules": {pin: dataclasses.asdict(rule) for pin, rule in group.rules.items()},
+            "decks": group.decks_run}
 
 
 def run(profile_path, kit_names=None, corner_kinds=("fresh", "aged"), cell_names=None):

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import json
+import re
 import shutil
 from pathlib import Path
 
@@ -73,9 +74,14 @@ def test_report_from_small_inputs(scratch, measured, tmp_path, capsys):
     for title in ("## 1 Levers", "## 2 Step sweep", "## 3 Grids and check points", "## 4 Timed CI run on 2 cores",
                   "## 5 Scratch build", "## 6 Estimate for all nine cells"):
         assert title in text
-    assert "### 2.3 sky130_fd_sc_hd sky130_fd_sc_hd__a2bb2o_1" in text
-    assert "The rule picks 400 steps per window with ngspice's own tolerances for sky130_fd_sc_hd__clkinv_8." in text
-    assert f"The rule picks 800 steps per window with `{CHANGED}` for sky130_fd_sc_hd__a2bb2o_1." in text
+    assert "The rule is taken per cell and input pin and per set of integration options." in text
+    assert "### 2.3 sky130_fd_sc_hd sky130_fd_sc_hd__a2bb2o_1 A1_N" in text
+    assert "### 2.4 sky130_fd_sc_hd sky130_fd_sc_hd__a2bb2o_1 B1" in text
+    assert ("The rule picks 400 steps per window with ngspice's own tolerances for sky130_fd_sc_hd__clkinv_8 pin A."
+            in text)
+    assert f"The rule picks 800 steps per window with `{CHANGED}` for sky130_fd_sc_hd__a2bb2o_1 pin A1_N." in text
+    assert "The rule picks 400 steps per window with ngspice's own tolerances for sky130_fd_sc_hd__a2bb2o_1 pin B1." \
+        in text
     assert "sky130_fd_sc_hd__a2bb2o_1 and" in text or "and sky130_fd_sc_hd__a2bb2o_1" in text
 
     # 120 + 769.63 + 62.49 + 1108 + 0 + 90 s, see the hand calculation below
@@ -83,16 +89,18 @@ def test_report_from_small_inputs(scratch, measured, tmp_path, capsys):
     assert "35.8 min" in capsys.readouterr().out
 
 
-def test_step_limit_rows_per_cell(scratch, measured, tmp_path):
+def test_step_limit_rows_per_cell_and_pin(scratch, measured, tmp_path):
     out = tmp_path / "budget.md"
     assert budget.main(arguments(scratch, out)) == 0
     section = out.read_text().split("### 1.2")[1].split("### 1.3")[0]
     rows = [[cell.strip() for cell in line.strip("|").split("|")] for line in section.splitlines()
             if line.startswith("| sky130_fd_sc_hd ")]
 
-    # 0.8 and 1.0 s a transient of two instances
-    assert rows == [["sky130_fd_sc_hd", "sky130_fd_sc_hd__clkinv_8", "0.3500", "400", "ngspice's own", "0.3500"],
-                    ["sky130_fd_sc_hd", "sky130_fd_sc_hd__a2bb2o_1", "0.4000", "800", f"`{CHANGED}`", "0.5000"]]
+    # A1_N at 0.8 and 1.0 s a transient of two instances, B1 at 0.5 s on either side
+    assert rows == [
+        ["sky130_fd_sc_hd", "sky130_fd_sc_hd__clkinv_8", "A", "0.3500", "400", "ngspice's own", "0.3500"],
+        ["sky130_fd_sc_hd", "sky130_fd_sc_hd__a2bb2o_1", "A1_N", "0.4000", "800", f"`{CHANGED}`", "0.5000"],
+        ["sky130_fd_sc_hd", "sky130_fd_sc_hd__a2bb2o_1", "B1", "0.2500", "400", "ngspice's own", "0.2500"]]
 
 
 def test_points_before_come_from_the_shared_grid(scratch, measured, tmp_path):
@@ -182,27 +190,31 @@ def test_scratch_without_multi_input_cell_fails(scratch):
 
 # Step rule
 
-def test_rule_picks_across_option_sets_in_either_order(tmp_path):
-    """On a2bb2o_1, ngspice's own tolerances admit 3200 steps at 4.0 s a transient, and the changed options 800
-    steps at 1.0 s, so the second set is picked whichever set comes first."""
-    sweep = budget.read_step(CASES / "step.toml", all_kits())[1]["sky130_fd_sc_hd"]["sky130_fd_sc_hd__a2bb2o_1"]
+@pytest.mark.parametrize("pin, rows, picked", [("A1_N", 8, (800, CHANGED)), ("B1", 6, (400, ""))])
+def test_rule_picks_across_option_sets_in_either_order(tmp_path, pin, rows, picked):
+    """On a2bb2o_1 A1_N, ngspice's own tolerances admit 3200 steps at 4.0 s a transient, and the changed options
+    800 steps at 1.0 s. On B1, ngspice's own admit 400 steps at 0.5 s, and the changed options 400 steps at
+    0.62 s. The cheaper setting is picked whichever set comes first."""
+    cell = budget.read_step(CASES / "step.toml", all_kits())[1]["sky130_fd_sc_hd"]["sky130_fd_sc_hd__a2bb2o_1"]
+    sweep = cell[pin]
     for given in (sweep["rows"], sweep["rows"][::-1]):
-        picked = step.chosen([dict(row) for row in given])
-        assert (picked["steps_per_window"], picked["options"]) == (800, CHANGED)
+        chosen = step.chosen([dict(row) for row in given])
+        assert (chosen["steps_per_window"], chosen["options"]) == picked
 
     # The sweep rows of the file in the other order
     text = (CASES / "step.toml").read_text()
     blocks = text.split("\n\n")
-    head = "[[sky130_fd_sc_hd.sky130_fd_sc_hd__a2bb2o_1.sweep]]"
+    head = f"[[sky130_fd_sc_hd.sky130_fd_sc_hd__a2bb2o_1.{pin}.sweep]]"
     places = [index for index, block in enumerate(blocks) if block.startswith(head)]
-    assert len(places) == 8
+    assert len(places) == rows
     for index, block in zip(places, [blocks[index] for index in places][::-1]):
         blocks[index] = block
     turned = tmp_path / "step.toml"
     turned.write_text("\n\n".join(blocks))
     found = budget.read_step(turned, all_kits())[1]["sky130_fd_sc_hd"]["sky130_fd_sc_hd__a2bb2o_1"]
-    assert (found["steps_per_window"], found["options"]) == (800, CHANGED)
-    assert found["rows"] == sweep["rows"]
+    assert (found[pin]["steps_per_window"], found[pin]["options"]) == picked
+    assert found[pin]["rows"] == sweep["rows"]
+    assert list(found) == list(cell) == ["A1_N", "B1"]
 
 
 # Inputs that fail
@@ -243,12 +255,15 @@ def test_missing_signoff_report_fails(scratch, measured, tmp_path, capsys):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("[sky130_fd_sc_hd.sky130_fd_sc_hd__clkinv_8]\nsteps_per_window = 400",
-                               "[sky130_fd_sc_hd.sky130_fd_sc_hd__clkinv_8]\nsteps_per_window = 200"),
-     'the rule picks 400 with ""'),
-    (lambda text: text.replace(f'steps_per_window = 800\noptions          = "{CHANGED}"\nsingle_error     = 0.0012\n'
-                               'pin', 'steps_per_window = 800\noptions          = ""\nsingle_error     = 0.0012\npin'),
-     f'the rule picks 800 with "{CHANGED}"'),
+    (lambda text: text.replace("[sky130_fd_sc_hd.sky130_fd_sc_hd__clkinv_8.A]\nsteps_per_window = 400",
+                               "[sky130_fd_sc_hd.sky130_fd_sc_hd__clkinv_8.A]\nsteps_per_window = 200"),
+     r'\[sky130_fd_sc_hd.sky130_fd_sc_hd__clkinv_8.A\]: steps_per_window is 200 .* the rule picks 400 with ""'),
+    (lambda text: text.replace(f'options          = "{CHANGED}"\nsingle_error     = 0.0012\ncorners',
+                               'options          = ""\nsingle_error     = 0.0012\ncorners'),
+     rf'A1_N\]: steps_per_window is 800 and options is "", but the rule picks 800 with "{CHANGED}"'),
+    (lambda text: text.replace("[sky130_fd_sc_hd.sky130_fd_sc_hd__a2bb2o_1.B1]\nsteps_per_window = 400",
+                               "[sky130_fd_sc_hd.sky130_fd_sc_hd__a2bb2o_1.B1]\nsteps_per_window = 800"),
+     r'B1\]: steps_per_window is 800 .* the rule picks 400 with ""'),
 ])
 def test_step_that_the_rule_does_not_pick_fails(scratch, measured, tmp_path, capsys, change, message):
     sweep = tmp_path / "step.toml"
@@ -257,13 +272,13 @@ def test_step_that_the_rule_does_not_pick_fails(scratch, measured, tmp_path, cap
     assert sweep.read_text() != text
     out = tmp_path / "budget.md"
     assert budget.main(arguments(scratch, out, **{"--step": sweep})) == 1
-    assert message in capsys.readouterr().err
+    assert re.search(message, capsys.readouterr().err)
     assert not out.exists()
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace('options          = ""\nsingle_error     = 0.0015\npin', 'single_error     = '
-                               '0.0015\npin', 1), r"\[sg13g2_stdcell.sg13g2_inv_8\] has no options"),
+    (lambda text: text.replace('options          = ""\nsingle_error     = 0.0015\ncorners', 'single_error     = '
+                               '0.0015\ncorners', 1), r"\[sg13g2_stdcell.sg13g2_inv_8.A\] has no options"),
     (lambda text: text[:text.index("[sg13g2")] + "[sg13g2_stdcell]\n\n" + text[text.index("[sky130"):],
      r"\[sg13g2_stdcell\] holds no cell table"),
     (lambda text: text.replace("[sky130_fd_sc_hd.", "[nokit.").replace("[[sky130_fd_sc_hd.", "[[nokit."),
@@ -274,6 +289,10 @@ def test_step_that_the_rule_does_not_pick_fails(scratch, measured, tmp_path, cap
     (lambda text: text.replace('options          = ""\nsteps_per_window = 400\nsingle_error     = 0.0030',
                                'options          = ""\nsteps_per_window = 300\nsingle_error     = 0.0030'),
      "no row at 400 steps per window with ngspice's own tolerances"),
+    (lambda text: text.replace("[sky130_fd_sc_hd.sky130_fd_sc_hd__clkinv_8.A]",
+                               '[sky130_fd_sc_hd.sky130_fd_sc_hd__clkinv_8]\npin = "A"\n\n'
+                               "[sky130_fd_sc_hd.sky130_fd_sc_hd__clkinv_8.A]"),
+     r"\[sky130_fd_sc_hd.sky130_fd_sc_hd__clkinv_8\]: pin is not a pin table"),
 ])
 def test_garbled_step_sweep_fails(tmp_path, change, message):
     sweep = tmp_path / "step.toml"
@@ -282,6 +301,42 @@ def test_garbled_step_sweep_fails(tmp_path, change, message):
     assert sweep.read_text() != text
     with pytest.raises(budget.BudgetError, match=message):
         budget.read_step(sweep, all_kits())
+
+
+def clkinv_without_pins(text, earlier):
+    """The file with clkinv_8's pin table and its rows replaced by a bare cell table, or by the table of the
+    per-cell form, which held the pin as a field and the rows under the cell."""
+    cell = "sky130_fd_sc_hd.sky130_fd_sc_hd__clkinv_8"
+    blocks = text.split("\n\n")
+    place = blocks.index(next(block for block in blocks if block.startswith(f"[{cell}.A]")))
+    if earlier:
+        blocks[place] = blocks[place].replace(f"[{cell}.A]", f"[{cell}]") + '\npin              = "A"'
+        blocks = [block.replace(f"[[{cell}.A.sweep]]", f"[[{cell}.sweep]]") for block in blocks]
+    else:
+        blocks[place] = f"[{cell}]"
+        blocks = [block for block in blocks if not block.startswith(f"[[{cell}.A.sweep]]")]
+    return "\n\n".join(blocks)
+
+
+@pytest.mark.parametrize("earlier", [False, True])
+def test_cell_table_without_pin_fails(tmp_path, earlier):
+    sweep = tmp_path / "step.toml"
+    sweep.write_text(clkinv_without_pins((CASES / "step.toml").read_text(), earlier))
+    with pytest.raises(budget.BudgetError, match=r"\[sky130_fd_sc_hd.sky130_fd_sc_hd__clkinv_8\] holds no pin "
+                                                 "table"):
+        budget.read_step(sweep, all_kits())
+
+
+def test_pin_that_is_no_input_fails(scratch, measured, tmp_path, capsys):
+    """X is the output of a2bb2o_1, so a sweep under it is no input pin's rule."""
+    sweep = tmp_path / "step.toml"
+    text = (CASES / "step.toml").read_text()
+    sweep.write_text(text.replace("sky130_fd_sc_hd__a2bb2o_1.B1", "sky130_fd_sc_hd__a2bb2o_1.X"))
+    out = tmp_path / "budget.md"
+    assert budget.main(arguments(scratch, out, **{"--step": sweep})) == 1
+    assert "[sky130_fd_sc_hd.sky130_fd_sc_hd__a2bb2o_1.X]: X is not an input pin of sky130_fd_sc_hd__a2bb2o_1" \
+        in capsys.readouterr().err
+    assert not out.exists()
 
 
 # Record forms
@@ -308,6 +363,10 @@ def test_unfinished_scratch_gives_a_lower_bound(measured, tmp_path, capsys):
     text = out.read_text()
     row = next(line for line in text.splitlines() if line.startswith("| round 1 "))
     assert [cell.strip() for cell in row.strip("|").split("|")] == ["round 1", "20", "200", "64", "no"]
+    assert (f"On sky130_fd_sc_hd sky130_fd_sc_hd__a2bb2o_1 pin A1_N the rule picks 800 steps per window with "
+            f"`{CHANGED}`." in text)
+    assert ("On sky130_fd_sc_hd sky130_fd_sc_hd__a2bb2o_1 pin B1 the rule picks 400 steps per window with ngspice's "
+            "own tolerances." in text)
     assert "more than 21.5 minutes" in text
     assert "at least 21.5 min" in capsys.readouterr().out
 

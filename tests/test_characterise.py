@@ -6,9 +6,10 @@ import shutil
 
 import pytest
 
-from jiage import characterise, spice
+from jiage import characterise, logic, netlist, spice
 from jiage.kit import CellView, KitError, Pin, load_kit
 from jiage.logic import Arc
+from jiage.netlist import read_subcircuit
 
 SLEWS = [1e-11, 3e-11, 9e-11, 27e-11]
 LOADS = [1e-15, 4e-15, 16e-15, 64e-15]
@@ -24,7 +25,7 @@ def group_with(functions, step_error=0.0):
     arc = Arc("A", "Y", "negative_unate", {})
     view = CellView("inv", [Pin("A", "input"), Pin("Y", "output", "(!A)")], 1.0, SLEWS, LOADS, SLEWS)
     group = characterise.Group(None, "inv", view, [None] * len(functions), [arc], list(SLEWS), list(LOADS),
-                               400, step_error)
+                               {"A": characterise.StepRule(400, step_error)})
     group.functions = functions
     return group
 
@@ -226,32 +227,54 @@ def test_every_worker_busy(monkeypatch, build_folder, workers):
 
 # Step rule
 
-def test_step_rule(tmp_path):
+def test_step_rules(tmp_path):
     kit = load_kit("sg13g2_stdcell")
     path = tmp_path / "step.toml"
-    entry = "[sg13g2_stdcell.sg13g2_inv_8]\nsteps_per_window = 600\nsingle_error = 0.0011\n"
-    path.write_text(entry + "options = \"chgtol=1e-20 trtol=0.1\"\n")
-    assert characterise.step_rule(kit, "sg13g2_inv_8", path) == characterise.StepRule(600, 0.0011,
-                                                                                     "chgtol=1e-20 trtol=0.1")
+    entry = "[sg13g2_stdcell.sg13g2_a21oi_1.{pin}]\nsteps_per_window = {steps}\nsingle_error = 0.0011\n"
+    both = (entry.format(pin="A1", steps=600) + "options = \"chgtol=1e-20 trtol=0.1\"\n"
+            + entry.format(pin="B1", steps=200) + "options = \"\"\n")
+    path.write_text(both)
+    assert characterise.step_rules(kit, "sg13g2_a21oi_1", ["A1", "B1"], path) == {
+        "A1": characterise.StepRule(600, 0.0011, "chgtol=1e-20 trtol=0.1"), "B1": characterise.StepRule(200, 0.0011)}
     with pytest.raises(KitError, match="is missing"):
-        characterise.step_rule(kit, "sg13g2_inv_8", tmp_path / "none.toml")
-    with pytest.raises(KitError, match="no step rule for sg13g2_a21oi_1 of kit sg13g2_stdcell"):
-        characterise.step_rule(kit, "sg13g2_a21oi_1", path)
-    path.write_text(entry.replace("sg13g2_stdcell", "nokit", 1) + "options = \"\"\n")
-    with pytest.raises(KitError, match="no step rule for sg13g2_inv_8 of kit sg13g2_stdcell"):
-        characterise.step_rule(kit, "sg13g2_inv_8", path)
-    path.write_text(entry)
+        characterise.step_rules(kit, "sg13g2_a21oi_1", ["A1"], tmp_path / "none.toml")
+    with pytest.raises(KitError, match="no step rule for sg13g2_a21oi_1 pin A2 of kit sg13g2_stdcell"):
+        characterise.step_rules(kit, "sg13g2_a21oi_1", ["A1", "A2", "B1"], path)
+    path.write_text(both.replace("sg13g2_stdcell", "nokit"))
+    with pytest.raises(KitError, match="no step rule for sg13g2_a21oi_1 pin A1 of kit sg13g2_stdcell"):
+        characterise.step_rules(kit, "sg13g2_a21oi_1", ["A1"], path)
+    path.write_text(entry.format(pin="A1", steps=600))
     with pytest.raises(KitError, match="no 'options'"):
-        characterise.step_rule(kit, "sg13g2_inv_8", path)
-    path.write_text(entry + "options = \"trtol=0.1 .include evil.sp\"\n")
-    with pytest.raises(KitError, match="the option .include for sg13g2_inv_8 of kit sg13g2_stdcell, which is not an integration"):
-        characterise.step_rule(kit, "sg13g2_inv_8", path)
-    path.write_text(entry.replace("600", "0") + "options = \"\"\n")
+        characterise.step_rules(kit, "sg13g2_a21oi_1", ["A1"], path)
+    path.write_text(entry.format(pin="A1", steps=600) + "options = \"trtol=0.1 .include evil.sp\"\n")
+    with pytest.raises(KitError, match="the option .include for sg13g2_a21oi_1 pin A1 of kit sg13g2_stdcell, "
+                                       "which is not an integration"):
+        characterise.step_rules(kit, "sg13g2_a21oi_1", ["A1"], path)
+    path.write_text(entry.format(pin="A1", steps=0) + "options = \"\"\n")
     with pytest.raises(KitError, match="no usable step rule"):
-        characterise.step_rule(kit, "sg13g2_inv_8", path)
-    path.write_text("[sg13g2_stdcell.sg13g2_inv_8]\nsteps_per_window = = 600\n")
+        characterise.step_rules(kit, "sg13g2_a21oi_1", ["A1"], path)
+    path.write_text("[sg13g2_stdcell.sg13g2_a21oi_1.A1]\nsteps_per_window = = 600\n")
     with pytest.raises(KitError, match="cannot be read"):
-        characterise.step_rule(kit, "sg13g2_inv_8", path)
+        characterise.step_rules(kit, "sg13g2_a21oi_1", ["A1"], path)
+
+
+def test_each_pin_deck_takes_its_own_rule(build_folder):
+    kit = load_kit("sg13g2_stdcell")
+    corner = kit.corner("slow_1p08V_125C")
+    fresh = build_folder / "fresh" / "sg13g2_mux2_1.sp"
+    netlist.write_fresh(kit, "sg13g2_mux2_1", fresh)
+    view = kit.cell_view("sg13g2_mux2_1", corner)
+    rules = {"A0": characterise.StepRule(100, 0.001), "S": characterise.StepRule(400, 0.001, "trtol=0.1")}
+    group = characterise.Group(kit, "sg13g2_mux2_1", view, [characterise.Member(corner, fresh)], logic.arcs(view),
+                               [1e-11], [1e-15], rules)
+    texts = {}
+    for pin in rules:
+        point = characterise.Point(0, "X", "rise", 1e-11, 1e-15)
+        texts[pin] = characterise.delay_deck(group, pin, [point], [1e-9], "own rule")[0].text
+    assert "tran 1.02667e-11 " in texts["A0"] and "trtol" not in texts["A0"]
+    assert "tran 2.56667e-12 " in texts["S"] and "\n.option trtol=0.1\n" in texts["S"]
+    with pytest.raises(KitError, match="sg13g2_mux2_1 has no step rule for pin A1"):
+        characterise.delay_deck(group, "A1", [point], [1e-9], "no rule")
 
 
 # Twin decks
@@ -267,7 +290,7 @@ def twin_group(build_folder):
     members = [characterise.Member(kit.corner("slow_1p08V_125C"), fresh),
                characterise.Member(kit.corner("slow_1p08V_125C_eol10y"), aged)]
     return characterise.Group(kit, "sg13g2_inv_8", view, members, [Arc("A", "Y", "negative_unate", {})],
-                              [2e-11, 1e-10], [1e-15, 1e-14], 600, 0.001)
+                              [2e-11, 1e-10], [1e-15, 1e-14], {"A": characterise.StepRule(600, 0.001)})
 
 
 def test_twin_deck_text(build_folder):
@@ -284,11 +307,11 @@ def test_twin_deck_text(build_folder):
 def test_deck_carries_the_cells_options(build_folder):
     group = twin_group(build_folder)
     points = [characterise.Point(0, "Y", "rise", 2e-11, 1e-15)]
-    group.options = "chgtol=1e-20 trtol=0.1"
+    group.rules["A"] = characterise.StepRule(600, 0.001, "chgtol=1e-20 trtol=0.1")
     assert "\n.option chgtol=1e-20 trtol=0.1\n" in characterise.delay_deck(group, "A", points, [1e-9], "own")[0].text
     text = characterise.delay_deck(group, "A", points, [1e-9], "given", 600, "")[0].text
     assert "chgtol" not in text and "tran 1.73889e-12 " in text
-    group.options = ""
+    group.rules["A"] = characterise.StepRule(600, 0.001)
     assert "chgtol" not in characterise.delay_deck(group, "A", points, [1e-9], "none")[0].text
 
 
@@ -305,6 +328,36 @@ def test_twins_of_equal_netlists_read_equal(build_folder):
         for name in ("delay_s", "transition_s", "supply_energy_j", "input_charge_c"):
             assert aged[point.edge][name] == pytest.approx(fresh[point.edge][name], rel=1e-9)
         assert 0 < fresh[point.edge]["delay_s"] < 1e-9
+
+
+def test_operating_points_without_gmin_stepping(build_folder):
+    """sg13g2_mux2_1 beside an aged copy needs source stepping at most operating points. Without gmin stepping
+    its delays and transitions moved by 0.035 % at most on the step sweep's deck, so 0.1 % is allowed here."""
+    kit = load_kit("sg13g2_stdcell")
+    fresh, aged = build_folder / "fresh" / "sg13g2_mux2_1.sp", build_folder / "aged" / "sg13g2_mux2_1.sp"
+    netlist.write_fresh(kit, "sg13g2_mux2_1", fresh)
+    pmos = read_subcircuit(fresh, "sg13g2_mux2_1").devices(kit.pmos)
+    netlist.write_aged(fresh, "sg13g2_mux2_1", kit.pmos, {device.name: 0.02 for device in pmos}, aged, "for a test")
+    view = kit.cell_view("sg13g2_mux2_1", kit.corner("slow_1p08V_125C"))
+    arcs = [arc for arc in logic.arcs(view) if arc.pin == "A0"]
+    members = [characterise.Member(kit.corner("slow_1p08V_125C"), fresh),
+               characterise.Member(kit.corner("slow_1p08V_125C_eol10y"), aged)]
+    group = characterise.Group(kit, "sg13g2_mux2_1", view, members, arcs, [1e-11], [1e-15],
+                               {"A0": characterise.StepRule(600, 0.0)})
+    points = [characterise.Point(state, "X", edge, slew, load) for state in range(len(arcs))
+              for edge in characterise.EDGES for slew, load in ((2.5e-9, 1e-15), (2e-11, 5e-14))]
+    deck, fields = characterise.delay_deck(group, "A0", points, [4e-9] * len(points), "without gmin stepping")
+    assert "\n.option gminsteps=0\n" in deck.text
+    stepped = spice.Deck(deck.name + " stepped", deck.text.replace(".option gminsteps=0\n", ""), kit,
+                         deck.includes, deck.shared, deck.instances)
+    values, reference = spice.run(deck), spice.run(stepped)
+    assert "Starting source stepping" in (deck.folder / "ngspice.log").read_text()
+    for point, field in zip(points, fields):
+        for member, corner in enumerate(member.corner for member in members):
+            found = characterise.read_point(values, field, f"m{member}", corner.supply_v, point.load)
+            truth = characterise.read_point(reference, field, f"m{member}", corner.supply_v, point.load)
+            for name in characterise.QUANTITIES:
+                assert found[point.edge][name] == pytest.approx(truth[point.edge][name], rel=1e-3)
 
 
 def test_twins_at_other_conditions_refused(build_folder):

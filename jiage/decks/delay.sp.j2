@@ -10,6 +10,11 @@
 * KLU, because this ngspice defaults to Sparse, which takes a third longer on
 * the RC extractions and prints the same measures
 .option klu
+
+* No gmin stepping where Newton alone misses an operating point. On
+* sg13g2_mux2_1 it failed at most points before source stepping found them,
+* and took 40 % of a deck's CPU.
+.option gminsteps=0
 {% if options %}
 * Integration tolerances of this cell, from the step sweep (jiage/parameters/step.toml)
 .option {{ options }}

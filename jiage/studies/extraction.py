@@ -212,18 +212,17 @@ def groups_for(kit, cells):
     """One group per cell, fresh corner and extraction, each on the kit's own grid."""
     found = []
     for cell in cells:
-        rule = characterise.step_rule(kit, cell)
         for corner in kit.corners:
             if corner.aged:
                 continue
             view = kit.cell_view(cell, corner)
+            rules = characterise.step_rules(kit, cell, sorted({arc.pin for arc in logic.arcs(view)}))
             netlists = {"C-only": checked_netlist(c_only_netlist(cell), cell, resistance=False),
                         "RC":     checked_netlist(kit.netlist_path(corner, cell), cell, resistance=True)}
             for extraction, netlist in netlists.items():
                 slews, loads = [value * 1e-9 for value in view.index_1], [value * 1e-12 for value in view.index_2]
                 group = characterise.Group(kit, cell, view, [characterise.Member(corner, netlist)], logic.arcs(view),
-                                           slews, loads, rule.steps_per_window, rule.single_error,
-                                           rule.options)
+                                           slews, loads, rules)
                 group.fix({key: (slews, loads) for key in group.grid_keys()})
                 found.append((extraction, group))
     return found

@@ -69,7 +69,8 @@ def twin_group(kit, cell, profile, parameters):
                               [characterise.Member(member, kit.characterised_netlist(member, cell))
                                for member in members],
                               logic.arcs(view), [value * 1e-9 for value in view.index_1],
-                              [value * 1e-12 for value in view.index_2], SWEEP_STEPS[2])
+                              [value * 1e-12 for value in view.index_2],
+                              {pin: characterise.StepRule(SWEEP_STEPS[2], 0.0) for pin in view.inputs})
 
 
 def sweep_points(group, pin):
@@ -84,15 +85,19 @@ def sweep_points(group, pin):
     return [point for edge in characterise.EDGES for point in characterise.pin_points(group, pin, edge, places)]
 
 
-def measure(group, pin, points, settings):
-    """Every member's delay and transition at every point, for each (steps per window, options) setting."""
-    settles = [group.estimates[(pin, point.state, point.edge)].settle_s(point.load) for point in points]
-    decks = [characterise.delay_deck(group, pin, points, settles, f"step sweep {steps} {options}".strip(), steps,
-                                     options)
-             for steps, options in settings]
-    outcomes = spice.run_all([deck for deck, _ in decks], stage="step sweep")
+def measure(group, pin_points, settings):
+    """Every member's delay and transition at every point of each pin, for each (steps per window, options)
+    setting, all pins' decks in one batch."""
+    decks = []
+    for pin, points in pin_points.items():
+        settles = [group.estimates[(pin, point.state, point.edge)].settle_s(point.load) for point in points]
+        for steps, options in settings:
+            deck, fields = characterise.delay_deck(group, pin, points, settles,
+                                                   f"step sweep {steps} {options}".strip(), steps, options)
+            decks.append(((pin, steps, options), points, deck, fields))
+    outcomes = spice.run_all([deck for _, _, deck, _ in decks], stage="step sweep")
     found = {}
-    for setting, (deck, fields), values in zip(settings, decks, outcomes):
+    for (key, points, deck, fields), values in zip(decks, outcomes):
         table = {}
         for point, field in zip(points, fields):
             for index, member in enumerate(group.members):
@@ -102,7 +107,7 @@ def measure(group, pin, points, settings):
                 for edge, result in measured.items():
                     for quantity in characterise.QUANTITIES:
                         table[(index, point, edge, quantity)] = result[quantity]
-        found[setting] = {"values": table, "cpu_s": spice.cpu_s(deck), "transients": len(points)}
+        found[key] = {"values": table, "cpu_s": spice.cpu_s(deck), "transients": len(points)}
     return found
 
 
@@ -159,36 +164,39 @@ def chosen(rows):
 
 
 def study_cell(kit, cell, profile, parameters, load_s):
-    """The sweep on the cell's first input pin at the kit's aged corner and its fresh twin."""
+    """The sweep on every input pin of the cell at the kit's aged corner and its fresh twin, each pin with its
+    own rule, because a select pin's path can end in a far shorter output edge than a data pin's."""
     group = twin_group(kit, cell, profile, parameters)
-    pin = group.pins()[0]
     batch = characterise.probe_decks(group)
     for (_, deck, tag), values in zip(batch, spice.run_all([deck for _, deck, _ in batch], stage="step probe")):
         characterise.take_probe(group, tag, values, deck)
-    points = sweep_points(group, pin)
+    pin_points = {pin: sweep_points(group, pin) for pin in group.pins()}
     reference = (REFERENCE_STEPS, "")
     settings = [(steps, options) for options in OPTION_SETS for steps in SWEEP_STEPS]
-    measured = measure(group, pin, points, [reference, *settings])
-    rows = []
-    for steps, options in settings:
-        single, single_at, difference, difference_at = errors(
-            measured[(steps, options)]["values"], measured[reference]["values"], group.members)
-        cpu_s = max(measured[(steps, options)]["cpu_s"] - load_s, 0.0)
-        rows.append({"options": options, "steps_per_window": steps, "single_error": single, "single_at": single_at,
-                     "difference_usage": difference, "difference_at": difference_at,
-                     "cpu_per_point_s": cpu_s / len(points)})
-    return {"kit": kit.name, "cell": cell, "pin": pin, "corners": [member.corner.name for member in group.members],
-            "reference": REFERENCE_STEPS, "load_s": load_s, "points": len(points), "rows": rows,
-            "chosen": chosen(rows)}
+    measured = measure(group, pin_points, [reference, *settings])
+    found = []
+    for pin, points in pin_points.items():
+        truth = measured[(pin, *reference)]["values"]
+        rows = []
+        for steps, options in settings:
+            entry = measured[(pin, steps, options)]
+            single, single_at, difference, difference_at = errors(entry["values"], truth, group.members)
+            rows.append({"options": options, "steps_per_window": steps, "single_error": single,
+                         "single_at": single_at, "difference_usage": difference, "difference_at": difference_at,
+                         "cpu_per_point_s": max(entry["cpu_s"] - load_s, 0.0) / len(points)})
+        found.append({"kit": kit.name, "cell": cell, "pin": pin,
+                      "corners": [member.corner.name for member in group.members], "reference": REFERENCE_STEPS,
+                      "load_s": load_s, "points": len(points), "rows": rows, "chosen": chosen(rows)})
+    return found
 
 
 def study(kit, profile, parameters):
-    """The sweep on every built cell of the kit, each cell with its own rule, because a multi-stage cell's output
-    edge is far shorter against its window than an inverter's."""
+    """The sweep on every built cell of the kit, each with its own rules, because a multi-stage cell's output edge
+    is far shorter against its window than an inverter's."""
     corner = kit.corner(next(corner for corner in kit.corners if corner.aged).fresh)
     lines, shared = models.product_lines(kit, corner)
     load_s = sorted(model_load_s(kit, corner, lines, shared, f"sweep {index}") for index in range(3))[1]
-    return [study_cell(kit, cell, profile, parameters, load_s) for cell in kit.built]
+    return [result for cell in kit.built for result in study_cell(kit, cell, profile, parameters, load_s)]
 
 
 # Output
@@ -198,17 +206,16 @@ def toml_text(results, commit):
              "#  step.toml   step limit and integration options of the product decks",
              "# ----------------------------------------------------------------------",
              f"# Generated by python3 -m jiage.studies.step at commit {commit} from its own",
-             "# ngspice runs; do not edit. One table per kit and built cell. single_error",
-             "# is the worst relative error of a delay or transition against a step limit",
-             "# of a 6400th of the window with ngspice's own tolerances.", ""]
+             "# ngspice runs; do not edit. One table per kit, built cell and input pin.",
+             "# single_error is the worst relative error of a delay or transition against",
+             "# a step limit of a 6400th of the window with ngspice's own tolerances.", ""]
     for result in results:
         best = result["chosen"]
-        name = f"{result['kit']}.{result['cell']}"
+        name = f"{result['kit']}.{result['cell']}.{result['pin']}"
         lines += [f"[{name}]",
                   f"steps_per_window = {best['steps_per_window']}",
                   f"options          = \"{best['options']}\"",
                   f"single_error     = {best['single_error']:.6f}",
-                  f"pin              = \"{result['pin']}\"",
                   f"corners          = {json.dumps(result['corners'])}",
                   f"points           = {result['points']}",
                   f"load_s           = {result['load_s']:.3f}", ""]
@@ -226,7 +233,7 @@ def toml_text(results, commit):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jiage.studies.step",
-                                     description="Sweep the step limit of one twin deck per kit and write the step rule.")
+                                     description="Sweep the step limit of each built cell and input pin and write the step rules.")
     parser.add_argument("--out", default=str(characterise.STEP_RULE))
     arguments = parser.parse_args(argv)
     try:
@@ -242,7 +249,7 @@ def main(argv=None):
         return 1
     for result in results:
         best = result["chosen"]
-        print(f"{result['kit']} {result['cell']}: {best['steps_per_window']} steps per window, options "
+        print(f"{result['kit']} {result['cell']} {result['pin']}: {best['steps_per_window']} steps per window, options "
               f"'{best['options']}', single error {best['single_error']:.3%}, difference at "
               f"{best['difference_usage']:.0%} of its bound, {best['cpu_per_point_s']:.4f} s a transient")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()

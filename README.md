@@ -25,7 +25,7 @@ make test
 
 The number of workers is JIAGE_JOBS, every core when it is not set. Each worker runs one single-threaded ngspice at a time.
 
-The step limit and the integration tolerances of each cell's product decks are read from jiage/parameters/step.toml, which the step sweep writes. A cell that the sweep has not run cannot be built, so the sweep is run again whenever a cell is added to a kit's `built` list. The sweep, the datasheet and the budget report are written from their own runs and committed.
+The step limit and the integration tolerances of the product decks of each cell and input pin are read from jiage/parameters/step.toml, which the step sweep writes. A cell that the sweep has not run cannot be built, so the sweep is run again whenever a cell is added to a kit's `built` list. The sweep, the datasheet and the budget report are written from their own runs and committed.
 
 ```
 python3 -m jiage.studies.step
@@ -61,7 +61,7 @@ The repository is laid out as below.
 | jiage/templates/ | Liberty templates |
 | jiage/magic/ | the Magic script that extracts a sky130 cell with resistance |
 | jiage/parameters/nbti.toml | the threshold-shift parameters with their sources |
-| jiage/parameters/step.toml | the step limit and integration tolerances per cell, written by the step sweep |
+| jiage/parameters/step.toml | the step limit and integration tolerances per cell and input pin, written by the step sweep |
 | jiage/studies/ | the step sweep and the extraction study |
 | jiage/verify/ | reference writer, device-shift, aging-shift and second-method checks |
 | kits/ | one description per kit |
