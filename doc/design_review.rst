@@ -124,10 +124,10 @@ stands on signoff/pending.
      - tests/test_characterise.py (::test_centre_just_past_bound,
        ::test_step_error_narrows_bound, ::test_split_along_the_curved_axis,
        ::test_passed_cells_are_not_checked_again), signoff's arcs check on
-       every table, and reports/budget.md with the timed 2-core run. The
-       scratch build with a multi-input cell per kit did not finish, so the
-       report gives a lower bound and not the nine-cell estimate, and the
-       pending row jiage:budget:two_core stands.
+       every table, and reports/budget.md with the timed 2-core run at
+       fd95549 (14.8 minutes) and the scratch build at fd95549 with two
+       multi-input cells per kit. Its nine-cell estimate is 84.9 minutes
+       against 60, so the pending row jiage:budget:two_core stands.
    * - B2
      - The step limit of a 200th of the window misses the rule of a 20th of
        the 5 % bound (0.52 % measured).
@@ -161,12 +161,12 @@ stands on signoff/pending.
        not measured on a multi-input cell.
      - medium
      - Signoff's time is measured on a scratch build that holds
-       sky130_fd_sc_hd__a2bb2o_1 and sg13g2_a21oi_1, and each planted fault
-       rebuilds only the cell it is shown on.
-     - The fault entries of both signoff configurations (--cells). The
-       scratch build did not finish this round, so signoff was not timed on
-       a multi-input cell (reports/budget.md, section 5), and the pending row
-       jiage:budget:two_core stands.
+       sky130_fd_sc_hd__a2bb2o_1, sky130_fd_sc_hd__mux2i_2, sg13g2_a21oi_1
+       and sg13g2_mux2_1, and each planted fault rebuilds only the cell it is
+       shown on.
+     - The fault entries of both signoff configurations (--cells), and
+       reports/budget.md section 5: the scratch build's signoff took 8.9
+       minutes on sky130 and 3.8 on IHP on 2 cores each, faults included.
    * - B5
      - The levers were measured on one deck under other load, against other
        baselines than the build's.

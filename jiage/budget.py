@@ -431,8 +431,10 @@ def read_signoff(folder, kits):
         kit = signoff_kit(f"signoff/{path.parent.name}.toml", kits)
         if kit in found:
             raise BudgetError(f"{folder} holds two signoff reports of {kit}")
+        failed = [name for name, check in checks.items() if field(check, "status", str, f"{path}, check {name}")
+                  == "fail"]
         found[kit] = {"name": path.parent.name, "verdict": str(report.get("verdict", "not recorded")),
-                      "seconds": seconds}
+                      "seconds": seconds, "failed": failed}
     for kit in kits:
         if kit.name not in found:
             raise BudgetError(f"{folder} holds no signoff report of {kit.name}")
@@ -864,11 +866,14 @@ def scratch_section(labels, kits, scratch):
     rows = [[name, *(fixed(reports[kit]["seconds"].get(name)) for kit in names)] for name in checks]
     rows.append(["whole run, from the log", *(scratch["signoff_wall"][kit][1] for kit in names)])
     lines += table(["check", *(f"{reports[kit]['name']} (s)" for kit in names)], rows)
-    verdicts = [f"{reports[kit]['verdict']} on {reports[kit]['name']}" for kit in names]
+    verdicts = [f"{reports[kit]['verdict']} on {reports[kit]['name']}"
+                + (f" (failed: {', '.join(reports[kit]['failed'])})" if reports[kit]["failed"] else "")
+                for kit in names]
     unrun = [reports[kit]["name"] for kit in names if "faults" not in reports[kit]["seconds"]]
     return lines + [f"The verdicts were {' and '.join(verdicts)}."
                     + (f" The planted faults were not run on {' and '.join(unrun)}, whose run was limited to the "
-                       "other checks." if unrun else ""), ""]
+                       "other checks." if unrun else "")
+                    + (f" {labels['scratch_verdicts']}" if labels.get("scratch_verdicts") else ""), ""]
 
 
 def estimate_section(labels, names, figures, rows, terms):
@@ -1033,6 +1038,7 @@ def main(argv=None):
     parser.add_argument("--scratch-step", help="the step sweep over the cells of a scratch build that did not "
                                                "finish")
     parser.add_argument("--scratch-label", required=True, help="how the scratch build was made")
+    parser.add_argument("--scratch-verdicts", help="why the scratch build's signoff checks failed, in a sentence")
     parser.add_argument("--out", default="reports/budget.md")
     parser.add_argument("--label", help="the run of --run (default: the inverter build at the current commit)")
     parser.add_argument("--before-label", default=f"the inverter build at commit {BEFORE_COMMIT}",
@@ -1041,6 +1047,7 @@ def main(argv=None):
     commit = head_commit()
     labels = {"run": arguments.label or f"the inverter build at commit {commit}",
               "before": arguments.before_label, "ci": arguments.ci_label, "scratch": arguments.scratch_label,
+              "scratch_verdicts": arguments.scratch_verdicts,
               "commit": commit}
     inputs = {"run": arguments.run, "before": arguments.before, "step": arguments.step,
               "ci_log": arguments.ci_log, "labels": labels,

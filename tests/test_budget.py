@@ -398,3 +398,21 @@ def test_unrun_faults_make_the_signoff_row_a_lower_bound(scratch, measured, tmp_
     text = out.read_text()
     assert "whose faults were not run" in text
     assert "The nine cells would take at least" in text
+
+
+def test_failed_signoff_checks_are_named(scratch, measured, tmp_path):
+    report = next((scratch / "build" / "signoff").glob("sky130*/report.json"))
+    data = json.loads(report.read_text())
+    data["verdict"] = "FAIL"
+    next(iter(data["checks"].values()))["status"] = "fail"
+    report.write_text(json.dumps(data))
+    out = tmp_path / "budget.md"
+    assert budget.main(arguments(scratch, out)) == 0
+    failed = next(iter(data["checks"]))
+    assert f"FAIL on sky130hd_nbti (failed: {failed})" in out.read_text()
+    reason = "The scratch keeps the pending rows of the cells that it built."
+    assert budget.main(arguments(scratch, out, **{"--scratch-verdicts": reason})) == 0
+    assert f"(failed: {failed}). {reason}" in out.read_text()
+    del next(iter(data["checks"].values()))["status"]
+    report.write_text(json.dumps(data))
+    assert budget.main(arguments(scratch, out)) == 1

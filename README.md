@@ -32,10 +32,10 @@ python3 -m jiage.studies.step
 python3 -m jiage.studies.extraction
 python3 -m jiage.datasheet
 python3 -m jiage.budget --before BEFORE/run.json --ci-log CI.log --ci-label TEXT \
-                        --scratch SCRATCH --scratch-label TEXT
+                        --scratch SCRATCH --scratch-label TEXT [--scratch-verdicts TEXT]
 ```
 
-The budget report reads the run record of a whole build (build/budget/run.json), that of the same build by an earlier commit, the log of a timed `.ci/run` and a scratch build that holds one multi-input cell per kit. A scratch build that did not finish is given by its progress logs and its own step sweep instead (`--scratch-log LOG ... --scratch-step STEP.toml`), and the report then gives a lower bound.
+The budget report reads the run record of a whole build (build/budget/run.json), that of the same build by an earlier commit, the log of a timed `.ci/run` and a scratch build that holds one multi-input cell per kit. A scratch build that did not finish is given by its progress logs and its own step sweep instead (`--scratch-log LOG ... --scratch-step STEP.toml`), and the report then gives a lower bound. The scratch build's signoff verdicts are printed with the checks that failed, and `--scratch-verdicts` adds a sentence on why.
 
 ## 2 Requirements
 
