@@ -194,7 +194,7 @@ def test_scratch_without_multi_input_cell_fails(scratch):
 def test_rule_picks_across_option_sets_in_either_order(tmp_path, pin, rows, picked):
     """On a2bb2o_1 A1_N, ngspice's own tolerances admit 3200 steps at 4.0 s a transient, and the changed options
     800 steps at 1.0 s. On B1, ngspice's own admit 400 steps at 0.5 s, and the changed options 400 steps at
-    0.62 s. The cheaper setting is picked whichever set comes first."""
+    0.66 s, beyond the CPU spread of 1.25. The cheaper setting is picked whichever set comes first."""
     cell = budget.read_step(CASES / "step.toml", all_kits())[1]["sky130_fd_sc_hd"]["sky130_fd_sc_hd__a2bb2o_1"]
     sweep = cell[pin]
     for given in (sweep["rows"], sweep["rows"][::-1]):

@@ -22,6 +22,13 @@ SINGLE_BOUND    = 0.0025
 # a step, so a multi-stage cell whose output edge is far shorter than the window needed 3200 steps per window on
 # sky130. Without the floor and at a tenth of the default trtol, the steps shorten on the edges alone.
 OPTION_SETS     = ("", "chgtol=1e-20 trtol=0.1")
+
+# CPU per point repeats to about 15 % between sweeps under load (sky130_fd_sc_hd__clkinv_8 A at 300 steps: 0.160
+# to 0.212 s over four sweeps). Admitted settings within this factor of the cheapest are taken as equal in cost,
+# and the one with the smaller difference error is used, because difference noise near its limit sends false
+# misses into refinement (sky130_fd_sc_hd__mux2i_2 A0 aged rise: 56 x 41 points at 100 tight steps, 26 x 23 at
+# 400 steps with ngspice's own tolerances).
+CPU_SPREAD      = 1.25
 PROFILE         = Path(__file__).resolve().parents[2] / "profiles" / "eol10y.toml"
 
 # A quarter of the aging-shift tolerance of 20 % or 0.5 ps
@@ -152,7 +159,8 @@ def admitted(rows):
 
 
 def chosen(rows):
-    """Of the row that each set of options admits, the one with the least CPU per point."""
+    """Of the rows that the sets of options admit, those within CPU_SPREAD of the least CPU per point, and of these
+    the one with the smallest difference error."""
     families = {}
     for row in rows:
         families.setdefault(row["options"], []).append(row)
@@ -160,7 +168,9 @@ def chosen(rows):
     if not found:
         raise StudyError(f"no swept step keeps within {SINGLE_BOUND:.2%} and a quarter of the aging-shift "
                          f"tolerance")
-    return min(found, key=lambda row: (row["cpu_per_point_s"], -row["steps_per_window"]))
+    least = min(row["cpu_per_point_s"] for row in found)
+    near = [row for row in found if row["cpu_per_point_s"] <= CPU_SPREAD * least]
+    return min(near, key=lambda row: (row["difference_usage"], row["cpu_per_point_s"], -row["steps_per_window"]))
 
 
 def study_cell(kit, cell, profile, parameters, load_s):

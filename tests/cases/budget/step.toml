@@ -269,4 +269,4 @@ single_error     = 0.0016
 single_at        = "member 1 state 1 fall cell at 0.01 ns, 0.0005 pF"
 difference_usage = 0.50
 difference_at    = "member 1 state 1 fall transition at 0.63 ns, 0.0005 pF, shift 0.512 ps"
-cpu_per_point_s  = 0.6200
+cpu_per_point_s  = 0.6600
