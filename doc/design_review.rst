@@ -137,13 +137,16 @@ stands on signoff/pending.
        value of both axes and the middle point, against a 6400th of the
        window. Each pin gets its own rule, swept with ngspice's own
        tolerances and with a tight truncation-error test (chgtol 1e-20, trtol
-       0.1), and the setting with the least CPU per point that keeps the rule
-       is taken. The build reads the result from jiage/parameters/step.toml.
+       0.1 and 0.03). Of the settings that keep the rule, those within 25 %
+       of the least CPU per point count as equal in cost, and the one with
+       the smallest difference error is taken. The build reads the result
+       from jiage/parameters/step.toml.
      - The sweep rows in jiage/parameters/step.toml and reports/budget.md,
        tests/test_characterise.py::test_step_rules,
        ::test_each_pin_deck_takes_its_own_rule and
-       ::test_deck_carries_the_cells_options, tests/test_budget.py (the pick
-       across option sets in both orders), signoff's arcs check.
+       ::test_deck_carries_the_cells_options, tests/test_step.py (the pick
+       across option sets in both orders, just inside and just past the CPU
+       spread), tests/test_budget.py, signoff's arcs check.
    * - B3
      - Step noise of one table value (3.2 ps) is larger than the aging-shift
        tolerance at a 615 ps point with a 9 ps shift.
