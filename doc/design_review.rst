@@ -125,8 +125,8 @@ stands on signoff/pending.
        ::test_step_error_narrows_bound, ::test_split_along_the_curved_axis,
        ::test_passed_cells_are_not_checked_again), signoff's arcs check on
        every table, and reports/budget.md with the timed 2-core run at
-       fd95549 (14.8 minutes) and the scratch build at fd95549 with two
-       multi-input cells per kit. Its nine-cell estimate is 84.9 minutes
+       fd95549 (14.8 minutes) and the scratch build at 061eb8b with two
+       multi-input cells per kit. Its nine-cell estimate is 71.7 minutes
        against 60, so the pending row jiage:budget:two_core stands.
    * - B2
      - The step limit of a 200th of the window misses the rule of a 20th of
@@ -168,8 +168,8 @@ stands on signoff/pending.
        and sg13g2_mux2_1, and each planted fault rebuilds only the cell it is
        shown on.
      - The fault entries of both signoff configurations (--cells), and
-       reports/budget.md section 5: the scratch build's signoff took 8.9
-       minutes on sky130 and 3.8 on IHP on 2 cores each, faults included.
+       reports/budget.md section 5: the scratch build's signoff took 8.2
+       minutes on sky130 and 3.7 on IHP on 2 cores each, faults included.
    * - B5
      - The levers were measured on one deck under other load, against other
        baselines than the build's.
