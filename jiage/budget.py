@@ -14,6 +14,7 @@ import tomllib
 from pathlib import Path
 
 from jiage import logic, models, spice
+from jiage.cli import typical
 from jiage.kit import ROOT, KitError, all_kits
 from jiage.studies import step
 
@@ -293,8 +294,7 @@ def read_cell_sweeps(table, path, kit, cell, kits):
     where = f"{path}, [{kit.name}.{cell}]"
     if not any(isinstance(entry, dict) for entry in table.values()):
         raise BudgetError(f"{where} holds no pin table")
-    typical = next(corner for corner in kit.corners if corner.typical)
-    inputs = kit.cell_view(cell, typical).inputs
+    inputs = kit.cell_view(cell, typical(kit)).inputs
     pins = {}
     for pin, entry in table.items():
         at = f"{path}, [{kit.name}.{cell}.{pin}]"
@@ -350,10 +350,6 @@ def read_pin_sweep(table, where, kit, kits):
                           f"\"{entry['options']}\", but the rule picks {picked['steps_per_window']} with "
                           f"\"{picked['options']}\" from the sweep rows")
     return {**entry, "rows": rows}
-
-
-def options_name(options):
-    return f"`{options}`" if options else "ngspice's own"
 
 
 def tolerances(options):
@@ -485,14 +481,12 @@ def read_unfinished(logs, step_path, kits):
 
 def side_state_arcs(kit):
     """Side-state arcs per cell of the kit, from the shipped functions."""
-    typical = next(corner for corner in kit.corners if corner.typical)
-    return {cell: len(logic.arcs(kit.cell_view(cell, typical))) for cell in kit.cells}
+    return {cell: len(logic.arcs(kit.cell_view(cell, typical(kit)))) for cell in kit.cells}
 
 
 def input_counts(kit):
     """Input pins per cell of the kit, from the shipped views."""
-    typical = next(corner for corner in kit.corners if corner.typical)
-    return {cell: len(kit.cell_view(cell, typical).inputs) for cell in kit.cells}
+    return {cell: len(kit.cell_view(cell, typical(kit)).inputs) for cell in kit.cells}
 
 
 def slow_corner(kit):
@@ -704,7 +698,7 @@ def levers_section(labels, names, run, old, loads, step_commit, sweeps):
     for kit in names:
         for cell, pin, sweep in each_pin(sweeps[kit]):
             rows.append([kit, cell, pin, fixed(per_instance_s(sweep, OLD_STEPS), 4), sweep["steps_per_window"],
-                         options_name(sweep["options"]),
+                         tolerances(sweep["options"]),
                          fixed(per_instance_s(sweep, sweep["steps_per_window"], sweep["options"]), 4)])
     lines += table(["kit", "cell", "pin", f"CPU per instance point at {OLD_STEPS} steps (s)", "chosen steps per window",
                     "chosen options", "CPU per instance point at the chosen setting (s)"], rows)
@@ -792,7 +786,7 @@ def sweep_section(names, step_commit, sweeps):
 def sweep_table(rows, cpu):
     return table(["options", "steps per window", "single error (%)", "where", "difference usage (%)", "where",
                   *(["CPU per transient (s)"] if cpu else [])],
-                 [[options_name(row["options"]), row["steps_per_window"],
+                 [[tolerances(row["options"]), row["steps_per_window"],
                    f"{row['single_error'] * 100:.3f}", row["single_at"], f"{row['difference_usage'] * 100:.0f}",
                    row["difference_at"], *([fixed(row["cpu_per_point_s"], 4)] if cpu else [])] for row in rows])
 

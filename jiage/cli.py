@@ -56,8 +56,6 @@ def groups_for(kit, cells, corners):
     names = [corner.name for corner in corners]
     twins = {corner.fresh for corner in corners if corner.aged}
     for cell in cells:
-        pins = {arc.pin for arc in logic.arcs(kit.cell_view(cell, typical(kit)))}
-        rules = characterise.step_rules(kit, cell, sorted(pins))
         for corner in corners:
             if corner.name in twins:
                 continue
@@ -66,8 +64,8 @@ def groups_for(kit, cells, corners):
             group = characterise.Group(
                 kit, cell, view,
                 [characterise.Member(member, kit.characterised_netlist(member, cell)) for member in members],
-                logic.arcs(view), [value * 1e-9 for value in view.index_1], [value * 1e-12 for value in view.index_2],
-                rules)
+                logic.arcs(view), [value * 1e-9 for value in view.index_1], [value * 1e-12 for value in view.index_2])
+            group.rules = characterise.step_rules(kit, cell, group.pins())
             if corner.aged and corner.fresh not in names:
                 group.fix(twin_grids(kit, kit.corner(corner.fresh), cell, corner))
             found.append(group)

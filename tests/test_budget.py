@@ -65,6 +65,13 @@ def arguments(scratch, out, **changes):
     return [text for pair in given.items() for text in map(str, pair)]
 
 
+def table_rows(text, start, end, prefix):
+    """Cells of the table rows that begin with prefix, between two headings of the report."""
+    section = text.split(start)[1].split(end)[0]
+    return [[cell.strip() for cell in line.strip("|").split("|")] for line in section.splitlines()
+            if line.startswith(prefix)]
+
+
 # Whole report
 
 def test_report_from_small_inputs(scratch, measured, tmp_path, capsys):
@@ -92,23 +99,19 @@ def test_report_from_small_inputs(scratch, measured, tmp_path, capsys):
 def test_step_limit_rows_per_cell_and_pin(scratch, measured, tmp_path):
     out = tmp_path / "budget.md"
     assert budget.main(arguments(scratch, out)) == 0
-    section = out.read_text().split("### 1.2")[1].split("### 1.3")[0]
-    rows = [[cell.strip() for cell in line.strip("|").split("|")] for line in section.splitlines()
-            if line.startswith("| sky130_fd_sc_hd ")]
+    rows = table_rows(out.read_text(), "### 1.2", "### 1.3", "| sky130_fd_sc_hd ")
 
     # A1_N at 0.8 and 1.0 s a transient of two instances, B1 at 0.5 s on either side
     assert rows == [
-        ["sky130_fd_sc_hd", "sky130_fd_sc_hd__clkinv_8", "A", "0.3500", "400", "ngspice's own", "0.3500"],
+        ["sky130_fd_sc_hd", "sky130_fd_sc_hd__clkinv_8", "A", "0.3500", "400", "ngspice's own tolerances", "0.3500"],
         ["sky130_fd_sc_hd", "sky130_fd_sc_hd__a2bb2o_1", "A1_N", "0.4000", "800", f"`{CHANGED}`", "0.5000"],
-        ["sky130_fd_sc_hd", "sky130_fd_sc_hd__a2bb2o_1", "B1", "0.2500", "400", "ngspice's own", "0.2500"]]
+        ["sky130_fd_sc_hd", "sky130_fd_sc_hd__a2bb2o_1", "B1", "0.2500", "400", "ngspice's own tolerances", "0.2500"]]
 
 
 def test_points_before_come_from_the_shared_grid(scratch, measured, tmp_path):
     out = tmp_path / "budget.md"
     assert budget.main(arguments(scratch, out)) == 0
-    section = out.read_text().split("### 1.3")[1].split("### 1.4")[0]
-    rows = [[cell.strip() for cell in line.strip("|").split("|")] for line in section.splitlines()
-            if line.startswith("| sky130_fd_sc_hd__clkinv_8")]
+    rows = table_rows(out.read_text(), "### 1.3", "### 1.4", "| sky130_fd_sc_hd__clkinv_8")
 
     # 4 by 5 kept, 32 delay transients at the aged corner, so 12 check points on either edge
     aged = [row for row in rows if row[1] == "ss_100C_1v60_eol10y"]

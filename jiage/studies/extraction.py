@@ -216,13 +216,13 @@ def groups_for(kit, cells):
             if corner.aged:
                 continue
             view = kit.cell_view(cell, corner)
-            rules = characterise.step_rules(kit, cell, sorted({arc.pin for arc in logic.arcs(view)}))
             netlists = {"C-only": checked_netlist(c_only_netlist(cell), cell, resistance=False),
                         "RC":     checked_netlist(kit.netlist_path(corner, cell), cell, resistance=True)}
             for extraction, netlist in netlists.items():
                 slews, loads = [value * 1e-9 for value in view.index_1], [value * 1e-12 for value in view.index_2]
                 group = characterise.Group(kit, cell, view, [characterise.Member(corner, netlist)], logic.arcs(view),
-                                           slews, loads, rules)
+                                           slews, loads)
+                group.rules = characterise.step_rules(kit, cell, group.pins())
                 group.fix({key: (slews, loads) for key in group.grid_keys()})
                 found.append((extraction, group))
     return found
