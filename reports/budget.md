@@ -18,21 +18,21 @@ Each lever is compared over a whole inverter build per kit. The build before is 
 
 ### 1.1 Model load
 
-Each load is the median CPU of 3 ngspice runs, made by this generator at commit 061eb8b, that load the models of the kit's slow corner section and solve one resistor. The full section is the kit's own, and the product lines are those that product decks load. The load CPU is the load times the delay decks (probes and rounds) of the build after.
+Each load is the median CPU of 3 ngspice runs, made by this generator at commit a454b1d, that load the models of the kit's slow corner section and solve one resistor. The full section is the kit's own, and the product lines are those that product decks load. The load CPU is the load times the delay decks (probes and rounds) of the build after.
 
 | kit             | section | full load (s) | product load (s) | delay decks | load CPU, full (s) | load CPU, product (s) |
 |-----------------|---------|---------------|------------------|-------------|--------------------|-----------------------|
-| sg13g2_stdcell  | mos_ss  |          0.12 |             0.16 |         116 |               14.4 |                  18.7 |
-| sky130_fd_sc_hd | ss      |          4.03 |             0.14 |         102 |              411.0 |                  13.9 |
+| sg13g2_stdcell  | mos_ss  |          0.17 |             0.18 |         116 |               19.4 |                  20.6 |
+| sky130_fd_sc_hd | ss      |          5.21 |             0.15 |         102 |              531.0 |                  14.9 |
 
 ### 1.2 Step limit
 
 The CPU of an instance point is read from the sweeps of section 2 (step study at commit ac300d3) at a 400th of the window with ngspice's own tolerances, and at the step and integration options that the rule picks for each cell and input pin. The build before stepped at an 800th of a window that held both edges with ngspice's own tolerances. That is about the step of a 400th of today's window, which holds one edge. A sweep transient simulates the aged corner and its fresh twin, so its CPU is divided between the two instances.
 
-| kit             | cell                      | pin | CPU per instance point at 400 steps (s) | chosen steps per window | chosen options | CPU per instance point at the chosen setting (s) |
-|-----------------|---------------------------|-----|-----------------------------------------|-------------------------|----------------|--------------------------------------------------|
-| sg13g2_stdcell  | sg13g2_inv_8              | A   |                                  0.0245 |                     400 | ngspice's own  |                                           0.0245 |
-| sky130_fd_sc_hd | sky130_fd_sc_hd__clkinv_8 | A   |                                  0.0895 |                     300 | ngspice's own  |                                           0.0798 |
+| kit             | cell                      | pin | CPU per instance point at 400 steps (s) | chosen steps per window | chosen options           | CPU per instance point at the chosen setting (s) |
+|-----------------|---------------------------|-----|-----------------------------------------|-------------------------|--------------------------|--------------------------------------------------|
+| sg13g2_stdcell  | sg13g2_inv_8              | A   |                                  0.0245 |                     400 | ngspice's own tolerances |                                           0.0245 |
+| sky130_fd_sc_hd | sky130_fd_sc_hd__clkinv_8 | A   |                                  0.0895 |                     300 | ngspice's own tolerances |                                           0.0798 |
 
 ### 1.3 Points
 
@@ -77,16 +77,16 @@ The sweep ran sg13g2_inv_8 pin A at slow_1p08V_125C and slow_1p08V_125C_eol10y, 
 
 | options                   | steps per window | single error (%) | where                                                   | difference usage (%) | where                                                                   | CPU per transient (s) |
 |---------------------------|------------------|------------------|---------------------------------------------------------|----------------------|-------------------------------------------------------------------------|-----------------------|
-| ngspice's own             |             3200 |            0.018 | member 1 state 0 rise transition at 0.0186 ns, 0.001 pF |                   21 | member 1 state 0 rise transition at 2.507 ns, 0.001 pF, shift 2.066 ps  |                0.2218 |
-| ngspice's own             |             1600 |            0.034 | member 1 state 0 rise transition at 0.0186 ns, 0.001 pF |                    5 | member 1 state 0 rise transition at 2.507 ns, 0.001 pF, shift 2.066 ps  |                0.1125 |
-| ngspice's own             |              800 |            0.068 | member 1 state 0 fall cell at 0.0186 ns, 2.4 pF         |                   13 | member 1 state 0 rise transition at 2.507 ns, 0.001 pF, shift 2.066 ps  |                0.0473 |
-| ngspice's own             |              600 |            0.075 | member 1 state 0 fall cell at 0.0186 ns, 2.4 pF         |                   31 | member 1 state 0 rise transition at 2.507 ns, 0.001 pF, shift 2.066 ps  |                0.0570 |
-| ngspice's own             |              400 |            0.137 | member 0 state 0 rise cell at 0.0186 ns, 0.864 pF       |                   76 | member 1 state 0 rise transition at 2.507 ns, 0.864 pF, shift 2.068 ps  |                0.0491 |
-| ngspice's own             |              300 |            0.180 | member 1 state 0 fall cell at 0.0186 ns, 0.864 pF       |                  141 | member 1 state 0 rise transition at 2.507 ns, 0.001 pF, shift 2.066 ps  |                0.0326 |
-| ngspice's own             |              250 |            0.219 | member 1 state 0 fall transition at 2.507 ns, 0.001 pF  |                   80 | member 1 state 0 fall transition at 2.507 ns, 0.001 pF, shift 1.554 ps  |                0.0343 |
-| ngspice's own             |              200 |            0.382 | member 1 state 0 rise transition at 2.507 ns, 0.001 pF  |                  298 | member 1 state 0 fall transition at 2.507 ns, 0.001 pF, shift 1.554 ps  |                0.0252 |
-| ngspice's own             |              150 |            0.624 | member 1 state 0 rise transition at 2.507 ns, 0.001 pF  |                  182 | member 1 state 0 fall transition at 2.507 ns, 0.001 pF, shift 1.554 ps  |                0.0234 |
-| ngspice's own             |              100 |            1.737 | member 0 state 0 fall transition at 2.507 ns, 0.001 pF  |                  980 | member 1 state 0 fall transition at 2.507 ns, 0.001 pF, shift 1.554 ps  |                0.0148 |
+| ngspice's own tolerances  |             3200 |            0.018 | member 1 state 0 rise transition at 0.0186 ns, 0.001 pF |                   21 | member 1 state 0 rise transition at 2.507 ns, 0.001 pF, shift 2.066 ps  |                0.2218 |
+| ngspice's own tolerances  |             1600 |            0.034 | member 1 state 0 rise transition at 0.0186 ns, 0.001 pF |                    5 | member 1 state 0 rise transition at 2.507 ns, 0.001 pF, shift 2.066 ps  |                0.1125 |
+| ngspice's own tolerances  |              800 |            0.068 | member 1 state 0 fall cell at 0.0186 ns, 2.4 pF         |                   13 | member 1 state 0 rise transition at 2.507 ns, 0.001 pF, shift 2.066 ps  |                0.0473 |
+| ngspice's own tolerances  |              600 |            0.075 | member 1 state 0 fall cell at 0.0186 ns, 2.4 pF         |                   31 | member 1 state 0 rise transition at 2.507 ns, 0.001 pF, shift 2.066 ps  |                0.0570 |
+| ngspice's own tolerances  |              400 |            0.137 | member 0 state 0 rise cell at 0.0186 ns, 0.864 pF       |                   76 | member 1 state 0 rise transition at 2.507 ns, 0.864 pF, shift 2.068 ps  |                0.0491 |
+| ngspice's own tolerances  |              300 |            0.180 | member 1 state 0 fall cell at 0.0186 ns, 0.864 pF       |                  141 | member 1 state 0 rise transition at 2.507 ns, 0.001 pF, shift 2.066 ps  |                0.0326 |
+| ngspice's own tolerances  |              250 |            0.219 | member 1 state 0 fall transition at 2.507 ns, 0.001 pF  |                   80 | member 1 state 0 fall transition at 2.507 ns, 0.001 pF, shift 1.554 ps  |                0.0343 |
+| ngspice's own tolerances  |              200 |            0.382 | member 1 state 0 rise transition at 2.507 ns, 0.001 pF  |                  298 | member 1 state 0 fall transition at 2.507 ns, 0.001 pF, shift 1.554 ps  |                0.0252 |
+| ngspice's own tolerances  |              150 |            0.624 | member 1 state 0 rise transition at 2.507 ns, 0.001 pF  |                  182 | member 1 state 0 fall transition at 2.507 ns, 0.001 pF, shift 1.554 ps  |                0.0234 |
+| ngspice's own tolerances  |              100 |            1.737 | member 0 state 0 fall transition at 2.507 ns, 0.001 pF  |                  980 | member 1 state 0 fall transition at 2.507 ns, 0.001 pF, shift 1.554 ps  |                0.0148 |
 | `chgtol=1e-20 trtol=0.03` |             3200 |            0.018 | member 1 state 0 rise transition at 0.0186 ns, 0.001 pF |                   20 | member 1 state 0 rise transition at 2.507 ns, 0.001 pF, shift 2.066 ps  |                0.2360 |
 | `chgtol=1e-20 trtol=0.03` |             1600 |            0.032 | member 1 state 0 rise transition at 0.0186 ns, 0.001 pF |                    3 | member 1 state 0 rise transition at 0.6408 ns, 0.001 pF, shift 1.340 ps |                0.1084 |
 | `chgtol=1e-20 trtol=0.03` |              800 |            0.042 | member 0 state 0 rise transition at 0.0186 ns, 0.001 pF |                   12 | member 1 state 0 rise transition at 2.507 ns, 0.001 pF, shift 2.066 ps  |                0.0863 |
@@ -116,16 +116,16 @@ The sweep ran sky130_fd_sc_hd__clkinv_8 pin A at ss_100C_1v60 and ss_100C_1v60_e
 
 | options                   | steps per window | single error (%) | where                                                     | difference usage (%) | where                                                                  | CPU per transient (s) |
 |---------------------------|------------------|------------------|-----------------------------------------------------------|----------------------|------------------------------------------------------------------------|-----------------------|
-| ngspice's own             |             3200 |            0.027 | member 1 state 0 rise cell at 0.01 ns, 0.0005 pF          |                    8 | member 1 state 0 rise transition at 0.63 ns, 0.0005 pF, shift 0.324 ps |                1.4485 |
-| ngspice's own             |             1600 |            0.055 | member 1 state 0 rise transition at 0.07937 ns, 0.0005 pF |                    8 | member 1 state 0 rise transition at 5 ns, 0.0005 pF, shift 5.968 ps    |                0.6911 |
-| ngspice's own             |              800 |            0.075 | member 0 state 0 rise transition at 0.01 ns, 0.0005 pF    |                   16 | member 1 state 0 fall transition at 5 ns, 0.0005 pF, shift 4.420 ps    |                0.3632 |
-| ngspice's own             |              600 |            0.077 | member 0 state 0 rise transition at 0.07937 ns, 0.0005 pF |                   22 | member 1 state 0 rise transition at 5 ns, 0.1586 pF, shift 3.247 ps    |                0.2610 |
-| ngspice's own             |              400 |            0.104 | member 0 state 0 rise cell at 0.07937 ns, 2.825 pF        |                   54 | member 1 state 0 fall transition at 5 ns, 0.0005 pF, shift 4.420 ps    |                0.1789 |
-| ngspice's own             |              300 |            0.174 | member 0 state 0 rise cell at 0.01 ns, 0.1586 pF          |                   80 | member 1 state 0 rise transition at 5 ns, 0.1586 pF, shift 3.247 ps    |                0.1596 |
-| ngspice's own             |              250 |            0.210 | member 0 state 0 rise cell at 0.01 ns, 0.1586 pF          |                  118 | member 1 state 0 fall transition at 5 ns, 0.008906 pF, shift 5.071 ps  |                0.1139 |
-| ngspice's own             |              200 |            0.301 | member 0 state 0 fall cell at 0.01 ns, 0.1586 pF          |                  120 | member 1 state 0 fall transition at 5 ns, 0.008906 pF, shift 5.071 ps  |                0.1066 |
-| ngspice's own             |              150 |            0.442 | member 1 state 0 rise cell at 0.01 ns, 0.1586 pF          |                  212 | member 1 state 0 fall transition at 5 ns, 0.0005 pF, shift 4.420 ps    |                0.0881 |
-| ngspice's own             |              100 |            1.022 | member 1 state 0 fall transition at 5 ns, 0.0005 pF       |                  454 | member 1 state 0 fall transition at 5 ns, 0.0005 pF, shift 4.420 ps    |                0.0620 |
+| ngspice's own tolerances  |             3200 |            0.027 | member 1 state 0 rise cell at 0.01 ns, 0.0005 pF          |                    8 | member 1 state 0 rise transition at 0.63 ns, 0.0005 pF, shift 0.324 ps |                1.4485 |
+| ngspice's own tolerances  |             1600 |            0.055 | member 1 state 0 rise transition at 0.07937 ns, 0.0005 pF |                    8 | member 1 state 0 rise transition at 5 ns, 0.0005 pF, shift 5.968 ps    |                0.6911 |
+| ngspice's own tolerances  |              800 |            0.075 | member 0 state 0 rise transition at 0.01 ns, 0.0005 pF    |                   16 | member 1 state 0 fall transition at 5 ns, 0.0005 pF, shift 4.420 ps    |                0.3632 |
+| ngspice's own tolerances  |              600 |            0.077 | member 0 state 0 rise transition at 0.07937 ns, 0.0005 pF |                   22 | member 1 state 0 rise transition at 5 ns, 0.1586 pF, shift 3.247 ps    |                0.2610 |
+| ngspice's own tolerances  |              400 |            0.104 | member 0 state 0 rise cell at 0.07937 ns, 2.825 pF        |                   54 | member 1 state 0 fall transition at 5 ns, 0.0005 pF, shift 4.420 ps    |                0.1789 |
+| ngspice's own tolerances  |              300 |            0.174 | member 0 state 0 rise cell at 0.01 ns, 0.1586 pF          |                   80 | member 1 state 0 rise transition at 5 ns, 0.1586 pF, shift 3.247 ps    |                0.1596 |
+| ngspice's own tolerances  |              250 |            0.210 | member 0 state 0 rise cell at 0.01 ns, 0.1586 pF          |                  118 | member 1 state 0 fall transition at 5 ns, 0.008906 pF, shift 5.071 ps  |                0.1139 |
+| ngspice's own tolerances  |              200 |            0.301 | member 0 state 0 fall cell at 0.01 ns, 0.1586 pF          |                  120 | member 1 state 0 fall transition at 5 ns, 0.008906 pF, shift 5.071 ps  |                0.1066 |
+| ngspice's own tolerances  |              150 |            0.442 | member 1 state 0 rise cell at 0.01 ns, 0.1586 pF          |                  212 | member 1 state 0 fall transition at 5 ns, 0.0005 pF, shift 4.420 ps    |                0.0881 |
+| ngspice's own tolerances  |              100 |            1.022 | member 1 state 0 fall transition at 5 ns, 0.0005 pF       |                  454 | member 1 state 0 fall transition at 5 ns, 0.0005 pF, shift 4.420 ps    |                0.0620 |
 | `chgtol=1e-20 trtol=0.03` |             3200 |            0.026 | member 1 state 0 rise cell at 0.01 ns, 0.0005 pF          |                    8 | member 1 state 0 rise transition at 0.63 ns, 0.0005 pF, shift 0.324 ps |                1.9202 |
 | `chgtol=1e-20 trtol=0.03` |             1600 |            0.049 | member 1 state 0 rise transition at 0.07937 ns, 0.0005 pF |                    8 | member 1 state 0 rise transition at 5 ns, 0.0005 pF, shift 5.968 ps    |                1.2173 |
 | `chgtol=1e-20 trtol=0.03` |              800 |            0.075 | member 0 state 0 rise transition at 0.01 ns, 0.0005 pF    |                   19 | member 1 state 0 fall transition at 5 ns, 0.0005 pF, shift 4.420 ps    |                0.8789 |
