@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from jiage import models, spice
+from jiage import models, spice, waveform
 from jiage.kit import KitError
 from jiage.netlist import Subcircuit, read_subcircuit
 
@@ -131,7 +131,8 @@ def point_fields(corner, arc, point, name, settle_s, steps):
             "start": spice.engineering(start), "end": spice.engineering(stop)}
     before, after = (0, supply) if ramp_edge == "rise" else (supply, 0)
     pwl = [0, before, start, before, start + ramp, after]
-    return {"name": name, "slew": spice.engineering(point.slew), "load": spice.engineering(point.load),
+    return {"name": name, "wave": f"{name}.wave", "slew": spice.engineering(point.slew),
+            "load": spice.engineering(point.load),
             "output": point.output, "other_load": spice.engineering(point.load), "edges": [edge],
             "pwl": [spice.engineering(value) for value in pwl], "step": spice.engineering(stop / steps),
             "stop": spice.engineering(stop * 1.002), "state": {}}
@@ -191,8 +192,27 @@ def delay_deck(group, pin, points, settles, label, steps=None, options=None):
                         outputs=sorted({arc.output for arc in arcs}), points=rendered, half=corner.supply_v / 2)
     corners = "+".join(member.corner.name for member in group.members)
     deck = spice.Deck(f"{group.cell} {pin} {corners} {label}", text, kit,
-                      [instance["netlist"] for instance in instances], shared, len(instances))
+                      [instance["netlist"] for instance in instances], shared, len(instances),
+                      [interval for fields in rendered for instance in instances
+                       for interval in measured_intervals(fields, pin, instance["tag"], corner.supply_v)])
     return deck, rendered
+
+
+def measured_intervals(fields, pin, tag, supply):
+    """Delay (input 50 % to output 50 %) and transition (20 to 80 %) of each edge of one point and member, by the
+    names that read_point looks up."""
+    found = []
+    output = f"v({fields['output']}_{tag})".lower()
+    for edge in fields["edges"]:
+        key = f"{fields['name']}{edge['tag']}{tag}".lower()
+        rising = edge["output"] == "rise"
+        found.append(waveform.Interval(f"d{key}", fields["wave"],
+                                       waveform.Crossing(f"v({pin}_{tag})".lower(), supply / 2,
+                                                         edge["input"] == "rise", cubic=False),
+                                       waveform.Crossing(output, supply / 2, rising)))
+        found.append(waveform.Interval(f"s{key}", fields["wave"], waveform.Crossing(output, edge["slew_from"], rising),
+                                       waveform.Crossing(output, edge["slew_to"], rising)))
+    return found
 
 
 def read_point(values, fields, tag, supply, load):

@@ -16,10 +16,12 @@ from pathlib import Path
 import jinja2
 import joblib
 
+from jiage import waveform
 from jiage.kit import BUILD
 
-DECKS    = Path(__file__).resolve().parent / "decks"
-BACKENDS = ("loky", "dask")
+DECKS     = Path(__file__).resolve().parent / "decks"
+BACKENDS  = ("loky", "dask")
+INTERVALS = "intervals"
 
 LEDGER = []
 
@@ -52,13 +54,14 @@ class Deck:
     beside the deck and named by file name alone, so a copy of the project finds the same cache entries. Shared
     files (the reduced model file) are hard-linked instead, because they are large and never rewritten in place."""
 
-    def __init__(self, name, text, kit, includes=(), shared=(), instances=1):
+    def __init__(self, name, text, kit, includes=(), shared=(), instances=1, intervals=()):
         self.name = name
         self.text = text
         self.kit = kit
         self.includes = [Path(path) for path in includes]
         self.shared = [Path(path) for path in shared]
         self.instances = instances
+        self.intervals = list(intervals)
 
     @property
     def instance_points(self):
@@ -74,6 +77,11 @@ class Deck:
             if not path.exists():
                 raise SpiceError(f"deck {self.name} includes {path}, which does not exist")
             digest.update(path.read_bytes())
+
+        # Measures kept in the cache, so they follow the code that took them
+        if self.intervals:
+            digest.update(repr(self.intervals).encode())
+            digest.update(Path(waveform.__file__).read_bytes())
         return digest.hexdigest()[:20]
 
     @property
@@ -82,12 +90,13 @@ class Deck:
 
 
 def run(deck, may_fail=False):
-    """Run a deck in its own folder, or return the cached log. Returns {name: value} of every printed measure.
-    With may_fail, a failed measure is returned as nan for the caller to retry, instead of raising."""
+    """Run a deck in its own folder, or return the cached log. Returns {name: value} of every printed measure
+    and every interval taken from a written waveform. With may_fail, a failed measure is returned as nan for the
+    caller to retry, instead of raising."""
     folder = deck.folder
     log = folder / "ngspice.log"
     if (folder / "done").exists():
-        return parse(log.read_text(), deck, may_fail)
+        return parse(log.read_text(), deck, may_fail) | read_intervals(folder / INTERVALS, deck, may_fail)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -112,8 +121,42 @@ def run(deck, may_fail=False):
     if done.returncode != 0:
         raise SpiceError(f"deck {deck.name} failed with exit code {done.returncode}; see {log}")
     values = parse(text, deck, may_fail)
+    if deck.intervals:
+        values |= take_intervals(folder, deck, may_fail)
     (folder / "done").write_text("")
     return values
+
+
+def take_intervals(folder, deck, may_fail):
+    """Measure the deck's intervals from its waveform files, keep the measures and delete the waveforms."""
+    try:
+        found = waveform.measure(folder, deck.intervals)
+    except waveform.WaveformError as error:
+        raise SpiceError(f"deck {deck.name}: {error}") from None
+    (folder / INTERVALS).write_text("".join(f"{name} = {value!r}\n" for name, value in found.items()))
+    for wave in {interval.wave for interval in deck.intervals}:
+        (folder / wave).unlink()
+    return read_intervals(folder / INTERVALS, deck, may_fail)
+
+
+def read_intervals(path, deck, may_fail):
+    if not deck.intervals:
+        return {}
+    found = {}
+    try:
+        for line in path.read_text().splitlines():
+            name, _, value = line.partition(" = ")
+            found[name] = float(value)
+    except (OSError, ValueError):
+        raise SpiceError(f"deck {deck.name}: {path} is missing or holds a line that is not a measure") from None
+    missing = [interval.name for interval in deck.intervals if interval.name not in found]
+    if missing:
+        raise SpiceError(f"deck {deck.name}: {path} holds no interval {missing[0]}")
+    failed = [name for name, value in found.items() if math.isnan(value)]
+    if failed and not may_fail:
+        raise SpiceError(f"deck {deck.name}: interval {failed[0]} has a level that is never crossed; see "
+                         f"{deck.folder / 'ngspice.log'}")
+    return found
 
 
 def cpu_s(deck):

@@ -349,7 +349,7 @@ def test_operating_points_without_gmin_stepping(build_folder):
     deck, fields = characterise.delay_deck(group, "A0", points, [4e-9] * len(points), "without gmin stepping")
     assert "\n.option gminsteps=0\n" in deck.text
     stepped = spice.Deck(deck.name + " stepped", deck.text.replace(".option gminsteps=0\n", ""), kit,
-                         deck.includes, deck.shared, deck.instances)
+                         deck.includes, deck.shared, deck.instances, deck.intervals)
     values, reference = spice.run(deck), spice.run(stepped)
     assert "Starting source stepping" in (deck.folder / "ngspice.log").read_text()
     for point, field in zip(points, fields):
@@ -358,6 +358,33 @@ def test_operating_points_without_gmin_stepping(build_folder):
             truth = characterise.read_point(reference, field, f"m{member}", corner.supply_v, point.load)
             for name in characterise.QUANTITIES:
                 assert found[point.edge][name] == pytest.approx(truth[point.edge][name], rel=1e-3)
+
+
+def test_crossings_against_ngspice_meas(build_folder):
+    """At 4800 steps a window ngspice's linear meas is within 0.001 ps of the converged crossing, so the
+    product's cubic crossings must agree with it to 0.01 ps on both edges and both members."""
+    group = twin_group(build_folder)
+    points = [characterise.Point(0, "Y", "fall", 2e-11, 1e-15), characterise.Point(0, "Y", "rise", 1e-9, 1e-13)]
+    deck, fields = characterise.delay_deck(group, "A", points, [2e-9, 2e-9], "against meas", 4800)
+    text, extra = deck.text, []
+    for field in fields:
+        edge, lines = field["edges"][0], []
+        for tag in ("m0", "m1"):
+            key = f"{field['name']}a{tag}"
+            lines.append(f"meas tran refd{key} trig v(A_{tag}) val=0.54 {edge['input']}=1 "
+                         f"targ v(Y_{tag}) val=0.54 {edge['output']}=1")
+            lines.append(f"meas tran refs{key} trig v(Y_{tag}) val={edge['slew_from']} {edge['output']}=1 "
+                         f"targ v(Y_{tag}) val={edge['slew_to']} {edge['output']}=1")
+        written = f"wrdata {field['wave']} v(A_m0) v(Y_m0) v(A_m1) v(Y_m1)\n"
+        assert written in text
+        text = text.replace(written, written + "\n".join(lines) + "\n")
+        extra += lines
+    measured = spice.Deck(deck.name, text, deck.kit, deck.includes, deck.shared, deck.instances, deck.intervals)
+    values = spice.run(measured)
+    assert len(extra) == 8
+    for line in extra:
+        name = line.split()[2]
+        assert values[name[3:]] == pytest.approx(values[name], abs=1e-14)
 
 
 def test_twins_at_other_conditions_refused(build_folder):

@@ -40,6 +40,8 @@ Cload_{{ output }}_{{ dut.tag }} {{ output }}_{{ dut.tag }} 0 1f
 
 {% endfor %}
 .control
+set wr_singlescale
+set wr_vecnames
 {% for point in points %}
 * point {{ point.name }}: slew {{ point.slew }} load {{ point.load }}
 {% for side, level in point.state.items() %}
@@ -53,10 +55,13 @@ alter Cload_{{ output }}_{{ dut.tag }} = {{ point.other_load }}
 alter @Vin_{{ dut.tag }}[pwl] = [ {{ point.pwl | join(" ") }} ]
 {% endfor %}
 tran {{ point.step }} {{ point.stop }} 0 {{ point.step }}
+* Delay and transition are taken from these time points by jiage/waveform.py,
+* with a cubic at each output crossing. Linear interpolation of the crossings
+* left errors that do not cancel between an aged output and its fresh twin.
+wrdata {{ point.wave }}{% for dut in duts %} v({{ pin }}_{{ dut.tag }}) v({{ point.output }}_{{ dut.tag }}){% endfor %}
+
 {% for dut in duts %}
 {% for edge in point.edges %}
-meas tran d{{ point.name }}{{ edge.tag }}{{ dut.tag }} trig v({{ pin }}_{{ dut.tag }}) val={{ half }} {{ edge.input }}=1 targ v({{ point.output }}_{{ dut.tag }}) val={{ half }} {{ edge.output }}=1
-meas tran s{{ point.name }}{{ edge.tag }}{{ dut.tag }} trig v({{ point.output }}_{{ dut.tag }}) val={{ edge.slew_from }} {{ edge.output }}=1 targ v({{ point.output }}_{{ dut.tag }}) val={{ edge.slew_to }} {{ edge.output }}=1
 meas tran q{{ point.name }}{{ edge.tag }}{{ dut.tag }} integ i(Vdd_{{ dut.tag }}) from={{ edge.start }} to={{ edge.end }}
 meas tran v{{ point.name }}{{ edge.tag }}{{ dut.tag }} find v({{ point.output }}_{{ dut.tag }}) at={{ edge.end }}
 meas tran c{{ point.name }}{{ edge.tag }}{{ dut.tag }} integ i(Vin_{{ dut.tag }}) from={{ edge.start }} to={{ edge.end }}

@@ -14,7 +14,7 @@ from jiage.kit import BUILD, KitError, all_kits
 from jiage.profile import ProfileError, load_profile
 
 REFERENCE_STEPS = 6400
-SWEEP_STEPS     = (3200, 1600, 800, 600, 400, 300, 250, 200, 150, 100)
+SWEEP_STEPS     = (3200, 1600, 800, 600, 400, 300, 250, 200, 150, 100, 75, 50)
 SINGLE_BOUND    = 0.0025
 
 # Integration tolerances swept with each step: ngspice's own, and a tight truncation-error test at two trtol
