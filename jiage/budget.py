@@ -322,13 +322,15 @@ def read_pin_sweep(table, where, kit, kits):
     rows = []
     for index, row in enumerate(field(table, "sweep", list, where), 1):
         at = f"{where} sweep row {index}"
+        failed = field(row, "failed", str, at) if "failed" in row else ""
         rows.append({"options":          field(row, "options", str, at),
                      "steps_per_window": field(row, "steps_per_window", int, at),
-                     "single_error":     field(row, "single_error", float, at),
+                     "single_error":     error_field(row, "single_error", failed, at),
                      "single_at":        field(row, "single_at", str, at),
-                     "difference_usage": field(row, "difference_usage", float, at),
+                     "difference_usage": error_field(row, "difference_usage", failed, at),
                      "difference_at":    field(row, "difference_at", str, at),
-                     "cpu_per_point_s":  field(row, "cpu_per_point_s", float, at)})
+                     "cpu_per_point_s":  field(row, "cpu_per_point_s", float, at),
+                     "failed":           failed})
     rows.sort(key=lambda row: (row["options"], -row["steps_per_window"]))
     settings = [(row["options"], row["steps_per_window"]) for row in rows]
     for options, steps in settings:
@@ -350,6 +352,15 @@ def read_pin_sweep(table, where, kit, kits):
                           f"\"{entry['options']}\", but the rule picks {picked['steps_per_window']} with "
                           f"\"{picked['options']}\" from the sweep rows")
     return {**entry, "rows": rows}
+
+
+def error_field(row, name, failed, where):
+    """An error of a sweep row, which is infinite exactly where its deck failed."""
+    if not failed:
+        return field(row, name, float, where)
+    if row.get(name) != math.inf:
+        raise BudgetError(f"{where}: the deck failed, so {name} must be inf, not {row.get(name)!r}")
+    return math.inf
 
 
 def tolerances(options):
@@ -756,12 +767,16 @@ def sweep_section(names, step_commit, sweeps):
         f"The step limit and integration options of the product decks were chosen by the step study at commit "
         f"{step_commit}. On a twin deck per input pin of each built cell, every step limit below was run with "
         f"each set of integration options and compared with a reference at {step.REFERENCE_STEPS} steps per "
-        "window with ngspice's own tolerances. The rule is taken per cell and input pin and per set of "
+        "window with ngspice's own tolerances, whose crossings are ngspice's own linear meas. The product's "
+        "crossings are taken from the written time points with a cubic at each output crossing. The rule is "
+        "taken per cell and input pin and per set of "
         "integration options. Pins are kept apart because a select pin's path can end in a far shorter output "
         "edge than a data pin's. Within a set, a step is admitted when the worst single-value error is within "
         f"{step.SINGLE_BOUND * 100:g} % and the aged-minus-fresh difference uses no more than a quarter of the "
-        "aging-shift tolerance, at that step and at every finer one, and the largest admitted step is kept. Of "
-        "the settings that the sets keep, the one with the least CPU per point is used. The difference usage is "
+        "aging-shift tolerance, at that step and at every finer one, and the largest admitted step is kept. A "
+        "setting whose deck failed is not admitted. Of the settings that the sets keep, those within "
+        f"{(step.CPU_SPREAD - 1) * 100:.0f} % of the least CPU per point count as equal, and of these the one with "
+        "the smallest difference error is used. The difference usage is "
         "given as a share of that quarter, and the CPU per transient is the deck's CPU less one model load, "
         "divided by its transients.",
         "",
@@ -787,8 +802,16 @@ def sweep_table(rows, cpu):
     return table(["options", "steps per window", "single error (%)", "where", "difference usage (%)", "where",
                   *(["CPU per transient (s)"] if cpu else [])],
                  [[tolerances(row["options"]), row["steps_per_window"],
-                   f"{row['single_error'] * 100:.3f}", row["single_at"], f"{row['difference_usage'] * 100:.0f}",
-                   row["difference_at"], *([fixed(row["cpu_per_point_s"], 4)] if cpu else [])] for row in rows])
+                   *((["failed", failure(row["failed"]), "failed", ""]) if row["failed"] else
+                     [f"{row['single_error'] * 100:.3f}", row["single_at"], f"{row['difference_usage'] * 100:.0f}",
+                      row["difference_at"]]),
+                   *([fixed(row["cpu_per_point_s"], 4)] if cpu else [])] for row in rows])
+
+
+def failure(message):
+    """The simulator's own words from a failed sweep deck, without the deck's name and log path."""
+    reason = message.split(" failed: ", 1)[-1]
+    return reason.split("; see ", 1)[0]
 
 
 def grids_section(labels, names, run):

@@ -200,30 +200,34 @@ def delay_deck(group, pin, points, settles, label, steps=None, options=None):
 
 def measured_intervals(fields, pin, tag, supply):
     """Delay (input 50 % to output 50 %) and transition (20 to 80 %) of each edge of one point and member, by the
-    names that read_point looks up."""
+    names that read_point looks up. The deck's linear meas of each must lie within two steps a crossing, one
+    interval between time points either way."""
     found = []
     output = f"v({fields['output']}_{tag})".lower()
+    step_s = float(fields["step"])
     for edge in fields["edges"]:
         key = f"{fields['name']}{edge['tag']}{tag}".lower()
         rising = edge["output"] == "rise"
         found.append(waveform.Interval(f"d{key}", fields["wave"],
                                        waveform.Crossing(f"v({pin}_{tag})".lower(), supply / 2,
                                                          edge["input"] == "rise", cubic=False),
-                                       waveform.Crossing(output, supply / 2, rising)))
+                                       waveform.Crossing(output, supply / 2, rising), f"ld{key}", 2 * step_s))
         found.append(waveform.Interval(f"s{key}", fields["wave"], waveform.Crossing(output, edge["slew_from"], rising),
-                                       waveform.Crossing(output, edge["slew_to"], rising)))
+                                       waveform.Crossing(output, edge["slew_to"], rising), f"ls{key}", 4 * step_s))
     return found
 
 
-def read_point(values, fields, tag, supply, load):
+def read_point(values, fields, tag, supply, load, linear=False):
     """Delay, transition and supply energy of one point of one member by output edge, or None where the output
     did not settle. The supply energy still holds the leakage over the window, which is taken off from the leakage
-    decks, because a sampled supply current rings from step to step under the trapezoidal rule."""
+    decks, because a sampled supply current rings from step to step under the trapezoidal rule. With linear, the
+    delay and transition are ngspice's own meas."""
     name = fields["name"]
     result = {}
     for edge in fields["edges"]:
         key = f"{name}{edge['tag']}{tag}".lower()
-        delay, transition, charge, final = (values.get(prefix + key, math.nan) for prefix in "dsqv")
+        prefixes = ("ld", "ls", "q", "v") if linear else ("d", "s", "q", "v")
+        delay, transition, charge, final = (values.get(prefix + key, math.nan) for prefix in prefixes)
         target = supply if edge["output"] == "rise" else 0.0
         settled = abs(final - target) <= SETTLED_SHARE * supply
         if not all(map(math.isfinite, (delay, transition, charge, final))) or not settled:

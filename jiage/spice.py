@@ -96,7 +96,9 @@ def run(deck, may_fail=False):
     folder = deck.folder
     log = folder / "ngspice.log"
     if (folder / "done").exists():
-        return parse(log.read_text(), deck, may_fail) | read_intervals(folder / INTERVALS, deck, may_fail)
+        values = parse(log.read_text(), deck, may_fail) | read_intervals(folder / INTERVALS, deck, may_fail)
+        check_intervals(values, deck)
+        return values
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -123,6 +125,7 @@ def run(deck, may_fail=False):
     values = parse(text, deck, may_fail)
     if deck.intervals:
         values |= take_intervals(folder, deck, may_fail)
+        check_intervals(values, deck)
     (folder / "done").write_text("")
     return values
 
@@ -137,6 +140,21 @@ def take_intervals(folder, deck, may_fail):
     for wave in {interval.wave for interval in deck.intervals}:
         (folder / wave).unlink()
     return read_intervals(folder / INTERVALS, deck, may_fail)
+
+
+def check_intervals(values, deck):
+    """Each interval against ngspice's meas of the same interval, where the deck has one."""
+    for interval in deck.intervals:
+        if not interval.linear:
+            continue
+        found, linear = values[interval.name], values.get(interval.linear.lower(), math.nan)
+        if math.isnan(found) != math.isnan(linear):
+            raise SpiceError(f"deck {deck.name}: {interval.name} and ngspice's meas {interval.linear} disagree on "
+                             f"whether the levels are crossed")
+        if abs(found - linear) > interval.within_s:
+            raise SpiceError(f"deck {deck.name}: {interval.name} is {abs(found - linear) * 1e12:.3g} ps from "
+                             f"ngspice's meas {interval.linear}, more than {interval.within_s * 1e12:.3g} ps, so "
+                             f"the two took different crossings")
 
 
 def read_intervals(path, deck, may_fail):
@@ -213,7 +231,17 @@ def close_cluster():
         _dask.pop("cluster").close()
 
 
-def run_as_parent(deck, may_fail, folder, environment, build):
+def run_or_error(deck, may_fail, errors):
+    """The deck's measures, or with errors its SpiceError as the result instead of raising it."""
+    try:
+        return run(deck, may_fail)
+    except SpiceError as error:
+        if not errors:
+            raise
+        return error
+
+
+def run_as_parent(deck, may_fail, errors, folder, environment, build):
     """One deck on a worker. Workers outlive the state of the parent that started them, so each call first takes
     on the parent's working folder, environment and build path, which decide where the deck's cache folder is."""
     global BUILD
@@ -221,7 +249,7 @@ def run_as_parent(deck, may_fail, folder, environment, build):
     os.environ.clear()
     os.environ.update(environment)
     BUILD = build
-    return run(deck, may_fail)
+    return run_or_error(deck, may_fail, errors)
 
 
 def duration(seconds):
@@ -232,8 +260,9 @@ def duration(seconds):
     return f"{seconds / 3600:.1f} h"
 
 
-def run_all(decks, may_fail=False, stage="ngspice"):
-    """Every deck on its own worker, one ngspice thread each. Results come back in the order of the decks."""
+def run_all(decks, may_fail=False, stage="ngspice", errors=False):
+    """Every deck on its own worker, one ngspice thread each. Results come back in the order of the decks. With
+    errors, a deck that fails gives its SpiceError as its result, for a sweep that records the failure."""
     if not decks:
         return []
     cached = [(deck.folder / "done").exists() for deck in decks]
@@ -241,13 +270,13 @@ def run_all(decks, may_fail=False, stage="ngspice"):
 
     # Dispatch, and collect as the decks finish
     if workers == 1:
-        return collect(decks, (run(deck, may_fail) for deck in decks), cached, workers, stage)
+        return collect(decks, (run_or_error(deck, may_fail, errors) for deck in decks), cached, workers, stage)
     backend = _options["backend"]
     settings = {"client": cluster_client()} if backend == "dask" else {}
     context = (os.getcwd(), dict(os.environ), BUILD)
     with joblib.parallel_config(backend=backend, n_jobs=workers, **settings):
         arriving = joblib.Parallel(return_as="generator", batch_size=1)(
-            joblib.delayed(run_as_parent)(deck, may_fail, *context) for deck in decks)
+            joblib.delayed(run_as_parent)(deck, may_fail, errors, *context) for deck in decks)
         return collect(decks, arriving, cached, workers, stage)
 
 

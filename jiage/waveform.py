@@ -25,11 +25,14 @@ class Crossing:
 @dataclasses.dataclass(frozen=True)
 class Interval:
     """Time from the start crossing to the end crossing, each taken from the start of the transient, as
-    ngspice's meas trig and targ take them."""
+    ngspice's meas trig and targ take them. Where the deck measures the same interval with meas too, its name is
+    linear, and the two must lie within_s apart, or they took different crossings."""
     name: str
     wave: str
     start: Crossing
     end: Crossing
+    linear: str = ""
+    within_s: float = 0.0
 
 
 # Reading

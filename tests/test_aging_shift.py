@@ -27,6 +27,12 @@ def row(direct_shift_ps, library_shift_ps):
 
 # Interpolation and points
 
+def test_direct_decks_keep_ngspice_meas():
+    """The direct runs stay a path apart from the product's crossings: meas trig and targ, no written waveform."""
+    text = (Path(aging_shift.__file__).parent / "direct.sp.j2").read_text()
+    assert " trig v(" in text and " targ v(" in text and "wrdata" not in text
+
+
 def test_bilinear_in_last_interval():
     table = Table([0.01, 0.1, 0.5], [0.001, 0.01, 0.05], [[1, 2, 4], [3, 5, 8], [6, 9, 15]])
 

@@ -108,6 +108,16 @@ def test_step_limit_rows_per_cell_and_pin(scratch, measured, tmp_path):
         ["sky130_fd_sc_hd", "sky130_fd_sc_hd__a2bb2o_1", "B1", "0.2500", "400", "ngspice's own tolerances", "0.2500"]]
 
 
+def test_failed_sweep_row_keeps_the_simulators_words(scratch, measured, tmp_path):
+    out = tmp_path / "budget.md"
+    assert budget.main(arguments(scratch, out)) == 0
+    rows = table_rows(out.read_text(), "### 2.2", "### 2.3", "| ngspice's own tolerances |")
+    failed = [row for row in rows if row[1] == "200"]
+    assert failed == [["ngspice's own tolerances", "200", "failed", "doAnalyses: TRAN:  Timestep too small; time = "
+                       "1e-11, timestep = 3.02809e-25: trouble with node \"v.xm1.vage_x18#branch\"", "failed", "",
+                       "0.3800"]]
+
+
 def test_points_before_come_from_the_shared_grid(scratch, measured, tmp_path):
     out = tmp_path / "budget.md"
     assert budget.main(arguments(scratch, out)) == 0
@@ -296,6 +306,8 @@ def test_step_that_the_rule_does_not_pick_fails(scratch, measured, tmp_path, cap
                                '[sky130_fd_sc_hd.sky130_fd_sc_hd__clkinv_8]\npin = "A"\n\n'
                                "[sky130_fd_sc_hd.sky130_fd_sc_hd__clkinv_8.A]"),
      r"\[sky130_fd_sc_hd.sky130_fd_sc_hd__clkinv_8\]: pin is not a pin table"),
+    (lambda text: text.replace("single_error     = inf", "single_error     = 0.0060", 1),
+     "the deck failed, so single_error must be inf, not 0.006"),
 ])
 def test_garbled_step_sweep_fails(tmp_path, change, message):
     sweep = tmp_path / "step.toml"

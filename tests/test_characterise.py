@@ -360,31 +360,21 @@ def test_operating_points_without_gmin_stepping(build_folder):
                 assert found[point.edge][name] == pytest.approx(truth[point.edge][name], rel=1e-3)
 
 
-def test_crossings_against_ngspice_meas(build_folder):
+@pytest.mark.parametrize("steps, tolerance", [(4800, {"abs": 1e-14}), (150, {"rel": 0.01})])
+def test_crossings_against_ngspice_meas(build_folder, steps, tolerance):
     """At 4800 steps a window ngspice's linear meas is within 0.001 ps of the converged crossing, so the
-    product's cubic crossings must agree with it to 0.01 ps on both edges and both members."""
+    product's cubic crossings must agree with it to 0.01 ps on both edges and both members. At 150 steps they
+    differ by the linear meas's own error, which must stay under 1 %."""
     group = twin_group(build_folder)
     points = [characterise.Point(0, "Y", "fall", 2e-11, 1e-15), characterise.Point(0, "Y", "rise", 1e-9, 1e-13)]
-    deck, fields = characterise.delay_deck(group, "A", points, [2e-9, 2e-9], "against meas", 4800)
-    text, extra = deck.text, []
+    deck, fields = characterise.delay_deck(group, "A", points, [1e-10, 2e-9], "against meas", steps)
+    assert deck.text.count("\nwrdata ") == 2 and deck.text.count("\nmeas tran ld") == 4
+    values = spice.run(deck)
     for field in fields:
-        edge, lines = field["edges"][0], []
         for tag in ("m0", "m1"):
-            key = f"{field['name']}a{tag}"
-            lines.append(f"meas tran refd{key} trig v(A_{tag}) val=0.54 {edge['input']}=1 "
-                         f"targ v(Y_{tag}) val=0.54 {edge['output']}=1")
-            lines.append(f"meas tran refs{key} trig v(Y_{tag}) val={edge['slew_from']} {edge['output']}=1 "
-                         f"targ v(Y_{tag}) val={edge['slew_to']} {edge['output']}=1")
-        written = f"wrdata {field['wave']} v(A_m0) v(Y_m0) v(A_m1) v(Y_m1)\n"
-        assert written in text
-        text = text.replace(written, written + "\n".join(lines) + "\n")
-        extra += lines
-    measured = spice.Deck(deck.name, text, deck.kit, deck.includes, deck.shared, deck.instances, deck.intervals)
-    values = spice.run(measured)
-    assert len(extra) == 8
-    for line in extra:
-        name = line.split()[2]
-        assert values[name[3:]] == pytest.approx(values[name], abs=1e-14)
+            for quantity in "ds":
+                key = f"{quantity}{field['name']}a{tag}"
+                assert values[key] == pytest.approx(values["l" + key], **tolerance)
 
 
 def test_twins_at_other_conditions_refused(build_folder):

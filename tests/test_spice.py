@@ -63,6 +63,20 @@ def test_failed_measure_names_deck(build_folder, plain_kit, tmp_path):
     assert math.isnan(spice.run(deck, may_fail=True)["never"])
 
 
+@pytest.mark.parametrize("workers", ["1", "2"])
+def test_failed_deck_returned_when_asked(build_folder, plain_kit, tmp_path, monkeypatch, workers):
+    """A sweep takes a failed deck as its result; without errors the same batch raises."""
+    monkeypatch.setenv("JIAGE_JOBS", workers)
+    decks = dividers(tmp_path, plain_kit, 2)
+    decks[1].text = decks[1].text.replace("X1 in out half", "X1 in out missing_cell")
+    spice.configure("loky", quiet=True)
+    results = spice.run_all(decks, errors=True)
+    assert results[0]["vout"] == pytest.approx(0.5)
+    assert isinstance(results[1], spice.SpiceError) and "divider 1" in str(results[1])
+    with pytest.raises(spice.SpiceError, match="divider 1"):
+        spice.run_all(decks)
+
+
 def test_missing_include(build_folder, plain_kit, tmp_path):
     deck = spice.Deck("lost", DIVIDER.format(netlist=tmp_path / "none.sp", extra=""), plain_kit,
                       [tmp_path / "none.sp"])

@@ -37,3 +37,12 @@ def test_cheapest_unless_a_quieter_setting_is_within_the_cpu_spread(ratio, picke
 def test_nothing_admitted_fails():
     with pytest.raises(step.StudyError, match="no swept step"):
         step.chosen([row(OWN, 800, 0.003, 0.2, 0.4), row(TIGHT, 800, 0.001, 1.2, 0.3)])
+
+
+def test_failed_setting_is_not_admitted():
+    """A deck that failed at 300 steps stops the coarser steps of its set, as a bound missed there would."""
+    rows = [row(OWN, 800, 0.0010, 0.30, 0.4), row(OWN, 400, 0.0020, 0.50, 0.2),
+            row(OWN, 300, float("inf"), float("inf"), 0.15), row(OWN, 200, 0.0010, 0.20, 0.1)]
+    rows[2]["failed"] = "Timestep too small"
+    for given in (rows, rows[::-1]):
+        assert step.admitted(given)["steps_per_window"] == 400

@@ -7,6 +7,8 @@ import math
 import numpy as np
 import pytest
 
+from pathlib import Path
+
 from jiage import spice, waveform
 from jiage.waveform import Crossing, Interval
 
@@ -35,6 +37,21 @@ def test_cubic_crossing_is_exact_on_a_cubic(level):
     """0.3 is crossed in the first interval and 8.5 in the last, where the stencil leans inwards."""
     found = waveform.crossing_s(TIME, cubic(TIME), Crossing("v(y)", level, True))
     assert found == pytest.approx(cubic_root(level), rel=1e-12)
+
+
+def test_cubic_crossing_across_uneven_steps():
+    """Time points ten times apart inside one stencil, as after a breakpoint."""
+    time = np.cumsum([0.0, 0.2, 2.0, 0.2, 2.0, 0.2, 2.0])
+    for level in (0.05, 0.9, 2.2):
+        found = waveform.crossing_s(time, cubic(time), Crossing("v(y)", level, True))
+        assert found == pytest.approx(cubic_root(level), rel=1e-12)
+
+
+def test_sample_on_the_level():
+    """A rising sample equal to the level is the crossing, as meas takes it."""
+    values = cubic(TIME)
+    found = waveform.crossing_s(TIME, values, Crossing("v(y)", values[4], True))
+    assert found == pytest.approx(TIME[4], rel=1e-12)
 
 
 def test_linear_crossing_of_a_cubic_is_off():
@@ -163,3 +180,40 @@ def test_garbled_interval_record_fails(plain_kit, build_folder):
     (deck.folder / spice.INTERVALS).write_text("")
     with pytest.raises(spice.SpiceError, match="no interval dp0"):
         spice.run(deck)
+
+
+def test_input_crossing_is_the_ramp_midpoint(plain_kit, build_folder):
+    """Without intervals the deck keeps its waveform, whose input crosses half the swing at the middle of the
+    PWL ramp, 1.5 ns, to within 1 fs."""
+    deck = ramp_deck(plain_kit, "8n")
+    deck.intervals = []
+    spice.run(deck)
+    wave = waveform.read(deck.folder / "p0.wave")
+    assert waveform.crossing_s(wave["time"], wave["v(a)"], Crossing("v(a)", 0.5, True, False)) \
+        == pytest.approx(1.5e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("gap_s, fails", [(1.9e-12, False), (2.1e-12, True)])
+def test_interval_against_its_linear_meas(plain_kit, gap_s, fails):
+    interval = Interval("dp0", "p0.wave", Crossing("v(a)", 0.5, True, False), Crossing("v(y)", 0.5, True),
+                        "ldp0", 2e-12)
+    deck = spice.Deck("gap", "", plain_kit, intervals=[interval])
+    values = {"dp0": 5e-10, "ldp0": 5e-10 + gap_s}
+    if fails:
+        with pytest.raises(spice.SpiceError, match="different crossings"):
+            spice.check_intervals(values, deck)
+    else:
+        spice.check_intervals(values, deck)
+    with pytest.raises(spice.SpiceError, match="disagree"):
+        spice.check_intervals({"dp0": math.nan, "ldp0": 5e-10}, deck)
+
+
+def test_measures_follow_the_crossing_code(plain_kit, build_folder, tmp_path, monkeypatch):
+    """Editing waveform.py moves every deck with intervals to a new cache folder, and no other deck."""
+    product, plain = ramp_deck(plain_kit, "8n"), ramp_deck(plain_kit, "8n")
+    plain.intervals = []
+    keys = product.key, plain.key
+    edited = tmp_path / "waveform.py"
+    edited.write_text(Path(waveform.__file__).read_text() + "\n# edited\n")
+    monkeypatch.setattr(waveform, "__file__", str(edited))
+    assert product.key != keys[0] and plain.key == keys[1]

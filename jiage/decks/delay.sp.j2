@@ -58,10 +58,13 @@ tran {{ point.step }} {{ point.stop }} 0 {{ point.step }}
 * Delay and transition are taken from these time points by jiage/waveform.py,
 * with a cubic at each output crossing. Linear interpolation of the crossings
 * left errors that do not cancel between an aged output and its fresh twin.
+* The ld and ls measures below take the same crossings linearly, as a check.
 wrdata {{ point.wave }}{% for dut in duts %} v({{ pin }}_{{ dut.tag }}) v({{ point.output }}_{{ dut.tag }}){% endfor %}
 
 {% for dut in duts %}
 {% for edge in point.edges %}
+meas tran ld{{ point.name }}{{ edge.tag }}{{ dut.tag }} trig v({{ pin }}_{{ dut.tag }}) val={{ half }} {{ edge.input }}=1 targ v({{ point.output }}_{{ dut.tag }}) val={{ half }} {{ edge.output }}=1
+meas tran ls{{ point.name }}{{ edge.tag }}{{ dut.tag }} trig v({{ point.output }}_{{ dut.tag }}) val={{ edge.slew_from }} {{ edge.output }}=1 targ v({{ point.output }}_{{ dut.tag }}) val={{ edge.slew_to }} {{ edge.output }}=1
 meas tran q{{ point.name }}{{ edge.tag }}{{ dut.tag }} integ i(Vdd_{{ dut.tag }}) from={{ edge.start }} to={{ edge.end }}
 meas tran v{{ point.name }}{{ edge.tag }}{{ dut.tag }} find v({{ point.output }}_{{ dut.tag }}) at={{ edge.end }}
 meas tran c{{ point.name }}{{ edge.tag }}{{ dut.tag }} integ i(Vin_{{ dut.tag }}) from={{ edge.start }} to={{ edge.end }}

@@ -4,6 +4,7 @@
 
 import argparse
 import json
+import math
 import subprocess
 import sys
 import time
@@ -93,9 +94,10 @@ def sweep_points(group, pin):
     return [point for edge in characterise.EDGES for point in characterise.pin_points(group, pin, edge, places)]
 
 
-def measure(group, pin_points, settings):
+def measure(group, pin_points, settings, reference=None):
     """Every member's delay and transition at every point of each pin, for each (steps per window, options)
-    setting, all pins' decks in one batch."""
+    setting, all pins' decks in one batch. The reference setting is read from ngspice's own linear meas, so that
+    the product's cubic crossings are judged against a measure that does not share their code."""
     decks = []
     for pin, points in pin_points.items():
         settles = [group.estimates[(pin, point.state, point.edge)].settle_s(point.load) for point in points]
@@ -103,13 +105,19 @@ def measure(group, pin_points, settings):
             deck, fields = characterise.delay_deck(group, pin, points, settles,
                                                    f"step sweep {steps} {options}".strip(), steps, options)
             decks.append(((pin, steps, options), points, deck, fields))
-    outcomes = spice.run_all([deck for _, _, deck, _ in decks], stage="step sweep")
+    outcomes = spice.run_all([deck for _, _, deck, _ in decks], stage="step sweep", errors=True)
     found = {}
     for (key, points, deck, fields), values in zip(decks, outcomes):
+        if isinstance(values, spice.SpiceError):
+            if key[1:] == reference:
+                raise StudyError(f"the reference failed: {values}")
+            found[key] = {"failed": str(values), "cpu_s": spice.cpu_s(deck), "transients": len(points)}
+            continue
         table = {}
         for point, field in zip(points, fields):
             for index, member in enumerate(group.members):
-                measured = characterise.read_point(values, field, f"m{index}", member.corner.supply_v, point.load)
+                measured = characterise.read_point(values, field, f"m{index}", member.corner.supply_v, point.load,
+                                                   linear=key[1:] == reference)
                 if measured is None:
                     raise StudyError(f"deck {deck.name}: point {field['name']} did not settle")
                 for edge, result in measured.items():
@@ -184,17 +192,23 @@ def study_cell(kit, cell, profile, parameters, load_s):
     pin_points = {pin: sweep_points(group, pin) for pin in group.pins()}
     reference = (REFERENCE_STEPS, "")
     settings = [(steps, options) for options in OPTION_SETS for steps in SWEEP_STEPS]
-    measured = measure(group, pin_points, [reference, *settings])
+    measured = measure(group, pin_points, [reference, *settings], reference)
     found = []
     for pin, points in pin_points.items():
         truth = measured[(pin, *reference)]["values"]
         rows = []
         for steps, options in settings:
             entry = measured[(pin, steps, options)]
-            single, single_at, difference, difference_at = errors(entry["values"], truth, group.members)
-            rows.append({"options": options, "steps_per_window": steps, "single_error": single,
-                         "single_at": single_at, "difference_usage": difference, "difference_at": difference_at,
-                         "cpu_per_point_s": max(entry["cpu_s"] - load_s, 0.0) / len(points)})
+            row = {"options": options, "steps_per_window": steps,
+                   "cpu_per_point_s": max(entry["cpu_s"] - load_s, 0.0) / len(points)}
+            if "failed" in entry:
+                row.update(single_error=math.inf, single_at="", difference_usage=math.inf, difference_at="",
+                           failed=entry["failed"])
+            else:
+                single, single_at, difference, difference_at = errors(entry["values"], truth, group.members)
+                row.update(single_error=single, single_at=single_at, difference_usage=difference,
+                           difference_at=difference_at)
+            rows.append(row)
         found.append({"kit": kit.name, "cell": cell, "pin": pin,
                       "corners": [member.corner.name for member in group.members], "reference": REFERENCE_STEPS,
                       "load_s": load_s, "points": len(points), "rows": rows, "chosen": chosen(rows)})
@@ -238,7 +252,10 @@ def toml_text(results, commit):
                       f"single_at        = \"{row['single_at']}\"",
                       f"difference_usage = {row['difference_usage']:.4f}",
                       f"difference_at    = \"{row['difference_at']}\"",
-                      f"cpu_per_point_s  = {row['cpu_per_point_s']:.4f}", ""]
+                      f"cpu_per_point_s  = {row['cpu_per_point_s']:.4f}"]
+            if "failed" in row:
+                lines.append(f"failed           = {json.dumps(row['failed'])}")
+            lines.append("")
     return "\n".join(lines)
 
 

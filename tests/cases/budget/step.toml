@@ -105,11 +105,12 @@ cpu_per_point_s  = 0.7000
 [[sky130_fd_sc_hd.sky130_fd_sc_hd__clkinv_8.A.sweep]]
 options          = ""
 steps_per_window = 200
-single_error     = 0.0060
-single_at        = "member 1 state 0 fall transition at 5 ns, 0.0005 pF"
-difference_usage = 3.00
-difference_at    = "member 1 state 0 fall transition at 5 ns, 0.0005 pF, shift 4.416 ps"
+single_error     = inf
+single_at        = ""
+difference_usage = inf
+difference_at    = ""
 cpu_per_point_s  = 0.3800
+failed           = "deck sky130_fd_sc_hd__clkinv_8 A step sweep 200 failed: doAnalyses: TRAN:  Timestep too small; time = 1e-11, timestep = 3.02809e-25: trouble with node \"v.xm1.vage_x18#branch\"; see build/cache/a4ed44ebf7e5/ngspice.log"
 
 [[sky130_fd_sc_hd.sky130_fd_sc_hd__clkinv_8.A.sweep]]
 options          = "chgtol=1e-20 trtol=0.1"
