@@ -10,7 +10,9 @@ Design review
 
 The plan was read by three reviewers before design work started, and a second
 reading of the plan raised two more cases (S1 and S2). After the first build, a
-reading of the budget section raised B1 to B5. Each finding is listed below
+reading of the budget section raised B1 to B5, and a measurement of the aged
+rise tables raised B6, whose fix one reviewer read before it landed. Each
+finding is listed below
 with the case that fails, its severity, the fix and the test or run that covers
 it. A finding whose part is not built yet, or whose figure is not met yet,
 stands on signoff/pending.
@@ -177,3 +179,23 @@ stands on signoff/pending.
      - Each lever is given before and after over a whole inverter build per
        kit, with the build at de039b7 as the baseline.
      - reports/budget.md, section 1.
+   * - B6
+     - At a fixed step ngspice's meas interpolates each crossing linearly, and
+       the aged output and its fresh twin cross at different places between
+       the shared time points, so the error does not cancel. On
+       sky130_fd_sc_hd__clkinv_8 A rise at ss_100C_1v60 (0.5 pF, slews 1 to
+       4 ns) the aged-minus-fresh rise_transition was off by up to 0.12 ps at
+       300 steps a window, about half the refinement's 0.25 ps floor, and the
+       jitter sent false misses into refinement.
+     - high
+     - Each product deck writes its time points, and delay and transition are
+       taken with a cubic through the four points around each output crossing
+       (jiage/waveform.py). The same line gave 0.009 ps at 300 steps. The
+       deck's own linear meas of each interval stays beside it, and a cubic
+       crossing more than two steps away from it is an error. The step sweep
+       is judged against ngspice's meas at 6400 steps, and the verification
+       decks keep ngspice's meas.
+     - tests/test_waveform.py, tests/test_characterise.py
+       ::test_crossings_against_ngspice_meas, tests/test_aging_shift.py
+       ::test_direct_decks_keep_ngspice_meas, the step sweep in
+       jiage/parameters/step.toml and reports/budget.md.

@@ -25,6 +25,8 @@ make test
 
 The number of workers is JIAGE_JOBS, every core when it is not set. Each worker runs one single-threaded ngspice at a time.
 
+Delay and transition are taken from the time points that each product deck writes, with a cubic through the four points around each output crossing (jiage/waveform.py), because ngspice's linear interpolation of a crossing leaves errors that do not cancel between an aged output and its fresh twin. Each deck also prints the same intervals from ngspice's own meas, and a cubic crossing more than two steps from it is an error that names the deck. The verification decks measure with ngspice's meas alone.
+
 The step limit and the integration tolerances of the product decks of each cell and input pin are read from jiage/parameters/step.toml, which the step sweep writes. A cell that the sweep has not run cannot be built, so the sweep is run again whenever a cell is added to a kit's `built` list. The sweep, the datasheet and the budget report are written from their own runs and committed.
 
 ```
