@@ -49,8 +49,9 @@ stands on signoff/pending.
      - One deck per pin, corner and chunk of points, windows fitted to each
        point, and an aged corner built alone on its twin's grid. Measured
        costs are kept in reports/budget.md, whose 2-core estimate for all
-       nine cells is over 60 minutes, so a performance step comes next.
-     - reports/budget.md and the pending row jiage:budget:two_core.
+       nine cells is 52.2 minutes after the performance step of B1 to B6.
+     - reports/budget.md and the pending row jiage:budget:characterisation,
+       for the characterisation row still over its 25 minutes.
    * - R4
      - A disabled three-state output floats at 1.3 to 1.5 V in the stress deck,
        so the data pull-up counts as stressed.
@@ -127,9 +128,11 @@ stands on signoff/pending.
        ::test_step_error_narrows_bound, ::test_split_along_the_curved_axis,
        ::test_passed_cells_are_not_checked_again), signoff's arcs check on
        every table, and reports/budget.md with the timed 2-core run at
-       fd95549 (14.8 minutes) and the scratch build at 061eb8b with two
-       multi-input cells per kit. Its nine-cell estimate is 71.7 minutes
-       against 60, so the pending row jiage:budget:two_core stands.
+       effc488 (11.9 minutes) and the scratch build at ea5b12e with two
+       multi-input cells per kit. Its nine-cell estimate is 52.2 minutes
+       against 60 (plan 55), with characterisation at 40.6 minutes against
+       its row's 25, so the pending row jiage:budget:characterisation
+       stands.
    * - B2
      - The step limit of a 200th of the window misses the rule of a 20th of
        the 5 % bound (0.52 % measured).
@@ -170,8 +173,8 @@ stands on signoff/pending.
        and sg13g2_mux2_1, and each planted fault rebuilds only the cell it is
        shown on.
      - The fault entries of both signoff configurations (--cells), and
-       reports/budget.md section 5: the scratch build's signoff took 8.2
-       minutes on sky130 and 3.7 on IHP on 2 cores each, faults included.
+       reports/budget.md section 5: the scratch build's signoff took 6.8
+       minutes on sky130 and 2.4 on IHP on 2 cores each, faults included.
    * - B5
      - The levers were measured on one deck under other load, against other
        baselines than the build's.

@@ -22,7 +22,10 @@ SINGLE_BOUND    = 0.0025
 # values. With the default charge floor of 1e-14 C, more than the gate charge of a small cell's devices, the test
 # never shortens a step, so a multi-stage cell whose output edge is far shorter than the window needed 3200 steps
 # per window on sky130. Without the floor and at a tenth of the default trtol or less, the steps shorten on the
-# edges alone. At trtol 0.1 the single error of sg13g2_mux2_1 S stayed at 0.29 to 0.34 % from 600 steps down.
+# edges alone. In a sweep at ea5b12e with cubic crossings, sky130_fd_sc_hd__a2bb2o_1 and both select pins kept
+# the rule at 50 steps with them.
+# Both tight sets failed on sky130_fd_sc_hd__clkinv_8 A at 800 steps (timestep too small at the ramp's start), so
+# a failed setting is recorded and not admitted.
 OPTION_SETS     = ("", "chgtol=1e-20 trtol=0.1", "chgtol=1e-20 trtol=0.03")
 
 # CPU per point repeats to about 15 % between sweeps under load (sky130_fd_sc_hd__clkinv_8 A at 300 steps: 0.160
