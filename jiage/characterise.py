@@ -198,6 +198,11 @@ def delay_deck(group, pin, points, settles, label, steps=None, options=None):
     return deck, rendered
 
 
+def measure_key(fields, edge, tag):
+    """What the measures of one point, edge and member are named after their one-letter kind."""
+    return f"{fields['name']}{edge['tag']}{tag}".lower()
+
+
 def measured_intervals(fields, pin, tag, supply):
     """Delay (input 50 % to output 50 %) and transition (20 to 80 %) of each edge of one point and member, by the
     names that read_point looks up. The deck's linear meas of each must lie within two steps a crossing, one
@@ -206,7 +211,7 @@ def measured_intervals(fields, pin, tag, supply):
     output = f"v({fields['output']}_{tag})".lower()
     step_s = float(fields["step"])
     for edge in fields["edges"]:
-        key = f"{fields['name']}{edge['tag']}{tag}".lower()
+        key = measure_key(fields, edge, tag)
         rising = edge["output"] == "rise"
         found.append(waveform.Interval(f"d{key}", fields["wave"],
                                        waveform.Crossing(f"v({pin}_{tag})".lower(), supply / 2,
@@ -222,10 +227,9 @@ def read_point(values, fields, tag, supply, load, linear=False):
     did not settle. The supply energy still holds the leakage over the window, which is taken off from the leakage
     decks, because a sampled supply current rings from step to step under the trapezoidal rule. With linear, the
     delay and transition are ngspice's own meas."""
-    name = fields["name"]
     result = {}
     for edge in fields["edges"]:
-        key = f"{name}{edge['tag']}{tag}".lower()
+        key = measure_key(fields, edge, tag)
         prefixes = ("ld", "ls", "q", "v") if linear else ("d", "s", "q", "v")
         delay, transition, charge, final = (values.get(prefix + key, math.nan) for prefix in prefixes)
         target = supply if edge["output"] == "rise" else 0.0

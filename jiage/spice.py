@@ -139,7 +139,7 @@ def take_intervals(folder, deck, may_fail):
     (folder / INTERVALS).write_text("".join(f"{name} = {value!r}\n" for name, value in found.items()))
     for wave in {interval.wave for interval in deck.intervals}:
         (folder / wave).unlink()
-    return read_intervals(folder / INTERVALS, deck, may_fail)
+    return complete_intervals(found, folder / INTERVALS, deck, may_fail)
 
 
 def check_intervals(values, deck):
@@ -167,6 +167,11 @@ def read_intervals(path, deck, may_fail):
             found[name] = float(value)
     except (OSError, ValueError):
         raise SpiceError(f"deck {deck.name}: {path} is missing or holds a line that is not a measure") from None
+    return complete_intervals(found, path, deck, may_fail)
+
+
+def complete_intervals(found, path, deck, may_fail):
+    """The measured intervals, each of the deck's present, and none failed unless the caller retries."""
     missing = [interval.name for interval in deck.intervals if interval.name not in found]
     if missing:
         raise SpiceError(f"deck {deck.name}: {path} holds no interval {missing[0]}")

@@ -72,10 +72,10 @@ def crossing_s(time, values, crossing):
         return None
     index = int(found[0])
     low, high = time[index], time[index + 1]
-    if not crossing.cubic or len(time) < 4:
-        if crossing.cubic:
-            raise WaveformError(f"{crossing.vector} has {len(time)} time points, too few for a cubic")
+    if not crossing.cubic:
         return low + (crossing.level - values[index]) * (high - low) / (values[index + 1] - values[index])
+    if len(time) < 4:
+        raise WaveformError(f"{crossing.vector} has {len(time)} time points, too few for a cubic")
 
     # Cubic through the bracketing points and one either side, in the interval's own coordinate
     first = min(max(index - 1, 0), len(time) - 4)
