@@ -10,6 +10,8 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+from jiage import layout
+
 MAGIC_SCRIPT = Path(__file__).resolve().parent / "magic" / "extract.tcl"
 
 
@@ -78,21 +80,72 @@ def read_subcircuit(path, cell):
 
 # Fresh netlists
 
-def extract_magic(kit, cell, out):
-    """Extract a sky130 cell from its layout with resistance and capacitance."""
+@dataclasses.dataclass(frozen=True)
+class Extraction:
+    """How a sky130 cell is extracted and which series resistance its devices carry."""
+    script: Path = MAGIC_SCRIPT
+    tech: Path | None = None
+    lod: bool = True
+    model_series: bool = False
+
+    def describe(self):
+        parts = [f"extracted by Magic ({self.script.name}" + (f", technology {self.tech.name})" if self.tech else ")")]
+        parts.append("sa, sb and sd from the layout" if self.lod else "no sa, sb or sd")
+        parts.append("the models' own nrd and nrs" if self.model_series else "nrd = nrs = 0")
+        return ", ".join(parts)
+
+
+PRODUCT = Extraction()
+
+
+def run_magic(kit, cell, extraction):
+    """Magic's subcircuit of one cell and the .sim file that lists its devices with their positions."""
     environment = {**os.environ, "JIAGE_CELL": cell, "JIAGE_LAYOUT": str(kit.path("layout"))}
+    if extraction.tech:
+        environment["JIAGE_TECH"] = str(Path(extraction.tech).resolve())
     with tempfile.TemporaryDirectory(prefix="jiage-magic-") as folder:
-        done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.path("magicrc")), str(MAGIC_SCRIPT)],
+        done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.path("magicrc")),
+                               str(extraction.script)],
                               cwd=folder, env=environment, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-        result = Path(folder) / f"{cell}.spice"
-        if done.returncode != 0 or not result.exists():
+        result, sim = Path(folder) / f"{cell}.spice", Path(folder) / f"{cell}.sim"
+        if done.returncode != 0 or not result.exists() or not sim.exists():
             raise NetlistError(f"Magic extraction of {cell} failed (exit {done.returncode}): {done.stdout[-400:]}")
-        subcircuit = read_subcircuit(result, cell)
-    if not any(line.startswith(("R", "r")) for line in subcircuit.lines):
+        return read_subcircuit(result, cell), sim.read_text()
+
+
+def device_lines(subcircuit, parameters, extraction):
+    """Each device line with the layout's sa, sb and sd, and with nrd = nrs = 0 where the extraction holds the
+    contacts and diffusion that the models' rsh times nrd and nrs stand for."""
+    lines = []
+    for line in subcircuit.lines:
+        words = line.split()
+        if words[0][0] in "Xx":
+            words = [word for word in words if word.split("=")[0].lower() not in ("sa", "sb", "sd", "nrd", "nrs")]
+            if extraction.lod:
+                if words[0] not in parameters:
+                    raise NetlistError(f"{subcircuit.name}: device {words[0]} has no layout parameters")
+                words += [f"{name}={parameters[words[0]][name]:.6g}" for name in ("sa", "sb", "sd")]
+            if not extraction.model_series:
+                words += ["nrd=0", "nrs=0"]
+        lines.append(" ".join(words))
+    return lines
+
+
+def extract_magic(kit, cell, out, extraction=PRODUCT):
+    """Extract a sky130 cell from its layout, annotate its devices and write it."""
+    subcircuit, sim = run_magic(kit, cell, extraction)
+    if extraction.script == MAGIC_SCRIPT and not any(line.startswith(("R", "r")) for line in subcircuit.lines):
         raise NetlistError(f"Magic extraction of {cell} holds no resistor")
+    parameters = {}
+    if extraction.lod:
+        try:
+            parameters = layout.device_parameters(kit.path("gds"), cell, sim, subcircuit.lines)
+        except layout.LayoutError as error:
+            raise NetlistError(f"{cell}: {error}") from None
+    lines = device_lines(subcircuit, parameters, extraction)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
-    Path(out).write_text(f"* {cell} extracted by Magic with resistance and capacitance (jiage/magic/extract.tcl)\n"
-                         + subcircuit.text())
+    Path(out).write_text(f"* {cell} {extraction.describe()}, by jiage/netlist.py\n"
+                         + Subcircuit(cell, subcircuit.ports, lines).text())
 
 
 def write_fresh(kit, cell, out):

@@ -3,6 +3,9 @@
 # ----------------------------------------------------------------------
 
 set cell $::env(JIAGE_CELL)
+if {[info exists ::env(JIAGE_TECH)]} {
+    tech load $::env(JIAGE_TECH)
+}
 path search [concat $::env(JIAGE_LAYOUT) [path search]]
 load $cell
 select top cell

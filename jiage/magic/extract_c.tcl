@@ -3,6 +3,9 @@
 # ----------------------------------------------------------------------
 
 set cell $::env(JIAGE_CELL)
+if {[info exists ::env(JIAGE_TECH)]} {
+    tech load $::env(JIAGE_TECH)
+}
 path search [concat $::env(JIAGE_LAYOUT) [path search]]
 load $cell
 select top cell
@@ -12,6 +15,8 @@ select top cell
 # Magic 8.3 writes the .ext into the kit's layout folder.
 extract path [pwd]
 extract all
+ext2sim labels on
+ext2sim
 
 # Netlist with every capacitor kept
 ext2spice lvs
