@@ -7,9 +7,10 @@ import dataclasses
 import json
 import sys
 import time
+from pathlib import Path
 
-from jiage import aging, characterise, liberty, logic, netlist, spice, stress
-from jiage.kit import BUILD, KitError, all_kits, load_kit
+from jiage import aging, characterise, leftout, liberty, logic, netlist, spice, stress
+from jiage.kit import BUILD, ROOT, KitError, all_kits, load_kit
 from jiage.profile import ProfileError, load_profile
 
 
@@ -49,15 +50,71 @@ def age(kit, corner, cell, profile, parameters):
     return shifts
 
 
-def groups_for(kit, cells, corners):
+# Cells of each corner
+
+@dataclasses.dataclass
+class Plan:
+    """The cells that a run writes at each chosen corner of one kit."""
+    kit: object
+    cells: list
+    corners: list
+    written: dict
+    listed: dict
+
+
+def listed_out(kit, cells, left):
+    """The row that leaves each cell out of each corner. An aged corner also loses every cell that its fresh
+    twin loses, with the twin's name beside the row."""
+    found = {}
+    for corner in sorted(kit.corners, key=lambda corner: corner.aged):
+        found[corner.name] = {cell: (left[corner.name][cell], None) for cell in cells if cell in left[corner.name]}
+        if corner.aged:
+            twin = kit.corner(corner.fresh).name
+            for cell, (row, _) in found[twin].items():
+                found[corner.name].setdefault(cell, (row, twin))
+    return found
+
+
+def plan_kit(kit, cells, corners, named, left):
+    """Cells named on the command line are written at every chosen corner, whatever the list says."""
+    listed = listed_out(kit, cells, left)
+    written = {corner.name: [cell for cell in cells if named or cell not in listed[corner.name]]
+               for corner in corners}
+    return Plan(kit, cells, corners, written, listed)
+
+
+def shown(pending):
+    return pending.relative_to(ROOT) if pending.is_relative_to(ROOT) else pending
+
+
+def announce(plan, named, quiet, pending):
+    for corner in plan.corners:
+        for cell, (row, twin) in plan.listed[corner.name].items():
+            source = row.key + (f", at its fresh twin {twin}" if twin else "")
+            if named:
+                print(f"jiage: {cell} is built at {corner.name} although {shown(pending)} leaves it out ({source})",
+                      file=sys.stderr)
+            elif not quiet:
+                print(f"jiage: {cell} left out of {corner.name} ({source})", file=sys.stderr)
+
+
+def written_members(plan, group):
+    return [index for index, member in enumerate(group.members)
+            if group.cell in plan.written.get(member.corner.name, ())]
+
+
+# Deck groups
+
+def groups_for(plan):
     """Each fresh corner alone, and each aged corner with its fresh twin, simulated side by side in one deck.
-    A twin that is not being written is measured on the grids it was written with."""
+    A twin that is not being written is measured on the grids it was written with. Where the pending list
+    leaves the cell out of that twin, no such grids exist, so the pair is refined as when both are written."""
+    kit = plan.kit
     found = []
-    names = [corner.name for corner in corners]
-    twins = {corner.fresh for corner in corners if corner.aged}
-    for cell in cells:
-        for corner in corners:
-            if corner.name in twins:
+    for cell in plan.cells:
+        paired = {corner.fresh for corner in plan.corners if corner.aged and cell in plan.written[corner.name]}
+        for corner in plan.corners:
+            if cell not in plan.written[corner.name] or corner.name in paired:
                 continue
             members = [kit.corner(corner.fresh), corner] if corner.aged else [corner]
             view = kit.cell_view(cell, members[0])
@@ -66,7 +123,7 @@ def groups_for(kit, cells, corners):
                 [characterise.Member(member, kit.characterised_netlist(member, cell)) for member in members],
                 logic.arcs(view), [value * 1e-9 for value in view.index_1], [value * 1e-12 for value in view.index_2])
             group.rules = characterise.step_rules(kit, cell, group.pins())
-            if corner.aged and corner.fresh not in names:
+            if corner.aged and corner.fresh not in plan.written and cell not in plan.listed[corner.fresh]:
                 group.fix(twin_grids(kit, kit.corner(corner.fresh), cell, corner))
             found.append(group)
     return found
@@ -117,8 +174,9 @@ def measured_cell(group, member_index, capacitance, leakage):
             "decks": group.decks_run}
 
 
-def run(profile_path, kit_names=None, corner_kinds=("fresh", "aged"), cell_names=None):
+def run(profile_path, kit_names=None, corner_kinds=("fresh", "aged"), cell_names=None, quiet=False, pending=None):
     started = time.time()
+    pending = Path(pending or leftout.PENDING)
     kits = [load_kit(name) for name in kit_names] if kit_names else all_kits()
     parameters = aging.load_parameters()
     plans = []
@@ -128,23 +186,25 @@ def run(profile_path, kit_names=None, corner_kinds=("fresh", "aged"), cell_names
         corners = [corner for corner in kit.corners
                    if ("aged" if corner.aged else "fresh") in corner_kinds and (not corner.aged or
                                                                                 corner.profile == profile.name)]
-        for corner in corners:
-            kit.liberty_out(corner).unlink(missing_ok=True)
         if not cells or not corners:
             continue
-        fresh_netlists(kit, cells)
+        for corner in corners:
+            kit.liberty_out(corner).unlink(missing_ok=True)
+        plan = plan_kit(kit, cells, corners, bool(cell_names), leftout.left_out(kit, pending))
+        announce(plan, bool(cell_names), quiet, pending)
+        fresh_netlists(kit, [cell for cell in cells if any(cell in plan.written[corner.name] for corner in corners)])
         for corner in corners:
             if corner.aged:
-                for cell in cells:
+                for cell in plan.written[corner.name]:
                     age(kit, corner, cell, profile, parameters)
-        plans.append((kit, cells, corners))
+        plans.append(plan)
 
-    groups = [group for kit, cells, corners in plans for group in groups_for(kit, cells, corners)]
+    work = [(plan, group) for plan in plans for group in groups_for(plan)]
+    groups = [group for _, group in work]
     characterise.characterise(groups)
 
     # Leakage per state at every corner written
-    members = [(group, index) for kit, _, corners in plans for group in groups if group.kit is kit
-               for index, member in enumerate(group.members) if member.corner in corners]
+    members = [(group, index) for plan, group in work for index in written_members(plan, group)]
     decks = [(group, index, deck, state) for group, index in members
              for deck, state in characterise.leakage(group.kit, group.members[index].corner, group.cell, group.view,
                                                      group.members[index].netlist)]
@@ -156,21 +216,23 @@ def run(profile_path, kit_names=None, corner_kinds=("fresh", "aged"), cell_names
         leakages.setdefault((group.cell, corner.name), []).append({"state": state, **power})
 
     # Tables and Liberty
-    for kit, cells, corners in plans:
-        for corner in corners:
+    for plan in plans:
+        kit = plan.kit
+        for corner in plan.corners:
             measured = []
-            for group in groups:
-                for index, member in enumerate(group.members):
-                    if group.kit is kit and member.corner.name == corner.name:
+            for group in (group for owner, group in work if owner is plan):
+                for index in written_members(plan, group):
+                    if group.members[index].corner.name == corner.name:
                         entry = measured_cell(group, index, characterise.pin_capacitance(group, index),
                                               leakages[(group.cell, corner.name)])
                         liberty.save_tables(kit.tables_out(corner, group.cell), entry)
                         measured.append(entry)
             note = (f"Aged by the mission profile {corner.profile} from the fresh corner {corner.fresh}."
                     if corner.aged else "Fresh corner at the kit's conditions.")
-            liberty.write(kit, corner, sorted(measured, key=lambda entry: cells.index(entry["cell"])),
+            liberty.write(kit, corner, sorted(measured, key=lambda entry: plan.cells.index(entry["cell"])),
                           kit.liberty_out(corner), note)
-            print(f"wrote {kit.liberty_out(corner)}")
+            empty = "" if measured else f" with no cell, as {shown(pending)} leaves out every cell of this run"
+            print(f"wrote {kit.liberty_out(corner)}{empty}")
     elapsed = time.time() - started
     budget = BUILD / "budget" / "run.json"
     budget.parent.mkdir(parents=True, exist_ok=True)
@@ -199,9 +261,9 @@ def main(argv=None):
     kinds = ("fresh", "aged") if arguments.corners == "all" else (arguments.corners,)
     spice.configure(arguments.backend, arguments.quiet)
     try:
-        run(arguments.profile, arguments.kit, kinds, arguments.cells)
+        run(arguments.profile, arguments.kit, kinds, arguments.cells, arguments.quiet)
     except (KitError, ProfileError, aging.AgingError, spice.SpiceError, netlist.NetlistError,
-            logic.LogicError, liberty.LibertyError) as error:
+            logic.LogicError, liberty.LibertyError, leftout.LeftOutError) as error:
         print(f"jiage: {error}", file=sys.stderr)
         return 1
     return 0

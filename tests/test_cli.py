@@ -1,11 +1,17 @@
 # ----------------------------------------------------------------------
-#  test_cli.py   a failed run writes no Liberty
+#  test_cli.py   jiage run: failures, twin groups, left-out cells
 # ----------------------------------------------------------------------
 
-import pytest
+from pathlib import Path
 
-from jiage import characterise, cli, spice, stress
+import pytest
+from liberty.parser import parse_liberty
+
+from jiage import characterise, cli, leftout, liberty, spice, stress
 from jiage.kit import load_kit
+
+CASES = Path(__file__).resolve().parent / "cases" / "leftout"
+TYPICAL, SLOW, AGED = "typ_1p20V_25C", "slow_1p08V_125C", "slow_1p08V_125C_eol10y"
 
 
 @pytest.fixture
@@ -52,29 +58,158 @@ def test_garbled_profile(tmp_path, capsys):
     assert "broken.toml" in capsys.readouterr().err
 
 
+def nothing_left_out(kit):
+    return {corner.name: {} for corner in kit.corners}
+
+
 def test_aged_alone_takes_twin_grid(build_folder):
     """An aged corner rebuilt alone is simulated beside its fresh twin, on the grids the twin was written with."""
     kit = load_kit("sg13g2_stdcell")
-    aged, twin = kit.corner("slow_1p08V_125C_eol10y"), kit.corner("slow_1p08V_125C")
+    aged, twin = kit.corner(AGED), kit.corner(SLOW)
+    plan = cli.plan_kit(kit, ["sg13g2_inv_8"], [aged], False, nothing_left_out(kit))
     with pytest.raises(cli.KitError, match="needs its fresh twin slow_1p08V_125C built first"):
-        cli.groups_for(kit, ["sg13g2_inv_8"], [aged])
+        cli.groups_for(plan)
     record = kit.tables_out(twin, "sg13g2_inv_8")
     record.parent.mkdir(parents=True)
     record.write_text('{"slews_s": [1e-11, 2e-11, 4e-11], "loads_f": [1e-15, 3e-15]}')
     with pytest.raises(cli.KitError, match="holds no grid per pin and output edge"):
-        cli.groups_for(kit, ["sg13g2_inv_8"], [aged])
+        cli.groups_for(plan)
     record.write_text('{"grids": {"A": {"rise": {"slews_s": [1e-11, 2e-11, 4e-11], "loads_f": [1e-15, 3e-15]}, '
                       '"fall": {"slews_s": [1e-11, 4e-11], "loads_f": [1e-15, 3e-15]}}}}')
-    group, = cli.groups_for(kit, ["sg13g2_inv_8"], [aged])
+    group, = cli.groups_for(plan)
     assert [member.corner.name for member in group.members] == [twin.name, aged.name]
     grid = group.grids[("A", "rise")]
     assert (grid.slews, grid.loads, grid.refined) == ([1e-11, 2e-11, 4e-11], [1e-15, 3e-15], True)
     assert group.grids[("A", "fall")].slews == [1e-11, 4e-11]
+    assert cli.written_members(plan, group) == [1]
 
 
 def test_twins_built_together_are_refined(build_folder):
     kit = load_kit("sg13g2_stdcell")
-    groups = cli.groups_for(kit, ["sg13g2_inv_8"], kit.corners)
-    assert [[member.corner.name for member in group.members] for group in groups] == \
-        [["typ_1p20V_25C"], ["slow_1p08V_125C", "slow_1p08V_125C_eol10y"]]
+    plan = cli.plan_kit(kit, ["sg13g2_inv_8"], kit.corners, False, nothing_left_out(kit))
+    groups = cli.groups_for(plan)
+    assert [[member.corner.name for member in group.members] for group in groups] == [[TYPICAL], [SLOW, AGED]]
     assert not any(grid.refined for group in groups for grid in group.grids.values())
+    assert [cli.written_members(plan, group) for group in groups] == [[0], [0, 1]]
+
+
+# Cells left out by the pending list
+
+@pytest.fixture
+def stubbed_run(build_folder, monkeypatch):
+    """A run with every simulation stubbed, recording what is aged, characterised and written."""
+    record = {"netlists": [], "aged": [], "groups": [], "leakage": [], "written": {}}
+    monkeypatch.setattr(cli, "fresh_netlists", lambda kit, cells: record["netlists"].extend(cells))
+    monkeypatch.setattr(cli, "age", lambda kit, corner, cell, *rest: record["aged"].append((corner.name, cell)))
+
+    def characterised(groups):
+        record["groups"] += [(group.cell, [member.corner.name for member in group.members],
+                              any(grid.refined for grid in group.grids.values())) for group in groups]
+        return groups
+    monkeypatch.setattr(characterise, "characterise", characterised)
+
+    def leakage(kit, corner, cell, view, netlist):
+        record["leakage"].append((corner.name, cell))
+        return [(f"{cell} {corner.name}", {"A": 0})]
+    monkeypatch.setattr(characterise, "leakage", leakage)
+    monkeypatch.setattr(spice, "run_all", lambda decks, **keywords: [{} for _ in decks])
+    monkeypatch.setattr(characterise, "read_leakage", lambda *arguments: {"power_w": 1e-9})
+    monkeypatch.setattr(characterise, "pin_capacitance", lambda group, index: {})
+    monkeypatch.setattr(cli, "measured_cell", lambda group, index, *rest: {"cell": group.cell})
+
+    def write(kit, corner, cells, out, note):
+        record["written"][corner.name] = [entry["cell"] for entry in cells]
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text("library (stub) { }\n")
+    monkeypatch.setattr(liberty, "write", write)
+
+    def run(name, kinds=("fresh", "aged"), cells=None, quiet=False):
+        cli.run("profiles/eol10y.toml", ["sg13g2_stdcell"], kinds, cells, quiet, CASES / name)
+        return record
+    return run
+
+
+@pytest.mark.parametrize("name", ["aged_first", "fresh_first"])
+def test_aged_corner_names_its_own_row_first(name):
+    """A cell listed at both twins is left out of the aged corner by its own row, whichever comes first."""
+    kit = load_kit("sg13g2_stdcell")
+    listed = cli.listed_out(kit, ["sg13g2_inv_8"], leftout.left_out(kit, CASES / name))
+    row, twin = listed[AGED]["sg13g2_inv_8"]
+    assert (row.reason, twin) == ("aged row", None)
+    assert listed[SLOW]["sg13g2_inv_8"][0].reason == "fresh twin row"
+
+
+def test_listed_at_fresh_twin_leaves_aged_out(stubbed_run, capsys):
+    record = stubbed_run("fresh_twin")
+    assert record["written"] == {TYPICAL: ["sg13g2_inv_8"], SLOW: [], AGED: []}
+    assert record["groups"] == [("sg13g2_inv_8", [TYPICAL], False)]
+    assert record["leakage"] == [(TYPICAL, "sg13g2_inv_8")]
+    assert record["aged"] == []
+    output = capsys.readouterr()
+    key = "sg13g2_nbti:liberty:sg13g2_inv_8/slow_1p08V_125C/present"
+    assert output.err.splitlines() == [
+        f"jiage: sg13g2_inv_8 left out of {SLOW} ({key})",
+        f"jiage: sg13g2_inv_8 left out of {AGED} ({key}, at its fresh twin {SLOW})"]
+    assert output.out.count("with no cell, as tests/cases/leftout/fresh_twin leaves out every cell") == 2
+
+
+def test_listed_at_aged_only_written_fresh(stubbed_run, capsys):
+    record = stubbed_run("aged_only", quiet=True)
+    assert record["written"] == {TYPICAL: ["sg13g2_inv_8"], SLOW: ["sg13g2_inv_8"], AGED: []}
+    assert record["groups"] == [("sg13g2_inv_8", [TYPICAL], False), ("sg13g2_inv_8", [SLOW], False)]
+    assert record["aged"] == []
+    assert capsys.readouterr().err == ""
+
+
+def test_whole_corner_left_out(stubbed_run, capsys):
+    record = stubbed_run("whole_corner")
+    assert record["written"] == {TYPICAL: [], SLOW: ["sg13g2_inv_8"], AGED: ["sg13g2_inv_8"]}
+    assert record["groups"] == [("sg13g2_inv_8", [SLOW, AGED], False)]
+    assert "sg13g2_nbti:liberty:typ_1p20V_25C/present" in capsys.readouterr().err
+
+
+def test_named_cells_override_the_list(stubbed_run, capsys):
+    record = stubbed_run("fresh_twin", cells=["sg13g2_inv_8"], quiet=True)
+    assert record["written"] == {TYPICAL: ["sg13g2_inv_8"], SLOW: ["sg13g2_inv_8"], AGED: ["sg13g2_inv_8"]}
+    assert record["groups"] == [("sg13g2_inv_8", [TYPICAL], False), ("sg13g2_inv_8", [SLOW, AGED], False)]
+    assert record["aged"] == [(AGED, "sg13g2_inv_8")]
+    key = "sg13g2_nbti:liberty:sg13g2_inv_8/slow_1p08V_125C/present"
+    assert capsys.readouterr().err.splitlines() == [
+        f"jiage: sg13g2_inv_8 is built at {SLOW} although tests/cases/leftout/fresh_twin leaves it out ({key})",
+        f"jiage: sg13g2_inv_8 is built at {AGED} although tests/cases/leftout/fresh_twin leaves it out "
+        f"({key}, at its fresh twin {SLOW})"]
+
+
+def test_named_aged_cell_with_twin_listed(stubbed_run, capsys):
+    """The list left the twin out, so it has no tables: the pair is refined together and only the aged corner
+    is written, while the twin's Liberty is neither written nor deleted."""
+    kit = load_kit("sg13g2_stdcell")
+    twin = kit.liberty_out(kit.corner(SLOW))
+    twin.parent.mkdir(parents=True)
+    twin.write_text("library (twin) { }\n")
+    record = stubbed_run("fresh_twin", kinds=("aged",), cells=["sg13g2_inv_8"])
+    assert record["groups"] == [("sg13g2_inv_8", [SLOW, AGED], False)]
+    assert record["written"] == {AGED: ["sg13g2_inv_8"]}
+    assert record["leakage"] == [(AGED, "sg13g2_inv_8")]
+    assert kit.tables_out(kit.corner(AGED), "sg13g2_inv_8").exists()
+    assert not kit.tables_out(kit.corner(SLOW), "sg13g2_inv_8").exists()
+    assert twin.read_text() == "library (twin) { }\n"
+    assert "is built at slow_1p08V_125C_eol10y although" in capsys.readouterr().err
+
+
+def test_unreadable_list_fails(stubbed_run, stale_liberty, monkeypatch, capsys):
+    monkeypatch.setattr(leftout, "PENDING", CASES / "unknown_cell")
+    assert cli.main(["run", "profiles/eol10y.toml", "--kit", "sg13g2_stdcell"]) == 1
+    assert "tests/cases/leftout/unknown_cell line 3" in capsys.readouterr().err
+    assert not any(path.exists() for path in stale_liberty)
+
+
+def test_empty_corner_writes_header_only(tmp_path):
+    kit = load_kit("sg13g2_stdcell")
+    out = tmp_path / "empty.lib"
+    liberty.write(kit, kit.corner(TYPICAL), [], out, "Fresh corner at the kit's conditions.")
+    library = parse_liberty(out.read_text())
+    assert str(library.args[0]) == "sg13g2_stdcell_typ_1p20V_25C"
+    assert library.get_groups("cell") == []
+    assert library.get_groups("lu_table_template") == []
+    assert str(library["time_unit"]).strip('"') == "1ns"

@@ -1,0 +1,122 @@
+# ----------------------------------------------------------------------
+#  leftout.py   cells and corners that signoff/pending leaves out
+# ----------------------------------------------------------------------
+
+import dataclasses
+import tomllib
+from pathlib import Path
+
+from jiage.kit import ROOT, KitError, all_kits
+
+PENDING = ROOT / "signoff" / "pending"
+EVERY = "*"
+
+
+class LeftOutError(ValueError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Row:
+    line: int
+    key: str
+    reason: str
+    configuration: str
+    kit: str
+    cell: str | None
+    corner: str
+
+    def covers(self, cell, corner):
+        return self.corner in (EVERY, corner) and self.cell in (None, EVERY, cell)
+
+
+# Configurations
+
+def configuration_kit(name, root, kits):
+    """The jiage kit behind a signoff configuration, through its included limits file's kit key."""
+    path = root / "signoff" / f"{name}.toml"
+    if name.endswith(".limits") or not path.is_file():
+        raise LeftOutError(f"no signoff configuration {name} ({path})")
+    try:
+        include = tomllib.loads(path.read_text()).get("include")
+        if not isinstance(include, str):
+            raise LeftOutError(f"{path} includes no limits file")
+        limits = root / include
+        signoff_kit = tomllib.loads(limits.read_text()).get("kit")
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise LeftOutError(f"configuration {name}: {error}") from None
+    if not isinstance(signoff_kit, str):
+        raise LeftOutError(f"{limits} names no kit")
+    found = [kit for kit in kits if kit.data.get("signoff_kit") == signoff_kit]
+    if len(found) != 1:
+        raise LeftOutError(f"configuration {name} names kit {signoff_kit} in {limits}, "
+                           f"which {len(found)} jiage kits carry as signoff_kit")
+    return found[0]
+
+
+# Rows
+
+def read_row(text, where, line, root, kits, configurations):
+    """One liberty row, checked against its kit, or None for a row with another key."""
+    parts = text.split(None, 1)
+    key = parts[0]
+    fields = key.split(":")
+    if len(fields) < 2 or fields[1] != "liberty":
+        return None
+    where = f"{where} line {line} ({key})"
+    if len(fields) != 3:
+        raise LeftOutError(f"{where}: a liberty key is NAME:liberty:CELL/CORNER/present or NAME:liberty:CORNER/present")
+    if len(parts) < 2:
+        raise LeftOutError(f"{where}: no reason is given")
+    name, _, part = fields
+    pieces = part.split("/")
+    if len(pieces) not in (2, 3) or pieces[-1] != "present" or not all(pieces):
+        raise LeftOutError(f"{where}: the part left out must be CELL/CORNER/present or CORNER/present")
+
+    if name not in configurations:
+        try:
+            configurations[name] = configuration_kit(name, root, kits)
+        except LeftOutError as error:
+            raise LeftOutError(f"{where}: {error}") from None
+    kit = configurations[name]
+    cell = pieces[0] if len(pieces) == 3 else None
+    corner = pieces[-2]
+    if cell not in (None, EVERY) and cell not in kit.cells:
+        raise LeftOutError(f"{where}: kit {kit.name} has no cell {cell}")
+    if corner != EVERY and corner not in [entry.name for entry in kit.corners]:
+        raise LeftOutError(f"{where}: kit {kit.name} has no corner {corner}")
+    return Row(line, key, parts[1].strip(), name, kit.name, cell, corner)
+
+
+def rows(path=PENDING, root=ROOT):
+    """Every liberty row of the list, each checked. Any row that cannot be read stops the reading."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise LeftOutError(f"cannot read the pending list: {error}") from None
+    try:
+        kits = all_kits()
+    except KitError as error:
+        raise LeftOutError(f"cannot read the kits: {error}") from None
+    where = path.relative_to(root) if path.is_relative_to(root) else path
+    found, configurations = [], {}
+    for number, text in enumerate(lines, 1):
+        if text.strip():
+            row = read_row(text, where, number, root, kits, configurations)
+            if row is not None:
+                found.append(row)
+    return found
+
+
+def left_out(kit, path=PENDING, root=ROOT):
+    """For every corner of a kit, each cell that the list leaves out there and the first row that does so."""
+    listed = [row for row in rows(path, root) if row.kit == kit.name]
+    found = {}
+    for corner in kit.corners:
+        found[corner.name] = {}
+        for cell in kit.cells:
+            row = next((row for row in listed if row.covers(cell, corner.name)), None)
+            if row is not None:
+                found[corner.name][cell] = row
+    return found

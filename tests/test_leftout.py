@@ -1,0 +1,107 @@
+# ----------------------------------------------------------------------
+#  test_leftout.py   reading the pending list's liberty rows
+# ----------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from jiage import leftout
+from jiage.kit import load_kit
+
+CASES = Path(__file__).resolve().parent / "cases" / "leftout"
+
+
+@pytest.fixture(scope="module")
+def ihp():
+    return load_kit("sg13g2_stdcell")
+
+
+@pytest.fixture(scope="module")
+def sky130():
+    return load_kit("sky130_fd_sc_hd")
+
+
+# Rows read
+
+def test_one_cell_at_one_corner(ihp):
+    found = leftout.left_out(ihp, CASES / "pending")
+    assert "sg13g2_inv_8" in found["typ_1p20V_25C"]
+    assert "sg13g2_inv_8" not in found["slow_1p08V_125C"]
+    assert "sg13g2_inv_8" not in found["slow_1p08V_125C_eol10y"]
+    row = found["typ_1p20V_25C"]["sg13g2_inv_8"]
+    assert (row.line, row.key, row.configuration) == (
+        1, "sg13g2_nbti:liberty:sg13g2_inv_8/typ_1p20V_25C/present", "sg13g2_nbti")
+    assert row.reason == "typical delay median over the bound in a scratch build"
+
+
+def test_every_corner_of_a_cell(ihp):
+    found = leftout.left_out(ihp, CASES / "pending")
+    assert all(found[corner.name]["sg13g2_mux2_1"].line == 2 for corner in ihp.corners)
+    assert not any("sg13g2_a21oi_1" in cells for cells in found.values())
+
+
+def test_whole_corner(sky130):
+    found = leftout.left_out(sky130, CASES / "pending")
+    assert set(found["ss_100C_1v60_eol10y"]) == set(sky130.cells)
+    assert found["ss_100C_1v60_eol10y"]["sky130_fd_sc_hd__clkinv_8"].cell is None
+    assert found["tt_025C_1v80"] == found["ss_100C_1v60"] == {}
+
+
+def test_other_keys_ignored():
+    rows = leftout.rows(CASES / "pending")
+    assert [row.line for row in rows] == [1, 2, 3]
+    assert {row.kit for row in rows} == {"sg13g2_stdcell", "sky130_fd_sc_hd"}
+
+
+@pytest.mark.parametrize("name", ["aged_first", "fresh_first"])
+def test_each_corner_keeps_its_own_row(ihp, name):
+    """Two rows for one cell at two corners, in either order, each leave it out where they say."""
+    found = leftout.left_out(ihp, CASES / name)
+    assert found["slow_1p08V_125C"]["sg13g2_inv_8"].reason == "fresh twin row"
+    assert found["slow_1p08V_125C_eol10y"]["sg13g2_inv_8"].reason == "aged row"
+    assert found["typ_1p20V_25C"] == {}
+
+
+def test_shipped_list_parses(ihp, sky130):
+    for kit in (ihp, sky130):
+        found = leftout.left_out(kit)
+        assert list(found) == [corner.name for corner in kit.corners]
+        assert all(set(cells) <= set(kit.cells) for cells in found.values())
+
+
+# Rows that cannot be read
+
+@pytest.mark.parametrize("name, message", [
+    ("wrong_ending", "must be CELL/CORNER/present or CORNER/present"),
+    ("one_part", "must be CELL/CORNER/present or CORNER/present"),
+    ("four_parts", "must be CELL/CORNER/present or CORNER/present"),
+    ("empty_part", "must be CELL/CORNER/present or CORNER/present"),
+    ("four_fields", "a liberty key is NAME:liberty:CELL/CORNER/present"),
+    ("no_reason", "no reason is given"),
+    ("unknown_configuration", "no signoff configuration nokit_nbti"),
+    ("limits_configuration", "no signoff configuration sg13g2_nbti.limits"),
+    ("unknown_cell", "kit sg13g2_stdcell has no cell sky130_fd_sc_hd__clkinv_8"),
+    ("unknown_corner", "kit sg13g2_stdcell has no corner tt_025C_1v80"),
+    ("unknown_whole_corner", "kit sg13g2_stdcell has no corner ss_100C_1v60"),
+])
+def test_unreadable_row_fails(ihp, name, message):
+    with pytest.raises(leftout.LeftOutError, match=f"tests/cases/leftout/{name} line 3 ") as error:
+        leftout.left_out(ihp, CASES / name)
+    assert message in str(error.value)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("kit_missing", "names kit nokit"),
+    ("no_include", "includes no limits file"),
+    ("include_missing", "configuration nokit_lost: "),
+])
+def test_unreadable_configuration_fails(ihp, name, message):
+    with pytest.raises(leftout.LeftOutError, match=f"{name} line 1 ") as error:
+        leftout.rows(CASES / "root" / name, CASES / "root")
+    assert message in str(error.value)
+
+
+def test_missing_list_fails(ihp):
+    with pytest.raises(leftout.LeftOutError, match="cannot read the pending list"):
+        leftout.left_out(ihp, CASES / "missing")
