@@ -1,12 +1,14 @@
 # ----------------------------------------------------------------------
-#  test_extraction.py   kit median and C-only extraction script
+#  test_kit_agreement.py   errors against the kit, drive and series
 # ----------------------------------------------------------------------
 
 import numpy as np
 import pytest
 
 from jiage.netlist import MAGIC_SCRIPT
-from jiage.studies import extraction
+from jiage import characterise, logic
+from jiage.kit import Pin, load_kit
+from jiage.studies import kit_agreement as extraction
 
 TABLE = np.array([[1.10, 0.80],
                   [1.30, 1.05]])
@@ -71,6 +73,7 @@ def test_kit_tables_in_seconds(tmp_path):
     assert (entry["related_pin"], entry["output"], entry["when"]) == ("A", "Y", None)
     assert entry["tables"]["cell_rise"]["values"][1, 1] == pytest.approx(60e-12)
     assert entry["tables"]["cell_rise"]["index_2"][1] == pytest.approx(10e-15)
+    assert (entry["sense"], entry["timing_type"]) == ("negative_unate", "combinational")
 
 
 def test_missing_kit_table_fails(tmp_path):
@@ -95,3 +98,143 @@ def test_c_only_script_lacks_resistance():
     assert not any("extresist" in line for line in lines)
     assert "ext2spice cthresh 0" in lines
     assert "extract do resistance" in code_lines(MAGIC_SCRIPT)
+
+
+# Worst signed error
+
+def test_worst_keeps_its_sign_in_both_orders():
+    kit = np.ones(3)
+    assert extraction.summary([np.array([1.2, 0.7, 1.0])], [kit])["worst_pct"] == pytest.approx(-30.0)
+    assert extraction.summary([np.array([0.7, 1.2, 1.0])], [kit])["worst_pct"] == pytest.approx(-30.0)
+    assert extraction.summary([np.array([1.4, 0.7, 1.0])], [kit])["worst_pct"] == pytest.approx(40.0)
+    assert extraction.summary([np.array([0.7, 1.4, 1.0])], [kit])["worst_pct"] == pytest.approx(40.0)
+
+
+def test_summary_fails_on_a_missing_entry():
+    with pytest.raises(extraction.StudyError, match="entries"):
+        extraction.summary([np.ones(3)], [np.ones(4)])
+    with pytest.raises(extraction.StudyError, match="not finite"):
+        extraction.summary([np.array([1.0, np.nan])], [np.ones(2)])
+
+
+# Side states against the kit's timing groups
+
+class View:
+    name = "demo_mux"
+    inputs = ["A0", "A1", "S"]
+    outputs = [Pin("Y", "output", "(!A0&!S) | (!A1&S)")]
+
+
+def group_of(view):
+    return characterise.Group(None, view.name, view, [], extraction.data_arcs(view), [1e-9], [1e-12])
+
+
+def test_a_select_pin_matches_its_states_by_sense():
+    group = group_of(View())
+    rising = {"related_pin": "S", "output": "Y", "sense": "positive_unate", "when": None}
+    falling = dict(rising, sense="negative_unate")
+    arcs = group.arcs_of("S")
+    assert [arcs[index].state for index in extraction.matching_states(group, rising)] == [{"A0": 1, "A1": 0}]
+    assert [arcs[index].state for index in extraction.matching_states(group, falling)] == [{"A0": 0, "A1": 1}]
+    assert len(extraction.matching_states(group, dict(rising, sense="non_unate"))) == 2
+
+
+def test_a_disabled_three_state_output_has_no_data_arc():
+    class Buffer:
+        name = "demo_ebufn"
+        inputs = ["A", "TE_B"]
+        outputs = [Pin("Z", "output", "(A)", "(TE_B)")]
+
+    found = extraction.data_arcs(Buffer())
+    assert [(arc.pin, arc.state) for arc in found] == [("A", {"TE_B": 0})]
+
+
+def test_the_slowest_state_is_taken_in_both_orders():
+    group = group_of(View())
+    low, high = {"delay_s": 1e-12, "transition_s": 5e-12}, {"delay_s": 3e-12, "transition_s": 2e-12}
+    for first, second in ((low, high), (high, low)):
+        group.results = {(0, "S", 0, "Y", "rise", 1e-9, 1e-12): first, (0, "S", 1, "Y", "rise", 1e-9, 1e-12): second}
+        assert extraction.measured_table(group, "cell_rise", "S", "Y", [0, 1])[0, 0] == pytest.approx(3e-12)
+        assert extraction.measured_table(group, "rise_transition", "S", "Y", [0, 1])[0, 0] == pytest.approx(5e-12)
+
+
+def test_a_missing_point_fails():
+    group = group_of(View())
+    group.members = [characterise.Member(load_kit("sky130_fd_sc_hd").corners[0], None)]
+    with pytest.raises(extraction.StudyError, match="no result"):
+        extraction.measured_table(group, "cell_rise", "S", "Y", [0])
+
+
+# Drive ratio
+
+def test_drive_ratio_from_the_last_load_interval():
+    loads = [1e-15, 1e-13, 3e-13]
+    typical = np.array([[10e-12, 50e-12, 90e-12], [20e-12, 60e-12, 100e-12]])
+    slow = np.array([[15e-12, 80e-12, 140e-12], [25e-12, 90e-12, 150e-12]])
+    tables = {("tt", "rise_transition"): (typical, loads), ("ss", "rise_transition"): (slow, loads),
+              ("tt", "fall_transition"): (slow, loads), ("ss", "fall_transition"): (typical, loads)}
+    found = extraction.drive_ratios(tables, "tt", "ss")
+    assert found["pmos"] == pytest.approx(60 / 40)
+    assert found["nmos"] == pytest.approx(40 / 60)
+
+
+def test_a_transition_that_falls_with_load_fails():
+    with pytest.raises(extraction.StudyError, match="falls"):
+        extraction.output_slope(np.array([[2e-12, 1e-12]]), [1e-15, 1e-13])
+
+
+# Series resistance
+
+def test_contacts_by_the_licon_rules():
+    assert extraction.contacts(0.42) == 1
+    assert extraction.contacts(0.58) == 1
+    assert extraction.contacts(0.59) == 2
+    assert extraction.contacts(1.0) == 3
+    with pytest.raises(extraction.StudyError):
+        extraction.contacts(0.2)
+
+
+def test_series_rows_against_a_hand_figure():
+    # 20 mV over 100 uA is 200 Ohm with nrd and nrs, over 125 uA 160 Ohm without: 20 Ohm a side. Contacts and
+    # diffusion at w = 1 um: 600 / 3 + 197 * 0.14 = 227.58 Ohm, the diffusion alone 27.58 Ohm.
+    currents = {}
+    for name in ("p1", "p0_42", "n1", "n0_42"):
+        currents[name + "m"], currents[name + "z"] = -100e-6, -125e-6
+    resistances = {"rdp": 197.0, "rdn": 120.0, "rcp": 600.0, "rcn": 182.0}
+    row = extraction.series_rows(currents, resistances)[0]
+    assert row["model_ohm"] == pytest.approx(20.0)
+    assert row["contact_diffusion_ohm"] == pytest.approx(227.58)
+    assert row["diffusion_ohm"] == pytest.approx(27.58)
+
+
+def test_series_rows_fail_where_nrd_and_nrs_add_nothing():
+    currents = {name + suffix: 1e-4 for name in ("p1", "p0_42", "n1", "n0_42") for suffix in "mz"}
+    with pytest.raises(extraction.StudyError, match="without"):
+        extraction.series_rows(currents, {"rdp": 197.0, "rdn": 120.0, "rcp": 600.0, "rcn": 182.0})
+
+
+# Technology copy without diffusion resistance
+
+def test_technology_copy_zeroes_diffusion_and_its_contacts(tmp_path):
+    class Kit:
+        def path(self, key):
+            return tmp_path / "demo.magicrc"
+
+    style = (" resist (*ndiff,nsd)/active \t 120000\n resist (*pdiff,*psd)/active\t 197000\n"
+             " resist (allli)/locali\t\t 12800\n contact ndc,nsc\t\t185000\n contact pdc,psc\t\t585000\n"
+             " contact mcon\t\t\t  9300\n")
+    (tmp_path / "demo.tech").write_text(style + style)
+    out = extraction.technology_without_diffusion(Kit(), tmp_path / "out.tech")
+    text = out.read_text()
+    assert "120000" not in text and "585000" not in text
+    assert text.count("12800") == 2 and text.count("9300") == 2
+
+    (tmp_path / "demo.tech").write_text(style.replace(" contact pdc,psc\t\t585000\n", ""))
+    with pytest.raises(extraction.StudyError, match="four"):
+        extraction.technology_without_diffusion(Kit(), tmp_path / "out.tech")
+
+
+def test_the_product_variant_is_the_product_netlist():
+    from jiage import netlist
+    product = next(variant for variant in extraction.VARIANTS if variant.name == "product")
+    assert extraction.extraction_of(None, product) == netlist.PRODUCT

@@ -1,90 +1,140 @@
 # ----------------------------------------------------------------------
-#  extraction.py   kit median of C-only and RC extractions
+#  kit_agreement.py   sky130 cells against the kit's tables, by netlist
 # ----------------------------------------------------------------------
 
 import argparse
+import dataclasses
 import json
-import os
+import math
 import re
-import resource
 import subprocess
 import sys
-import tempfile
 import time
 from pathlib import Path
 
 import numpy as np
 
-from jiage import characterise, logic, spice
-from jiage.kit import BUILD, KitError, load_kit, read_liberty_cell
-from jiage.netlist import NetlistError, read_subcircuit
+from jiage import characterise, logic, netlist, spice
+from jiage.kit import BUILD, ROOT, Kit, KitError, load_kit, read_liberty_cell
+from jiage.netlist import NetlistError
 
 KIT            = "sky130_fd_sc_hd"
-CELLS          = ["sky130_fd_sc_hd__clkinv_8"]
 C_ONLY_SCRIPT  = Path(__file__).resolve().parent.parent / "magic" / "extract_c.tcl"
+OTHER_MODELS   = "$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice"
+REPORT         = ROOT / "reports" / "kit_agreement.md"
+KIT_BOUND_PCT  = 10.0
 
 TABLES         = {"cell_rise":       ("rise", "delay_s"),
                   "cell_fall":       ("fall", "delay_s"),
                   "rise_transition": ("rise", "transition_s"),
                   "fall_transition": ("fall", "transition_s")}
+ENABLE_TYPES   = ("three_state_enable", "three_state_disable")
 
 TIME_UNITS     = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
 LOAD_UNITS     = {"f": 1.0, "mf": 1e-3, "uf": 1e-6, "nf": 1e-9, "pf": 1e-12, "ff": 1e-15}
 AXIS_TOLERANCE = 1e-6
+
+# Pins that the step sweep has not run take 400 steps a window with a tight
+# truncation-error test, the kind of setting under which the sweep at ea5b12e
+# held sky130_fd_sc_hd__a2bb2o_1 and both select pins within 0.25 % down to 50
+# steps. The charge floor is 1e-18 C, not the sweep's 1e-20, because at 1e-20
+# sky130_fd_sc_hd__ebufn_2 stopped at the end of its fastest ramp with
+# "timestep too small". The fine-step diagnostic repeats the product's
+# netlist at four times the steps.
+STUDY_RULE     = characterise.StepRule(400, 0.0025, "chgtol=1e-18 trtol=0.1")
+FINE_STEPS     = 4
+
+# Magic's technology lines that give diffusion and diffusion contacts their
+# resistance, zeroed in a copy for the netlist without them
+DIFFUSION_LINE = re.compile(r"^(\s*(?:resist\s+\((?:\*ndiff,nsd|\*pdiff,\*psd)\)/active|contact\s+(?:ndc,nsc|pdc,psc))"
+                            r"\s+)\d+(\s*)$")
+
+# Series resistance: devices, and the licon rules that place the contacts
+SERIES_DEVICES = (("p", "sky130_fd_pr__pfet_01v8_hvt"), ("n", "sky130_fd_pr__nfet_01v8"))
+SERIES_WIDTHS  = (1.0, 0.42)
+SERIES_LENGTH  = 0.15
+SERIES_DRAIN_V = 0.02
+LICON_UM       = 0.17
+LICON_SPACE_UM = 0.17
+LICON_DIFF_UM  = 0.04
+LICON_GATE_UM  = 0.055
 
 
 class StudyError(ValueError):
     pass
 
 
+@dataclasses.dataclass(frozen=True)
+class Variant:
+    name: str
+    label: str
+    extraction: str
+    lod: bool
+    model_series: bool
+
+
+VARIANTS = (
+    Variant("product",         "RC, sa sb sd from the layout, nrd = nrs = 0 (the product's netlist)", "rc", True, False),
+    Variant("rc_first",        "Magic RC as first built (models' nrd, nrs; no sa, sb, sd)", "rc", False, True),
+    Variant("rc_lod",          "RC with sa, sb, sd (models' nrd, nrs)", "rc", True, True),
+    Variant("rc_no_diffusion", "RC without Magic's contact and diffusion resistance, with sa, sb, sd (models' nrd, "
+                               "nrs)", "rc_no_diffusion", True, True),
+    Variant("c_only",          "C-only with sa, sb, sd (models' nrd, nrs)", "c_only", True, True),
+)
+
+DIAGNOSTICS = {"other_models": "the product's netlist on libs.tech/ngspice's models",
+               "fine_step":    f"the product's netlist at {FINE_STEPS} times the steps"}
+
+
 def studies_folder():
     return BUILD / "studies"
 
 
-def c_only_netlist(cell):
-    return studies_folder() / "c_only" / f"{cell}.sp"
-
-
 # Netlists
 
-def elements(path, cell):
-    """Resistors and capacitors of one cell's subcircuit."""
-    lines = read_subcircuit(path, cell).lines
-    return (sum(line[0] in "Rr" for line in lines), sum(line[0] in "Cc" for line in lines))
-
-
-def extract_c_only(kit, cell, out):
-    environment = {**os.environ, "JIAGE_CELL": cell, "JIAGE_LAYOUT": str(kit.path("layout"))}
-    with tempfile.TemporaryDirectory(prefix="jiage-magic-") as folder:
-        done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.path("magicrc")),
-                               str(C_ONLY_SCRIPT)],
-                              cwd=folder, env=environment, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-        result = Path(folder) / f"{cell}.spice"
-        if done.returncode != 0 or not result.exists():
-            raise StudyError(f"Magic C-only extraction of {cell} failed (exit {done.returncode}): "
-                             f"{done.stdout[-400:]}")
-        subcircuit = read_subcircuit(result, cell)
-    text = f"* {cell} extracted by Magic with capacitance only (jiage/magic/extract_c.tcl)\n" + subcircuit.text()
-
-    # Magic lists the capacitors in a different order on each run. The file
-    # is kept when only the order changed, so the deck cache stays valid.
+def technology_without_diffusion(kit, out):
+    """A copy of Magic's technology file in which diffusion and its contacts have no resistance."""
+    source = kit.path("magicrc").with_suffix(".tech")
+    if not source.exists():
+        raise StudyError(f"no Magic technology file at {source}")
+    lines, changed = [], 0
+    for line in source.read_text().splitlines():
+        found = DIFFUSION_LINE.match(line)
+        if found:
+            line = f"{found[1]}0{found[2]}"
+            changed += 1
+        lines.append(line)
+    if not changed or changed % 4:
+        raise StudyError(f"{source}: found {changed} diffusion resistance and contact lines, not four a style")
     out = Path(out)
-    if not out.exists() or sorted(out.read_text().splitlines()) != sorted(text.splitlines()):
-        out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(text)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return out
 
 
-def checked_netlist(path, cell, resistance):
-    if not Path(path).exists():
-        raise StudyError(f"no netlist of {cell} at {path}")
-    resistors, capacitors = elements(path, cell)
-    if not capacitors:
-        raise StudyError(f"{path} holds no capacitor, so it is not an extraction")
-    if resistance and not resistors:
-        raise StudyError(f"{path} holds no resistor, so it is not an RC extraction")
-    if not resistance and resistors:
-        raise StudyError(f"{path} holds {resistors} resistors, so it is not a C-only extraction")
-    return Path(path)
+def extraction_of(kit, variant):
+    scripts = {"rc": netlist.MAGIC_SCRIPT, "rc_no_diffusion": netlist.MAGIC_SCRIPT, "c_only": C_ONLY_SCRIPT}
+    tech = None
+    if variant.extraction == "rc_no_diffusion":
+        tech = technology_without_diffusion(kit, studies_folder() / "magic" / "sky130A_no_diffusion_r.tech")
+    return netlist.Extraction(scripts[variant.extraction], tech, variant.lod, variant.model_series)
+
+
+def variant_netlist(kit, variant, cell):
+    path = studies_folder() / "netlists" / variant.name / f"{cell}.sp"
+    extraction = extraction_of(kit, variant)
+    if variant.name == "product" and extraction != netlist.PRODUCT:
+        raise StudyError("the study's product netlist is not extracted as the product's")
+    netlist.extract_magic(kit, cell, path, extraction)
+    return path
+
+
+def other_models_kit(kit):
+    """The kit with libs.tech/ngspice's model set, loaded whole."""
+    data = {key: value for key, value in kit.data.items() if key != "reduce"}
+    data["models"] = OTHER_MODELS
+    data["version"] = f"{kit.data['version']}, libs.tech/ngspice models"
+    return Kit(kit.name, data, kit.corners)
 
 
 # Kit tables
@@ -114,9 +164,11 @@ def kit_tables(path, cell):
             output = str(pin.args[0]).strip('"')
             related = str(timing.get("related_pin", "")).strip('"')
             when = str(timing["when"]).strip('"') if timing.get("when") is not None else None
-            label = f"{cell} {related}>{output}" + (f" when {when}" if when else "")
+            sense = str(timing["timing_sense"]).strip('"') if timing.get("timing_sense") is not None else None
+            kind = str(timing["timing_type"]).strip('"') if timing.get("timing_type") is not None else "combinational"
+            label = f"{cell} {related}>{output} {sense or ''}".rstrip() + (f" when {when}" if when else "")
             tables = {}
-            for name in TABLES:
+            for name in TABLES if kind not in ENABLE_TYPES else ():
                 groups = timing.get_groups(name)
                 if len(groups) != 1:
                     raise StudyError(f"{path}: {label} has {len(groups)} {name} tables")
@@ -130,7 +182,8 @@ def kit_tables(path, cell):
                     raise StudyError(f"{path}: {name} of {label} is not a positive "
                                      f"{len(index_1)} x {len(index_2)} table")
                 tables[name] = {"index_1": index_1, "index_2": index_2, "values": values}
-            found.append({"output": output, "related_pin": related, "when": when, "tables": tables, "label": label})
+            found.append({"output": output, "related_pin": related, "when": when, "sense": sense,
+                          "timing_type": kind, "tables": tables, "label": label})
     if not found:
         raise StudyError(f"{path}: {cell} has no timing group")
     return found
@@ -145,10 +198,23 @@ def state_matches(when, state):
         raise StudyError(f"cannot evaluate when {when!r}: {error}") from None
 
 
+def data_arcs(view):
+    """Every arc of the cell's function whose side state leaves its output driven."""
+    outputs = {pin.name: pin for pin in view.outputs}
+    found = []
+    for arc in logic.arcs(view):
+        condition = outputs[arc.output].three_state
+        if condition and any(logic.evaluate(condition, {**arc.state, arc.pin: level}) for level in (0, 1)):
+            continue
+        found.append(arc)
+    return found
+
+
 # Errors against the kit
 
 def summary(ours, kit):
-    """Median of |ours - kit| / kit and of the signed error, pooled over every entry given."""
+    """Median of |ours - kit| / kit, the signed median, and the signed error of largest size, pooled over every
+    entry given."""
     ours = np.concatenate([np.ravel(table) for table in ours])
     kit = np.concatenate([np.ravel(table) for table in kit])
     if ours.shape != kit.shape or not ours.size:
@@ -157,14 +223,16 @@ def summary(ours, kit):
         raise StudyError("a measured entry is not finite, or a kit entry is not positive")
     signed = (ours - kit) / kit
     median = float(np.median(signed))
+    worst = float(signed[int(np.argmax(np.abs(signed)))])
     return {"entries":           int(signed.size),
             "median_pct":        100 * float(np.median(np.abs(signed))),
             "signed_median_pct": 100 * median,
+            "worst_pct":         100 * worst,
             "simulation":        "faster" if median < 0 else "slower" if median > 0 else "even"}
 
 
 def measured_table(group, name, pin, output, states):
-    """One table over the group's grid, the pointwise maximum over the matching side states."""
+    """One table over the group's grid, the slowest of the given side states at each point."""
     edge, quantity = TABLES[name]
     table = np.empty((len(group.slews), len(group.loads)))
     for i, slew in enumerate(group.slews):
@@ -180,117 +248,434 @@ def measured_table(group, name, pin, output, states):
     return table
 
 
+def matching_states(group, entry):
+    """Our side states of one kit timing group: same pin, output and sense, and its when."""
+    pin, output = entry["related_pin"], entry["output"]
+    return [index for index, arc in enumerate(group.arcs_of(pin))
+            if arc.output == output and entry["sense"] in (None, "non_unate", arc.sense)
+            and state_matches(entry["when"], arc.state)]
+
+
 def compare(group, shipped):
-    """Our tables against every kit table of the group's cell, on the kit's own grid."""
+    """Our tables against every data timing group of the kit's cell, on the kit's own grid, each kit table
+    against the slowest of its side states."""
     conditional = {(entry["related_pin"], entry["output"]) for entry in shipped if entry["when"]}
-    ours, kits, per_table = [], [], {name: ([], []) for name in TABLES}
+    ours, kits, per_table, not_covered, measured = [], [], {name: ([], []) for name in TABLES}, [], {}
     for entry in shipped:
-        pin, output = entry["related_pin"], entry["output"]
-        if entry["when"] is None and (pin, output) in conditional:
+        if entry["timing_type"] in ENABLE_TYPES:
+            not_covered.append(f"{entry['label']} ({entry['timing_type']})")
             continue
-        states = [index for index, arc in enumerate(group.arcs_of(pin))
-                  if arc.output == output and state_matches(entry["when"], arc.state)]
+        if entry["when"] is None and (entry["related_pin"], entry["output"]) in conditional:
+            continue
+        states = matching_states(group, entry)
         if not states:
             raise StudyError(f"{entry['label']} matches no arc of ours")
         for name, table in entry["tables"].items():
             if not (np.allclose(table["index_1"], group.slews, rtol=AXIS_TOLERANCE, atol=0)
                     and np.allclose(table["index_2"], group.loads, rtol=AXIS_TOLERANCE, atol=0)):
                 raise StudyError(f"{name} of {entry['label']} is not on the kit grid that was measured")
-            measured = measured_table(group, name, pin, output, states)
-            ours.append(measured)
+            values = measured_table(group, name, entry["related_pin"], entry["output"], states)
+            measured[(entry["label"], name)] = values
+            ours.append(values)
             kits.append(table["values"])
-            per_table[name][0].append(measured)
+            per_table[name][0].append(values)
             per_table[name][1].append(table["values"])
     found = summary(ours, kits)
     found["tables"] = {name: summary(*pair) for name, pair in per_table.items() if pair[0]}
+    found["not_covered"] = not_covered
+    return found, measured
+
+
+# Drive ratio
+
+def output_slope(table, loads):
+    """Transition per farad over the last load interval at the smallest slew: the output's drive resistance."""
+    loads = np.asarray(loads)
+    if len(loads) < 2 or loads[-1] <= loads[-2]:
+        raise StudyError("a drive slope needs two rising loads")
+    slope = (table[0][-1] - table[0][-2]) / (loads[-1] - loads[-2])
+    if not slope > 0:
+        raise StudyError(f"transition falls with load ({slope:g} s/F)")
+    return float(slope)
+
+
+def drive_ratios(tables, typical, slow):
+    """ss over tt of the output resistance, pull-up from rise_transition and pull-down from fall_transition.
+    tables maps (corner, kind) to (values, loads)."""
+    found = {}
+    for device, kind in (("pmos", "rise_transition"), ("nmos", "fall_transition")):
+        found[device] = output_slope(*tables[(slow, kind)]) / output_slope(*tables[(typical, kind)])
     return found
+
+
+# Series resistance
+
+def contacts(width_um):
+    """Diffusion contacts in one row across a device of the given width, by the licon rules."""
+    room = width_um - 2 * LICON_DIFF_UM - LICON_UM
+    if room < 0:
+        raise StudyError(f"a {width_um:g} um device holds no contact")
+    return math.floor(room / (LICON_UM + LICON_SPACE_UM) + 1e-9) + 1
+
+
+def kit_resistances(kit):
+    """The kit's own diffusion sheet and contact resistances in ohms: rdp, rdn, rcp and rcn."""
+    folder = kit.path("models").parent
+    found = {}
+    for name, path, pattern in (
+            ("rdp", folder / "continuous" / "parameters_res_nom.spice", r"\.param\s+sw_rdp\s*=\s*\{\s*([\d.]+)"),
+            ("rdn", folder / "continuous" / "parameters_res_nom.spice", r"\.param\s+sw_rdn\s*=\s*\{\s*([\d.]+)"),
+            ("rcp", folder / "rescap" / "res_typical__cap_typical.spice", r"^\+\s*rcp\s*=\s*([\d.]+)"),
+            ("rcn", folder / "rescap" / "res_typical__cap_typical.spice", r"^\+\s*rcn\s*=\s*([\d.]+)")):
+        if not path.exists():
+            raise StudyError(f"no {path} for {name}")
+        match = re.search(pattern, path.read_text(), re.M)
+        if not match:
+            raise StudyError(f"{path} sets no {name}")
+        found[name] = float(match[1])
+    return found
+
+
+def series_rows(currents, resistances):
+    """Per side: the model's series resistance from the currents with and without nrd and nrs, against the kit's
+    contacts and diffusion from the gate edge to the middle of the contact, and the diffusion alone."""
+    distance = LICON_GATE_UM + LICON_UM / 2
+    rows = []
+    for kind, model in SERIES_DEVICES:
+        sheet, contact = (resistances["rdp"], resistances["rcp"]) if kind == "p" else (resistances["rdn"],
+                                                                                      resistances["rcn"])
+        for width in SERIES_WIDTHS:
+            with_series, without = (currents[f"{kind}{width:g}".replace(".", "_") + suffix] for suffix in ("m", "z"))
+            if not (with_series and without) or abs(with_series) >= abs(without):
+                raise StudyError(f"{model} at w = {width:g} um: current {with_series:g} A with nrd and nrs against "
+                                 f"{without:g} A without")
+            model_ohm = (SERIES_DRAIN_V / abs(with_series) - SERIES_DRAIN_V / abs(without)) / 2
+            diffusion = sheet * distance / width
+            rows.append({"model": model, "width_um": width, "model_ohm": model_ohm,
+                         "contacts": contacts(width), "contact_diffusion_ohm": contact / contacts(width) + diffusion,
+                         "diffusion_ohm": diffusion})
+    return rows
+
+
+def series_deck(kit):
+    corner = next(corner for corner in kit.corners if corner.typical)
+    devices = []
+    for kind, model in SERIES_DEVICES:
+        for width in SERIES_WIDTHS:
+            for suffix, model_series in (("m", True), ("z", False)):
+                devices.append({"name": f"{kind}{width:g}".replace(".", "_") + suffix, "model": model,
+                                "gate": f"g{kind}", "drain": -SERIES_DRAIN_V if kind == "p" else SERIES_DRAIN_V,
+                                "width": width, "length": SERIES_LENGTH, "model_series": model_series})
+    text = spice.render("series.sp.j2", kit=kit.name, models=kit.model_lines(corner),
+                        temperature=corner.temperature_c, supply=corner.supply_v, devices=devices)
+    return spice.Deck(f"{kit.name} series resistance {corner.name}", text, kit), corner
+
+
+def series_resistance(kit):
+    deck, corner = series_deck(kit)
+    values, = spice.run_all([deck], stage="series resistance")
+    currents = {key[2:]: value for key, value in values.items() if key.startswith("i_")}
+    return {"corner": corner.name, "rows": series_rows(currents, kit_resistances(kit))}
 
 
 # Study
 
-def groups_for(kit, cells):
-    """One group per cell, fresh corner and extraction, each on the kit's own grid."""
-    found = []
+@dataclasses.dataclass
+class Run:
+    variant: str
+    models: str
+    steps: int
+    group: object
+    measured: dict = dataclasses.field(default_factory=dict)
+
+
+def study_rules(kit, cell, pins, factor=1):
+    rules = {}
+    for pin in pins:
+        try:
+            rule = characterise.step_rules(kit, cell, [pin])[pin]
+        except KitError as error:
+            if "sets no step rule" not in str(error):
+                raise
+            rule = STUDY_RULE
+        rules[pin] = dataclasses.replace(rule, steps_per_window=rule.steps_per_window * factor)
+    return rules
+
+
+def make_group(kit, cell, corner, path, factor=1):
+    view = kit.cell_view(cell, corner)
+    slews, loads = [value * 1e-9 for value in view.index_1], [value * 1e-12 for value in view.index_2]
+    group = characterise.Group(kit, cell, view, [characterise.Member(corner, path)], data_arcs(view), slews, loads)
+    group.rules = study_rules(kit, cell, group.pins(), factor)
+    group.fix({key: (slews, loads) for key in group.grid_keys()})
+    return group
+
+
+def runs_for(kit, cells, variants, diagnostics):
+    runs = []
+    for variant in variants:
+        for cell in cells:
+            path = variant_netlist(kit, variant, cell)
+            for corner in (corner for corner in kit.corners if not corner.aged):
+                runs.append(Run(variant.name, "combined", 1, make_group(kit, cell, corner, path)))
+                if variant.name == "product" and "other_models" in diagnostics:
+                    runs.append(Run("product", "ngspice", 1, make_group(other_models_kit(kit), cell, corner, path)))
+                if variant.name == "product" and "fine_step" in diagnostics:
+                    runs.append(Run("product", "combined", FINE_STEPS,
+                                    make_group(kit, cell, corner, path, FINE_STEPS)))
+    return runs
+
+
+def drive_rows(runs, shipped, cells, typical, slow):
+    """Drive ratio of each cell output from the kit's tables and from each model set on the product's netlist."""
+    rows = []
     for cell in cells:
-        for corner in kit.corners:
-            if corner.aged:
-                continue
-            view = kit.cell_view(cell, corner)
-            netlists = {"C-only": checked_netlist(c_only_netlist(cell), cell, resistance=False),
-                        "RC":     checked_netlist(kit.netlist_path(corner, cell), cell, resistance=True)}
-            for extraction, netlist in netlists.items():
-                slews, loads = [value * 1e-9 for value in view.index_1], [value * 1e-12 for value in view.index_2]
-                group = characterise.Group(kit, cell, view, [characterise.Member(corner, netlist)], logic.arcs(view),
-                                           slews, loads)
-                group.rules = characterise.step_rules(kit, cell, group.pins())
-                group.fix({key: (slews, loads) for key in group.grid_keys()})
-                found.append((extraction, group))
-    return found
+        outputs = dict.fromkeys(entry["output"] for entry in shipped[(cell, typical)]
+                                if entry["timing_type"] not in ENABLE_TYPES)
+        for output in outputs:
+            label = next(entry["label"] for entry in shipped[(cell, typical)]
+                         if entry["output"] == output and entry["timing_type"] not in ENABLE_TYPES)
+            row = {"cell": cell, "output": output, "arc": label}
+            kit_tables_found = {}
+            for corner in (typical, slow):
+                entry = next(entry for entry in shipped[(cell, corner)] if entry["label"] == label)
+                for kind in ("rise_transition", "fall_transition"):
+                    kit_tables_found[(corner, kind)] = (entry["tables"][kind]["values"],
+                                                        entry["tables"][kind]["index_2"])
+            row["kit"] = drive_ratios(kit_tables_found, typical, slow)
+            for models in ("combined", "ngspice"):
+                found = {}
+                for run in runs:
+                    if (run.variant, run.models, run.steps, run.group.cell) == ("product", models, 1, cell):
+                        corner = run.group.members[0].corner.name
+                        for kind in ("rise_transition", "fall_transition"):
+                            found[(corner, kind)] = (run.measured[(label, kind)], run.group.loads)
+                if len(found) == 4:
+                    row[models] = drive_ratios(found, typical, slow)
+            rows.append(row)
+    return rows
 
 
-def run(cells):
+def run(cells, variants=VARIANTS, diagnostics=tuple(DIAGNOSTICS)):
     started = time.time()
     kit = load_kit(KIT)
     for cell in cells:
         if cell not in kit.cells:
             raise StudyError(f"kit {kit.name} has no cell {cell}")
+    fresh = [corner.name for corner in kit.corners if not corner.aged]
+    typical = next(corner.name for corner in kit.corners if corner.typical)
+    slow = next(name for name in fresh if name != typical)
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    for cell in cells:
-        extract_c_only(kit, cell, c_only_netlist(cell))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    magic_cpu_s = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-
-    groups = groups_for(kit, cells)
-    shipped = {(group.cell, group.members[0].corner.name):
-               kit_tables(kit.shipped_liberty(group.members[0].corner), group.cell) for _, group in groups}
-    # A deck taken from the cache is counted at the CPU time of the run that filled it.
+    runs = runs_for(kit, cells, variants, diagnostics)
+    shipped = {(cell, corner.name): kit_tables(kit.shipped_liberty(corner), cell)
+               for cell in cells for corner in kit.corners if not corner.aged}
     first = len(spice.LEDGER)
-    characterise.characterise([group for _, group in groups])
+    characterise.characterise([entry.group for entry in runs])
     ledger = spice.LEDGER[first:]
 
     results = []
-    for extraction, group in groups:
-        corner = group.members[0].corner
-        results.append({"cell": group.cell, "corner": corner.name, "extraction": extraction,
-                        "netlist": str(group.members[0].netlist), "grid": [len(group.slews), len(group.loads)],
-                        **compare(group, shipped[(group.cell, corner.name)])})
-    return {"kit": kit.name, "jobs": spice.jobs(), "wall_s": round(time.time() - started, 1),
-            "magic_cpu_s": round(magic_cpu_s, 2),
-            "ngspice_cpu_s": round(sum(entry["cpu_s"] for entry in ledger), 1),
-            "decks": len(ledger), "cached_decks": sum(entry["cached"] for entry in ledger),
-            "results": results}
+    for entry in runs:
+        corner = entry.group.members[0].corner.name
+        found, entry.measured = compare(entry.group, shipped[(entry.group.cell, corner)])
+        results.append({"cell": entry.group.cell, "corner": corner, "variant": entry.variant, "models": entry.models,
+                        "steps_factor": entry.steps, "netlist": str(entry.group.members[0].netlist), **found})
+    series = series_resistance(kit)
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                            cwd=ROOT).stdout.strip()
+    return {"kit": kit.name, "commit": commit, "jobs": spice.jobs(), "wall_s": round(time.time() - started, 1),
+            "ngspice_cpu_s": round(sum(entry["cpu_s"] for entry in ledger), 1), "decks": len(ledger),
+            "cached_decks": sum(entry["cached"] for entry in ledger), "typical": typical, "slow": slow,
+            "cells": list(cells), "variants": [dataclasses.asdict(variant) for variant in variants],
+            "diagnostics": {name: DIAGNOSTICS[name] for name in diagnostics},
+            "rules": {cell: {pin: dataclasses.asdict(rule) for pin, rule in
+                             study_rules(kit, cell, kit.cell_view(cell, kit.corner(typical)).inputs).items()}
+                      for cell in cells},
+            "results": results, "drive": drive_rows(runs, shipped, cells, typical, slow), "series": series}
 
 
-def table_text(report):
-    rows = [("cell", "corner", "netlist", "entries", "median", "signed", "simulation")]
+# Report
+
+def cell_verdict(report, cell, corner):
+    entry = find(report, cell, corner, "product")
+    return "meets" if entry["median_pct"] <= KIT_BOUND_PCT else "misses"
+
+
+def find(report, cell, corner, variant, models="combined", steps=1):
     for entry in report["results"]:
-        rows.append((entry["cell"], entry["corner"], entry["extraction"], str(entry["entries"]),
-                     f"{entry['median_pct']:.2f} %", f"{entry['signed_median_pct']:+.2f} %", entry["simulation"]))
-    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
-    lines = ["  ".join(value.ljust(width) for value, width in zip(row, widths)).rstrip() for row in rows]
-    lines.append(f"ngspice {report['ngspice_cpu_s']:.1f} s CPU over {report['decks']} decks "
-                 f"({report['cached_decks']} taken from the cache), Magic {report['magic_cpu_s']:.2f} s, "
-                 f"wall {report['wall_s']:.1f} s with {report['jobs']} jobs")
-    return "\n".join(lines)
+        if (entry["cell"], entry["corner"], entry["variant"], entry["models"], entry["steps_factor"]) == \
+                (cell, corner, variant, models, steps):
+            return entry
+    raise StudyError(f"the study holds no {variant} result of {cell} at {corner} ({models}, steps x{steps})")
+
+
+def markdown_table(header, rows, intro):
+    widths = [max(len(str(row[column])) for row in [header, *rows]) for column in range(len(header))]
+    lines = [intro, ""]
+    lines.append("| " + " | ".join(str(value).ljust(width) for value, width in zip(header, widths)) + " |")
+    lines.append("|" + "|".join("-" * (width + 2) for width in widths) + "|")
+    lines += ["| " + " | ".join(str(value).ljust(width) for value, width in zip(row, widths)) + " |" for row in rows]
+    return lines + [""]
+
+
+def percent(value):
+    return f"{value:+.1f}" if value else "0.0"
+
+
+def report_text(report):
+    typical, slow, cells = report["typical"], report["slow"], report["cells"]
+    run_label = (f"`python3 -m jiage.studies.kit_agreement` at commit {report['commit']}, {report['jobs']} jobs, "
+                 f"{report['decks']} decks ({report['cached_decks']} from the cache), {report['ngspice_cpu_s']:.0f} s "
+                 f"of ngspice CPU, {report['wall_s']:.0f} s wall")
+    lines = ["# sky130 cells against the kit's tables", "",
+             f"Generated by jiage/studies/kit_agreement.py from its own ngspice runs; do not edit. Every figure below "
+             f"comes from the run {run_label}.", ""]
+
+    # Method
+    lines += ["## 1 Method", "",
+              "Each sky130_fd_sc_hd cell is simulated on the kit's own 7 x 7 grid of every data arc at both fresh "
+              "corners, with the product's decks (thresholds, ramp, step rules), every side state that drives the "
+              "output measured. Each kit table is compared with the slowest of the side states that its pin, "
+              "output and sense allow, as signoff judges a delay. The error is (simulated - kit) / kit. A median is "
+              "taken over the absolute errors, and the worst is the signed error of largest size. The bound is "
+              f"signoff's {KIT_BOUND_PCT:g} % median on an extracted netlist, which the build holds each cell to at "
+              "each fresh corner.", ""]
+    not_covered = sorted({item for entry in report["results"] for item in entry["not_covered"]})
+    if not_covered:
+        lines += ["The enable and disable arcs are not covered, because their decks are not built yet: "
+                  + ", ".join(not_covered) + ".", ""]
+    rules = []
+    for cell, pins in report["rules"].items():
+        for pin, rule in pins.items():
+            rules.append([cell, pin, rule["steps_per_window"], rule["options"] or "ngspice's own"])
+    lines += markdown_table(["cell", "pin", "steps a window", "tolerances"], rules,
+                            "The step of each pin is listed below. Pins with a row in jiage/parameters/step.toml "
+                            "take it, and the others take the study's own setting.")
+
+    # Netlists
+    variants = report["variants"]
+    lines += ["## 2 Netlists", ""]
+    lines += markdown_table(["netlist", "meaning"], [[variant["name"], variant["label"]] for variant in variants],
+                            "Every netlist is extracted by Magic from the kit's layout. The ones compared are "
+                            "listed below.")
+
+    # Series resistance
+    series = report["series"]
+    rows = [[row["model"], f"{row['width_um']:g}", f"{row['model_ohm']:.0f}", row["contacts"],
+             f"{row['contact_diffusion_ohm']:.0f}", f"{row['diffusion_ohm']:.0f}"] for row in series["rows"]]
+    lines += ["## 3 Series resistance", "",
+              "The model file says that nrd and nrs are the distance from the gate to the middle of the contact "
+              "over w, and its default of 0.14/w is that distance at the minimum spacing (licon.11 plus half a "
+              "licon). The models' series resistance was measured in ngspice at "
+              f"{series['corner']} as half the change of drain-source resistance in the linear region "
+              f"({SERIES_DRAIN_V * 1e3:g} mV, full gate drive) when nrd and nrs are set to 0. It is set against the "
+              "kit's own contact resistance (rcp, rcn, a contact in a row placed by licon.1, licon.2 and licon.5a) "
+              "plus its diffusion sheet resistance (rdp, rdn) over the same distance, and against the diffusion "
+              "alone.", ""]
+    lines += markdown_table(["model", "w (um)", "model (Ohm)", "contacts", "contacts and diffusion (Ohm)",
+                             "diffusion alone (Ohm)"], rows,
+                            "The figures per side are listed below.")
+    lines += ["The models' figure follows the contacts and diffusion, not the diffusion alone, so rsh times nrd "
+              "and nrs stands for both. Magic's RC extraction holds the contacts (585 and 185 Ohm a contact in its "
+              "technology file) and the diffusion (197 and 120 Ohm a square) of each device as it is laid out, so "
+              "the product's netlist sets nrd = nrs = 0 and counts each series resistance once, in the extraction. "
+              "The netlist rc_no_diffusion counts them once the other way, by the models' default distance on "
+              "every side of every device, contacted or not.", ""]
+
+    # Product netlist
+    rows = []
+    for cell in cells:
+        for corner in (typical, slow):
+            entry = find(report, cell, corner, "product")
+            tables = entry["tables"]
+            rows.append([cell, corner, f"{entry['median_pct']:.1f}", percent(entry["signed_median_pct"])]
+                        + [f"{tables[name]['median_pct']:.1f} / {percent(tables[name]['worst_pct'])}"
+                           for name in TABLES] + [cell_verdict(report, cell, corner)])
+    lines += ["## 4 The product's netlist", ""]
+    lines += markdown_table(["cell", "corner", "median (%)", "signed median (%)"]
+                            + [f"{name} median / worst (%)" for name in TABLES] + ["10 % bound"], rows,
+                            "The errors of the product's netlist are listed below, per cell and fresh corner, and "
+                            "per table kind as median and worst signed error.")
+
+    # Variants
+    rows = []
+    for cell in cells:
+        row = [cell]
+        for variant in variants:
+            row.append(" / ".join(f"{find(report, cell, corner, variant['name'])['median_pct']:.1f}"
+                                  for corner in (typical, slow)))
+        rows.append(row)
+    lines += ["## 5 Netlists compared", ""]
+    lines += markdown_table(["cell"] + [f"{variant['name']} tt / ss (%)" for variant in variants], rows,
+                            f"The median error of each netlist is listed below, at {typical} and {slow}.")
+    ratios = []
+    for variant in variants:
+        for cell in cells:
+            low, high = (find(report, cell, corner, variant["name"]) for corner in (typical, slow))
+            if low["signed_median_pct"] and high["signed_median_pct"]:
+                ratios.append(high["signed_median_pct"] / low["signed_median_pct"])
+    if ratios:
+        lines += [f"Over every netlist and cell, the signed median at {slow} is {min(ratios):.2f} to "
+                  f"{max(ratios):.2f} times the one at {typical}.", ""]
+
+    # Drive ratio
+    rows = []
+    for row in report["drive"]:
+        rows.append([row["cell"], row["output"]]
+                    + [f"{row[models][device]:.2f}" if models in row else "not run"
+                       for device in ("pmos", "nmos") for models in ("kit", "combined", "ngspice")])
+    lines += ["## 6 Drive ratio", "",
+              "The drive resistance of each output is taken from the slope of its transition against load over "
+              "the last load interval at the smallest slew, pull-up from rise_transition and pull-down from "
+              f"fall_transition, on the first data arc of the output. Its ratio {slow} over {typical} is listed "
+              "below for the kit's tables and for the product's netlist on each model set: libs.tech/combined, "
+              "which the product and signoff simulate, and libs.tech/ngspice, as a diagnostic only.", ""]
+    lines += markdown_table(["cell", "output", "pmos kit", "pmos combined", "pmos ngspice", "nmos kit",
+                             "nmos combined", "nmos ngspice"], rows, "The ratios are listed below.")
+
+    # Diagnostics
+    rows = []
+    for cell in cells:
+        row = [cell]
+        for models, steps in (("combined", 1), ("ngspice", 1), ("combined", FINE_STEPS)):
+            try:
+                row.append(" / ".join(f"{find(report, cell, corner, 'product', models, steps)['median_pct']:.1f}"
+                                      for corner in (typical, slow)))
+            except StudyError:
+                row.append("not run")
+        rows.append(row)
+    lines += ["## 7 Diagnostics", ""]
+    lines += markdown_table(["cell", "combined tt / ss (%)", "ngspice tt / ss (%)",
+                             f"combined, {FINE_STEPS} x steps, tt / ss (%)"], rows,
+                            "The product's netlist on the other model set and at finer steps gives the medians "
+                            "below.")
+    return "\n".join(lines).rstrip() + "\n"
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m jiage.studies.extraction",
-                                     description="Median error of C-only and RC extractions against the kit's tables.")
-    parser.add_argument("--cells", nargs="+", default=CELLS, help=f"{KIT} cells (default {' '.join(CELLS)})")
+    parser = argparse.ArgumentParser(prog="python3 -m jiage.studies.kit_agreement",
+                                     description="sky130 cells against the kit's tables, by netlist.")
+    parser.add_argument("--cells", nargs="+", help=f"{KIT} cells (default every cell of the kit)")
+    parser.add_argument("--variants", nargs="+", choices=[variant.name for variant in VARIANTS])
+    parser.add_argument("--diagnostics", nargs="*", choices=list(DIAGNOSTICS), default=list(DIAGNOSTICS))
+    parser.add_argument("--report", default=str(REPORT), help="the markdown report to write")
     options = parser.parse_args(argv)
     try:
-        report = run(options.cells)
+        kit = load_kit(KIT)
+        cells = options.cells or kit.cells
+        variants = [variant for variant in VARIANTS
+                    if not options.variants or variant.name in options.variants or variant.name == "product"]
+        report = run(cells, variants, options.diagnostics)
+        text = report_text(report)
     except (StudyError, KitError, NetlistError, logic.LogicError, spice.SpiceError) as error:
-        print(f"extraction study failed: {error}", file=sys.stderr)
+        print(f"kit agreement study failed: {error}", file=sys.stderr)
         return 1
 
-    out = studies_folder() / "extraction.json"
+    out = studies_folder() / "kit_agreement.json"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(report, indent=1) + "\n")
-    print(table_text(report))
-    print(f"written {out}")
+    out.write_text(json.dumps(report, indent=1, default=float) + "\n")
+    Path(options.report).write_text(text)
+    print(text)
+    print(f"written {out} and {options.report}")
     return 0
 
 
