@@ -34,15 +34,13 @@ TIME_UNITS     = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs
 LOAD_UNITS     = {"f": 1.0, "mf": 1e-3, "uf": 1e-6, "nf": 1e-9, "pf": 1e-12, "ff": 1e-15}
 AXIS_TOLERANCE = 1e-6
 
-# Pins that the step sweep has not run take 400 steps a window with a tight
-# truncation-error test, the kind of setting under which the sweep at ea5b12e
-# held sky130_fd_sc_hd__a2bb2o_1 and both select pins within 0.25 % down to 50
-# steps. The charge floor is 1e-18 C, not the sweep's 1e-20, because at 1e-20
-# sky130_fd_sc_hd__ebufn_2 stopped at the end of its fastest ramp with
-# "timestep too small". The fine-step diagnostic repeats the product's
-# netlist at four times the steps.
-STUDY_RULE     = characterise.StepRule(400, 0.0025, "chgtol=1e-18 trtol=0.1")
-FINE_STEPS     = 4
+# Pins that the step sweep has not run take 1000 steps a window with
+# ngspice's own tolerances. The sweep's tight truncation-error sets stopped
+# sky130_fd_sc_hd__ebufn_2 at the end of its fastest ramp with "timestep too
+# small" at charge floors of 1e-20 and 1e-18 C. The fine-step diagnostic
+# repeats the product's netlist at twice the steps.
+STUDY_RULE     = characterise.StepRule(1000, 0.0025, "")
+FINE_STEPS     = 2
 
 # Magic's technology lines that give diffusion and diffusion contacts their
 # resistance, zeroed in a copy for the netlist without them

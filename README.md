@@ -25,13 +25,17 @@ make test
 
 The number of workers is JIAGE_JOBS, every core when it is not set. Each worker runs one single-threaded ngspice at a time.
 
+The build leaves out of a corner every cell that signoff/pending lists there as NAME:liberty:CELL/CORNER/present, and leaves out of an aged corner every cell that its fresh twin lacks, because an aged table faster than the kit's own fresh table would make end-of-life sign-off more optimistic than fresh sign-off. The project's own checks take the same cells. A cell named with `--cells` is built at every chosen corner all the same, and the run says so on stderr, so that a fault build always writes the cell its fault is shown on.
+
+Each sky130 cell is extracted from the kit's layout by Magic with resistance and capacitance. The extraction holds the contacts and diffusion of each device as they are laid out, which is also what the models' rsh times nrd and nrs stands for, so every device is written with nrd = nrs = 0 and each series resistance is counted once. Every device also carries BSIM4's sa, sb and sd, measured on the kit's GDS through any shared diffusion (jiage/layout.py) and matched to Magic's device by position, model, W, L and nets. A device that cannot be matched stops the build. reports/kit_agreement.md gives the evidence and each cell's error against the kit's tables for this netlist and four others.
+
 Delay and transition are taken from the time points that each product deck writes, with a cubic through the four points around each output crossing (jiage/waveform.py), because ngspice's linear interpolation of a crossing leaves errors that do not cancel between an aged output and its fresh twin. Each deck also prints the same intervals from ngspice's own meas, and a cubic crossing more than two steps from it is an error that names the deck. The verification decks measure with ngspice's meas alone.
 
 The step limit and the integration tolerances of the product decks of each cell and input pin are read from jiage/parameters/step.toml, which the step sweep writes. A cell that the sweep has not run cannot be built, so the sweep is run again whenever a cell is added to a kit's `built` list. The sweep, the datasheet and the budget report are written from their own runs and committed.
 
 ```
 python3 -m jiage.studies.step
-python3 -m jiage.studies.extraction
+python3 -m jiage.studies.kit_agreement
 python3 -m jiage.datasheet
 python3 -m jiage.budget --before BEFORE/run.json --ci-log CI.log --ci-label TEXT \
                         --scratch SCRATCH --scratch-label TEXT [--scratch-verdicts TEXT]
@@ -61,10 +65,12 @@ The repository is laid out as below.
 | jiage/ | kit, profile, stress, aging, netlist, characterise, liberty, spice and cli modules |
 | jiage/decks/ | SPICE deck templates |
 | jiage/templates/ | Liberty templates |
-| jiage/magic/ | the Magic script that extracts a sky130 cell with resistance |
+| jiage/magic/ | the Magic scripts that extract a sky130 cell, with resistance and with capacitance only |
+| jiage/layout.py | sa, sb and sd of each sky130 device from the kit's GDS, matched to Magic's devices |
+| jiage/leftout.py | the cells and corners that signoff/pending leaves out of the written libraries |
 | jiage/parameters/nbti.toml | the threshold-shift parameters with their sources |
 | jiage/parameters/step.toml | the step limit and integration tolerances per cell and input pin, written by the step sweep |
-| jiage/studies/ | the step sweep and the extraction study |
+| jiage/studies/ | the step sweep and the kit-agreement study |
 | jiage/verify/ | reference writer, device-shift, aging-shift and second-method checks |
 | kits/ | one description per kit |
 | profiles/ | mission profiles |
