@@ -62,25 +62,11 @@ class Plan:
     listed: dict
 
 
-def listed_out(kit, cells, left):
-    """The row that leaves each cell out of each corner. An aged corner also loses every cell that its fresh
-    twin loses, with the twin's name beside the row."""
-    found = {}
-    for corner in sorted(kit.corners, key=lambda corner: corner.aged):
-        found[corner.name] = {cell: (left[corner.name][cell], None) for cell in cells if cell in left[corner.name]}
-        if corner.aged:
-            twin = kit.corner(corner.fresh).name
-            for cell, (row, _) in found[twin].items():
-                found[corner.name].setdefault(cell, (row, twin))
-    return found
-
-
 def plan_kit(kit, cells, corners, named, left):
     """Cells named on the command line are written at every chosen corner, whatever the list says."""
-    listed = listed_out(kit, cells, left)
-    written = {corner.name: [cell for cell in cells if named or cell not in listed[corner.name]]
-               for corner in corners}
-    return Plan(kit, cells, corners, written, listed)
+    found = leftout.corner_cells(kit, cells, named, left=left)
+    written = {corner.name: found.written[corner.name] for corner in corners}
+    return Plan(kit, cells, corners, written, found.listed)
 
 
 def shown(pending):
@@ -89,13 +75,12 @@ def shown(pending):
 
 def announce(plan, named, quiet, pending):
     for corner in plan.corners:
-        for cell, (row, twin) in plan.listed[corner.name].items():
-            source = row.key + (f", at its fresh twin {twin}" if twin else "")
+        for cell, leaving in plan.listed[corner.name].items():
             if named:
-                print(f"jiage: {cell} is built at {corner.name} although {shown(pending)} leaves it out ({source})",
-                      file=sys.stderr)
+                print(f"jiage: {cell} is built at {corner.name} although {shown(pending)} leaves it out "
+                      f"({leaving.source})", file=sys.stderr)
             elif not quiet:
-                print(f"jiage: {cell} left out of {corner.name} ({source})", file=sys.stderr)
+                print(f"jiage: {cell} left out of {corner.name} ({leaving.source})", file=sys.stderr)
 
 
 def written_members(plan, group):

@@ -10,7 +10,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from jiage import aging, logic
+from jiage import aging, leftout, logic
 from jiage.kit import BUILD, all_kits, read_liberty_cell
 from jiage.liberty import UNIT_SCALE
 
@@ -58,8 +58,9 @@ def corners_part():
 def cells_part():
     rows = []
     for kit in all_kits():
+        written = leftout.corner_cells(kit).written
         for cell in kit.built:
-            for corner in kit.corners:
+            for corner in (corner for corner in kit.corners if cell in written[corner.name]):
                 measured = read(kit.tables_out(corner, cell))
                 arcs = ", ".join(sorted({f"{arc['pin']} to {arc['output']} {arc['sense']}"
                                          + (f" when {arc['state']}" if arc["state"] else "")
@@ -81,10 +82,11 @@ def cells_part():
 def shifts_part(parameters):
     rows = []
     for kit in all_kits():
+        written = leftout.corner_cells(kit).written
         for corner in kit.corners:
             if not corner.aged:
                 continue
-            for cell in kit.built:
+            for cell in written[corner.name]:
                 shifts = read(BUILD / "shift" / corner.name / f"{cell}.json")
                 values = sorted({round(entry["dvth_v"] * 1e3, 3) for entry in shifts.values()})
                 entry = next(iter(shifts.values()))
@@ -128,7 +130,7 @@ def accuracy_part():
                 rows.append([name, corner, f"{value:.2f}", "10" if "extracted" in figure else "25", ""])
         rows.append([name, "worst arc", f"{error:.2f}", "5 or 2 ps",
                      f"{item}, table {table_ps:.2f} ps against ngspice {simulated:.2f} ps"])
-    study = read(BUILD / "studies" / "extraction.json")
+    study = read(BUILD / "studies" / "kit_agreement.json")
     study_rows = [[entry["cell"], entry["corner"], entry["extraction"], f"{entry['median_pct']:.2f}",
                    entry["simulation"]] for entry in study["results"]]
     return (section(5, "Accuracy against the kits")
@@ -209,8 +211,9 @@ def leakage_part():
     rows, inputs = [], []
     theirs_by_signoff = signoff_leakage()
     for kit in all_kits():
+        written = leftout.corner_cells(kit).written
         for cell in kit.built:
-            for corner in kit.corners:
+            for corner in (corner for corner in kit.corners if cell in written[corner.name]):
                 measured = read(kit.tables_out(corner, cell))
                 shipped = [] if corner.aged else kit_leakage_w(kit, corner, cell)
                 outputs = [] if corner.aged else kit.cell_view(cell, corner).outputs
@@ -223,6 +226,8 @@ def leakage_part():
                     rows.append([cell, corner.name, state, f"{entry['power_w'] * 1e12:.3f}", *signoff, theirs])
                     share = (entry["power_w"] - entry["supply_power_w"]) / entry["power_w"]
                     inputs.append((share, f"{cell} at {corner.name} with {state}"))
+    if not inputs:
+        raise DatasheetError("no corner of any kit has a written cell with a leakage state")
     share, where = max(inputs)
     return (section(7, "Leakage")
             + ["Leakage power is the power that the supply and every high input deliver at one operating point "
@@ -268,7 +273,7 @@ def main(argv=None):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     try:
         write(arguments.out, f"{arguments.label} at commit {commit}")
-    except DatasheetError as error:
+    except (DatasheetError, leftout.LeftOutError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     print(f"wrote {arguments.out}")

@@ -4,6 +4,7 @@
 
 import dataclasses
 import tomllib
+import typing
 from pathlib import Path
 
 from jiage.kit import ROOT, KitError, all_kits
@@ -120,3 +121,49 @@ def left_out(kit, path=PENDING, root=ROOT):
             if row is not None:
                 found[corner.name][cell] = row
     return found
+
+
+# Cells written at each corner
+
+class Leaving(typing.NamedTuple):
+    """The row that leaves a cell out of a corner, and the fresh twin's name where the row is the twin's."""
+    row: Row
+    twin: str | None
+
+    @property
+    def source(self):
+        return self.row.key + (f", at its fresh twin {self.twin}" if self.twin else "")
+
+
+@dataclasses.dataclass(frozen=True)
+class CornerCells:
+    written: dict
+    listed: dict
+
+    def not_written(self, corner):
+        """Each cell that the list keeps out of a corner, with its row."""
+        return {cell: leaving for cell, leaving in self.listed[corner].items() if cell not in self.written[corner]}
+
+
+def corner_cells(kit, cells=None, named=False, path=None, root=ROOT, left=None):
+    """The cells written at every corner of a kit, out of the given cells or else the built ones, and the row
+    that leaves out each other cell. An aged corner also loses every cell that its fresh twin loses. Named cells
+    are written at every corner whatever the list says, and their rows are still given. Rows that left_out has
+    already read can be passed as left, so the list is not read again."""
+    cells = kit.built if cells is None else list(cells)
+    if left is None:
+        left = left_out(kit, Path(path or PENDING), root)
+
+    # Fresh corners first, so that each aged corner finds its twin's rows
+    listed = {}
+    for corner in sorted(kit.corners, key=lambda corner: corner.aged):
+        own = left[corner.name]
+        listed[corner.name] = {cell: Leaving(own[cell], None) for cell in cells if cell in own}
+        if corner.aged:
+            twin = kit.corner(corner.fresh).name
+            for cell, leaving in listed[twin].items():
+                listed[corner.name].setdefault(cell, Leaving(leaving.row, twin))
+
+    listed = {corner.name: listed[corner.name] for corner in kit.corners}
+    written = {name: [cell for cell in cells if named or cell not in found] for name, found in listed.items()}
+    return CornerCells(written, listed)

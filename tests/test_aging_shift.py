@@ -8,11 +8,13 @@ from pathlib import Path
 import pytest
 
 import jiage.kit
+from jiage import leftout
 from jiage.kit import load_kit
 from jiage.verify import aging_shift
 from jiage.verify.aging_shift import FAIL, PASS, Row, Table, check_points, interpolate, worst
 
 LIBERTY = Path(__file__).resolve().parent / "cases" / "liberty"
+LEFTOUT = Path(__file__).resolve().parent / "cases" / "leftout"
 KIT     = "sky130_fd_sc_hd"
 CELL    = "sky130_fd_sc_hd__clkinv_8"
 
@@ -68,6 +70,12 @@ def test_worst_in_either_order():
 
 
 # Whole check with the direct runs mocked
+
+@pytest.fixture(autouse=True)
+def pending(monkeypatch):
+    """A pending list that leaves no cell out, unless a test points at another."""
+    monkeypatch.setattr(leftout, "PENDING", LEFTOUT / "nothing")
+
 
 @pytest.fixture
 def build(tmp_path, monkeypatch):
@@ -134,3 +142,64 @@ def test_unreadable_corner_fails(build, monkeypatch, capsys, aged_file, fresh_fi
 def test_unknown_kit_fails(capsys):
     assert aging_shift.main(["--kit", "nokit"]) == 1
     assert capsys.readouterr().out.strip().splitlines()[-1] == FAIL
+
+
+# Cells that the pending list leaves out
+
+IHP_AGED = ("sg13g2_stdcell", "slow_1p08V_125C_eol10y", ["sg13g2_inv_8"])
+SKY_AGED = (KIT, "ss_100C_1v60_eol10y", [CELL])
+
+
+def chosen(name, monkeypatch, cells=None):
+    monkeypatch.setattr(leftout, "PENDING", LEFTOUT / name)
+    jobs, skipped = aging_shift.selected(None, cells)
+    return ([(kit.name, corner.name, cells) for kit, corner, cells in jobs],
+            [(kit.name, corner.name, cell, leaving.source) for kit, corner, cell, leaving in skipped])
+
+
+def test_listed_corner_not_checked(monkeypatch):
+    jobs, skipped = chosen("sky130_aged", monkeypatch)
+    assert jobs == [IHP_AGED]
+    assert skipped == [(KIT, "ss_100C_1v60_eol10y", CELL, f"sky130hd_nbti:liberty:{CELL}/ss_100C_1v60_eol10y/present")]
+
+
+def test_listed_fresh_corner_keeps_aged_check(monkeypatch):
+    """A row at a fresh corner that is no aged corner's twin leaves the aged check alone."""
+    jobs, skipped = chosen("whole_corner", monkeypatch)
+    assert jobs == [IHP_AGED, SKY_AGED] and skipped == []
+
+
+def test_listed_twin_not_checked(monkeypatch):
+    jobs, skipped = chosen("sky130_twin", monkeypatch)
+    assert jobs == [IHP_AGED]
+    assert skipped == [(KIT, "ss_100C_1v60_eol10y", CELL, f"sky130hd_nbti:liberty:{CELL}/ss_100C_1v60/present, "
+                        "at its fresh twin ss_100C_1v60")]
+
+
+def test_named_cells_override_the_list(build, monkeypatch, capsys):
+    assert chosen("sky130_twin", monkeypatch, [CELL]) == ([SKY_AGED], [])
+    place("clkinv_aged.lib")
+    monkeypatch.setattr(aging_shift, "simulate", direct_runs(1.0))
+    assert aging_shift.main(["--kit", KIT, "--cells", CELL]) == 0
+    lines = capsys.readouterr().out.strip().splitlines()
+    assert lines[-1] == PASS and not any("leaves it out" in line for line in lines)
+
+
+def test_nothing_left_to_check_fails(build, monkeypatch, capsys):
+    monkeypatch.setattr(leftout, "PENDING", LEFTOUT / "every_aged")
+    assert aging_shift.main([]) == 1
+    lines = capsys.readouterr().out.strip().splitlines()
+    assert lines == [
+        "sg13g2_stdcell slow_1p08V_125C_eol10y sg13g2_inv_8 not checked, the pending list leaves it out "
+        "(sg13g2_nbti:liberty:sg13g2_inv_8/slow_1p08V_125C/present, at its fresh twin slow_1p08V_125C)",
+        f"{KIT} ss_100C_1v60_eol10y {CELL} not checked, the pending list leaves it out "
+        "(sky130hd_nbti:liberty:ss_100C_1v60_eol10y/present)",
+        "aging shift cannot run, AgingShiftError: no aged corner and cell to check",
+        FAIL]
+
+
+def test_unreadable_list_fails(monkeypatch, capsys):
+    monkeypatch.setattr(leftout, "PENDING", LEFTOUT / "unknown_cell")
+    assert aging_shift.main(["--kit", KIT]) == 1
+    lines = capsys.readouterr().out.strip().splitlines()
+    assert "tests/cases/leftout/unknown_cell line 3" in lines[0] and lines[-1] == FAIL

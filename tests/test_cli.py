@@ -133,7 +133,7 @@ def stubbed_run(build_folder, monkeypatch):
 def test_aged_corner_names_its_own_row_first(name):
     """A cell listed at both twins is left out of the aged corner by its own row, whichever comes first."""
     kit = load_kit("sg13g2_stdcell")
-    listed = cli.listed_out(kit, ["sg13g2_inv_8"], leftout.left_out(kit, CASES / name))
+    listed = cli.plan_kit(kit, ["sg13g2_inv_8"], kit.corners, False, leftout.left_out(kit, CASES / name)).listed
     row, twin = listed[AGED]["sg13g2_inv_8"]
     assert (row.reason, twin) == ("aged row", None)
     assert listed[SLOW]["sg13g2_inv_8"][0].reason == "fresh twin row"

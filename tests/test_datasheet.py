@@ -1,15 +1,17 @@
 # ----------------------------------------------------------------------
-#  test_datasheet.py   kit leakage lookup and signoff's leakage items
+#  test_datasheet.py   leakage lookups and the cells each part reads
 # ----------------------------------------------------------------------
 
 import json
+from pathlib import Path
 
 import pytest
 
-from jiage import datasheet
-from jiage.kit import Pin
+from jiage import aging, datasheet, leftout
+from jiage.kit import Pin, load_kit
 
 OUTPUTS = [Pin("Y", "output", "!A")]
+LEFTOUT = Path(__file__).resolve().parent / "cases" / "leftout"
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -52,3 +54,55 @@ def test_signoff_leakage_unread_text_fails(build_folder):
     report(build_folder, "sg13g2_nbti", "Liberty gives 0.49 pW; ngspice gives 26 pW")
     with pytest.raises(datasheet.DatasheetError, match="cannot read signoff's leakage item inv/tt/leakage/!A"):
         datasheet.signoff_leakage()
+
+
+# Cells that the pending list leaves out
+
+def measured(kit, corner, cell):
+    path = kit.tables_out(kit.corner(corner), cell)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    grid = {"slews_s": [1e-11, 1e-10], "loads_f": [1e-15], "rounds": 2}
+    path.write_text(json.dumps({"arcs": [{"pin": "A", "output": "Y", "sense": "negative_unate", "state": ""}],
+                                "grids": {"A": {"rise": grid, "fall": grid}}}))
+
+
+def test_cells_only_where_written(build_folder, monkeypatch):
+    """Every sky130 corner and the IHP typical corner are left out, so only their tables may be missing."""
+    kit = load_kit("sg13g2_stdcell")
+    for corner in ("slow_1p08V_125C", "slow_1p08V_125C_eol10y"):
+        measured(kit, corner, "sg13g2_inv_8")
+    monkeypatch.setattr(leftout, "PENDING", LEFTOUT / "one_cell_typical")
+    lines = datasheet.cells_part()
+    starts = [number for number, line in enumerate(lines) if line.startswith("   * - ")]
+    assert [lines[number] for number in starts] == ["   * - cell", "   * - sg13g2_inv_8", "   * - sg13g2_inv_8"]
+    assert [lines[number + 1] for number in starts[1:]] == ["     - slow_1p08V_125C", "     - slow_1p08V_125C_eol10y"]
+    monkeypatch.setattr(leftout, "PENDING", LEFTOUT / "nothing")
+    with pytest.raises(datasheet.DatasheetError, match="typ_1p20V_25C/sg13g2_inv_8.json is missing"):
+        datasheet.cells_part()
+
+
+def test_shifts_skip_aged_corner_of_listed_twin(build_folder, monkeypatch):
+    shift = build_folder / "shift" / "slow_1p08V_125C_eol10y" / "sg13g2_inv_8.json"
+    shift.parent.mkdir(parents=True)
+    shift.write_text(json.dumps({"XP0": {"dvth_v": 0.018, "probability": 0.5, "field_mv_cm": 6.1, "dc_v": 0.036,
+                                         "duty": 0.5}}))
+    monkeypatch.setattr(leftout, "PENDING", LEFTOUT / "sky130_twin")
+    lines = datasheet.shifts_part(aging.load_parameters())
+    assert "   * - sg13g2_inv_8" in lines and "   * - sky130_fd_sc_hd__clkinv_8" not in lines
+
+
+def test_no_written_cell_fails(build_folder, monkeypatch):
+    report(build_folder, "sky130hd_nbti", "Liberty gives 0.49 pW; all sources in ngspice give 26.36 pW at the "
+                                          "configured gmin and 0.4635 pW at 1e-15")
+    report(build_folder, "sg13g2_nbti", "Liberty gives 0.49 pW; all sources in ngspice give 26.36 pW at the "
+                                        "configured gmin and 0.4635 pW at 1e-15")
+    monkeypatch.setattr(leftout, "PENDING", LEFTOUT / "every_cell")
+    with pytest.raises(datasheet.DatasheetError, match="no corner of any kit has a written cell"):
+        datasheet.leakage_part()
+
+
+def test_unreadable_list_fails(build_folder, monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(leftout, "PENDING", LEFTOUT / "unknown_cell")
+    assert datasheet.main(["--out", str(tmp_path / "datasheet.rst")]) == 1
+    assert "tests/cases/leftout/unknown_cell line 3" in capsys.readouterr().err
+    assert not (tmp_path / "datasheet.rst").exists()

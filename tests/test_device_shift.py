@@ -2,12 +2,17 @@
 #  test_device_shift.py   product series sources against the reference
 # ----------------------------------------------------------------------
 
+from pathlib import Path
+
 import pytest
 
 import jiage.kit
+from jiage import leftout
 from jiage.kit import load_kit
-from jiage.verify.device_shift import (DeviceShiftError, check_cell, compare, main,
+from jiage.verify.device_shift import (DeviceShiftError, check_cell, compare, jobs, main,
                                        read_sources, worst)
+
+LEFTOUT = Path(__file__).resolve().parent / "cases" / "leftout"
 
 KIT    = "sg13g2_stdcell"
 CORNER = "slow_1p08V_125C_eol10y"
@@ -23,6 +28,12 @@ def aged_netlist(path, shifts_v, garble=None):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines + [".ends", ""]))
     return path
+
+
+@pytest.fixture(autouse=True)
+def pending(monkeypatch):
+    """A pending list that leaves no cell out, unless a test points at another."""
+    monkeypatch.setattr(leftout, "PENDING", LEFTOUT / "nothing")
 
 
 @pytest.fixture
@@ -107,3 +118,63 @@ def test_device_on_one_side(build, capsys, product_devices, reference_devices, m
         check_cell(product, reference)
     assert main(["--kit", KIT]) == 1
     assert message in capsys.readouterr().out
+
+
+# Cells that the pending list leaves out
+
+SKY_KIT, SKY_AGED, SKY_CELL = "sky130_fd_sc_hd", "ss_100C_1v60_eol10y", "sky130_fd_sc_hd__clkinv_8"
+
+
+def chosen(name, monkeypatch, cells=None):
+    monkeypatch.setattr(leftout, "PENDING", LEFTOUT / name)
+    found, skipped = jobs(None, cells)
+    return ([(kit.name, corner.name, cell) for kit, corner, cell in found],
+            [(kit.name, corner.name, cell, leaving.source) for kit, corner, cell, leaving in skipped])
+
+
+def test_listed_corner_not_checked(monkeypatch):
+    found, skipped = chosen("sky130_aged", monkeypatch)
+    assert found == [(KIT, CORNER, CELL)]
+    assert skipped == [(SKY_KIT, SKY_AGED, SKY_CELL, f"sky130hd_nbti:liberty:{SKY_CELL}/{SKY_AGED}/present")]
+
+
+def test_listed_fresh_corner_keeps_aged_check(build, monkeypatch, capsys):
+    """A row at a fresh corner that is no aged corner's twin leaves the aged check alone."""
+    assert chosen("whole_corner", monkeypatch) == ([(KIT, CORNER, CELL), (SKY_KIT, SKY_AGED, SKY_CELL)], [])
+    product, reference = build
+    aged_netlist(product, {"XP0": 0.0184})
+    aged_netlist(reference, {"XP0": 0.0183})
+    assert main(["--kit", KIT]) == 0
+    assert "device shift: PASS, 1 devices" in capsys.readouterr().out
+
+
+def test_listed_twin_not_checked(monkeypatch):
+    found, skipped = chosen("sky130_twin", monkeypatch)
+    assert found == [(KIT, CORNER, CELL)]
+    assert skipped == [(SKY_KIT, SKY_AGED, SKY_CELL, f"sky130hd_nbti:liberty:{SKY_CELL}/ss_100C_1v60/present, "
+                        "at its fresh twin ss_100C_1v60")]
+
+
+def test_named_cells_override_the_list(build, monkeypatch, capsys):
+    assert chosen("fresh_twin", monkeypatch, [CELL]) == ([(KIT, CORNER, CELL)], [])
+    product, reference = build
+    aged_netlist(product, {"XP0": 0.0184})
+    aged_netlist(reference, {"XP0": 0.0183})
+    assert main(["--kit", KIT, "--cells", CELL]) == 0
+    assert "leaves it out" not in capsys.readouterr().out
+
+
+def test_nothing_left_to_check_fails(build, monkeypatch, capsys):
+    monkeypatch.setattr(leftout, "PENDING", LEFTOUT / "fresh_twin")
+    assert main(["--kit", KIT]) == 1
+    assert capsys.readouterr().out.splitlines() == [
+        f"{KIT} {CORNER} {CELL} not checked, the pending list leaves it out "
+        "(sg13g2_nbti:liberty:sg13g2_inv_8/slow_1p08V_125C/present, at its fresh twin slow_1p08V_125C)",
+        "device shift: FAIL, no aged corner and cell to check"]
+
+
+def test_unreadable_list_fails(monkeypatch, capsys):
+    monkeypatch.setattr(leftout, "PENDING", LEFTOUT / "unknown_cell")
+    assert main(["--kit", KIT]) == 1
+    output = capsys.readouterr().out
+    assert output.startswith("device shift: FAIL, ") and "tests/cases/leftout/unknown_cell line 3" in output

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-#  test_leftout.py   reading the pending list's liberty rows
+#  test_leftout.py   pending list rows and the cells written per corner
 # ----------------------------------------------------------------------
 
 from pathlib import Path
@@ -105,3 +105,55 @@ def test_unreadable_configuration_fails(ihp, name, message):
 def test_missing_list_fails(ihp):
     with pytest.raises(leftout.LeftOutError, match="cannot read the pending list"):
         leftout.left_out(ihp, CASES / "missing")
+
+
+# Cells written at each corner
+
+TYPICAL, SLOW, AGED = "typ_1p20V_25C", "slow_1p08V_125C", "slow_1p08V_125C_eol10y"
+TWIN_KEY = "sg13g2_nbti:liberty:sg13g2_inv_8/slow_1p08V_125C/present"
+
+
+def test_twin_leaves_aged_corner_out(ihp):
+    found = leftout.corner_cells(ihp, path=CASES / "fresh_twin")
+    assert found.written == {TYPICAL: ["sg13g2_inv_8"], SLOW: [], AGED: []}
+    assert found.listed[TYPICAL] == {}
+    assert (found.listed[SLOW]["sg13g2_inv_8"].row.key, found.listed[SLOW]["sg13g2_inv_8"].twin) == (TWIN_KEY, None)
+    leaving = found.listed[AGED]["sg13g2_inv_8"]
+    assert (leaving.row.key, leaving.twin) == (TWIN_KEY, SLOW)
+    assert leaving.source == f"{TWIN_KEY}, at its fresh twin {SLOW}"
+    assert found.not_written(AGED) == {"sg13g2_inv_8": leaving}
+
+
+def test_aged_row_stays_at_aged_corner(ihp):
+    found = leftout.corner_cells(ihp, path=CASES / "aged_only")
+    assert found.written == {TYPICAL: ["sg13g2_inv_8"], SLOW: ["sg13g2_inv_8"], AGED: []}
+    assert found.listed[AGED]["sg13g2_inv_8"].twin is None
+
+
+@pytest.mark.parametrize("name", ["aged_first", "fresh_first"])
+def test_aged_corner_keeps_its_own_row(ihp, name):
+    leaving = leftout.corner_cells(ihp, path=CASES / name).listed[AGED]["sg13g2_inv_8"]
+    assert (leaving.row.reason, leaving.twin) == ("aged row", None)
+
+
+def test_named_cells_written_everywhere(ihp):
+    found = leftout.corner_cells(ihp, ["sg13g2_inv_8"], True, path=CASES / "fresh_twin")
+    assert found.written == {TYPICAL: ["sg13g2_inv_8"], SLOW: ["sg13g2_inv_8"], AGED: ["sg13g2_inv_8"]}
+    assert found.listed[AGED]["sg13g2_inv_8"].twin == SLOW
+    assert found.not_written(AGED) == {}
+
+
+def test_given_cells_and_rows(ihp):
+    """Rows are taken as given, with no second reading, and cells outside the built list are judged too."""
+    left = leftout.left_out(ihp, CASES / "pending")
+    found = leftout.corner_cells(ihp, ["sg13g2_mux2_1", "sg13g2_a21oi_1"], left=left)
+    assert all(cells == ["sg13g2_a21oi_1"] for cells in found.written.values())
+    assert found.listed[AGED]["sg13g2_mux2_1"].twin is None
+
+
+def test_default_list_read_at_call(ihp, monkeypatch):
+    monkeypatch.setattr(leftout, "PENDING", CASES / "whole_corner")
+    assert leftout.corner_cells(ihp).written[TYPICAL] == []
+    monkeypatch.setattr(leftout, "PENDING", CASES / "missing")
+    with pytest.raises(leftout.LeftOutError, match="cannot read the pending list"):
+        leftout.corner_cells(ihp)

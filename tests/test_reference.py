@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 import jiage.kit
+from jiage import leftout
 from jiage.kit import load_kit
 from jiage.verify import reference
 from jiage.verify.device_shift import read_sources
@@ -16,11 +17,18 @@ from jiage.verify.device_shift import read_sources
 ROOT     = Path(__file__).resolve().parent.parent
 NETLISTS = ROOT / "tests" / "cases" / "netlists"
 GATES    = ROOT / "tests" / "cases" / "gates"
+LEFTOUT  = ROOT / "tests" / "cases" / "leftout"
 
 INVERTERS = [
     ("sky130_fd_sc_hd", "ss_100C_1v60_eol10y",    "sky130_fd_sc_hd__clkinv_8", 1.80, 4.23, 12),
     ("sg13g2_stdcell",  "slow_1p08V_125C_eol10y", "sg13g2_inv_8",              1.20, 1.97, 1),
 ]
+
+
+@pytest.fixture(autouse=True)
+def pending(monkeypatch):
+    """A pending list that leaves no cell out, unless a test points at another."""
+    monkeypatch.setattr(leftout, "PENDING", LEFTOUT / "nothing")
 
 
 @pytest.fixture
@@ -185,3 +193,61 @@ def test_command_line(build, capsys):
 
     assert reference.main(["--kit", "nokit"]) == 1
     assert capsys.readouterr().err.count("\n") == 1
+
+
+# Cells that the pending list leaves out
+
+IHP = ("sg13g2_stdcell", "slow_1p08V_125C_eol10y", "sg13g2_inv_8")
+SKY = ("sky130_fd_sc_hd", "ss_100C_1v60_eol10y", "sky130_fd_sc_hd__clkinv_8")
+
+
+def chosen(name, monkeypatch, cells=None):
+    monkeypatch.setattr(leftout, "PENDING", LEFTOUT / name)
+    jobs, skipped = reference.selected(None, cells)
+    return ([(kit.name, corner.name, cell) for kit, corner, cell in jobs],
+            [(kit.name, corner.name, cell, leaving.source) for kit, corner, cell, leaving in skipped])
+
+
+def test_listed_corner_not_written(monkeypatch):
+    jobs, skipped = chosen("sky130_aged", monkeypatch)
+    assert jobs == [IHP]
+    assert skipped == [(*SKY, f"sky130hd_nbti:liberty:{SKY[2]}/{SKY[1]}/present")]
+
+
+def test_listed_fresh_corner_keeps_aged_netlist(monkeypatch):
+    """A row at a fresh corner that is no aged corner's twin leaves the aged netlist alone."""
+    assert chosen("whole_corner", monkeypatch) == ([IHP, SKY], [])
+
+
+def test_listed_twin_not_written(monkeypatch):
+    jobs, skipped = chosen("sky130_twin", monkeypatch)
+    assert jobs == [IHP]
+    assert skipped == [(*SKY, f"sky130hd_nbti:liberty:{SKY[2]}/ss_100C_1v60/present, at its fresh twin ss_100C_1v60")]
+
+
+def test_named_cells_override_the_list(build, monkeypatch, capsys):
+    assert chosen("fresh_twin", monkeypatch, [IHP[2]]) == ([IHP], [])
+    kit = load_kit(IHP[0])
+    corner = kit.corner(IHP[1])
+    place_fresh(kit, corner, IHP[2])
+    assert reference.main(["--kit", IHP[0], "--cells", IHP[2]]) == 0
+    assert kit.netlist_path(corner, IHP[2]).exists()
+    assert "leaves it out" not in capsys.readouterr().out
+
+
+def test_nothing_left_to_write_fails(build, monkeypatch, capsys):
+    monkeypatch.setattr(leftout, "PENDING", LEFTOUT / "every_aged")
+    assert reference.main([]) == 1
+    output = capsys.readouterr()
+    assert output.out.splitlines() == [
+        f"{IHP[0]} {IHP[1]} {IHP[2]} not written, the pending list leaves it out "
+        "(sg13g2_nbti:liberty:sg13g2_inv_8/slow_1p08V_125C/present, at its fresh twin slow_1p08V_125C)",
+        f"{SKY[0]} {SKY[1]} {SKY[2]} not written, the pending list leaves it out "
+        "(sky130hd_nbti:liberty:ss_100C_1v60_eol10y/present)"]
+    assert output.err == "reference: no aged corner and cell to write\n"
+
+
+def test_unreadable_list_fails(build, monkeypatch, capsys):
+    monkeypatch.setattr(leftout, "PENDING", LEFTOUT / "unknown_cell")
+    assert reference.main(["--kit", IHP[0]]) == 1
+    assert "tests/cases/leftout/unknown_cell line 3" in capsys.readouterr().err

@@ -9,15 +9,23 @@ import numpy as np
 import pytest
 
 import jiage.kit
+from jiage import leftout
 from jiage.verify import second_method
 from jiage.verify.second_method import SecondFigures, product_point, swing_average
 
-CASES  = Path(__file__).resolve().parent / "cases" / "second_method"
-LIB    = "sg13g2_stdcell_typ_1p20V_25C.lib"
-CELL   = "sg13g2_inv_8"
-CHOSEN = ["--kit", "sg13g2_stdcell", "--cells", CELL, "--corners", "typ_1p20V_25C"]
+CASES   = Path(__file__).resolve().parent / "cases" / "second_method"
+LEFTOUT = Path(__file__).resolve().parent / "cases" / "leftout"
+LIB     = "sg13g2_stdcell_typ_1p20V_25C.lib"
+CELL    = "sg13g2_inv_8"
+CHOSEN  = ["--kit", "sg13g2_stdcell", "--cells", CELL, "--corners", "typ_1p20V_25C"]
 
 PRODUCT = product_point(CASES / LIB, CELL)
+
+
+@pytest.fixture(autouse=True)
+def pending(monkeypatch):
+    """A pending list that leaves no cell out, unless a test points at another."""
+    monkeypatch.setattr(leftout, "PENDING", LEFTOUT / "nothing")
 
 
 @pytest.fixture
@@ -89,6 +97,62 @@ def test_garbled_liberty(build, monkeypatch, capsys):
 def test_unknown_kit(capsys):
     assert second_method.main(["--kit", "nokit"]) == 1
     assert capsys.readouterr().out.strip().endswith("SECOND METHOD FAIL")
+
+
+# Cells that the pending list leaves out
+
+SKY_KIT, SKY_CELL = "sky130_fd_sc_hd", "sky130_fd_sc_hd__clkinv_8"
+TYPICAL, SLOW, AGED = "typ_1p20V_25C", "slow_1p08V_125C", "slow_1p08V_125C_eol10y"
+
+
+def chosen(name, monkeypatch, cells=None, corners=None):
+    monkeypatch.setattr(leftout, "PENDING", LEFTOUT / name)
+    jobs, skipped = second_method.jobs([SKY_KIT], cells, corners)
+    return ([corner.name for kit, corner, cell in jobs],
+            [(corner.name, leaving.source) for kit, corner, cell, leaving in skipped])
+
+
+def test_listed_corner_not_checked(monkeypatch):
+    jobs, skipped = chosen("sky130_aged", monkeypatch)
+    assert jobs == ["tt_025C_1v80", "ss_100C_1v60"]
+    assert skipped == [("ss_100C_1v60_eol10y", f"sky130hd_nbti:liberty:{SKY_CELL}/ss_100C_1v60_eol10y/present")]
+
+
+def test_listed_twin_not_checked(monkeypatch):
+    key = f"sky130hd_nbti:liberty:{SKY_CELL}/ss_100C_1v60/present"
+    jobs, skipped = chosen("sky130_twin", monkeypatch)
+    assert jobs == ["tt_025C_1v80"]
+    assert skipped == [("ss_100C_1v60", key), ("ss_100C_1v60_eol10y", f"{key}, at its fresh twin ss_100C_1v60")]
+    assert chosen("sky130_twin", monkeypatch, corners=["ss_100C_1v60_eol10y"]) == ([], skipped[1:])
+
+
+def test_named_cells_override_the_list(build, monkeypatch, capsys):
+    assert chosen("sky130_twin", monkeypatch, [SKY_CELL]) == (["tt_025C_1v80", "ss_100C_1v60",
+                                                               "ss_100C_1v60_eol10y"], [])
+    monkeypatch.setattr(leftout, "PENDING", LEFTOUT / "whole_corner")
+    shutil.copyfile(CASES / LIB, build / LIB)
+    mock_second(monkeypatch)
+    code, lines = run(capsys)
+    assert code == 0 and lines[-1] == "SECOND METHOD PASS"
+    assert not any("leaves it out" in line for line in lines)
+
+
+def test_nothing_left_to_check_fails(build, monkeypatch, capsys):
+    monkeypatch.setattr(leftout, "PENDING", LEFTOUT / "fresh_twin")
+    key = "sg13g2_nbti:liberty:sg13g2_inv_8/slow_1p08V_125C/present"
+    assert second_method.main(["--kit", "sg13g2_stdcell", "--corners", SLOW, AGED]) == 1
+    assert capsys.readouterr().out.splitlines() == [
+        f"sg13g2_stdcell {SLOW} {CELL} not checked, the pending list leaves it out ({key})",
+        f"sg13g2_stdcell {AGED} {CELL} not checked, the pending list leaves it out ({key}, at its fresh twin {SLOW})",
+        "second method: no corner and cell to check",
+        "SECOND METHOD FAIL"]
+
+
+def test_unreadable_list_fails(monkeypatch, capsys):
+    monkeypatch.setattr(leftout, "PENDING", LEFTOUT / "unknown_cell")
+    assert second_method.main(["--kit", "sg13g2_stdcell"]) == 1
+    lines = capsys.readouterr().out.strip().splitlines()
+    assert "tests/cases/leftout/unknown_cell line 3" in lines[0] and lines[-1] == "SECOND METHOD FAIL"
 
 
 # Swing average

@@ -15,7 +15,7 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 from jiage import kit as kit_module
-from jiage import spice
+from jiage import leftout, spice
 from jiage.kit import KitError, all_kits, load_kit
 
 # The planted faults patch jiage/netlist.py, aging.py and stress.py, so
@@ -558,20 +558,30 @@ def table_text(rows):
 
 
 def selected(kit_names, cells):
+    """Each aged corner with the cells checked there, and each cell that the pending list keeps out of one. Named
+    cells are checked at every aged corner, as the build writes them there."""
     kits = [load_kit(name) for name in kit_names] if kit_names else all_kits()
     unknown = sorted(set(cells or []) - {cell for kit in kits for cell in kit.cells})
     if unknown:
         raise KitError(f"no selected kit has cell {', '.join(unknown)}")
-    found = []
+    found, skipped = [], []
     for kit in kits:
         chosen = [cell for cell in cells if cell in kit.cells] if cells else kit.built
-        found.extend((kit, corner, chosen) for corner in kit.corners if corner.aged and chosen)
-    return found
+        by_corner = leftout.corner_cells(kit, chosen, bool(cells))
+        for corner in kit.corners:
+            if corner.aged:
+                if by_corner.written[corner.name]:
+                    found.append((kit, corner, by_corner.written[corner.name]))
+                skipped.extend((kit, corner, cell, leaving)
+                               for cell, leaving in by_corner.not_written(corner.name).items())
+    return found, skipped
 
 
 def run(kit_names, cells):
     """Print every row and the verdict. Returns the exit code."""
-    jobs = selected(kit_names, cells)
+    jobs, skipped = selected(kit_names, cells)
+    for kit, corner, cell, leaving in skipped:
+        print(f"{kit.name} {corner.name} {cell} not checked, the pending list leaves it out ({leaving.source})")
     if not jobs:
         raise AgingShiftError("no aged corner and cell to check")
 
@@ -612,7 +622,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jiage.verify.aging_shift",
                                      description="Compare each aged table's shift with direct ngspice runs.")
     parser.add_argument("--kit", nargs="+", metavar="NAME", help="kits to check, every kit when left out")
-    parser.add_argument("--cells", nargs="+", metavar="CELL", help="cells to check, the built cells when left out")
+    parser.add_argument("--cells", nargs="+", metavar="CELL",
+                        help="cells to check at every aged corner, the cells the build writes there when left out")
     try:
         arguments = parser.parse_args(argv)
     except SystemExit as stop:

@@ -9,6 +9,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from jiage import leftout
 from jiage.kit import KitError, all_kits, load_kit
 
 RELATIVE_BOUND = 0.05
@@ -121,31 +122,39 @@ HEADING = (f"  {'device':<10} {'product':>10} {'reference':>10} {'error':>9} {'b
 
 
 def jobs(kit_names, cells):
+    """Each aged corner and cell to check, and each cell that the pending list keeps out of an aged corner. Named
+    cells are checked at every aged corner, as the build writes them there."""
     kits = [load_kit(name) for name in kit_names] if kit_names else all_kits()
-    found = []
+    found, skipped = [], []
     for kit in kits:
         chosen = [cell for cell in cells if cell in kit.cells] if cells else kit.built
+        by_corner = leftout.corner_cells(kit, chosen, bool(cells))
         for corner in kit.corners:
             if corner.aged:
-                found.extend((kit, corner, cell) for cell in chosen)
+                found.extend((kit, corner, cell) for cell in by_corner.written[corner.name])
+                skipped.extend((kit, corner, cell, leaving)
+                               for cell, leaving in by_corner.not_written(corner.name).items())
     unknown = sorted(set(cells or []) - {cell for kit in kits for cell in kit.cells})
     if unknown:
         raise KitError(f"no selected kit has cell {', '.join(unknown)}")
-    return found
+    return found, skipped
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jiage.verify.device_shift",
                                      description="Compare each PMOS series source with the reference writer's.")
     parser.add_argument("--kit", nargs="+", metavar="NAME", help="kits to check, every kit when left out")
-    parser.add_argument("--cells", nargs="+", metavar="CELL", help="cells to check, the built cells when left out")
+    parser.add_argument("--cells", nargs="+", metavar="CELL",
+                        help="cells to check at every aged corner, the cells the build writes there when left out")
     arguments = parser.parse_args(argv)
 
     try:
-        selected = jobs(arguments.kit, arguments.cells)
-    except KitError as error:
+        selected, skipped = jobs(arguments.kit, arguments.cells)
+    except (KitError, leftout.LeftOutError) as error:
         print(f"device shift: FAIL, {error}")
         return 1
+    for kit, corner, cell, leaving in skipped:
+        print(f"{kit.name} {corner.name} {cell} not checked, the pending list leaves it out ({leaving.source})")
     if not selected:
         print("device shift: FAIL, no aged corner and cell to check")
         return 1

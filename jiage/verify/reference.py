@@ -11,6 +11,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from jiage import leftout
 from jiage.kit import ROOT, KitError, all_kits, load_kit
 
 # This module recomputes every shift on its own. It must not import the
@@ -444,35 +445,44 @@ def write_reference(kit, corner, cell, fresh=None, out=None, gates=GATES, profil
 # Command line
 
 def selected(kit_names, cells):
+    """Each aged corner and cell to write, and each cell that the pending list keeps out of an aged corner. Named
+    cells are written at every aged corner, as the build ages them there."""
     kits = [load_kit(name) for name in kit_names] if kit_names else all_kits()
-    jobs = []
+    jobs, skipped = [], []
     for kit in kits:
         chosen = [cell for cell in cells if cell in kit.cells] if cells else kit.built
+        by_corner = leftout.corner_cells(kit, chosen, bool(cells))
         for corner in kit.corners:
             if corner.aged:
-                jobs.extend((kit, corner, cell) for cell in chosen)
+                jobs.extend((kit, corner, cell) for cell in by_corner.written[corner.name])
+                skipped.extend((kit, corner, cell, leaving)
+                               for cell, leaving in by_corner.not_written(corner.name).items())
     unknown = sorted(set(cells or []) - {cell for kit in kits for cell in kit.cells})
     if unknown:
         raise VerifyError(f"no selected kit has cell {', '.join(unknown)}")
-    if not jobs:
-        raise VerifyError("no aged corner and cell to write")
-    return jobs
+    return jobs, skipped
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jiage.verify.reference",
                                      description="Write the reference aged netlists.")
     parser.add_argument("--kit", nargs="+", metavar="NAME", help="kits to write, every kit when left out")
-    parser.add_argument("--cells", nargs="+", metavar="CELL", help="cells to write, the built cells when left out")
+    parser.add_argument("--cells", nargs="+", metavar="CELL",
+                        help="cells to write at every aged corner, the cells the build writes there when left out")
     arguments = parser.parse_args(argv)
 
     try:
-        for kit, corner, cell in selected(arguments.kit, arguments.cells):
+        jobs, skipped = selected(arguments.kit, arguments.cells)
+        for kit, corner, cell, leaving in skipped:
+            print(f"{kit.name} {corner.name} {cell} not written, the pending list leaves it out ({leaving.source})")
+        if not jobs:
+            raise VerifyError("no aged corner and cell to write")
+        for kit, corner, cell in jobs:
             shifts = write_reference(kit, corner, cell)
             values_mv = [shift * 1e3 for shift in shifts.values()]
             print(f"{kit.name:<16} {corner.name:<24} {cell:<28} {len(shifts):>3} PMOS "
                   f"{min(values_mv):8.3f} to {max(values_mv):8.3f} mV  {output_netlist(kit, corner, cell)}")
-    except (VerifyError, KitError, OSError) as error:
+    except (VerifyError, KitError, leftout.LeftOutError, OSError) as error:
         print(f"reference: {error}", file=sys.stderr)
         return 1
     return 0

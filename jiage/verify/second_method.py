@@ -13,7 +13,7 @@ import jinja2
 import numpy as np
 from liberty.parser import LibertyParserError, parse_liberty
 
-from jiage import spice
+from jiage import leftout, spice
 from jiage.kit import KitError, all_kits, load_kit
 from jiage.netlist import NetlistError, read_subcircuit
 
@@ -444,20 +444,25 @@ def row_text(row):
 
 
 def jobs(kit_names, cells, corners):
+    """Each corner and cell to check, and each cell that the pending list keeps out of a corner. Named cells are
+    checked at every chosen corner, as the build writes them there."""
     kits = [load_kit(name) for name in kit_names] if kit_names else all_kits()
-    found = []
+    found, skipped = [], []
     for kit in kits:
         chosen = [cell for cell in cells if cell in kit.cells] if cells else kit.built
+        by_corner = leftout.corner_cells(kit, chosen, bool(cells))
         for corner in kit.corners:
             if not corners or corner.name in corners:
-                found.extend((kit, corner, cell) for cell in chosen)
+                found.extend((kit, corner, cell) for cell in by_corner.written[corner.name])
+                skipped.extend((kit, corner, cell, leaving)
+                               for cell, leaving in by_corner.not_written(corner.name).items())
     unknown = sorted(set(cells or []) - {cell for kit in kits for cell in kit.cells})
     if unknown:
         raise KitError(f"no selected kit has cell {', '.join(unknown)}")
     unknown = sorted(set(corners or []) - {corner.name for kit in kits for corner in kit.corners})
     if unknown:
         raise KitError(f"no selected kit has corner {', '.join(unknown)}")
-    return found
+    return found, skipped
 
 
 def main(argv=None):
@@ -465,14 +470,21 @@ def main(argv=None):
                                      description="Check pin capacitance, leakage and internal energy of the written "
                                                  "Liberty against a second measurement method.")
     parser.add_argument("--kit", nargs="+", metavar="NAME", help="kits to check, every kit when left out")
-    parser.add_argument("--cells", nargs="+", metavar="CELL", help="cells to check, the built cells when left out")
+    parser.add_argument("--cells", nargs="+", metavar="CELL",
+                        help="cells to check at every corner, the cells the build writes there when left out")
     parser.add_argument("--corners", nargs="+", metavar="CORNER", help="corners to check, every corner when left out")
     arguments = parser.parse_args(argv)
 
     try:
-        selected = jobs(arguments.kit, arguments.cells, arguments.corners)
-    except KitError as error:
+        selected, skipped = jobs(arguments.kit, arguments.cells, arguments.corners)
+    except (KitError, leftout.LeftOutError) as error:
         print(f"second method: {error}")
+        print("SECOND METHOD FAIL")
+        return 1
+    for kit, corner, cell, leaving in skipped:
+        print(f"{kit.name} {corner.name} {cell} not checked, the pending list leaves it out ({leaving.source})")
+    if not selected:
+        print("second method: no corner and cell to check")
         print("SECOND METHOD FAIL")
         return 1
 
