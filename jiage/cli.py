@@ -19,11 +19,10 @@ def typical(kit):
 
 
 def fresh_netlists(kit, cells):
-    """Extract or copy each cell once, then place it at every fresh corner."""
+    """Extract or copy each cell once a run, then place it at every fresh corner."""
     for cell in cells:
         source = BUILD / "extract" / kit.name / f"{cell}.sp"
-        if not source.exists():
-            netlist.write_fresh(kit, cell, source)
+        netlist.write_fresh(kit, cell, source)
         for corner in kit.corners:
             if not corner.aged:
                 target = kit.netlist_path(corner, cell)

@@ -143,18 +143,24 @@ def extract_magic(kit, cell, out, extraction=PRODUCT):
         except layout.LayoutError as error:
             raise NetlistError(f"{cell}: {error}") from None
     lines = device_lines(subcircuit, parameters, extraction)
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
-    Path(out).write_text(f"* {cell} {extraction.describe()}, by jiage/netlist.py\n"
-                         + Subcircuit(cell, subcircuit.ports, lines).text())
+    text = f"* {cell} {extraction.describe()}, by jiage/netlist.py\n" + Subcircuit(cell, subcircuit.ports, lines).text()
+
+    # Magic may list the parasitics in another order on each run. The file is
+    # kept when only the order changed, so the deck cache stays valid.
+    out = Path(out)
+    if not out.exists() or sorted(out.read_text().splitlines()) != sorted(text.splitlines()):
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text)
 
 
 def write_fresh(kit, cell, out):
     if kit.data["extraction"] == "magic":
         extract_magic(kit, cell, out)
-    else:
-        subcircuit = read_subcircuit(kit.path("netlist"), cell)
+        return
+    text = f"* {cell} from {kit.path('netlist')}\n" + read_subcircuit(kit.path("netlist"), cell).text()
+    if not Path(out).exists() or Path(out).read_text() != text:
         Path(out).parent.mkdir(parents=True, exist_ok=True)
-        Path(out).write_text(f"* {cell} from {kit.path('netlist')}\n" + subcircuit.text())
+        Path(out).write_text(text)
 
 
 def copy_netlist(source, out):
