@@ -11,7 +11,9 @@ Design review
 The plan was read by three reviewers before design work started, and a second
 reading of the plan raised two more cases (S1 and S2). After the first build, a
 reading of the budget section raised B1 to B5, and a measurement of the aged
-rise tables raised B6, whose fix one reviewer read before it landed. Each
+rise tables raised B6, whose fix one reviewer read before it landed. A third
+round, after measurements of the multi-input cells against the kits' tables,
+raised K1 to K3 on the sky130 netlist and V1 and V2 on left-out cells. Each
 finding is listed below
 with the case that fails, its severity, the fix and the test or run that covers
 it. A finding whose part is not built yet, or whose figure is not met yet,
@@ -202,3 +204,61 @@ stands on signoff/pending.
        ::test_crossings_against_ngspice_meas, tests/test_aging_shift.py
        ::test_direct_decks_keep_ngspice_meas, the step sweep in
        jiage/parameters/step.toml and reports/budget.md.
+   * - K1
+     - The models' subcircuits default to nrd = nrs = 0.14/w squares of their
+       rsh, and Magic's RC extraction adds each contact and the diffusion
+       again, so a2bb2o_1's single output PMOS is too weak (rise_transition
+       30 % over the kit at tt).
+     - high
+     - The model file defines nrd and nrs as the distance from the gate to
+       the middle of the contact, and the models' figure per side (258 Ohm at
+       w = 1 um on pfet_01v8_hvt, 74 Ohm on nfet_01v8, measured in ngspice)
+       follows the kit's contact plus diffusion resistance (228 and 77 Ohm),
+       not the diffusion alone (28 and 17 Ohm). Magic's extraction holds
+       both as laid out, so every device is written with nrd = nrs = 0.
+     - kits/sky130_fd_sc_hd.toml, reports/kit_agreement.md section 3,
+       tests/test_kit_agreement.py::test_series_rows_against_a_hand_figure
+       and ::test_contacts_by_the_licon_rules.
+   * - K2
+     - The models carry BSIM4's sa, sb and sd and Magic writes none, which
+       leaves a2bb2o_1's output PMOS 12 to 14 % weak.
+     - high
+     - Every device carries sa, sb and sd measured on the kit's GDS through
+       any shared diffusion, with BSIM4's strip average on a notched
+       diffusion, matched to Magic's device by position, model, W, L and
+       nets (jiage/layout.py). An unmatched device stops the build.
+     - tests/test_layout.py (hand values on tests/cases/layout/lod.gds,
+       unmatched devices, garbled and missing layouts, a Magic run on
+       a2bb2o_1), reports/kit_agreement.md.
+   * - K3
+     - No netlist meets the 10 % kit median at both sky130 corners for every
+       cell, because the kit's tables show a larger ss/tt drive ratio than
+       the installed models.
+     - high
+     - A cell whose own median, delay or slew misses at a fresh corner is
+       left out of that corner and listed with its figure and cause. No
+       bound is changed and no fresh corner is marked unlike the kit. The
+       drive ratio is measured from the tables and the models.
+     - signoff/pending, signoff's liberty and reference checks, and
+       reports/kit_agreement.md sections 4 to 6.
+   * - V1
+     - A build that drops a cell because a check failed during the run would
+       drop the inverter under every planted fault, so no fault could be
+       shown.
+     - high
+     - Left-out cells come from signoff/pending alone (jiage/leftout.py),
+       read by the build, the own checks and the reference writer alike. A
+       cell named with --cells is built at every chosen corner and the run
+       says so.
+     - tests/test_leftout.py, tests/test_cli.py (a cell listed at one corner,
+       at a fresh twin, at the aged corner alone, a whole corner, --cells,
+       garbled rows), and the planted faults of both kits.
+   * - V2
+     - An aged cell kept without its fresh twin can be faster than the kit's
+       own fresh table, so end-of-life sign-off would be more optimistic
+       than fresh sign-off.
+     - high
+     - An aged corner holds a cell only where its fresh twin is written.
+     - tests/test_leftout.py and tests/test_cli.py (a cell listed at the
+       fresh twin is absent at the aged corner), and the checks' tests of the
+       same case.

@@ -131,17 +131,35 @@ def accuracy_part():
         rows.append([name, "worst arc", f"{error:.2f}", "5 or 2 ps",
                      f"{item}, table {table_ps:.2f} ps against ngspice {simulated:.2f} ps"])
     study = read(BUILD / "studies" / "kit_agreement.json")
-    study_rows = [[entry["cell"], entry["corner"], entry["extraction"], f"{entry['median_pct']:.2f}",
-                   entry["simulation"]] for entry in study["results"]]
+    series_rows = [[row["model"], f"{row['width_um']:g}", f"{row['model_ohm']:.0f}",
+                    f"{row['contact_diffusion_ohm']:.0f}", f"{row['diffusion_ohm']:.0f}"]
+                   for row in study["series"]["rows"]]
+    study_rows = [[entry["cell"], entry["corner"], f"{entry['median_pct']:.2f}",
+                   f"{entry['signed_median_pct']:+.2f}", entry["simulation"]]
+                  for entry in study["results"]
+                  if (entry["variant"], entry["models"], entry["steps_factor"]) == ("product", "combined", 1)]
     return (section(5, "Accuracy against the kits")
             + ["Signoff compares every fresh corner with the kit's shipped tables (median error of all delay and "
                "slew entries) and every corner with fresh ngspice runs on and between grid points. Its figures "
                "are listed below, from build/signoff/NAME/report.json.", ""]
             + table(["configuration", "corner", "error (%)", "bound (%)", "worst item"], rows)
-            + ["The same median was measured on sky130_fd_sc_hd__clkinv_8 with a C-only and an RC extraction, on "
-               "the kit's own 7 x 7 grid, by jiage/studies/extraction.py. A C-only netlist cannot meet the 10 % "
-               "bound at the slow corner, which is why every sky130 cell is extracted with resistance.", ""]
-            + table(["cell", "corner", "extraction", "median error (%)", "simulation"], study_rows))
+            + ["Each sky130 cell is extracted from the kit's layout by Magic with resistance and capacitance, and "
+               "each series resistance is counted once, in the extraction. The model file defines nrd and nrs as "
+               "the distance from the gate to the middle of the contact over w, and the models' own series "
+               "resistance, measured in ngspice as below, follows the kit's contact and diffusion resistance over "
+               "that distance and not the diffusion alone. Magic's extraction holds both as laid out, so every "
+               "device is written with nrd = nrs = 0. Every device also carries BSIM4's sa, sb and sd, measured "
+               "on the kit's GDS through any shared diffusion and matched to Magic's device by position, model, "
+               "W, L and nets. The series resistance per side is listed below, from "
+               f"jiage/studies/kit_agreement.py at {study['series']['corner']}.", ""]
+            + table(["model", "w (um)", "models (Ohm)", "kit contacts and diffusion (Ohm)",
+                     "diffusion alone (Ohm)"], series_rows)
+            + ["The median error of every sky130 cell on that netlist against the kit's tables, over every data "
+               "arc on the kit's own 7 x 7 grid, is listed below from the same study. A cell that misses 10 % at a "
+               "fresh corner is left out of that corner and of its aged corner, and stands on signoff/pending "
+               "with its figure. reports/kit_agreement.md compares four other netlists and gives the drive ratio "
+               "of the kit's tables against the models.", ""]
+            + table(["cell", "corner", "median error (%)", "signed median (%)", "simulation"], study_rows))
 
 
 def aging_part():
@@ -268,7 +286,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jiage.datasheet")
     parser.add_argument("--out", default="doc/datasheet.rst")
     parser.add_argument("--label", default="make library, make check, both signoff runs and "
-                                           "python3 -m jiage.studies.extraction")
+                                           "python3 -m jiage.studies.kit_agreement")
     arguments = parser.parse_args(argv)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     try:

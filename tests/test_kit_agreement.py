@@ -2,6 +2,8 @@
 #  test_kit_agreement.py   errors against the kit, drive and series
 # ----------------------------------------------------------------------
 
+import dataclasses
+
 import numpy as np
 import pytest
 
@@ -238,3 +240,50 @@ def test_the_product_variant_is_the_product_netlist():
     from jiage import netlist
     product = next(variant for variant in extraction.VARIANTS if variant.name == "product")
     assert extraction.extraction_of(None, product) == netlist.PRODUCT
+
+
+# Report
+
+def small_report(drop=None):
+    tables = {name: {"median_pct": 2.0, "worst_pct": -7.5} for name in extraction.TABLES}
+    results = []
+    for variant in extraction.VARIANTS:
+        for corner, median in (("tt_025C_1v80", 4.0), ("ss_100C_1v60", 11.0)):
+            results.append({"cell": "demo_inv", "corner": corner, "variant": variant.name, "models": "combined",
+                            "steps_factor": 1, "median_pct": median, "signed_median_pct": -median,
+                            "tables": tables, "not_covered": ["demo_inv TE_B>Z (three_state_enable)"]})
+    results = [entry for entry in results if (entry["variant"], entry["corner"]) != drop]
+    return {"commit": "abc1234", "jobs": 2, "decks": 10, "cached_decks": 0, "ngspice_cpu_s": 100.0, "wall_s": 60.0,
+            "typical": "tt_025C_1v80", "slow": "ss_100C_1v60", "cells": ["demo_inv"],
+            "variants": [dataclasses.asdict(variant) for variant in extraction.VARIANTS],
+            "rules": {"demo_inv": {"A": {"steps_per_window": 250, "options": ""}}}, "results": results,
+            "drive": [{"cell": "demo_inv", "output": "Y", "kit": {"pmos": 1.53, "nmos": 1.8},
+                       "combined": {"pmos": 1.4, "nmos": 1.6}}],
+            "series": {"corner": "tt_025C_1v80", "rows": [{"model": "demo_pfet", "width_um": 1.0, "model_ohm": 258.0,
+                                                           "contacts": 3, "contact_diffusion_ohm": 228.0,
+                                                           "diffusion_ohm": 28.0}]}}
+
+
+def test_report_names_its_run_and_judges_each_corner():
+    text = extraction.report_text(small_report())
+    assert "at commit abc1234, 2 jobs" in text
+    assert "| demo_inv | tt_025C_1v80 | 4.0" in text and "| meets" in text
+    assert "| demo_inv | ss_100C_1v60 | 11.0" in text and "| misses" in text
+    assert "-7.5" in text
+    assert "PMOS 1.53 to 1.53 in the kit's tables, 1.40 to 1.40 in libs.tech/combined" in text
+    assert "not run" in text
+    assert "three_state_enable" in text
+
+
+def test_report_without_a_netlist_result_fails():
+    with pytest.raises(extraction.StudyError, match="rc_lod result of demo_inv at ss_100C_1v60"):
+        extraction.report_text(small_report(drop=("rc_lod", "ss_100C_1v60")))
+
+
+def test_verdict_at_the_bound_and_just_past_it():
+    report = small_report()
+    for entry in report["results"]:
+        if entry["variant"] == "product":
+            entry["median_pct"] = 10.0 if entry["corner"] == "tt_025C_1v80" else 10.01
+    assert extraction.cell_verdict(report, "demo_inv", "tt_025C_1v80") == "meets"
+    assert extraction.cell_verdict(report, "demo_inv", "ss_100C_1v60") == "misses"

@@ -629,6 +629,16 @@ def report_text(report):
               "which the product and signoff simulate, and libs.tech/ngspice, as a diagnostic only.", ""]
     lines += markdown_table(["cell", "output", "pmos kit", "pmos combined", "pmos ngspice", "nmos kit",
                              "nmos combined", "nmos ngspice"], rows, "The ratios are listed below.")
+    ranges = []
+    for device in ("pmos", "nmos"):
+        spans = []
+        for models, name in (("kit", "the kit's tables"), ("combined", "libs.tech/combined"),
+                             ("ngspice", "libs.tech/ngspice")):
+            values = [row[models][device] for row in report["drive"] if models in row]
+            if values:
+                spans.append(f"{min(values):.2f} to {max(values):.2f} in {name}")
+        ranges.append(f"{device.upper()} {', '.join(spans)}")
+    lines += [f"Over the cells, the ratio is {'; '.join(ranges)}.", ""]
 
     # Diagnostics
     rows = []
