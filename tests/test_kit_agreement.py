@@ -287,3 +287,13 @@ def test_verdict_at_the_bound_and_just_past_it():
             entry["median_pct"] = 10.0 if entry["corner"] == "tt_025C_1v80" else 10.01
     assert extraction.cell_verdict(report, "demo_inv", "tt_025C_1v80") == "meets"
     assert extraction.cell_verdict(report, "demo_inv", "ss_100C_1v60") == "misses"
+
+
+def test_a_grid_for_each_load_index():
+    def entry(loads):
+        return {"tables": {"cell_rise": {"index_1": np.array([1e-11, 1e-10]), "index_2": np.array(loads)}}}
+
+    same = extraction.kit_grids([entry([5e-16, 1.3e-15]), entry([5e-16, 1.3e-15])])
+    assert len(same) == 1
+    two = extraction.kit_grids([entry([5e-16, 1.302e-15]), entry([5e-16, 1.303e-15])])
+    assert [grid[1][1] for grid in two] == [1.302e-15, 1.303e-15]

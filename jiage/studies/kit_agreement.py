@@ -254,9 +254,14 @@ def matching_states(group, entry):
             and state_matches(entry["when"], arc.state)]
 
 
-def compare(group, shipped):
+def on_grid(group, table):
+    return (np.allclose(table["index_1"], group.slews, rtol=AXIS_TOLERANCE, atol=0)
+            and np.allclose(table["index_2"], group.loads, rtol=AXIS_TOLERANCE, atol=0))
+
+
+def compare(groups, shipped):
     """Our tables against every data timing group of the kit's cell, on the kit's own grid, each kit table
-    against the slowest of its side states."""
+    against the slowest of its side states. Each kit table is read from the group measured on its grid."""
     conditional = {(entry["related_pin"], entry["output"]) for entry in shipped if entry["when"]}
     ours, kits, per_table, not_covered, measured = [], [], {name: ([], []) for name in TABLES}, [], {}
     for entry in shipped:
@@ -265,15 +270,15 @@ def compare(group, shipped):
             continue
         if entry["when"] is None and (entry["related_pin"], entry["output"]) in conditional:
             continue
-        states = matching_states(group, entry)
-        if not states:
-            raise StudyError(f"{entry['label']} matches no arc of ours")
         for name, table in entry["tables"].items():
-            if not (np.allclose(table["index_1"], group.slews, rtol=AXIS_TOLERANCE, atol=0)
-                    and np.allclose(table["index_2"], group.loads, rtol=AXIS_TOLERANCE, atol=0)):
-                raise StudyError(f"{name} of {entry['label']} is not on the kit grid that was measured")
+            group = next((group for group in groups if on_grid(group, table)), None)
+            if group is None:
+                raise StudyError(f"{name} of {entry['label']} is not on a kit grid that was measured")
+            states = matching_states(group, entry)
+            if not states:
+                raise StudyError(f"{entry['label']} matches no arc of ours")
             values = measured_table(group, name, entry["related_pin"], entry["output"], states)
-            measured[(entry["label"], name)] = values
+            measured[(entry["label"], name)] = (values, group.loads)
             ours.append(values)
             kits.append(table["values"])
             per_table[name][0].append(values)
@@ -383,8 +388,16 @@ class Run:
     variant: str
     models: str
     steps: int
-    group: object
+    groups: list
     measured: dict = dataclasses.field(default_factory=dict)
+
+    @property
+    def cell(self):
+        return self.groups[0].cell
+
+    @property
+    def corner(self):
+        return self.groups[0].members[0].corner.name
 
 
 def study_rules(kit, cell, pins, factor=1):
@@ -400,27 +413,47 @@ def study_rules(kit, cell, pins, factor=1):
     return rules
 
 
-def make_group(kit, cell, corner, path, factor=1):
+def kit_grids(shipped):
+    """Each distinct grid of the kit's data tables of one cell, in seconds and farads. Most cells have one;
+    sky130_fd_sc_hd__fa_1 has a load index for each output."""
+    grids = []
+    for entry in shipped:
+        for table in entry["tables"].values():
+            grid = (tuple(table["index_1"]), tuple(table["index_2"]))
+            if not any(np.allclose(grid[0], known[0], rtol=AXIS_TOLERANCE, atol=0) and len(grid[1]) == len(known[1])
+                       and np.allclose(grid[1], known[1], rtol=AXIS_TOLERANCE, atol=0) for known in grids):
+                grids.append(grid)
+    return grids
+
+
+def make_groups(kit, cell, corner, path, shipped, factor=1):
+    """One group a kit grid, each holding every data arc, so that every output is loaded as in the product's
+    decks."""
     view = kit.cell_view(cell, corner)
-    slews, loads = [value * 1e-9 for value in view.index_1], [value * 1e-12 for value in view.index_2]
-    group = characterise.Group(kit, cell, view, [characterise.Member(corner, path)], data_arcs(view), slews, loads)
-    group.rules = study_rules(kit, cell, group.pins(), factor)
-    group.fix({key: (slews, loads) for key in group.grid_keys()})
-    return group
+    groups = []
+    for slews, loads in kit_grids(shipped):
+        group = characterise.Group(kit, cell, view, [characterise.Member(corner, path)], data_arcs(view),
+                                   list(slews), list(loads))
+        group.rules = study_rules(kit, cell, group.pins(), factor)
+        group.fix({key: (list(slews), list(loads)) for key in group.grid_keys()})
+        groups.append(group)
+    return groups
 
 
-def runs_for(kit, cells, variants, diagnostics):
+def runs_for(kit, cells, variants, diagnostics, shipped):
     runs = []
     for variant in variants:
         for cell in cells:
             path = variant_netlist(kit, variant, cell)
             for corner in (corner for corner in kit.corners if not corner.aged):
-                runs.append(Run(variant.name, "combined", 1, make_group(kit, cell, corner, path)))
+                tables = shipped[(cell, corner.name)]
+                runs.append(Run(variant.name, "combined", 1, make_groups(kit, cell, corner, path, tables)))
                 if variant.name == "product" and "other_models" in diagnostics:
-                    runs.append(Run("product", "ngspice", 1, make_group(other_models_kit(kit), cell, corner, path)))
+                    runs.append(Run("product", "ngspice", 1,
+                                    make_groups(other_models_kit(kit), cell, corner, path, tables)))
                 if variant.name == "product" and "fine_step" in diagnostics:
                     runs.append(Run("product", "combined", FINE_STEPS,
-                                    make_group(kit, cell, corner, path, FINE_STEPS)))
+                                    make_groups(kit, cell, corner, path, tables, FINE_STEPS)))
     return runs
 
 
@@ -444,10 +477,9 @@ def drive_rows(runs, shipped, cells, typical, slow):
             for models in ("combined", "ngspice"):
                 found = {}
                 for run in runs:
-                    if (run.variant, run.models, run.steps, run.group.cell) == ("product", models, 1, cell):
-                        corner = run.group.members[0].corner.name
+                    if (run.variant, run.models, run.steps, run.cell) == ("product", models, 1, cell):
                         for kind in ("rise_transition", "fall_transition"):
-                            found[(corner, kind)] = (run.measured[(label, kind)], run.group.loads)
+                            found[(run.corner, kind)] = run.measured[(label, kind)]
                 if len(found) == 4:
                     row[models] = drive_ratios(found, typical, slow)
             rows.append(row)
@@ -456,6 +488,8 @@ def drive_rows(runs, shipped, cells, typical, slow):
 
 def run(cells, variants=VARIANTS, diagnostics=tuple(DIAGNOSTICS)):
     started = time.time()
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                            cwd=ROOT).stdout.strip()
     kit = load_kit(KIT)
     for cell in cells:
         if cell not in kit.cells:
@@ -464,22 +498,20 @@ def run(cells, variants=VARIANTS, diagnostics=tuple(DIAGNOSTICS)):
     typical = next(corner.name for corner in kit.corners if corner.typical)
     slow = next(name for name in fresh if name != typical)
 
-    runs = runs_for(kit, cells, variants, diagnostics)
     shipped = {(cell, corner.name): kit_tables(kit.shipped_liberty(corner), cell)
                for cell in cells for corner in kit.corners if not corner.aged}
+    runs = runs_for(kit, cells, variants, diagnostics, shipped)
     first = len(spice.LEDGER)
-    characterise.characterise([entry.group for entry in runs])
+    characterise.characterise([group for entry in runs for group in entry.groups])
     ledger = spice.LEDGER[first:]
 
     results = []
     for entry in runs:
-        corner = entry.group.members[0].corner.name
-        found, entry.measured = compare(entry.group, shipped[(entry.group.cell, corner)])
-        results.append({"cell": entry.group.cell, "corner": corner, "variant": entry.variant, "models": entry.models,
-                        "steps_factor": entry.steps, "netlist": str(entry.group.members[0].netlist), **found})
+        found, entry.measured = compare(entry.groups, shipped[(entry.cell, entry.corner)])
+        results.append({"cell": entry.cell, "corner": entry.corner, "variant": entry.variant, "models": entry.models,
+                        "steps_factor": entry.steps, "netlist": str(entry.groups[0].members[0].netlist),
+                        "grids": len(entry.groups), **found})
     series = series_resistance(kit)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                            cwd=ROOT).stdout.strip()
     return {"kit": kit.name, "commit": commit, "jobs": spice.jobs(), "wall_s": round(time.time() - started, 1),
             "ngspice_cpu_s": round(sum(entry["cpu_s"] for entry in ledger), 1), "decks": len(ledger),
             "cached_decks": sum(entry["cached"] for entry in ledger), "typical": typical, "slow": slow,
