@@ -131,6 +131,17 @@ def device_lines(subcircuit, parameters, extraction):
     return lines
 
 
+def parasitics_key(text):
+    """The netlist's lines in order, with each capacitor as its two nodes and value, without its name."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "Cc" and len(words) == 4:
+            line = " ".join(["C", *sorted(words[1:3]), words[3]])
+        lines.append(line)
+    return sorted(lines)
+
+
 def extract_magic(kit, cell, out, extraction=PRODUCT):
     """Extract a sky130 cell from its layout, annotate its devices and write it."""
     subcircuit, sim = run_magic(kit, cell, extraction)
@@ -145,10 +156,10 @@ def extract_magic(kit, cell, out, extraction=PRODUCT):
     lines = device_lines(subcircuit, parameters, extraction)
     text = f"* {cell} {extraction.describe()}, by jiage/netlist.py\n" + Subcircuit(cell, subcircuit.ports, lines).text()
 
-    # Magic may list the parasitics in another order on each run. The file is
-    # kept when only the order changed, so the deck cache stays valid.
+    # Magic numbers and orders the capacitors anew on each run. The file is
+    # kept when nothing else changed, so the deck cache stays valid.
     out = Path(out)
-    if not out.exists() or sorted(out.read_text().splitlines()) != sorted(text.splitlines()):
+    if not out.exists() or parasitics_key(out.read_text()) != parasitics_key(text):
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(text)
 
