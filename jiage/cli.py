@@ -68,6 +68,23 @@ def plan_kit(kit, cells, corners, named, left):
     return Plan(kit, cells, corners, written, found.listed)
 
 
+def listed_twins(kit, cells, corners, left):
+    """The fresh twins to write beside the chosen aged corners of a run of named cells: those that the list
+    leaves a named cell out of, so that no build wrote the cell there. An aged corner holds a cell only where its
+    twin is written."""
+    found = []
+    for corner in corners:
+        if not corner.aged:
+            continue
+        twin = kit.corner(corner.fresh)
+        listed = [cell for cell in cells if cell in left[twin.name]]
+        if listed and twin not in corners and twin not in found:
+            print(f"jiage: {twin.name} is written too, because the list leaves {', '.join(listed)} out of it and "
+                  f"{corner.name} holds a cell only where its fresh twin is written", file=sys.stderr)
+            found.append(twin)
+    return found
+
+
 def shown(pending):
     return pending.relative_to(ROOT) if pending.is_relative_to(ROOT) else pending
 
@@ -174,7 +191,12 @@ def run(profile_path, kit_names=None, corner_kinds=("fresh", "aged"), cell_names
             continue
         for corner in corners:
             kit.liberty_out(corner).unlink(missing_ok=True)
-        plan = plan_kit(kit, cells, corners, bool(cell_names), leftout.left_out(kit, pending))
+        left = leftout.left_out(kit, pending)
+        if cell_names:
+            for twin in listed_twins(kit, cells, corners, left):
+                kit.liberty_out(twin).unlink(missing_ok=True)
+                corners.append(twin)
+        plan = plan_kit(kit, cells, corners, bool(cell_names), left)
         announce(plan, bool(cell_names), quiet, pending)
         fresh_netlists(kit, [cell for cell in cells if any(cell in plan.written[corner.name] for corner in corners)])
         for corner in corners:

@@ -4,6 +4,8 @@
 
 from pathlib import Path
 
+import json
+
 import pytest
 from liberty.parser import parse_liberty
 
@@ -181,20 +183,37 @@ def test_named_cells_override_the_list(stubbed_run, capsys):
 
 
 def test_named_aged_cell_with_twin_listed(stubbed_run, capsys):
-    """The list left the twin out, so it has no tables: the pair is refined together and only the aged corner
-    is written, while the twin's Liberty is neither written nor deleted."""
+    """The list left the twin out, so no build wrote the cell there: the pair is refined together and the twin
+    is written beside the aged corner, because an aged corner holds a cell only where its twin is written."""
     kit = load_kit("sg13g2_stdcell")
     twin = kit.liberty_out(kit.corner(SLOW))
     twin.parent.mkdir(parents=True)
     twin.write_text("library (twin) { }\n")
     record = stubbed_run("fresh_twin", kinds=("aged",), cells=["sg13g2_inv_8"])
     assert record["groups"] == [("sg13g2_inv_8", [SLOW, AGED], False)]
-    assert record["written"] == {AGED: ["sg13g2_inv_8"]}
-    assert record["leakage"] == [(AGED, "sg13g2_inv_8")]
+    assert record["written"] == {AGED: ["sg13g2_inv_8"], SLOW: ["sg13g2_inv_8"]}
+    assert sorted(record["leakage"]) == [(SLOW, "sg13g2_inv_8"), (AGED, "sg13g2_inv_8")]
     assert kit.tables_out(kit.corner(AGED), "sg13g2_inv_8").exists()
-    assert not kit.tables_out(kit.corner(SLOW), "sg13g2_inv_8").exists()
-    assert twin.read_text() == "library (twin) { }\n"
-    assert "is built at slow_1p08V_125C_eol10y although" in capsys.readouterr().err
+    assert kit.tables_out(kit.corner(SLOW), "sg13g2_inv_8").exists()
+    assert twin.read_text() == "library (stub) { }\n"
+    error = capsys.readouterr().err
+    assert f"jiage: {SLOW} is written too, because the list leaves sg13g2_inv_8 out of it" in error
+    assert "is built at slow_1p08V_125C_eol10y although" in error
+
+
+def test_named_aged_cell_with_twin_written_keeps_the_twin(stubbed_run, build_folder, capsys):
+    """Where the list leaves the twin alone, an aged run of named cells reads the twin's grids and writes only
+    the aged corner."""
+    kit = load_kit("sg13g2_stdcell")
+    grids = {"grids": {"A": {edge: {"slews_s": [1e-11, 1e-10], "loads_f": [1e-15, 1e-13]}
+                             for edge in ("rise", "fall")}}}
+    record_path = kit.tables_out(kit.corner(SLOW), "sg13g2_inv_8")
+    record_path.parent.mkdir(parents=True)
+    record_path.write_text(json.dumps(grids))
+    record = stubbed_run("aged_only", kinds=("aged",), cells=["sg13g2_inv_8"])
+    assert record["groups"] == [("sg13g2_inv_8", [SLOW, AGED], True)]
+    assert record["written"] == {AGED: ["sg13g2_inv_8"]}
+    assert "is written too" not in capsys.readouterr().err
 
 
 def test_unreadable_list_fails(stubbed_run, stale_liberty, monkeypatch, capsys):

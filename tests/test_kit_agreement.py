@@ -297,3 +297,14 @@ def test_a_grid_for_each_load_index():
     assert len(same) == 1
     two = extraction.kit_grids([entry([5e-16, 1.302e-15]), entry([5e-16, 1.303e-15])])
     assert [grid[1][1] for grid in two] == [1.302e-15, 1.303e-15]
+
+
+def test_render_from_a_record_and_from_a_garbled_one(tmp_path):
+    import json
+    record, report = tmp_path / "study.json", tmp_path / "report.md"
+    record.write_text(json.dumps(small_report()))
+    assert extraction.main(["--render", str(record), "--report", str(report)]) == 0
+    assert "at commit abc1234" in report.read_text()
+    record.write_text('{"commit": "abc1234", "results": [')
+    assert extraction.main(["--render", str(record), "--report", str(tmp_path / "other.md")]) == 1
+    assert not (tmp_path / "other.md").exists()

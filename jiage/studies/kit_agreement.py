@@ -617,7 +617,7 @@ def report_text(report):
         for corner in (typical, slow):
             entry = find(report, cell, corner, "product")
             tables = entry["tables"]
-            rows.append([cell, corner, f"{entry['median_pct']:.1f}", percent(entry["signed_median_pct"])]
+            rows.append([cell, corner, f"{entry['median_pct']:.2f}", percent(entry["signed_median_pct"])]
                         + [f"{tables[name]['median_pct']:.1f} / {percent(tables[name]['worst_pct'])}"
                            for name in TABLES] + [cell_verdict(report, cell, corner)])
     lines += ["## 4 The product's netlist", ""]
@@ -684,6 +684,17 @@ def report_text(report):
                 row.append("not run")
         rows.append(row)
     lines += ["## 7 Diagnostics", ""]
+    spans = []
+    for corner in (typical, slow):
+        try:
+            values = [find(report, cell, corner, "product", "ngspice")["median_pct"] for cell in cells]
+        except StudyError:
+            continue
+        spans.append(f"{min(values):.1f} to {max(values):.1f} % at {corner}")
+    if spans:
+        lines += ["On libs.tech/ngspice's models, whose drive ratio follows the kit's tables, the product's netlist "
+                  f"gives medians of {' and '.join(spans)}. The product stays on libs.tech/combined, which signoff "
+                  "simulates.", ""]
     lines += markdown_table(["cell", "combined tt / ss (%)", "ngspice tt / ss (%)",
                              f"combined, {FINE_STEPS} x steps, tt / ss (%)"], rows,
                             "The product's netlist on the other model set and at finer steps gives the medians "
@@ -698,7 +709,17 @@ def main(argv=None):
     parser.add_argument("--variants", nargs="+", choices=[variant.name for variant in VARIANTS])
     parser.add_argument("--diagnostics", nargs="*", choices=list(DIAGNOSTICS), default=list(DIAGNOSTICS))
     parser.add_argument("--report", default=str(REPORT), help="the markdown report to write")
+    parser.add_argument("--render", metavar="JSON", help="write the report from a study's record, running nothing")
     options = parser.parse_args(argv)
+    if options.render:
+        try:
+            text = report_text(json.loads(Path(options.render).read_text()))
+        except (OSError, ValueError, KeyError, StudyError) as error:
+            print(f"kit agreement report failed: {error}", file=sys.stderr)
+            return 1
+        Path(options.report).write_text(text)
+        print(f"written {options.report} from {options.render}")
+        return 0
     try:
         kit = load_kit(KIT)
         cells = options.cells or kit.cells

@@ -18,7 +18,7 @@ make test
 | option | meaning |
 |---|---|
 | --kit NAME | one kit only, repeatable |
-| --corners all, fresh or aged | which corners to write; an aged corner alone is simulated beside its fresh twin on the grids the twin was written with |
+| --corners all, fresh or aged | which corners to write; an aged corner alone is simulated beside its fresh twin on the grids the twin was written with, and where the list leaves a cell named by `--cells` out of the twin, the twin is refined and written beside it |
 | --cells CELL ... | only these cells |
 | --backend loky or dask | joblib's loky workers, or a dask.distributed LocalCluster of the same size |
 | --quiet | no progress lines on stderr |
