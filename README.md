@@ -25,7 +25,7 @@ make test
 
 The number of workers is JIAGE_JOBS, every core when it is not set. Each worker runs one single-threaded ngspice at a time.
 
-The build leaves out of a corner every cell that signoff/pending lists there as NAME:liberty:CELL/CORNER/present, and leaves out of an aged corner every cell that its fresh twin lacks, because an aged table faster than the kit's own fresh table would make end-of-life sign-off more optimistic than fresh sign-off. The project's own checks take the same cells. A cell named with `--cells` is built at every chosen corner all the same, and the run says so on stderr, so that a fault build always writes the cell its fault is shown on.
+The build leaves out of a corner every cell that signoff/pending lists there as NAME:liberty:CELL/CORNER/present, and leaves out of an aged corner every cell that its fresh twin lacks, because an aged table faster than the kit's own fresh table would make end-of-life sign-off more optimistic than fresh sign-off. The project's own checks take the same cells. A corner that the list leaves with no cell has no lib in its signoff configuration, because a library with no cell cannot be read, and stands on the list whole as NAME:liberty:CORNER/present with the figures of the cells it lost. A cell named with `--cells` is built at every chosen corner all the same, and the run says so on stderr, so that a fault build always writes the cell its fault is shown on.
 
 Each sky130 cell is extracted from the kit's layout by Magic with resistance and capacitance. The extraction holds the contacts and diffusion of each device as they are laid out, which is also what the models' rsh times nrd and nrs stands for, so every device is written with nrd = nrs = 0 and each series resistance is counted once. Every device also carries BSIM4's sa, sb and sd, measured on the kit's GDS through any shared diffusion (jiage/layout.py) and matched to Magic's device by position, model, W, L and nets. A device that cannot be matched stops the build. reports/kit_agreement.md gives the evidence and each cell's error against the kit's tables for this netlist and four others.
 
