@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from jiage.netlist import MAGIC_SCRIPT
-from jiage import characterise, logic
+from jiage import characterise
 from jiage.kit import Pin, load_kit
 from jiage.studies import kit_agreement as extraction
 
