@@ -308,3 +308,20 @@ def test_render_from_a_record_and_from_a_garbled_one(tmp_path):
     record.write_text('{"commit": "abc1234", "results": [')
     assert extraction.main(["--render", str(record), "--report", str(tmp_path / "other.md")]) == 1
     assert not (tmp_path / "other.md").exists()
+
+
+# Step of each pin
+
+def test_swept_pins_keep_their_rule_and_the_others_take_the_studys(tmp_path, monkeypatch):
+    path = tmp_path / "step.toml"
+    path.write_text('[sky130_fd_sc_hd.sky130_fd_sc_hd__mux2i_2.S]\nsteps_per_window = 300\n'
+                    'options = "chgtol=1e-20 trtol=0.03"\nsingle_error = 0.002\n')
+    monkeypatch.setattr(characterise, "STEP_RULE", path)
+    kit = load_kit("sky130_fd_sc_hd")
+    rules = extraction.study_rules(kit, "sky130_fd_sc_hd__mux2i_2", ["A0", "S"], 2)
+    assert (rules["S"].steps_per_window, rules["S"].options) == (600, "chgtol=1e-20 trtol=0.03")
+    assert rules["A0"] == dataclasses.replace(extraction.STUDY_RULE, steps_per_window=2000)
+
+    path.write_text("[sky130_fd_sc_hd.sky130_fd_sc_hd__mux2i_2.S\n")
+    with pytest.raises(extraction.StudyError, match="cannot read"):
+        extraction.study_rules(kit, "sky130_fd_sc_hd__mux2i_2", ["S"])

@@ -10,6 +10,7 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -401,16 +402,16 @@ class Run:
 
 
 def study_rules(kit, cell, pins, factor=1):
-    rules = {}
-    for pin in pins:
-        try:
-            rule = characterise.step_rules(kit, cell, [pin])[pin]
-        except KitError as error:
-            if "sets no step rule" not in str(error):
-                raise
-            rule = STUDY_RULE
-        rules[pin] = dataclasses.replace(rule, steps_per_window=rule.steps_per_window * factor)
-    return rules
+    """The step sweep's rule of each pin that it has run, the study's own rule for the others."""
+    path = characterise.STEP_RULE
+    try:
+        swept = tomllib.loads(Path(path).read_text()).get(kit.name, {}).get(cell, {})
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise StudyError(f"cannot read {path}: {error}") from None
+    rules = {pin: STUDY_RULE for pin in pins}
+    rules |= characterise.step_rules(kit, cell, [pin for pin in pins if pin in swept], path)
+    return {pin: dataclasses.replace(rule, steps_per_window=rule.steps_per_window * factor)
+            for pin, rule in rules.items()}
 
 
 def kit_grids(shipped):
