@@ -108,8 +108,8 @@ def written_members(plan, group):
 
 def groups_for(plan):
     """Each fresh corner alone, and each aged corner with its fresh twin, simulated side by side in one deck.
-    A twin that is not being written is measured on the grids it was written with. Where the pending list
-    leaves the cell out of that twin, no such grids exist, so the pair is refined as when both are written."""
+    A twin that is not being written is measured on the grids it was written with. A twin that the list leaves
+    a named cell out of has no such grids, so run() writes it too and the pair is refined together."""
     kit = plan.kit
     found = []
     for cell in plan.cells:
@@ -124,7 +124,7 @@ def groups_for(plan):
                 [characterise.Member(member, kit.characterised_netlist(member, cell)) for member in members],
                 logic.arcs(view), [value * 1e-9 for value in view.index_1], [value * 1e-12 for value in view.index_2])
             group.rules = characterise.step_rules(kit, cell, group.pins())
-            if corner.aged and corner.fresh not in plan.written and cell not in plan.listed[corner.fresh]:
+            if corner.aged and corner.fresh not in plan.written:
                 group.fix(twin_grids(kit, kit.corner(corner.fresh), cell, corner))
             found.append(group)
     return found
