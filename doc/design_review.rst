@@ -13,8 +13,9 @@ reading of the plan raised two more cases (S1 and S2). After the first build, a
 reading of the budget section raised B1 to B5, and a measurement of the aged
 rise tables raised B6, whose fix one reviewer read before it landed. A third
 round, after measurements of the multi-input cells against the kits' tables,
-raised K1 to K3 on the sky130 netlist and V1 and V2 on left-out cells. Each
-finding is listed below
+raised K1 to K3 on the sky130 netlist and V1 and V2 on left-out cells, and a
+user's own profile tried as a new user would raised P1 and V3. Each finding
+is listed below
 with the case that fails, its severity, the fix and the test or run that covers
 it. A finding whose part is not built yet, or whose figure is not met yet,
 stands on signoff/pending.
@@ -262,3 +263,29 @@ stands on signoff/pending.
      - tests/test_leftout.py and tests/test_cli.py (a cell listed at the
        fresh twin is absent at the aged corner), and the checks' tests of the
        same case.
+   * - P1
+     - A profile other than eol10y wrote no aged corner and exited 0,
+       because an aged corner existed only where a kit file listed it under
+       that profile's name.
+     - high
+     - Each kit file names its aging base corner once, and each profile
+       gives the aged corner BASE_NAME. A run that would write nothing, and
+       a profile that cannot be read, named like a fresh corner or outside
+       the model's range, stop with an error before any file is removed or
+       any deck runs.
+     - tests/test_user_profile.py (tests/cases/profiles/hot15y.toml built at
+       the aged corner of sg13g2_inv_8, its series source against a hand
+       shift from the parameter file, and every run that writes nothing),
+       tests/test_cli.py.
+   * - V3
+     - A second profile would rewrite the shipped fresh corner on its own
+       grids and leave the eol10y aged corner on axes its twin no longer
+       has.
+     - high
+     - The fresh corners and their grids belong to the shipped profile's
+       build. Another profile writes only its aged corner, on the grids the
+       base corner was written with, and stops when the base holds no cell
+       or was measured from another netlist.
+     - tests/test_user_profile.py::test_user_profile_ages_base_corner
+       (every file of the build folder byte for byte before and after) and
+       the tests of a missing or changed base.

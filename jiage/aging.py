@@ -112,6 +112,23 @@ def oxide_field_mv_cm(device, vgs_v, tox_nm):
     return abs(vgs_v) * 10.0 / tox_nm
 
 
+def _checked_field(device, vgs_v, tox_nm, limits):
+    field_mv_cm = oxide_field_mv_cm(device, vgs_v, tox_nm)
+    if field_mv_cm > limits["max_field_mv_cm"]:
+        raise AgingError(f"{device}: oxide field {field_mv_cm:g} MV/cm "
+                         f"(vgs {vgs_v:g} V, tox {tox_nm:g} nm) is outside "
+                         f"0 to {limits['max_field_mv_cm']:g} MV/cm")
+    return field_mv_cm
+
+
+def check_mission(name, years, temperature_c, supply_v, tox_nm, parameters):
+    """The model's range at a profile's conditions, before any deck runs. Every static cell holds a PMOS whose
+    gate sits at ground and source at the supply, so the field is checked at the whole stress supply."""
+    limits = parameters["range"]
+    _check_conditions(name, years, temperature_c, limits)
+    _checked_field(name, -supply_v, tox_nm, limits)
+
+
 # Threshold shift of one device
 
 def threshold_shift(device, probability, vgs_v, tox_nm, years, temperature_c,
@@ -130,11 +147,7 @@ def threshold_shift(device, probability, vgs_v, tox_nm, years, temperature_c,
                      field_mv_cm=None, dc_v=0.0, duty=0.0, dvth_v=0.0,
                      dc_terms_v={term["name"]: 0.0 for term in parameters["term"]})
 
-    field_mv_cm = oxide_field_mv_cm(device, vgs_v, tox_nm)
-    if field_mv_cm > limits["max_field_mv_cm"]:
-        raise AgingError(f"{device}: oxide field {field_mv_cm:g} MV/cm "
-                         f"(vgs {vgs_v:g} V, tox {tox_nm:g} nm) is outside "
-                         f"0 to {limits['max_field_mv_cm']:g} MV/cm")
+    field_mv_cm = _checked_field(device, vgs_v, tox_nm, limits)
 
     dc = dc_shift_v(field_mv_cm, years, temperature_c, parameters)
     duty = duty_factor(probability, parameters["duty"]["class"])

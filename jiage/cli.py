@@ -4,14 +4,22 @@
 
 import argparse
 import dataclasses
+import hashlib
 import json
+import re
 import sys
 import time
 from pathlib import Path
 
 from jiage import aging, characterise, leftout, liberty, logic, netlist, spice, stress
-from jiage.kit import BUILD, ROOT, KitError, all_kits, load_kit
+from jiage.kit import BUILD, ROOT, SHIPPED_PROFILE, KitError, all_kits, load_kit
 from jiage.profile import ProfileError, load_profile
+
+SHIPPED = ROOT / "profiles" / f"{SHIPPED_PROFILE}.toml"
+
+
+class RunError(ValueError):
+    pass
 
 
 def typical(kit):
@@ -109,7 +117,8 @@ def written_members(plan, group):
 def groups_for(plan):
     """Each fresh corner alone, and each aged corner with its fresh twin, simulated side by side in one deck.
     A twin that is not being written is measured on the grids it was written with. A twin that the list leaves
-    a named cell out of has no such grids, so run() writes it too and the pair is refined together."""
+    a named cell out of has no such grids, so the pair is refined together: the shipped profile's run writes
+    the twin too, another profile's leaves it as it is."""
     kit = plan.kit
     found = []
     for cell in plan.cells:
@@ -124,7 +133,7 @@ def groups_for(plan):
                 [characterise.Member(member, kit.characterised_netlist(member, cell)) for member in members],
                 logic.arcs(view), [value * 1e-9 for value in view.index_1], [value * 1e-12 for value in view.index_2])
             group.rules = characterise.step_rules(kit, cell, group.pins())
-            if corner.aged and corner.fresh not in plan.written:
+            if corner.aged and corner.fresh not in plan.written and cell not in plan.listed[corner.fresh]:
                 group.fix(twin_grids(kit, kit.corner(corner.fresh), cell, corner))
             found.append(group)
     return found
@@ -167,6 +176,7 @@ def measured_cell(group, member_index, capacitance, leakage):
             "check_points": grid.check_points, "rounds": grid.rounds,
             "misses": [[*miss["cell"], miss["usage"]] for miss in grid.misses]}
     return {"cell": group.cell, "corner": member.corner.name, "netlist": str(member.netlist),
+            "netlist_sha256": file_sha256(member.netlist),
             "area_um2": view.area_um2, "inputs": view.inputs,
             "outputs": [{"name": pin.name, "function": pin.function} for pin in view.outputs],
             "grids": grids, "arcs": arcs, "capacitance_f": capacitance, "leakage": leakage,
@@ -175,38 +185,149 @@ def measured_cell(group, member_index, capacitance, leakage):
             "decks": group.decks_run}
 
 
+def file_sha256(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+# Mission profile of a run
+
+def read_profile(profile_path, kits):
+    """The profile, checked against the pins of every kit so that one profile serves both, and whether it is the
+    shipped profile, whose build writes the fresh corners."""
+    known = {kit.name: kit for kit in all_kits()}
+    known.update({kit.name: kit for kit in kits})
+    pins = {}
+    for kit in known.values():
+        pins.update(kit.pins_by_cell(typical(kit)))
+    profile = load_profile(profile_path, pins)
+    shipped = Path(profile_path).resolve() == SHIPPED.resolve()
+    if profile.name == SHIPPED_PROFILE and not shipped:
+        raise RunError(f"profile {profile_path} is named {SHIPPED_PROFILE} like the shipped profile "
+                       f"{SHIPPED.relative_to(ROOT)}, whose corners it would overwrite; give the file another name")
+    for kit in known.values():
+        aged = kit.aged_corner(profile.name)
+        for corner in kit.corners:
+            if not corner.aged and corner.name in (profile.name, aged.name):
+                raise RunError(f"profile {profile.name} is named like the fresh corner {corner.name} of {kit.name}, "
+                               f"so its aged corner {aged.name} could be taken for a fresh one; give the file "
+                               f"another name")
+    return profile, shipped
+
+
+def corner_note(kit, corner, profile):
+    if not corner.aged:
+        return "Fresh corner at the kit's conditions."
+    return (f"Aged by the mission profile {profile.name} ({profile.years:g} years at {profile.temperature_c:g} C, "
+            f"stress supply {profile.stress_supply_v(kit.nominal_supply_v):g} V) from the fresh corner "
+            f"{corner.fresh}.")
+
+
+# Plan of one kit
+
+def plan_run(kit, profile, shipped, kinds, cell_names, left, pending):
+    """What a run writes for one kit, or None and the reason it writes nothing. The shipped profile writes the
+    chosen corners, any other profile its own aged corner alone on the grids of its written base corner."""
+    cells = [cell for cell in kit.built if not cell_names or cell in cell_names]
+    if not cells:
+        return None, f"--cells names none of its built cells ({', '.join(kit.built)})"
+    aged = next(corner for corner in kit.corners if corner.aged)
+    if shipped:
+        corners = [corner for corner in kit.corners if ("aged" if corner.aged else "fresh") in kinds]
+    elif "aged" in kinds:
+        corners = [aged]
+    else:
+        return None, (f"profile {profile.name} writes only its aged corner {aged.name}, and --corners fresh asks "
+                      f"for none; the fresh corners are written by the shipped profile's build (make library)")
+
+    named = bool(cell_names)
+    if named and shipped:
+        corners += listed_twins(kit, cells, corners, left)
+    plan = plan_kit(kit, cells, corners, named, left)
+    if shipped:
+        return plan, None
+
+    if not plan.written[aged.name]:
+        rows = sorted({leaving.source for leaving in plan.listed[aged.name].values()})
+        return None, (f"{shown(pending)} leaves every built cell out of {aged.name} ({'; '.join(rows)}), so it "
+                      f"would hold no cell")
+    for cell in plan.written[aged.name]:
+        check_base(kit, plan, aged, cell)
+    return plan, None
+
+
+def check_base(kit, plan, aged, cell):
+    """Another profile's aged corner is simulated beside its base corner on the grids that base was written
+    with, so the base must hold the cell from the netlist it was measured on."""
+    base = kit.corner(aged.fresh)
+    netlist_path = kit.netlist_path(base, cell)
+    advice = "run `make library` first"
+    if cell in plan.listed[base.name]:
+        if not netlist_path.exists():
+            raise RunError(f"{base.name} has no netlist of {cell} ({netlist_path} is missing); {advice}")
+        print(f"jiage: {cell} is refined at {aged.name} beside {base.name}, which the list leaves it out of; "
+              f"{base.name} is not written, because profile {aged.profile} writes only its aged corner",
+              file=sys.stderr)
+        return
+
+    lib, record = kit.liberty_out(base), kit.tables_out(base, cell)
+    for path in (lib, record, netlist_path):
+        if not path.exists():
+            raise RunError(f"{aged.name} is aged on the grids of {base.name}, which holds no {cell} yet "
+                           f"({path} is missing); {advice}")
+    if not re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)', lib.read_text(), re.M):
+        raise RunError(f"{aged.name} is aged on the grids of {base.name}, whose {lib} holds no {cell}; {advice}")
+    try:
+        written_sha256 = json.loads(record.read_text()).get("netlist_sha256")
+    except (json.JSONDecodeError, AttributeError):
+        raise RunError(f"{record} is not a table record of {cell}; {advice}") from None
+    if written_sha256 != file_sha256(netlist_path):
+        raise RunError(f"{netlist_path} is not the netlist that {base.name} was written from ({record}); "
+                       f"{advice}")
+
+
+# Run
+
 def run(profile_path, kit_names=None, corner_kinds=("fresh", "aged"), cell_names=None, quiet=False, pending=None):
     started = time.time()
     pending = Path(pending or leftout.PENDING)
     kits = [load_kit(name) for name in kit_names] if kit_names else all_kits()
+    profile, shipped = read_profile(profile_path, kits)
     parameters = aging.load_parameters()
-    plans = []
     for kit in kits:
-        cells = [cell for cell in kit.built if not cell_names or cell in cell_names]
-        profile = load_profile(profile_path, kit.pins_by_cell(typical(kit)))
-        corners = [corner for corner in kit.corners
-                   if ("aged" if corner.aged else "fresh") in corner_kinds and (not corner.aged or
-                                                                                corner.profile == profile.name)]
-        if not cells or not corners:
-            continue
-        for corner in corners:
+        aging.check_mission(f"profile {profile.name} on {kit.name}", profile.years, profile.temperature_c,
+                            profile.stress_supply_v(kit.nominal_supply_v), kit.tox_nm, parameters)
+
+    # Every kit's plan and groups, before a file is removed or a deck runs
+    plans, idle = [], []
+    for kit in kits:
+        kit = kit.for_profile(profile.name)
+        plan, reason = plan_run(kit, profile, shipped, corner_kinds, cell_names, leftout.left_out(kit, pending),
+                                pending)
+        if plan is None:
+            idle.append(f"{kit.name}, because {reason}")
+        else:
+            plans.append(plan)
+    if not plans or (kit_names and idle):
+        raise RunError("the run would write nothing for " + "; and for ".join(idle))
+    for line in idle:
+        print(f"jiage: nothing written for {line}", file=sys.stderr)
+    work = [(plan, group) for plan in plans for group in groups_for(plan)]
+    groups = [group for _, group in work]
+
+    # Netlists
+    for plan in plans:
+        kit = plan.kit
+        for corner in plan.corners:
             kit.liberty_out(corner).unlink(missing_ok=True)
-        left = leftout.left_out(kit, pending)
-        if cell_names:
-            for twin in listed_twins(kit, cells, corners, left):
-                kit.liberty_out(twin).unlink(missing_ok=True)
-                corners.append(twin)
-        plan = plan_kit(kit, cells, corners, bool(cell_names), left)
         announce(plan, bool(cell_names), quiet, pending)
-        fresh_netlists(kit, [cell for cell in cells if any(cell in plan.written[corner.name] for corner in corners)])
-        for corner in corners:
+        if shipped:
+            fresh_netlists(kit, [cell for cell in plan.cells
+                                 if any(cell in plan.written[corner.name] for corner in plan.corners)])
+        for corner in plan.corners:
             if corner.aged:
                 for cell in plan.written[corner.name]:
                     age(kit, corner, cell, profile, parameters)
-        plans.append(plan)
 
-    work = [(plan, group) for plan in plans for group in groups_for(plan)]
-    groups = [group for _, group in work]
     characterise.characterise(groups)
 
     # Leakage per state at every corner written
@@ -233,14 +354,12 @@ def run(profile_path, kit_names=None, corner_kinds=("fresh", "aged"), cell_names
                                               leakages[(group.cell, corner.name)])
                         liberty.save_tables(kit.tables_out(corner, group.cell), entry)
                         measured.append(entry)
-            note = (f"Aged by the mission profile {corner.profile} from the fresh corner {corner.fresh}."
-                    if corner.aged else "Fresh corner at the kit's conditions.")
             liberty.write(kit, corner, sorted(measured, key=lambda entry: plan.cells.index(entry["cell"])),
-                          kit.liberty_out(corner), note)
+                          kit.liberty_out(corner), corner_note(kit, corner, profile))
             empty = "" if measured else f" with no cell, as {shown(pending)} leaves out every cell of this run"
             print(f"wrote {kit.liberty_out(corner)}{empty}")
     elapsed = time.time() - started
-    budget = BUILD / "budget" / "run.json"
+    budget = BUILD / "budget" / ("run.json" if shipped else f"run_{profile.name}.json")
     budget.parent.mkdir(parents=True, exist_ok=True)
     grids = [{"cell": group.cell, "corner": group.members[-1].corner.name, "pin": pin, "edge": edge,
               "kit": group.kit.name, "slews": len(grid.slews), "loads": len(grid.loads),
@@ -268,7 +387,7 @@ def main(argv=None):
     spice.configure(arguments.backend, arguments.quiet)
     try:
         run(arguments.profile, arguments.kit, kinds, arguments.cells, arguments.quiet)
-    except (KitError, ProfileError, aging.AgingError, spice.SpiceError, netlist.NetlistError,
+    except (RunError, KitError, ProfileError, aging.AgingError, spice.SpiceError, netlist.NetlistError,
             logic.LogicError, liberty.LibertyError, leftout.LeftOutError) as error:
         print(f"jiage: {error}", file=sys.stderr)
         return 1

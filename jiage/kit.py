@@ -13,6 +13,10 @@ from liberty.parser import parse_liberty
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = Path(os.environ.get("JIAGE_BUILD", "build"))
 
+# The shipped profile, whose build writes the fresh corners and their grids
+SHIPPED_PROFILE = "eol10y"
+PROFILE_NAME    = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+
 
 class KitError(ValueError):
     pass
@@ -70,9 +74,29 @@ def expand(text):
 
 @dataclasses.dataclass
 class Kit:
+    """A kit's fresh corners and the aged corner of one mission profile, the shipped one unless another is
+    chosen with for_profile."""
     name: str
     data: dict
     corners: list
+
+    @property
+    def aging_base(self):
+        return self.corner(self.data["aging_base"])
+
+    def aged_corner(self, profile):
+        """The aged corner of a profile, at its aging base corner's conditions and named after both."""
+        if not PROFILE_NAME.fullmatch(profile):
+            raise KitError(f"profile name {profile!r} cannot name a corner: it must be a letter followed by "
+                           f"letters, digits or underscores")
+        base = self.aging_base
+        return Corner(f"{base.name}_{profile}", base.section, base.supply_v, base.temperature_c,
+                      profile=profile, fresh=base.name, header=base.header or base.name)
+
+    def for_profile(self, profile):
+        """The same kit with the aged corner of another profile in place of the shipped one's."""
+        fresh = [corner for corner in self.corners if not corner.aged]
+        return dataclasses.replace(self, corners=fresh + [self.aged_corner(profile)])
 
     @property
     def cells(self):
@@ -206,10 +230,21 @@ def load_kit(name):
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise KitError(f"{path}: {error}") from None
-    corners = [Corner(entry["name"], entry["section"], float(entry["supply"]), float(entry["temperature"]),
-                      entry.get("typical", False), entry.get("profile"), entry.get("fresh"), entry.get("header"))
-               for entry in data["corner"]]
-    return Kit(data["name"], data, corners)
+    try:
+        corners = [Corner(entry["name"], entry["section"], float(entry["supply"]), float(entry["temperature"]),
+                          entry.get("typical", False), header=entry.get("header"))
+                   for entry in data["corner"]]
+    except KeyError as error:
+        raise KitError(f"{path}: a corner has no {error.args[0]}") from None
+    aged = [entry["name"] for entry in data["corner"] if set(entry) & {"profile", "fresh"}]
+    if aged:
+        raise KitError(f"{path}: corner {aged[0]} is listed for a profile; a kit names its aging_base once and "
+                       f"each profile's aged corner is derived from it")
+    base = data.get("aging_base")
+    if base not in [corner.name for corner in corners]:
+        raise KitError(f"{path}: aging_base {base!r} is not one of its corners")
+    kit = Kit(data["name"], data, corners)
+    return kit.for_profile(SHIPPED_PROFILE)
 
 
 def all_kits():

@@ -14,6 +14,7 @@ from jiage.kit import load_kit
 
 CASES = Path(__file__).resolve().parent / "cases" / "leftout"
 TYPICAL, SLOW, AGED = "typ_1p20V_25C", "slow_1p08V_125C", "slow_1p08V_125C_eol10y"
+USER, USER_AGED = Path(__file__).resolve().parent / "cases" / "profiles" / "hot15y.toml", "slow_1p08V_125C_hot15y"
 
 
 @pytest.fixture
@@ -125,8 +126,8 @@ def stubbed_run(build_folder, monkeypatch):
         out.write_text("library (stub) { }\n")
     monkeypatch.setattr(liberty, "write", write)
 
-    def run(name, kinds=("fresh", "aged"), cells=None, quiet=False):
-        cli.run("profiles/eol10y.toml", ["sg13g2_stdcell"], kinds, cells, quiet, CASES / name)
+    def run(name, kinds=("fresh", "aged"), cells=None, quiet=False, profile="profiles/eol10y.toml"):
+        cli.run(profile, ["sg13g2_stdcell"], kinds, cells, quiet, CASES / name)
         return record
     return run
 
@@ -216,11 +217,34 @@ def test_named_aged_cell_with_twin_written_keeps_the_twin(stubbed_run, build_fol
     assert "is written too" not in capsys.readouterr().err
 
 
-def test_unreadable_list_fails(stubbed_run, stale_liberty, monkeypatch, capsys):
+def test_user_profile_named_cell_with_twin_listed(stubbed_run, capsys):
+    """Another profile never writes a fresh corner: where the list leaves a named cell out of the base corner,
+    the pair is refined together and only the profile's aged corner is written."""
+    kit = load_kit("sg13g2_stdcell")
+    netlist = kit.netlist_path(kit.corner(SLOW), "sg13g2_inv_8")
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text("* fresh netlist\n")
+    record = stubbed_run("fresh_twin", cells=["sg13g2_inv_8"], profile=USER)
+    assert record["groups"] == [("sg13g2_inv_8", [SLOW, USER_AGED], False)]
+    assert record["written"] == {USER_AGED: ["sg13g2_inv_8"]}
+    assert record["leakage"] == [(USER_AGED, "sg13g2_inv_8")]
+    assert not kit.tables_out(kit.corner(SLOW), "sg13g2_inv_8").exists()
+    assert f"{SLOW} is not written, because profile hot15y writes only its aged corner" in capsys.readouterr().err
+
+
+def test_user_profile_whole_base_left_out(stubbed_run, capsys):
+    with pytest.raises(cli.RunError, match=f"leaves every built cell out of {USER_AGED} "
+                                           r"\(sg13g2_nbti:liberty:sg13g2_inv_8/slow_1p08V_125C/present, at its "
+                                           rf"fresh twin {SLOW}\), so it would hold no cell"):
+        stubbed_run("fresh_twin", profile=USER)
+
+
+def test_unreadable_list_fails_before_any_file_is_touched(stubbed_run, stale_liberty, monkeypatch, capsys):
+    """The list is read while the run is planned, so a run it stops leaves every corner file as it was."""
     monkeypatch.setattr(leftout, "PENDING", CASES / "unknown_cell")
     assert cli.main(["run", "profiles/eol10y.toml", "--kit", "sg13g2_stdcell"]) == 1
     assert "tests/cases/leftout/unknown_cell line 3" in capsys.readouterr().err
-    assert not any(path.exists() for path in stale_liberty)
+    assert all(path.read_text() == "library (stale) { }\n" for path in stale_liberty)
 
 
 def test_empty_corner_writes_header_only(tmp_path):

@@ -4,7 +4,7 @@
 
 import pytest
 
-from jiage.kit import KitError, all_kits, lef_area_um2, load_kit
+from jiage.kit import ROOT, KitError, all_kits, lef_area_um2, load_kit
 
 
 def test_unknown_kit():
@@ -26,6 +26,48 @@ def test_every_kit_has_typical_and_aged_twins():
             if corner.aged:
                 assert not kit.corner(corner.fresh).aged
                 assert kit.corner(corner.fresh).supply_v == corner.supply_v
+
+
+# Aged corners from the aging base
+
+@pytest.mark.parametrize("name, base", [("sky130_fd_sc_hd", "ss_100C_1v60"), ("sg13g2_stdcell", "slow_1p08V_125C")])
+def test_aged_corner_from_base(name, base):
+    kit = load_kit(name)
+    aged = kit.for_profile("hot15y")
+    assert [corner.name for corner in aged.corners] == [corner.name for corner in kit.corners[:2]] + [f"{base}_hot15y"]
+    corner = aged.corner(f"{base}_hot15y")
+    fresh = kit.corner(base)
+    assert (corner.profile, corner.fresh, corner.header) == ("hot15y", base, base)
+    assert (corner.section, corner.supply_v, corner.temperature_c) == (fresh.section, fresh.supply_v,
+                                                                       fresh.temperature_c)
+    assert [corner.name for corner in kit.corners if corner.aged] == [f"{base}_eol10y"]
+
+
+@pytest.mark.parametrize("profile", ["15y", "hot-15y", "", "hot 15y"])
+def test_profile_name_that_cannot_name_a_corner(profile):
+    with pytest.raises(KitError, match="cannot name a corner"):
+        load_kit("sg13g2_stdcell").for_profile(profile)
+
+
+def kit_file(tmp_path, old, new):
+    text = (ROOT / "kits" / "sg13g2_stdcell.toml").read_text()
+    assert old in text
+    path = tmp_path / "kit.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('aging_base = "slow_1p08V_125C"', 'aging_base = "slow_1p08V_150C"',
+     "aging_base 'slow_1p08V_150C' is not one of its corners"),
+    ('aging_base = "slow_1p08V_125C"', "", "aging_base None is not one of its corners"),
+    ("temperature = 125\n", 'temperature = 125\nprofile     = "eol10y"\n',
+     "corner slow_1p08V_125C is listed for a profile"),
+    ("supply      = 1.08\n", "", "a corner has no supply"),
+])
+def test_kit_file_errors(tmp_path, old, new, message):
+    with pytest.raises(KitError, match=message):
+        load_kit(kit_file(tmp_path, old, new))
 
 
 def test_missing_cell_in_lef(tmp_path):

@@ -1,0 +1,247 @@
+# ----------------------------------------------------------------------
+#  test_user_profile.py   a user's profile ages the written base corner
+# ----------------------------------------------------------------------
+
+import hashlib
+import json
+import math
+import re
+import shutil
+import tomllib
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from jiage import cli
+from jiage.kit import ROOT, load_kit
+
+PROFILES = Path(__file__).resolve().parent / "cases" / "profiles"
+USER     = PROFILES / "hot15y.toml"
+KIT      = "sg13g2_stdcell"
+CELL     = "sg13g2_inv_8"
+TYPICAL, SLOW, EOL10Y = "typ_1p20V_25C", "slow_1p08V_125C", "slow_1p08V_125C_eol10y"
+AGED     = "slow_1p08V_125C_hot15y"
+
+# A small grid, so that the aged run costs a few pair decks an edge
+GRID = {"slews_s": [2e-11, 4e-10], "loads_f": [2e-15, 8e-14]}
+
+
+def sha256(path):
+    return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+def snapshot(folder):
+    return {path.relative_to(folder): path.read_bytes() for path in folder.rglob("*") if path.is_file()}
+
+
+@pytest.fixture
+def written_base(build_folder):
+    """The state that `make library` leaves for one cell: its fresh netlists, the slow corner's grids with the
+    netlist they were measured on, and a Liberty file at every corner of the shipped profile."""
+    kit = load_kit(KIT)
+    cli.fresh_netlists(kit, [CELL])
+    netlist = kit.netlist_path(kit.corner(SLOW), CELL)
+    record = kit.tables_out(kit.corner(SLOW), CELL)
+    record.parent.mkdir(parents=True)
+    record.write_text(json.dumps({"cell": CELL, "corner": SLOW, "netlist": str(netlist),
+                                  "netlist_sha256": sha256(netlist),
+                                  "grids": {"A": {"rise": GRID, "fall": GRID}}}))
+    for corner in kit.corners:
+        out = kit.liberty_out(corner)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(f"library ({corner.name}) {{\n  cell ({CELL}) {{ area : {len(corner.name)}; }}\n}}\n")
+    return kit
+
+
+def run(*arguments):
+    return cli.main(["run", *map(str, arguments), "--quiet"])
+
+
+# Threshold shift by hand
+
+def hot15y_shift_v(probability, supply_v, tox_nm):
+    """The series source of a PMOS stressed with probability p at the whole supply, for 15 years at 125 C,
+    from the parameter file's reference point, two terms and three defect classes."""
+    parameters = tomllib.loads((ROOT / "jiage" / "parameters" / "nbti.toml").read_text())
+    reference = parameters["reference"]
+    e_break = parameters["field"]["break_mv_cm"]
+    k_ev = 8.617333e-5
+    t_ref_k = 273.15 + reference["temperature_c"]
+
+    def terms(field, years, t_k):
+        return sum((years / reference["years"]) ** term["n"] * math.exp(term["gamma_cm_mv"] * (field - e_break))
+                   * math.exp(-term["ea_ev"] / k_ev * (1 / t_k - 1 / t_ref_k)) for term in parameters["term"])
+
+    a_v = reference["shift_v"] / terms(reference["field_mv_cm"], reference["years"], t_ref_k)
+    field = supply_v * 10 / tox_nm
+    dc_v = a_v * terms(field, 15.0, 273.15 + 125.0)
+    duty = sum(defect["weight"] * probability * defect["ratio"] / (probability * defect["ratio"] + 1 - probability)
+               for defect in parameters["duty"]["class"])
+    return dc_v * duty
+
+
+# A user's profile on sg13g2_inv_8
+
+def test_user_profile_ages_base_corner(written_base, build_folder, capsys):
+    kit = written_base
+    before = snapshot(build_folder)
+    assert run(USER, "--kit", KIT, "--cells", CELL) == 0
+
+    # Its aged corner under the derived name, on the base corner's grid
+    out = build_folder / "lib" / f"sg13g2_stdcell_{AGED}.lib"
+    text = out.read_text()
+    assert "Aged by the mission profile hot15y (15 years at 125 C, stress supply 1.2 V) from the fresh corner " \
+           "slow_1p08V_125C." in text
+    library = parse_liberty(text)
+    assert str(library.args[0]) == f"sg13g2_stdcell_{AGED}"
+    cell, = library.get_groups("cell")
+    assert str(cell.args[0]).strip('"') == CELL
+    timing = cell.get_groups("pin", "Y")[0].get_groups("timing")[0]
+    table = timing.get_groups("cell_rise")[0]
+    assert table.get_array("index_1")[0].tolist() == pytest.approx([0.02, 0.4])
+    assert table.get_array("index_2")[0].tolist() == pytest.approx([0.002, 0.08])
+    assert f"wrote {out}" in capsys.readouterr().out
+
+    # Its series sources, A low 20 % of the time by its cell/pin entry
+    aged = (build_folder / "aged" / AGED / f"{CELL}.sp").read_text()
+    sources = re.findall(r"^Vage_(\S+) \S+ \S+ DC (\S+)$", aged, re.M)
+    assert [name for name, _ in sources] == ["XP0"]
+    expected_v = hot15y_shift_v(0.2, 1.20, kit.tox_nm)
+    assert float(sources[0][1]) == pytest.approx(expected_v, rel=1e-5)
+
+    # Every file that was there is as it was
+    after = snapshot(build_folder)
+    assert {path: after[path] for path in before} == before
+    new = {path.parts[0] + "/" + path.parts[1] for path in set(after) - set(before) if path.parts[0] != "cache"}
+    assert new == {f"aged/{AGED}", f"shift/{AGED}", f"tables/{AGED}", "budget/run_hot15y.json",
+                   f"lib/sg13g2_stdcell_{AGED}.lib"}
+
+
+# Runs that would write nothing
+
+def test_fresh_corners_belong_to_shipped_build(written_base, build_folder, capsys):
+    before = snapshot(build_folder)
+    assert run(USER, "--kit", KIT, "--corners", "fresh") == 1
+    assert ("the run would write nothing for sg13g2_stdcell, because profile hot15y writes only its aged corner "
+            f"{AGED}, and --corners fresh asks for none") in capsys.readouterr().err
+    assert snapshot(build_folder) == before
+
+
+def test_no_built_cell_named(written_base, build_folder, capsys):
+    before = snapshot(build_folder)
+    assert run(USER, "--kit", KIT, "--cells", "sg13g2_a21oi_1") == 1
+    assert ("the run would write nothing for sg13g2_stdcell, because --cells names none of its built cells "
+            "(sg13g2_inv_8)") in capsys.readouterr().err
+    assert snapshot(build_folder) == before
+
+
+def test_no_kit_written_across_kits(written_base, capsys):
+    """Without --kit a kit that writes nothing is named on stderr, and a run where no kit writes fails."""
+    assert run(USER, "--cells", "nokit_cell") == 1
+    error = capsys.readouterr().err
+    assert "the run would write nothing for sg13g2_stdcell, because --cells names none" in error
+    assert "and for sky130_fd_sc_hd, because --cells names none" in error
+
+
+@pytest.mark.parametrize("name", [SLOW, TYPICAL, "tt_025C_1v80", "ss_100C_1v60"])
+def test_profile_named_like_fresh_corner(written_base, build_folder, tmp_path, capsys, name):
+    profile = tmp_path / f"{name}.toml"
+    shutil.copyfile(USER, profile)
+    before = snapshot(build_folder)
+    assert run(profile, "--kit", KIT) == 1
+    assert f"profile {name} is named like the fresh corner {name} of" in capsys.readouterr().err
+    assert snapshot(build_folder) == before
+
+
+def test_shipped_name_elsewhere(written_base, build_folder, tmp_path, capsys):
+    profile = tmp_path / "eol10y.toml"
+    shutil.copyfile(USER, profile)
+    before = snapshot(build_folder)
+    assert run(profile, "--kit", KIT) == 1
+    assert "is named eol10y like the shipped profile profiles/eol10y.toml" in capsys.readouterr().err
+    assert snapshot(build_folder) == before
+
+
+def test_name_that_cannot_name_a_corner(written_base, tmp_path, capsys):
+    profile = tmp_path / "hot-15y.toml"
+    shutil.copyfile(USER, profile)
+    assert run(profile, "--kit", KIT) == 1
+    assert "profile name 'hot-15y' cannot name a corner" in capsys.readouterr().err
+
+
+# Base corner not written
+
+def test_base_not_written(build_folder, capsys):
+    assert run(USER, "--kit", KIT) == 1
+    error = capsys.readouterr().err
+    assert f"{AGED} is aged on the grids of {SLOW}, which holds no {CELL} yet" in error
+    assert "run `make library` first" in error
+    assert not build_folder.exists() or not any(build_folder.rglob("*.lib"))
+
+
+@pytest.mark.parametrize("part", ["liberty", "record", "netlist"])
+def test_base_part_missing(written_base, build_folder, capsys, part):
+    kit = written_base
+    slow = kit.corner(SLOW)
+    path = {"liberty": kit.liberty_out(slow), "record": kit.tables_out(slow, CELL),
+            "netlist": kit.netlist_path(slow, CELL)}[part]
+    path.unlink()
+    before = snapshot(build_folder)
+    assert run(USER, "--kit", KIT) == 1
+    assert f"({path} is missing); run `make library` first" in capsys.readouterr().err
+    assert snapshot(build_folder) == before
+
+
+def test_base_without_cell(written_base, build_folder, capsys):
+    written_base.liberty_out(written_base.corner(SLOW)).write_text("library (empty) {\n}\n")
+    assert run(USER, "--kit", KIT) == 1
+    assert f"holds no {CELL}; run `make library` first" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("record", ["{garbled", "[1, 2]", '{"grids": {}}'])
+def test_base_record_garbled_or_old(written_base, capsys, record):
+    written_base.tables_out(written_base.corner(SLOW), CELL).write_text(record)
+    assert run(USER, "--kit", KIT) == 1
+    error = capsys.readouterr().err
+    assert "run `make library` first" in error
+
+
+def test_base_netlist_changed_since_written(written_base, build_folder, capsys):
+    netlist = written_base.netlist_path(written_base.corner(SLOW), CELL)
+    netlist.write_text(netlist.read_text() + "* changed\n")
+    assert run(USER, "--kit", KIT) == 1
+    assert f"{netlist} is not the netlist that {SLOW} was written from" in capsys.readouterr().err
+
+
+# Profiles that are not valid
+
+@pytest.mark.parametrize("case, message", [
+    ("p_above.toml", "outside 0 to 1"),
+    ("garbled.toml", "not valid TOML"),
+    ("years_over.toml", "stress time 40 years is outside 0 to 30 years"),
+])
+def test_bad_profile_leaves_every_file(written_base, build_folder, capsys, case, message):
+    before = snapshot(build_folder)
+    assert run(PROFILES / case, "--kit", KIT) == 1
+    assert message in capsys.readouterr().err
+    assert snapshot(build_folder) == before
+
+
+def test_field_past_range_refused(written_base, build_folder, tmp_path, capsys):
+    """1.5 V across IHP's 1.97 nm oxide is 7.6 MV/cm, past the model's 7."""
+    profile = tmp_path / "overdrive.toml"
+    profile.write_text(USER.read_text().replace('supply      = "nominal"', "supply      = 1.5"))
+    before = snapshot(build_folder)
+    assert run(profile, "--kit", KIT) == 1
+    assert "oxide field 7.6" in capsys.readouterr().err
+    assert snapshot(build_folder) == before
+
+
+def test_profile_names_other_kits_cell(written_base):
+    """One profile serves both kits, so a cell or pin of either kit is known while one kit is built."""
+    kits = [load_kit("sky130_fd_sc_hd")]
+    profile, shipped = cli.read_profile(USER, kits)
+    assert (profile.name, shipped) == ("hot15y", False)
+    assert profile.probability(CELL, "A") == 0.2
+    assert profile.probability("sky130_fd_sc_hd__clkinv_8", "A") == 0.7

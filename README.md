@@ -18,12 +18,32 @@ make test
 | option | meaning |
 |---|---|
 | --kit NAME | one kit only, repeatable |
-| --corners all, fresh or aged | which corners to write; an aged corner alone is simulated beside its fresh twin on the grids the twin was written with, and where the list leaves a cell named by `--cells` out of the twin, the twin is refined and written beside it |
+| --corners all, fresh or aged | which corners of the shipped profile to write; an aged corner alone is simulated beside its fresh twin on the grids the twin was written with, and where the list leaves a cell named by `--cells` out of the twin, the twin is refined and written beside it |
 | --cells CELL ... | only these cells |
 | --backend loky or dask | joblib's loky workers, or a dask.distributed LocalCluster of the same size |
 | --quiet | no progress lines on stderr |
 
 The number of workers is JIAGE_JOBS, every core when it is not set. Each worker runs one single-threaded ngspice at a time.
+
+A mission profile is a TOML file, and any number of them can be used without editing a kit file. Its fields are listed below. Every probability lies in 0 to 1, and a cell or pin that no kit has is an error, so one profile serves both kits.
+
+| field | unit | meaning |
+|---|---|---|
+| years | year | stress time |
+| temperature | °C | junction temperature during the stress |
+| supply | V or "nominal" | supply during the stress, "nominal" takes each kit's nominal voltage |
+| probability.default | 1 | share of time an input pin is at logic 0 |
+| probability."PIN" | 1 | the same for a pin name in every cell |
+| probability."CELL/PIN" | 1 | the same for one pin of one cell, taken before the pin name |
+| bus_low | 1 | share of time a shared bus is low while a three-state driver on it is off, required because both kits have three-state cells |
+
+Each profile ages a kit at its aging base corner, which the kit file names once (ss_100C_1v60 and slow_1p08V_125C), and writes the corner BASE_NAME, where NAME is the profile's file name and must be a letter followed by letters, digits or underscores. The shipped profile profiles/eol10y.toml is the one `make library` runs, and its build writes the fresh corners and their grids. Any other profile writes only its own aged corner, simulated beside the base corner on the grids that the base was written with, and never removes or rewrites a fresh corner or another profile's corner. `make library` must therefore have been run first. The run checks that the base corner holds each cell and that the cell's netlist is the one the base was measured from, and otherwise stops and says to run `make library`. The example below ages both kits with tests/cases/profiles/hot15y.toml (15 years at 125 °C).
+
+```
+python3 -m jiage.cli run tests/cases/profiles/hot15y.toml
+```
+
+It writes build/lib/sg13g2_stdcell_slow_1p08V_125C_hot15y.lib and keeps its run record in build/budget/run_hot15y.json. A kit whose base corner holds no cell, as sky130's ss_100C_1v60 does while signoff/pending leaves every sky130 cell out of it, gets no aged corner, and the run says so on stderr. A cell named with `--cells` is aged there all the same, refined beside the base corner without writing the base. A profile outside the model's range in jiage/parameters/nbti.toml (30 years, 233 to 423 K, and 7 MV/cm at the stress supply across the core PMOS oxide) or with a field that cannot be read is refused before any file is removed or any deck runs, and so is a run that would write nothing (no built cell named by `--cells`, `--corners fresh` with another profile, or a profile named like a fresh corner or like eol10y outside profiles/). The project's own checks and signoff judge the shipped profile's corners only, and run nothing on a user's aged corner.
 
 The build leaves out of a corner every cell that signoff/pending lists there as NAME:liberty:CELL/CORNER/present, and leaves out of an aged corner every cell that its fresh twin lacks, because an aged table faster than the kit's own fresh table would make end-of-life sign-off more optimistic than fresh sign-off. The project's own checks take the same cells. A corner that the list leaves with no cell has no lib in its signoff configuration, because a library with no cell cannot be read, and stands on the list whole as NAME:liberty:CORNER/present with the figures of the cells it lost. A cell named with `--cells` is built at every chosen corner all the same, and the run says so on stderr, so that a fault build always writes the cell its fault is shown on.
 
