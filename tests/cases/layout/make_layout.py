@@ -4,6 +4,8 @@
 #
 # Run from this folder to rewrite both: python3 make_layout.py
 # Coordinates are in microns on sky130's GDS layers.
+# The layer numbers are written out here rather than imported from
+# jiage/layout.py, so that a wrong layer there fails the tests.
 
 import klayout.db as db
 
