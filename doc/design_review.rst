@@ -14,8 +14,9 @@ reading of the budget section raised B1 to B5, and a measurement of the aged
 rise tables raised B6, whose fix one reviewer read before it landed. A third
 round, after measurements of the multi-input cells against the kits' tables,
 raised K1 to K3 on the sky130 netlist and V1 and V2 on left-out cells, and a
-user's own profile tried as a new user would raised P1 and V3. Each finding
-is listed below
+user's own profile tried as a new user would raised P1 and V3, and a probe
+of the aging-shift check with a looser refinement criterion raised K5. Each
+finding is listed below
 with the case that fails, its severity, the fix and the test or run that covers
 it. A finding whose part is not built yet, or whose figure is not met yet,
 stands on signoff/pending.
@@ -67,7 +68,7 @@ stands on signoff/pending.
        table renamed as aged passes it.
      - medium
      - The aging-shift check compares the library shift with direct runs at
-       fixed off-grid points, 20 % or 0.5 ps.
+       fixed off-grid points over each whole table, 20 % or 0.5 ps (K5).
      - jiage/verify/aging_shift.py, tests/test_aging_shift.py, and the three
        planted faults of each kit.
    * - R6
@@ -289,3 +290,27 @@ stands on signoff/pending.
      - tests/test_user_profile.py::test_user_profile_ages_base_corner
        (every file of the build folder byte for byte before and after) and
        the tests of a missing or changed base.
+   * - K5
+     - With refinement's shift criterion four times looser, sg13g2_inv_8's
+       aged rise grid fell from 37 x 34 to 22 x 23 and every own check
+       passed, because the aging-shift check read four points a table, all
+       in the last slew or load interval.
+     - high
+     - The check also reads each table's four corner cells, eight cells
+       picked by a Halton sequence and the eight cells where the shift
+       bends most against the bound. Separate transients of the fresh and
+       aged netlists left a step error of 20.6 % of the bound on the IHP
+       rise_transition shift at its corner cell of largest slew and
+       smallest load, so both share one transient, and the settling time
+       after each edge went from 10 to 4 times delay plus transition, which
+       took sky130's largest step error from 9.2 % to 1.7 % of the bound.
+       A table whose shift moves by more than a tenth of the bound at 16000
+       steps fails the check.
+     - tests/faults/shift_criterion_loose.patch as a fault of
+       signoff/sg13g2_nbti.toml, which the check fails at 4 of 80 points
+       (worst 172 % of the bound, rise_transition at 1.73 ns and 0.648 pF)
+       where the clean inverter's worst is 56 %, in runs of the check on
+       builds of b981c5f's tree with this check. Tests of an interior miss
+       with passing edges, unequal misses in two tables in both orders, a
+       step error just past a tenth, and missing or garbled direct results
+       (tests/test_aging_shift.py).

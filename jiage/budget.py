@@ -44,6 +44,8 @@ SHORT = {"extraction": "Magic RC extraction"}
 
 TOOK   = re.compile(r"^== took (\d+) s: (.+?)\s*$")
 FAILED = re.compile(r"^== FAILED: (.+?)\s*$")
+CHECK  = re.compile(r"^aging shift took (\d+) s on (\d+) workers, (\d+) s of ngspice CPU$")
+FAULTS = re.compile(r"^[A-Z]+\s+faults\s+.*, (\d+) s$")
 
 
 class BudgetError(RuntimeError):
@@ -401,6 +403,31 @@ def read_ci_log(path, required):
     return steps
 
 
+def read_ci_check(path):
+    """Wall time, workers and ngspice CPU of the aging-shift check in make check, from its own line in the log."""
+    found = [CHECK.match(line) for line in Path(path).read_text(errors="replace").splitlines()]
+    found = [match for match in found if match]
+    if len(found) != 1:
+        raise BudgetError(f"{path} holds {len(found)} lines of the aging-shift check's time, not one")
+    return {"wall_s": int(found[0][1]), "workers": int(found[0][2]), "cpu_s": int(found[0][3])}
+
+
+def read_ci_faults(path, kits):
+    """Seconds of the planted faults in each kit's signoff run, from signoff's faults line in the log."""
+    found, current = {}, None
+    for line in Path(path).read_text(errors="replace").splitlines():
+        if line.startswith("== " + SIGNOFF_STEP):
+            current = signoff_kit(line.removeprefix("== " + SIGNOFF_STEP).split()[0], kits)
+        elif TOOK.match(line):
+            current = None
+        elif current and FAULTS.match(line):
+            found[current] = int(FAULTS.match(line)[1])
+    for kit in kits:
+        if kit.name not in found:
+            raise BudgetError(f"{path} has no faults line in the signoff run of {kit.name}")
+    return found
+
+
 def signoff_kit(config, kits):
     """The kit that a signoff configuration of this project checks, through its limits file."""
     path = ROOT / config
@@ -459,7 +486,27 @@ def read_scratch(folder, kits):
     log = folder / "ci.log"
     steps = read_ci_log(log, ())
     return {"run": run, "steps": steps, "signoff_wall": signoff_steps(steps, log, kits),
-            "signoff": read_signoff(folder / "build" / "signoff", kits)}
+            "signoff": read_signoff(folder / "build" / "signoff", kits),
+            "check": read_check(folder / "build" / "verify" / "aging_shift.json", kits)}
+
+
+def read_check(path, kits):
+    """Decks and ngspice CPU of the aging-shift check per kit, aged corner and cell, from its record."""
+    record = read_json(path, "aging-shift record")
+    entries = record.get("cpu") if isinstance(record, dict) else None
+    if not isinstance(entries, list) or not entries:
+        raise BudgetError(f"{path} holds no CPU of the check's cells")
+    names = {kit.name for kit in kits}
+    found = []
+    for number, entry in enumerate(entries):
+        where = f"{path}, cpu entry {number}"
+        kit = field(entry, "kit", str, where)
+        if kit not in names:
+            raise BudgetError(f"{where} names the kit {kit}, which is not a kit of the project")
+        found.append({"kit": kit, "corner": field(entry, "corner", str, where),
+                      "cell": field(entry, "cell", str, where), "decks": field(entry, "decks", int, where),
+                      "cpu_s": field(entry, "cpu_s", float, where)})
+    return found
 
 
 PROGRESS = re.compile(r"^jiage: (.+?)  (\d+) of (\d+) decks  CPU (\d+) s  (done|about .+ left)$")
@@ -571,10 +618,37 @@ def kit_figures(scratch, arcs, inputs):
     return figures
 
 
-def estimate(figures, ci_steps):
+def check_figures(check, arcs, inputs):
+    """Per kit, the aging-shift check's CPU of each cell that the scratch build checked, and its nine-cell time on
+    CORES cores, each cell not checked taken at the CPU per side-state arc of the kit's checked multi-input
+    cells."""
+    figures = {}
+    for kit, cell_arcs in arcs.items():
+        cpu_s = {}
+        for entry in check:
+            if entry["kit"] != kit:
+                continue
+            if entry["cell"] not in cell_arcs:
+                raise BudgetError(f"the aging-shift record names {entry['cell']}, which is not a cell of {kit}")
+            cpu_s[entry["cell"]] = cpu_s.get(entry["cell"], 0.0) + entry["cpu_s"]
+        multi = [cell for cell in cpu_s if inputs[kit][cell] > 1]
+        unchecked = [cell for cell in cell_arcs if cell not in cpu_s]
+        unchecked_arcs = sum(cell_arcs[cell] for cell in unchecked)
+        if unchecked_arcs and not multi:
+            raise BudgetError(f"the scratch build checked no multi-input cell of {kit}, so "
+                              f"{', '.join(unchecked)} cannot be scaled")
+        per_arc_s = sum(cpu_s[cell] for cell in multi) / sum(cell_arcs[cell] for cell in multi) if multi else None
+        figures[kit] = {"cpu_s": cpu_s, "arcs": {cell: cell_arcs[cell] for cell in cpu_s}, "per_arc_s": per_arc_s,
+                        "unchecked_arcs": unchecked_arcs,
+                        "nine_s": (sum(cpu_s.values()) + (per_arc_s or 0.0) * unchecked_arcs) / CORES}
+    return figures
+
+
+def estimate(figures, ci_steps, checks=None, ci_check=None):
     """Seconds on 2 cores per row of section 13.3, None where no input times the row, and the per-kit terms. A
     built cell counts at its measured CPU, and a cell not built at the CPU per arc of the built multi-input
-    cells."""
+    cells. With the check's figures, make check's own aging-shift time gives way to the check's nine-cell
+    estimate."""
     terms = {}
     for kit, entry in figures.items():
         per_arc_s = stress_per_arc_s = None
@@ -593,7 +667,8 @@ def estimate(figures, ci_steps):
     rows = {"install": ci_steps["apt-get install"] + ci_steps["make install"],
             "extraction": None,
             "characterisation": sum(term["characterisation_s"] for term in terms.values()),
-            "checks": sum(term["stress_s"] for term in terms.values()) + ci_steps["make check"],
+            "checks": sum(term["stress_s"] for term in terms.values()) + ci_steps["make check"]
+                      + (sum(entry["nine_s"] for entry in checks.values()) - ci_check["wall_s"] if checks else 0.0),
             "signoff": sum(term["signoff_s"] for term in terms.values()),
             "studies": 0.0,
             "tests": ci_steps["make test"]}
@@ -893,9 +968,42 @@ def scratch_section(labels, kits, scratch):
                     + (f" {labels['scratch_verdicts']}" if labels.get("scratch_verdicts") else ""), ""]
 
 
+def check_section(labels, names, ci_check, ci_faults, checks):
+    lines = [
+        "## 6 Aging-shift check",
+        "",
+        "The aging-shift check runs in `make check` on every cell that the build writes at an aged corner, and "
+        f"again at the end of each planted fault's command. In the timed CI run ({labels['ci']}) it took "
+        f"{ci_check['wall_s']} s of wall time on {ci_check['workers']} workers and {ci_check['cpu_s']} s of ngspice "
+        "CPU in `make check`. The planted faults, each of which rebuilds one cell and ends in the check, took "
+        + " and ".join(f"{ci_faults[kit]} s of the {kit} signoff run" for kit in names) + ".",
+        "",
+        f"The scratch build ({labels['scratch']}) ran the check on every cell that it holds at the aged corners. "
+        "Each cell's decks and CPU are listed below, a deck taken from the cache at the CPU of the run that filled "
+        "it.",
+        "",
+    ]
+    rows = []
+    for kit in names:
+        entry = checks[kit]
+        for cell, cpu_s in entry["cpu_s"].items():
+            rows.append([kit, cell, entry["arcs"][cell], fixed(cpu_s), fixed(cpu_s / entry["arcs"][cell])])
+    lines += table(["kit", "cell", "side-state arcs", "CPU (s)", "CPU per arc (s)"], rows)
+    lines += [
+        "The nine-cell estimate of the check takes each checked cell at its own CPU and each other cell at the CPU "
+        "per side-state arc of the kit's checked multi-input cells, and divides the sum by "
+        f"{CORES} cores. It is listed below per kit.",
+        "",
+    ]
+    lines += table(["kit", "checked cells", "multi-input CPU per arc (s)", "arcs not checked", "nine cells (min)"],
+                   [[kit, len(checks[kit]["cpu_s"]), fixed(checks[kit]["per_arc_s"]), checks[kit]["unchecked_arcs"],
+                     minutes(checks[kit]["nine_s"])] for kit in names])
+    return lines
+
+
 def estimate_section(labels, names, figures, rows, terms):
     lines = [
-        "## 6 Estimate for all nine cells",
+        "## 7 Estimate for all nine cells",
         "",
         f"The estimate is scaled from the multi-input cells of the scratch build ({labels['scratch']}), not from "
         "the inverters. Each cell that the scratch build holds counts at its own measured CPU. Each other cell of "
@@ -921,7 +1029,8 @@ def estimate_section(labels, names, figures, rows, terms):
                "extraction": "not timed apart from `make library` by any input",
                "characterisation": "scratch build's cells as measured, the rest scaled by arcs from its "
                                    "multi-input cells",
-               "checks": "stress decks estimated the same way, and `make check` in the CI log",
+               "checks": "stress decks estimated the same way, `make check` in the CI log less the aging-shift "
+                         "check's own time, and the check's nine-cell estimate of section 6",
                "signoff": "scratch build, scaled by arcs, with the faults as measured",
                "studies": "not built in CI",
                "tests": "`make test` in the CI log"}
@@ -1007,7 +1116,8 @@ def lower_bound_section(labels, unfinished, ci_steps):
     return lines, total
 
 
-def write(path, inputs, kits, run, old, loads, step_commit, sweeps, ci_steps, scratch, figures, rows, terms):
+def write(path, inputs, kits, run, old, loads, step_commit, sweeps, ci_steps, scratch, figures, rows, terms,
+          ci_check=None, ci_faults=None, checks=None):
     """Write the report and return the nine-cell total in seconds, a lower bound where the scratch build did not
     finish."""
     labels = inputs["labels"]
@@ -1030,6 +1140,7 @@ def write(path, inputs, kits, run, old, loads, step_commit, sweeps, ci_steps, sc
              + grids_section(labels, names, run)
              + ci_section(labels, ci_steps)
              + scratch_section(labels, kits, scratch)
+             + check_section(labels, names, ci_check, ci_faults, checks)
              + estimate_lines)
     Path(path).write_text("\n".join(lines))
     return total
@@ -1081,17 +1192,20 @@ def main(argv=None):
             if not arguments.scratch_step:
                 raise BudgetError("--scratch-log needs --scratch-step")
             scratch = read_unfinished(arguments.scratch_log, arguments.scratch_step, kits)
-            figures = rows = terms = None
+            figures = rows = terms = ci_check = ci_faults = checks = None
         elif arguments.scratch:
             scratch = read_scratch(arguments.scratch, kits)
-            figures = kit_figures(scratch, {kit.name: side_state_arcs(kit) for kit in kits},
-                                  {kit.name: input_counts(kit) for kit in kits})
-            rows, terms = estimate(figures, ci_log)
+            arcs = {kit.name: side_state_arcs(kit) for kit in kits}
+            inputs_of = {kit.name: input_counts(kit) for kit in kits}
+            figures = kit_figures(scratch, arcs, inputs_of)
+            ci_check, ci_faults = read_ci_check(arguments.ci_log), read_ci_faults(arguments.ci_log, kits)
+            checks = check_figures(scratch["check"], arcs, inputs_of)
+            rows, terms = estimate(figures, ci_log, checks, ci_check)
         else:
             raise BudgetError("give the scratch build, as --scratch, or as --scratch-log and --scratch-step")
         loads = measure_loads(kits)
         total = write(arguments.out, inputs, kits, run, old, loads, step_commit, sweeps, ci_log, scratch, figures,
-                      rows, terms)
+                      rows, terms, ci_check, ci_faults, checks)
     except (BudgetError, KitError, logic.LogicError, spice.SpiceError) as error:
         print(f"budget: {error}", file=sys.stderr)
         return 1

@@ -164,19 +164,46 @@ def accuracy_part():
 
 def aging_part():
     record = read(BUILD / "verify" / "aging_shift.json")
-    rows = []
-    for row in record["rows"]:
+    missing = [name for name in ("rows", "tables", "steps", "fine_steps") if name not in record]
+    if missing:
+        raise DatasheetError(f"{BUILD / 'verify' / 'aging_shift.json'} has no {missing[0]}; run make check again")
+    rows = {(row["kit"], row["corner"], row["cell"], row["arc"], row["table"], row["slew_s"], row["load_f"]): row
+            for row in record["rows"]}
+
+    per_table = []
+    for found in record["tables"]:
+        row = rows[(found["kit"], found["corner"], found["cell"], found["arc"], found["table"], found["slew_s"],
+                    found["load_f"])]
         shift = row["direct_aged_s"] - row["direct_fresh_s"]
         library = row["library_aged_s"] - row["library_fresh_s"]
-        rows.append([row["cell"], row["table"], f"{row['slew_s'] * 1e9:.4f}", f"{row['load_f'] * 1e12:.4f}",
-                     f"{row['direct_fresh_s'] * 1e12:.1f}", f"{shift * 1e12:.2f}",
-                     f"{shift / row['direct_fresh_s'] * 100:.2f}", f"{library * 1e12:.2f}"])
+        per_table.append([found["cell"], found["corner"], f"{found['arc']} {found['table']}", found["points"],
+                          f"{found['slew_s'] * 1e9:.4f}", f"{found['load_f'] * 1e12:.4f}", f"{shift * 1e12:.2f}",
+                          f"{library * 1e12:.2f}", f"{found['usage'] * 100:.0f}", f"{found['step_usage'] * 100:.1f}"])
+
+    per_kit = []
+    for kit in dict.fromkeys(row["kit"] for row in record["rows"]):
+        found = max((row for row in record["rows"] if row["kit"] == kit), key=lambda row: row["usage"])
+        step = max((row for row in record["rows"] if row["kit"] == kit and row["step_usage"] is not None),
+                   key=lambda row: row["step_usage"])
+        per_kit.append([kit, len([row for row in record["rows"] if row["kit"] == kit]),
+                        f"{found['cell']} {found['table']}", f"{found['usage'] * 100:.0f}",
+                        f"{step['cell']} {step['table']}", f"{step['step_usage'] * 100:.1f}"])
+
     return (section(6, "Aging shift")
-            + ["The shift of every arc at the aged corners is listed below at the aging-shift check's fixed "
-               "off-grid points, from direct ngspice runs of the fresh and the reference aged netlist and from "
-               "the two Liberty tables interpolated there (jiage/verify/aging_shift.py).", ""]
-            + table(["cell", "table", "slew (ns)", "load (pF)", "fresh (ps)", "shift (ps)", "shift (%)",
-                     "library shift (ps)"], rows))
+            + ["The aging shift of every table at the aged corners is compared with direct ngspice runs of the "
+               "fresh and the reference aged netlist, simulated side by side in one transient of "
+               f"{record['steps']} steps a point (jiage/verify/aging_shift.py). The bound is 20 % of the direct "
+               "shift or 0.5 ps, whichever is larger. Each table is read at the centres of its grid cells in the "
+               "last slew and load intervals, of its four corner cells, of eight cells picked by a Halton "
+               "sequence in bases 2 and 3 over the cell indices, and of the eight cells where the shift table "
+               "bends most against the bound. The edge and corner points are run again at "
+               f"{record['fine_steps']} steps, and a table whose shift moves there by more than a tenth of the "
+               "bound fails the check. Each table's worst point is listed below.", ""]
+            + table(["cell", "corner", "arc and table", "points", "slew (ns)", "load (pF)", "shift (ps)",
+                     "library shift (ps)", "use of bound (%)", "step error (% of bound)"], per_table)
+            + ["The worst use of the bound and the largest step error of each kit are listed below.", ""]
+            + table(["kit", "points", "worst table", "use of bound (%)", "largest step error",
+                     "step error (% of bound)"], per_kit))
 
 
 def kit_leakage_w(kit, corner, cell):

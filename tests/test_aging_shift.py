@@ -2,16 +2,21 @@
 #  test_aging_shift.py   aging-shift check without ngspice
 # ----------------------------------------------------------------------
 
+import json
+import re
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 import jiage.kit
 from jiage import leftout
 from jiage.kit import load_kit
 from jiage.verify import aging_shift
-from jiage.verify.aging_shift import FAIL, PASS, Row, Table, check_points, interpolate, worst
+from jiage.verify.aging_shift import (FAIL, FINE, PASS, AgingShiftError, Row, Table, aged_subcircuit, bend_cells,
+                                      check_points, halton, interior_points, interpolate, probe_points, read_liberty,
+                                      second_differences, spread_cells, summaries, worst, worst_step)
 
 LIBERTY = Path(__file__).resolve().parent / "cases" / "liberty"
 LEFTOUT = Path(__file__).resolve().parent / "cases" / "leftout"
@@ -22,9 +27,10 @@ CELL    = "sky130_fd_sc_hd__clkinv_8"
 SHIFT_S = {"cell_rise": 4e-12, "cell_fall": -0.2e-12, "rise_transition": 3e-12, "fall_transition": 0.1e-12}
 
 
-def row(direct_shift_ps, library_shift_ps):
-    return Row(KIT, "corner", CELL, "A>Y", "cell_rise", 1e-9, 1e-12,
-               100e-12, (100 + direct_shift_ps) * 1e-12, 200e-12, (200 + library_shift_ps) * 1e-12)
+def row(direct_shift_ps, library_shift_ps, table="cell_rise", fine_shift_ps=None):
+    fine = (100e-12, (100 + fine_shift_ps) * 1e-12) if fine_shift_ps is not None else (None, None)
+    return Row(KIT, "corner", CELL, "A>Y", table, 1e-9, 1e-12,
+               100e-12, (100 + direct_shift_ps) * 1e-12, 200e-12, (200 + library_shift_ps) * 1e-12, *fine)
 
 
 # Interpolation and points
@@ -49,6 +55,64 @@ def test_check_points():
     assert points == [(12, 18), (12, 6), (1.5, 18), (6, 18)]
 
 
+def test_probe_points_add_the_corner_cells():
+    points = probe_points([1, 2, 4, 8, 16], [1, 3, 9, 27])
+    assert points == [(12, 18), (12, 6), (1.5, 18), (6, 18), (1.5, 2), (12, 2)]
+
+
+def test_halton():
+    assert [halton(index, 2) for index in (1, 2, 3, 4)] == [0.5, 0.25, 0.75, 0.125]
+    assert halton(1, 3) == pytest.approx(1 / 3)
+
+    # 5 is 12 in base 3, so its radical inverse is 2/3 + 1/9
+    assert halton(5, 3) == pytest.approx(7 / 9)
+
+
+def test_spread_cells():
+    cells = spread_cells(6, 5)
+    assert len(cells) == 8 == len(set(cells))
+    assert all(0 <= i < 6 and 0 <= j < 5 for i, j in cells)
+    assert cells[:3] == [(3, 1), (1, 3), (4, 0)]
+
+    # A table with fewer cells than asked for has each of them once
+    assert sorted(spread_cells(2, 2)) == [(0, 0), (0, 1), (1, 0), (1, 1)]
+
+
+def test_second_differences_of_a_parabola():
+    axis = [0.0, 1.0, 3.0, 7.0]
+    values = np.array([[x * x, 3 * x * x] for x in axis])
+    found = second_differences(axis, values)
+    assert found[1:-1] == pytest.approx(np.array([[2.0, 6.0], [2.0, 6.0]]))
+    assert not found[0].any() and not found[-1].any()
+
+
+@pytest.mark.parametrize("slopes, first", [((0.5, 0.1), (0, 0)), ((0.1, 0.5), (3, 0))])
+def test_bend_cells_take_the_sharper_bend_first(slopes, first):
+    """Two hinges along load, at slew nodes 1 and 4, with slope jumps in ps/ns in either order. The shift stays
+    under 2.5 ps, so every bound is the floor and ties go to the lower cell."""
+    index_1 = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    index_2 = [0.0, 1.0, 2.0, 3.0]
+    shift = np.array([[1e-12 * (slopes[0] * max(slew - 1, 0) + slopes[1] * max(slew - 4, 0)) for _ in index_2]
+                      for slew in index_1])
+    cells = bend_cells(index_1, index_2, shift, count=12)
+    assert cells[0] == first
+    assert {i for i, _ in cells[:6]} == {first[0], first[0] + 1}
+    assert set(cells) == {(i, j) for i in (0, 1, 3, 4) for j in (0, 1, 2)}
+
+
+def test_interior_points_lie_inside():
+    index_1, index_2 = [0.01, 0.05, 0.2, 0.5, 1.0], [0.001, 0.005, 0.02, 0.05, 0.1]
+    points = interior_points(index_1, index_2, np.zeros((5, 5)))
+    assert len(points) == len(set(points)) >= 8
+    assert all(index_1[0] < slew < index_1[-1] and index_2[0] < load < index_2[-1] for slew, load in points)
+    assert set(points) - set(check_points(index_1, index_2))
+
+
+def test_one_interval_table_fails():
+    with pytest.raises(AgingShiftError, match="no interval"):
+        probe_points([0.1], [0.01, 0.02])
+
+
 # Bounds
 
 @pytest.mark.parametrize("direct_ps, library_ps, passed, floor_only", [
@@ -67,6 +131,45 @@ def test_worst_in_either_order():
     small, large = row(10.0, 10.1), row(10.0, 10.3)
     assert worst([small, large]) is large
     assert worst([large, small]) is large
+
+
+def test_worst_step_in_either_order():
+    small, large, unprobed = row(10.0, 10.0, fine_shift_ps=10.1), row(10.0, 10.0, fine_shift_ps=10.3), row(10.0, 10.9)
+    assert worst_step([small, large, unprobed]) is large
+    assert worst_step([unprobed, large, small]) is large
+    assert large.step_usage == pytest.approx(0.3 / 2.0)
+    with pytest.raises(AgingShiftError, match="fine step"):
+        worst_step([unprobed])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summaries_keep_each_table_worst(order):
+    rows = [row(10.0, 10.1, fine_shift_ps=10.0), row(10.0, 10.6, fine_shift_ps=10.0),
+            row(10.0, 11.0, "rise_transition", 10.0), row(10.0, 10.2, "rise_transition", 10.0)]
+    by_table = {summary.table: summary for summary in summaries(rows[::order])}
+    assert by_table["cell_rise"].worst.library_shift_s == pytest.approx(10.6e-12)
+    assert by_table["rise_transition"].worst.library_shift_s == pytest.approx(11.0e-12)
+    assert by_table["cell_rise"].points == by_table["rise_transition"].points == 2
+
+
+def test_aged_subcircuit_renamed(tmp_path):
+    netlist = tmp_path / "cell.sp"
+    netlist.write_text("* aged copy\n.subckt inv A Y VDD VSS\nXP0 Y g VDD VDD pmos\nVage g A DC 0.02\n.ends inv\n")
+    name, text = aged_subcircuit(netlist, "inv")
+    assert name == "inv__aged"
+    assert text.splitlines()[1] == ".subckt inv__aged A Y VDD VSS" and text.splitlines()[-1] == ".ends inv__aged"
+    assert "Vage g A DC 0.02" in text
+
+
+@pytest.mark.parametrize("text", [".subckt other A Y\n.ends\n", ".subckt inv A Y\n.ends\n.subckt inv2 A Y\n.ends\n",
+                                  ""])
+def test_aged_subcircuit_not_one_cell_fails(tmp_path, text):
+    netlist = tmp_path / "cell.sp"
+    netlist.write_text(text)
+    with pytest.raises(AgingShiftError, match="not the one subcircuit inv"):
+        aged_subcircuit(netlist, "inv")
+    with pytest.raises(AgingShiftError, match="cannot read"):
+        aged_subcircuit(tmp_path / "missing.sp", "inv")
 
 
 # Whole check with the direct runs mocked
@@ -93,22 +196,37 @@ def place(aged_file, fresh_file="clkinv_fresh.lib"):
             shutil.copyfile(LIBERTY / name, target)
 
 
-def direct_runs(factor):
+def direct_runs(factor=1.0, miss=None, step=None):
+    """Direct results whose shift is factor times each table's own in SHIFT_S. The aged run also moves by
+    miss[(table, slew, load)] at one point, and the aged run at FINE_STEPS by step[table] everywhere."""
+    miss, step = miss or {}, step or {}
+
     def simulate(kit, corner, cells, plans):
         results = {}
         for plan in plans:
             for stimulus, slew, load in plan.requests:
                 for variant, scale in (("fresh", 0.0), ("aged", factor)):
-                    results[(plan.cell, variant, stimulus, slew, load)] = {
-                        name: 100e-12 + scale * shift for name, shift in SHIFT_S.items()}
-        return results
+                    for fine in ("", FINE):
+                        values = {}
+                        for name, shift in SHIFT_S.items():
+                            values[name] = 100e-12 + scale * shift
+                            if variant == "aged":
+                                values[name] += miss.get((name, slew, load), 0.0)
+                            if variant == "aged" and fine:
+                                values[name] += step.get(name, 0.0)
+                        results[(plan.cell, variant + fine, stimulus, slew, load)] = values
+        return results, {plan.cell: {"decks": 1, "cpu_s": 1.0} for plan in plans}
     return simulate
 
 
-def check(monkeypatch, capsys, factor=1.0):
-    monkeypatch.setattr(aging_shift, "simulate", direct_runs(factor))
+def check(monkeypatch, capsys, factor=1.0, miss=None, step=None):
+    monkeypatch.setattr(aging_shift, "simulate", direct_runs(factor, miss, step))
     code = aging_shift.main(["--kit", KIT])
     return code, capsys.readouterr().out.strip().splitlines()
+
+
+def record(build):
+    return json.loads((build / "verify" / "aging_shift.json").read_text())
 
 
 def test_clean_build_passes(build, monkeypatch, capsys):
@@ -116,15 +234,94 @@ def test_clean_build_passes(build, monkeypatch, capsys):
     code, lines = check(monkeypatch, capsys)
     assert code == 0 and lines[-1] == PASS
 
-    # On a two-interval axis the middle interval is the last, so each table has three points
-    assert sum(CELL in line for line in lines) == 4 * 3 + 1
+    # A 3 x 3 grid has four cells, each checked at its centre
+    assert [table["points"] for table in record(build)["tables"]] == [4, 4, 4, 4]
+    assert sum(line.startswith("table ") for line in lines) == 4
+    assert any(line.startswith("worst step error") for line in lines)
+    assert record(build)["cpu"] == [{"kit": KIT, "corner": "ss_100C_1v60_eol10y", "cell": CELL, "decks": 1,
+                                     "cpu_s": 1.0}]
 
 
 def test_halved_shift_fails(build, monkeypatch, capsys):
     place("clkinv_aged.lib")
     code, lines = check(monkeypatch, capsys, factor=0.5)
     assert code == 1 and lines[-1] == FAIL
-    assert "cell_rise" in next(line for line in lines if line.startswith("worst"))
+    assert "cell_rise" in next(line for line in lines if line.startswith("worst "))
+
+
+def grid5_points():
+    """The points of the 5 x 5 case's cell_rise table, and one interior point that is no edge or probe point."""
+    table = read_liberty(LIBERTY / "grid5_aged.lib")[CELL].arcs[0].tables["cell_rise"]
+    twin = read_liberty(LIBERTY / "grid5_fresh.lib")[CELL].arcs[0].tables["cell_rise"]
+    points = aging_shift.table_points(table, twin)
+    inside = [point for point in points if point not in probe_points(table.index_1, table.index_2)]
+    return points, inside
+
+
+def test_grid5_clean_passes(build, monkeypatch, capsys):
+    place("grid5_aged.lib", "grid5_fresh.lib")
+    code, lines = check(monkeypatch, capsys)
+    assert code == 0 and lines[-1] == PASS
+    points, inside = grid5_points()
+    assert record(build)["tables"][0]["points"] == len(points) == len(inside) + 6
+
+
+def test_interior_miss_fails(build, monkeypatch, capsys):
+    """The shift misses by 2 ps at one interior point and nowhere else, so the four edge points alone would pass."""
+    place("grid5_aged.lib", "grid5_fresh.lib")
+    _, inside = grid5_points()
+    slew, load = inside[len(inside) // 2]
+    code, lines = check(monkeypatch, capsys, miss={("cell_rise", slew, load): 2e-12})
+    assert code == 1 and lines[-1] == FAIL
+    failed = [row for row in record(build)["rows"] if not row["passed"]]
+    assert [(row["table"], row["slew_s"], row["load_f"]) for row in failed] == [("cell_rise", slew, load)]
+    table = read_liberty(LIBERTY / "grid5_aged.lib")[CELL].arcs[0].tables["cell_rise"]
+    assert (slew, load) not in check_points(table.index_1, table.index_2)
+    assert any(line.startswith("table ") and "cell_rise: " in line and "worst 1" in line for line in lines)
+
+
+@pytest.mark.parametrize("rise_ps, transition_ps, named", [(-2.0, -1.0, "cell_rise"), (-1.0, -2.0, "rise_transition")])
+def test_unequal_misses_in_two_tables(build, monkeypatch, capsys, rise_ps, transition_ps, named):
+    """Each miss takes the direct shift down, so both bounds stay at 20 % of it and the larger miss is the worst."""
+    place("grid5_aged.lib", "grid5_fresh.lib")
+    _, inside = grid5_points()
+    point = inside[0]
+    miss = {("cell_rise", *point): rise_ps * 1e-12, ("rise_transition", *point): transition_ps * 1e-12}
+    code, lines = check(monkeypatch, capsys, miss=miss)
+    assert code == 1 and lines[-1] == FAIL
+    assert named in next(line for line in lines if line.startswith("worst ") and "step" not in line)
+
+    # Each table prints its own worst, the miss over 20 % of the shift with the miss or the 0.5 ps floor
+    usages = {table["table"]: table["usage"] for table in record(build)["tables"]}
+    assert usages["cell_rise"] == pytest.approx(abs(rise_ps) / max(0.2 * (4.0 + rise_ps), 0.5), rel=1e-6)
+    assert usages["rise_transition"] == pytest.approx(abs(transition_ps) / max(0.2 * (3.0 + transition_ps), 0.5),
+                                                      rel=1e-6)
+    for table, usage in usages.items():
+        assert any(line.startswith("table ") and f"{table}: " in line and f"worst {usage:.0%}" in line
+                   for line in lines)
+
+
+@pytest.mark.parametrize("step_ps, code", [(0.0805, 1), (0.0795, 0)])
+def test_step_error_past_a_tenth_fails(build, monkeypatch, capsys, step_ps, code):
+    """cell_rise's shift of 4 ps has a bound of 0.8 ps, a tenth of which is 0.08 ps."""
+    place("clkinv_aged.lib")
+    found, lines = check(monkeypatch, capsys, step={"cell_rise": step_ps * 1e-12})
+    assert found == code and lines[-1] == (FAIL if code else PASS)
+    assert any(line.startswith("step error of") for line in lines) is bool(code)
+
+
+def test_missing_direct_result_fails(build, monkeypatch, capsys):
+    place("clkinv_aged.lib")
+    full = direct_runs()
+
+    def simulate(kit, corner, cells, plans):
+        results, cpu = full(kit, corner, cells, plans)
+        del results[next(key for key in results if key[1] == "aged")]
+        return results, cpu
+    monkeypatch.setattr(aging_shift, "simulate", simulate)
+    assert aging_shift.main(["--kit", KIT]) == 1
+    lines = capsys.readouterr().out.strip().splitlines()
+    assert lines[-1] == FAIL and any("cannot check, no direct aged" in line for line in lines)
 
 
 @pytest.mark.parametrize("aged_file, fresh_file, message", [
@@ -142,6 +339,66 @@ def test_unreadable_corner_fails(build, monkeypatch, capsys, aged_file, fresh_fi
 def test_unknown_kit_fails(capsys):
     assert aging_shift.main(["--kit", "nokit"]) == 1
     assert capsys.readouterr().out.strip().splitlines()[-1] == FAIL
+
+
+# Decks read back, with ngspice's printout stood in for
+
+NETLIST = ".subckt sky130_fd_sc_hd__clkinv_8 A VGND VNB VPB VPWR Y\n.ends\n"
+
+
+# Table whose shift each measure of an inverter gives, for the input's rise (r) and fall (f)
+MEASURED = {("delay", "r"): "cell_fall", ("delay", "f"): "cell_rise",
+            ("trans", "r"): "fall_transition", ("trans", "f"): "rise_transition"}
+
+
+def printed(deck, supply):
+    """Every measure of a deck as ngspice would print it: 100 ps fresh, 100 ps plus the planted shift aged, and
+    each output settled where it should be."""
+    values = {}
+    for name in re.findall(r"^meas tran (\S+) ", deck.text, re.MULTILINE):
+        kind, edge, variant = re.fullmatch(r"(delay|trans|final)\d+([rf])_(fresh|aged)", name).groups()
+        if kind == "final":
+            values[name] = 0.0 if edge == "r" else supply
+        else:
+            values[name] = 100e-12 + (SHIFT_S[MEASURED[(kind, edge)]] if variant == "aged" else 0.0)
+    return values
+
+
+@pytest.mark.parametrize("change, message", [
+    ({},                                      None),
+    ({"trans0f_aged": None},                  "printed no trans0f_aged"),
+    ({"delay1r_fresh": float("nan")},         "printed delay1r_fresh = nan"),
+    ({"final0r_aged": 0.5},                   "the aged output has not settled"),
+])
+def test_deck_results_read_back(build, monkeypatch, capsys, change, message):
+    place("clkinv_aged.lib")
+    kit = load_kit(KIT)
+    for corner in kit.corners:
+        path = kit.netlist_path(corner, CELL)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(NETLIST)
+    supply = next(corner for corner in kit.corners if corner.aged).supply_v
+    decks = []
+
+    def run_all(batch):
+        decks.extend(batch)
+        found = [printed(deck, supply) for deck in batch]
+        for name, value in change.items():
+            for values in found:
+                if value is None:
+                    values.pop(name, None)
+                elif name in values:
+                    values[name] = value
+        return found
+    monkeypatch.setattr(aging_shift.spice, "run_all", run_all)
+    code = aging_shift.main(["--kit", KIT])
+    lines = capsys.readouterr().out.strip().splitlines()
+    assert code == (1 if message else 0) and lines[-1] == (FAIL if message else PASS)
+    if message:
+        assert any(message in line for line in lines)
+    else:
+        assert all(f"{CELL}__aged" in deck.text and "Xaged" in deck.text and "Xfresh" in deck.text for deck in decks)
+        assert sorted("fine" in deck.name for deck in decks) == [False, True]
 
 
 # Cells that the pending list leaves out

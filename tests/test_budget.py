@@ -48,6 +48,8 @@ def scratch(tmp_path):
         (folder / "build" / "signoff" / name).mkdir(parents=True)
         shutil.copyfile(CASES / "scratch" / f"{name}.report.json", folder / "build" / "signoff" / name / "report.json")
     shutil.copyfile(CASES / "scratch" / "ci.txt", folder / "ci.log")
+    (folder / "build" / "verify").mkdir()
+    shutil.copyfile(CASES / "scratch" / "aging_shift.json", folder / "build" / "verify" / "aging_shift.json")
     return folder
 
 
@@ -79,7 +81,7 @@ def test_report_from_small_inputs(scratch, measured, tmp_path, capsys):
     assert budget.main(arguments(scratch, out)) == 0
     text = out.read_text()
     for title in ("## 1 Levers", "## 2 Step sweep", "## 3 Grids and check points", "## 4 Timed CI run on 2 cores",
-                  "## 5 Scratch build", "## 6 Estimate for all nine cells"):
+                  "## 5 Scratch build", "## 6 Aging-shift check", "## 7 Estimate for all nine cells"):
         assert title in text
     assert "The rule is taken per cell and input pin and per set of integration options." in text
     assert "### 2.3 sky130_fd_sc_hd sky130_fd_sc_hd__a2bb2o_1 A1_N" in text
@@ -91,9 +93,9 @@ def test_report_from_small_inputs(scratch, measured, tmp_path, capsys):
         in text
     assert "sky130_fd_sc_hd__a2bb2o_1 and" in text or "and sky130_fd_sc_hd__a2bb2o_1" in text
 
-    # 120 + 769.63 + 62.49 + 1108 + 0 + 90 s, see the hand calculation below
-    assert "about 35.8 minutes" in text
-    assert "35.8 min" in capsys.readouterr().out
+    # 120 + 769.63 + 495.49 + 1108 + 0 + 90 s, see the hand calculations below
+    assert "about 43.1 minutes" in text
+    assert "43.1 min" in capsys.readouterr().out
 
 
 def test_step_limit_rows_per_cell_and_pin(scratch, measured, tmp_path):
@@ -431,3 +433,71 @@ def test_failed_signoff_checks_are_named(scratch, measured, tmp_path):
     del next(iter(data["checks"].values()))["status"]
     report.write_text(json.dumps(data))
     assert budget.main(arguments(scratch, out)) == 1
+
+
+# Aging-shift check
+
+def test_check_estimate_scales_unchecked_cells(scratch, measured, tmp_path):
+    """sky130 checked clkinv_8 at 60 s and a2bb2o_1 at 160 s on 8 arcs, so its other 30 arcs count at 20 s:
+    (60 + 160 + 600) / 2 = 410 s. IHP checked inv_8 at 8 s and a21oi_1 at 24 s on 4 arcs, and its other 9 arcs
+    count at 6 s: (8 + 24 + 54) / 2 = 43 s. make check's own 20 s of the check give way to these 453 s."""
+    found = budget.read_scratch(scratch, all_kits())
+    for check in (found["check"], found["check"][::-1]):
+        figures = budget.check_figures(check, ARCS, INPUTS)
+        assert figures["sky130_fd_sc_hd"]["per_arc_s"] == pytest.approx(20.0)
+        assert figures["sky130_fd_sc_hd"]["nine_s"] == pytest.approx(410.0)
+        assert figures["sg13g2_stdcell"]["nine_s"] == pytest.approx(43.0)
+
+    out = tmp_path / "budget.md"
+    assert budget.main(arguments(scratch, out)) == 0
+    text = out.read_text()
+    rows = table_rows(text, "## 6 Aging-shift check", "## 7", "| sky130_fd_sc_hd ")
+    assert rows[-1] == ["sky130_fd_sc_hd", "2", "20.0", "30", "6.8"]
+    assert "it took 20 s of wall time on 2 workers and 35 s of ngspice CPU" in text
+    assert "40 s of the sg13g2_stdcell signoff run and 150 s of the sky130_fd_sc_hd signoff run" in text
+    checks = table_rows(text, "## 7", "The nine cells", "| stress operating points")
+    assert checks[0][2] == budget.minutes(62.49 + 453 - 20)
+
+
+def test_check_without_multi_input_cell_fails(scratch):
+    found = budget.read_scratch(scratch, all_kits())
+    check = [entry for entry in found["check"] if entry["cell"] != "sg13g2_a21oi_1"]
+    with pytest.raises(budget.BudgetError, match="checked no multi-input cell of sg13g2_stdcell"):
+        budget.check_figures(check, ARCS, INPUTS)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda record: record.pop("cpu"),                           "holds no CPU of the check's cells"),
+    (lambda record: record["cpu"][0].pop("cpu_s"),               "cpu entry 0 has no cpu_s"),
+    (lambda record: record["cpu"][1].update(cpu_s=-1.0),         "cpu entry 1: cpu_s is -1.0, not a time"),
+    (lambda record: record["cpu"][2].update(kit="nokit"),        "names the kit nokit"),
+])
+def test_garbled_check_record_fails(scratch, change, message):
+    path = scratch / "build" / "verify" / "aging_shift.json"
+    record = json.loads(path.read_text())
+    change(record)
+    path.write_text(json.dumps(record))
+    with pytest.raises(budget.BudgetError, match=re.escape(message)):
+        budget.read_scratch(scratch, all_kits())
+
+
+def test_missing_check_record_fails(scratch):
+    (scratch / "build" / "verify" / "aging_shift.json").unlink()
+    with pytest.raises(budget.BudgetError, match="aging-shift record .* is missing"):
+        budget.read_scratch(scratch, all_kits())
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("aging shift took 20 s on 2 workers, 35 s of ngspice CPU\n", ""),
+     "holds 0 lines of the aging-shift check's time"),
+    (lambda text: text.replace("== took 60 s: make check", "aging shift took 21 s on 2 workers, 35 s of ngspice CPU\n"
+                                                          "== took 60 s: make check"),
+     "holds 2 lines of the aging-shift check's time"),
+    (lambda text: text.replace("PASS  faults       4 of 4 items passed, 40 s\n", ""),
+     "no faults line in the signoff run of sg13g2_stdcell"),
+])
+def test_ci_log_without_check_figures_fails(scratch, measured, tmp_path, capsys, change, message):
+    log = tmp_path / "ci.txt"
+    log.write_text(change((CASES / "ci.txt").read_text()))
+    assert budget.main(arguments(scratch, tmp_path / "budget.md", **{"--ci-log": log})) == 1
+    assert message in capsys.readouterr().err

@@ -106,3 +106,47 @@ def test_unreadable_list_fails(build_folder, monkeypatch, tmp_path, capsys):
     assert datasheet.main(["--out", str(tmp_path / "datasheet.rst")]) == 1
     assert "tests/cases/leftout/unknown_cell line 3" in capsys.readouterr().err
     assert not (tmp_path / "datasheet.rst").exists()
+
+
+# Aging-shift part
+
+def shift_row(kit, table, usage, step_usage):
+    return {"kit": kit, "corner": "aged", "cell": f"{kit}_inv", "arc": "A>Y", "table": table, "slew_s": 1e-9,
+            "load_f": 1e-13, "direct_fresh_s": 100e-12, "direct_aged_s": 104e-12, "library_fresh_s": 100e-12,
+            "library_aged_s": 104e-12 + usage * 0.8e-12, "usage": usage, "step_usage": step_usage}
+
+
+def shift_record(build_folder, rows, **drop):
+    """The check's record of these rows, with one table entry a table as the check writes it."""
+    tables = {}
+    for row in rows:
+        tables.setdefault((row["kit"], row["table"]), []).append(row)
+    tables = [{key: max(found, key=lambda row: row["usage"])[key]
+               for key in ("kit", "corner", "cell", "arc", "table", "slew_s", "load_f", "usage")}
+              | {"points": len(found), "step_usage": max(row["step_usage"] or 0 for row in found)}
+              for found in tables.values()]
+    found = {"rows": rows, "tables": tables, "steps": 4000, "fine_steps": 16000}
+    path = build_folder / "verify" / "aging_shift.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({key: value for key, value in found.items() if key not in drop}))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_aging_part_worst_per_kit(build_folder, order):
+    rows = [shift_row("one", "cell_rise", 0.3, 0.05), shift_row("one", "cell_fall", 0.6, 0.01),
+            shift_row("two", "cell_rise", 0.2, None), shift_row("two", "cell_rise", 0.15, 0.01),
+            shift_row("two", "rise_transition", 0.1, 0.02)][::order]
+    shift_record(build_folder, rows)
+    lines = datasheet.aging_part()
+    per_kit = lines[lines.index("   * - kit"):]
+    found = [per_kit[number:number + 6] for number, line in enumerate(per_kit) if line in ("   * - one", "   * - two")]
+    assert sorted(found) == [
+        ["   * - one", "     - 2", "     - one_inv cell_fall", "     - 60", "     - one_inv cell_rise", "     - 5.0"],
+        ["   * - two", "     - 3", "     - two_inv cell_rise", "     - 20", "     - two_inv rise_transition",
+         "     - 2.0"]]
+
+
+def test_aging_part_old_record_fails(build_folder):
+    shift_record(build_folder, [shift_row("one", "cell_rise", 0.3, 0.05)], tables=True)
+    with pytest.raises(datasheet.DatasheetError, match="has no tables"):
+        datasheet.aging_part()

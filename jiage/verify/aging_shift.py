@@ -7,6 +7,7 @@ import dataclasses
 import json
 import re
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -21,17 +22,26 @@ from jiage.kit import KitError, all_kits, load_kit
 # The planted faults patch jiage/netlist.py, aging.py and stress.py, so
 # this check reads netlists and writes its decks without them.
 
-RELATIVE_BOUND = 0.20
-FLOOR_S        = 0.5e-12
+RELATIVE_BOUND  = 0.20
+FLOOR_S         = 0.5e-12
 
-SLEW_SHARE     = 0.6
-DELAY_SHARE    = 0.5
-SLEW_LOW       = 0.2
-SLEW_HIGH      = 0.8
-SETTLE_FACTOR  = 10.0
-STEPS          = 4000
-SETTLED_SHARE  = 0.02
-AXIS_TOLERANCE = 1e-6
+SLEW_SHARE      = 0.6
+DELAY_SHARE     = 0.5
+SLEW_LOW        = 0.2
+SLEW_HIGH       = 0.8
+SETTLE_FACTOR   = 4.0
+STEPS           = 4000
+FINE_STEPS      = 16000
+POINTS_PER_DECK = 32
+STEP_SHARE      = 0.10
+SETTLED_SHARE   = 0.02
+AXIS_TOLERANCE  = 1e-6
+
+# Interior points a table: grid cells picked by a Halton sequence over the
+# cell indices, and the cells where the table's shift bends most
+SPREAD_CELLS    = 8
+BEND_CELLS      = 8
+HALTON_BASES    = (2, 3)
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -201,7 +211,7 @@ def interpolate(table, slew, load):
 
 
 def check_points(index_1, index_2):
-    """The fixed off-grid points, as (slew, load) at interval middles."""
+    """The edge points, in the last slew or load interval, as (slew, load) at interval middles."""
     if len(index_1) < 2 or len(index_2) < 2:
         raise AgingShiftError(f"a {len(index_1)} by {len(index_2)} table has no interval to check inside")
     slews = [(low + high) / 2 for low, high in zip(index_1[:-1], index_1[1:])]
@@ -212,6 +222,89 @@ def check_points(index_1, index_2):
         chosen.append((slews[-1], loads[-2]))
     chosen += [(slews[0], loads[-1]), (slews[len(slews) // 2], loads[-1])]
     return list(dict.fromkeys(chosen))
+
+
+def probe_points(index_1, index_2):
+    """The edge points and the centres of a table's four corner grid cells, as (slew, load). The corners hold
+    the least and the most time steps an output edge, so the step error is run again at all of these."""
+    if len(index_1) < 2 or len(index_2) < 2:
+        raise AgingShiftError(f"a {len(index_1)} by {len(index_2)} table has no interval to check inside")
+    slews = ((index_1[0] + index_1[1]) / 2, (index_1[-2] + index_1[-1]) / 2)
+    loads = ((index_2[0] + index_2[1]) / 2, (index_2[-2] + index_2[-1]) / 2)
+    corners = [(slew, load) for slew in slews for load in loads]
+    return list(dict.fromkeys(check_points(index_1, index_2) + corners))
+
+
+def halton(index, base):
+    """Radical inverse of index in base, in [0, 1)."""
+    value, share = 0.0, 1.0 / base
+    while index:
+        index, digit = divmod(index, base)
+        value += digit * share
+        share /= base
+    return value
+
+
+def spread_cells(rows, columns, count=SPREAD_CELLS):
+    """Grid cells (i, j) picked in order by a Halton sequence over the cell indices, so the picks cover the
+    table evenly whatever its axes' spacing."""
+    chosen = []
+    index = 1
+    while len(chosen) < min(count, rows * columns):
+        cell = (int(halton(index, HALTON_BASES[0]) * rows), int(halton(index, HALTON_BASES[1]) * columns))
+        if cell not in chosen:
+            chosen.append(cell)
+        index += 1
+    return chosen
+
+
+def second_differences(axis, values):
+    """Second divided differences along the first axis of values, at each interior node, zero at the ends."""
+    axis = np.asarray(axis, dtype=float)
+    values = np.asarray(values, dtype=float)
+    found = np.zeros_like(values)
+    if len(axis) < 3:
+        return found
+    left = (values[1:-1] - values[:-2]) / (axis[1:-1] - axis[:-2])[:, None]
+    right = (values[2:] - values[1:-1]) / (axis[2:] - axis[1:-1])[:, None]
+    found[1:-1] = 2 * (right - left) / (axis[2:] - axis[:-2])[:, None]
+    return found
+
+
+def bend_cells(index_1, index_2, shift, count=BEND_CELLS):
+    """The grid cells whose centre the bilinear reading of the shift table is least sure of against the bound:
+    h^2/8 times the largest second difference at the cell's nodes, on each axis, over the bound at the centre.
+    Ties go to the lower cell index."""
+    shift = np.asarray(shift, dtype=float)
+    along_1 = np.abs(second_differences(index_1, shift))
+    along_2 = np.abs(second_differences(index_2, shift.T)).T
+    width_1 = np.diff(np.asarray(index_1, dtype=float))
+    width_2 = np.diff(np.asarray(index_2, dtype=float))
+
+    scored = []
+    for i in range(len(width_1)):
+        for j in range(len(width_2)):
+            bend_1 = along_1[i:i + 2, j:j + 2].max() * width_1[i] ** 2 / 8
+            bend_2 = along_2[i:i + 2, j:j + 2].max() * width_2[j] ** 2 / 8
+            centre = shift[i:i + 2, j:j + 2].mean()
+            bound = max(RELATIVE_BOUND * abs(centre), FLOOR_S)
+            scored.append((-(bend_1 + bend_2) / bound, i, j))
+    return [(i, j) for _, i, j in sorted(scored)[:count]]
+
+
+def interior_points(index_1, index_2, shift):
+    """The centres of the spread and bend cells of one table, as (slew, load)."""
+    if len(index_1) < 2 or len(index_2) < 2:
+        raise AgingShiftError(f"a {len(index_1)} by {len(index_2)} table has no interval to check inside")
+    cells = spread_cells(len(index_1) - 1, len(index_2) - 1) + bend_cells(index_1, index_2, shift)
+    return [((index_1[i] + index_1[i + 1]) / 2, (index_2[j] + index_2[j + 1]) / 2) for i, j in dict.fromkeys(cells)]
+
+
+def table_points(table, twin_table):
+    """The edge, probe and interior points of one aged table and its fresh twin, each once."""
+    shift = np.asarray(table.values, dtype=float) - np.asarray(twin_table.values, dtype=float)
+    points = probe_points(table.index_1, table.index_2) + interior_points(table.index_1, table.index_2, shift)
+    return list(dict.fromkeys(points))
 
 
 def same_axis(first, second):
@@ -281,10 +374,12 @@ def stimuli(cell, arc):
 
 @dataclass
 class Plan:
-    """Every arc, table and point of one cell, and the runs they need."""
+    """Every arc, table and point of one cell, and the runs they need. The probe points are also run at
+    FINE_STEPS, so that the step error of the compared shift is known in each table."""
     cell:     str
     checks:   list
     requests: dict
+    probes:   set
     notes:    list
 
 
@@ -311,7 +406,7 @@ def plan_cell(name, aged_cell, fresh_cell):
                 raise AgingShiftError(f"{name} {arc.label} {table_name} has other axes in the aged corner "
                                       f"than in its fresh twin")
 
-    checks, requests, notes = [], {}, []
+    checks, requests, probes, notes = [], {}, set(), []
     for key, arc in aged.items():
         twin = fresh[key]
         group = stimuli(aged_cell, arc)
@@ -319,12 +414,15 @@ def plan_cell(name, aged_cell, fresh_cell):
             notes.append(f"{name} {arc.label} is checked as the maximum over its {len(group)} side states")
         for table_name in TABLES:
             table = arc.tables[table_name]
-            for slew, load in check_points(table.index_1, table.index_2):
+            probed = probe_points(table.index_1, table.index_2)
+            for slew, load in table_points(table, twin.tables[table_name]):
                 checks.append((arc, twin, table_name, slew, load, group))
                 settle = settle_s(twin, slew, load)
                 for stimulus in group:
                     requests[(stimulus, slew, load)] = max(settle, requests.get((stimulus, slew, load), 0.0))
-    return Plan(name, checks, requests, notes)
+                    if (slew, load) in probed:
+                        probes.add((stimulus, slew, load))
+    return Plan(name, checks, requests, probes, notes)
 
 
 def settle_s(arc, slew, load):
@@ -337,6 +435,8 @@ def settle_s(arc, slew, load):
 
 
 # Direct runs
+
+FINE = " fine"
 
 def subcircuit_ports(path, cell):
     """Read here rather than through jiage/netlist.py, which the planted faults patch."""
@@ -367,12 +467,12 @@ def port_nodes(kit, cell, ports):
     return [supplies.get(port, port) for port in ports]
 
 
-def point_fields(index, slew, load, settle, supply):
+def point_fields(index, slew, load, settle, supply, steps=STEPS):
     ramp = slew / SLEW_SHARE
     lead = ramp / 2
     fall_start = lead + ramp + settle
     stop = fall_start + ramp + settle
-    step = stop / STEPS
+    step = stop / steps
     pwl = [0, 0, lead, 0, lead + ramp, supply, fall_start, supply, fall_start + ramp, 0]
     text = spice.engineering
     return {"index": index, "slew": text(slew), "load": text(load), "pwl": [text(value) for value in pwl],
@@ -390,35 +490,68 @@ def edge_fields(stimulus, ends, supply):
     return edges
 
 
-def direct_deck(kit, corner, cell, stimulus, variant, netlist, points):
-    ports = port_nodes(kit, cell, subcircuit_ports(netlist, cell.name))
+def aged_subcircuit(path, cell):
+    """The aged netlist's one subcircuit renamed CELL__aged, so that it shares each transient with its fresh twin.
+    Renamed here rather than through jiage/characterise.py, which a planted fault patches."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise AgingShiftError(f"cannot read netlist {path} ({error.strerror})") from None
+    heads = [index for index, line in enumerate(lines) if line.split()[:1] and line.split()[0].lower() == ".subckt"]
+    if len(heads) != 1 or lines[heads[0]].split()[1:2] != [cell]:
+        raise AgingShiftError(f"{path} holds {len(heads)} subcircuits, not the one subcircuit {cell}")
+    name = f"{cell}__aged"
+    words = lines[heads[0]].split()
+    lines[heads[0]] = " ".join([words[0], name] + words[2:])
+    lines = [re.sub(rf"^(\.ends\s+){re.escape(cell)}\s*$", rf"\g<1>{name}", line, flags=re.IGNORECASE)
+             for line in lines]
+    return name, "\n".join(lines)
+
+
+def direct_deck(kit, corner, cell, stimulus, variant, netlists, points, steps=STEPS):
+    """One deck of points of one side state, the fresh and the aged netlist side by side in each transient, so
+    that both see the same time points."""
+    fresh, aged = (Path(path) for path in netlists)
+    aged_name, aged_text = aged_subcircuit(aged, cell.name)
+    duts = []
+    for name, path, subcircuit in (("fresh", fresh, cell.name), ("aged", aged, aged_name)):
+        nodes = port_nodes(kit, cell, subcircuit_ports(path, cell.name))
+        nodes = [f"{node}_{name}" if node in cell.outputs else node for node in nodes]
+        duts.append({"variant": name, "nodes": nodes, "subcircuit": subcircuit})
+
     supply = corner.supply_v
     fields = []
     for index, (slew, load, settle) in enumerate(points):
-        point = point_fields(index, slew, load, settle, supply)
+        point = point_fields(index, slew, load, settle, supply, steps)
         point["edges"] = edge_fields(stimulus, point["ends"], supply)
         fields.append(point)
     sides = [{"name": name, "level": spice.engineering(level * supply)} for name, level in stimulus.state]
     text = _decks.get_template("direct.sp.j2").render(
         cell=cell.name, pin=stimulus.pin, output=stimulus.output, state=stimulus.label, variant=variant,
-        models=kit.model_lines(corner), netlist=Path(netlist).resolve(),
+        models=kit.model_lines(corner), netlist=fresh.resolve(),
+        aged={"source": f"{cell.name} from {aged}, renamed {aged_name}", "text": aged_text},
         temperature=spice.engineering(corner.temperature_c), supply=spice.engineering(supply), sides=sides,
-        ports=ports, outputs=cell.outputs, points=fields, half=spice.engineering(DELAY_SHARE * supply))
-    name = f"{cell.name} {stimulus.pin}>{stimulus.output} {stimulus.label} {variant} {corner.name} aging shift"
-    return spice.Deck(name, text, kit, [netlist]), fields
+        duts=duts, outputs=cell.outputs, points=fields, half=spice.engineering(DELAY_SHARE * supply))
+    name = f"{cell.name} {stimulus.pin}>{stimulus.output} {stimulus.label}{variant} {corner.name} aging shift"
+    return spice.Deck(name, text, kit, [fresh]), fields
 
 
-def read_point(values, field, supply, deck):
-    """Delay and transition of both output edges of one point, in seconds."""
+def read_point(values, field, supply, deck, variant):
+    """Delay and transition of both output edges of one point and instance, in seconds."""
     measured = {}
     for edge in field["edges"]:
-        tag = f"{field['index']}{edge['tag']}"
+        tag = f"{field['index']}{edge['tag']}_{variant}"
         missing = [name for name in ("delay", "trans", "final") if name + tag not in values]
         if missing:
             raise AgingShiftError(f"deck {deck.name} printed no {missing[0]}{tag}")
+        garbled = [name for name in ("delay", "trans", "final")
+                   if not isinstance(values[name + tag], (int, float)) or not np.isfinite(values[name + tag])]
+        if garbled:
+            raise AgingShiftError(f"deck {deck.name} printed {garbled[0]}{tag} = {values[garbled[0] + tag]!r}")
         target = supply if edge["output"] == "rise" else 0.0
         if abs(values["final" + tag] - target) > SETTLED_SHARE * supply:
-            raise AgingShiftError(f"deck {deck.name}: the output has not settled by {edge['end']} s "
+            raise AgingShiftError(f"deck {deck.name}: the {variant} output has not settled by {edge['end']} s "
                                   f"at slew {field['slew']}, load {field['load']}")
         if values["trans" + tag] <= 0:
             raise AgingShiftError(f"deck {deck.name}: transition {tag} is {values['trans' + tag]:g} s")
@@ -427,27 +560,41 @@ def read_point(values, field, supply, deck):
     return measured
 
 
+def chunks(points, size):
+    return [points[start:start + size] for start in range(0, len(points), size)]
+
+
 def simulate(kit, corner, cells, plans):
-    """Direct delay and transition at every requested point, for the fresh and the aged netlist."""
+    """Direct delay and transition at every requested point, for the fresh and the aged netlist in one transient,
+    and again at FINE_STEPS at the probe points, with the decks and CPU of each cell. Decks hold POINTS_PER_DECK
+    points, or a quarter as many at FINE_STEPS, so that each deck is about the same work."""
     fresh_corner = kit.corner(corner.fresh)
     batch = []
     for plan in plans:
         cell = cells[plan.cell]
         by_stimulus = {}
         for (stimulus, slew, load), settle in plan.requests.items():
-            by_stimulus.setdefault(stimulus, []).append((slew, load, settle))
-        for stimulus, points in by_stimulus.items():
-            for variant, netlist in (("fresh", kit.netlist_path(fresh_corner, cell.name)),
-                                     ("aged", kit.netlist_path(corner, cell.name))):
-                deck, fields = direct_deck(kit, corner, cell, stimulus, variant, netlist, points)
-                batch.append((plan.cell, stimulus, variant, points, fields, deck))
+            by_stimulus.setdefault((stimulus, ""), []).append((slew, load, settle))
+            if (stimulus, slew, load) in plan.probes:
+                by_stimulus.setdefault((stimulus, FINE), []).append((slew, load, settle))
+        netlists = (kit.netlist_path(fresh_corner, cell.name), kit.netlist_path(corner, cell.name))
+        for (stimulus, fine), points in by_stimulus.items():
+            steps = FINE_STEPS if fine else STEPS
+            for part in chunks(points, max(1, POINTS_PER_DECK * STEPS // steps)):
+                deck, fields = direct_deck(kit, corner, cell, stimulus, fine, netlists, part, steps)
+                batch.append((plan.cell, stimulus, fine, part, fields, deck))
 
-    results = {}
+    results, cpu = {}, {}
     outcomes = spice.run_all([deck for *_, deck in batch])
-    for (name, stimulus, variant, points, fields, deck), values in zip(batch, outcomes):
+    for (name, stimulus, fine, points, fields, deck), values in zip(batch, outcomes):
         for (slew, load, _), field in zip(points, fields):
-            results[(name, variant, stimulus, slew, load)] = read_point(values, field, corner.supply_v, deck)
-    return results
+            for variant in ("fresh", "aged"):
+                results[(name, variant + fine, stimulus, slew, load)] = read_point(values, field, corner.supply_v,
+                                                                                  deck, variant)
+        spent = cpu.setdefault(name, {"decks": 0, "cpu_s": 0.0})
+        spent["decks"] += 1
+        spent["cpu_s"] += spice.cpu_s(deck)
+    return results, cpu
 
 
 # Comparison
@@ -465,10 +612,23 @@ class Row:
     direct_aged_s:   float
     library_fresh_s: float
     library_aged_s:  float
+    fine_fresh_s:    float | None = None
+    fine_aged_s:     float | None = None
 
     @property
     def direct_shift_s(self):
         return self.direct_aged_s - self.direct_fresh_s
+
+    @property
+    def step_error_s(self):
+        """How far the compared shift moves at FINE_STEPS, at a probe point."""
+        if self.fine_fresh_s is None or self.fine_aged_s is None:
+            return None
+        return abs((self.fine_aged_s - self.fine_fresh_s) - self.direct_shift_s)
+
+    @property
+    def step_usage(self):
+        return None if self.step_error_s is None else self.step_error_s / self.bound_s
 
     @property
     def library_shift_s(self):
@@ -496,18 +656,27 @@ class Row:
 
 
 def rows_for(kit, corner, plan, results):
+    def direct(variant, table_name, group, slew, load):
+        try:
+            return max(results[(plan.cell, variant, stimulus, slew, load)][table_name] for stimulus in group)
+        except KeyError:
+            raise AgingShiftError(f"no direct {variant} {table_name} of {plan.cell} at slew {slew:g} s, "
+                                  f"load {load:g} F") from None
+
     rows = []
     for arc, twin, table_name, slew, load, group in plan.checks:
-        fresh_s = max(results[(plan.cell, "fresh", stimulus, slew, load)][table_name] for stimulus in group)
-        aged_s = max(results[(plan.cell, "aged", stimulus, slew, load)][table_name] for stimulus in group)
-        rows.append(Row(kit.name, corner.name, plan.cell, arc.label, table_name, slew, load, fresh_s, aged_s,
+        fine = [None, None]
+        if all((stimulus, slew, load) in plan.probes for stimulus in group):
+            fine = [direct(variant + FINE, table_name, group, slew, load) for variant in ("fresh", "aged")]
+        rows.append(Row(kit.name, corner.name, plan.cell, arc.label, table_name, slew, load,
+                        direct("fresh", table_name, group, slew, load), direct("aged", table_name, group, slew, load),
                         interpolate(twin.tables[table_name], slew, load),
-                        interpolate(arc.tables[table_name], slew, load)))
+                        interpolate(arc.tables[table_name], slew, load), *fine))
     return rows
 
 
 def check_corner(kit, corner, cells):
-    """Rows of every selected cell at one aged corner, and the notes on default arcs."""
+    """Rows of every selected cell at one aged corner, the notes on default arcs, and each cell's decks and CPU."""
     if not corner.fresh:
         raise AgingShiftError(f"aged corner {corner.name} names no fresh twin")
     aged = read_liberty(kit.liberty_out(corner))
@@ -519,9 +688,10 @@ def check_corner(kit, corner, cells):
                 raise AgingShiftError(f"the {side} Liberty of {corner.name} has no cell {name}")
         plans.append(plan_cell(name, aged[name], fresh[name]))
 
-    results = simulate(kit, corner, aged, plans)
+    results, cpu = simulate(kit, corner, aged, plans)
     rows = [row for plan in plans for row in rows_for(kit, corner, plan, results)]
-    return rows, [note for plan in plans for note in plan.notes]
+    spent = [{"kit": kit.name, "corner": corner.name, "cell": name, **found} for name, found in cpu.items()]
+    return rows, [note for plan in plans for note in plan.notes], spent
 
 
 def worst(rows):
@@ -529,6 +699,34 @@ def worst(rows):
     if not rows:
         raise AgingShiftError("no point to check")
     return max(rows, key=lambda row: row.usage)
+
+
+def worst_step(rows):
+    """The probe row whose shift moves most at FINE_STEPS, against its bound."""
+    probed = [row for row in rows if row.step_usage is not None]
+    if not probed:
+        raise AgingShiftError("no point was run at the fine step")
+    return max(probed, key=lambda row: row.step_usage)
+
+
+@dataclass(frozen=True)
+class TableSummary:
+    kit:    str
+    corner: str
+    cell:   str
+    arc:    str
+    table:  str
+    points: int
+    worst:  Row
+    step:   Row
+
+
+def summaries(rows):
+    """Each table's points, its worst row and its worst step error, in the order the rows come."""
+    by_table = {}
+    for row in rows:
+        by_table.setdefault((row.kit, row.corner, row.cell, row.arc, row.table), []).append(row)
+    return [TableSummary(*key, len(found), worst(found), worst_step(found)) for key, found in by_table.items()]
 
 
 # Report
@@ -540,6 +738,8 @@ COLUMNS = (("kit", ""), ("corner", ""), ("cell", ""), ("arc", ""), ("table", "")
 
 def row_cells(row):
     mark = "FAIL" if not row.passed else "floor" if row.floor_only else ""
+    if row.step_usage is not None:
+        mark = f"{mark} step {row.step_usage:.1%}".strip()
     return (row.kit, row.corner, row.cell, row.arc, row.table, f"{row.slew_s * 1e9:.5f}", f"{row.load_f * 1e12:.5f}",
             f"{row.direct_fresh_s * 1e12:.3f}", f"{row.direct_aged_s * 1e12:.3f}",
             f"{row.direct_shift_s * 1e12:.3f}", f"{row.library_shift_s * 1e12:.3f}", f"{row.error_s * 1e12:.3f}",
@@ -579,17 +779,18 @@ def selected(kit_names, cells):
 
 def run(kit_names, cells):
     """Print every row and the verdict. Returns the exit code."""
+    started = time.monotonic()
     jobs, skipped = selected(kit_names, cells)
     for kit, corner, cell, leaving in skipped:
         print(f"{kit.name} {corner.name} {cell} not checked, the pending list leaves it out ({leaving.source})")
     if not jobs:
         raise AgingShiftError("no aged corner and cell to check")
 
-    rows, broken = [], []
+    rows, broken, spent = [], [], []
     for kit, corner, chosen in jobs:
         print(f"{kit.name} {corner.name} against {corner.fresh}")
         try:
-            corner_rows, notes = check_corner(kit, corner, chosen)
+            corner_rows, notes, corner_spent = check_corner(kit, corner, chosen)
         except (AgingShiftError, KitError, spice.SpiceError) as error:
             print(f"  cannot check, {error}")
             broken.append(corner.name)
@@ -598,22 +799,47 @@ def run(kit_names, cells):
             print(f"  note {note}")
         print(table_text(corner_rows))
         rows.extend(corner_rows)
+        spent.extend(corner_spent)
 
     failed = [row for row in rows if not row.passed]
+    tables = summaries(rows)
+    for summary in tables:
+        row, step = summary.worst, summary.step
+        print(f"table {summary.kit} {summary.corner} {summary.cell} {summary.arc} {summary.table}: "
+              f"{summary.points} points, worst {row.usage:.0%} of the bound at {row.slew_s * 1e9:.5f} ns and "
+              f"{row.load_f * 1e12:.5f} pF, step error at most {step.step_usage:.1%} of the bound")
     record = kit_module.BUILD / "verify" / "aging_shift.json"
     record.parent.mkdir(parents=True, exist_ok=True)
-    rows_out = [{**dataclasses.asdict(row), "passed": row.passed, "floor_only": row.floor_only} for row in rows]
-    record.write_text(json.dumps({"rows": rows_out,
-                                  "not_checked": broken}, indent=1))
+    rows_out = [{**dataclasses.asdict(row), "passed": row.passed, "floor_only": row.floor_only,
+                 "usage": row.usage, "step_usage": row.step_usage} for row in rows]
+    tables_out = [{"kit": summary.kit, "corner": summary.corner, "cell": summary.cell, "arc": summary.arc,
+                   "table": summary.table, "points": summary.points, "usage": summary.worst.usage,
+                   "slew_s": summary.worst.slew_s, "load_f": summary.worst.load_f,
+                   "step_usage": summary.step.step_usage} for summary in tables]
+    record.write_text(json.dumps({"rows": rows_out, "tables": tables_out, "cpu": spent, "fine_steps": FINE_STEPS,
+                                  "steps": STEPS, "not_checked": broken}, indent=1))
     for kit_name in dict.fromkeys(row.kit for row in rows):
-        row = worst([row for row in rows if row.kit == kit_name])
+        found = [row for row in rows if row.kit == kit_name]
+        row, step = worst(found), worst_step(found)
         print(f"worst {row.kit} {row.corner} {row.cell} {row.arc} {row.table} at {row.slew_s * 1e9:.5f} ns "
               f"and {row.load_f * 1e12:.5f} pF, error {row.error_s * 1e12:.3f} ps against a bound of "
               f"{row.bound_s * 1e12:.3f} ps ({row.usage:.0%} of it)")
+        print(f"worst step error {step.kit} {step.corner} {step.cell} {step.arc} {step.table} at "
+              f"{step.slew_s * 1e9:.5f} ns and {step.load_f * 1e12:.5f} pF, {step.step_error_s * 1e12:.3f} ps "
+              f"between {STEPS} and {FINE_STEPS} steps, {step.step_usage:.1%} of the bound")
+    # A step error over a tenth of the bound leaves the verdict unsure: the fresh and aged runs of a point would
+    # then have to share one transient
+    unsure = [summary for summary in tables if summary.step.step_usage > STEP_SHARE]
+    for summary in unsure:
+        print(f"step error of {summary.cell} {summary.arc} {summary.table} at {summary.corner} is "
+              f"{summary.step.step_usage:.1%} of the bound, over {STEP_SHARE:.0%}")
+    print(f"aging shift took {time.monotonic() - started:.0f} s on {spice.jobs()} workers, "
+          f"{sum(found['cpu_s'] for found in spent):.0f} s of ngspice CPU")
     floor = sum(row.floor_only for row in rows)
     print(f"{len(failed)} of {len(rows)} points outside the bound, {floor} held by the 0.5 ps floor alone, "
+          f"{len(unsure)} tables with a step error over {STEP_SHARE:.0%} of the bound, "
           f"{len(broken)} corners not checked")
-    if failed or broken or not rows:
+    if failed or unsure or broken or not rows:
         return 1
     return 0
 

@@ -1,6 +1,6 @@
-* {{ cell }} {{ pin }} to {{ output }} ({{ state }}) {{ variant }} delay at the check points
+* {{ cell }} {{ pin }} to {{ output }} ({{ state }}){{ variant }} delay at the check points
 * ----------------------------------------------------------------------
-*  direct.sp.j2   fresh or aged netlist at fixed points
+*  direct.sp.j2   fresh and aged netlist side by side at fixed points
 * ----------------------------------------------------------------------
 
 {% for line in models %}
@@ -9,17 +9,22 @@
 .include {{ netlist }}
 .temp {{ temperature }}
 
-* Supply and side inputs
+* {{ aged.source }}
+{{ aged.text }}
+
+* Supply and side inputs, shared by both instances
 Vdd vdd 0 {{ supply }}
 {% for side in sides %}
 V{{ side.name }} {{ side.name }} 0 {{ side.level }}
 {% endfor %}
 
-* Input ramp and loads
+* Input ramp, the instances and their loads
 Vin {{ pin }} 0 pwl(0 0 1n 0)
-Xdut {{ ports | join(" ") }} {{ cell }}
+{% for dut in duts %}
+X{{ dut.variant }} {{ dut.nodes | join(" ") }} {{ dut.subcircuit }}
 {% for name in outputs %}
-Cload_{{ name }} {{ name }} 0 1f
+Cload_{{ name }}_{{ dut.variant }} {{ name }}_{{ dut.variant }} 0 1f
+{% endfor %}
 {% endfor %}
 
 .control
@@ -27,14 +32,18 @@ Cload_{{ name }} {{ name }} 0 1f
 
 * point {{ point.index }}   slew {{ point.slew }}   load {{ point.load }}
 alter @Vin[pwl] = [ {{ point.pwl | join(" ") }} ]
+{% for dut in duts %}
 {% for name in outputs %}
-alter Cload_{{ name }} = {{ point.load }}
+alter Cload_{{ name }}_{{ dut.variant }} = {{ point.load }}
+{% endfor %}
 {% endfor %}
 tran {{ point.step }} {{ point.stop }} 0 {{ point.step }}
+{% for dut in duts %}
 {% for edge in point.edges %}
-meas tran delay{{ point.index }}{{ edge.tag }} trig v({{ pin }}) val={{ half }} {{ edge.input }}=1 targ v({{ output }}) val={{ half }} {{ edge.output }}=1
-meas tran trans{{ point.index }}{{ edge.tag }} trig v({{ output }}) val={{ edge.begin }} {{ edge.output }}=1 targ v({{ output }}) val={{ edge.finish }} {{ edge.output }}=1
-meas tran final{{ point.index }}{{ edge.tag }} find v({{ output }}) at={{ edge.end }}
+meas tran delay{{ point.index }}{{ edge.tag }}_{{ dut.variant }} trig v({{ pin }}) val={{ half }} {{ edge.input }}=1 targ v({{ output }}_{{ dut.variant }}) val={{ half }} {{ edge.output }}=1
+meas tran trans{{ point.index }}{{ edge.tag }}_{{ dut.variant }} trig v({{ output }}_{{ dut.variant }}) val={{ edge.begin }} {{ edge.output }}=1 targ v({{ output }}_{{ dut.variant }}) val={{ edge.finish }} {{ edge.output }}=1
+meas tran final{{ point.index }}{{ edge.tag }}_{{ dut.variant }} find v({{ output }}_{{ dut.variant }}) at={{ edge.end }}
+{% endfor %}
 {% endfor %}
 {% endfor %}
 .endc

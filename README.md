@@ -51,6 +51,8 @@ Each sky130 cell is extracted from the kit's layout by Magic with resistance and
 
 Delay and transition are taken from the time points that each product deck writes, with a cubic through the four points around each output crossing (jiage/waveform.py), because ngspice's linear interpolation of a crossing leaves errors that do not cancel between an aged output and its fresh twin. Each deck also prints the same intervals from ngspice's own meas, and a cubic crossing more than two steps from it is an error that names the deck. The verification decks measure with ngspice's meas alone.
 
+The aging-shift check (jiage/verify/aging_shift.py) compares the shift of each aged table, read from the two Liberty files by bilinear interpolation, with direct ngspice runs of the fresh netlist and the reference aged netlist. Its bound is 20 % of the direct shift or 0.5 ps, whichever is larger. The points of a table are fixed by its axes and its shift alone. They are the centres of the grid cells in its last slew and load intervals and of its four corner cells, eight cells picked by a Halton sequence in bases 2 and 3 over the cell indices, and the eight cells where the shift table bends most against the bound. Both netlists of a point share one transient of 4000 steps, because in separate transients the step error of the IHP rise_transition shift was 20.6 % of the bound (design review K5). The edge and corner points are run again at 16000 steps, and the check fails where a table's shift moves there by more than a tenth of the bound, as it does at any point outside the bound. It prints each table's worst use of the bound and its step error. The pending list keeps sky130_fd_sc_hd__clkinv_8 out of the aged corner, so on sky130 the check runs where signoff's planted faults build that cell with `--cells`, first on the clean copy.
+
 The step limit and the integration tolerances of the product decks of each cell and input pin are read from jiage/parameters/step.toml, which the step sweep writes. A cell that the sweep has not run cannot be built, so the sweep is run again whenever a cell is added to a kit's `built` list. The sweep, the datasheet and the budget report are written from their own runs and committed.
 
 ```
