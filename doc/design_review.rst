@@ -69,7 +69,7 @@ stands on signoff/pending.
      - medium
      - The aging-shift check compares the library shift with direct runs at
        fixed off-grid points over each whole table, 20 % or 0.5 ps (K5).
-     - jiage/verify/aging_shift.py, tests/test_aging_shift.py, and the three
+     - jiage/verify/aging_shift.py, tests/test_aging_shift.py, and the
        planted faults of each kit.
    * - R6
      - A factor of 2 in Z's capacitance, the disable delay, pin capacitance,
@@ -166,8 +166,7 @@ stands on signoff/pending.
        tolerance. The shift criterion of refinement is 10 % or 0.25 ps.
      - tests/test_characterise.py::test_twins_of_equal_netlists_read_equal
        and ::test_twin_deck_text, the aging-shift check on every build with
-       its worst ratio printed per kit, and the three planted faults of each
-       kit.
+       its worst ratio printed per kit, and the planted faults of each kit.
    * - B4
      - Signoff loads the kit's full models in its own decks, and its time was
        not measured on a multi-input cell.
@@ -309,8 +308,9 @@ stands on signoff/pending.
      - tests/faults/shift_criterion_loose.patch as a fault of
        signoff/sg13g2_nbti.toml, which the check fails at 4 of 80 points
        (worst 172 % of the bound, rise_transition at 1.73 ns and 0.648 pF)
-       where the clean inverter's worst is 56 %, in runs of the check on
-       builds of b981c5f's tree with this check. Tests of an interior miss
-       with passing edges, unequal misses in two tables in both orders, a
-       step error just past a tenth, and missing or garbled direct results
-       (tests/test_aging_shift.py).
+       where the clean inverter's worst is 56 %, in the timed CI run at
+       25c18d1. The 20.6 %, 9.2 % and 1.7 % step errors were measured by
+       runs of the check on builds of b981c5f's tree as it was changed.
+       Tests of an interior miss with passing edges, unequal misses in two
+       tables in both orders, a step error just past a tenth, and missing
+       or garbled direct results (tests/test_aging_shift.py).

@@ -383,14 +383,18 @@ def per_instance_s(sweep, steps, options=""):
 
 # CI logs
 
-def read_ci_log(path, required):
+def read_ci_log(path, required, failed_steps=None):
+    """Seconds of each step of a log. A failed step stops the reading, unless failed_steps collects it, as it does
+    for the scratch build, whose unfinished cells are expected to fail checks."""
     path = Path(path)
     if not path.is_file():
         raise BudgetError(f"the CI log {path} is missing")
     steps = {}
     for line in path.read_text(errors="replace").splitlines():
         failed = FAILED.match(line)
-        if failed:
+        if failed and failed_steps is not None:
+            failed_steps.append(failed[1])
+        elif failed:
             raise BudgetError(f"{path}: the step {failed[1]} failed, so the run's times are not a budget")
         took = TOOK.match(line)
         if took:
@@ -484,8 +488,9 @@ def read_scratch(folder, kits):
         if not run.decks_of(kit.name):
             raise BudgetError(f"{run.path} holds no deck of {kit.name}")
     log = folder / "ci.log"
-    steps = read_ci_log(log, ())
-    return {"run": run, "steps": steps, "signoff_wall": signoff_steps(steps, log, kits),
+    failed = []
+    steps = read_ci_log(log, (), failed)
+    return {"run": run, "steps": steps, "failed": failed, "signoff_wall": signoff_steps(steps, log, kits),
             "signoff": read_signoff(folder / "build" / "signoff", kits),
             "check": read_check(folder / "build" / "verify" / "aging_shift.json", kits)}
 
@@ -496,6 +501,9 @@ def read_check(path, kits):
     entries = record.get("cpu") if isinstance(record, dict) else None
     if not isinstance(entries, list) or not entries:
         raise BudgetError(f"{path} holds no CPU of the check's cells")
+    tables = record.get("tables")
+    if not isinstance(tables, list) or not tables:
+        raise BudgetError(f"{path} holds no table of the check")
     names = {kit.name for kit in kits}
     found = []
     for number, entry in enumerate(entries):
@@ -506,7 +514,10 @@ def read_check(path, kits):
         found.append({"kit": kit, "corner": field(entry, "corner", str, where),
                       "cell": field(entry, "cell", str, where), "decks": field(entry, "decks", int, where),
                       "cpu_s": field(entry, "cpu_s", float, where)})
-    return found
+    usage = max(field(entry, "usage", float, f"{path}, table {number}") for number, entry in enumerate(tables))
+    step_usage = max(field(entry, "step_usage", float, f"{path}, table {number}")
+                     for number, entry in enumerate(tables))
+    return {"cpu": found, "usage": usage, "step_usage": step_usage, "steps": field(record, "steps", int, path)}
 
 
 PROGRESS = re.compile(r"^jiage: (.+?)  (\d+) of (\d+) decks  CPU (\d+) s  (done|about .+ left)$")
@@ -625,7 +636,7 @@ def check_figures(check, arcs, inputs):
     figures = {}
     for kit, cell_arcs in arcs.items():
         cpu_s = {}
-        for entry in check:
+        for entry in check["cpu"]:
             if entry["kit"] != kit:
                 continue
             if entry["cell"] not in cell_arcs:
@@ -946,6 +957,12 @@ def scratch_section(labels, kits, scratch):
     lines += grid_table(sample.grids)
     lines += ["Its steps took the times below, from its log.", ""]
     lines += steps_table(scratch["steps"])
+    if scratch["failed"]:
+        lines += [f"The step{'s' if len(scratch['failed']) > 1 else ''} "
+                  + " and ".join(f"`{name}`" for name in scratch["failed"])
+                  + " failed on the scratch build's cells, and "
+                  + ("their times are" if len(scratch["failed"]) > 1 else "its time is") + " counted as measured."
+                  + (f" {labels['check_verdict']}" if labels.get("check_verdict") else ""), ""]
 
     reports = scratch["signoff"]
     checks = list(dict.fromkeys(name for kit in names for name in reports[kit]["seconds"]))
@@ -968,7 +985,7 @@ def scratch_section(labels, kits, scratch):
                     + (f" {labels['scratch_verdicts']}" if labels.get("scratch_verdicts") else ""), ""]
 
 
-def check_section(labels, names, ci_check, ci_faults, checks):
+def check_section(labels, names, ci_check, ci_faults, checks, scratch_check, lever):
     lines = [
         "## 6 Aging-shift check",
         "",
@@ -998,10 +1015,27 @@ def check_section(labels, names, ci_check, ci_faults, checks):
     lines += table(["kit", "checked cells", "multi-input CPU per arc (s)", "arcs not checked", "nine cells (min)"],
                    [[kit, len(checks[kit]["cpu_s"]), fixed(checks[kit]["per_arc_s"]), checks[kit]["unchecked_arcs"],
                      minutes(checks[kit]["nine_s"])] for kit in names])
+    lines += [f"On the scratch build the check's worst point used {scratch_check['usage'] * 100:.0f} % of its bound, "
+              f"and its largest step error was {scratch_check['step_usage'] * 100:.1f} % of the bound at "
+              f"{scratch_check['steps']} steps a point.", ""]
+    if lever is None:
+        return lines
+    record, figures = lever
+    lines += [
+        f"The next lever is {labels['lever']}. It was run on the scratch build's cells, and the check's nine-cell "
+        "estimate with it is listed below per kit beside the one without it, scaled in the same way.",
+        "",
+    ]
+    lines += table(["kit", "multi-input CPU per arc (s)", "with the lever (s)", "nine cells (min)",
+                    "with the lever (min)"],
+                   [[kit, fixed(checks[kit]["per_arc_s"]), fixed(figures[kit]["per_arc_s"]),
+                     minutes(checks[kit]["nine_s"]), minutes(figures[kit]["nine_s"])] for kit in names])
+    lines += [f"With the lever the worst point used {record['usage'] * 100:.0f} % of its bound and the largest step "
+              f"error was {record['step_usage'] * 100:.1f} % of the bound, against the check's limit of 10 %.", ""]
     return lines
 
 
-def estimate_section(labels, names, figures, rows, terms):
+def estimate_section(labels, names, figures, rows, terms, lever_saving_s=None):
     lines = [
         "## 7 Estimate for all nine cells",
         "",
@@ -1050,7 +1084,9 @@ def estimate_section(labels, names, figures, rows, terms):
         f"cores against the limit of {CI_LIMIT_MIN}, which is "
         + ("over" if total > CI_PLAN_MIN * 60 else "within" if not unrun else "a lower bound within")
         + f" the {CI_PLAN_MIN} minutes planned."
-        + (f" The total leaves out {' and '.join(untimed)}, which no input times." if untimed else ""),
+        + (f" The total leaves out {' and '.join(untimed)}, which no input times." if untimed else "")
+        + (f" With the lever of section 6 it would take {(total - lever_saving_s) / 60:.1f} minutes."
+           if lever_saving_s is not None else ""),
         "",
     ]
     return lines, total
@@ -1117,7 +1153,7 @@ def lower_bound_section(labels, unfinished, ci_steps):
 
 
 def write(path, inputs, kits, run, old, loads, step_commit, sweeps, ci_steps, scratch, figures, rows, terms,
-          ci_check=None, ci_faults=None, checks=None):
+          ci_check=None, ci_faults=None, checks=None, lever=None):
     """Write the report and return the nine-cell total in seconds, a lower bound where the scratch build did not
     finish."""
     labels = inputs["labels"]
@@ -1133,14 +1169,20 @@ def write(path, inputs, kits, run, old, loads, step_commit, sweeps, ci_steps, sc
                  + estimate_lines)
         Path(path).write_text("\n".join(lines))
         return total
-    estimate_lines, total = estimate_section(labels, names, figures, rows, terms)
+    saving = None
+    if lever is not None:
+        saving = sum(checks[kit]["nine_s"] - lever[1][kit]["nine_s"] for kit in names)
+    estimate_lines, total = estimate_section(labels, names, figures, rows, terms, saving)
+    if total > CI_LIMIT_MIN * 60 and lever is None:
+        raise BudgetError(f"the nine-cell estimate of {total / 60:.1f} minutes passes {CI_LIMIT_MIN}, so give the "
+                          "next lever's run of the check with --lever-check and --lever-label")
     lines = (introduction(inputs, step_commit)
              + levers_section(labels, names, run, old, loads, step_commit, sweeps)
              + sweep_section(names, step_commit, sweeps)
              + grids_section(labels, names, run)
              + ci_section(labels, ci_steps)
              + scratch_section(labels, kits, scratch)
-             + check_section(labels, names, ci_check, ci_faults, checks)
+             + check_section(labels, names, ci_check, ci_faults, checks, scratch["check"], lever)
              + estimate_lines)
     Path(path).write_text("\n".join(lines))
     return total
@@ -1167,6 +1209,10 @@ def main(argv=None):
                                                "finish")
     parser.add_argument("--scratch-label", required=True, help="how the scratch build was made")
     parser.add_argument("--scratch-verdicts", help="why the scratch build's signoff checks failed, in a sentence")
+    parser.add_argument("--check-verdict", help="why the scratch build's failed steps failed, in a sentence")
+    parser.add_argument("--lever-check", help="the aging-shift record of the check run with the next lever on the "
+                                              "scratch build")
+    parser.add_argument("--lever-label", help="what the next lever is and how its run was made")
     parser.add_argument("--out", default="reports/budget.md")
     parser.add_argument("--label", help="the run of --run (default: the inverter build at the current commit)")
     parser.add_argument("--before-label", default=f"the inverter build at commit {BEFORE_COMMIT}",
@@ -1175,7 +1221,8 @@ def main(argv=None):
     commit = head_commit()
     labels = {"run": arguments.label or f"the inverter build at commit {commit}",
               "before": arguments.before_label, "ci": arguments.ci_label, "scratch": arguments.scratch_label,
-              "scratch_verdicts": arguments.scratch_verdicts,
+              "scratch_verdicts": arguments.scratch_verdicts, "lever": arguments.lever_label,
+              "check_verdict": arguments.check_verdict,
               "commit": commit}
     inputs = {"run": arguments.run, "before": arguments.before, "step": arguments.step,
               "ci_log": arguments.ci_log, "labels": labels,
@@ -1192,7 +1239,7 @@ def main(argv=None):
             if not arguments.scratch_step:
                 raise BudgetError("--scratch-log needs --scratch-step")
             scratch = read_unfinished(arguments.scratch_log, arguments.scratch_step, kits)
-            figures = rows = terms = ci_check = ci_faults = checks = None
+            figures = rows = terms = ci_check = ci_faults = checks = lever = None
         elif arguments.scratch:
             scratch = read_scratch(arguments.scratch, kits)
             arcs = {kit.name: side_state_arcs(kit) for kit in kits}
@@ -1201,11 +1248,17 @@ def main(argv=None):
             ci_check, ci_faults = read_ci_check(arguments.ci_log), read_ci_faults(arguments.ci_log, kits)
             checks = check_figures(scratch["check"], arcs, inputs_of)
             rows, terms = estimate(figures, ci_log, checks, ci_check)
+            lever = None
+            if bool(arguments.lever_check) != bool(arguments.lever_label):
+                raise BudgetError("--lever-check and --lever-label go together")
+            if arguments.lever_check:
+                record = read_check(arguments.lever_check, kits)
+                lever = (record, check_figures(record, arcs, inputs_of))
         else:
             raise BudgetError("give the scratch build, as --scratch, or as --scratch-log and --scratch-step")
         loads = measure_loads(kits)
         total = write(arguments.out, inputs, kits, run, old, loads, step_commit, sweeps, ci_log, scratch, figures,
-                      rows, terms, ci_check, ci_faults, checks)
+                      rows, terms, ci_check, ci_faults, checks, lever)
     except (BudgetError, KitError, logic.LogicError, spice.SpiceError) as error:
         print(f"budget: {error}", file=sys.stderr)
         return 1

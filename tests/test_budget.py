@@ -442,8 +442,8 @@ def test_check_estimate_scales_unchecked_cells(scratch, measured, tmp_path):
     (60 + 160 + 600) / 2 = 410 s. IHP checked inv_8 at 8 s and a21oi_1 at 24 s on 4 arcs, and its other 9 arcs
     count at 6 s: (8 + 24 + 54) / 2 = 43 s. make check's own 20 s of the check give way to these 453 s."""
     found = budget.read_scratch(scratch, all_kits())
-    for check in (found["check"], found["check"][::-1]):
-        figures = budget.check_figures(check, ARCS, INPUTS)
+    for entries in (found["check"]["cpu"], found["check"]["cpu"][::-1]):
+        figures = budget.check_figures({**found["check"], "cpu": entries}, ARCS, INPUTS)
         assert figures["sky130_fd_sc_hd"]["per_arc_s"] == pytest.approx(20.0)
         assert figures["sky130_fd_sc_hd"]["nine_s"] == pytest.approx(410.0)
         assert figures["sg13g2_stdcell"]["nine_s"] == pytest.approx(43.0)
@@ -461,7 +461,7 @@ def test_check_estimate_scales_unchecked_cells(scratch, measured, tmp_path):
 
 def test_check_without_multi_input_cell_fails(scratch):
     found = budget.read_scratch(scratch, all_kits())
-    check = [entry for entry in found["check"] if entry["cell"] != "sg13g2_a21oi_1"]
+    check = {**found["check"], "cpu": [entry for entry in found["check"]["cpu"] if entry["cell"] != "sg13g2_a21oi_1"]}
     with pytest.raises(budget.BudgetError, match="checked no multi-input cell of sg13g2_stdcell"):
         budget.check_figures(check, ARCS, INPUTS)
 
@@ -471,6 +471,8 @@ def test_check_without_multi_input_cell_fails(scratch):
     (lambda record: record["cpu"][0].pop("cpu_s"),               "cpu entry 0 has no cpu_s"),
     (lambda record: record["cpu"][1].update(cpu_s=-1.0),         "cpu entry 1: cpu_s is -1.0, not a time"),
     (lambda record: record["cpu"][2].update(kit="nokit"),        "names the kit nokit"),
+    (lambda record: record.pop("tables"),                        "holds no table of the check"),
+    (lambda record: record["tables"][1].pop("step_usage"),       "table 1 has no step_usage"),
 ])
 def test_garbled_check_record_fails(scratch, change, message):
     path = scratch / "build" / "verify" / "aging_shift.json"
@@ -501,3 +503,64 @@ def test_ci_log_without_check_figures_fails(scratch, measured, tmp_path, capsys,
     log.write_text(change((CASES / "ci.txt").read_text()))
     assert budget.main(arguments(scratch, tmp_path / "budget.md", **{"--ci-log": log})) == 1
     assert message in capsys.readouterr().err
+
+
+def slow_check(scratch):
+    """a2bb2o_1's check at 1600 s on 8 arcs takes sky130's nine cells to (60 + 1600 + 200 * 30) / 2 = 3830 s, so
+    the total passes 60 minutes."""
+    path = scratch / "build" / "verify" / "aging_shift.json"
+    record = json.loads(path.read_text())
+    record["cpu"][1]["cpu_s"] = 1600.0
+    path.write_text(json.dumps(record))
+    return record
+
+
+def test_estimate_over_the_limit_needs_the_next_lever(scratch, measured, tmp_path, capsys):
+    slow_check(scratch)
+    assert budget.main(arguments(scratch, tmp_path / "budget.md")) == 1
+    assert "passes 60, so give the next lever's run of the check" in capsys.readouterr().err
+
+
+def test_next_lever_measured(scratch, measured, tmp_path, capsys):
+    """With the lever a2bb2o_1 takes 800 s, so sky130's nine cells take (30 + 800 + 100 * 30) / 2 = 1915 s, and
+    the total falls by 3830 - 1915 = 1915 s less IHP's saving of (4 + 12 + 3 * 9) / 2 = 21.5 s."""
+    record = slow_check(scratch)
+    for entry in record["cpu"]:
+        entry["cpu_s"] /= 2
+    record["tables"][0]["step_usage"] = 0.064
+    lever = tmp_path / "lever.json"
+    lever.write_text(json.dumps(record))
+    out = tmp_path / "budget.md"
+    assert budget.main(arguments(scratch, out, **{"--lever-check": lever, "--lever-label": "half the steps"})) == 0
+    text = out.read_text()
+    assert "The next lever is half the steps." in text
+    rows = table_rows(text, "The next lever", "With the lever the worst", "| sky130_fd_sc_hd ")
+    assert rows == [["sky130_fd_sc_hd", "200.0", "100.0", "63.8", "31.9"]]
+    assert "the largest step error was 6.4 % of the bound" in text
+    total = float(re.search(r"about ([\d.]+) minutes", text)[1])
+    with_lever = float(re.search(r"With the lever of section 6 it would take ([\d.]+) minutes", text)[1])
+    assert total - with_lever == pytest.approx((1915 + 21.5) / 60, abs=0.1)
+
+
+def test_lever_needs_its_label(scratch, measured, tmp_path, capsys):
+    lever = scratch / "build" / "verify" / "aging_shift.json"
+    assert budget.main(arguments(scratch, tmp_path / "budget.md", **{"--lever-check": lever})) == 1
+    assert "--lever-check and --lever-label go together" in capsys.readouterr().err
+
+
+def test_failed_scratch_step_is_named(scratch, measured, tmp_path):
+    """The scratch build's cells are unfinished, so a failed check there is reported, while the CI log must hold
+    no failed step."""
+    log = scratch / "ci.log"
+    log.write_text(log.read_text() + "== python3 -m jiage.verify.aging_shift\n== FAILED: python3 -m jiage.verify."
+                   "aging_shift\n== took 30 s: python3 -m jiage.verify.aging_shift\n")
+    out = tmp_path / "budget.md"
+    assert budget.main(arguments(scratch, out, **{"--check-verdict": "Its side states are not finished."})) == 0
+    assert ("The step `python3 -m jiage.verify.aging_shift` failed on the scratch build's cells, and its time is "
+            "counted as measured. Its side states are not finished.") in out.read_text()
+
+    ci = tmp_path / "ci.txt"
+    ci.write_text((CASES / "ci.txt").read_text().replace("== took 60 s: make check", "== FAILED: make check\n"
+                                                         "== took 60 s: make check"))
+    with pytest.raises(budget.BudgetError, match="the step make check failed"):
+        budget.read_ci_log(ci, budget.CI_STEPS)

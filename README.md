@@ -60,10 +60,11 @@ python3 -m jiage.studies.step
 python3 -m jiage.studies.kit_agreement
 python3 -m jiage.datasheet
 python3 -m jiage.budget --before BEFORE/run.json --ci-log CI.log --ci-label TEXT \
-                        --scratch SCRATCH --scratch-label TEXT [--scratch-verdicts TEXT]
+                        --scratch SCRATCH --scratch-label TEXT [--scratch-verdicts TEXT] \
+                        [--check-verdict TEXT] [--lever-check LEVER/aging_shift.json --lever-label TEXT]
 ```
 
-The budget report reads the run record of a whole build (build/budget/run.json), that of the same build by an earlier commit, the log of a timed `.ci/run` and a scratch build that holds one multi-input cell per kit. A scratch build that did not finish is given by its progress logs and its own step sweep instead (`--scratch-log LOG ... --scratch-step STEP.toml`), and the report then gives a lower bound. The scratch build's signoff verdicts are printed with the checks that failed, and `--scratch-verdicts` adds a sentence on why.
+The budget report reads the run record of a whole build (build/budget/run.json), that of the same build by an earlier commit, the log of a timed `.ci/run` and a scratch build that holds one multi-input cell per kit. A scratch build that did not finish is given by its progress logs and its own step sweep instead (`--scratch-log LOG ... --scratch-step STEP.toml`), and the report then gives a lower bound. The scratch build's signoff verdicts are printed with the checks that failed, and `--scratch-verdicts` adds a sentence on why. The scratch build must also have run the aging-shift check on its cells, whose record gives the check's CPU per cell, and `--check-verdict` says why a failed step of its log failed. Where the nine-cell estimate passes 60 minutes, the report needs the check's record from a run with the next lever (`--lever-check`), named by `--lever-label`.
 
 ## 2 Requirements
 
