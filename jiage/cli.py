@@ -6,13 +6,12 @@ import argparse
 import dataclasses
 import hashlib
 import json
-import re
 import sys
 import time
 from pathlib import Path
 
 from jiage import aging, characterise, leftout, liberty, logic, netlist, spice, stress
-from jiage.kit import BUILD, ROOT, SHIPPED_PROFILE, KitError, all_kits, load_kit
+from jiage.kit import BUILD, ROOT, SHIPPED_PROFILE, KitError, all_kits, liberty_cell_start, load_kit
 from jiage.profile import ProfileError, load_profile
 
 SHIPPED = ROOT / "profiles" / f"{SHIPPED_PROFILE}.toml"
@@ -274,7 +273,7 @@ def check_base(kit, plan, aged, cell):
         if not path.exists():
             raise RunError(f"{aged.name} is aged on the grids of {base.name}, which holds no {cell} yet "
                            f"({path} is missing); {advice}")
-    if not re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)', lib.read_text(), re.M):
+    if not liberty_cell_start(lib.read_text(), cell):
         raise RunError(f"{aged.name} is aged on the grids of {base.name}, whose {lib} holds no {cell}; {advice}")
     try:
         written_sha256 = json.loads(record.read_text()).get("netlist_sha256")

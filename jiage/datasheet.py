@@ -163,31 +163,33 @@ def accuracy_part():
 
 
 def aging_part():
-    record = read(BUILD / "verify" / "aging_shift.json")
-    missing = [name for name in ("rows", "tables", "steps", "fine_steps") if name not in record]
+    path = BUILD / "verify" / "aging_shift.json"
+    record = read(path)
+    missing = [name for name in ("tables", "steps", "fine_steps") if name not in record]
     if missing:
-        raise DatasheetError(f"{BUILD / 'verify' / 'aging_shift.json'} has no {missing[0]}; run make check again")
-    rows = {(row["kit"], row["corner"], row["cell"], row["arc"], row["table"], row["slew_s"], row["load_f"]): row
-            for row in record["rows"]}
+        raise DatasheetError(f"{path} has no {missing[0]}; run make check again")
+    tables = record["tables"]
+    fields = ("kit", "corner", "cell", "arc", "table", "points", "slew_s", "load_f", "direct_shift_s",
+              "library_shift_s", "usage", "step_usage")
+    for found in tables:
+        missing = [name for name in fields if name not in found]
+        if missing:
+            raise DatasheetError(f"{path} has a table without {missing[0]}; run make check again")
 
-    per_table = []
-    for found in record["tables"]:
-        row = rows[(found["kit"], found["corner"], found["cell"], found["arc"], found["table"], found["slew_s"],
-                    found["load_f"])]
-        shift = row["direct_aged_s"] - row["direct_fresh_s"]
-        library = row["library_aged_s"] - row["library_fresh_s"]
-        per_table.append([found["cell"], found["corner"], f"{found['arc']} {found['table']}", found["points"],
-                          f"{found['slew_s'] * 1e9:.4f}", f"{found['load_f'] * 1e12:.4f}", f"{shift * 1e12:.2f}",
-                          f"{library * 1e12:.2f}", f"{found['usage'] * 100:.0f}", f"{found['step_usage'] * 100:.1f}"])
+    per_table = [[found["cell"], found["corner"], f"{found['arc']} {found['table']}", found["points"],
+                  f"{found['slew_s'] * 1e9:.4f}", f"{found['load_f'] * 1e12:.4f}",
+                  f"{found['direct_shift_s'] * 1e12:.2f}", f"{found['library_shift_s'] * 1e12:.2f}",
+                  f"{found['usage'] * 100:.0f}", f"{found['step_usage'] * 100:.1f}"] for found in tables]
 
+    # A kit's points are its tables' points, and its worst figures their worst
     per_kit = []
-    for kit in dict.fromkeys(row["kit"] for row in record["rows"]):
-        found = max((row for row in record["rows"] if row["kit"] == kit), key=lambda row: row["usage"])
-        step = max((row for row in record["rows"] if row["kit"] == kit and row["step_usage"] is not None),
-                   key=lambda row: row["step_usage"])
-        per_kit.append([kit, len([row for row in record["rows"] if row["kit"] == kit]),
-                        f"{found['cell']} {found['table']}", f"{found['usage'] * 100:.0f}",
-                        f"{step['cell']} {step['table']}", f"{step['step_usage'] * 100:.1f}"])
+    for kit in dict.fromkeys(found["kit"] for found in tables):
+        own = [found for found in tables if found["kit"] == kit]
+        worst = max(own, key=lambda found: found["usage"])
+        step = max(own, key=lambda found: found["step_usage"])
+        per_kit.append([kit, sum(found["points"] for found in own), f"{worst['cell']} {worst['table']}",
+                        f"{worst['usage'] * 100:.0f}", f"{step['cell']} {step['table']}",
+                        f"{step['step_usage'] * 100:.1f}"])
 
     return (section(6, "Aging shift")
             + ["The aging shift of every table at the aged corners is compared with direct ngspice runs of the "

@@ -253,10 +253,15 @@ def all_kits():
 
 # Liberty and LEF reading
 
+def liberty_cell_start(text, cell):
+    """Where the cell group of a cell opens in Liberty text, or None."""
+    return re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*{{', text, re.M)
+
+
 def read_liberty_cell(path, cell):
     """Parse the library header and one cell group, so the 13 MB sky130 file need not be parsed whole."""
     text = Path(path).read_text()
-    start = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*{{', text, re.M)
+    start = liberty_cell_start(text, cell)
     if not start:
         raise KitError(f"{path} has no cell {cell}")
     first = re.search(r"^\s*cell\s*\(", text, re.M)

@@ -351,26 +351,33 @@ MEASURED = {("delay", "r"): "cell_fall", ("delay", "f"): "cell_rise",
             ("trans", "r"): "fall_transition", ("trans", "f"): "rise_transition"}
 
 
-def printed(deck, supply):
-    """Every measure of a deck as ngspice would print it: 100 ps fresh, 100 ps plus the planted shift aged, and
-    each output settled where it should be."""
-    values = {}
+def printed(deck, supply, change):
+    """The measures of a deck as ngspice's log prints them: 100 ps fresh, 100 ps plus the planted shift aged, and
+    each output settled where it should be. change replaces a measure's line by the text given, or drops it."""
+    lines = []
     for name in re.findall(r"^meas tran (\S+) ", deck.text, re.MULTILINE):
         kind, edge, variant = re.fullmatch(r"(delay|trans|final)\d+([rf])_(fresh|aged)", name).groups()
         if kind == "final":
-            values[name] = 0.0 if edge == "r" else supply
+            value = 0.0 if edge == "r" else supply
         else:
-            values[name] = 100e-12 + (SHIFT_S[MEASURED[(kind, edge)]] if variant == "aged" else 0.0)
-    return values
+            value = 100e-12 + (SHIFT_S[MEASURED[(kind, edge)]] if variant == "aged" else 0.0)
+        line = change.get(name, f"{name:<16} =  {value:.6e}")
+        if line is not None:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 @pytest.mark.parametrize("change, message", [
-    ({},                                      None),
-    ({"trans0f_aged": None},                  "printed no trans0f_aged"),
-    ({"delay1r_fresh": float("nan")},         "printed delay1r_fresh = nan"),
-    ({"final0r_aged": 0.5},                   "the aged output has not settled"),
+    ({},                                                   None),
+    ({"trans0f_aged": None},                               "printed no trans0f_aged"),
+    ({"delay1r_fresh": "delay1r_fresh    =  nan"},         "printed no delay1r_fresh"),
+    ({"delay1r_fresh": "delay1r_fresh    =  1e999"},       "delay1r_fresh is 1e999"),
+    ({"trans0r_fresh": "meas tran trans0r_fresh trig v(Y_fresh) val=1.28 fall=1 failed!"},
+     "measure trans0r_fresh failed"),
+    ({"final0r_aged": "final0r_aged     =  5.000000e-01"}, "the aged output has not settled"),
 ])
 def test_deck_results_read_back(build, monkeypatch, capsys, change, message):
+    """The decks are rendered, and their logs read by spice.parse as a real run's would be."""
     place("clkinv_aged.lib")
     kit = load_kit(KIT)
     for corner in kit.corners:
@@ -382,14 +389,7 @@ def test_deck_results_read_back(build, monkeypatch, capsys, change, message):
 
     def run_all(batch):
         decks.extend(batch)
-        found = [printed(deck, supply) for deck in batch]
-        for name, value in change.items():
-            for values in found:
-                if value is None:
-                    values.pop(name, None)
-                elif name in values:
-                    values[name] = value
-        return found
+        return [aging_shift.spice.parse(printed(deck, supply, change), deck) for deck in batch]
     monkeypatch.setattr(aging_shift.spice, "run_all", run_all)
     code = aging_shift.main(["--kit", KIT])
     lines = capsys.readouterr().out.strip().splitlines()

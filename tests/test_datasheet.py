@@ -123,7 +123,8 @@ def shift_record(build_folder, rows, **drop):
         tables.setdefault((row["kit"], row["table"]), []).append(row)
     tables = [{key: max(found, key=lambda row: row["usage"])[key]
                for key in ("kit", "corner", "cell", "arc", "table", "slew_s", "load_f", "usage")}
-              | {"points": len(found), "step_usage": max(row["step_usage"] or 0 for row in found)}
+              | {"points": len(found), "step_usage": max(row["step_usage"] or 0 for row in found),
+                 "direct_shift_s": 4e-12, "library_shift_s": 4.5e-12}
               for found in tables.values()]
     found = {"rows": rows, "tables": tables, "steps": 4000, "fine_steps": 16000}
     path = build_folder / "verify" / "aging_shift.json"
@@ -149,4 +150,12 @@ def test_aging_part_worst_per_kit(build_folder, order):
 def test_aging_part_old_record_fails(build_folder):
     shift_record(build_folder, [shift_row("one", "cell_rise", 0.3, 0.05)], tables=True)
     with pytest.raises(datasheet.DatasheetError, match="has no tables"):
+        datasheet.aging_part()
+
+    path = build_folder / "verify" / "aging_shift.json"
+    shift_record(build_folder, [shift_row("one", "cell_rise", 0.3, 0.05)])
+    record = json.loads(path.read_text())
+    del record["tables"][0]["library_shift_s"]
+    path.write_text(json.dumps(record))
+    with pytest.raises(datasheet.DatasheetError, match="a table without library_shift_s"):
         datasheet.aging_part()

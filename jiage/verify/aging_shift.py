@@ -545,10 +545,6 @@ def read_point(values, field, supply, deck, variant):
         missing = [name for name in ("delay", "trans", "final") if name + tag not in values]
         if missing:
             raise AgingShiftError(f"deck {deck.name} printed no {missing[0]}{tag}")
-        garbled = [name for name in ("delay", "trans", "final")
-                   if not isinstance(values[name + tag], (int, float)) or not np.isfinite(values[name + tag])]
-        if garbled:
-            raise AgingShiftError(f"deck {deck.name} printed {garbled[0]}{tag} = {values[garbled[0] + tag]!r}")
         target = supply if edge["output"] == "rise" else 0.0
         if abs(values["final" + tag] - target) > SETTLED_SHARE * supply:
             raise AgingShiftError(f"deck {deck.name}: the {variant} output has not settled by {edge['end']} s "
@@ -815,6 +811,7 @@ def run(kit_names, cells):
     tables_out = [{"kit": summary.kit, "corner": summary.corner, "cell": summary.cell, "arc": summary.arc,
                    "table": summary.table, "points": summary.points, "usage": summary.worst.usage,
                    "slew_s": summary.worst.slew_s, "load_f": summary.worst.load_f,
+                   "direct_shift_s": summary.worst.direct_shift_s, "library_shift_s": summary.worst.library_shift_s,
                    "step_usage": summary.step.step_usage} for summary in tables]
     record.write_text(json.dumps({"rows": rows_out, "tables": tables_out, "cpu": spent, "fine_steps": FINE_STEPS,
                                   "steps": STEPS, "not_checked": broken}, indent=1))
@@ -827,8 +824,7 @@ def run(kit_names, cells):
         print(f"worst step error {step.kit} {step.corner} {step.cell} {step.arc} {step.table} at "
               f"{step.slew_s * 1e9:.5f} ns and {step.load_f * 1e12:.5f} pF, {step.step_error_s * 1e12:.3f} ps "
               f"between {STEPS} and {FINE_STEPS} steps, {step.step_usage:.1%} of the bound")
-    # A step error over a tenth of the bound leaves the verdict unsure: the fresh and aged runs of a point would
-    # then have to share one transient
+    # A step error over a tenth of the bound leaves the verdict unsure, so the table fails
     unsure = [summary for summary in tables if summary.step.step_usage > STEP_SHARE]
     for summary in unsure:
         print(f"step error of {summary.cell} {summary.arc} {summary.table} at {summary.corner} is "
