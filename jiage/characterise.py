@@ -66,33 +66,43 @@ class StepRule:
     options: str = ""
 
 
-def step_rules(kit, cell, pins, path=STEP_RULE):
+def step_rules(kit, cell, pins, corner, path=STEP_RULE):
     """Step limit, integration options and measured worst relative error of the decks of each input pin of one
-    cell, from the committed step sweep. A pin that the sweep has not run has no rule."""
+    cell at one corner, from the committed step sweep, which runs on the twin group of every aging base. An aged
+    corner and its base take the base's rule. A fresh corner that no profile ages takes the finest of its bases'
+    rules, because none was swept there. A pin that the sweep has not run at a base has no rule."""
     try:
         data = tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
         raise KitError(f"{path} is missing, so no step limit is set (python3 -m jiage.studies.step)") from None
     except tomllib.TOMLDecodeError as error:
         raise KitError(f"{path} cannot be read ({error})") from None
+    base = corner.fresh if corner.aged else corner.name
+    bases = [entry.name for entry in kit.aging_bases]
+    chosen = [base] if base in bases else bases
     rules = {}
     for pin in pins:
-        where = f"{cell} pin {pin} of kit {kit.name}"
-        try:
-            entry = data[kit.name][cell][pin]
-            rule = StepRule(int(entry["steps_per_window"]), float(entry["single_error"]), str(entry["options"]))
-        except KeyError as error:
-            raise KitError(f"{path} sets no step rule for {where} (no {error}); run python3 -m jiage.studies.step") \
-                from None
-        except (ValueError, TypeError) as error:
-            raise KitError(f"{path} sets no usable step rule for {where} ({error})") from None
-        if rule.steps_per_window <= 0 or not 0 <= rule.single_error < 1:
-            raise KitError(f"{path} sets no usable step rule for {where}")
-        unknown = [token for token in rule.options.split() if not INTEGRATION_OPTION.fullmatch(token)]
-        if unknown:
-            raise KitError(f"{path} sets the option {unknown[0]} for {where}, which is not an integration tolerance")
-        rules[pin] = rule
+        found = [pin_rule(data, kit, cell, pin, name, path) for name in chosen]
+        rules[pin] = max(found, key=lambda rule: rule.steps_per_window)
     return rules
+
+
+def pin_rule(data, kit, cell, pin, base, path):
+    where = f"{cell} pin {pin} of kit {kit.name} at the aging base {base}"
+    try:
+        entry = data[kit.name][cell][pin][base]
+        rule = StepRule(int(entry["steps_per_window"]), float(entry["single_error"]), str(entry["options"]))
+    except KeyError as error:
+        raise KitError(f"{path} sets no step rule for {where} (no {error}); run python3 -m jiage.studies.step") \
+            from None
+    except (ValueError, TypeError) as error:
+        raise KitError(f"{path} sets no usable step rule for {where} ({error})") from None
+    if rule.steps_per_window <= 0 or not 0 <= rule.single_error < 1:
+        raise KitError(f"{path} sets no usable step rule for {where}")
+    unknown = [token for token in rule.options.split() if not INTEGRATION_OPTION.fullmatch(token)]
+    if unknown:
+        raise KitError(f"{path} sets the option {unknown[0]} for {where}, which is not an integration tolerance")
+    return rule
 
 
 # Deck text

@@ -74,29 +74,31 @@ def expand(text):
 
 @dataclasses.dataclass
 class Kit:
-    """A kit's fresh corners and the aged corner of one mission profile, the shipped one unless another is
-    chosen with for_profile."""
+    """A kit's fresh corners and the aged corners of one mission profile, one at each aging base, the shipped
+    profile's unless another is chosen with for_profile."""
     name: str
     data: dict
     corners: list
 
     @property
-    def aging_base(self):
-        return self.corner(self.data["aging_base"])
+    def aging_bases(self):
+        return [self.corner(name) for name in self.data["aging_bases"]]
 
-    def aged_corner(self, profile):
-        """The aged corner of a profile, at its aging base corner's conditions and named after both."""
+    def aged_corner(self, profile, base):
+        """The aged corner of a profile at one aging base, at the base's conditions and named after both."""
         if not PROFILE_NAME.fullmatch(profile):
             raise KitError(f"profile name {profile!r} cannot name a corner: it must be a letter followed by "
                            f"letters, digits or underscores")
-        base = self.aging_base
         return Corner(f"{base.name}_{profile}", base.section, base.supply_v, base.temperature_c,
                       profile=profile, fresh=base.name, header=base.header or base.name)
 
+    def aged_corners(self, profile):
+        return [self.aged_corner(profile, base) for base in self.aging_bases]
+
     def for_profile(self, profile):
-        """The same kit with the aged corner of another profile in place of the shipped one's."""
+        """The same kit with the aged corners of another profile in place of the shipped one's."""
         fresh = [corner for corner in self.corners if not corner.aged]
-        return dataclasses.replace(self, corners=fresh + [self.aged_corner(profile)])
+        return dataclasses.replace(self, corners=fresh + self.aged_corners(profile))
 
     @property
     def cells(self):
@@ -238,13 +240,22 @@ def load_kit(name):
         raise KitError(f"{path}: a corner has no {error.args[0]}") from None
     aged = [entry["name"] for entry in data["corner"] if set(entry) & {"profile", "fresh"}]
     if aged:
-        raise KitError(f"{path}: corner {aged[0]} is listed for a profile; a kit names its aging_base once and "
-                       f"each profile's aged corner is derived from it")
-    base = data.get("aging_base")
-    if base not in [corner.name for corner in corners]:
-        raise KitError(f"{path}: aging_base {base!r} is not one of its corners")
+        raise KitError(f"{path}: corner {aged[0]} is listed for a profile; a kit names its aging_bases once and "
+                       f"each profile's aged corners are derived from them")
+    check_bases(path, data, [corner.name for corner in corners])
     kit = Kit(data["name"], data, corners)
     return kit.for_profile(SHIPPED_PROFILE)
+
+
+def check_bases(path, data, names):
+    bases = data.get("aging_bases")
+    if not isinstance(bases, list) or not bases or not all(isinstance(base, str) for base in bases):
+        raise KitError(f"{path}: aging_bases must list the names of the fresh corners that a profile ages")
+    for base in bases:
+        if base not in names:
+            raise KitError(f"{path}: aging base {base!r} is not one of its corners")
+        if bases.count(base) > 1:
+            raise KitError(f"{path}: aging base {base} is listed twice")
 
 
 def all_kits():
