@@ -15,8 +15,9 @@ rise tables raised B6, whose fix one reviewer read before it landed. A third
 round, after measurements of the multi-input cells against the kits' tables,
 raised K1 to K3 on the sky130 netlist and V1 and V2 on left-out cells, and a
 user's own profile tried as a new user would raised P1 and V3, and a probe
-of the aging-shift check with a looser refinement criterion raised K5. Each
-finding is listed below
+of the aging-shift check with a looser refinement criterion raised K5. A
+reading of sky130's second aging base, the hot typical corner, raised W1, W4
+and W5. Each finding is listed below
 with the case that fails, its severity, the fix and the test or run that covers
 it. A finding whose part is not built yet, or whose figure is not met yet,
 stands on signoff/pending.
@@ -314,3 +315,50 @@ stands on signoff/pending.
        Tests of an interior miss with passing edges, unequal misses in two
        tables in both orders, a step error just past a tenth, and missing
        or garbled direct results (tests/test_aging_shift.py).
+   * - W1
+     - The sky130 fault build (``--corners aged --cells
+       sky130_fd_sc_hd__clkinv_8``) aged every base, so it also refined the
+       slow pair from nothing, and a user's ``--cells`` run wrote an aged
+       slow corner whose fresh twin misses the kit's table on the fast side
+       (the V2 hazard).
+     - high
+     - A run writes a cell that signoff/pending leaves out of a corner only
+       when ``--cells`` names the cell and ``--corners`` names that corner
+       by its name. Where the named corner is aged and its twin leaves the
+       cell out, the pair is refined together and the twin is written only
+       if it is named too. The checks take the same words. The three sky130
+       faults name tt_100C_1v80_eol10y in their build and their check, on
+       the grids the main build wrote for its twin, as IHP's do.
+     - The sky130 ``[[fault]]`` entries of signoff/sky130hd_nbti.toml.
+       tests/test_cli.py: a ``--cells`` run that leaves the slow pair
+       unwritten unless ``--corners`` names it, named cells that keep the
+       list at corners not named, and an aged corner named alone whose twin
+       is refined and not written. tests/test_leftout.py: the same rule in
+       the checks' selection.
+   * - W4
+     - The locked limits held only the first three sky130 corners, so the
+       hot typical pair could neither be added without failing signoff's
+       lock check nor be held as the specification's.
+     - high
+     - tt_100C_1v80 and tt_100C_1v80_eol10y, with its unlike_kit reason,
+       are in the locked limits file, and signoff/sky130hd_nbti.limits.toml
+       is an equal copy of it.
+     - signoff's lock check on every CI run.
+   * - W5
+     - jiage/parameters/step.toml held sky130's rule for the ss twin group
+       alone, and at 1.80 V the relative shift is about a fifth smaller
+       than at 1.60 V, so the step error takes a larger share of the shift
+       tolerance.
+     - medium
+     - The step sweep runs on the twin group of every aging base and is run
+       again whenever a base or a cell is added. Each rule is read per base,
+       a twin group and its base take the base's rule, and a fresh corner
+       that no profile ages takes the finest of its bases' rules.
+     - The sweep at e9bc8e4 (jiage/parameters/step.toml):
+       sky130_fd_sc_hd__clkinv_8 A at the tt_100C_1v80 twin group keeps 150
+       steps a window with ngspice's own tolerances, its single error
+       0.207 % and its difference error 27 % of a quarter of the aging-shift
+       tolerance, against 250 steps, 0.213 % and 10 % at ss_100C_1v60.
+       tests/test_characterise.py: the rule of each base, its aged corner
+       and a corner that no profile ages, and a base that the sweep has not
+       run, with the two bases written in both orders.

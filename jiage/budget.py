@@ -190,6 +190,23 @@ def read_run(path, kits):
     return Run(path, wall_s, workers, decks, read_grids(record["grids"], path, kits))
 
 
+def read_runs(paths, kits):
+    """The run records of one build, one a kit since each run keeps a record per profile and kit, as one run
+    whose wall time is the longest record's."""
+    runs = [read_run(path, kits) for path in paths]
+    if not runs:
+        raise BudgetError("no run record is given")
+    return Run(runs[0].path, max(run.wall_s for run in runs), runs[0].workers,
+               [deck for run in runs for deck in run.decks], [grid for run in runs for grid in run.grids])
+
+
+def shipped_records(folder):
+    """The shipped profile's run records in a build's budget folder, or the single record of an earlier run."""
+    folder = Path(folder)
+    found = sorted(folder.glob("run_eol10y_*.json"))
+    return found or [folder / "run.json"]
+
+
 def read_grids(grids, path, kits):
     """Grid entries, one a pin and output edge of a cell at a corner group."""
     if not isinstance(grids, list):
@@ -483,7 +500,7 @@ def read_scratch(folder, kits):
     folder = Path(folder)
     if not folder.is_dir():
         raise BudgetError(f"the scratch build {folder} is missing")
-    run = read_run(folder / "build" / "budget" / "run.json", kits)
+    run = read_runs(shipped_records(folder / "build" / "budget"), kits)
     for kit in kits:
         if not run.decks_of(kit.name):
             raise BudgetError(f"{run.path} holds no deck of {kit.name}")
@@ -748,7 +765,7 @@ def introduction(inputs, step_commit):
     ]
     # File names only, because the runs' folders are those of the machine that made them
     return lines + table(["input", "file", "run"],
-                         [["build after", f"`{Path(inputs['run']).name}`", labels["run"]],
+                         [["build after", ", ".join(f"`{Path(path).name}`" for path in inputs["run"]), labels["run"]],
                           ["build before", f"`{Path(inputs['before']).name}`", labels["before"]],
                           ["step sweep", f"`{inputs['step']}`", f"the step study at commit {step_commit}"],
                           ["timed CI run", f"`{Path(inputs['ci_log']).name}`", labels["ci"]],
@@ -1198,7 +1215,8 @@ def head_commit():
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jiage.budget",
                                      description="Write the CPU budget report from the measured runs.")
-    parser.add_argument("--run", default="build/budget/run.json", help="run record of the inverter build")
+    parser.add_argument("--run", nargs="+", default=None,
+                        help="run records of the inverter build, one a kit (default: build/budget/run_eol10y_*.json)")
     parser.add_argument("--before", required=True, help=f"run record of the inverter build at {BEFORE_COMMIT}")
     parser.add_argument("--step", default="jiage/parameters/step.toml", help="the committed step sweep")
     parser.add_argument("--ci-log", required=True, help="output of a timed .ci/run on 2 cores")
@@ -1224,13 +1242,14 @@ def main(argv=None):
               "scratch_verdicts": arguments.scratch_verdicts, "lever": arguments.lever_label,
               "check_verdict": arguments.check_verdict,
               "commit": commit}
-    inputs = {"run": arguments.run, "before": arguments.before, "step": arguments.step,
+    inputs = {"run": arguments.run or shipped_records("build/budget"), "before": arguments.before,
+              "step": arguments.step,
               "ci_log": arguments.ci_log, "labels": labels,
               "scratch": arguments.scratch_log + [arguments.scratch_step] if arguments.scratch_log
               else [arguments.scratch]}
     try:
         kits = all_kits()
-        run = read_run(arguments.run, kits)
+        run = read_runs(arguments.run or shipped_records("build/budget"), kits)
         old = read_old_run(arguments.before, kits)
         step_commit, sweeps = read_step(arguments.step, kits)
         ci_log = read_ci_log(arguments.ci_log, CI_STEPS + (CI_TOTAL,))

@@ -204,7 +204,8 @@ def delay_deck(group, pin, points, settles, label, steps=None, options=None):
     deck = spice.Deck(f"{group.cell} {pin} {corners} {label}", text, kit,
                       [instance["netlist"] for instance in instances], shared, len(instances),
                       [interval for fields in rendered for instance in instances
-                       for interval in measured_intervals(fields, pin, instance["tag"], corner.supply_v)])
+                       for interval in measured_intervals(fields, pin, instance["tag"], corner.supply_v)],
+                      cell=group.cell, corners=[member.corner.name for member in group.members])
     return deck, rendered
 
 
@@ -647,7 +648,8 @@ def leakage(kit, corner, cell, view, netlist, gmin=LEAKAGE_GMIN):
                             netlist=Path(netlist).name, temperature=corner.temperature_c, supply=corner.supply_v,
                             gmin=f"{gmin:g}", levels={pin: corner.supply_v * bit for pin, bit in state.items()},
                             ports=kit.deck_nodes(subcircuit.ports))
-        deck = spice.Deck(f"{cell} leakage {state_text(state)} {corner.name}", text, kit, [netlist], shared)
+        deck = spice.Deck(f"{cell} leakage {state_text(state)} {corner.name}", text, kit, [netlist], shared,
+                          cell=cell, corners=[corner.name])
         found.append((deck, state))
     return found
 

@@ -66,44 +66,35 @@ class Plan:
     corners: list
     written: dict
     listed: dict
+    forced: tuple = ()
 
 
-def plan_kit(kit, cells, corners, named, left):
-    """Cells named on the command line are written at every chosen corner, whatever the list says."""
-    found = leftout.corner_cells(kit, cells, named, left=left)
+def plan_kit(kit, cells, corners, forced, left):
+    """Named cells are written at a corner named by its name whatever the list says, and elsewhere only where the
+    list leaves them in."""
+    found = leftout.corner_cells(kit, cells, forced, left=left)
     written = {corner.name: found.written[corner.name] for corner in corners}
-    return Plan(kit, cells, corners, written, found.listed)
-
-
-def listed_twins(kit, cells, corners, left):
-    """The fresh twins to write beside the chosen aged corners of a run of named cells: those that the list
-    leaves a named cell out of, so that no build wrote the cell there. An aged corner holds a cell only where its
-    twin is written."""
-    found = []
-    for corner in corners:
-        if not corner.aged:
-            continue
-        twin = kit.corner(corner.fresh)
-        listed = [cell for cell in cells if cell in left[twin.name]]
-        if listed and twin not in corners and twin not in found:
-            print(f"jiage: {twin.name} is written too, because the list leaves {', '.join(listed)} out of it and "
-                  f"{corner.name} holds a cell only where its fresh twin is written", file=sys.stderr)
-            found.append(twin)
-    return found
+    return Plan(kit, cells, corners, written, found.listed, tuple(forced))
 
 
 def shown(pending):
     return pending.relative_to(ROOT) if pending.is_relative_to(ROOT) else pending
 
 
-def announce(plan, named, quiet, pending):
+def announce(plan, quiet, pending):
     for corner in plan.corners:
         for cell, leaving in plan.listed[corner.name].items():
-            if named:
+            if cell in plan.written[corner.name]:
                 print(f"jiage: {cell} is built at {corner.name} although {shown(pending)} leaves it out "
-                      f"({leaving.source})", file=sys.stderr)
+                      f"({leaving.source}), because --corners names {corner.name}", file=sys.stderr)
             elif not quiet:
-                print(f"jiage: {cell} left out of {corner.name} ({leaving.source})", file=sys.stderr)
+                print(f"jiage: {cell} left out of {plan.kit.name} {corner.name} ({leaving.source})", file=sys.stderr)
+        if corner.aged:
+            twin = corner.fresh
+            for cell in plan.written[corner.name]:
+                if cell in plan.listed[twin] and cell not in plan.written.get(twin, ()):
+                    print(f"jiage: {cell} is refined at {corner.name} beside {twin}, which is not written, so the "
+                          f"aged corner holds a cell whose fresh twin the list leaves out", file=sys.stderr)
 
 
 def written_members(plan, group):
@@ -115,9 +106,9 @@ def written_members(plan, group):
 
 def groups_for(plan):
     """Each fresh corner alone, and each aged corner with its fresh twin, simulated side by side in one deck.
-    A twin that is not being written is measured on the grids it was written with. A twin that the list leaves
-    a named cell out of has no such grids, so the pair is refined together: the shipped profile's run writes
-    the twin too, another profile's leaves it as it is."""
+    A twin that this run does not write but that holds the cell is measured on the grids it was written with. A
+    twin that the list leaves the cell out of has no such grids, so the pair is refined together, and the twin is
+    written only where the run writes the cell there."""
     kit = plan.kit
     found = []
     for cell in plan.cells:
@@ -131,7 +122,7 @@ def groups_for(plan):
                 kit, cell, view,
                 [characterise.Member(member, kit.characterised_netlist(member, cell)) for member in members],
                 logic.arcs(view), [value * 1e-9 for value in view.index_1], [value * 1e-12 for value in view.index_2])
-            group.rules = characterise.step_rules(kit, cell, group.pins())
+            group.rules = characterise.step_rules(kit, cell, group.pins(), members[0])
             if corner.aged and corner.fresh not in plan.written and cell not in plan.listed[corner.fresh]:
                 group.fix(twin_grids(kit, kit.corner(corner.fresh), cell, corner))
             found.append(group)
@@ -204,53 +195,64 @@ def read_profile(profile_path, kits):
         raise RunError(f"profile {profile_path} is named {SHIPPED_PROFILE} like the shipped profile "
                        f"{SHIPPED.relative_to(ROOT)}, whose corners it would overwrite; give the file another name")
     for kit in known.values():
-        aged = kit.aged_corner(profile.name)
-        for corner in kit.corners:
-            if not corner.aged and corner.name in (profile.name, aged.name):
-                raise RunError(f"profile {profile.name} is named like the fresh corner {corner.name} of {kit.name}, "
-                               f"so its aged corner {aged.name} could be taken for a fresh one; give the file "
-                               f"another name")
+        for aged in kit.aged_corners(profile.name):
+            for corner in kit.corners:
+                if not corner.aged and corner.name in (profile.name, aged.name):
+                    raise RunError(f"profile {profile.name} is named like the fresh corner {corner.name} of "
+                                   f"{kit.name}, so its aged corner {aged.name} could be taken for a fresh one; give "
+                                   f"the file another name")
     return profile, shipped
 
 
 def corner_note(kit, corner, profile):
     if not corner.aged:
         return "Fresh corner at the kit's conditions."
-    return (f"Aged by the mission profile {profile.name} ({profile.years:g} years at {profile.temperature_c:g} C, "
-            f"stress supply {profile.stress_supply_v(kit.nominal_supply_v):g} V) from the fresh corner "
-            f"{corner.fresh}.")
+    shares = [f"default {profile.default:g}"]
+    shares += [f"{pin} {value:g}" for pin, value in sorted(profile.by_pin.items())]
+    shares += [f"{key} {value:g}" for key, value in sorted(profile.by_cell_pin.items())]
+    return (f"Aged by the mission profile {profile.name} from the fresh corner {corner.fresh}: "
+            f"{profile.years:g} years at {profile.temperature_c:g} C, stress supply "
+            f"{profile.stress_supply_v(kit.nominal_supply_v):g} V, share of time low by input pin "
+            f"({', '.join(shares)}), bus_low {profile.bus_low:g}.")
 
 
 # Plan of one kit
 
-def plan_run(kit, profile, shipped, kinds, cell_names, left, pending):
-    """What a run writes for one kit, or None and the reason it writes nothing. The shipped profile writes the
-    chosen corners, any other profile its own aged corner alone on the grids of its written base corner."""
+def chosen_corners(kit, profile, shipped, kinds, names):
+    """The corners of one kit that a run writes, or None and the reason it writes none. The shipped profile writes
+    the chosen fresh and aged corners, any other profile its own aged corners alone."""
+    aged = [corner for corner in kit.corners if corner.aged]
+    if shipped:
+        return [corner for corner in kit.corners
+                if ("aged" if corner.aged else "fresh") in kinds or corner.name in names], None
+    fresh = [name for name in names if name in [corner.name for corner in kit.corners if not corner.aged]]
+    corners = [corner for corner in aged if "aged" in kinds or corner.name in names]
+    if fresh or not corners:
+        return None, (f"profile {profile.name} writes only its aged corners "
+                      f"({', '.join(corner.name for corner in aged)}), and --corners asks for "
+                      f"{', '.join(fresh) or 'none of them'}; the fresh corners are written by the shipped profile's "
+                      f"build (make library)")
+    return corners, None
+
+
+def plan_run(kit, profile, shipped, kinds, names, cell_names, left, pending):
+    """What a run writes for one kit, or None and the reason it writes nothing."""
     cells = [cell for cell in kit.built if not cell_names or cell in cell_names]
     if not cells:
         return None, f"--cells names none of its built cells ({', '.join(kit.built)})"
-    aged = next(corner for corner in kit.corners if corner.aged)
-    if shipped:
-        corners = [corner for corner in kit.corners if ("aged" if corner.aged else "fresh") in kinds]
-    elif "aged" in kinds:
-        corners = [aged]
-    else:
-        return None, (f"profile {profile.name} writes only its aged corner {aged.name}, and --corners fresh asks "
-                      f"for none; the fresh corners are written by the shipped profile's build (make library)")
-
-    named = bool(cell_names)
-    if named and shipped:
-        corners += listed_twins(kit, cells, corners, left)
-    plan = plan_kit(kit, cells, corners, named, left)
-    if shipped:
-        return plan, None
-
-    if not plan.written[aged.name]:
-        rows = sorted({leaving.source for leaving in plan.listed[aged.name].values()})
-        return None, (f"{shown(pending)} leaves every built cell out of {aged.name} ({'; '.join(rows)}), so it "
-                      f"would hold no cell")
-    for cell in plan.written[aged.name]:
-        check_base(kit, plan, aged, cell)
+    corners, reason = chosen_corners(kit, profile, shipped, kinds, names)
+    if corners is None:
+        return None, reason
+    forced = [name for name in names if name in [corner.name for corner in corners]] if cell_names else []
+    plan = plan_kit(kit, cells, corners, forced, left)
+    if not any(plan.written.values()):
+        rows = sorted({leaving.source for corner in corners for leaving in plan.listed[corner.name].values()})
+        return None, (f"{shown(pending)} leaves every chosen cell out of {', '.join(c.name for c in corners)} "
+                      f"({'; '.join(rows)}), so no corner would hold a cell")
+    if not shipped:
+        for corner in corners:
+            for cell in plan.written[corner.name]:
+                check_base(kit, plan, corner, cell)
     return plan, None
 
 
@@ -263,9 +265,6 @@ def check_base(kit, plan, aged, cell):
     if cell in plan.listed[base.name]:
         if not netlist_path.exists():
             raise RunError(f"{base.name} has no netlist of {cell} ({netlist_path} is missing); {advice}")
-        print(f"jiage: {cell} is refined at {aged.name} beside {base.name}, which the list leaves it out of; "
-              f"{base.name} is not written, because profile {aged.profile} writes only its aged corner",
-              file=sys.stderr)
         return
 
     lib, record = kit.liberty_out(base), kit.tables_out(base, cell)
@@ -286,7 +285,14 @@ def check_base(kit, plan, aged, cell):
 
 # Run
 
-def run(profile_path, kit_names=None, corner_kinds=("fresh", "aged"), cell_names=None, quiet=False, pending=None):
+def corner_words(words):
+    """The kinds (fresh, aged) and the corner names that --corners gives."""
+    words = list(words or ["all"])
+    kinds = {"fresh", "aged"} if "all" in words else {word for word in words if word in ("fresh", "aged")}
+    return kinds, [word for word in words if word not in ("all", "fresh", "aged")]
+
+
+def run(profile_path, kit_names=None, corners=("all",), cell_names=None, quiet=False, pending=None):
     started = time.time()
     pending = Path(pending or leftout.PENDING)
     kits = [load_kit(name) for name in kit_names] if kit_names else all_kits()
@@ -295,12 +301,21 @@ def run(profile_path, kit_names=None, corner_kinds=("fresh", "aged"), cell_names
     for kit in kits:
         aging.check_mission(f"profile {profile.name} on {kit.name}", profile.years, profile.temperature_c,
                             profile.stress_supply_v(kit.nominal_supply_v), kit.tox_nm, parameters)
+    kinds, names = corner_words(corners)
+    kits = [kit.for_profile(profile.name) for kit in kits]
+    known = [corner.name for kit in kits for corner in kit.corners]
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise RunError(f"--corners names {', '.join(unknown)}, which no chosen kit has with profile {profile.name}; "
+                       f"the corners are {', '.join(known)}")
+    unknown = sorted(set(cell_names or ()) - {cell for kit in kits for cell in kit.cells})
+    if unknown:
+        raise RunError(f"--cells names {', '.join(unknown)}, which no chosen kit has")
 
     # Every kit's plan and groups, before a file is removed or a deck runs
     plans, idle = [], []
     for kit in kits:
-        kit = kit.for_profile(profile.name)
-        plan, reason = plan_run(kit, profile, shipped, corner_kinds, cell_names, leftout.left_out(kit, pending),
+        plan, reason = plan_run(kit, profile, shipped, kinds, names, cell_names, leftout.left_out(kit, pending),
                                 pending)
         if plan is None:
             idle.append(f"{kit.name}, because {reason}")
@@ -318,7 +333,7 @@ def run(profile_path, kit_names=None, corner_kinds=("fresh", "aged"), cell_names
         kit = plan.kit
         for corner in plan.corners:
             kit.liberty_out(corner).unlink(missing_ok=True)
-        announce(plan, bool(cell_names), quiet, pending)
+        announce(plan, quiet, pending)
         if shipped:
             fresh_netlists(kit, [cell for cell in plan.cells
                                  if any(cell in plan.written[corner.name] for corner in plan.corners)])
@@ -341,7 +356,7 @@ def run(profile_path, kit_names=None, corner_kinds=("fresh", "aged"), cell_names
         power = characterise.read_leakage(values, state, corner.supply_v, deck)
         leakages.setdefault((group.cell, corner.name), []).append({"state": state, **power})
 
-    # Tables and Liberty
+    # Tables and Liberty, none for a corner that holds no cell
     for plan in plans:
         kit = plan.kit
         for corner in plan.corners:
@@ -353,39 +368,62 @@ def run(profile_path, kit_names=None, corner_kinds=("fresh", "aged"), cell_names
                                               leakages[(group.cell, corner.name)])
                         liberty.save_tables(kit.tables_out(corner, group.cell), entry)
                         measured.append(entry)
+            if not measured:
+                rows = sorted({leaving.source for leaving in plan.listed[corner.name].values()})
+                print(f"jiage: no Liberty for {kit.name} {corner.name}, because {shown(pending)} leaves every cell "
+                      f"of this run out of it ({'; '.join(rows)}); {kit.liberty_out(corner)} is not written",
+                      file=sys.stderr)
+                continue
             liberty.write(kit, corner, sorted(measured, key=lambda entry: plan.cells.index(entry["cell"])),
                           kit.liberty_out(corner), corner_note(kit, corner, profile))
-            empty = "" if measured else f" with no cell, as {shown(pending)} leaves out every cell of this run"
-            print(f"wrote {kit.liberty_out(corner)}{empty}")
+            print(f"wrote {kit.liberty_out(corner)}")
     elapsed = time.time() - started
-    budget = BUILD / "budget" / ("run.json" if shipped else f"run_{profile.name}.json")
+    for plan in plans:
+        record_run(plan.kit, profile, elapsed, [group for owner, group in work if owner is plan])
+    print(f"jiage run took {elapsed:.0f} s on {spice.jobs()} workers")
+
+
+def record_run(kit, profile, elapsed, groups):
+    """The run record of one profile and kit, with the decks and grids of that kit alone."""
+    budget = BUILD / "budget" / f"run_{profile.name}_{kit.name}.json"
     budget.parent.mkdir(parents=True, exist_ok=True)
     grids = [{"cell": group.cell, "corner": group.members[-1].corner.name, "pin": pin, "edge": edge,
               "kit": group.kit.name, "slews": len(grid.slews), "loads": len(grid.loads),
               "tables": 2 * len(group.arcs_of(pin)), "members": len(group.members), "kept_points": len(grid.points),
               "check_points": grid.check_points, "rounds": grid.rounds, "fixed": grid.rounds == 0}
              for group in groups for (pin, edge), grid in group.grids.items()]
-    budget.write_text(json.dumps({"wall_s": elapsed, "workers": spice.jobs(), "decks": spice.LEDGER,
-                                  "grids": grids}, indent=1))
-    print(f"jiage run took {elapsed:.0f} s on {spice.jobs()} workers")
+    decks = [entry for entry in spice.LEDGER if entry.get("kit") == kit.name]
+    budget.write_text(json.dumps({"profile": profile.name, "kit": kit.name, "wall_s": elapsed,
+                                  "workers": spice.jobs(), "decks": decks, "grids": grids}, indent=1))
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="jiage")
+    parser = argparse.ArgumentParser(prog="jiage", description="Aged (NBTI end-of-life) Liberty corners of "
+                                     "standard-cell libraries.")
     commands = parser.add_subparsers(dest="command", required=True)
-    build = commands.add_parser("run", help="write every corner of every kit into build/lib")
-    build.add_argument("profile")
-    build.add_argument("--kit", action="append")
-    build.add_argument("--corners", choices=("all", "fresh", "aged"), default="all")
-    build.add_argument("--cells", nargs="*")
+    kits = ", ".join(sorted(path.stem for path in (ROOT / "kits").glob("*.toml")))
+    build = commands.add_parser(
+        "run", help="write the corners of a mission profile into build/lib",
+        description="Write the corners of a mission profile into build/lib. The shipped profile "
+                    f"profiles/{SHIPPED_PROFILE}.toml writes every fresh corner and its aged corner at each aging "
+                    "base of the kit; any other profile writes its own aged corners alone, on the grids that the "
+                    "shipped profile's build wrote for their bases. A cell that signoff/pending leaves out of a "
+                    "corner is written there only when --cells names it and --corners names that corner.")
+    build.add_argument("profile", help="mission profile, a TOML file whose name (a letter, then letters, digits or "
+                                       "underscores) names its aged corners BASE_NAME")
+    build.add_argument("--kit", action="append", metavar="NAME",
+                       help=f"one kit only, repeatable ({kits}); every kit when left out")
+    build.add_argument("--corners", nargs="+", default=["all"], metavar="WORD",
+                       help="all (the default), fresh, aged, or corner names such as tt_100C_1v80_eol10y; a corner "
+                            "named by its name also takes the cells of --cells that the list leaves out of it")
+    build.add_argument("--cells", nargs="*", metavar="CELL", help="only these built cells")
     build.add_argument("--backend", choices=spice.BACKENDS, default="loky",
                        help="loky workers, or a Dask cluster on this machine")
     build.add_argument("--quiet", action="store_true", help="no progress lines on stderr")
     arguments = parser.parse_args(argv)
-    kinds = ("fresh", "aged") if arguments.corners == "all" else (arguments.corners,)
     spice.configure(arguments.backend, arguments.quiet)
     try:
-        run(arguments.profile, arguments.kit, kinds, arguments.cells, arguments.quiet)
+        run(arguments.profile, arguments.kit, arguments.corners, arguments.cells, arguments.quiet)
     except (RunError, KitError, ProfileError, aging.AgingError, spice.SpiceError, netlist.NetlistError,
             logic.LogicError, liberty.LibertyError, leftout.LeftOutError) as error:
         print(f"jiage: {error}", file=sys.stderr)

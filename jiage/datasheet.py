@@ -4,15 +4,25 @@
 
 import argparse
 import json
+import math
 import re
 import statistics
 import subprocess
 import sys
 from pathlib import Path
 
-from jiage import aging, leftout, logic
-from jiage.kit import BUILD, all_kits, read_liberty_cell
+import numpy as np
+
+from jiage import aging, characterise, leftout, logic
+from jiage.kit import BUILD, KitError, all_kits, load_kit, read_liberty_cell
 from jiage.liberty import UNIT_SCALE
+from jiage.studies import logic_threshold
+
+DELAY_TABLES  = ("cell_rise", "cell_fall")
+TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+# How far a hand figure may lie from the table's shift to be called close
+CLOSE_SHARE   = 0.25
 
 
 class DatasheetError(RuntimeError):
@@ -42,16 +52,54 @@ def section(number, title):
 
 # Parts
 
+def words(items):
+    """A list in words: a, b and c."""
+    items = [str(item) for item in items]
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def empty_corners(kit):
+    """The corners of a kit that signoff/pending leaves with no built cell."""
+    written = leftout.corner_cells(kit).written
+    return [corner for corner in kit.corners if not written[corner.name]]
+
+
+def design_text(kits):
+    bases = [f"{words(base.name for base in kit.aging_bases)} of {kit.name}" for kit in kits]
+    lines = [f"Jiage writes an end-of-life corner at each aging base that a kit file names, {words(bases)}. The NBTI "
+             "threshold shift of each PMOS, from the mission profile eol10y (10 years at 105 C and the nominal "
+             "supply), is placed as a DC source in series with its gate, and the cell is measured again in ngspice "
+             "at the base's models, supply and temperature. The fresh corners of every kit are written by the same "
+             "run."]
+    for kit in kits:
+        empty = [corner for corner in empty_corners(kit) if corner.aged or corner in kit.aging_bases]
+        if not empty:
+            continue
+        first = kit.aging_bases[0]
+        held = (f", and the kit's first base is {first.name} ({first.section} models at {first.temperature_c:g} C) "
+                "for that reason" if first not in empty else "")
+        lines.append(f"In {kit.name}, signoff/pending leaves every built cell out of "
+                     f"{words(corner.name for corner in empty)}, which hold no cell{held}. Section 5 gives each "
+                     "cell's agreement with the kit's tables at every fresh corner.")
+    return [" ".join(lines), ""]
+
+
 def corners_part():
-    rows = []
+    rows, empty = [], []
     for kit in all_kits():
+        written = leftout.corner_cells(kit).written
         for corner in kit.corners:
             kind = f"aged by {corner.profile} from {corner.fresh}" if corner.aged else "fresh"
+            liberty = str(kit.liberty_out(corner).name) if written[corner.name] else "none, no cell"
+            if not written[corner.name]:
+                empty.append(corner.name)
             rows.append([kit.name, corner.name, corner.section, f"{corner.supply_v:.2f}", f"{corner.temperature_c:g}",
-                         kind, str(kit.liberty_out(corner).name)])
+                         kind, liberty])
+    note = (f" A corner that holds no cell ({words(empty)}) has no Liberty file." if empty else "")
     return (section(2, "Corners")
-            + ["Every corner below is written into build/lib/ by one run. Each aged corner sits at the kit's slow "
-               "corner and is simulated beside its fresh twin in the same transients, on shared grids.", ""]
+            + ["Every corner below is written into build/lib/ by one run. Each aged corner sits at one aging base "
+               "of its kit, at the base's models, supply and temperature, and is simulated beside that fresh twin "
+               f"in the same transients, on shared grids.{note}", ""]
             + table(["kit", "corner", "models", "supply (V)", "temperature (C)", "kind", "Liberty file"], rows))
 
 
@@ -118,6 +166,41 @@ def worst_arc(report):
     return worst
 
 
+def product_results(study):
+    """The kit-agreement study's results on the product's netlist, cell by cell in the record's order and corner
+    by corner in the kit file's order. Every cell must have one result at every corner that the record holds."""
+    try:
+        kit = load_kit(study["kit"])
+    except KitError as error:
+        raise DatasheetError(f"the kit-agreement record names no known kit: {error}") from None
+    order = [corner.name for corner in kit.corners if not corner.aged]
+    found = {}
+    for entry in study["results"]:
+        if (entry["variant"], entry["models"], entry["steps_factor"]) != ("product", "combined", 1):
+            continue
+        if entry["corner"] not in order:
+            raise DatasheetError(f"the kit-agreement record holds {entry['corner']}, which is no fresh corner of "
+                                 f"{kit.name}")
+        if (entry["cell"], entry["corner"]) in found:
+            raise DatasheetError(f"the kit-agreement record holds {entry['cell']} at {entry['corner']} twice")
+        found[(entry["cell"], entry["corner"])] = entry
+    corners = set(study.get("corners", [])) | {corner for _, corner in found}
+    unknown = sorted(corners - set(order))
+    if unknown:
+        raise DatasheetError(f"the kit-agreement record names {unknown[0]}, which is no fresh corner of {kit.name}")
+    cells = list(dict.fromkeys(list(study.get("cells", [])) + [cell for cell, _ in found]))
+    rows = []
+    for cell in cells:
+        for corner in (name for name in order if name in corners):
+            if (cell, corner) not in found:
+                raise DatasheetError(f"the kit-agreement record holds no result of {cell} at {corner} on the "
+                                     "product's netlist; run python3 -m jiage.studies.kit_agreement again")
+            rows.append(found[(cell, corner)])
+    if not rows:
+        raise DatasheetError("the kit-agreement record holds no result on the product's netlist")
+    return rows
+
+
 def accuracy_part():
     rows = []
     for name in ("sky130hd_nbti", "sg13g2_nbti"):
@@ -135,9 +218,11 @@ def accuracy_part():
                     f"{row['contact_diffusion_ohm']:.0f}", f"{row['diffusion_ohm']:.0f}"]
                    for row in study["series"]["rows"]]
     study_rows = [[entry["cell"], entry["corner"], f"{entry['median_pct']:.2f}",
-                   f"{entry['signed_median_pct']:+.2f}", entry["simulation"]]
-                  for entry in study["results"]
-                  if (entry["variant"], entry["models"], entry["steps_factor"]) == ("product", "combined", 1)]
+                   f"{entry['signed_median_pct']:+.2f}", entry["simulation"]] for entry in product_results(study)]
+    others = [variant["name"] for variant in study["variants"] if variant["name"] != "product"]
+    compared = (f"reports/kit_agreement.md compares {len(others)} other "
+                f"{'netlist' if len(others) == 1 else 'netlists'} and gives" if others else
+                "The study's record holds the product's netlist alone, and reports/kit_agreement.md gives")
     return (section(5, "Accuracy against the kits")
             + ["Signoff compares every fresh corner with the kit's shipped tables (median error of all delay and "
                "slew entries) and every corner with fresh ngspice runs on and between grid points. Its figures "
@@ -157,8 +242,7 @@ def accuracy_part():
             + ["The median error of every sky130 cell on that netlist against the kit's tables, over every data "
                "arc on the kit's own 7 x 7 grid, is listed below from the same study. A cell that misses 10 % at a "
                "fresh corner is left out of that corner and of its aged corner, and stands on signoff/pending "
-               "with its figure. reports/kit_agreement.md compares four other netlists and gives the drive ratio "
-               "of the kit's tables against the models.", ""]
+               f"with its figure. {compared} the drive ratio of the kit's tables against the models.", ""]
             + table(["cell", "corner", "median error (%)", "signed median (%)", "simulation"], study_rows))
 
 
@@ -206,6 +290,157 @@ def aging_part():
             + ["The worst use of the bound and the largest step error of each kit are listed below.", ""]
             + table(["kit", "points", "worst table", "use of bound (%)", "largest step error",
                      "step error (% of bound)"], per_kit))
+
+
+# Aged entries below their fresh twins
+
+def faster_entries(fresh, aged, slews, loads):
+    """The entries of one aged table below its fresh twin on the same axes: how many, out of how many, and the
+    most negative shift (aged minus fresh) with its slew, load and fresh value; None where there is none."""
+    shape = (len(slews), len(loads))
+    try:
+        fresh, aged = np.array(fresh, dtype=float), np.array(aged, dtype=float)
+    except (TypeError, ValueError):
+        raise DatasheetError("a table is not a grid of numbers") from None
+    if fresh.shape != shape or aged.shape != shape:
+        raise DatasheetError(f"tables of {fresh.shape} and {aged.shape} entries do not fit {shape[0]} slews "
+                             f"by {shape[1]} loads")
+    if not (np.all(np.isfinite(fresh)) and np.all(np.isfinite(aged))):
+        raise DatasheetError("a table holds an entry that is not a number")
+    shift = aged - fresh
+    below = shift < 0
+    if not below.any():
+        return None
+    slew, load = np.unravel_index(np.argmin(shift), shape)
+    return {"count": int(below.sum()), "total": int(shift.size), "shift_s": float(shift[slew, load]),
+            "slew_s": float(slews[slew]), "load_f": float(loads[load]), "fresh_s": float(fresh[slew, load])}
+
+
+def arc_key(arc):
+    return arc["pin"], arc["output"], json.dumps(arc["state"], sort_keys=True)
+
+
+def arc_label(arc):
+    state = " ".join(f"{pin}={bit}" for pin, bit in arc["state"].items()) if arc["state"] else ""
+    return f"{arc['pin']} to {arc['output']}" + (f" when {state}" if state else "")
+
+
+def twin_tables(kit, corner, cell):
+    """Each timing table of each arc of a cell at an aged corner, with its fresh twin's and their shared axes."""
+    aged = read(kit.tables_out(corner, cell))
+    fresh = read(kit.tables_out(kit.corner(corner.fresh), cell))
+    fresh_arcs = {arc_key(arc): arc for arc in fresh["arcs"]}
+    found = []
+    for arc in aged["arcs"]:
+        twin = fresh_arcs.get(arc_key(arc))
+        if twin is None:
+            raise DatasheetError(f"{cell} at {corner.fresh} has no arc {arc_label(arc)}, which {corner.name} has")
+        for name in TIMING_TABLES:
+            edge = name.split("_")[1] if name.startswith("cell_") else name.split("_")[0]
+            grids = [record["grids"][arc["pin"]][edge] for record in (aged, fresh)]
+            if any(grids[0][axis] != grids[1][axis] for axis in ("slews_s", "loads_f")):
+                raise DatasheetError(f"{cell} {arc_label(arc)} {name} is not on the same axes at {corner.name} and "
+                                     f"{corner.fresh}")
+            found.append((arc, name, twin["tables"][name], arc["tables"][name], grids[0]["slews_s"],
+                          grids[0]["loads_f"]))
+    return aged, fresh, found
+
+
+def threshold_entry(study, kit, corner, cell, aged, fresh):
+    """The logic-threshold study's entry of a cell at an aged corner, measured on the netlists that the tables
+    were written from."""
+    entry = next((entry for entry in study["cells"] if (entry["kit"], entry["corner"], entry["cell"]) ==
+                  (kit.name, corner.name, cell)), None)
+    rerun = "run python3 -m jiage.studies.logic_threshold again"
+    if entry is None:
+        raise DatasheetError(f"the logic-threshold record holds no {cell} at {corner.name}; {rerun}")
+    if not entry["measured"]:
+        return entry
+    if (entry["fresh_netlist_sha256"], entry["aged_netlist_sha256"]) != (fresh["netlist_sha256"],
+                                                                         aged["netlist_sha256"]):
+        raise DatasheetError(f"the logic-threshold record measured {cell} at {corner.name} on other netlists than "
+                             f"its tables were written from; {rerun}")
+    for name in ("fresh_v", "aged_v", "shift_v"):
+        if not isinstance(entry.get(name), (int, float)) or not math.isfinite(entry[name]):
+            raise DatasheetError(f"the logic-threshold record holds no {name} of {cell} at {corner.name}; {rerun}")
+    return entry
+
+
+def faster_part():
+    study = read(BUILD / "studies" / "logic_threshold.json")
+    rows, causes = [], []
+    for kit in all_kits():
+        written = leftout.corner_cells(kit).written
+        for corner in (corner for corner in kit.corners if corner.aged):
+            for cell in written[corner.name]:
+                aged, fresh, tables = twin_tables(kit, corner, cell)
+                entry = threshold_entry(study, kit, corner, cell, aged, fresh)
+                worst_delay = None
+                for arc, name, fresh_table, aged_table, slews, loads in tables:
+                    found = faster_entries(fresh_table, aged_table, slews, loads)
+                    if found is None:
+                        continue
+                    hand = ""
+                    if name in DELAY_TABLES and entry["measured"]:
+                        sense = logic.Arc(arc["pin"], arc["output"], arc["sense"], arc["state"])
+                        found["input_edge"] = characterise.input_edge(sense, name.split("_")[1])
+                        found["hand_s"] = logic_threshold.hand_shift_s(entry["shift_v"], found["slew_s"],
+                                                                       corner.supply_v, found["input_edge"])
+                        hand = f"{found['hand_s'] * 1e12:+.2f}"
+                        if worst_delay is None or found["shift_s"] < worst_delay[1]["shift_s"]:
+                            worst_delay = (name, found)
+                    elif name in DELAY_TABLES:
+                        hand = "not measured"
+                    rows.append([cell, corner.name, arc_label(arc), name, f"{found['count']} of {found['total']}",
+                                 f"{found['shift_s'] * 1e12:+.2f}", f"{found['slew_s'] * 1e9:.4f}",
+                                 f"{found['load_f'] * 1e12:.4f}", f"{found['fresh_s'] * 1e12:.2f}", hand])
+                if worst_delay:
+                    causes += cause_text(cell, corner, entry, *worst_delay)
+    if not rows:
+        return ["No aged entry of any timing table at the aged corners lies below its fresh twin.", ""]
+    return (["An aged entry below its fresh twin is an arc that aging makes faster. Every timing table with such "
+             "entries at the aged corners is listed below from build/tables/, with their number, the most negative "
+             "shift (aged minus fresh), its slew and load and the fresh value there. For the delay tables of the "
+             "single-input inverting cells, the hand figure is the shift of the switching voltage V_inv (where the "
+             "output equals the input, from jiage/studies/logic_threshold.py) over the rate of the input ramp at that "
+             "slew, which runs rail to rail in slew / 0.6. Its sign follows the input edge, because a rising input "
+             "reaches a lower V_inv earlier and a falling one later. An aged corner used for hold analysis sees each of "
+             "these entries.", ""]
+            + table(["cell", "corner", "arc", "table", "entries below fresh", "most negative shift (ps)",
+                     "slew (ns)", "load (pF)", "fresh (ps)", "hand figure (ps)"], rows)
+            + causes)
+
+
+def cause_text(cell, corner, entry, name, found):
+    """The cause of the most negative delay shift of one cell, from the switching-voltage shift."""
+    supply = corner.supply_v
+    rate_v_ns = supply * characterise.SLEW_SHARE / found["slew_s"] * 1e-9
+    rising = found["input_edge"] == "rise"
+    lead_ps = (entry["fresh_v"] - supply / 2) / rate_v_ns * 1e3 * (1 if rising else -1)
+    hand_ps, table_ps = found["hand_s"] * 1e12, found["shift_s"] * 1e12
+    ratio = hand_ps / table_ps
+    weaker = ", because the aged PMOS is weaker" if entry["shift_v"] < 0 else ""
+    lines = [f"On {cell} at {corner.name}, V_inv moves {'down' if entry['shift_v'] < 0 else 'up'} from "
+             f"{entry['fresh_v'] * 1e3:.1f} mV fresh to {entry['aged_v'] * 1e3:.1f} mV aged "
+             f"({entry['shift_v'] * 1e3:+.2f} mV){weaker}. At the slew of {found['slew_s'] * 1e9:.3f} ns the "
+             f"{'rising' if rising else 'falling'} input moves {rate_v_ns:.4f} V/ns, and the hand figure of {name} "
+             f"is {hand_ps:+.1f} ps against the table's {table_ps:+.1f} ps."]
+    size = f"{abs(ratio - 1) * 100:.0f} % {'larger' if abs(hand_ps) > abs(table_ps) else 'smaller'}"
+    if abs(ratio - 1) <= CLOSE_SHARE:
+        lines.append(f"It has the same sign and is {size} than the table's shift, so the switching-voltage shift "
+                     "accounts for it. The hand figure takes the output to follow the transfer curve without lag, "
+                     "which it does not do at this slew. The input crosses the fresh V_inv "
+                     f"{abs(lead_ps):.1f} ps {'after' if lead_ps >= 0 else 'before'} its half-supply point, but the "
+                     f"fresh delay there is {found['fresh_s'] * 1e12:.1f} ps, and the "
+                     f"{abs(table_ps - hand_ps):.1f} ps between the two shifts is left to the change of that lag, "
+                     "which is not measured here.")
+    elif 0.5 <= ratio <= 2:
+        lines.append(f"It has the same sign but is {size} than the table's shift, so the switching-voltage shift "
+                     "explains its sign and rough size only, and the rest of it is not found here.")
+    else:
+        lines.append(f"The hand figure is far off, at {ratio:.2f} times the table's shift, so the switching-voltage "
+                     "shift alone does not explain this entry, and its cause is not found here.")
+    return [" ".join(lines), ""]
 
 
 def kit_leakage_w(kit, corner, cell):
@@ -301,21 +536,19 @@ def write(out, label):
              "==================",
              ""]
     lines += section(1, "Design")
-    lines += ["Jiage writes an end-of-life corner next to each kit's slow corner. The NBTI threshold shift of each "
-              "PMOS, from the mission profile eol10y (10 years at 105 C and the nominal supply), is placed as a DC "
-              "source in series with its gate, and the cell is measured again in ngspice. The fresh corners at the "
-              "kits' typical and slow conditions are written by the same run.", "",
-              f"Every figure below was made by the run `{label}`.", ""]
+    lines += design_text(all_kits())
+    lines += [f"Every figure below was made by the run `{label}`.", ""]
     lines += (corners_part() + cells_part() + shifts_part(parameters) + accuracy_part() + aging_part()
-              + leakage_part())
+              + faster_part() + leakage_part())
     Path(out).write_text("\n".join(lines))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jiage.datasheet")
     parser.add_argument("--out", default="doc/datasheet.rst")
-    parser.add_argument("--label", default="make library, make check, both signoff runs and "
-                                           "python3 -m jiage.studies.kit_agreement")
+    parser.add_argument("--label", default="make library, make check, both signoff runs, "
+                                           "python3 -m jiage.studies.kit_agreement and "
+                                           "python3 -m jiage.studies.logic_threshold")
     arguments = parser.parse_args(argv)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     try:

@@ -11,7 +11,9 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 ROOT = Path(__file__).resolve().parent.parent
-BUILD = Path(os.environ.get("JIAGE_BUILD", "build"))
+
+# The project's own build folder wherever the run is started, unless JIAGE_BUILD names another
+BUILD = Path(os.environ.get("JIAGE_BUILD", ROOT / "build"))
 
 # The shipped profile, whose build writes the fresh corners and their grids
 SHIPPED_PROFILE = "eol10y"
@@ -227,7 +229,8 @@ def load_kit(name):
     if path.suffix != ".toml":
         path = ROOT / "kits" / f"{name}.toml"
     if not path.exists():
-        raise KitError(f"no kit named {name} (looked for {path})")
+        known = ", ".join(sorted(entry.stem for entry in (ROOT / "kits").glob("*.toml")))
+        raise KitError(f"no kit named {name} (looked for {path}); the kits are {known}")
     try:
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:

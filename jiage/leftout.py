@@ -7,7 +7,7 @@ import tomllib
 import typing
 from pathlib import Path
 
-from jiage.kit import ROOT, KitError, all_kits
+from jiage.kit import ROOT, KitError, all_kits, load_kit
 
 PENDING = ROOT / "signoff" / "pending"
 EVERY = "*"
@@ -145,11 +145,11 @@ class CornerCells:
         return {cell: leaving for cell, leaving in self.listed[corner].items() if cell not in self.written[corner]}
 
 
-def corner_cells(kit, cells=None, named=False, path=None, root=ROOT, left=None):
+def corner_cells(kit, cells=None, forced=(), path=None, root=ROOT, left=None):
     """The cells written at every corner of a kit, out of the given cells or else the built ones, and the row
-    that leaves out each other cell. An aged corner also loses every cell that its fresh twin loses. Named cells
-    are written at every corner whatever the list says, and their rows are still given. Rows that left_out has
-    already read can be passed as left, so the list is not read again."""
+    that leaves out each other cell. An aged corner also loses every cell that its fresh twin loses. At the
+    corners named in forced, the given cells are written whatever the list says, and their rows are still given.
+    Rows that left_out has already read can be passed as left, so the list is not read again."""
     cells = kit.built if cells is None else list(cells)
     if left is None:
         left = left_out(kit, Path(path or PENDING), root)
@@ -165,5 +165,32 @@ def corner_cells(kit, cells=None, named=False, path=None, root=ROOT, left=None):
                 listed[corner.name].setdefault(cell, Leaving(leaving.row, twin))
 
     listed = {corner.name: listed[corner.name] for corner in kit.corners}
-    written = {name: [cell for cell in cells if named or cell not in found] for name, found in listed.items()}
+    written = {name: [cell for cell in cells if name in forced or cell not in found] for name, found in listed.items()}
     return CornerCells(written, listed)
+
+
+# Cells that a check takes
+
+def selection(kit_names=None, cells=None, corners=None, aged=True):
+    """Each corner with the cells that a check takes there, and each cell that the list keeps out of a corner, as
+    (kit, corner, cells) and (kit, corner, cell, leaving). Named cells are taken where the list leaves them in, and
+    at a corner that corners names whatever the list says, as a build with the same words writes them. With aged,
+    only aged corners are taken."""
+    kits = [load_kit(name) for name in kit_names] if kit_names else all_kits()
+    unknown = sorted(set(cells or ()) - {cell for kit in kits for cell in kit.cells})
+    if unknown:
+        raise KitError(f"no selected kit has cell {', '.join(unknown)}")
+    unknown = sorted(set(corners or ()) - {corner.name for kit in kits for corner in kit.corners})
+    if unknown:
+        raise KitError(f"no selected kit has corner {', '.join(unknown)}")
+    found, skipped = [], []
+    for kit in kits:
+        chosen = [cell for cell in cells if cell in kit.cells] if cells else kit.built
+        by_corner = corner_cells(kit, chosen, set(corners or ()) if cells else ())
+        for corner in kit.corners:
+            if (aged and not corner.aged) or (corners and corner.name not in corners):
+                continue
+            if by_corner.written[corner.name]:
+                found.append((kit, corner, by_corner.written[corner.name]))
+            skipped.extend((kit, corner, cell, leaving) for cell, leaving in by_corner.not_written(corner.name).items())
+    return found, skipped

@@ -52,12 +52,15 @@ def jobs():
 class Deck:
     """One ngspice run: the deck text, the files it includes, and the kit it loads. Included files are copied
     beside the deck and named by file name alone, so a copy of the project finds the same cache entries. Shared
-    files (the reduced model file) are hard-linked instead, because they are large and never rewritten in place."""
+    files (the reduced model file) are hard-linked instead, because they are large and never rewritten in place.
+    The cell and corners name what the deck works on in progress lines, and take no part in the cache key."""
 
-    def __init__(self, name, text, kit, includes=(), shared=(), instances=1, intervals=()):
+    def __init__(self, name, text, kit, includes=(), shared=(), instances=1, intervals=(), cell=None, corners=()):
         self.name = name
         self.text = text
         self.kit = kit
+        self.cell = cell
+        self.corners = tuple(corners)
         self.includes = [Path(path) for path in includes]
         self.shared = [Path(path) for path in shared]
         self.instances = instances
@@ -286,9 +289,10 @@ def run_all(decks, may_fail=False, stage="ngspice", errors=False):
 
 
 def collect(decks, arriving, cached, workers, stage):
-    """Results in the order of the decks, with a progress line every tenth of them and a ledger entry each."""
+    """Results in the order of the decks, with progress lines every tenth of them and a ledger entry each."""
     results, spent = [], []
     step = math.ceil(len(decks) / 10)
+    reported = 0
     for done, (deck, values) in enumerate(zip(decks, arriving), 1):
         results.append(values)
         spent.append(cpu_s(deck))
@@ -296,14 +300,67 @@ def collect(decks, arriving, cached, workers, stage):
             continue
         waiting = cached[done:].count(False)
         remaining = "done" if done == len(decks) else f"about {duration(sum(spent) / done * waiting / workers)} left"
-        print(f"jiage: {stage}  {done} of {len(decks)} decks  CPU {sum(spent):.0f} s  {remaining}",
+        for line in progress(decks, done, reported):
+            print(f"jiage: {stage}  {line}", file=sys.stderr, flush=True)
+        print(f"jiage: {stage}  {work(decks)}  {done} of {len(decks)} decks  CPU {sum(spent):.0f} s  {remaining}",
               file=sys.stderr, flush=True)
+        reported = done
 
     for deck, was_cached, deck_cpu_s in zip(decks, cached, spent):
-        LEDGER.append({"deck": deck.name, "stage": stage, "cpu_s": deck_cpu_s, "cached": was_cached,
-                       "transients": deck.text.count("\ntran "), "instance_points": deck.instance_points,
+        LEDGER.append({"deck": deck.name, "kit": deck.kit.name, "stage": stage, "cpu_s": deck_cpu_s,
+                       "cached": was_cached, "transients": deck.text.count("\ntran "),
+                       "instance_points": deck.instance_points,
                        "operating_points": deck.text.count("\nop\n")})
     return results
+
+
+# Progress
+
+GROUP_LINES = 3
+
+
+def group_of(deck):
+    return deck.kit.name, deck.cell, deck.corners
+
+
+def work(decks):
+    """The kits, cells and corners of the decks, each named where there is one and counted where there are more."""
+    groups = list(dict.fromkeys(map(group_of, decks)))
+    kits = list(dict.fromkeys(kit for kit, _, _ in groups))
+    cells = list(dict.fromkeys(cell for _, cell, _ in groups if cell))
+    corner_sets = list(dict.fromkeys(corners for _, _, corners in groups if corners))
+    subject = []
+    if len(cells) == 1:
+        subject.append(cells[0])
+    elif cells:
+        subject.append(f"{len(cells)} cells")
+    if len(corner_sets) == 1:
+        subject.append("at " + "+".join(corner_sets[0]))
+    elif corner_sets:
+        subject.append(f"at {len({corner for corners in corner_sets for corner in corners})} corners")
+    kit = ", ".join(kits)
+    return f"{kit}  {' '.join(subject)}" if subject else kit
+
+
+def progress(decks, done, reported):
+    """One line per kit, cell and corner group that finished decks since the last report, with the group's own
+    count. A batch of one group needs none, because its batch line names it. Where more groups moved than
+    GROUP_LINES, those of one kit and corners share a line, failing that those of one kit, and failing that the
+    batch line stands alone."""
+    if len(set(map(group_of, decks))) == 1:
+        return []
+    moved = list(dict.fromkeys(map(group_of, decks[reported:done])))
+    for key in (lambda group: group, lambda group: (group[0], group[2]), lambda group: group[0]):
+        parts = list(dict.fromkeys(map(key, moved)))
+        if len(parts) > GROUP_LINES:
+            continue
+        lines = []
+        for part in parts:
+            members = [deck for deck in decks if key(group_of(deck)) == part]
+            finished = sum(1 for deck in decks[:done] if key(group_of(deck)) == part)
+            lines.append(f"{work(members)}  {finished} of {len(members)} decks")
+        return lines
+    return []
 
 
 def engineering(value):

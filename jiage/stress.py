@@ -55,7 +55,8 @@ def stress(kit, cell, view, netlist, profile):
                         devices=[{"name": device.name, "gate": reference(device.gate),
                                   "drain": reference(device.drain), "source": reference(device.source)}
                                  for device in devices])
-    values = spice.run_all([spice.Deck(f"{cell} stress", text, kit, [netlist], shared)], stage="stress")[0]
+    deck = spice.Deck(f"{cell} stress", text, kit, [netlist], shared, cell=cell, corners=[profile.name])
+    values = spice.run_all([deck], stage="stress")[0]
 
     # Stressed while the gate is low against the higher of drain and source
     found = {}

@@ -8,6 +8,7 @@ import pytest
 class PlainKit:
     """A kit stand-in with no device models, for decks of resistors and sources."""
 
+    name = "plain"
     data = {"version": "plain"}
 
     def spiceinit(self):

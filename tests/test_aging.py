@@ -68,6 +68,29 @@ def test_duty_factor_unequal():
     assert high == pytest.approx(0.66, abs=0.01)
 
 
+# The shipped classes are symmetric (ratios 100, 1 and 0.01 at equal weights), so an occupancy written with the
+# ratio inverted gives the same factor at every p. Two classes of unequal ratio and weight tell them apart.
+UNBALANCED = [{"ratio": 10.0, "weight": 0.7}, {"ratio": 1.0, "weight": 0.3}]
+
+
+@pytest.mark.parametrize("probability, expected", [
+    (0.3, 0.7 * 3.0 / 3.7 + 0.3 * 0.3),
+    (0.9, 0.7 * 9.0 / 9.1 + 0.3 * 0.9),
+])
+def test_duty_factor_unbalanced_classes_by_hand(probability, expected):
+    """occ = p R / (p R + 1 - p): at p = 0.3 the slow class holds 3 / 3.7 and the even one 0.3, so the factor is
+    0.6576; with R inverted it would be 0.7 * 0.3 / 7.3 + 0.09 = 0.1188."""
+    assert duty_factor(probability, UNBALANCED) == pytest.approx(expected, rel=1e-12)
+
+
+def test_duty_factor_unbalanced_classes_tell_the_inverted_ratio_apart():
+    inverted = [{"ratio": 1.0 / defect["ratio"], "weight": defect["weight"]} for defect in UNBALANCED]
+    assert duty_factor(0.3, UNBALANCED) == pytest.approx(0.657568, abs=1e-6)
+    assert duty_factor(0.3, inverted) == pytest.approx(0.118767, abs=1e-6)
+    assert duty_factor(0.3, CLASSES) == pytest.approx(duty_factor(0.3, [
+        {"ratio": 1.0 / defect["ratio"], "weight": defect["weight"]} for defect in CLASSES]), rel=1e-12)
+
+
 # Unstressed and DC devices
 
 def test_unstressed_device():

@@ -22,6 +22,7 @@ LIBERTY = Path(__file__).resolve().parent / "cases" / "liberty"
 LEFTOUT = Path(__file__).resolve().parent / "cases" / "leftout"
 KIT     = "sky130_fd_sc_hd"
 CELL    = "sky130_fd_sc_hd__clkinv_8"
+HOT     = "tt_100C_1v80_eol10y"
 
 # Shift of every table in clkinv_aged.lib, in seconds
 SHIFT_S = {"cell_rise": 4e-12, "cell_fall": -0.2e-12, "rise_transition": 3e-12, "fall_transition": 0.1e-12}
@@ -186,9 +187,9 @@ def build(tmp_path, monkeypatch):
     return tmp_path / "build"
 
 
-def place(aged_file, fresh_file="clkinv_fresh.lib"):
+def place(aged_file, fresh_file="clkinv_fresh.lib", corner=HOT):
     kit = load_kit(KIT)
-    aged = next(corner for corner in kit.corners if corner.aged)
+    aged = kit.corner(corner)
     for corner, name in ((aged, aged_file), (kit.corner(aged.fresh), fresh_file)):
         target = kit.liberty_out(corner)
         target.parent.mkdir(parents=True, exist_ok=True)
@@ -221,7 +222,7 @@ def direct_runs(factor=1.0, miss=None, step=None):
 
 def check(monkeypatch, capsys, factor=1.0, miss=None, step=None):
     monkeypatch.setattr(aging_shift, "simulate", direct_runs(factor, miss, step))
-    code = aging_shift.main(["--kit", KIT])
+    code = aging_shift.main(["--kit", KIT, "--corners", HOT])
     return code, capsys.readouterr().out.strip().splitlines()
 
 
@@ -238,7 +239,7 @@ def test_clean_build_passes(build, monkeypatch, capsys):
     assert [table["points"] for table in record(build)["tables"]] == [4, 4, 4, 4]
     assert sum(line.startswith("table ") for line in lines) == 4
     assert any(line.startswith("worst step error") for line in lines)
-    assert record(build)["cpu"] == [{"kit": KIT, "corner": "ss_100C_1v60_eol10y", "cell": CELL, "decks": 1,
+    assert record(build)["cpu"] == [{"kit": KIT, "corner": HOT, "cell": CELL, "decks": 1,
                                      "cpu_s": 1.0}]
 
 
@@ -391,7 +392,7 @@ def test_deck_results_read_back(build, monkeypatch, capsys, change, message):
         decks.extend(batch)
         return [aging_shift.spice.parse(printed(deck, supply, change), deck) for deck in batch]
     monkeypatch.setattr(aging_shift.spice, "run_all", run_all)
-    code = aging_shift.main(["--kit", KIT])
+    code = aging_shift.main(["--kit", KIT, "--corners", HOT])
     lines = capsys.readouterr().out.strip().splitlines()
     assert code == (1 if message else 0) and lines[-1] == (FAIL if message else PASS)
     if message:
@@ -404,40 +405,44 @@ def test_deck_results_read_back(build, monkeypatch, capsys, change, message):
 # Cells that the pending list leaves out
 
 IHP_AGED = ("sg13g2_stdcell", "slow_1p08V_125C_eol10y", ["sg13g2_inv_8"])
+SKY_HOT  = (KIT, HOT, [CELL])
 SKY_AGED = (KIT, "ss_100C_1v60_eol10y", [CELL])
 
 
-def chosen(name, monkeypatch, cells=None):
+def chosen(name, monkeypatch, cells=None, corners=None):
     monkeypatch.setattr(leftout, "PENDING", LEFTOUT / name)
-    jobs, skipped = aging_shift.selected(None, cells)
+    jobs, skipped = aging_shift.selected(None, cells, corners)
     return ([(kit.name, corner.name, cells) for kit, corner, cells in jobs],
             [(kit.name, corner.name, cell, leaving.source) for kit, corner, cell, leaving in skipped])
 
 
 def test_listed_corner_not_checked(monkeypatch):
     jobs, skipped = chosen("sky130_aged", monkeypatch)
-    assert jobs == [IHP_AGED]
+    assert jobs == [IHP_AGED, SKY_HOT]
     assert skipped == [(KIT, "ss_100C_1v60_eol10y", CELL, f"sky130hd_nbti:liberty:{CELL}/ss_100C_1v60_eol10y/present")]
 
 
 def test_listed_fresh_corner_keeps_aged_check(monkeypatch):
     """A row at a fresh corner that is no aged corner's twin leaves the aged check alone."""
     jobs, skipped = chosen("whole_corner", monkeypatch)
-    assert jobs == [IHP_AGED, SKY_AGED] and skipped == []
+    assert jobs == [IHP_AGED, SKY_HOT, SKY_AGED] and skipped == []
 
 
 def test_listed_twin_not_checked(monkeypatch):
     jobs, skipped = chosen("sky130_twin", monkeypatch)
-    assert jobs == [IHP_AGED]
+    assert jobs == [IHP_AGED, SKY_HOT]
     assert skipped == [(KIT, "ss_100C_1v60_eol10y", CELL, f"sky130hd_nbti:liberty:{CELL}/ss_100C_1v60/present, "
                         "at its fresh twin ss_100C_1v60")]
 
 
-def test_named_cells_override_the_list(build, monkeypatch, capsys):
-    assert chosen("sky130_twin", monkeypatch, [CELL]) == ([SKY_AGED], [])
-    place("clkinv_aged.lib")
+def test_named_cells_override_the_list_only_at_named_corners(build, monkeypatch, capsys):
+    skipped = (KIT, "ss_100C_1v60_eol10y", CELL, f"sky130hd_nbti:liberty:{CELL}/ss_100C_1v60/present, at its fresh "
+                                                 "twin ss_100C_1v60")
+    assert chosen("sky130_twin", monkeypatch, [CELL]) == ([SKY_HOT], [skipped])
+    assert chosen("sky130_twin", monkeypatch, [CELL], ["ss_100C_1v60_eol10y"]) == ([SKY_AGED], [])
+    place("clkinv_aged.lib", corner="ss_100C_1v60_eol10y")
     monkeypatch.setattr(aging_shift, "simulate", direct_runs(1.0))
-    assert aging_shift.main(["--kit", KIT, "--cells", CELL]) == 0
+    assert aging_shift.main(["--kit", KIT, "--cells", CELL, "--corners", "ss_100C_1v60_eol10y"]) == 0
     lines = capsys.readouterr().out.strip().splitlines()
     assert lines[-1] == PASS and not any("leaves it out" in line for line in lines)
 
@@ -449,6 +454,8 @@ def test_nothing_left_to_check_fails(build, monkeypatch, capsys):
     assert lines == [
         "sg13g2_stdcell slow_1p08V_125C_eol10y sg13g2_inv_8 not checked, the pending list leaves it out "
         "(sg13g2_nbti:liberty:sg13g2_inv_8/slow_1p08V_125C/present, at its fresh twin slow_1p08V_125C)",
+        f"{KIT} tt_100C_1v80_eol10y {CELL} not checked, the pending list leaves it out "
+        "(sky130hd_nbti:liberty:tt_100C_1v80_eol10y/present)",
         f"{KIT} ss_100C_1v60_eol10y {CELL} not checked, the pending list leaves it out "
         "(sky130hd_nbti:liberty:ss_100C_1v60_eol10y/present)",
         "aging shift cannot run, AgingShiftError: no aged corner and cell to check",

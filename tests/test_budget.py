@@ -367,6 +367,28 @@ def test_grids_not_a_list_fail(tmp_path):
         budget.read_run(keyed, all_kits())
 
 
+def test_records_of_one_build_one_a_kit_are_merged(tmp_path):
+    """A run keeps a record per profile and kit; the budget reads them as one build, the longer wall time
+    standing for the run."""
+    record = json.loads((CASES / "after.json").read_text())
+    paths = []
+    for kit, wall_s in (("sg13g2_stdcell", 60.5), ("sky130_fd_sc_hd", 45.0)):
+        prefix = "sg13g2_" if kit.startswith("sg13g2") else "sky130_"
+        own = {**record, "wall_s": wall_s,
+               "decks": [deck for deck in record["decks"] if deck["deck"].startswith(prefix)],
+               "grids": [grid for grid in record["grids"] if grid["cell"].startswith(prefix)]}
+        paths.append(tmp_path / f"run_eol10y_{kit}.json")
+        paths[-1].write_text(json.dumps(own))
+    for order in (paths, paths[::-1]):
+        run = budget.read_runs(order, all_kits())
+        assert run.wall_s == 60.5
+        assert len(run.decks) == len(record["decks"]) and len(run.grids) == len(record["grids"])
+    assert budget.shipped_records(tmp_path) == sorted(paths)
+    assert budget.shipped_records(tmp_path / "none") == [tmp_path / "none" / "run.json"]
+    with pytest.raises(budget.BudgetError, match="no run record is given"):
+        budget.read_runs([], all_kits())
+
+
 # A scratch build that did not finish
 
 def test_unfinished_scratch_gives_a_lower_bound(measured, tmp_path, capsys):

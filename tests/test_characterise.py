@@ -229,33 +229,65 @@ def test_every_worker_busy(monkeypatch, build_folder, workers):
 
 def test_step_rules(tmp_path):
     kit = load_kit("sg13g2_stdcell")
+    slow, aged, typical = (kit.corner(name) for name in ("slow_1p08V_125C", "slow_1p08V_125C_eol10y", "typ_1p20V_25C"))
     path = tmp_path / "step.toml"
-    entry = "[sg13g2_stdcell.sg13g2_a21oi_1.{pin}]\nsteps_per_window = {steps}\nsingle_error = 0.0011\n"
+    entry = "[sg13g2_stdcell.sg13g2_a21oi_1.{pin}.slow_1p08V_125C]\nsteps_per_window = {steps}\nsingle_error = 0.0011\n"
     both = (entry.format(pin="A1", steps=600) + "options = \"chgtol=1e-20 trtol=0.1\"\n"
             + entry.format(pin="B1", steps=200) + "options = \"\"\n")
     path.write_text(both)
-    assert characterise.step_rules(kit, "sg13g2_a21oi_1", ["A1", "B1"], path) == {
-        "A1": characterise.StepRule(600, 0.0011, "chgtol=1e-20 trtol=0.1"), "B1": characterise.StepRule(200, 0.0011)}
+    expected = {"A1": characterise.StepRule(600, 0.0011, "chgtol=1e-20 trtol=0.1"),
+                "B1": characterise.StepRule(200, 0.0011)}
+    for corner in (slow, aged, typical):
+        assert characterise.step_rules(kit, "sg13g2_a21oi_1", ["A1", "B1"], corner, path) == expected
     with pytest.raises(KitError, match="is missing"):
-        characterise.step_rules(kit, "sg13g2_a21oi_1", ["A1"], tmp_path / "none.toml")
-    with pytest.raises(KitError, match="no step rule for sg13g2_a21oi_1 pin A2 of kit sg13g2_stdcell"):
-        characterise.step_rules(kit, "sg13g2_a21oi_1", ["A1", "A2", "B1"], path)
+        characterise.step_rules(kit, "sg13g2_a21oi_1", ["A1"], slow, tmp_path / "none.toml")
+    with pytest.raises(KitError, match="no step rule for sg13g2_a21oi_1 pin A2 of kit sg13g2_stdcell at the aging "
+                                       "base slow_1p08V_125C"):
+        characterise.step_rules(kit, "sg13g2_a21oi_1", ["A1", "A2", "B1"], slow, path)
     path.write_text(both.replace("sg13g2_stdcell", "nokit"))
     with pytest.raises(KitError, match="no step rule for sg13g2_a21oi_1 pin A1 of kit sg13g2_stdcell"):
-        characterise.step_rules(kit, "sg13g2_a21oi_1", ["A1"], path)
+        characterise.step_rules(kit, "sg13g2_a21oi_1", ["A1"], slow, path)
     path.write_text(entry.format(pin="A1", steps=600))
     with pytest.raises(KitError, match="no 'options'"):
-        characterise.step_rules(kit, "sg13g2_a21oi_1", ["A1"], path)
+        characterise.step_rules(kit, "sg13g2_a21oi_1", ["A1"], slow, path)
     path.write_text(entry.format(pin="A1", steps=600) + "options = \"trtol=0.1 .include evil.sp\"\n")
-    with pytest.raises(KitError, match="the option .include for sg13g2_a21oi_1 pin A1 of kit sg13g2_stdcell, "
-                                       "which is not an integration"):
-        characterise.step_rules(kit, "sg13g2_a21oi_1", ["A1"], path)
+    with pytest.raises(KitError, match="the option .include for sg13g2_a21oi_1 pin A1 of kit sg13g2_stdcell at the "
+                                       "aging base slow_1p08V_125C, which is not an integration"):
+        characterise.step_rules(kit, "sg13g2_a21oi_1", ["A1"], slow, path)
     path.write_text(entry.format(pin="A1", steps=0) + "options = \"\"\n")
     with pytest.raises(KitError, match="no usable step rule"):
-        characterise.step_rules(kit, "sg13g2_a21oi_1", ["A1"], path)
-    path.write_text("[sg13g2_stdcell.sg13g2_a21oi_1.A1]\nsteps_per_window = = 600\n")
+        characterise.step_rules(kit, "sg13g2_a21oi_1", ["A1"], slow, path)
+    path.write_text("[sg13g2_stdcell.sg13g2_a21oi_1.A1.slow_1p08V_125C]\nsteps_per_window = = 600\n")
     with pytest.raises(KitError, match="cannot be read"):
-        characterise.step_rules(kit, "sg13g2_a21oi_1", ["A1"], path)
+        characterise.step_rules(kit, "sg13g2_a21oi_1", ["A1"], slow, path)
+
+
+@pytest.mark.parametrize("order", [("tt_100C_1v80", "ss_100C_1v60"), ("ss_100C_1v60", "tt_100C_1v80")])
+def test_step_rule_per_aging_base(tmp_path, order):
+    """Each base and its aged corner take their own sweep's rule, and a fresh corner that no profile ages the
+    finest of them, whichever is written first."""
+    kit = load_kit("sky130_fd_sc_hd")
+    rules = {"tt_100C_1v80": (400, "chgtol=1e-20 trtol=0.1"), "ss_100C_1v60": (250, "")}
+    text = ""
+    for base in order:
+        steps, options = rules[base]
+        text += (f"[sky130_fd_sc_hd.sky130_fd_sc_hd__clkinv_8.A.{base}]\nsteps_per_window = {steps}\n"
+                 f"single_error = 0.001\noptions = \"{options}\"\n")
+    path = tmp_path / "step.toml"
+    path.write_text(text)
+    for name, base in (("tt_100C_1v80", "tt_100C_1v80"), ("tt_100C_1v80_eol10y", "tt_100C_1v80"),
+                       ("ss_100C_1v60", "ss_100C_1v60"), ("ss_100C_1v60_eol10y", "ss_100C_1v60"),
+                       ("tt_025C_1v80", "tt_100C_1v80")):
+        rule = characterise.step_rules(kit, "sky130_fd_sc_hd__clkinv_8", ["A"], kit.corner(name), path)["A"]
+        assert (rule.steps_per_window, rule.options) == rules[base]
+
+    # A base the sweep has not run leaves the pin without a rule wherever that base is needed
+    first = text.split("\n[")[0] + "\n"
+    path.write_text(first)
+    with pytest.raises(KitError, match=f"at the aging base {order[1]} .*run python3 -m jiage.studies.step"):
+        characterise.step_rules(kit, "sky130_fd_sc_hd__clkinv_8", ["A"], kit.corner("tt_025C_1v80"), path)
+    assert characterise.step_rules(kit, "sky130_fd_sc_hd__clkinv_8", ["A"], kit.corner(order[0]), path)["A"] \
+        .steps_per_window == rules[order[0]][0]
 
 
 def test_each_pin_deck_takes_its_own_rule(build_folder):

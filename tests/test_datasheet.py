@@ -82,13 +82,17 @@ def test_cells_only_where_written(build_folder, monkeypatch):
 
 
 def test_shifts_skip_aged_corner_of_listed_twin(build_folder, monkeypatch):
-    shift = build_folder / "shift" / "slow_1p08V_125C_eol10y" / "sg13g2_inv_8.json"
-    shift.parent.mkdir(parents=True)
-    shift.write_text(json.dumps({"XP0": {"dvth_v": 0.018, "probability": 0.5, "field_mv_cm": 6.1, "dc_v": 0.036,
-                                         "duty": 0.5}}))
+    """sky130's slow twin is left out, so its aged corner is skipped and the hot typical base's is kept."""
+    for corner, cell in (("slow_1p08V_125C_eol10y", "sg13g2_inv_8"),
+                         ("tt_100C_1v80_eol10y", "sky130_fd_sc_hd__clkinv_8")):
+        shift = build_folder / "shift" / corner / f"{cell}.json"
+        shift.parent.mkdir(parents=True)
+        shift.write_text(json.dumps({"XP0": {"dvth_v": 0.018, "probability": 0.5, "field_mv_cm": 6.1,
+                                             "dc_v": 0.036, "duty": 0.5}}))
     monkeypatch.setattr(leftout, "PENDING", LEFTOUT / "sky130_twin")
     lines = datasheet.shifts_part(aging.load_parameters())
-    assert "   * - sg13g2_inv_8" in lines and "   * - sky130_fd_sc_hd__clkinv_8" not in lines
+    corners = [lines[number + 1] for number, line in enumerate(lines) if line.startswith("   * - s")]
+    assert corners == ["     - slow_1p08V_125C_eol10y", "     - tt_100C_1v80_eol10y"]
 
 
 def test_no_written_cell_fails(build_folder, monkeypatch):
@@ -159,3 +163,179 @@ def test_aging_part_old_record_fails(build_folder):
     path.write_text(json.dumps(record))
     with pytest.raises(datasheet.DatasheetError, match="a table without library_shift_s"):
         datasheet.aging_part()
+
+
+# Aged entries below their fresh twins
+
+SKY130_OUT = "sky130hd_nbti:liberty:*/*/present   every sky130 cell left out for this test\n"
+SLOW_OUT   = ("sky130hd_nbti:liberty:ss_100C_1v60/present   slow corner left out for this test\n"
+              "sky130hd_nbti:liberty:ss_100C_1v60_eol10y/present   its aged corner\n")
+
+
+def pending(tmp_path, monkeypatch, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    monkeypatch.setattr(leftout, "PENDING", path)
+
+
+def timing_record(kit, corner, cell, tables, sha="fresh", slews=(1e-11, 2.4e-9), loads=(1e-15, 1e-13)):
+    """A table record of one inverter arc whose four timing tables are the given rows."""
+    path = kit.tables_out(kit.corner(corner), cell)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    grid = {"slews_s": list(slews), "loads_f": list(loads), "rounds": 1}
+    arc = {"pin": "A", "output": "Y", "sense": "negative_unate", "state": {}, "tables": tables}
+    path.write_text(json.dumps({"arcs": [arc], "grids": {"A": {"rise": grid, "fall": grid}},
+                                "netlist_sha256": sha}))
+
+
+def inverter_tables(delay_rise, delay_fall, transition=((20e-12, 30e-12), (40e-12, 50e-12))):
+    return {"cell_rise": delay_rise, "cell_fall": delay_fall, "rise_transition": transition,
+            "fall_transition": transition}
+
+
+FRESH_DELAY = ((30e-12, 60e-12), (135e-12, 170e-12))
+
+
+def twin_records(build_folder, aged_fall, **aged_options):
+    kit = load_kit("sg13g2_stdcell")
+    timing_record(kit, "slow_1p08V_125C", "sg13g2_inv_8", inverter_tables(FRESH_DELAY, FRESH_DELAY))
+    timing_record(kit, "slow_1p08V_125C_eol10y", "sg13g2_inv_8", inverter_tables(
+        ((31e-12, 61e-12), (150e-12, 190e-12)), aged_fall), "aged", **aged_options)
+
+
+def threshold_record(build_folder, **entry):
+    path = build_folder / "studies" / "logic_threshold.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    found = {"kit": "sg13g2_stdcell", "cell": "sg13g2_inv_8", "corner": "slow_1p08V_125C_eol10y", "measured": True,
+             "fresh_netlist_sha256": "fresh", "aged_netlist_sha256": "aged", "fresh_v": 0.550, "aged_v": 0.540,
+             "shift_v": -0.010} | entry
+    path.write_text(json.dumps({"generator": "jiage/studies/logic_threshold.py", "cells": [found]}))
+
+
+def rows_of(lines):
+    starts = [number for number, line in enumerate(lines) if line.startswith("   * - ")]
+    return [[line[7:] for line in lines[number:number + 10]] for number in starts[1:]]
+
+
+def test_faster_table_and_hand_figure(build_folder, tmp_path, monkeypatch):
+    """At 2.4 ns and 1.08 V the input ramp runs 0.27 V/ns, so -10 mV on a rising input is -37.04 ps. The cell_fall
+    entries at 2.4 ns are 10 and 5 ps faster, and cell_rise is slower everywhere."""
+    pending(tmp_path, monkeypatch, SKY130_OUT)
+    twin_records(build_folder, ((29e-12, 61e-12), (125e-12, 165e-12)))
+    threshold_record(build_folder)
+    lines = datasheet.faster_part()
+    rows = rows_of(lines)
+    assert [row[:4] for row in rows] == [["sg13g2_inv_8", "slow_1p08V_125C_eol10y", "A to Y", "cell_fall"]]
+    assert rows[0][4:10] == ["3 of 4", "-10.00", "2.4000", "0.0010", "135.00", "-37.04"]
+    assert "hold analysis" in lines[0]
+    cause = next(line for line in lines if line.startswith("On sg13g2_inv_8"))
+    assert "-37.0 ps against the table's -10.0 ps" in cause and "far off, at 3.70 times" in cause
+
+
+@pytest.mark.parametrize("aged_s, words", [
+    (100e-12, ["-37.0 ps against the table's -35.0 ps", "same sign and is 6 % larger", "accounts for it",
+               "fresh V_inv 37.0 ps after its half-supply point"]),
+    (110e-12, ["-37.0 ps against the table's -25.0 ps", "same sign but is 48 % larger", "rough size only"]),
+])
+def test_hand_figure_against_the_table(build_folder, tmp_path, monkeypatch, aged_s, words):
+    pending(tmp_path, monkeypatch, SKY130_OUT)
+    twin_records(build_folder, ((29e-12, 61e-12), (aged_s, 165e-12)))
+    threshold_record(build_folder)
+    cause = next(line for line in datasheet.faster_part() if line.startswith("On sg13g2_inv_8"))
+    assert all(word in cause for word in words)
+
+
+def test_no_faster_entry(build_folder, tmp_path, monkeypatch):
+    pending(tmp_path, monkeypatch, SKY130_OUT)
+    twin_records(build_folder, ((31e-12, 61e-12), (136e-12, 171e-12)))
+    threshold_record(build_folder)
+    assert datasheet.faster_part()[0].startswith("No aged entry")
+
+
+@pytest.mark.parametrize("change, message", [
+    ("no record", "logic_threshold.json is missing"),
+    ("other cell", "holds no sg13g2_inv_8 at slow_1p08V_125C_eol10y"),
+    ("other netlist", "on other netlists"),
+    ("no figure", "holds no shift_v"),
+    ("other axes", "not on the same axes"),
+])
+def test_faster_part_needs_its_records(build_folder, tmp_path, monkeypatch, change, message):
+    pending(tmp_path, monkeypatch, SKY130_OUT)
+    twin_records(build_folder, ((29e-12, 61e-12), (125e-12, 165e-12)),
+                 **({"loads": (1e-15, 2e-13)} if change == "other axes" else {}))
+    if change == "other cell":
+        threshold_record(build_folder, cell="sg13g2_a21oi_1")
+    elif change == "other netlist":
+        threshold_record(build_folder, aged_netlist_sha256="older")
+    elif change == "no figure":
+        threshold_record(build_folder, shift_v=float("nan"))
+    elif change != "no record":
+        threshold_record(build_folder)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.faster_part()
+
+
+def test_unmeasured_cell_has_no_hand_figure(build_folder, tmp_path, monkeypatch):
+    pending(tmp_path, monkeypatch, SKY130_OUT)
+    twin_records(build_folder, ((29e-12, 61e-12), (125e-12, 165e-12)))
+    threshold_record(build_folder, measured=False, reason="it has 2 inputs")
+    lines = datasheet.faster_part()
+    assert rows_of(lines)[0][9] == "not measured"
+    assert not any(line.startswith("On sg13g2_inv_8") for line in lines)
+
+
+# Corners of several aging bases
+
+def test_corners_without_cells(tmp_path, monkeypatch):
+    pending(tmp_path, monkeypatch, SLOW_OUT)
+    lines = datasheet.corners_part()
+    liberty = {lines[number + 1][7:]: lines[number + 6][7:] for number, line in enumerate(lines)
+               if line == "   * - sky130_fd_sc_hd"}
+    assert liberty == {"tt_025C_1v80": "sky130_fd_sc_hd__tt_025C_1v80.lib",
+                       "tt_100C_1v80": "sky130_fd_sc_hd__tt_100C_1v80.lib",
+                       "ss_100C_1v60": "none, no cell",
+                       "tt_100C_1v80_eol10y": "sky130_fd_sc_hd__tt_100C_1v80_eol10y.lib",
+                       "ss_100C_1v60_eol10y": "none, no cell"}
+    text = " ".join(datasheet.design_text(datasheet.all_kits()))
+    assert "slow_1p08V_125C of sg13g2_stdcell and tt_100C_1v80 and ss_100C_1v60 of sky130_fd_sc_hd" in text
+    assert ("leaves every built cell out of ss_100C_1v60 and ss_100C_1v60_eol10y, which hold no cell, and the "
+            "kit's first base is tt_100C_1v80") in text
+
+
+# Kit-agreement rows
+
+def agreement(corners, results, variants=("product",)):
+    return {"kit": "sky130_fd_sc_hd", "corners": list(corners), "cells": ["one", "two"],
+            "variants": [{"name": name} for name in variants],
+            "results": [{"cell": cell, "corner": corner, "variant": variant, "models": "combined",
+                         "steps_factor": 1} for cell, corner, variant in results]}
+
+
+def test_agreement_rows_in_kit_order():
+    """A rerun that adds tt_100C_1v80 at the end of the record, with the product's netlist alone."""
+    results = [(cell, corner, "product") for corner in ("tt_025C_1v80", "ss_100C_1v60") for cell in ("two", "one")]
+    results += [("one", "tt_100C_1v80", "product"), ("two", "tt_100C_1v80", "product")]
+    study = agreement(["tt_025C_1v80", "ss_100C_1v60", "tt_100C_1v80"], results)
+    found = [(entry["cell"], entry["corner"]) for entry in datasheet.product_results(study)]
+    assert found == [("one", "tt_025C_1v80"), ("one", "tt_100C_1v80"), ("one", "ss_100C_1v60"),
+                     ("two", "tt_025C_1v80"), ("two", "tt_100C_1v80"), ("two", "ss_100C_1v60")]
+
+
+def test_agreement_rows_skip_other_netlists():
+    results = [(cell, corner, variant) for variant in ("rc_first", "product") for cell in ("one", "two")
+               for corner in ("tt_025C_1v80", "ss_100C_1v60")]
+    study = agreement(["tt_025C_1v80", "ss_100C_1v60"], results, ("product", "rc_first"))
+    assert len(datasheet.product_results(study)) == 4
+
+
+@pytest.mark.parametrize("corners, results, message", [
+    (["tt_025C_1v80", "tt_100C_1v80"], [("one", "tt_025C_1v80"), ("two", "tt_025C_1v80"), ("one", "tt_100C_1v80")],
+     "no result of two at tt_100C_1v80"),
+    (["tt_025C_1v80"], [("one", "tt_025C_1v80"), ("two", "tt_025C_1v80"), ("one", "tt_025C_1v80")], "twice"),
+    (["tt_025C_1v80"], [("one", "tt_025C_1v80"), ("two", "tt_025C_1v80"), ("one", "typ_1p20V_25C")],
+     "no fresh corner"),
+])
+def test_agreement_rows_refuse_gaps(corners, results, message):
+    study = agreement(corners, [(cell, corner, "product") for cell, corner in results])
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.product_results(study)

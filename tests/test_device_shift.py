@@ -123,24 +123,26 @@ def test_device_on_one_side(build, capsys, product_devices, reference_devices, m
 # Cells that the pending list leaves out
 
 SKY_KIT, SKY_AGED, SKY_CELL = "sky130_fd_sc_hd", "ss_100C_1v60_eol10y", "sky130_fd_sc_hd__clkinv_8"
+SKY_HOT = "tt_100C_1v80_eol10y"
 
 
-def chosen(name, monkeypatch, cells=None):
+def chosen(name, monkeypatch, cells=None, corners=None):
     monkeypatch.setattr(leftout, "PENDING", LEFTOUT / name)
-    found, skipped = jobs(None, cells)
+    found, skipped = jobs(None, cells, corners)
     return ([(kit.name, corner.name, cell) for kit, corner, cell in found],
             [(kit.name, corner.name, cell, leaving.source) for kit, corner, cell, leaving in skipped])
 
 
 def test_listed_corner_not_checked(monkeypatch):
     found, skipped = chosen("sky130_aged", monkeypatch)
-    assert found == [(KIT, CORNER, CELL)]
+    assert found == [(KIT, CORNER, CELL), (SKY_KIT, SKY_HOT, SKY_CELL)]
     assert skipped == [(SKY_KIT, SKY_AGED, SKY_CELL, f"sky130hd_nbti:liberty:{SKY_CELL}/{SKY_AGED}/present")]
 
 
 def test_listed_fresh_corner_keeps_aged_check(build, monkeypatch, capsys):
     """A row at a fresh corner that is no aged corner's twin leaves the aged check alone."""
-    assert chosen("whole_corner", monkeypatch) == ([(KIT, CORNER, CELL), (SKY_KIT, SKY_AGED, SKY_CELL)], [])
+    assert chosen("whole_corner", monkeypatch) == ([(KIT, CORNER, CELL), (SKY_KIT, SKY_HOT, SKY_CELL),
+                                                    (SKY_KIT, SKY_AGED, SKY_CELL)], [])
     product, reference = build
     aged_netlist(product, {"XP0": 0.0184})
     aged_netlist(reference, {"XP0": 0.0183})
@@ -150,17 +152,18 @@ def test_listed_fresh_corner_keeps_aged_check(build, monkeypatch, capsys):
 
 def test_listed_twin_not_checked(monkeypatch):
     found, skipped = chosen("sky130_twin", monkeypatch)
-    assert found == [(KIT, CORNER, CELL)]
+    assert found == [(KIT, CORNER, CELL), (SKY_KIT, SKY_HOT, SKY_CELL)]
     assert skipped == [(SKY_KIT, SKY_AGED, SKY_CELL, f"sky130hd_nbti:liberty:{SKY_CELL}/ss_100C_1v60/present, "
                         "at its fresh twin ss_100C_1v60")]
 
 
-def test_named_cells_override_the_list(build, monkeypatch, capsys):
-    assert chosen("fresh_twin", monkeypatch, [CELL]) == ([(KIT, CORNER, CELL)], [])
+def test_named_cells_override_the_list_at_named_corners(build, monkeypatch, capsys):
+    assert chosen("fresh_twin", monkeypatch, [CELL])[0] == []
+    assert chosen("fresh_twin", monkeypatch, [CELL], [CORNER]) == ([(KIT, CORNER, CELL)], [])
     product, reference = build
     aged_netlist(product, {"XP0": 0.0184})
     aged_netlist(reference, {"XP0": 0.0183})
-    assert main(["--kit", KIT, "--cells", CELL]) == 0
+    assert main(["--kit", KIT, "--cells", CELL, "--corners", CORNER]) == 0
     assert "leaves it out" not in capsys.readouterr().out
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from jiage import leftout
-from jiage.kit import load_kit
+from jiage.kit import KitError, load_kit
 
 CASES = Path(__file__).resolve().parent / "cases" / "leftout"
 
@@ -136,11 +136,46 @@ def test_aged_corner_keeps_its_own_row(ihp, name):
     assert (leaving.row.reason, leaving.twin) == ("aged row", None)
 
 
-def test_named_cells_written_everywhere(ihp):
-    found = leftout.corner_cells(ihp, ["sg13g2_inv_8"], True, path=CASES / "fresh_twin")
-    assert found.written == {TYPICAL: ["sg13g2_inv_8"], SLOW: ["sg13g2_inv_8"], AGED: ["sg13g2_inv_8"]}
+def test_forced_corner_alone_takes_the_listed_cell(ihp):
+    """A cell that the list leaves out is written only at a corner named by its name, and its twin stays out."""
+    found = leftout.corner_cells(ihp, ["sg13g2_inv_8"], {AGED}, path=CASES / "fresh_twin")
+    assert found.written == {TYPICAL: ["sg13g2_inv_8"], SLOW: [], AGED: ["sg13g2_inv_8"]}
     assert found.listed[AGED]["sg13g2_inv_8"].twin == SLOW
     assert found.not_written(AGED) == {}
+    assert list(found.not_written(SLOW)) == ["sg13g2_inv_8"]
+
+
+def test_forced_twin_and_aged_corner(ihp):
+    found = leftout.corner_cells(ihp, ["sg13g2_inv_8"], {SLOW, AGED}, path=CASES / "fresh_twin")
+    assert found.written == {TYPICAL: ["sg13g2_inv_8"], SLOW: ["sg13g2_inv_8"], AGED: ["sg13g2_inv_8"]}
+
+
+# Cells that a check takes
+
+def test_selection_leaves_listed_cells_out_unless_the_corner_is_named(ihp, monkeypatch):
+    monkeypatch.setattr(leftout, "PENDING", CASES / "fresh_twin")
+    found, skipped = leftout.selection(["sg13g2_stdcell"], ["sg13g2_inv_8"])
+    assert found == []
+    assert [(corner.name, cell) for _, corner, cell, _ in skipped] == [(AGED, "sg13g2_inv_8")]
+    found, skipped = leftout.selection(["sg13g2_stdcell"], ["sg13g2_inv_8"], [AGED])
+    assert [(corner.name, cells) for _, corner, cells in found] == [(AGED, ["sg13g2_inv_8"])]
+    assert skipped == []
+
+
+def test_selection_names_corners_only_with_cells(ihp, monkeypatch):
+    """A corner named without cells restricts the check to it and writes nothing that the list leaves out."""
+    monkeypatch.setattr(leftout, "PENDING", CASES / "fresh_twin")
+    found, skipped = leftout.selection(["sg13g2_stdcell"], None, [SLOW, TYPICAL], aged=False)
+    assert [(corner.name, cells) for _, corner, cells in found] == [(TYPICAL, ["sg13g2_inv_8"])]
+    assert [(corner.name, cell) for _, corner, cell, _ in skipped] == [(SLOW, "sg13g2_inv_8")]
+
+
+@pytest.mark.parametrize("cells, corners, message", [
+    (["nokit_inv"], None, "no selected kit has cell nokit_inv"),
+    (None, ["nokit_corner"], "no selected kit has corner nokit_corner")])
+def test_selection_of_unknown_cell_or_corner_fails(cells, corners, message):
+    with pytest.raises(KitError, match=message):
+        leftout.selection(["sg13g2_stdcell"], cells, corners)
 
 
 def test_given_cells_and_rows(ihp):

@@ -199,38 +199,40 @@ def test_command_line(build, capsys):
 
 IHP = ("sg13g2_stdcell", "slow_1p08V_125C_eol10y", "sg13g2_inv_8")
 SKY = ("sky130_fd_sc_hd", "ss_100C_1v60_eol10y", "sky130_fd_sc_hd__clkinv_8")
+HOT = ("sky130_fd_sc_hd", "tt_100C_1v80_eol10y", "sky130_fd_sc_hd__clkinv_8")
 
 
-def chosen(name, monkeypatch, cells=None):
+def chosen(name, monkeypatch, cells=None, corners=None):
     monkeypatch.setattr(leftout, "PENDING", LEFTOUT / name)
-    jobs, skipped = reference.selected(None, cells)
+    jobs, skipped = reference.selected(None, cells, corners)
     return ([(kit.name, corner.name, cell) for kit, corner, cell in jobs],
             [(kit.name, corner.name, cell, leaving.source) for kit, corner, cell, leaving in skipped])
 
 
 def test_listed_corner_not_written(monkeypatch):
     jobs, skipped = chosen("sky130_aged", monkeypatch)
-    assert jobs == [IHP]
+    assert jobs == [IHP, HOT]
     assert skipped == [(*SKY, f"sky130hd_nbti:liberty:{SKY[2]}/{SKY[1]}/present")]
 
 
 def test_listed_fresh_corner_keeps_aged_netlist(monkeypatch):
     """A row at a fresh corner that is no aged corner's twin leaves the aged netlist alone."""
-    assert chosen("whole_corner", monkeypatch) == ([IHP, SKY], [])
+    assert chosen("whole_corner", monkeypatch) == ([IHP, HOT, SKY], [])
 
 
 def test_listed_twin_not_written(monkeypatch):
     jobs, skipped = chosen("sky130_twin", monkeypatch)
-    assert jobs == [IHP]
+    assert jobs == [IHP, HOT]
     assert skipped == [(*SKY, f"sky130hd_nbti:liberty:{SKY[2]}/ss_100C_1v60/present, at its fresh twin ss_100C_1v60")]
 
 
-def test_named_cells_override_the_list(build, monkeypatch, capsys):
-    assert chosen("fresh_twin", monkeypatch, [IHP[2]]) == ([IHP], [])
+def test_named_cells_override_the_list_at_named_corners(build, monkeypatch, capsys):
+    assert chosen("fresh_twin", monkeypatch, [IHP[2]])[0] == []
+    assert chosen("fresh_twin", monkeypatch, [IHP[2]], [IHP[1]]) == ([IHP], [])
     kit = load_kit(IHP[0])
     corner = kit.corner(IHP[1])
     place_fresh(kit, corner, IHP[2])
-    assert reference.main(["--kit", IHP[0], "--cells", IHP[2]]) == 0
+    assert reference.main(["--kit", IHP[0], "--cells", IHP[2], "--corners", IHP[1]]) == 0
     assert kit.netlist_path(corner, IHP[2]).exists()
     assert "leaves it out" not in capsys.readouterr().out
 
@@ -242,6 +244,8 @@ def test_nothing_left_to_write_fails(build, monkeypatch, capsys):
     assert output.out.splitlines() == [
         f"{IHP[0]} {IHP[1]} {IHP[2]} not written, the pending list leaves it out "
         "(sg13g2_nbti:liberty:sg13g2_inv_8/slow_1p08V_125C/present, at its fresh twin slow_1p08V_125C)",
+        f"{HOT[0]} {HOT[1]} {HOT[2]} not written, the pending list leaves it out "
+        "(sky130hd_nbti:liberty:tt_100C_1v80_eol10y/present)",
         f"{SKY[0]} {SKY[1]} {SKY[2]} not written, the pending list leaves it out "
         "(sky130hd_nbti:liberty:ss_100C_1v60_eol10y/present)"]
     assert output.err == "reference: no aged corner and cell to write\n"

@@ -114,21 +114,25 @@ def chosen(name, monkeypatch, cells=None, corners=None):
 
 def test_listed_corner_not_checked(monkeypatch):
     jobs, skipped = chosen("sky130_aged", monkeypatch)
-    assert jobs == ["tt_025C_1v80", "ss_100C_1v60"]
+    assert jobs == ["tt_025C_1v80", "tt_100C_1v80", "ss_100C_1v60", "tt_100C_1v80_eol10y"]
     assert skipped == [("ss_100C_1v60_eol10y", f"sky130hd_nbti:liberty:{SKY_CELL}/ss_100C_1v60_eol10y/present")]
 
 
 def test_listed_twin_not_checked(monkeypatch):
     key = f"sky130hd_nbti:liberty:{SKY_CELL}/ss_100C_1v60/present"
     jobs, skipped = chosen("sky130_twin", monkeypatch)
-    assert jobs == ["tt_025C_1v80"]
+    assert jobs == ["tt_025C_1v80", "tt_100C_1v80", "tt_100C_1v80_eol10y"]
     assert skipped == [("ss_100C_1v60", key), ("ss_100C_1v60_eol10y", f"{key}, at its fresh twin ss_100C_1v60")]
     assert chosen("sky130_twin", monkeypatch, corners=["ss_100C_1v60_eol10y"]) == ([], skipped[1:])
 
 
-def test_named_cells_override_the_list(build, monkeypatch, capsys):
-    assert chosen("sky130_twin", monkeypatch, [SKY_CELL]) == (["tt_025C_1v80", "ss_100C_1v60",
-                                                               "ss_100C_1v60_eol10y"], [])
+def test_named_cells_override_the_list_at_named_corners(build, monkeypatch, capsys):
+    key = f"sky130hd_nbti:liberty:{SKY_CELL}/ss_100C_1v60/present"
+    assert chosen("sky130_twin", monkeypatch, [SKY_CELL]) == (
+        ["tt_025C_1v80", "tt_100C_1v80", "tt_100C_1v80_eol10y"],
+        [("ss_100C_1v60", key), ("ss_100C_1v60_eol10y", f"{key}, at its fresh twin ss_100C_1v60")])
+    assert chosen("sky130_twin", monkeypatch, [SKY_CELL], ["ss_100C_1v60", "ss_100C_1v60_eol10y"]) == (
+        ["ss_100C_1v60", "ss_100C_1v60_eol10y"], [])
     monkeypatch.setattr(leftout, "PENDING", LEFTOUT / "whole_corner")
     shutil.copyfile(CASES / LIB, build / LIB)
     mock_second(monkeypatch)

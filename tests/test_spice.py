@@ -123,18 +123,83 @@ def test_unknown_backend():
         spice.configure("ray")
 
 
+def corner_decks(folder, plain_kit, cells, corners, count):
+    """Dividers of each cell at each corner pair, count of each, with the pairs named as a delay deck names its
+    fresh and aged members."""
+    plain_kit.name = "plain"
+    decks = []
+    for cell in cells:
+        for corner in corners:
+            for index in range(count):
+                netlist = folder / f"{cell}_{corner}_{index}.sp"
+                write_netlist(netlist, f"{index + 1}k")
+                decks.append(spice.Deck(f"{cell} A {corner} {index}", DIVIDER.format(netlist=netlist, extra=""),
+                                        plain_kit, [netlist], cell=cell, corners=[corner, f"{corner}_eol10y"]))
+    return decks
+
+
 def test_progress_on_stderr(build_folder, plain_kit, tmp_path, capfd, two_jobs):
-    decks = dividers(tmp_path, plain_kit, 12)
+    decks = corner_decks(tmp_path, plain_kit, ["divider_1"], ["tt_25C"], 12)
     spice.run_all(decks, stage="round 2")
     out, err = capfd.readouterr()
     lines = err.splitlines()
     assert out == ""
     assert 1 < len(lines) <= 10
-    assert all(line.startswith("jiage: round 2  ") and " of 12 decks  CPU " in line for line in lines)
-    assert lines[-1].startswith("jiage: round 2  12 of 12 decks") and lines[-1].endswith("  done")
+    head = "jiage: round 2  plain  divider_1 at tt_25C+tt_25C_eol10y  "
+    assert all(line.startswith(head) and " of 12 decks  CPU " in line for line in lines)
+    assert lines[-1].startswith(head + "12 of 12 decks  CPU ") and lines[-1].endswith("  done")
+
+
+def test_progress_names_groups(build_folder, plain_kit, tmp_path, capfd, two_jobs):
+    """Two cells at two corner pairs, three decks each: a report every second deck names the groups that moved,
+    each with its own count, ahead of the batch line."""
+    decks = corner_decks(tmp_path, plain_kit, ["divider_1", "divider_2"], ["tt_25C", "ss_125C"], 3)
+    spice.run_all(decks, stage="round 0")
+    out, err = capfd.readouterr()
+    assert out == ""
+    lines = err.splitlines()
+    assert lines[-1].endswith("  done")
+
+    head = "jiage: round 0  plain  "
+    batch = head + "2 cells at 4 corners  {} of 12 decks"
+    tt_1, ss_1, tt_2, ss_2 = (head + f"{cell} at {corner}+{corner}_eol10y  {{}} of 3 decks"
+                              for cell in ("divider_1", "divider_2") for corner in ("tt_25C", "ss_125C"))
+    assert [line.split("  CPU ")[0] for line in lines] == [
+        tt_1.format(2), batch.format(2),
+        tt_1.format(3), ss_1.format(1), batch.format(4),
+        ss_1.format(3), batch.format(6),
+        tt_2.format(2), batch.format(8),
+        tt_2.format(3), ss_2.format(1), batch.format(10),
+        ss_2.format(3), batch.format(12)]
+    assert [(entry["deck"], entry["stage"]) for entry in spice.LEDGER] == [(deck.name, "round 0") for deck in decks]
+    assert {entry["kit"] for entry in spice.LEDGER} == {deck.kit.name for deck in decks}
+
+
+def test_progress_folds_groups(plain_kit, tmp_path):
+    """Five cells moved in one tenth take one line for their kit and corners."""
+    decks = corner_decks(tmp_path, plain_kit, [f"divider_{index}" for index in range(5)], ["tt_25C"], 1)
+    decks += corner_decks(tmp_path, plain_kit, ["divider_9"], ["ss_125C"], 1)
+    assert spice.progress(decks, 5, 0) == ["plain  5 cells at tt_25C+tt_25C_eol10y  5 of 5 decks"]
+    assert spice.progress(decks, 6, 5) == ["plain  divider_9 at ss_125C+ss_125C_eol10y  1 of 1 decks"]
+    assert spice.progress(decks, 3, 0) == [f"plain  divider_{index} at tt_25C+tt_25C_eol10y  1 of 1 decks"
+                                           for index in range(3)]
+
+
+def test_progress_folds_corners(plain_kit, tmp_path):
+    """Four cells at four corner pairs moved in one tenth take one line for their kit."""
+    decks = [deck for index, corner in enumerate(["tt_25C", "ss_125C", "ff_m40C", "tt_100C"])
+             for deck in corner_decks(tmp_path, plain_kit, [f"divider_{index}"], [corner], 1)]
+    assert spice.progress(decks, 4, 0) == ["plain  4 cells at 8 corners  4 of 4 decks"]
+
+
+def test_progress_without_cell(plain_kit, tmp_path):
+    """A deck built without a cell or corners is named by its kit alone."""
+    plain_kit.name = "plain"
+    assert spice.work(dividers(tmp_path, plain_kit, 2)) == "plain"
 
 
 def test_quiet(build_folder, plain_kit, tmp_path, capfd, two_jobs):
     spice.configure(quiet=True)
-    spice.run_all(dividers(tmp_path, plain_kit), stage="probe")
+    spice.run_all(corner_decks(tmp_path, plain_kit, ["divider_1", "divider_2"], ["tt_25C", "ss_125C"], 2),
+                  stage="probe")
     assert capfd.readouterr() == ("", "")

@@ -91,8 +91,10 @@ def test_user_profile_ages_base_corner(written_base, build_folder, capsys):
     # Its aged corner under the derived name, on the base corner's grid
     out = build_folder / "lib" / f"sg13g2_stdcell_{AGED}.lib"
     text = out.read_text()
-    assert "Aged by the mission profile hot15y (15 years at 125 C, stress supply 1.2 V) from the fresh corner " \
-           "slow_1p08V_125C." in text
+    note = ("Aged by the mission profile hot15y from the fresh corner slow_1p08V_125C: 15 years at 125 C, stress "
+            "supply 1.2 V, share of time low by input pin (default 0.6, A 0.7, S 0.85, sg13g2_inv_8/A 0.2), "
+            "bus_low 0.3.")
+    assert note in text
     library = parse_liberty(text)
     assert str(library.args[0]) == f"sg13g2_stdcell_{AGED}"
     cell, = library.get_groups("cell")
@@ -114,7 +116,7 @@ def test_user_profile_ages_base_corner(written_base, build_folder, capsys):
     after = snapshot(build_folder)
     assert {path: after[path] for path in before} == before
     new = {path.parts[0] + "/" + path.parts[1] for path in set(after) - set(before) if path.parts[0] != "cache"}
-    assert new == {f"aged/{AGED}", f"shift/{AGED}", f"tables/{AGED}", "budget/run_hot15y.json",
+    assert new == {f"aged/{AGED}", f"shift/{AGED}", f"tables/{AGED}", f"budget/run_hot15y_{KIT}.json",
                    f"lib/sg13g2_stdcell_{AGED}.lib"}
 
 
@@ -123,8 +125,15 @@ def test_user_profile_ages_base_corner(written_base, build_folder, capsys):
 def test_fresh_corners_belong_to_shipped_build(written_base, build_folder, capsys):
     before = snapshot(build_folder)
     assert run(USER, "--kit", KIT, "--corners", "fresh") == 1
-    assert ("the run would write nothing for sg13g2_stdcell, because profile hot15y writes only its aged corner "
-            f"{AGED}, and --corners fresh asks for none") in capsys.readouterr().err
+    assert ("the run would write nothing for sg13g2_stdcell, because profile hot15y writes only its aged corners "
+            f"({AGED}), and --corners asks for none of them") in capsys.readouterr().err
+    assert snapshot(build_folder) == before
+
+
+def test_unknown_cell_named(written_base, build_folder, capsys):
+    before = snapshot(build_folder)
+    assert run(USER, "--cells", "nokit_cell") == 1
+    assert "--cells names nokit_cell, which no chosen kit has" in capsys.readouterr().err
     assert snapshot(build_folder) == before
 
 
@@ -138,7 +147,7 @@ def test_no_built_cell_named(written_base, build_folder, capsys):
 
 def test_no_kit_written_across_kits(written_base, capsys):
     """Without --kit a kit that writes nothing is named on stderr, and a run where no kit writes fails."""
-    assert run(USER, "--cells", "nokit_cell") == 1
+    assert run(USER, "--cells", "sg13g2_a21oi_1", "sky130_fd_sc_hd__fa_1") == 1
     error = capsys.readouterr().err
     assert "the run would write nothing for sg13g2_stdcell, because --cells names none" in error
     assert "and for sky130_fd_sc_hd, because --cells names none" in error

@@ -63,7 +63,7 @@ def model_load_s(kit, corner, lines, shared=(), label=""):
     """CPU time of an ngspice run that loads the given model lines and solves one resistor, never cached."""
     text = LOAD_DECK.format(name=f"{kit.name} {corner.section} {label}", models="\n".join(lines))
     deck = spice.Deck(f"{kit.name} {corner.section} model load {label}", text + f"* {time.time_ns()}\n", kit,
-                      shared=shared)
+                      shared=shared, corners=[corner.name])
     spice.run(deck)
     return spice.cpu_s(deck)
 

@@ -17,7 +17,7 @@ from liberty.parser import parse_liberty
 
 from jiage import kit as kit_module
 from jiage import leftout, spice
-from jiage.kit import KitError, all_kits, load_kit
+from jiage.kit import KitError
 
 # The planted faults patch jiage/netlist.py, aging.py and stress.py, so
 # this check reads netlists and writes its decks without them.
@@ -753,30 +753,15 @@ def table_text(rows):
     return "\n".join(text)
 
 
-def selected(kit_names, cells):
-    """Each aged corner with the cells checked there, and each cell that the pending list keeps out of one. Named
-    cells are checked at every aged corner, as the build writes them there."""
-    kits = [load_kit(name) for name in kit_names] if kit_names else all_kits()
-    unknown = sorted(set(cells or []) - {cell for kit in kits for cell in kit.cells})
-    if unknown:
-        raise KitError(f"no selected kit has cell {', '.join(unknown)}")
-    found, skipped = [], []
-    for kit in kits:
-        chosen = [cell for cell in cells if cell in kit.cells] if cells else kit.built
-        by_corner = leftout.corner_cells(kit, chosen, bool(cells))
-        for corner in kit.corners:
-            if corner.aged:
-                if by_corner.written[corner.name]:
-                    found.append((kit, corner, by_corner.written[corner.name]))
-                skipped.extend((kit, corner, cell, leaving)
-                               for cell, leaving in by_corner.not_written(corner.name).items())
-    return found, skipped
+def selected(kit_names, cells, corners=None):
+    """Each aged corner with the cells checked there, and each cell that the pending list keeps out of one."""
+    return leftout.selection(kit_names, cells, corners)
 
 
-def run(kit_names, cells):
+def run(kit_names, cells, corners=None):
     """Print every row and the verdict. Returns the exit code."""
     started = time.monotonic()
-    jobs, skipped = selected(kit_names, cells)
+    jobs, skipped = selected(kit_names, cells, corners)
     for kit, corner, cell, leaving in skipped:
         print(f"{kit.name} {corner.name} {cell} not checked, the pending list leaves it out ({leaving.source})")
     if not jobs:
@@ -845,7 +830,10 @@ def main(argv=None):
                                      description="Compare each aged table's shift with direct ngspice runs.")
     parser.add_argument("--kit", nargs="+", metavar="NAME", help="kits to check, every kit when left out")
     parser.add_argument("--cells", nargs="+", metavar="CELL",
-                        help="cells to check at every aged corner, the cells the build writes there when left out")
+                        help="cells to check, the built cells when left out; a cell is checked where the build "
+                             "writes it")
+    parser.add_argument("--corners", nargs="+", metavar="CORNER",
+                        help="aged corners to check, every aged corner when left out")
     try:
         arguments = parser.parse_args(argv)
     except SystemExit as stop:
@@ -855,7 +843,7 @@ def main(argv=None):
 
     # Any failure to run is a failed check, so nothing escapes as a traceback
     try:
-        code = run(arguments.kit, arguments.cells)
+        code = run(arguments.kit, arguments.cells, arguments.corners)
     except Exception as error:
         print(f"aging shift cannot run, {type(error).__name__}: {error}")
         code = 1

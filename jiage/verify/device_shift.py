@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from jiage import leftout
-from jiage.kit import KitError, all_kits, load_kit
+from jiage.kit import KitError
 
 RELATIVE_BOUND = 0.05
 FLOOR_V        = 1e-4
@@ -121,23 +121,10 @@ HEADING = (f"  {'device':<10} {'product':>10} {'reference':>10} {'error':>9} {'b
            f"  {'':<10} {'mV':>10} {'mV':>10} {'mV':>9} {'mV':>9}")
 
 
-def jobs(kit_names, cells):
-    """Each aged corner and cell to check, and each cell that the pending list keeps out of an aged corner. Named
-    cells are checked at every aged corner, as the build writes them there."""
-    kits = [load_kit(name) for name in kit_names] if kit_names else all_kits()
-    found, skipped = [], []
-    for kit in kits:
-        chosen = [cell for cell in cells if cell in kit.cells] if cells else kit.built
-        by_corner = leftout.corner_cells(kit, chosen, bool(cells))
-        for corner in kit.corners:
-            if corner.aged:
-                found.extend((kit, corner, cell) for cell in by_corner.written[corner.name])
-                skipped.extend((kit, corner, cell, leaving)
-                               for cell, leaving in by_corner.not_written(corner.name).items())
-    unknown = sorted(set(cells or []) - {cell for kit in kits for cell in kit.cells})
-    if unknown:
-        raise KitError(f"no selected kit has cell {', '.join(unknown)}")
-    return found, skipped
+def jobs(kit_names, cells, corners=None):
+    """Each aged corner and cell to check, and each cell that the pending list keeps out of an aged corner."""
+    found, skipped = leftout.selection(kit_names, cells, corners)
+    return [(kit, corner, cell) for kit, corner, chosen in found for cell in chosen], skipped
 
 
 def main(argv=None):
@@ -145,11 +132,14 @@ def main(argv=None):
                                      description="Compare each PMOS series source with the reference writer's.")
     parser.add_argument("--kit", nargs="+", metavar="NAME", help="kits to check, every kit when left out")
     parser.add_argument("--cells", nargs="+", metavar="CELL",
-                        help="cells to check at every aged corner, the cells the build writes there when left out")
+                        help="cells to check, the built cells when left out; a cell is checked where the build "
+                             "writes it")
+    parser.add_argument("--corners", nargs="+", metavar="CORNER",
+                        help="aged corners to check, every aged corner when left out")
     arguments = parser.parse_args(argv)
 
     try:
-        selected, skipped = jobs(arguments.kit, arguments.cells)
+        selected, skipped = jobs(arguments.kit, arguments.cells, arguments.corners)
     except (KitError, leftout.LeftOutError) as error:
         print(f"device shift: FAIL, {error}")
         return 1

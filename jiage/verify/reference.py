@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from jiage import leftout
-from jiage.kit import ROOT, KitError, all_kits, load_kit
+from jiage.kit import ROOT, KitError
 
 # This module recomputes every shift on its own. It must not import the
 # product's aging, stress, netlist or profile modules, because the planted
@@ -444,23 +444,13 @@ def write_reference(kit, corner, cell, fresh=None, out=None, gates=GATES, profil
 
 # Command line
 
-def selected(kit_names, cells):
-    """Each aged corner and cell to write, and each cell that the pending list keeps out of an aged corner. Named
-    cells are written at every aged corner, as the build ages them there."""
-    kits = [load_kit(name) for name in kit_names] if kit_names else all_kits()
-    jobs, skipped = [], []
-    for kit in kits:
-        chosen = [cell for cell in cells if cell in kit.cells] if cells else kit.built
-        by_corner = leftout.corner_cells(kit, chosen, bool(cells))
-        for corner in kit.corners:
-            if corner.aged:
-                jobs.extend((kit, corner, cell) for cell in by_corner.written[corner.name])
-                skipped.extend((kit, corner, cell, leaving)
-                               for cell, leaving in by_corner.not_written(corner.name).items())
-    unknown = sorted(set(cells or []) - {cell for kit in kits for cell in kit.cells})
-    if unknown:
-        raise VerifyError(f"no selected kit has cell {', '.join(unknown)}")
-    return jobs, skipped
+def selected(kit_names, cells, corners=None):
+    """Each aged corner and cell to write, and each cell that the pending list keeps out of an aged corner."""
+    try:
+        found, skipped = leftout.selection(kit_names, cells, corners)
+    except KitError as error:
+        raise VerifyError(str(error)) from None
+    return [(kit, corner, cell) for kit, corner, chosen in found for cell in chosen], skipped
 
 
 def main(argv=None):
@@ -468,11 +458,14 @@ def main(argv=None):
                                      description="Write the reference aged netlists.")
     parser.add_argument("--kit", nargs="+", metavar="NAME", help="kits to write, every kit when left out")
     parser.add_argument("--cells", nargs="+", metavar="CELL",
-                        help="cells to write at every aged corner, the cells the build writes there when left out")
+                        help="cells to write, the built cells when left out; a cell is written where the build "
+                             "ages it")
+    parser.add_argument("--corners", nargs="+", metavar="CORNER",
+                        help="aged corners to write, every aged corner when left out")
     arguments = parser.parse_args(argv)
 
     try:
-        jobs, skipped = selected(arguments.kit, arguments.cells)
+        jobs, skipped = selected(arguments.kit, arguments.cells, arguments.corners)
         for kit, corner, cell, leaving in skipped:
             print(f"{kit.name} {corner.name} {cell} not written, the pending list leaves it out ({leaving.source})")
         if not jobs:

@@ -14,7 +14,7 @@ import numpy as np
 from liberty.parser import LibertyParserError, parse_liberty
 
 from jiage import leftout, spice
-from jiage.kit import KitError, all_kits, load_kit
+from jiage.kit import KitError
 from jiage.netlist import NetlistError, read_subcircuit
 
 CAPACITANCE_BOUND = 0.05
@@ -444,25 +444,9 @@ def row_text(row):
 
 
 def jobs(kit_names, cells, corners):
-    """Each corner and cell to check, and each cell that the pending list keeps out of a corner. Named cells are
-    checked at every chosen corner, as the build writes them there."""
-    kits = [load_kit(name) for name in kit_names] if kit_names else all_kits()
-    found, skipped = [], []
-    for kit in kits:
-        chosen = [cell for cell in cells if cell in kit.cells] if cells else kit.built
-        by_corner = leftout.corner_cells(kit, chosen, bool(cells))
-        for corner in kit.corners:
-            if not corners or corner.name in corners:
-                found.extend((kit, corner, cell) for cell in by_corner.written[corner.name])
-                skipped.extend((kit, corner, cell, leaving)
-                               for cell, leaving in by_corner.not_written(corner.name).items())
-    unknown = sorted(set(cells or []) - {cell for kit in kits for cell in kit.cells})
-    if unknown:
-        raise KitError(f"no selected kit has cell {', '.join(unknown)}")
-    unknown = sorted(set(corners or []) - {corner.name for kit in kits for corner in kit.corners})
-    if unknown:
-        raise KitError(f"no selected kit has corner {', '.join(unknown)}")
-    return found, skipped
+    """Each corner and cell to check, and each cell that the pending list keeps out of a corner."""
+    found, skipped = leftout.selection(kit_names, cells, corners, aged=False)
+    return [(kit, corner, cell) for kit, corner, chosen in found for cell in chosen], skipped
 
 
 def main(argv=None):
@@ -471,7 +455,8 @@ def main(argv=None):
                                                  "Liberty against a second measurement method.")
     parser.add_argument("--kit", nargs="+", metavar="NAME", help="kits to check, every kit when left out")
     parser.add_argument("--cells", nargs="+", metavar="CELL",
-                        help="cells to check at every corner, the cells the build writes there when left out")
+                        help="cells to check, the built cells when left out; a cell is checked where the build "
+                             "writes it")
     parser.add_argument("--corners", nargs="+", metavar="CORNER", help="corners to check, every corner when left out")
     arguments = parser.parse_args(argv)
 

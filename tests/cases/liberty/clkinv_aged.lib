@@ -3,6 +3,7 @@
  * ---------------------------------------------------------------------- */
 
 library (sky130_fd_sc_hd__ss_100C_1v60_eol10y) {
+  delay_model : table_lookup;
   time_unit : "1ns";
   capacitive_load_unit (1,pf);
 

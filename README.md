@@ -13,12 +13,26 @@ make test
 
 `make library` runs `jiage run profiles/eol10y.toml` and then writes the reference aged netlists that verification simulates. `make test` installs pytest with the package and runs the tests under tests/. `make check` runs the project's own checks on the written corners. They compare each PMOS's series source with the reference writer's, the aging shift of each arc with direct ngspice runs, and pin capacitance, leakage and internal energy with a second method. CI runs all three, then signoff on both kits, from .ci/run.
 
-`jiage run` takes these options.
+The files that `make library` writes into build/lib/ are listed below. A corner that holds no cell gets no Liberty file, and a file left there by an earlier build is removed, because OpenSTA would read a library with no cell and turn every instance of a design into a black box. The run names each such corner on stderr with the rows of signoff/pending that empty it.
+
+| kit | Liberty file | corner | kind |
+|---|---|---|---|
+| sky130_fd_sc_hd | sky130_fd_sc_hd__tt_025C_1v80.lib | tt_025C_1v80 | fresh |
+| sky130_fd_sc_hd | sky130_fd_sc_hd__tt_100C_1v80.lib | tt_100C_1v80 | fresh, aging base |
+| sky130_fd_sc_hd | sky130_fd_sc_hd__tt_100C_1v80_eol10y.lib | tt_100C_1v80_eol10y | aged |
+| sky130_fd_sc_hd | none while signoff/pending leaves every cell out | ss_100C_1v60 and ss_100C_1v60_eol10y | fresh aging base and its aged corner |
+| sg13g2_stdcell | sg13g2_stdcell_typ_1p20V_25C.lib | typ_1p20V_25C | fresh |
+| sg13g2_stdcell | sg13g2_stdcell_slow_1p08V_125C.lib | slow_1p08V_125C | fresh, aging base |
+| sg13g2_stdcell | sg13g2_stdcell_slow_1p08V_125C_eol10y.lib | slow_1p08V_125C_eol10y | aged |
+
+A fresh and an aged corner can be compared in OpenSTA with sta/aged_arc.tcl, which reads both as two corners of one session and reports one arc of a cell in each. Its first lines say how to give it the files, the cell, the pins, the slew and the load.
+
+`jiage run` takes these options. `jiage run --help` lists them too.
 
 | option | meaning |
 |---|---|
 | --kit NAME | one kit only, repeatable |
-| --corners all, fresh or aged | which corners of the shipped profile to write; an aged corner alone is simulated beside its fresh twin on the grids the twin was written with, and where the list leaves a cell named by `--cells` out of the twin, the twin is refined and written beside it |
+| --corners WORD ... | all (the default), fresh, aged, or corner names; an aged corner alone is simulated beside its fresh twin on the grids the twin was written with |
 | --cells CELL ... | only these cells |
 | --backend loky or dask | joblib's loky workers, or a dask.distributed LocalCluster of the same size |
 | --quiet | no progress lines on stderr |
@@ -37,23 +51,23 @@ A mission profile is a TOML file, and any number of them can be used without edi
 | probability."CELL/PIN" | 1 | the same for one pin of one cell, taken before the pin name |
 | bus_low | 1 | share of time a shared bus is low while a three-state driver on it is off, required because both kits have three-state cells |
 
-Each profile ages a kit at its aging base corner, which the kit file names once (ss_100C_1v60 and slow_1p08V_125C), and writes the corner BASE_NAME, where NAME is the profile's file name and must be a letter followed by letters, digits or underscores. The shipped profile profiles/eol10y.toml is the one `make library` runs, and its build writes the fresh corners and their grids. Any other profile writes only its own aged corner, simulated beside the base corner on the grids that the base was written with, and never removes or rewrites a fresh corner or another profile's corner. `make library` must therefore have been run first. The run checks that the base corner holds each cell and that the cell's netlist is the one the base was measured from, and otherwise stops and says to run `make library`. The example below ages both kits with tests/cases/profiles/hot15y.toml (15 years at 125 °C).
+Each kit file names its aging bases, the fresh corners that a profile ages: tt_100C_1v80 and ss_100C_1v60 for sky130, slow_1p08V_125C for IHP. A profile writes one aged corner BASE_NAME at each base that holds a cell, where NAME is the profile's file name and must be a letter followed by letters, digits or underscores. The aged Liberty's header states the whole profile (years, temperature, stress supply, every probability and bus_low). The shipped profile profiles/eol10y.toml is the one `make library` runs, and its build writes the fresh corners and their grids. Any other profile writes only its own aged corners, simulated beside each base corner on the grids that the base was written with, and never removes or rewrites a fresh corner or another profile's corner. `make library` must therefore have been run first. The run checks that the base corner holds each cell and that the cell's netlist is the one the base was measured from, and otherwise stops and says to run `make library`. The build folder is the repository's own build/, wherever the run is started, unless JIAGE_BUILD names another, and each error names the file it looked for. The example below ages both kits with tests/cases/profiles/hot15y.toml (15 years at 125 °C).
 
 ```
 python3 -m jiage.cli run tests/cases/profiles/hot15y.toml
 ```
 
-It writes build/lib/sg13g2_stdcell_slow_1p08V_125C_hot15y.lib and keeps its run record in build/budget/run_hot15y.json. A kit whose base corner holds no cell, as sky130's ss_100C_1v60 does while signoff/pending leaves every sky130 cell out of it, gets no aged corner, and the run says so on stderr. A cell named with `--cells` is aged there all the same, refined beside the base corner without writing the base. A profile outside the model's range in jiage/parameters/nbti.toml (30 years, 233 to 423 K, and 7 MV/cm at the stress supply across the core PMOS oxide) or with a field that cannot be read is refused before any file is removed or any deck runs, and so is a run that would write nothing (no built cell named by `--cells`, `--corners fresh` with another profile, or a profile named like a fresh corner or like eol10y outside profiles/). The project's own checks and signoff judge the shipped profile's corners only, and run nothing on a user's aged corner.
+It writes build/lib/sg13g2_stdcell_slow_1p08V_125C_hot15y.lib and build/lib/sky130_fd_sc_hd__tt_100C_1v80_hot15y.lib. The slow sky130 base holds no cell while signoff/pending leaves every sky130 cell out of ss_100C_1v60, so it gets no aged corner, and the run says so on stderr. Each run keeps a record per profile and kit, build/budget/run_PROFILE_KIT.json, so a run of one kit never overwrites another's. A profile outside the model's range in jiage/parameters/nbti.toml (30 years, 233 to 423 K, and 7 MV/cm at the stress supply across the core PMOS oxide) or with a field that cannot be read is refused before any file is removed or any deck runs, and so is a run that would write nothing (no built cell named by `--cells`, `--corners fresh` with another profile, every chosen cell left out of every chosen corner, or a profile named like a fresh corner or like eol10y outside profiles/). The project's own checks and signoff judge the shipped profile's corners only, and run nothing on a user's aged corner.
 
-The build leaves out of a corner every cell that signoff/pending lists there as NAME:liberty:CELL/CORNER/present, and leaves out of an aged corner every cell that its fresh twin lacks, because an aged table faster than the kit's own fresh table would make end-of-life sign-off more optimistic than fresh sign-off. The project's own checks take the same cells. A corner that the list leaves with no cell has no lib in its signoff configuration, because a library with no cell cannot be read, and stands on the list whole as NAME:liberty:CORNER/present with the figures of the cells it lost. A cell named with `--cells` is built at every chosen corner all the same, and the run says so on stderr, so that a fault build always writes the cell its fault is shown on.
+The build leaves out of a corner every cell that signoff/pending lists there as NAME:liberty:CELL/CORNER/present, and leaves out of an aged corner every cell that its fresh twin lacks, because an aged table faster than the kit's own fresh table would make end-of-life sign-off more optimistic than fresh sign-off. The project's own checks take the same cells. A corner that the list leaves with no cell has no lib in its signoff configuration, because a library with no cell cannot be read, and stands on the list whole as NAME:liberty:CORNER/present with the figures of the cells it lost. A run writes a cell that the list leaves out of a corner only when `--cells` names the cell and `--corners` names that corner by its name, and the run says so on stderr. Where the named corner is an aged corner whose twin leaves the cell out, the pair is refined together and the twin is written only if `--corners` names it too.
 
 Each sky130 cell is extracted from the kit's layout by Magic with resistance and capacitance. The extraction holds the contacts and diffusion of each device as they are laid out, which is also what the models' rsh times nrd and nrs stands for, so every device is written with nrd = nrs = 0 and each series resistance is counted once. Every device also carries BSIM4's sa, sb and sd, measured on the kit's GDS through any shared diffusion (jiage/layout.py) and matched to Magic's device by position, model, W, L and nets. A device that cannot be matched stops the build. reports/kit_agreement.md gives the evidence and each cell's error against the kit's tables for this netlist and four others.
 
 Delay and transition are taken from the time points that each product deck writes, with a cubic through the four points around each output crossing (jiage/waveform.py), because ngspice's linear interpolation of a crossing leaves errors that do not cancel between an aged output and its fresh twin. Each deck also prints the same intervals from ngspice's own meas, and a cubic crossing more than two steps from it is an error that names the deck. The verification decks measure with ngspice's meas alone.
 
-The aging-shift check (jiage/verify/aging_shift.py) compares the shift of each aged table, read from the two Liberty files by bilinear interpolation, with direct ngspice runs of the fresh netlist and the reference aged netlist. Its bound is 20 % of the direct shift or 0.5 ps, whichever is larger. The points of a table are fixed by its axes and its shift alone. They are the centres of the grid cells in its last slew and load intervals and of its four corner cells, eight cells picked by a Halton sequence in bases 2 and 3 over the cell indices, and the eight cells where the shift table bends most against the bound. Both netlists of a point share one transient of 4000 steps, because in separate transients the step error of the IHP rise_transition shift was 20.6 % of the bound (design review K5). The edge and corner points are run again at 16000 steps, and the check fails where a table's shift moves there by more than a tenth of the bound, as it does at any point outside the bound. It prints each table's worst use of the bound and its step error. The pending list keeps sky130_fd_sc_hd__clkinv_8 out of the aged corner, so on sky130 the check runs where signoff's planted faults build that cell with `--cells`, first on the clean copy.
+The aging-shift check (jiage/verify/aging_shift.py) compares the shift of each aged table, read from the two Liberty files by bilinear interpolation, with direct ngspice runs of the fresh netlist and the reference aged netlist. Its bound is 20 % of the direct shift or 0.5 ps, whichever is larger. The points of a table are fixed by its axes and its shift alone. They are the centres of the grid cells in its last slew and load intervals and of its four corner cells, eight cells picked by a Halton sequence in bases 2 and 3 over the cell indices, and the eight cells where the shift table bends most against the bound. Both netlists of a point share one transient of 4000 steps, because in separate transients the step error of the IHP rise_transition shift was 20.6 % of the bound (design review K5). The edge and corner points are run again at 16000 steps, and the check fails where a table's shift moves there by more than a tenth of the bound, as it does at any point outside the bound. It prints each table's worst use of the bound and its step error. Each planted fault rebuilds its cell at one aged corner on its fresh twin's written grids, sky130's at tt_100C_1v80_eol10y and IHP's at slow_1p08V_125C_eol10y, and ends in this check.
 
-The step limit and the integration tolerances of the product decks of each cell and input pin are read from jiage/parameters/step.toml, which the step sweep writes. A cell that the sweep has not run cannot be built, so the sweep is run again whenever a cell is added to a kit's `built` list. The sweep, the datasheet and the budget report are written from their own runs and committed.
+The step limit and the integration tolerances of the product decks of each cell and input pin are read from jiage/parameters/step.toml, which the step sweep writes from the twin group of each aging base. A twin group and its base take the base's rule, and a fresh corner that no profile ages takes the finest of its bases' rules. A cell or base that the sweep has not run cannot be built, so the sweep is run again whenever a cell is added to a kit's `built` list or a base to its `aging_bases`. The sweep, the datasheet and the budget report are written from their own runs and committed.
 
 ```
 python3 -m jiage.studies.step
@@ -94,6 +108,7 @@ The repository is laid out as below.
 | jiage/parameters/nbti.toml | the threshold-shift parameters with their sources |
 | jiage/parameters/step.toml | the step limit and integration tolerances per cell and input pin, written by the step sweep |
 | jiage/studies/ | the step sweep and the kit-agreement study |
+| sta/ | Tcl for OpenSTA: a fresh and an aged corner side by side |
 | jiage/verify/ | reference writer, device-shift, aging-shift and second-method checks |
 | kits/ | one description per kit |
 | profiles/ | mission profiles |
