@@ -1212,7 +1212,72 @@ def head_commit():
     return found.stdout.strip() or "unknown"
 
 
+# Sky130 signoff before and after the hot typical base
+
+SIGNOFF_SECTION = "## 8 Sky130 signoff at the hot typical base"
+
+
+def signoff_times(path, kits):
+    """Each kit's signoff wall time and planted faults' time, the whole run's time and the steps that failed, from
+    one timed CI log."""
+    failed = []
+    steps = read_ci_log(path, CI_STEPS + (CI_TOTAL,), failed)
+    walls = signoff_steps(steps, path, kits)
+    faults = read_ci_faults(path, kits)
+    return {"signoff_s": {kit: seconds for kit, (_, seconds) in walls.items()}, "faults_s": faults,
+            "total_s": steps[CI_TOTAL], "failed": failed}
+
+
+def signoff_section(before, after, labels, kits):
+    rows = []
+    for name, times in (("before", before), ("after", after)):
+        rows.append([labels[name], times["signoff_s"]["sky130_fd_sc_hd"], times["faults_s"]["sky130_fd_sc_hd"],
+                     times["signoff_s"]["sg13g2_stdcell"], times["total_s"],
+                     ", ".join(f"`{step}`" for step in times["failed"]) or "none"])
+    change = after["signoff_s"]["sky130_fd_sc_hd"] / before["signoff_s"]["sky130_fd_sc_hd"]
+    return [SIGNOFF_SECTION, "",
+            "Sky130's signoff run was timed on the same machine in two timed CI runs, one before sky130 gained "
+            "tt_100C_1v80 as its first aging base and one after. Before, each planted fault built "
+            "sky130_fd_sc_hd__clkinv_8 at ss_100C_1v60 and its aged corner with --cells, refining the pair from no "
+            "grid because the list leaves the cell out of that pair, and wrote its reference aged netlist before "
+            "the check. After, each rebuilds tt_100C_1v80_eol10y alone on the grids that the main build wrote for "
+            "its twin, as IHP's faults do, while signoff also judges the hot typical pair. A step that failed is "
+            "named in the last column.", "", "The times are listed below.", "",
+            *table(["run", "sky130 signoff (s)", "of which planted faults (s)", "sg13g2 signoff (s)",
+                    "whole CI run (s)", "failed steps"], rows),
+            f"The sky130 signoff run after takes {change:.2f} times its time before.", ""]
+
+
+def signoff_main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m jiage.budget signoff",
+                                     description="Rewrite the report's section on sky130's signoff time before and "
+                                                 "after its hot typical base, from two timed CI logs.")
+    parser.add_argument("--before", required=True, help="timed CI log before the hot typical base")
+    parser.add_argument("--before-label", required=True, help="how the run before was made")
+    parser.add_argument("--after", required=True, help="timed CI log after it")
+    parser.add_argument("--after-label", required=True, help="how the run after was made")
+    parser.add_argument("--out", default="reports/budget.md")
+    arguments = parser.parse_args(argv)
+    out = Path(arguments.out)
+    try:
+        kits = all_kits()
+        times = {name: signoff_times(getattr(arguments, name), kits) for name in ("before", "after")}
+        lines = signoff_section(times["before"], times["after"],
+                                {"before": arguments.before_label, "after": arguments.after_label}, kits)
+        text = out.read_text()
+    except (BudgetError, KitError, OSError) as error:
+        print(f"budget: {error}", file=sys.stderr)
+        return 1
+    kept = text.split(SIGNOFF_SECTION)[0].rstrip("\n")
+    out.write_text(kept + "\n\n" + "\n".join(lines).rstrip("\n") + "\n")
+    print(f"wrote {SIGNOFF_SECTION[3:]} into {out}")
+    return 0
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["signoff"]:
+        return signoff_main(argv[1:])
     parser = argparse.ArgumentParser(prog="python3 -m jiage.budget",
                                      description="Write the CPU budget report from the measured runs.")
     parser.add_argument("--run", nargs="+", default=None,

@@ -586,3 +586,47 @@ def test_failed_scratch_step_is_named(scratch, measured, tmp_path):
                                                          "== took 60 s: make check"))
     with pytest.raises(budget.BudgetError, match="the step make check failed"):
         budget.read_ci_log(ci, budget.CI_STEPS)
+
+
+# Sky130 signoff before and after the hot typical base
+
+def signoff_log(tmp_path, name, sky130_s, faults_s, failed=False):
+    text = (CASES / "ci.txt").read_text()
+    text = text.replace("PASS  faults       3 of 3 items passed, 150 s",
+                        f"PASS  faults       3 of 3 items passed, {faults_s} s")
+    text = text.replace("== took 400 s: signoff run signoff/sky130hd_nbti.toml",
+                        ("== FAILED: signoff run signoff/sky130hd_nbti.toml\n" if failed else "")
+                        + f"== took {sky130_s} s: signoff run signoff/sky130hd_nbti.toml")
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_signoff_section_before_and_after(tmp_path):
+    """The run before failed its lock check and is still read; the section is written once and replaced in place."""
+    before = signoff_log(tmp_path, "before.log", 1066, 900, failed=True)
+    after = signoff_log(tmp_path, "after.log", 533, 300)
+    out = tmp_path / "budget.md"
+    out.write_text("# CPU budget\n\n## 7 Estimate\n\nkept\n")
+    words = ["signoff", "--before", before, "--before-label", "run one", "--after", after, "--after-label", "run two",
+             "--out", out]
+    for _ in range(2):
+        assert budget.main([str(word) for word in words]) == 0
+    text = out.read_text()
+    assert text.count(budget.SIGNOFF_SECTION) == 1 and text.startswith("# CPU budget\n\n## 7 Estimate\n\nkept\n\n")
+    rows = table_rows(text, budget.SIGNOFF_SECTION, "The sky130 signoff run after", "| run ")[1:]
+    assert rows == [["run one", "1066", "900", "120", "1700", "`signoff run signoff/sky130hd_nbti.toml`"],
+                    ["run two", "533", "300", "120", "1700", "none"]]
+    assert "The sky130 signoff run after takes 0.50 times its time before." in text
+
+
+def test_signoff_section_without_a_faults_line_fails(tmp_path, capsys):
+    before = signoff_log(tmp_path, "before.log", 1066, 900)
+    after = tmp_path / "after.log"
+    after.write_text(before.read_text().replace("PASS  faults       3 of 3 items passed, 900 s\n", ""))
+    out = tmp_path / "budget.md"
+    out.write_text("# CPU budget\n")
+    assert budget.main(["signoff", "--before", str(before), "--before-label", "one", "--after", str(after),
+                        "--after-label", "two", "--out", str(out)]) == 1
+    assert "has no faults line in the signoff run of sky130_fd_sc_hd" in capsys.readouterr().err
+    assert out.read_text() == "# CPU budget\n"

@@ -304,6 +304,29 @@ def test_two_bases_one_holding_no_cell(stubbed_run, capsys):
         "sky130_fd_sc_hd__tt_100C_1v80_eol10y.lib"]
 
 
+def test_user_profile_on_two_bases_writes_the_one_that_holds_a_cell(stubbed_run, capsys):
+    """hot15y on sky130 ages the hot typical base on its written grids and names the slow base, which holds no
+    cell, with no file for it."""
+    kit = load_kit("sky130_fd_sc_hd")
+    base = kit.corner(SKY_TT)
+    netlist = kit.netlist_path(base, SKY_CELL)
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text("* fresh netlist\n")
+    grids = {"A": {edge: {"slews_s": [1e-11, 1e-10], "loads_f": [1e-15, 1e-13]} for edge in ("rise", "fall")}}
+    record = kit.tables_out(base, SKY_CELL)
+    record.parent.mkdir(parents=True)
+    record.write_text(json.dumps({"grids": grids, "netlist_sha256": cli.file_sha256(netlist)}))
+    lib = kit.liberty_out(base)
+    lib.parent.mkdir(parents=True)
+    lib.write_text(f"library (base) {{\n  cell ({SKY_CELL}) {{ }}\n}}\n")
+    written = stubbed_run(None, profile=USER, kit="sky130_fd_sc_hd")
+    assert written["written"] == {f"{SKY_TT}_hot15y": [SKY_CELL]}
+    assert written["groups"] == [(SKY_CELL, [SKY_TT, f"{SKY_TT}_hot15y"], True)]
+    assert f"jiage: no Liberty for sky130_fd_sc_hd {SKY_SS}_hot15y, because signoff/pending leaves every cell" \
+        in capsys.readouterr().err
+    assert sorted(path.name for path in lib.parent.iterdir()) == [lib.name, f"sky130_fd_sc_hd__{SKY_TT}_hot15y.lib"]
+
+
 def test_cells_run_leaves_the_slow_pair_unless_named(stubbed_run, capsys):
     """W1: the fault build's words age the hot typical base alone; the slow pair is written only where --corners
     names it."""

@@ -175,9 +175,56 @@ def test_drive_ratio_from_the_last_load_interval():
     slow = np.array([[15e-12, 80e-12, 140e-12], [25e-12, 90e-12, 150e-12]])
     tables = {("tt", "rise_transition"): (typical, loads), ("ss", "rise_transition"): (slow, loads),
               ("tt", "fall_transition"): (slow, loads), ("ss", "fall_transition"): (typical, loads)}
-    found = extraction.drive_ratios(tables, "tt", "ss")
-    assert found["pmos"] == pytest.approx(60 / 40)
-    assert found["nmos"] == pytest.approx(40 / 60)
+    found = extraction.drive_ratios(tables, "tt", ["ss"])
+    assert found["ss"]["pmos"] == pytest.approx(60 / 40)
+    assert found["ss"]["nmos"] == pytest.approx(40 / 60)
+
+
+def test_drive_ratio_of_each_corner_over_the_typical_by_hand():
+    # Slopes over the last load interval at the smallest slew, in ps a 0.2 pF: rise 40 (tt), 48 (hot), 60 (ss);
+    # fall 30 (tt), 33 (hot), 60 (ss). The second slew row would give other ratios and must be left alone.
+    loads = [1e-15, 1e-13, 3e-13]
+    rows = {("tt", "rise_transition"): [[10, 50, 90], [20, 70, 130]],
+            ("hot", "rise_transition"): [[12, 56, 104], [22, 60, 200]],
+            ("ss", "rise_transition"): [[15, 80, 140], [25, 81, 300]],
+            ("tt", "fall_transition"): [[8, 40, 70], [18, 41, 90]],
+            ("hot", "fall_transition"): [[9, 45, 78], [19, 46, 99]],
+            ("ss", "fall_transition"): [[14, 70, 130], [24, 71, 250]]}
+    tables = {key: (np.array(values) * 1e-12, loads) for key, values in rows.items()}
+    found = extraction.drive_ratios(tables, "tt", ["hot", "ss"])
+    assert list(found) == ["hot", "ss"]
+    assert found["hot"]["pmos"] == pytest.approx(48 / 40)
+    assert found["hot"]["nmos"] == pytest.approx(33 / 30)
+    assert found["ss"]["pmos"] == pytest.approx(60 / 40)
+    assert found["ss"]["nmos"] == pytest.approx(60 / 30)
+
+
+def test_drive_rows_one_per_corner_in_the_kits_order():
+    loads = np.array([1e-15, 1e-13, 3e-13])
+    slopes = {"tt": (40, 30), "hot": (48, 33), "ss": (60, 60)}
+
+    def table(slope):
+        return {"values": np.array([[10.0, 10.0 + slope / 2, 10.0 + 1.5 * slope]]) * 1e-12, "index_2": loads}
+
+    label = "demo_inv A>Y negative_unate"
+    shipped = {("demo_inv", corner): [{"output": "Y", "label": label, "timing_type": "combinational",
+                                       "tables": {"rise_transition": table(rise),
+                                                  "fall_transition": table(fall)}}]
+               for corner, (rise, fall) in slopes.items()}
+
+    class Run:
+        variant, models, steps, cell = "product", "combined", 1, "demo_inv"
+
+        def __init__(self, corner):
+            self.corner = corner
+            self.measured = {(label, kind): (shipped[("demo_inv", corner)][0]["tables"][kind]["values"] * 1.1,
+                                             loads) for kind in ("rise_transition", "fall_transition")}
+
+    rows = extraction.drive_rows([Run(corner) for corner in slopes], shipped, ["demo_inv"], "tt",
+                                 ["tt", "hot", "ss"])
+    assert [row["corner"] for row in rows] == ["hot", "ss"]
+    assert rows[0]["kit"]["pmos"] == pytest.approx(1.2) and rows[0]["combined"]["nmos"] == pytest.approx(1.1)
+    assert rows[1]["kit"]["nmos"] == pytest.approx(2.0) and "ngspice" not in rows[1]
 
 
 def test_a_transition_that_falls_with_load_fails():
@@ -244,21 +291,38 @@ def test_the_product_variant_is_the_product_netlist():
 
 # Report
 
-def small_report(drop=None):
+CORNERS = ("tt_025C_1v80", "tt_100C_1v80", "ss_100C_1v60")
+MEDIANS = {"tt_025C_1v80": 4.0, "tt_100C_1v80": 6.5, "ss_100C_1v60": 11.0}
+
+
+def small_report(drop=None, variants=None, diagnostics=tuple(extraction.DIAGNOSTICS)):
+    """A record of one cell at three fresh corners. drop leaves out one (variant, corner, models) result."""
+    variants = [variant for variant in extraction.VARIANTS if variants is None or variant.name in variants]
     tables = {name: {"median_pct": 2.0, "worst_pct": -7.5} for name in extraction.TABLES}
+    combos = [(variant.name, "combined", 1) for variant in variants]
+    combos += [("product", "ngspice", 1)] if "other_models" in diagnostics else []
+    combos += [("product", "combined", extraction.FINE_STEPS)] if "fine_step" in diagnostics else []
     results = []
-    for variant in extraction.VARIANTS:
-        for corner, median in (("tt_025C_1v80", 4.0), ("ss_100C_1v60", 11.0)):
-            results.append({"cell": "demo_inv", "corner": corner, "variant": variant.name, "models": "combined",
-                            "steps_factor": 1, "median_pct": median, "signed_median_pct": -median,
+    for variant, models, steps in combos:
+        for corner, median in MEDIANS.items():
+            results.append({"cell": "demo_inv", "corner": corner, "variant": variant, "models": models,
+                            "steps_factor": steps, "median_pct": median, "signed_median_pct": -median,
                             "tables": tables, "not_covered": ["demo_inv TE_B>Z (three_state_enable)"]})
-    results = [entry for entry in results if (entry["variant"], entry["corner"]) != drop]
+    results = [entry for entry in results if (entry["variant"], entry["corner"], entry["models"]) != drop]
+    drive = []
+    for corner, ratios in (("tt_100C_1v80", (1.21, 1.12, 1.19, 1.26, 1.14, 1.24)),
+                           ("ss_100C_1v60", (1.53, 1.40, 1.54, 1.80, 1.60, 1.78))):
+        row = {"cell": "demo_inv", "output": "Y", "corner": corner, "kit": {"pmos": ratios[0], "nmos": ratios[3]},
+               "combined": {"pmos": ratios[1], "nmos": ratios[4]}}
+        if "other_models" in diagnostics:
+            row["ngspice"] = {"pmos": ratios[2], "nmos": ratios[5]}
+        drive.append(row)
+    rule = {"steps_per_window": 250, "options": ""}
     return {"commit": "abc1234", "jobs": 2, "decks": 10, "cached_decks": 0, "ngspice_cpu_s": 100.0, "wall_s": 60.0,
-            "typical": "tt_025C_1v80", "slow": "ss_100C_1v60", "cells": ["demo_inv"],
-            "variants": [dataclasses.asdict(variant) for variant in extraction.VARIANTS],
-            "rules": {"demo_inv": {"A": {"steps_per_window": 250, "options": ""}}}, "results": results,
-            "drive": [{"cell": "demo_inv", "output": "Y", "kit": {"pmos": 1.53, "nmos": 1.8},
-                       "combined": {"pmos": 1.4, "nmos": 1.6}}],
+            "typical": "tt_025C_1v80", "corners": list(CORNERS), "cells": ["demo_inv"],
+            "variants": [dataclasses.asdict(variant) for variant in variants],
+            "diagnostics": {name: extraction.DIAGNOSTICS[name] for name in diagnostics},
+            "rules": {"demo_inv": {corner: {"A": rule} for corner in CORNERS}}, "results": results, "drive": drive,
             "series": {"corner": "tt_025C_1v80", "rows": [{"model": "demo_pfet", "width_um": 1.0, "model_ohm": 258.0,
                                                            "contacts": 3, "contact_diffusion_ohm": 228.0,
                                                            "diffusion_ohm": 28.0}]}}
@@ -266,18 +330,85 @@ def small_report(drop=None):
 
 def test_report_names_its_run_and_judges_each_corner():
     text = extraction.report_text(small_report())
-    assert "at commit abc1234, 2 jobs" in text
-    assert "| demo_inv | tt_025C_1v80 | 4.0" in text and "| meets" in text
-    assert "| demo_inv | ss_100C_1v60 | 11.0" in text and "| misses" in text
+    assert "`python3 -m jiage.studies.kit_agreement` at commit abc1234, 2 jobs" in text
+    assert "| demo_inv | tt_025C_1v80 | 4.00" in text and "| meets" in text
+    assert "| demo_inv | ss_100C_1v60 | 11.00" in text and "| misses" in text
     assert "-7.5" in text
-    assert "PMOS 1.53 to 1.53 in the kit's tables, 1.40 to 1.40 in libs.tech/combined" in text
-    assert "not run" in text
     assert "three_state_enable" in text
+    assert "not run" not in text
+
+
+def test_report_lists_every_corner_and_the_drive_ratio_of_each_over_the_typical():
+    text = extraction.report_text(small_report())
+    product = text[text.index("## 4"):text.index("## 5")]
+    rows = [line for line in product.splitlines() if line.startswith("| demo_inv")]
+    assert [row.split("|")[2].strip() for row in rows] == list(CORNERS)
+    assert "| demo_inv | tt_100C_1v80 | 6.50" in product
+    drive = text[text.index("## 6"):text.index("## 7")]
+    rows = [[value.strip() for value in line.strip("|").split("|")] for line in drive.splitlines()
+            if line.startswith("| tt_") or line.startswith("| ss_")]
+    assert rows == [["tt_100C_1v80", "demo_inv", "Y", "1.21", "1.12", "1.19", "1.26", "1.14", "1.24"],
+                    ["ss_100C_1v60", "demo_inv", "Y", "1.53", "1.40", "1.54", "1.80", "1.60", "1.78"]]
+    assert "| corner over tt_025C_1v80 |" in drive
+    assert ("the ratio tt_100C_1v80 over tt_025C_1v80 is PMOS 1.21 to 1.21 in the kit's tables, 1.12 to 1.12 in "
+            "libs.tech/combined, 1.19 to 1.19 in libs.tech/ngspice; NMOS 1.26 to 1.26") in drive
+    assert "the ratio ss_100C_1v60 over tt_025C_1v80 is PMOS 1.53 to 1.53" in drive
+    for section in ("## 5", "## 7"):
+        part = text[text.index(section):]
+        assert all(f"| demo_inv | {corner}" in part for corner in CORNERS)
+    assert "tt_025C_1v80 (the typical), tt_100C_1v80 and ss_100C_1v60" in text
 
 
 def test_report_without_a_netlist_result_fails():
     with pytest.raises(extraction.StudyError, match="rc_lod result of demo_inv at ss_100C_1v60"):
-        extraction.report_text(small_report(drop=("rc_lod", "ss_100C_1v60")))
+        extraction.report_text(small_report(drop=("rc_lod", "ss_100C_1v60", "combined")))
+
+
+def test_report_missing_one_corners_result_fails():
+    with pytest.raises(extraction.StudyError, match="product result of demo_inv at tt_100C_1v80"):
+        extraction.report_text(small_report(drop=("product", "tt_100C_1v80", "combined")))
+    with pytest.raises(extraction.StudyError, match="tt_100C_1v80 .ngspice"):
+        extraction.report_text(small_report(drop=("product", "tt_100C_1v80", "ngspice")))
+    report = small_report()
+    report["drive"] = [row for row in report["drive"] if row["corner"] != "tt_100C_1v80"]
+    with pytest.raises(extraction.StudyError, match="no drive ratio of demo_inv at tt_100C_1v80"):
+        extraction.report_text(report)
+    report = small_report()
+    del report["rules"]["demo_inv"]["ss_100C_1v60"]
+    with pytest.raises(extraction.StudyError, match="step rule of demo_inv at ss_100C_1v60"):
+        extraction.report_text(report)
+
+
+def test_a_record_without_the_netlist_variants_says_they_were_not_run():
+    text = extraction.report_text(small_report(variants=["product"], diagnostics=["other_models"]))
+    assert "--variants product --diagnostics other_models` at commit abc1234" in text
+    assert ("This run covered the netlist product, and the diagnostic other_models (the product's netlist on "
+            "libs.tech/ngspice's models). It ran neither the netlists rc_first, rc_lod, rc_no_diffusion and c_only "
+            "nor the diagnostic fine_step") in text
+    netlists = text[text.index("## 5"):text.index("## 6")]
+    assert "the netlists rc_first, rc_lod, rc_no_diffusion and c_only were not run" in netlists
+    diagnostics = text[text.index("## 7"):]
+    assert "The diagnostic fine_step (the product's netlist at 2 times the steps) was not run." in diagnostics
+    assert "x steps" not in diagnostics and "ngspice (%)" in diagnostics
+
+
+def test_a_record_without_diagnostics_says_they_were_not_run():
+    text = extraction.report_text(small_report(diagnostics=[]))
+    drive = text[text.index("## 6"):text.index("## 7")]
+    assert "libs.tech/ngspice's models (the diagnostic other_models) was not run" in drive
+    assert "pmos ngspice" not in drive and "| 1.19" not in drive
+    assert "This run ran no diagnostic: the diagnostics other_models" in text[text.index("## 7"):]
+
+
+def test_a_record_that_claims_a_diagnostic_it_does_not_hold_fails():
+    report = small_report(diagnostics=[])
+    report["diagnostics"] = dict(extraction.DIAGNOSTICS)
+    with pytest.raises(extraction.StudyError, match="ngspice"):
+        extraction.report_text(report)
+    report = small_report()
+    del report["drive"][1]["ngspice"]
+    with pytest.raises(extraction.StudyError, match="ngspice pmos drive ratio of demo_inv Y at ss_100C_1v60"):
+        extraction.report_text(report)
 
 
 def test_verdict_at_the_bound_and_just_past_it():
@@ -286,6 +417,7 @@ def test_verdict_at_the_bound_and_just_past_it():
         if entry["variant"] == "product":
             entry["median_pct"] = 10.0 if entry["corner"] == "tt_025C_1v80" else 10.01
     assert extraction.cell_verdict(report, "demo_inv", "tt_025C_1v80") == "meets"
+    assert extraction.cell_verdict(report, "demo_inv", "tt_100C_1v80") == "misses"
     assert extraction.cell_verdict(report, "demo_inv", "ss_100C_1v60") == "misses"
 
 
@@ -308,20 +440,37 @@ def test_render_from_a_record_and_from_a_garbled_one(tmp_path):
     record.write_text('{"commit": "abc1234", "results": [')
     assert extraction.main(["--render", str(record), "--report", str(tmp_path / "other.md")]) == 1
     assert not (tmp_path / "other.md").exists()
+    old = small_report()
+    old["slow"] = "ss_100C_1v60"
+    del old["corners"]
+    record.write_text(json.dumps(old))
+    assert extraction.main(["--render", str(record), "--report", str(tmp_path / "other.md")]) == 1
+    assert not (tmp_path / "other.md").exists()
 
 
 # Step of each pin
 
-def test_swept_pins_keep_their_rule_and_the_others_take_the_studys(tmp_path, monkeypatch):
+def test_swept_pins_keep_their_corners_rule_and_the_others_take_the_studys(tmp_path, monkeypatch):
     path = tmp_path / "step.toml"
-    path.write_text('[sky130_fd_sc_hd.sky130_fd_sc_hd__mux2i_2.S]\nsteps_per_window = 300\n'
-                    'options = "chgtol=1e-20 trtol=0.03"\nsingle_error = 0.002\n')
+    path.write_text('[sky130_fd_sc_hd.sky130_fd_sc_hd__mux2i_2.S.tt_100C_1v80]\nsteps_per_window = 300\n'
+                    'options = "chgtol=1e-20 trtol=0.03"\nsingle_error = 0.002\n'
+                    '[sky130_fd_sc_hd.sky130_fd_sc_hd__mux2i_2.S.ss_100C_1v60]\nsteps_per_window = 500\n'
+                    'options = ""\nsingle_error = 0.001\n')
     monkeypatch.setattr(characterise, "STEP_RULE", path)
     kit = load_kit("sky130_fd_sc_hd")
-    rules = extraction.study_rules(kit, "sky130_fd_sc_hd__mux2i_2", ["A0", "S"], 2)
+    cell = "sky130_fd_sc_hd__mux2i_2"
+    rules = extraction.study_rules(kit, cell, ["A0", "S"], kit.corner("tt_100C_1v80"), 2)
     assert (rules["S"].steps_per_window, rules["S"].options) == (600, "chgtol=1e-20 trtol=0.03")
     assert rules["A0"] == dataclasses.replace(extraction.STUDY_RULE, steps_per_window=2000)
+    assert extraction.study_rules(kit, cell, ["S"], kit.corner("ss_100C_1v60"))["S"].steps_per_window == 500
+    # The typical is no aging base, so it takes the finer of the two.
+    assert extraction.study_rules(kit, cell, ["S"], kit.corner("tt_025C_1v80"))["S"].steps_per_window == 500
+
+    path.write_text('[sky130_fd_sc_hd.sky130_fd_sc_hd__mux2i_2.S.tt_100C_1v80]\nsteps_per_window = 300\n'
+                    'options = ""\nsingle_error = 0.002\n')
+    with pytest.raises(extraction.StudyError, match="ss_100C_1v60"):
+        extraction.study_rules(kit, cell, ["S"], kit.corner("ss_100C_1v60"))
 
     path.write_text("[sky130_fd_sc_hd.sky130_fd_sc_hd__mux2i_2.S\n")
     with pytest.raises(extraction.StudyError, match="cannot read"):
-        extraction.study_rules(kit, "sky130_fd_sc_hd__mux2i_2", ["S"])
+        extraction.study_rules(kit, cell, ["S"], kit.corner("tt_025C_1v80"))

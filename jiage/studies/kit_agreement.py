@@ -303,12 +303,17 @@ def output_slope(table, loads):
     return float(slope)
 
 
-def drive_ratios(tables, typical, slow):
-    """ss over tt of the output resistance, pull-up from rise_transition and pull-down from fall_transition.
-    tables maps (corner, kind) to (values, loads)."""
+DRIVE_KINDS    = (("pmos", "rise_transition"), ("nmos", "fall_transition"))
+
+
+def drive_ratios(tables, typical, others):
+    """The output resistance of each other corner over the typical's, pull-up from rise_transition and pull-down
+    from fall_transition, as {corner: {"pmos": ratio, "nmos": ratio}}. tables maps (corner, kind) to (values,
+    loads)."""
     found = {}
-    for device, kind in (("pmos", "rise_transition"), ("nmos", "fall_transition")):
-        found[device] = output_slope(*tables[(slow, kind)]) / output_slope(*tables[(typical, kind)])
+    for corner in others:
+        found[corner] = {device: output_slope(*tables[(corner, kind)]) / output_slope(*tables[(typical, kind)])
+                         for device, kind in DRIVE_KINDS}
     return found
 
 
@@ -372,7 +377,7 @@ def series_deck(kit):
                                 "width": width, "length": SERIES_LENGTH, "model_series": model_series})
     text = spice.render("series.sp.j2", kit=kit.name, models=kit.model_lines(corner),
                         temperature=corner.temperature_c, supply=corner.supply_v, devices=devices)
-    return spice.Deck(f"{kit.name} series resistance {corner.name}", text, kit), corner
+    return spice.Deck(f"{kit.name} series resistance {corner.name}", text, kit, corners=[corner.name]), corner
 
 
 def series_resistance(kit):
@@ -401,15 +406,19 @@ class Run:
         return self.groups[0].members[0].corner.name
 
 
-def study_rules(kit, cell, pins, factor=1):
-    """The step sweep's rule of each pin that it has run, the study's own rule for the others."""
+def study_rules(kit, cell, pins, corner, factor=1):
+    """The step sweep's rule at the corner of each pin that it has run, the study's own rule for the others. The
+    sweep keeps a rule per aging base; characterise.step_rules gives a corner that is no base the finest of them."""
     path = characterise.STEP_RULE
     try:
         swept = tomllib.loads(Path(path).read_text()).get(kit.name, {}).get(cell, {})
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise StudyError(f"cannot read {path}: {error}") from None
     rules = {pin: STUDY_RULE for pin in pins}
-    rules |= characterise.step_rules(kit, cell, [pin for pin in pins if pin in swept], path)
+    try:
+        rules |= characterise.step_rules(kit, cell, [pin for pin in pins if pin in swept], corner, path)
+    except KitError as error:
+        raise StudyError(str(error)) from None
     return {pin: dataclasses.replace(rule, steps_per_window=rule.steps_per_window * factor)
             for pin, rule in rules.items()}
 
@@ -435,7 +444,7 @@ def make_groups(kit, cell, corner, path, shipped, factor=1):
     for slews, loads in kit_grids(shipped):
         group = characterise.Group(kit, cell, view, [characterise.Member(corner, path)], data_arcs(view),
                                    list(slews), list(loads))
-        group.rules = study_rules(kit, cell, group.pins(), factor)
+        group.rules = study_rules(kit, cell, group.pins(), corner, factor)
         group.fix({key: (list(slews), list(loads)) for key in group.grid_keys()})
         groups.append(group)
     return groups
@@ -458,8 +467,12 @@ def runs_for(kit, cells, variants, diagnostics, shipped):
     return runs
 
 
-def drive_rows(runs, shipped, cells, typical, slow):
-    """Drive ratio of each cell output from the kit's tables and from each model set on the product's netlist."""
+def drive_rows(runs, shipped, cells, typical, corners):
+    """Drive ratio of each cell output at each fresh corner other than the typical, over the typical's, from the
+    kit's tables and from each model set on the product's netlist; one row per corner, cell and output, corner by
+    corner in the kit's order."""
+    others = [corner for corner in corners if corner != typical]
+    kinds = [kind for _, kind in DRIVE_KINDS]
     rows = []
     for cell in cells:
         outputs = dict.fromkeys(entry["output"] for entry in shipped[(cell, typical)]
@@ -467,24 +480,27 @@ def drive_rows(runs, shipped, cells, typical, slow):
         for output in outputs:
             label = next(entry["label"] for entry in shipped[(cell, typical)]
                          if entry["output"] == output and entry["timing_type"] not in ENABLE_TYPES)
-            row = {"cell": cell, "output": output, "arc": label}
             kit_tables_found = {}
-            for corner in (typical, slow):
-                entry = next(entry for entry in shipped[(cell, corner)] if entry["label"] == label)
-                for kind in ("rise_transition", "fall_transition"):
+            for corner in corners:
+                entry = next((entry for entry in shipped[(cell, corner)] if entry["label"] == label), None)
+                if entry is None:
+                    raise StudyError(f"the kit has no {label} at {corner}")
+                for kind in kinds:
                     kit_tables_found[(corner, kind)] = (entry["tables"][kind]["values"],
                                                         entry["tables"][kind]["index_2"])
-            row["kit"] = drive_ratios(kit_tables_found, typical, slow)
+            ratios = {"kit": drive_ratios(kit_tables_found, typical, others)}
             for models in ("combined", "ngspice"):
                 found = {}
                 for run in runs:
                     if (run.variant, run.models, run.steps, run.cell) == ("product", models, 1, cell):
-                        for kind in ("rise_transition", "fall_transition"):
+                        for kind in kinds:
                             found[(run.corner, kind)] = run.measured[(label, kind)]
-                if len(found) == 4:
-                    row[models] = drive_ratios(found, typical, slow)
-            rows.append(row)
-    return rows
+                if found and all((corner, kind) in found for corner in corners for kind in kinds):
+                    ratios[models] = drive_ratios(found, typical, others)
+            for corner in others:
+                rows.append({"cell": cell, "output": output, "arc": label, "corner": corner,
+                             **{models: found[corner] for models, found in ratios.items()}})
+    return sorted(rows, key=lambda row: others.index(row["corner"]))
 
 
 def run(cells, variants=VARIANTS, diagnostics=tuple(DIAGNOSTICS)):
@@ -495,12 +511,15 @@ def run(cells, variants=VARIANTS, diagnostics=tuple(DIAGNOSTICS)):
     for cell in cells:
         if cell not in kit.cells:
             raise StudyError(f"kit {kit.name} has no cell {cell}")
-    fresh = [corner.name for corner in kit.corners if not corner.aged]
-    typical = next(corner.name for corner in kit.corners if corner.typical)
-    slow = next(name for name in fresh if name != typical)
+    fresh = [corner for corner in kit.corners if not corner.aged]
+    typical = [corner.name for corner in fresh if corner.typical]
+    if len(typical) != 1:
+        raise StudyError(f"kit {kit.name} marks {len(typical)} fresh corners typical, not one")
+    typical = typical[0]
+    corners = [corner.name for corner in fresh]
 
     shipped = {(cell, corner.name): kit_tables(kit.shipped_liberty(corner), cell)
-               for cell in cells for corner in kit.corners if not corner.aged}
+               for cell in cells for corner in fresh}
     runs = runs_for(kit, cells, variants, diagnostics, shipped)
     first = len(spice.LEDGER)
     characterise.characterise([group for entry in runs for group in entry.groups])
@@ -515,13 +534,15 @@ def run(cells, variants=VARIANTS, diagnostics=tuple(DIAGNOSTICS)):
     series = series_resistance(kit)
     return {"kit": kit.name, "commit": commit, "jobs": spice.jobs(), "wall_s": round(time.time() - started, 1),
             "ngspice_cpu_s": round(sum(entry["cpu_s"] for entry in ledger), 1), "decks": len(ledger),
-            "cached_decks": sum(entry["cached"] for entry in ledger), "typical": typical, "slow": slow,
+            "cached_decks": sum(entry["cached"] for entry in ledger), "typical": typical, "corners": corners,
             "cells": list(cells), "variants": [dataclasses.asdict(variant) for variant in variants],
             "diagnostics": {name: DIAGNOSTICS[name] for name in diagnostics},
-            "rules": {cell: {pin: dataclasses.asdict(rule) for pin, rule in
-                             study_rules(kit, cell, kit.cell_view(cell, kit.corner(typical)).inputs).items()}
+            "rules": {cell: {corner.name: {pin: dataclasses.asdict(rule) for pin, rule in
+                                           study_rules(kit, cell, kit.cell_view(cell, corner).inputs,
+                                                       corner).items()}
+                             for corner in fresh}
                       for cell in cells},
-            "results": results, "drive": drive_rows(runs, shipped, cells, typical, slow), "series": series}
+            "results": results, "drive": drive_rows(runs, shipped, cells, typical, corners), "series": series}
 
 
 # Report
@@ -552,9 +573,97 @@ def percent(value):
     return f"{value:+.1f}" if value else "0.0"
 
 
+def names(items):
+    """A list in words: a, b and c."""
+    items = [str(item) for item in items]
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def plural(items, word):
+    return word if len(items) == 1 else word + "s"
+
+
+def covered(report):
+    """The netlists and diagnostics that the record covers, each as (name, models, steps) of its results."""
+    known = {variant.name for variant in VARIANTS}
+    run_variants = [variant["name"] for variant in report["variants"]]
+    unknown = [name for name in run_variants if name not in known] + \
+              [name for name in report["diagnostics"] if name not in DIAGNOSTICS]
+    if unknown:
+        raise StudyError(f"the record names {unknown[0]}, which is no netlist or diagnostic of the study")
+    if "product" not in run_variants:
+        raise StudyError("the record holds no run of the product's netlist")
+    combos = [(name, "combined", 1) for name in run_variants]
+    if "other_models" in report["diagnostics"]:
+        combos.append(("product", "ngspice", 1))
+    if "fine_step" in report["diagnostics"]:
+        combos.append(("product", "combined", FINE_STEPS))
+    return run_variants, combos
+
+
+def drive_models(report):
+    return ["kit", "combined"] + (["ngspice"] if "other_models" in report["diagnostics"] else [])
+
+
+def check_record(report):
+    """Fails unless the record holds every result, step rule and drive ratio of what it claims to cover."""
+    corners, typical, cells = report["corners"], report["typical"], report["cells"]
+    if not corners or typical not in corners or len(set(corners)) != len(corners):
+        raise StudyError(f"the record's corners {corners} do not hold its typical corner {typical} once")
+    if not cells:
+        raise StudyError("the record holds no cell")
+    _, combos = covered(report)
+    for cell in cells:
+        for corner in corners:
+            for combo in combos:
+                find(report, cell, corner, *combo)
+            if corner not in report["rules"].get(cell, {}):
+                raise StudyError(f"the record holds no step rule of {cell} at {corner}")
+    others = [corner for corner in corners if corner != typical]
+    outputs = {}
+    for row in report["drive"]:
+        if row["cell"] not in cells or row["corner"] not in others:
+            raise StudyError(f"the record holds a drive ratio of {row['cell']} at {row['corner']}, which is no "
+                             f"cell and non-typical corner of its run")
+        for models in drive_models(report):
+            for device, _ in DRIVE_KINDS:
+                value = row.get(models, {}).get(device)
+                if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                    raise StudyError(f"the record holds no {models} {device} drive ratio of {row['cell']} "
+                                     f"{row['output']} at {row['corner']}")
+        outputs.setdefault(row["cell"], {}).setdefault(row["corner"], set()).add(row["output"])
+    for cell in cells:
+        for corner in others:
+            if corner not in outputs.get(cell, {}):
+                raise StudyError(f"the record holds no drive ratio of {cell} at {corner}")
+        if len({frozenset(found) for found in outputs.get(cell, {}).values()}) > 1:
+            raise StudyError(f"the record's drive ratios of {cell} are not of the same outputs at every corner")
+
+
+def run_command(report):
+    words = ["python3 -m jiage.studies.kit_agreement"]
+    run_variants = [variant["name"] for variant in report["variants"]]
+    if set(run_variants) != {variant.name for variant in VARIANTS}:
+        words += ["--variants", *run_variants]
+    if set(report["diagnostics"]) != set(DIAGNOSTICS):
+        words += ["--diagnostics", *report["diagnostics"]]
+    return " ".join(words)
+
+
+def per_corner(values, corners):
+    return " / ".join(values[corner] for corner in corners)
+
+
 def report_text(report):
-    typical, slow, cells = report["typical"], report["slow"], report["cells"]
-    run_label = (f"`python3 -m jiage.studies.kit_agreement` at commit {report['commit']}, {report['jobs']} jobs, "
+    check_record(report)
+    typical, corners, cells = report["typical"], report["corners"], report["cells"]
+    others = [corner for corner in corners if corner != typical]
+    run_variants, _ = covered(report)
+    not_run = [variant.name for variant in VARIANTS if variant.name not in run_variants]
+    diagnostics = list(report["diagnostics"])
+    diagnostics_not_run = [name for name in DIAGNOSTICS if name not in diagnostics]
+    corner_words = names([f"{corner} (the typical)" if corner == typical else corner for corner in corners])
+    run_label = (f"`{run_command(report)}` at commit {report['commit']}, {report['jobs']} jobs, "
                  f"{report['decks']} decks ({report['cached_decks']} from the cache), {report['ngspice_cpu_s']:.0f} s "
                  f"of ngspice CPU, {report['wall_s']:.0f} s wall")
     lines = ["# sky130 cells against the kit's tables", "",
@@ -562,32 +671,57 @@ def report_text(report):
              f"comes from the run {run_label}.", ""]
 
     # Method
+    coverage = (f"This run covered the {plural(run_variants, 'netlist')} {names(run_variants)}, and "
+                + (f"the {plural(diagnostics, 'diagnostic')} "
+                   + names(f"{name} ({report['diagnostics'][name]})" for name in diagnostics)
+                   if diagnostics else "no diagnostic") + ".")
+    skipped = []
+    if not_run:
+        skipped.append(f"the {plural(not_run, 'netlist')} {names(not_run)}")
+    if diagnostics_not_run:
+        skipped.append(f"the {plural(diagnostics_not_run, 'diagnostic')} "
+                       + names(f"{name} ({DIAGNOSTICS[name]})" for name in diagnostics_not_run))
+    if len(skipped) == 2:
+        coverage += f" It ran neither {skipped[0]} nor {skipped[1]}."
+    elif skipped:
+        coverage += f" It did not run {skipped[0]}."
     lines += ["## 1 Method", "",
-              "Each sky130_fd_sc_hd cell is simulated on the kit's own 7 x 7 grid of every data arc at both fresh "
-              "corners, with the product's decks (thresholds, ramp, step rules), every side state that drives the "
-              "output measured. Each kit table is compared with the slowest of the side states that its pin, "
-              "output and sense allow, as signoff judges a delay. The error is (simulated - kit) / kit. A median is "
-              "taken over the absolute errors, and the worst is the signed error of largest size. The bound is "
-              f"signoff's {KIT_BOUND_PCT:g} % median on an extracted netlist, which the build holds each cell to at "
-              "each fresh corner.", ""]
+              f"Each sky130_fd_sc_hd cell is simulated on the kit's own 7 x 7 grid of every data arc at each fresh "
+              f"corner of the kit file, {corner_words}, with the product's decks (thresholds, ramp, step rules), "
+              "every side state that drives the output measured. Each kit table is compared with the slowest of "
+              "the side states that its pin, output and sense allow, as signoff judges a delay. The error is "
+              "(simulated - kit) / kit. A median is taken over the absolute errors, and the worst is the signed "
+              f"error of largest size. The bound is signoff's {KIT_BOUND_PCT:g} % median on an extracted netlist, "
+              "which the build holds each cell to at each fresh corner.", "", coverage, ""]
     not_covered = sorted({item for entry in report["results"] for item in entry["not_covered"]})
     if not_covered:
         lines += ["The enable and disable arcs are not covered, because their decks are not built yet: "
                   + ", ".join(not_covered) + ".", ""]
     rules = []
-    for cell, pins in report["rules"].items():
-        for pin, rule in pins.items():
-            rules.append([cell, pin, rule["steps_per_window"], rule["options"] or "ngspice's own"])
-    lines += markdown_table(["cell", "pin", "steps a window", "tolerances"], rules,
-                            "The step of each pin is listed below. Pins with a row in jiage/parameters/step.toml "
-                            "take it, and the others take the study's own setting.")
+    for cell in cells:
+        for pin in report["rules"][cell][typical]:
+            row = [cell, pin]
+            for corner in corners:
+                rule = report["rules"][cell][corner][pin]
+                row.append(f"{rule['steps_per_window']}" + (f", {rule['options']}" if rule["options"] else ""))
+            rules.append(row)
+    lines += markdown_table(["cell", "pin"] + [f"steps a window at {corner}" for corner in corners], rules,
+                            "The step of each pin at each corner is listed below, as steps a window, with any "
+                            "tolerances that are not ngspice's own. Pins with a table in "
+                            "jiage/parameters/step.toml take its rule at the corner's aging base, and a fresh "
+                            "corner that is no aging base takes the finest of the bases' rules. The other pins "
+                            f"take the study's own setting of {STUDY_RULE.steps_per_window} steps a window with "
+                            "ngspice's own tolerances.")
 
     # Netlists
     variants = report["variants"]
     lines += ["## 2 Netlists", ""]
     lines += markdown_table(["netlist", "meaning"], [[variant["name"], variant["label"]] for variant in variants],
-                            "Every netlist is extracted by Magic from the kit's layout. The ones compared are "
-                            "listed below.")
+                            "Every netlist is extracted by Magic from the kit's layout. The ones compared in this "
+                            "run are listed below.")
+    if not_run:
+        lines += [f"The {plural(not_run, 'netlist')} {names(not_run)} {'was' if len(not_run) == 1 else 'were'} "
+                  "not run.", ""]
 
     # Series resistance
     series = report["series"]
@@ -615,7 +749,7 @@ def report_text(report):
     # Product netlist
     rows = []
     for cell in cells:
-        for corner in (typical, slow):
+        for corner in corners:
             entry = find(report, cell, corner, "product")
             tables = entry["tables"]
             rows.append([cell, corner, f"{entry['median_pct']:.2f}", percent(entry["signed_median_pct"])]
@@ -628,78 +762,101 @@ def report_text(report):
                             "per table kind as median and worst signed error.")
 
     # Variants
-    rows = []
-    for cell in cells:
-        row = [cell]
-        for variant in variants:
-            row.append(" / ".join(f"{find(report, cell, corner, variant['name'])['median_pct']:.1f}"
-                                  for corner in (typical, slow)))
-        rows.append(row)
     lines += ["## 5 Netlists compared", ""]
-    lines += markdown_table(["cell"] + [f"{variant['name']} tt / ss (%)" for variant in variants], rows,
-                            f"The median error of each netlist is listed below, at {typical} and {slow}.")
-    ratios = []
-    for variant in variants:
-        for cell in cells:
-            low, high = (find(report, cell, corner, variant["name"]) for corner in (typical, slow))
-            if low["signed_median_pct"] and high["signed_median_pct"]:
-                ratios.append(high["signed_median_pct"] / low["signed_median_pct"])
-    if ratios:
-        lines += [f"Over every netlist and cell, the signed median at {slow} is {min(ratios):.2f} to "
-                  f"{max(ratios):.2f} times the one at {typical}.", ""]
+    if len(run_variants) > 1:
+        rows = [[cell, corner] + [f"{find(report, cell, corner, name)['median_pct']:.1f}" for name in run_variants]
+                for cell in cells for corner in corners]
+        lines += markdown_table(["cell", "corner"] + [f"{name} (%)" for name in run_variants], rows,
+                                "The median error of each netlist is listed below, per cell and fresh corner.")
+        if not_run:
+            lines += [f"The {plural(not_run, 'netlist')} {names(not_run)} "
+                      f"{'was' if len(not_run) == 1 else 'were'} not run.", ""]
+        subject = "every netlist compared and every cell"
+    else:
+        lines += [f"This run compared the product's netlist alone: the {plural(not_run, 'netlist')} "
+                  f"{names(not_run)} {'was' if len(not_run) == 1 else 'were'} not run, so section 4 holds its "
+                  "only figures.", ""]
+        subject = "every cell on the product's netlist"
+    spans = []
+    for corner in others:
+        ratios = []
+        for name in run_variants:
+            for cell in cells:
+                low, high = (find(report, cell, at, name) for at in (typical, corner))
+                if low["signed_median_pct"] and high["signed_median_pct"]:
+                    ratios.append(high["signed_median_pct"] / low["signed_median_pct"])
+        if ratios:
+            spans.append(f"{min(ratios):.2f} to {max(ratios):.2f} times" if spans else
+                         f"{min(ratios):.2f} to {max(ratios):.2f} times the one at {typical}")
+            spans[-1] = f"at {corner} is {spans[-1]}" if len(spans) == 1 else f"at {corner} {spans[-1]}"
+    if spans:
+        lines += [f"Over {subject}, the signed median {', and '.join(spans)}.", ""]
 
     # Drive ratio
-    rows = []
-    for row in report["drive"]:
-        rows.append([row["cell"], row["output"]]
-                    + [f"{row[models][device]:.2f}" if models in row else "not run"
-                       for device in ("pmos", "nmos") for models in ("kit", "combined", "ngspice")])
-    lines += ["## 6 Drive ratio", "",
-              "The drive resistance of each output is taken from the slope of its transition against load over "
-              "the last load interval at the smallest slew, pull-up from rise_transition and pull-down from "
-              f"fall_transition, on the first data arc of the output. Its ratio {slow} over {typical} is listed "
-              "below for the kit's tables and for the product's netlist on each model set: libs.tech/combined, "
-              "which the product and signoff simulate, and libs.tech/ngspice, as a diagnostic only.", ""]
-    lines += markdown_table(["cell", "output", "pmos kit", "pmos combined", "pmos ngspice", "nmos kit",
-                             "nmos combined", "nmos ngspice"], rows, "The ratios are listed below.")
-    ranges = []
-    for device in ("pmos", "nmos"):
-        spans = []
-        for models, name in (("kit", "the kit's tables"), ("combined", "libs.tech/combined"),
-                             ("ngspice", "libs.tech/ngspice")):
-            values = [row[models][device] for row in report["drive"] if models in row]
-            if values:
-                spans.append(f"{min(values):.2f} to {max(values):.2f} in {name}")
-        ranges.append(f"{device.upper()} {', '.join(spans)}")
-    lines += [f"Over the cells, the ratio is {'; '.join(ranges)}.", ""]
+    models_run = drive_models(report)
+    titles = {"kit": "the kit's tables", "combined": "libs.tech/combined", "ngspice": "libs.tech/ngspice"}
+    lines += ["## 6 Drive ratio", ""]
+    if others:
+        rows = []
+        for corner in others:
+            for row in report["drive"]:
+                if row["corner"] == corner:
+                    rows.append([corner, row["cell"], row["output"]]
+                                + [f"{row[models][device]:.2f}" for device, _ in DRIVE_KINDS
+                                   for models in models_run])
+        lines += ["The drive resistance of each output is taken from the slope of its transition against load "
+                  "over the last load interval at the smallest slew, pull-up from rise_transition and pull-down "
+                  f"from fall_transition, on the first data arc of the output. Its ratio at each other fresh corner over "
+                  f"the one at {typical} is listed below for the kit's tables and for the product's netlist on "
+                  + ("each model set: libs.tech/combined, which the product and signoff simulate, and "
+                     "libs.tech/ngspice, as a diagnostic only." if "ngspice" in models_run else
+                     "libs.tech/combined, which the product and signoff simulate."), ""]
+        if "ngspice" not in models_run:
+            lines += ["The product's netlist on libs.tech/ngspice's models (the diagnostic other_models) was not "
+                      "run, so its ratio is not listed.", ""]
+        lines += markdown_table([f"corner over {typical}", "cell", "output"]
+                                + [f"{device} {models}" for device, _ in DRIVE_KINDS for models in models_run],
+                                rows, "The ratios are listed below.")
+        for corner in others:
+            ranges = []
+            for device, _ in DRIVE_KINDS:
+                spans = []
+                for models in models_run:
+                    values = [row[models][device] for row in report["drive"] if row["corner"] == corner]
+                    spans.append(f"{min(values):.2f} to {max(values):.2f} in {titles[models]}")
+                ranges.append(f"{device.upper()} {', '.join(spans)}")
+            lines += [f"Over the cells, the ratio {corner} over {typical} is {'; '.join(ranges)}.", ""]
+    else:
+        lines += [f"The kit file lists no fresh corner besides {typical}, so no drive ratio is taken.", ""]
 
     # Diagnostics
-    rows = []
-    for cell in cells:
-        row = [cell]
-        for models, steps in (("combined", 1), ("ngspice", 1), ("combined", FINE_STEPS)):
-            try:
-                row.append(" / ".join(f"{find(report, cell, corner, 'product', models, steps)['median_pct']:.1f}"
-                                      for corner in (typical, slow)))
-            except StudyError:
-                row.append("not run")
-        rows.append(row)
     lines += ["## 7 Diagnostics", ""]
-    spans = []
-    for corner in (typical, slow):
-        try:
-            values = [find(report, cell, corner, "product", "ngspice")["median_pct"] for cell in cells]
-        except StudyError:
-            continue
-        spans.append(f"{min(values):.1f} to {max(values):.1f} % at {corner}")
-    if spans:
-        lines += ["On libs.tech/ngspice's models, whose drive ratio follows the kit's tables, the product's netlist "
-                  f"gives medians of {' and '.join(spans)}. The product stays on libs.tech/combined, which signoff "
-                  "simulates.", ""]
-    lines += markdown_table(["cell", "combined tt / ss (%)", "ngspice tt / ss (%)",
-                             f"combined, {FINE_STEPS} x steps, tt / ss (%)"], rows,
-                            "The product's netlist on the other model set and at finer steps gives the medians "
-                            "below.")
+    columns = [("combined", 1, "combined (%)")]
+    if "other_models" in diagnostics:
+        columns.append(("ngspice", 1, "ngspice (%)"))
+    if "fine_step" in diagnostics:
+        columns.append(("combined", FINE_STEPS, f"combined, {FINE_STEPS} x steps (%)"))
+    unrun = names(f"{name} ({DIAGNOSTICS[name]})" for name in diagnostics_not_run) if diagnostics_not_run else ""
+    if diagnostics:
+        if "other_models" in diagnostics:
+            spans = []
+            for corner in corners:
+                values = [find(report, cell, corner, "product", "ngspice")["median_pct"] for cell in cells]
+                spans.append(f"{min(values):.1f} to {max(values):.1f} % at {corner}")
+            lines += ["On libs.tech/ngspice's models, the product's netlist gives medians of "
+                      f"{names(spans)}. The product stays on libs.tech/combined, which signoff simulates.", ""]
+        rows = [[cell, corner] + [f"{find(report, cell, corner, 'product', models, steps)['median_pct']:.1f}"
+                                  for models, steps, _ in columns]
+                for cell in cells for corner in corners]
+        lines += markdown_table(["cell", "corner"] + [title for _, _, title in columns], rows,
+                                "The product's netlist gives the medians below on libs.tech/combined and in each "
+                                "diagnostic run.")
+        if diagnostics_not_run:
+            lines += [f"The {plural(diagnostics_not_run, 'diagnostic')} {unrun} "
+                      f"{'was' if len(diagnostics_not_run) == 1 else 'were'} not run.", ""]
+    else:
+        lines += [f"This run ran no diagnostic: the {plural(diagnostics_not_run, 'diagnostic')} {unrun} "
+                  f"{'was' if len(diagnostics_not_run) == 1 else 'were'} not run.", ""]
     return "\n".join(lines).rstrip() + "\n"
 
 
@@ -715,7 +872,7 @@ def main(argv=None):
     if options.render:
         try:
             text = report_text(json.loads(Path(options.render).read_text()))
-        except (OSError, ValueError, KeyError, StudyError) as error:
+        except (OSError, ValueError, KeyError, TypeError, AttributeError, StudyError) as error:
             print(f"kit agreement report failed: {error}", file=sys.stderr)
             return 1
         Path(options.report).write_text(text)
