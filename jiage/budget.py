@@ -1228,13 +1228,15 @@ def signoff_times(path, kits):
             "total_s": steps[CI_TOTAL], "failed": failed}
 
 
-def signoff_section(before, after, labels, kits):
+def signoff_section(before, after, labels, kits, why=None):
     rows = []
     for name, times in (("before", before), ("after", after)):
         rows.append([labels[name], times["signoff_s"]["sky130_fd_sc_hd"], times["faults_s"]["sky130_fd_sc_hd"],
                      times["signoff_s"]["sg13g2_stdcell"], times["total_s"],
                      ", ".join(f"`{step}`" for step in times["failed"]) or "none"])
     change = after["signoff_s"]["sky130_fd_sc_hd"] / before["signoff_s"]["sky130_fd_sc_hd"]
+    if (before["failed"] or after["failed"]) and not why:
+        raise BudgetError("a step of a timed run failed, and --why does not say why")
     return [SIGNOFF_SECTION, "",
             "Sky130's signoff run was timed on the same machine in two timed CI runs, one before sky130 gained "
             "tt_100C_1v80 as its first aging base and one after. Before, each planted fault built "
@@ -1245,7 +1247,8 @@ def signoff_section(before, after, labels, kits):
             "named in the last column.", "", "The times are listed below.", "",
             *table(["run", "sky130 signoff (s)", "of which planted faults (s)", "sg13g2 signoff (s)",
                     "whole CI run (s)", "failed steps"], rows),
-            f"The sky130 signoff run after takes {change:.2f} times its time before.", ""]
+            f"The sky130 signoff run after takes {change:.2f} times its time before."
+            + (f" {why}" if why else ""), ""]
 
 
 def signoff_main(argv):
@@ -1256,6 +1259,7 @@ def signoff_main(argv):
     parser.add_argument("--before-label", required=True, help="how the run before was made")
     parser.add_argument("--after", required=True, help="timed CI log after it")
     parser.add_argument("--after-label", required=True, help="how the run after was made")
+    parser.add_argument("--why", help="why a failed step failed, in a sentence; needed where one did")
     parser.add_argument("--out", default="reports/budget.md")
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)
@@ -1263,7 +1267,8 @@ def signoff_main(argv):
         kits = all_kits()
         times = {name: signoff_times(getattr(arguments, name), kits) for name in ("before", "after")}
         lines = signoff_section(times["before"], times["after"],
-                                {"before": arguments.before_label, "after": arguments.after_label}, kits)
+                                {"before": arguments.before_label, "after": arguments.after_label}, kits,
+                                arguments.why)
         text = out.read_text()
     except (BudgetError, KitError, OSError) as error:
         print(f"budget: {error}", file=sys.stderr)

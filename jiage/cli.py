@@ -223,8 +223,9 @@ def chosen_corners(kit, profile, shipped, kinds, names):
     the chosen fresh and aged corners, any other profile its own aged corners alone."""
     aged = [corner for corner in kit.corners if corner.aged]
     if shipped:
-        return [corner for corner in kit.corners
-                if ("aged" if corner.aged else "fresh") in kinds or corner.name in names], None
+        corners = [corner for corner in kit.corners
+                   if ("aged" if corner.aged else "fresh") in kinds or corner.name in names]
+        return (corners, None) if corners else (None, "--corners names none of its corners")
     fresh = [name for name in names if name in [corner.name for corner in kit.corners if not corner.aged]]
     corners = [corner for corner in aged if "aged" in kinds or corner.name in names]
     if fresh or not corners:

@@ -610,6 +610,9 @@ def test_signoff_section_before_and_after(tmp_path):
     out.write_text("# CPU budget\n\n## 7 Estimate\n\nkept\n")
     words = ["signoff", "--before", before, "--before-label", "run one", "--after", after, "--after-label", "run two",
              "--out", out]
+    assert budget.main([str(word) for word in words]) == 1
+    assert out.read_text() == "# CPU budget\n\n## 7 Estimate\n\nkept\n"
+    words += ["--why", "The lock check failed."]
     for _ in range(2):
         assert budget.main([str(word) for word in words]) == 0
     text = out.read_text()
@@ -617,7 +620,7 @@ def test_signoff_section_before_and_after(tmp_path):
     rows = table_rows(text, budget.SIGNOFF_SECTION, "The sky130 signoff run after", "| run ")[1:]
     assert rows == [["run one", "1066", "900", "120", "1700", "`signoff run signoff/sky130hd_nbti.toml`"],
                     ["run two", "533", "300", "120", "1700", "none"]]
-    assert "The sky130 signoff run after takes 0.50 times its time before." in text
+    assert "The sky130 signoff run after takes 0.50 times its time before. The lock check failed." in text
 
 
 def test_signoff_section_without_a_faults_line_fails(tmp_path, capsys):

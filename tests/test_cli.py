@@ -139,7 +139,8 @@ def stubbed_run(build_folder, monkeypatch):
     monkeypatch.setattr(liberty, "write", write)
 
     def run(name, corners=("all",), cells=None, quiet=False, profile="profiles/eol10y.toml", kit="sg13g2_stdcell"):
-        cli.run(profile, [kit], corners, cells, quiet, CASES / name if name else leftout.PENDING)
+        cli.run(profile, kit if isinstance(kit, list) else [kit], corners, cells, quiet,
+                CASES / name if name else leftout.PENDING)
         return record
     return run
 
@@ -325,6 +326,13 @@ def test_user_profile_on_two_bases_writes_the_one_that_holds_a_cell(stubbed_run,
     assert f"jiage: no Liberty for sky130_fd_sc_hd {SKY_SS}_hot15y, because signoff/pending leaves every cell" \
         in capsys.readouterr().err
     assert sorted(path.name for path in lib.parent.iterdir()) == [lib.name, f"sky130_fd_sc_hd__{SKY_TT}_hot15y.lib"]
+
+
+def test_corner_of_one_kit_leaves_the_other_idle(stubbed_run, capsys):
+    record = stubbed_run("fresh_twin", corners=[TYPICAL])
+    assert record["written"] == {TYPICAL: ["sg13g2_inv_8"]}
+    with pytest.raises(cli.RunError, match="nothing for sg13g2_stdcell, because --corners names none of its corners"):
+        stubbed_run("fresh_twin", corners=[f"{SKY_TT}_eol10y"], kit=["sg13g2_stdcell", "sky130_fd_sc_hd"])
 
 
 def test_cells_run_leaves_the_slow_pair_unless_named(stubbed_run, capsys):

@@ -72,13 +72,17 @@ The step limit and the integration tolerances of the product decks of each cell 
 ```
 python3 -m jiage.studies.step
 python3 -m jiage.studies.kit_agreement
+python3 -m jiage.studies.logic_threshold
 python3 -m jiage.datasheet
 python3 -m jiage.budget --before BEFORE/run.json --ci-log CI.log --ci-label TEXT \
                         --scratch SCRATCH --scratch-label TEXT [--scratch-verdicts TEXT] \
                         [--check-verdict TEXT] [--lever-check LEVER/aging_shift.json --lever-label TEXT]
+python3 -m jiage.budget signoff --before CI_BEFORE.log --before-label TEXT --after CI.log --after-label TEXT
 ```
 
-The budget report reads the run record of a whole build (build/budget/run.json), that of the same build by an earlier commit, the log of a timed `.ci/run` and a scratch build that holds one multi-input cell per kit. A scratch build that did not finish is given by its progress logs and its own step sweep instead (`--scratch-log LOG ... --scratch-step STEP.toml`), and the report then gives a lower bound. The scratch build's signoff verdicts are printed with the checks that failed, and `--scratch-verdicts` adds a sentence on why. The scratch build must also have run the aging-shift check on its cells, whose record gives the check's CPU per cell, and `--check-verdict` says why a failed step of its log failed. Where the nine-cell estimate passes 60 minutes, the report needs the check's record from a run with the next lever (`--lever-check`), named by `--lever-label`.
+The logic-threshold study measures the switching voltage of each single-input inverting cell at each aged corner, fresh and aged, in one DC sweep, and the datasheet reads it to explain the aged entries that are faster than their fresh twins. It runs on a build that `make library` wrote, before the datasheet.
+
+The budget report reads the run records of a whole build (build/budget/run_eol10y_KIT.json), that of the same build by an earlier commit, the log of a timed `.ci/run` and a scratch build that holds one multi-input cell per kit. A scratch build that did not finish is given by its progress logs and its own step sweep instead (`--scratch-log LOG ... --scratch-step STEP.toml`), and the report then gives a lower bound. The scratch build's signoff verdicts are printed with the checks that failed, and `--scratch-verdicts` adds a sentence on why. The scratch build must also have run the aging-shift check on its cells, whose record gives the check's CPU per cell, and `--check-verdict` says why a failed step of its log failed. Where the nine-cell estimate passes 60 minutes, the report needs the check's record from a run with the next lever (`--lever-check`), named by `--lever-label`. `jiage.budget signoff` rewrites only the report's section on sky130's signoff time, from a timed CI log before sky130 gained its hot typical base and one after.
 
 ## 2 Requirements
 

@@ -357,3 +357,16 @@ Each row of architecture.md section 13.3 is listed below with its target on 2 co
 | total                                                                                 |           55 | 119.7          |                                                                                                                                                        |
 
 The nine cells would take about 119.7 minutes of CI on 2 cores against the limit of 60, which is over the 55 minutes planned. The total leaves out Magic RC extraction, which no input times. With the lever of section 6 it would take 112.9 minutes.
+
+## 8 Sky130 signoff at the hot typical base
+
+Sky130's signoff run was timed on the same machine in two timed CI runs, one before sky130 gained tt_100C_1v80 as its first aging base and one after. Before, each planted fault built sky130_fd_sc_hd__clkinv_8 at ss_100C_1v60 and its aged corner with --cells, refining the pair from no grid because the list leaves the cell out of that pair, and wrote its reference aged netlist before the check. After, each rebuilds tt_100C_1v80_eol10y alone on the grids that the main build wrote for its twin, as IHP's faults do, while signoff also judges the hot typical pair. A step that failed is named in the last column.
+
+The times are listed below.
+
+| run                                                                                                                        | sky130 signoff (s) | of which planted faults (s) | sg13g2 signoff (s) | whole CI run (s) | failed steps                                                                     |
+|----------------------------------------------------------------------------------------------------------------------------|--------------------|-----------------------------|--------------------|------------------|----------------------------------------------------------------------------------|
+| a clean clone of 3ea3a5a with an empty HOME, taskset on two cores and JIAGE_JOBS=2, while a study ran on three other cores |               2357 |                        2351 |                320 |             2994 | `signoff run signoff/sky130hd_nbti.toml`, `signoff run signoff/sg13g2_nbti.toml` |
+| a clean clone of d91b60f in the same way, on the same machine                                                              |               1222 |                        1211 |                323 |             2247 | none                                                                             |
+
+The sky130 signoff run after takes 0.52 times its time before. Both signoff runs before failed on signoff's lock check alone, because the locked sky130 limits already held the hot typical corners that 3ea3a5a's copy lacked; every other check ran, and its planted faults were caught 3 of 3 on sky130 and 4 of 4 on IHP.
