@@ -61,7 +61,7 @@ It writes build/lib/sg13g2_stdcell_slow_1p08V_125C_hot15y.lib and build/lib/sky1
 
 The build leaves out of a corner every cell that signoff/pending lists there as NAME:liberty:CELL/CORNER/present, and leaves out of an aged corner every cell that its fresh twin lacks, because an aged table faster than the kit's own fresh table would make end-of-life sign-off more optimistic than fresh sign-off. The project's own checks take the same cells. A corner that the list leaves with no cell has no lib in its signoff configuration, because a library with no cell cannot be read, and stands on the list whole as NAME:liberty:CORNER/present with the figures of the cells it lost. A run writes a cell that the list leaves out of a corner only when `--cells` names the cell and `--corners` names that corner by its name, and the run says so on stderr. Where the named corner is an aged corner whose twin leaves the cell out, the pair is refined together and the twin is written only if `--corners` names it too.
 
-Each sky130 cell is extracted from the kit's layout by Magic with resistance and capacitance. The extraction holds the contacts and diffusion of each device as they are laid out, which is also what the models' rsh times nrd and nrs stands for, so every device is written with nrd = nrs = 0 and each series resistance is counted once. Every device also carries BSIM4's sa, sb and sd, measured on the kit's GDS through any shared diffusion (jiage/layout.py) and matched to Magic's device by position, model, W, L and nets. A device that cannot be matched stops the build. reports/kit_agreement.md gives the evidence and each cell's error against the kit's tables for this netlist and four others.
+Each sky130 cell is extracted from the kit's layout by Magic with resistance and capacitance. The extraction holds the contacts and diffusion of each device as they are laid out, which is also what the models' rsh times nrd and nrs stands for, so every device is written with nrd = nrs = 0 and each series resistance is counted once. Every device also carries BSIM4's sa, sb and sd, measured on the kit's GDS through any shared diffusion (jiage/layout.py) and matched to Magic's device by position, model, W, L and nets. A device that cannot be matched stops the build. reports/kit_agreement.md gives each cell's error against the kit's tables on this netlist at every fresh corner, with the drive ratio of each corner over the typical one on both model sets. The comparison with four other netlists and the fine-step diagnostic were last run at 590c635, and that report stays in the file's history.
 
 Delay and transition are taken from the time points that each product deck writes, with a cubic through the four points around each output crossing (jiage/waveform.py), because ngspice's linear interpolation of a crossing leaves errors that do not cancel between an aged output and its fresh twin. Each deck also prints the same intervals from ngspice's own meas, and a cubic crossing more than two steps from it is an error that names the deck. The verification decks measure with ngspice's meas alone.
 
