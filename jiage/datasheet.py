@@ -404,8 +404,8 @@ def faster_part():
              "single-input inverting cells, the hand figure is the shift of the switching voltage V_inv (where the "
              "output equals the input, from jiage/studies/logic_threshold.py) over the rate of the input ramp at that "
              "slew, which runs rail to rail in slew / 0.6. Its sign follows the input edge, because a rising input "
-             "reaches a lower V_inv earlier and a falling one later. An aged corner used for hold analysis sees each of "
-             "these entries.", ""]
+             "reaches a lower V_inv earlier and a falling one later. An aged corner used for hold analysis sees each "
+             "of these entries.", ""]
             + table(["cell", "corner", "arc", "table", "entries below fresh", "most negative shift (ps)",
                      "slew (ns)", "load (pF)", "fresh (ps)", "hand figure (ps)"], rows)
             + causes)

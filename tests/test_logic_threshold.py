@@ -110,8 +110,9 @@ def test_thresholds_read_from_the_sweep(study_build, plain_kit):
                                                                pytest.approx(0.5371, abs=1e-9)]
 
 
-@pytest.mark.parametrize("change, message", [("missing", "vtc.data: No such file"), ("vector", "holds no vector v\\(y_m1\\)"),
-                                             ("nan", "rows do not match"), ("flat", "Y_m1: the output does not")])
+@pytest.mark.parametrize("change, message", [
+    ("missing", "vtc.data: No such file"), ("vector", "holds no vector v\\(y_m1\\)"), ("nan", "rows do not match"),
+    ("flat", "Y_m1: the output does not")])
 def test_missing_or_garbled_sweep_fails(study_build, plain_kit, change, message):
     rows = np.column_stack([INPUTS, INPUTS, linear_curve(0.5453), linear_curve(0.5371)])
     if change == "missing":

@@ -806,8 +806,8 @@ def report_text(report):
                                    for models in models_run])
         lines += ["The drive resistance of each output is taken from the slope of its transition against load "
                   "over the last load interval at the smallest slew, pull-up from rise_transition and pull-down "
-                  f"from fall_transition, on the first data arc of the output. Its ratio at each other fresh corner over "
-                  f"the one at {typical} is listed below for the kit's tables and for the product's netlist on "
+                  "from fall_transition, on the first data arc of the output. Its ratio at each other fresh corner "
+                  f"over the one at {typical} is listed below for the kit's tables and for the product's netlist on "
                   + ("each model set: libs.tech/combined, which the product and signoff simulate, and "
                      "libs.tech/ngspice, as a diagnostic only." if "ngspice" in models_run else
                      "libs.tech/combined, which the product and signoff simulate."), ""]

@@ -285,8 +285,8 @@ def main(argv=None):
         return 1
     for result in results:
         best = result["chosen"]
-        print(f"{result['kit']} {result['cell']} {result['pin']} at {result['base']}: {best['steps_per_window']} steps per window, options "
-              f"'{best['options']}', single error {best['single_error']:.3%}, difference at "
+        print(f"{result['kit']} {result['cell']} {result['pin']} at {result['base']}: {best['steps_per_window']} "
+              f"steps per window, options '{best['options']}', single error {best['single_error']:.3%}, difference at "
               f"{best['difference_usage']:.0%} of its bound, {best['cpu_per_point_s']:.4f} s a transient")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     Path(arguments.out).write_text(toml_text(results, commit))
