@@ -148,12 +148,14 @@ def point_fields(corner, arc, point, name, settle_s, steps):
             "stop": spice.engineering(stop * 1.002), "state": {}}
 
 
-def twin_netlist(netlist, cell, name):
-    """A copy of the aged netlist under its own subcircuit name, so that its fresh twin can share the deck."""
+def twin_netlist(netlist, cell, name, folder=None):
+    """A copy of the aged netlist under its own subcircuit name, so that its fresh twin can share the deck. It is
+    kept beside the aged netlist, or in folder."""
     subcircuit = read_subcircuit(netlist, cell)
     text = (f"* {cell} from {Path(netlist).name}, renamed {name} by jiage/characterise.py to share a deck "
             f"with its fresh twin\n" + Subcircuit(name, subcircuit.ports, subcircuit.lines).text())
-    path = Path(netlist).with_name(f"{cell}.twin.sp")
+    path = (Path(folder) if folder else Path(netlist).parent) / f"{cell}.twin.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
     if not path.exists() or path.read_text() != text:
         path.write_text(text)
     return path

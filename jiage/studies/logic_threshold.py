@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------
 
 import argparse
-import hashlib
 import json
 import subprocess
 import sys
@@ -11,9 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-from jiage import characterise, leftout, logic, models, spice, waveform
+from jiage import characterise, cli, leftout, logic, models, spice, waveform
 from jiage.kit import BUILD, ROOT, KitError, all_kits, load_kit
-from jiage.netlist import NetlistError, Subcircuit, read_subcircuit
+from jiage.netlist import NetlistError, read_subcircuit
 
 SWEEP_STEP_V = 0.25e-3
 WAVE         = "vtc.data"
@@ -83,26 +82,8 @@ def aged_corners(kit):
     return [corner for corner in kit.corners if corner.aged]
 
 
-def file_sha256(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
-
-
 def folder():
     return BUILD / "studies" / "logic_threshold"
-
-
-def twin_copy(netlist, cell, corner):
-    """The aged subcircuit renamed to share a deck with its fresh twin. The copy is kept in the study's own folder,
-    so that the build's aged folder is written by jiage run alone."""
-    subcircuit = read_subcircuit(netlist, cell)
-    name = f"{cell}{TWIN_SUFFIX}"
-    text = (f"* {cell} from {Path(netlist).name}, renamed {name} by jiage/studies/logic_threshold.py to share a "
-            f"deck with its fresh twin\n" + Subcircuit(name, subcircuit.ports, subcircuit.lines).text())
-    path = folder() / corner.name / f"{cell}.twin.sp"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    if not path.exists() or path.read_text() != text:
-        path.write_text(text)
-    return path, name
 
 
 # Deck
@@ -112,7 +93,8 @@ def vtc_deck(kit, corner, cell, view, fresh_netlist, aged_netlist, step_v=SWEEP_
     for path in (fresh_netlist, aged_netlist):
         if not Path(path).exists():
             raise StudyError(f"{path} is missing; run make library first")
-    twin, twin_name = twin_copy(aged_netlist, cell, corner)
+    twin_name = f"{cell}{TWIN_SUFFIX}"
+    twin = characterise.twin_netlist(aged_netlist, cell, twin_name, folder() / corner.name)
     pin, output = view.inputs[0], view.outputs[0].name
     lines, shared = models.product_lines(kit, corner)
     duts = []
@@ -174,7 +156,8 @@ def plan(kits):
                 deck, pin, output = vtc_deck(kit, corner, cell, view, fresh, aged)
                 entry |= {"measured": True, "pin": pin, "output": output,
                           "fresh_netlist": str(fresh), "aged_netlist": str(aged),
-                          "fresh_netlist_sha256": file_sha256(fresh), "aged_netlist_sha256": file_sha256(aged)}
+                          "fresh_netlist_sha256": cli.file_sha256(fresh),
+                          "aged_netlist_sha256": cli.file_sha256(aged)}
                 entries.append((entry, (deck, pin, output)))
     return entries
 
