@@ -249,7 +249,7 @@ def accuracy_part():
 def aging_part():
     path = BUILD / "verify" / "aging_shift.json"
     record = read(path)
-    missing = [name for name in ("tables", "steps", "fine_steps") if name not in record]
+    missing = [name for name in ("tables", "edge_steps", "crossing_s", "fine_factor") if name not in record]
     if missing:
         raise DatasheetError(f"{path} has no {missing[0]}; run make check again")
     tables = record["tables"]
@@ -277,14 +277,18 @@ def aging_part():
 
     return (section(6, "Aging shift")
             + ["The aging shift of every table at the aged corners is compared with direct ngspice runs of the "
-               "fresh and the reference aged netlist, simulated side by side in one transient of "
-               f"{record['steps']} steps a point (jiage/verify/aging_shift.py). The bound is 20 % of the direct "
+               "fresh and the reference aged netlist, simulated side by side in one transient for each input edge "
+               "(jiage/verify/aging_shift.py). The step of each transient follows its output edge: at most "
+               f"1/{record['edge_steps']} of the fresh transition at the point, and short enough that a crossing "
+               "read by linear interpolation between time points is off by at most "
+               f"{record['crossing_s'] * 1e12:g} ps on an exponential edge. The bound is 20 % of the direct "
                "shift or 0.5 ps, whichever is larger. Each table is read at the centres of its grid cells in the "
                "last slew and load intervals, of its four corner cells, of eight cells picked by a Halton "
                "sequence in bases 2 and 3 over the cell indices, and of the eight cells where the shift table "
-               "bends most against the bound. The edge and corner points are run again at "
-               f"{record['fine_steps']} steps, and a table whose shift moves there by more than a tenth of the "
-               "bound fails the check. Each table's worst point is listed below.", ""]
+               "bends most against the bound. The edge and corner points are run again at a step "
+               f"{record['fine_factor']} times finer, the step error is taken from the move by Richardson's rule "
+               "for a second-order error, and a table whose step error passes a tenth of the bound fails the "
+               "check. Each table's worst point is listed below.", ""]
             + table(["cell", "corner", "arc and table", "points", "slew (ns)", "load (pF)", "shift (ps)",
                      "library shift (ps)", "use of bound (%)", "step error (% of bound)"], per_table)
             + ["The worst use of the bound and the largest step error of each kit are listed below.", ""]

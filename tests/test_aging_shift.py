@@ -5,6 +5,7 @@
 import json
 import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -138,7 +139,7 @@ def test_worst_step_in_either_order():
     small, large, unprobed = row(10.0, 10.0, fine_shift_ps=10.1), row(10.0, 10.0, fine_shift_ps=10.3), row(10.0, 10.9)
     assert worst_step([small, large, unprobed]) is large
     assert worst_step([unprobed, large, small]) is large
-    assert large.step_usage == pytest.approx(0.3 / 2.0)
+    assert large.step_usage == pytest.approx(0.3 * 4 / 3 / 2.0)
     with pytest.raises(AgingShiftError, match="fine step"):
         worst_step([unprobed])
 
@@ -197,9 +198,12 @@ def place(aged_file, fresh_file="clkinv_fresh.lib", corner=HOT):
             shutil.copyfile(LIBERTY / name, target)
 
 
+SPENT = {"decks": 1, "decks_run": 1, "cpu_s": 1.0, "cpu_run_s": 1.0, "steps": 1000}
+
+
 def direct_runs(factor=1.0, miss=None, step=None):
     """Direct results whose shift is factor times each table's own in SHIFT_S. The aged run also moves by
-    miss[(table, slew, load)] at one point, and the aged run at FINE_STEPS by step[table] everywhere."""
+    miss[(table, slew, load)] at one point, and the aged run at the fine step by step[table] everywhere."""
     miss, step = miss or {}, step or {}
 
     def simulate(kit, corner, cells, plans):
@@ -216,7 +220,7 @@ def direct_runs(factor=1.0, miss=None, step=None):
                             if variant == "aged" and fine:
                                 values[name] += step.get(name, 0.0)
                         results[(plan.cell, variant + fine, stimulus, slew, load)] = values
-        return results, {plan.cell: {"decks": 1, "cpu_s": 1.0} for plan in plans}
+        return results, {plan.cell: SPENT for plan in plans}
     return simulate
 
 
@@ -239,8 +243,7 @@ def test_clean_build_passes(build, monkeypatch, capsys):
     assert [table["points"] for table in record(build)["tables"]] == [4, 4, 4, 4]
     assert sum(line.startswith("table ") for line in lines) == 4
     assert any(line.startswith("worst step error") for line in lines)
-    assert record(build)["cpu"] == [{"kit": KIT, "corner": HOT, "cell": CELL, "decks": 1,
-                                     "cpu_s": 1.0}]
+    assert record(build)["cpu"] == [{"kit": KIT, "corner": HOT, "cell": CELL, **SPENT}]
 
 
 def test_halved_shift_fails(build, monkeypatch, capsys):
@@ -302,9 +305,10 @@ def test_unequal_misses_in_two_tables(build, monkeypatch, capsys, rise_ps, trans
                    for line in lines)
 
 
-@pytest.mark.parametrize("step_ps, code", [(0.0805, 1), (0.0795, 0)])
+@pytest.mark.parametrize("step_ps, code", [(0.0604, 1), (0.0596, 0)])
 def test_step_error_past_a_tenth_fails(build, monkeypatch, capsys, step_ps, code):
-    """cell_rise's shift of 4 ps has a bound of 0.8 ps, a tenth of which is 0.08 ps."""
+    """cell_rise's shift of 4 ps has a bound of 0.8 ps, a tenth of which is 0.08 ps. The fine step is half the
+    coarse one, so a move of 0.0604 ps at the fine step is a step error of 4/3 times that, 0.0805 ps."""
     place("clkinv_aged.lib")
     found, lines = check(monkeypatch, capsys, step={"cell_rise": step_ps * 1e-12})
     assert found == code and lines[-1] == (FAIL if code else PASS)
@@ -388,7 +392,7 @@ def test_deck_results_read_back(build, monkeypatch, capsys, change, message):
     supply = next(corner for corner in kit.corners if corner.aged).supply_v
     decks = []
 
-    def run_all(batch):
+    def run_all(batch, **options):
         decks.extend(batch)
         return [aging_shift.spice.parse(printed(deck, supply, change), deck) for deck in batch]
     monkeypatch.setattr(aging_shift.spice, "run_all", run_all)
@@ -399,7 +403,10 @@ def test_deck_results_read_back(build, monkeypatch, capsys, change, message):
         assert any(message in line for line in lines)
     else:
         assert all(f"{CELL}__aged" in deck.text and "Xaged" in deck.text and "Xfresh" in deck.text for deck in decks)
-        assert sorted("fine" in deck.name for deck in decks) == [False, True]
+
+        # One deck a point, each of the 3 x 3 grid's four cells a probe with its fine runs
+        assert len(decks) == 4
+        assert all(deck.text.count("\ntran ") == 4 and "delay1f_aged" in deck.text for deck in decks)
 
 
 # Cells that the pending list leaves out
@@ -467,3 +474,116 @@ def test_unreadable_list_fails(monkeypatch, capsys):
     assert aging_shift.main(["--kit", KIT]) == 1
     lines = capsys.readouterr().out.strip().splitlines()
     assert "tests/cases/leftout/unknown_cell line 3" in lines[0] and lines[-1] == FAIL
+
+
+# Time step
+
+def test_fast_edge_after_slow_ramp_gets_its_own_step():
+    """A 58 ps output edge after a 5.6 ns input ramp: a 4000th of the run would be 6.4 ps, nine steps an edge."""
+    twin = read_liberty(LIBERTY / "clkinv_fresh.lib")[CELL].arcs[0]
+    transition = 58e-12
+    twin.tables["rise_transition"] = Table([1e-12, 10e-9], [0.5e-15, 1e-12], [[transition] * 2] * 2)
+    twin.tables["cell_rise"] = Table([1e-12, 10e-9], [0.5e-15, 1e-12], [[0.3e-9] * 2] * 2)
+    slow = aging_shift.edge_run(twin, "rise", 3.39e-9, 0.99e-15, "fall", 1.8)
+    fast = aging_shift.edge_run(twin, "rise", 0.01e-9, 0.99e-15, "fall", 1.8)
+    step = float(slow["step"])
+
+    # The step is the edge's, whatever the ramp, and the crossing error h^2 / (8 tau) stays within its share
+    assert step == float(fast["step"]) and step <= transition / aging_shift.EDGE_STEPS
+    tau = transition / np.log(4)
+    assert step ** 2 / (8 * tau) <= aging_shift.CROSSING_S * (1 + 1e-4)
+    assert float(slow["stop"]) > 3.39e-9 / 0.6 and slow["steps"] > 3.39e-9 / 0.6 / step
+
+    # The fine run is FINE_FACTOR times finer
+    fine = aging_shift.edge_run(twin, "rise", 3.39e-9, 0.99e-15, "fall", 1.8, fine=True)
+    assert float(fine["step"]) == pytest.approx(step / aging_shift.FINE_FACTOR, rel=1e-5)
+
+
+def test_long_edge_step_held_by_the_crossing_error():
+    """On a 1 ns edge a 20th of the transition, 50 ps, would misplace a crossing by h^2 / (8 tau), 0.43 ps."""
+    step = aging_shift.edge_step(1e-9)
+    assert step < 1e-9 / aging_shift.EDGE_STEPS
+    assert step ** 2 / (8 * 1e-9 / np.log(4)) == pytest.approx(aging_shift.CROSSING_S, rel=1e-9)
+
+
+# Deck cache, with ngspice stood in for
+
+GRID_SLEWS = (0.01, 0.03, 0.06, 0.1, 0.2, 0.35, 0.5, 0.75, 1.0)
+GRID_LOADS = (0.001, 0.003, 0.006, 0.01, 0.02, 0.035, 0.05, 0.075, 0.1)
+
+
+def grid9(path, corner, shift_ns, bump=None):
+    """A 9 x 9 inverter Liberty whose tables are linear in slew and load, plus shift_ns, and bump[table] added at
+    one node."""
+    index_1, index_2 = ", ".join(map(str, GRID_SLEWS)), ", ".join(map(str, GRID_LOADS))
+    lines = [f"library (sky130_fd_sc_hd__{corner}) {{", '  time_unit : "1ns";', "  capacitive_load_unit (1,pf);",
+             "  lu_table_template (delay_9x9) {", "    variable_1 : input_net_transition;",
+             "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{index_1}");',
+             f'    index_2 ("{index_2}");', "  }", f"  cell ({CELL}) {{", "    pin (A) { direction : input; }",
+             "    pin (Y) {", "      direction : output;", '      function : "!A";', "      timing () {",
+             '        related_pin : "A";', "        timing_sense : negative_unate;"]
+    for table in aging_shift.TABLES:
+        rows = []
+        for i, slew in enumerate(GRID_SLEWS):
+            row = [0.02 + 0.1 * slew + 2.0 * load + shift_ns + (bump or {}).get(table, {}).get((i, j), 0.0)
+                   for j, load in enumerate(GRID_LOADS)]
+            rows.append('"' + ", ".join(f"{value:.6f}" for value in row) + '"')
+        lines += [f"        {table} (delay_9x9) {{", "          values (" + ", ".join(rows) + ");", "        }"]
+    lines += ["      }", "    }", "  }", "}", ""]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))
+
+
+def fake_ngspice(calls):
+    """Stands in for subprocess.run of ngspice: prints each measure of deck.sp, 100 ps, or the settled rail."""
+    def run(command, cwd, stdout, **options):
+        text = (Path(cwd) / "deck.sp").read_text()
+        supply = float(re.search(r"^Vdd vdd 0 (\S+)", text, re.MULTILINE)[1])
+        calls.append(text)
+        output = None
+        for line in text.splitlines():
+            if line.startswith("* input "):
+                output = re.search(r"output (rise|fall)", line)[1]
+            found = re.match(r"meas tran ((delay|trans|final)\S+) ", line)
+            if found:
+                value = (supply if output == "rise" else 0.0) if found[2] == "final" else 100e-12
+                stdout.write(f"{found[1]:<16} =  {value:.6e}\n")
+        return subprocess.CompletedProcess(command, 0)
+    return run
+
+
+def test_second_run_reads_the_cache(build_folder, monkeypatch, capsys):
+    """An unchanged build runs no deck again, and a changed aged table runs only the points that it moves."""
+    kit = load_kit(KIT)
+    aged = kit.corner(HOT)
+    for corner in (aged, kit.corner(aged.fresh)):
+        path = kit.netlist_path(corner, CELL)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(NETLIST)
+    grid9(kit.liberty_out(kit.corner(aged.fresh)), aged.fresh, 0.0)
+    grid9(kit.liberty_out(aged), HOT, 0.004)
+    monkeypatch.setenv("JIAGE_JOBS", "1")
+    calls = []
+    monkeypatch.setattr(aging_shift.spice.subprocess, "run", fake_ngspice(calls))
+
+    def points():
+        library = read_liberty(kit.liberty_out(aged))
+        fresh = read_liberty(kit.liberty_out(kit.corner(aged.fresh)))
+        return {(slew, load) for _, slew, load in aging_shift.plan_cell(CELL, library[CELL], fresh[CELL]).requests}
+
+    aging_shift.main(["--kit", KIT, "--corners", HOT])
+    first = points()
+    assert len(calls) == len(first) >= 16
+    assert record(build_folder)["cpu"][0]["decks_run"] == len(first)
+
+    # Unchanged
+    aging_shift.main(["--kit", KIT, "--corners", HOT])
+    assert len(calls) == len(first) and record(build_folder)["cpu"][0]["decks_run"] == 0
+
+    # A bend in the aged cell_rise moves the bend points of that table alone
+    grid9(kit.liberty_out(aged), HOT, 0.004, bump={"cell_rise": {(6, 6): 0.003}})
+    aging_shift.main(["--kit", KIT, "--corners", HOT])
+    moved = points() - first
+    assert moved and len(calls) == len(first) + len(moved)
+    assert record(build_folder)["cpu"][0]["decks_run"] == len(moved)
+    capsys.readouterr()

@@ -130,7 +130,7 @@ def shift_record(build_folder, rows, **drop):
               | {"points": len(found), "step_usage": max(row["step_usage"] or 0 for row in found),
                  "direct_shift_s": 4e-12, "library_shift_s": 4.5e-12}
               for found in tables.values()]
-    found = {"rows": rows, "tables": tables, "steps": 4000, "fine_steps": 16000}
+    found = {"rows": rows, "tables": tables, "edge_steps": 20, "crossing_s": 0.02e-12, "fine_factor": 2}
     path = build_folder / "verify" / "aging_shift.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps({key: value for key, value in found.items() if key not in drop}))

@@ -5,6 +5,7 @@
 import argparse
 import dataclasses
 import json
+import math
 import re
 import sys
 import time
@@ -16,7 +17,7 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 from jiage import kit as kit_module
-from jiage import leftout, spice
+from jiage import leftout, models, spice
 from jiage.kit import KitError
 
 # The planted faults patch jiage/netlist.py, aging.py and stress.py, so
@@ -29,10 +30,12 @@ SLEW_SHARE      = 0.6
 DELAY_SHARE     = 0.5
 SLEW_LOW        = 0.2
 SLEW_HIGH       = 0.8
-SETTLE_FACTOR   = 4.0
-STEPS           = 4000
-FINE_STEPS      = 16000
-POINTS_PER_DECK = 32
+SETTLE_FACTOR   = 2.0
+LEAD_SHARE      = 0.05
+LEAD_MIN_S      = 10e-12
+EDGE_STEPS      = 20
+CROSSING_S      = 0.02e-12
+FINE_FACTOR     = 2
 STEP_SHARE      = 0.10
 SETTLED_SHARE   = 0.02
 AXIS_TOLERANCE  = 1e-6
@@ -374,8 +377,9 @@ def stimuli(cell, arc):
 
 @dataclass
 class Plan:
-    """Every arc, table and point of one cell, and the runs they need. The probe points are also run at
-    FINE_STEPS, so that the step error of the compared shift is known in each table."""
+    """Every arc, table and point of one cell, and the runs they need, each with the fresh arc that times it. The
+    probe points are also run at the fine step, so that the step error of the compared shift is known in each
+    table."""
     cell:     str
     checks:   list
     requests: dict
@@ -406,6 +410,13 @@ def plan_cell(name, aged_cell, fresh_cell):
                 raise AgingShiftError(f"{name} {arc.label} {table_name} has other axes in the aged corner "
                                       f"than in its fresh twin")
 
+    # Each side state is timed from its own arc, which a default arc's maximum would make too slow
+    own = {}
+    for key, arc in aged.items():
+        if arc.when is not None or len(stimuli(aged_cell, arc)) == 1:
+            for stimulus in stimuli(aged_cell, arc):
+                own.setdefault(stimulus, fresh[key])
+
     checks, requests, probes, notes = [], {}, set(), []
     for key, arc in aged.items():
         twin = fresh[key]
@@ -417,21 +428,21 @@ def plan_cell(name, aged_cell, fresh_cell):
             probed = probe_points(table.index_1, table.index_2)
             for slew, load in table_points(table, twin.tables[table_name]):
                 checks.append((arc, twin, table_name, slew, load, group))
-                settle = settle_s(twin, slew, load)
                 for stimulus in group:
-                    requests[(stimulus, slew, load)] = max(settle, requests.get((stimulus, slew, load), 0.0))
+                    requests[(stimulus, slew, load)] = own[stimulus]
                     if (slew, load) in probed:
                         probes.add((stimulus, slew, load))
     return Plan(name, checks, requests, probes, notes)
 
 
-def settle_s(arc, slew, load):
-    """Settling time after each input ramp, from the fresh tables at the point."""
-    delay = max(interpolate(arc.tables[name], slew, load) for name in ("cell_rise", "cell_fall"))
-    transition = max(interpolate(arc.tables[name], slew, load) for name in ("rise_transition", "fall_transition"))
+def edge_timing(twin, edge, slew, load):
+    """Fresh delay and transition of one output edge at a point, read from the fresh twin's tables."""
+    delay = interpolate(twin.tables[f"cell_{edge}"], slew, load)
+    transition = interpolate(twin.tables[f"{edge}_transition"], slew, load)
     if transition <= 0:
-        raise AgingShiftError(f"{arc.label} has a transition of {transition:g} s at slew {slew:g}, load {load:g}")
-    return SETTLE_FACTOR * (max(delay, 0.0) + transition)
+        raise AgingShiftError(f"{twin.label} has a {edge} transition of {transition:g} s at slew {slew:g}, "
+                              f"load {load:g}")
+    return delay, transition
 
 
 # Direct runs
@@ -467,27 +478,37 @@ def port_nodes(kit, cell, ports):
     return [supplies.get(port, port) for port in ports]
 
 
-def point_fields(index, slew, load, settle, supply, steps=STEPS):
+def edge_step(transition):
+    """Step limit of a transient, set by its output edge. A crossing read by linear interpolation between time
+    points is off by up to h^2 / (8 tau) on an exponential edge of time constant tau, so the step keeps that within
+    CROSSING_S, and it is never over 1/EDGE_STEPS of the transition."""
+    tau = transition / math.log((1 - SLEW_LOW) / (1 - SLEW_HIGH))
+    return min(transition / EDGE_STEPS, math.sqrt(8 * tau * CROSSING_S))
+
+
+def edge_run(twin, edge, slew, load, input_edge, supply, fine=False):
+    """One transient: the input ramps from rail to rail after a short lead, and the run lasts until the output has
+    settled. Its step follows the output edge, not the run, so that a fast output edge after a slow input ramp
+    gets as fine a step as any other."""
+    delay, transition = edge_timing(twin, edge, slew, load)
     ramp = slew / SLEW_SHARE
-    lead = ramp / 2
-    fall_start = lead + ramp + settle
-    stop = fall_start + ramp + settle
-    step = stop / steps
-    pwl = [0, 0, lead, 0, lead + ramp, supply, fall_start, supply, fall_start + ramp, 0]
+    lead = max(LEAD_MIN_S, LEAD_SHARE * ramp)
+    stop = lead + ramp + SETTLE_FACTOR * (max(delay, 0.0) + transition)
+    step = edge_step(transition) / (FINE_FACTOR if fine else 1)
+    before, after = (0.0, supply) if input_edge == "rise" else (supply, 0.0)
+    low, high = SLEW_LOW * supply, SLEW_HIGH * supply
     text = spice.engineering
-    return {"index": index, "slew": text(slew), "load": text(load), "pwl": [text(value) for value in pwl],
-            "step": text(step), "stop": text(stop + step), "ends": (fall_start, stop)}
+    return {"tag": input_edge[0], "input": input_edge, "output": edge,
+            "pwl": [text(value) for value in (0, before, lead, before, lead + ramp, after)],
+            "step": text(step), "stop": text(stop + step), "end": text(stop), "steps": math.ceil(stop / step),
+            "begin": text(low if edge == "rise" else high), "finish": text(high if edge == "rise" else low)}
 
 
-def edge_fields(stimulus, ends, supply):
-    edges = []
-    for tag, input_edge, output_edge, end in (("r", "rise", stimulus.edges[0], ends[0]),
-                                              ("f", "fall", stimulus.edges[1], ends[1])):
-        low, high = SLEW_LOW * supply, SLEW_HIGH * supply
-        edges.append({"tag": tag, "input": input_edge, "output": output_edge, "end": spice.engineering(end),
-                      "begin": spice.engineering(low if output_edge == "rise" else high),
-                      "finish": spice.engineering(high if output_edge == "rise" else low)})
-    return edges
+def point_runs(index, stimulus, twin, slew, load, supply, fine=False):
+    """The two transients of one point, for the input's rise and for its fall."""
+    runs = [edge_run(twin, output, slew, load, input_edge, supply, fine)
+            for input_edge, output in zip(("rise", "fall"), stimulus.edges)]
+    return {"index": index, "slew": spice.engineering(slew), "load": spice.engineering(load), "edges": runs}
 
 
 def aged_subcircuit(path, cell):
@@ -509,9 +530,11 @@ def aged_subcircuit(path, cell):
     return name, "\n".join(lines)
 
 
-def direct_deck(kit, corner, cell, stimulus, variant, netlists, points, steps=STEPS):
-    """One deck of points of one side state, the fresh and the aged netlist side by side in each transient, so
-    that both see the same time points."""
+def direct_deck(kit, corner, cell, stimulus, netlists, twin, slew, load, fine):
+    """One point of one side state, the fresh and the aged netlist side by side in each transient, so that both
+    see the same time points. A probe point is run again at a FINE_FACTOR times finer step. The deck's
+    text names only the point and the two netlists, so that its cache folder serves every later run that asks for
+    the same point on the same netlists."""
     fresh, aged = (Path(path) for path in netlists)
     aged_name, aged_text = aged_subcircuit(aged, cell.name)
     duts = []
@@ -521,20 +544,20 @@ def direct_deck(kit, corner, cell, stimulus, variant, netlists, points, steps=ST
         duts.append({"variant": name, "nodes": nodes, "subcircuit": subcircuit})
 
     supply = corner.supply_v
-    fields = []
-    for index, (slew, load, settle) in enumerate(points):
-        point = point_fields(index, slew, load, settle, supply, steps)
-        point["edges"] = edge_fields(stimulus, point["ends"], supply)
-        fields.append(point)
+    fields = [point_runs(0, stimulus, twin, slew, load, supply)]
+    if fine:
+        fields.append(point_runs(1, stimulus, twin, slew, load, supply, fine=True))
+    lines, shared = models.product_lines(kit, corner)
     sides = [{"name": name, "level": spice.engineering(level * supply)} for name, level in stimulus.state]
     text = _decks.get_template("direct.sp.j2").render(
-        cell=cell.name, pin=stimulus.pin, output=stimulus.output, state=stimulus.label, variant=variant,
-        models=kit.model_lines(corner), netlist=fresh.resolve(),
-        aged={"source": f"{cell.name} from {aged}, renamed {aged_name}", "text": aged_text},
+        cell=cell.name, pin=stimulus.pin, output=stimulus.output, state=stimulus.label,
+        models=lines, netlist=fresh.name,
+        aged={"source": f"{cell.name} from {aged.name}, renamed {aged_name}", "text": aged_text},
         temperature=spice.engineering(corner.temperature_c), supply=spice.engineering(supply), sides=sides,
         duts=duts, outputs=cell.outputs, points=fields, half=spice.engineering(DELAY_SHARE * supply))
-    name = f"{cell.name} {stimulus.pin}>{stimulus.output} {stimulus.label}{variant} {corner.name} aging shift"
-    return spice.Deck(name, text, kit, [fresh]), fields
+    name = (f"{cell.name} {stimulus.pin}>{stimulus.output} {stimulus.label} {corner.name} aging shift at "
+            f"{fields[0]['slew']} s {fields[0]['load']} F")
+    return spice.Deck(name, text, kit, [fresh], shared, instances=2, cell=cell.name, corners=(corner.name,)), fields
 
 
 def read_point(values, field, supply, deck, variant):
@@ -556,40 +579,36 @@ def read_point(values, field, supply, deck, variant):
     return measured
 
 
-def chunks(points, size):
-    return [points[start:start + size] for start in range(0, len(points), size)]
-
-
 def simulate(kit, corner, cells, plans):
     """Direct delay and transition at every requested point, for the fresh and the aged netlist in one transient,
-    and again at FINE_STEPS at the probe points, with the decks and CPU of each cell. Decks hold POINTS_PER_DECK
-    points, or a quarter as many at FINE_STEPS, so that each deck is about the same work."""
+    and again at the fine step at the probe points, with the decks and CPU of each cell. A deck whose cache folder
+    holds its run is read back without running."""
     fresh_corner = kit.corner(corner.fresh)
     batch = []
     for plan in plans:
         cell = cells[plan.cell]
-        by_stimulus = {}
-        for (stimulus, slew, load), settle in plan.requests.items():
-            by_stimulus.setdefault((stimulus, ""), []).append((slew, load, settle))
-            if (stimulus, slew, load) in plan.probes:
-                by_stimulus.setdefault((stimulus, FINE), []).append((slew, load, settle))
         netlists = (kit.netlist_path(fresh_corner, cell.name), kit.netlist_path(corner, cell.name))
-        for (stimulus, fine), points in by_stimulus.items():
-            steps = FINE_STEPS if fine else STEPS
-            for part in chunks(points, max(1, POINTS_PER_DECK * STEPS // steps)):
-                deck, fields = direct_deck(kit, corner, cell, stimulus, fine, netlists, part, steps)
-                batch.append((plan.cell, stimulus, fine, part, fields, deck))
+        for (stimulus, slew, load), twin in plan.requests.items():
+            fine = (stimulus, slew, load) in plan.probes
+            deck, fields = direct_deck(kit, corner, cell, stimulus, netlists, twin, slew, load, fine)
+            batch.append((plan.cell, stimulus, slew, load, fields, deck))
 
+    cached = [(deck.folder / "done").exists() for *_, deck in batch]
+    outcomes = spice.run_all([deck for *_, deck in batch], stage="aging shift")
     results, cpu = {}, {}
-    outcomes = spice.run_all([deck for *_, deck in batch])
-    for (name, stimulus, fine, points, fields, deck), values in zip(batch, outcomes):
-        for (slew, load, _), field in zip(points, fields):
+    for (name, stimulus, slew, load, fields, deck), values, was_cached in zip(batch, outcomes, cached):
+        for field, fine in zip(fields, ("", FINE)):
             for variant in ("fresh", "aged"):
                 results[(name, variant + fine, stimulus, slew, load)] = read_point(values, field, corner.supply_v,
                                                                                   deck, variant)
-        spent = cpu.setdefault(name, {"decks": 0, "cpu_s": 0.0})
+        spent = cpu.setdefault(name, {"decks": 0, "decks_run": 0, "cpu_s": 0.0, "cpu_run_s": 0.0, "steps": 0})
+        deck_cpu_s = spice.cpu_s(deck)
         spent["decks"] += 1
-        spent["cpu_s"] += spice.cpu_s(deck)
+        spent["cpu_s"] += deck_cpu_s
+        spent["steps"] += sum(edge["steps"] for field in fields for edge in field["edges"])
+        if not was_cached:
+            spent["decks_run"] += 1
+            spent["cpu_run_s"] += deck_cpu_s
     return results, cpu
 
 
@@ -617,10 +636,12 @@ class Row:
 
     @property
     def step_error_s(self):
-        """How far the compared shift moves at FINE_STEPS, at a probe point."""
+        """Step error of the compared shift at a probe point, from how far it moves at the fine step. The step's
+        error goes as its square, so the move is FINE_FACTOR^2 - 1 parts of FINE_FACTOR^2."""
         if self.fine_fresh_s is None or self.fine_aged_s is None:
             return None
-        return abs((self.fine_aged_s - self.fine_fresh_s) - self.direct_shift_s)
+        moved = abs((self.fine_aged_s - self.fine_fresh_s) - self.direct_shift_s)
+        return moved * FINE_FACTOR ** 2 / (FINE_FACTOR ** 2 - 1)
 
     @property
     def step_usage(self):
@@ -698,7 +719,7 @@ def worst(rows):
 
 
 def worst_step(rows):
-    """The probe row whose shift moves most at FINE_STEPS, against its bound."""
+    """The probe row whose shift moves most at the fine step, against its bound."""
     probed = [row for row in rows if row.step_usage is not None]
     if not probed:
         raise AgingShiftError("no point was run at the fine step")
@@ -798,8 +819,9 @@ def run(kit_names, cells, corners=None):
                    "slew_s": summary.worst.slew_s, "load_f": summary.worst.load_f,
                    "direct_shift_s": summary.worst.direct_shift_s, "library_shift_s": summary.worst.library_shift_s,
                    "step_usage": summary.step.step_usage} for summary in tables]
-    record.write_text(json.dumps({"rows": rows_out, "tables": tables_out, "cpu": spent, "fine_steps": FINE_STEPS,
-                                  "steps": STEPS, "not_checked": broken}, indent=1))
+    record.write_text(json.dumps({"rows": rows_out, "tables": tables_out, "cpu": spent,
+                                  "edge_steps": EDGE_STEPS, "crossing_s": CROSSING_S,
+                                  "fine_factor": FINE_FACTOR, "not_checked": broken}, indent=1))
     for kit_name in dict.fromkeys(row.kit for row in rows):
         found = [row for row in rows if row.kit == kit_name]
         row, step = worst(found), worst_step(found)
@@ -808,14 +830,17 @@ def run(kit_names, cells, corners=None):
               f"{row.bound_s * 1e12:.3f} ps ({row.usage:.0%} of it)")
         print(f"worst step error {step.kit} {step.corner} {step.cell} {step.arc} {step.table} at "
               f"{step.slew_s * 1e9:.5f} ns and {step.load_f * 1e12:.5f} pF, {step.step_error_s * 1e12:.3f} ps "
-              f"between {STEPS} and {FINE_STEPS} steps, {step.step_usage:.1%} of the bound")
+              f"between the edge's step and a {FINE_FACTOR} times finer one, "
+              f"{step.step_usage:.1%} of the bound")
     # A step error over a tenth of the bound leaves the verdict unsure, so the table fails
     unsure = [summary for summary in tables if summary.step.step_usage > STEP_SHARE]
     for summary in unsure:
         print(f"step error of {summary.cell} {summary.arc} {summary.table} at {summary.corner} is "
               f"{summary.step.step_usage:.1%} of the bound, over {STEP_SHARE:.0%}")
     print(f"aging shift took {time.monotonic() - started:.0f} s on {spice.jobs()} workers, "
-          f"{sum(found['cpu_s'] for found in spent):.0f} s of ngspice CPU")
+          f"{sum(found['cpu_s'] for found in spent):.0f} s of ngspice CPU, "
+          f"{sum(found['decks_run'] for found in spent)} of {sum(found['decks'] for found in spent)} decks run, "
+          f"{sum(found['cpu_run_s'] for found in spent):.0f} s of CPU in this run")
     floor = sum(row.floor_only for row in rows)
     print(f"{len(failed)} of {len(rows)} points outside the bound, {floor} held by the 0.5 ps floor alone, "
           f"{len(unsure)} tables with a step error over {STEP_SHARE:.0%} of the bound, "

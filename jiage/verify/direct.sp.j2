@@ -1,6 +1,6 @@
-* {{ cell }} {{ pin }} to {{ output }} ({{ state }}){{ variant }} delay at the check points
+* {{ cell }} {{ pin }} to {{ output }} ({{ state }}) delay at one check point
 * ----------------------------------------------------------------------
-*  direct.sp.j2   fresh and aged netlist side by side at fixed points
+*  direct.sp.j2   fresh and aged netlist side by side at one point
 * ----------------------------------------------------------------------
 
 {% for line in models %}
@@ -30,16 +30,18 @@ Cload_{{ name }}_{{ dut.variant }} {{ name }}_{{ dut.variant }} 0 1f
 .control
 {% for point in points %}
 
-* point {{ point.index }}   slew {{ point.slew }}   load {{ point.load }}
-alter @Vin[pwl] = [ {{ point.pwl | join(" ") }} ]
+* run {{ point.index }}   slew {{ point.slew }}   load {{ point.load }}
 {% for dut in duts %}
 {% for name in outputs %}
 alter Cload_{{ name }}_{{ dut.variant }} = {{ point.load }}
 {% endfor %}
 {% endfor %}
-tran {{ point.step }} {{ point.stop }} 0 {{ point.step }}
-{% for dut in duts %}
 {% for edge in point.edges %}
+
+* input {{ edge.input }}, output {{ edge.output }}, step {{ edge.step }}
+alter @Vin[pwl] = [ {{ edge.pwl | join(" ") }} ]
+tran {{ edge.step }} {{ edge.stop }} 0 {{ edge.step }}
+{% for dut in duts %}
 meas tran delay{{ point.index }}{{ edge.tag }}_{{ dut.variant }} trig v({{ pin }}) val={{ half }} {{ edge.input }}=1 targ v({{ output }}_{{ dut.variant }}) val={{ half }} {{ edge.output }}=1
 meas tran trans{{ point.index }}{{ edge.tag }}_{{ dut.variant }} trig v({{ output }}_{{ dut.variant }}) val={{ edge.begin }} {{ edge.output }}=1 targ v({{ output }}_{{ dut.variant }}) val={{ edge.finish }} {{ edge.output }}=1
 meas tran final{{ point.index }}{{ edge.tag }}_{{ dut.variant }} find v({{ output }}_{{ dut.variant }}) at={{ edge.end }}
