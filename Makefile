@@ -9,6 +9,7 @@ STAMP   := build/.installed
 .PHONY: library check test install
 
 library: $(STAMP)
+	$(PYTHON) -m jiage.machine
 	$(PYTHON) -m jiage.cli run $(PROFILE)
 	$(PYTHON) -m jiage.verify.reference
 

@@ -74,15 +74,19 @@ python3 -m jiage.studies.step
 python3 -m jiage.studies.kit_agreement
 python3 -m jiage.studies.logic_threshold
 python3 -m jiage.datasheet
-python3 -m jiage.budget --before BEFORE/run.json --ci-log CI.log --ci-label TEXT \
-                        --scratch SCRATCH --scratch-label TEXT [--scratch-verdicts TEXT] \
-                        [--check-verdict TEXT] [--lever-check LEVER/aging_shift.json --lever-label TEXT]
-python3 -m jiage.budget signoff --before CI_BEFORE.log --before-label TEXT --after CI.log --after-label TEXT
+python3 -m jiage.machine
+python3 -m jiage.budget --ci CI --ci-log CI.log --ci-label TEXT \
+                        --before BEFORE --before-log BEFORE.log --before-label TEXT \
+                        --scratch SCRATCH --scratch-label TEXT
 ```
 
 The logic-threshold study measures the switching voltage of each single-input inverting cell at each aged corner, fresh and aged, in one DC sweep, and the datasheet reads it to explain the aged entries that are faster than their fresh twins. It runs on a build that `make library` wrote, before the datasheet.
 
-The budget report reads the run records of a whole build (build/budget/run_eol10y_KIT.json), that of the same build by an earlier commit, the log of a timed `.ci/run` and a scratch build that holds one multi-input cell per kit. A scratch build that did not finish is given by its progress logs and its own step sweep instead (`--scratch-log LOG ... --scratch-step STEP.toml`), and the report then gives a lower bound. The scratch build's signoff verdicts are printed with the checks that failed, and `--scratch-verdicts` adds a sentence on why. The scratch build must also have run the aging-shift check on its cells, whose record gives the check's CPU per cell, and `--check-verdict` says why a failed step of its log failed. Where the nine-cell estimate passes 60 minutes, the report needs the check's record from a run with the next lever (`--lever-check`), named by `--lever-label`. `jiage.budget signoff` rewrites only the report's section on sky130's signoff time, from a timed CI log before sky130 gained its hot typical base and one after.
+The hinge study (`python3 -m jiage.studies.hinge --build FOLDER ...`) reads the table and run records of one or more builds and writes reports/hinge.md. For every grid of a twin group it gives the CPU of a point at the pin's step rule beside the step sweep's other settings, and which interior grid lines the refinement's interval check still needs on the written tables. It runs no deck and changes no grid.
+
+The CPU of one fixed reference deck, an inverter chain on IHP's typical models at a fixed step (jiage/decks/machine.sp.j2), names the machine of every run. `python3 -m jiage.machine` runs it three times, each in a fresh folder outside the deck cache, and writes the median with the usable cores, the date and the commit to build/budget/machine.json. It is the first step of `make library`, so every CI run and build folder carries the figure, and a failed or unparsed run fails the step.
+
+The budget report reads three folders as the runs leave them, each with its machine record: a clean clone after a timed `.ci/run` on 2 cores with its log, an earlier timed CI run laid out the same way, whose planted faults ran before the check's decks were cached, and a scratch build with sky130_fd_sc_hd__a2bb2o_1, sky130_fd_sc_hd__mux2i_2, sg13g2_a21oi_1 and sg13g2_mux2_1 built beside the inverters. From them it takes each CI step's time, each fault's build and check time from its build.log and command.log, the scratch build's run records, aging-shift record and signoff reports, and it estimates all nine cells on 2 cores of the developers' machine and on a machine 1.71 times slower. A folder without a readable machine record, a CI log without a step's time and a fault log without its timing line each fail the report. Without `--scratch` the report is written without the nine-cell estimate and the command exits 1, which serves for a trial only.
 
 ## 2 Requirements
 
