@@ -6,6 +6,10 @@
 {% for line in models %}
 {{ line }}
 {% endfor %}
+
+* KLU, because this ngspice defaults to Sparse, which takes a third longer on
+* the RC extractions and prints the same measures
+.option klu
 .include {{ netlist }}
 .temp {{ temperature }}
 
