@@ -286,9 +286,10 @@ def aging_part():
                "last slew and load intervals, of its four corner cells, of eight cells picked by a Halton "
                "sequence in bases 2 and 3 over the cell indices, and of the eight cells where the shift table "
                "bends most against the bound. The edge and corner points are run again at a step "
-               f"{record['fine_factor']} times finer, the step error is taken from the move by Richardson's rule "
-               "for a second-order error, and a table whose step error passes a tenth of the bound fails the "
-               "check. Each table's worst point is listed below.", ""]
+               f"{record['fine_factor']} times finer, and the step error is taken from the move by Richardson's rule "
+               "for a second-order error. A table whose step error passes a tenth of the bound is run again at "
+               "half the step, twice at most, and fails the check if it still does. Each table's worst point is "
+               "listed below.", ""]
             + table(["cell", "corner", "arc and table", "points", "slew (ns)", "load (pF)", "shift (ps)",
                      "library shift (ps)", "use of bound (%)", "step error (% of bound)"], per_table)
             + ["The worst use of the bound and the largest step error of each kit are listed below.", ""]

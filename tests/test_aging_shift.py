@@ -2,6 +2,7 @@
 #  test_aging_shift.py   aging-shift check without ngspice
 # ----------------------------------------------------------------------
 
+import dataclasses
 import json
 import re
 import shutil
@@ -587,3 +588,32 @@ def test_second_run_reads_the_cache(build_folder, monkeypatch, capsys):
     assert moved and len(calls) == len(first) + len(moved)
     assert record(build_folder)["cpu"][0]["decks_run"] == len(moved)
     capsys.readouterr()
+
+
+def test_step_error_refined_at_a_finer_step(build, monkeypatch, capsys):
+    """cell_rise's fine runs move by 0.0604 ps at the first step, a step error past a tenth of its 0.8 ps bound, and
+    by a quarter of that at half the step. Only cell_rise's points are run again, and the check passes."""
+    place("clkinv_aged.lib")
+    calls = []
+
+    def simulate(kit, corner, cells, plans):
+        results = {}
+        for plan in plans:
+            calls.append(set(plan.requests))
+            for key in plan.requests:
+                level = plan.levels.get(key, 0)
+                step = {"cell_rise": 0.0604e-12 / 4 ** level}
+                found, _ = direct_runs(step=step)(kit, corner, cells, [dataclasses.replace(plan, requests={
+                    key: plan.requests[key]})])
+                results.update(found)
+        return results, {plan.cell: SPENT for plan in plans}
+
+    monkeypatch.setattr(aging_shift, "simulate", simulate)
+    code = aging_shift.main(["--kit", KIT, "--corners", HOT])
+    lines = capsys.readouterr().out.strip().splitlines()
+    assert code == 0 and lines[-1] == PASS
+    assert any("cell_rise has a step error of 10.1%" in line and "1/2 of the step" in line for line in lines)
+
+    # The 3 x 3 grid's four points, all of them cell_rise's, run again once
+    assert len(calls) == 2 and calls[1] == calls[0] and len(calls[0]) == 4
+    assert record(build)["cpu"][0]["decks"] == 2 * SPENT["decks"]

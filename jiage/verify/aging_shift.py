@@ -37,6 +37,7 @@ EDGE_STEPS      = 20
 CROSSING_S      = 0.02e-12
 FINE_FACTOR     = 2
 STEP_SHARE      = 0.10
+STEP_ROUNDS     = 2
 SETTLED_SHARE   = 0.02
 AXIS_TOLERANCE  = 1e-6
 
@@ -379,12 +380,14 @@ def stimuli(cell, arc):
 class Plan:
     """Every arc, table and point of one cell, and the runs they need, each with the fresh arc that times it. The
     probe points are also run at the fine step, so that the step error of the compared shift is known in each
-    table."""
+    table. A point's level halves its step that many times, and refine holds the points to run again."""
     cell:     str
     checks:   list
     requests: dict
     probes:   set
     notes:    list
+    levels:   dict = dataclasses.field(default_factory=dict)
+    refine:   set = dataclasses.field(default_factory=set)
 
 
 def plan_cell(name, aged_cell, fresh_cell):
@@ -486,7 +489,7 @@ def edge_step(transition):
     return min(transition / EDGE_STEPS, math.sqrt(8 * tau * CROSSING_S))
 
 
-def edge_run(twin, edge, slew, load, input_edge, supply, fine=False):
+def edge_run(twin, edge, slew, load, input_edge, supply, fine=False, level=0):
     """One transient: the input ramps from rail to rail after a short lead, and the run lasts until the output has
     settled. Its step follows the output edge, not the run, so that a fast output edge after a slow input ramp
     gets as fine a step as any other."""
@@ -494,7 +497,7 @@ def edge_run(twin, edge, slew, load, input_edge, supply, fine=False):
     ramp = slew / SLEW_SHARE
     lead = max(LEAD_MIN_S, LEAD_SHARE * ramp)
     stop = lead + ramp + SETTLE_FACTOR * (max(delay, 0.0) + transition)
-    step = edge_step(transition) / (FINE_FACTOR if fine else 1)
+    step = edge_step(transition) / 2 ** level / (FINE_FACTOR if fine else 1)
     before, after = (0.0, supply) if input_edge == "rise" else (supply, 0.0)
     low, high = SLEW_LOW * supply, SLEW_HIGH * supply
     text = spice.engineering
@@ -504,9 +507,9 @@ def edge_run(twin, edge, slew, load, input_edge, supply, fine=False):
             "begin": text(low if edge == "rise" else high), "finish": text(high if edge == "rise" else low)}
 
 
-def point_runs(index, stimulus, twin, slew, load, supply, fine=False):
+def point_runs(index, stimulus, twin, slew, load, supply, fine=False, level=0):
     """The two transients of one point, for the input's rise and for its fall."""
-    runs = [edge_run(twin, output, slew, load, input_edge, supply, fine)
+    runs = [edge_run(twin, output, slew, load, input_edge, supply, fine, level)
             for input_edge, output in zip(("rise", "fall"), stimulus.edges)]
     return {"index": index, "slew": spice.engineering(slew), "load": spice.engineering(load), "edges": runs}
 
@@ -530,7 +533,7 @@ def aged_subcircuit(path, cell):
     return name, "\n".join(lines)
 
 
-def direct_deck(kit, corner, cell, stimulus, netlists, twin, slew, load, fine):
+def direct_deck(kit, corner, cell, stimulus, netlists, twin, slew, load, fine, level=0):
     """One point of one side state, the fresh and the aged netlist side by side in each transient, so that both
     see the same time points. A probe point is run again at a FINE_FACTOR times finer step. The deck's
     text names only the point and the two netlists, so that its cache folder serves every later run that asks for
@@ -544,9 +547,9 @@ def direct_deck(kit, corner, cell, stimulus, netlists, twin, slew, load, fine):
         duts.append({"variant": name, "nodes": nodes, "subcircuit": subcircuit})
 
     supply = corner.supply_v
-    fields = [point_runs(0, stimulus, twin, slew, load, supply)]
+    fields = [point_runs(0, stimulus, twin, slew, load, supply, level=level)]
     if fine:
-        fields.append(point_runs(1, stimulus, twin, slew, load, supply, fine=True))
+        fields.append(point_runs(1, stimulus, twin, slew, load, supply, fine=True, level=level))
     lines, shared = models.product_lines(kit, corner)
     sides = [{"name": name, "level": spice.engineering(level * supply)} for name, level in stimulus.state]
     text = _decks.get_template("direct.sp.j2").render(
@@ -590,7 +593,8 @@ def simulate(kit, corner, cells, plans):
         netlists = (kit.netlist_path(fresh_corner, cell.name), kit.netlist_path(corner, cell.name))
         for (stimulus, slew, load), twin in plan.requests.items():
             fine = (stimulus, slew, load) in plan.probes
-            deck, fields = direct_deck(kit, corner, cell, stimulus, netlists, twin, slew, load, fine)
+            level = plan.levels.get((stimulus, slew, load), 0)
+            deck, fields = direct_deck(kit, corner, cell, stimulus, netlists, twin, slew, load, fine, level)
             batch.append((plan.cell, stimulus, slew, load, fields, deck))
 
     cached = [(deck.folder / "done").exists() for *_, deck in batch]
@@ -706,9 +710,45 @@ def check_corner(kit, corner, cells):
         plans.append(plan_cell(name, aged[name], fresh[name]))
 
     results, cpu = simulate(kit, corner, aged, plans)
+    cpu = {name: dict(found) for name, found in cpu.items()}
+    notes = [note for plan in plans for note in plan.notes]
+    for _ in range(STEP_ROUNDS):
+        rows = [row for plan in plans for row in rows_for(kit, corner, plan, results)]
+        refined = finer_steps(plans, rows)
+        if not refined:
+            break
+        notes += refined
+        more, more_cpu = simulate(kit, corner, aged, [dataclasses.replace(plan, requests={
+            key: twin for key, twin in plan.requests.items() if key in plan.refine}) for plan in plans])
+        results.update(more)
+        for name, found in more_cpu.items():
+            spent = cpu.setdefault(name, dict.fromkeys(found, 0))
+            for field, value in found.items():
+                spent[field] += value
     rows = [row for plan in plans for row in rows_for(kit, corner, plan, results)]
     spent = [{"kit": kit.name, "corner": corner.name, "cell": name, **found} for name, found in cpu.items()]
-    return rows, [note for plan in plans for note in plan.notes], spent
+    return rows, notes, spent
+
+
+def finer_steps(plans, rows):
+    """Halve the step at every point of each table whose step error passes a tenth of its bound. The refined points
+    of each plan are left in its refine set, and the notes name each table."""
+    notes = []
+    for plan in plans:
+        plan.refine = set()
+        for summary in summaries([row for row in rows if row.cell == plan.cell]):
+            if summary.step.step_usage <= STEP_SHARE:
+                continue
+            points = {(stimulus, slew, load) for arc, _, table, slew, load, group in plan.checks
+                      if arc.label == summary.arc and table == summary.table for stimulus in group}
+            level = max(plan.levels.get(point, 0) for point in points) + 1
+            for point in points:
+                plan.levels[point] = max(plan.levels.get(point, 0), level)
+            plan.refine |= points
+            notes.append(f"{plan.cell} {summary.arc} {summary.table} has a step error of "
+                         f"{summary.step.step_usage:.1%} of the bound, so its {len(points)} runs are made again at "
+                         f"1/{2 ** level} of the step")
+    return notes
 
 
 def worst(rows):
