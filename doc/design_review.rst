@@ -16,8 +16,8 @@ round, after measurements of the multi-input cells against the kits' tables,
 raised K1 to K3 on the sky130 netlist and V1 and V2 on left-out cells, and a
 user's own profile tried as a new user would raised P1 and V3, and a probe
 of the aging-shift check with a looser refinement criterion raised K5. A
-reading of sky130's second aging base, the hot typical corner, raised W1, W4
-and W5. Each finding is listed below
+reading of sky130's second aging base, the hot typical corner, raised W1 to
+W5. Each finding is listed below
 with the case that fails, its severity, the fix and the test or run that covers
 it. A finding whose part is not built yet, or whose figure is not met yet,
 stands on signoff/pending.
@@ -335,6 +335,47 @@ stands on signoff/pending.
        list at corners not named, and an aged corner named alone whose twin
        is refined and not written. tests/test_leftout.py: the same rule in
        the checks' selection.
+   * - W2
+     - The fault lever aimed at a cost that the 26.3 minutes of planted
+       faults did not contain: the scratch build behind that figure already
+       aged its faults on written grids, and the time went on the whole
+       aging-shift check that each fault ends in, about 240 s of CPU a run
+       on sky130_fd_sc_hd__clkinv_8.
+     - high
+     - The check runs one deck a point, on the characterised fresh netlist
+       and the reference writer's aged netlist, which no planted patch
+       touches, and its decks are cached by their text like the product's,
+       so a fault copy reruns only the points that its faulty shift moves.
+       Each input edge has a transient of its own, whose step follows the
+       output edge (at most a 20th of the fresh transition, and a linear
+       crossing error within 0.02 ps) instead of a 4000th of the run, and
+       a table whose step error passes a tenth of the bound is run again at
+       half the step, twice at most.
+     - reports/budget.md section 4: each fault's build and check time in the
+       timed 2-core CI at d91b60f and at 6a78c0e, where sky130's checks ran
+       3 to 15 of 45 to 48 decks (7 to 28 s, against 281 to 576 s before)
+       and its signoff run took 175 s against 1222 s. The step error on the
+       scratch build's multi-input cells is at most 8.1 % of the bound
+       (section 3). tests/test_aging_shift.py: a second run on an unchanged
+       build runs no deck, one after a bend is put into an aged table runs
+       only the points it moves, and a table whose step error passes a
+       tenth is run again at half the step.
+   * - W3
+     - The 55-minute target ignored the spread between machines (55 minutes
+       on the faster machine measured is 94 on one 1.71 times slower), and
+       the grid per side state touched none of the one-state hinge grids
+       that carry the characterisation cost.
+     - high
+     - Every build folder carries the CPU of one fixed reference deck, an
+       IHP inverter chain run three times by jiage/machine.py as the first
+       step of ``make library``, and the budget report names each input's
+       machine by it and gives the nine-cell estimate on the developers'
+       machine and 1.71 times slower. The hinge study measures the CPU a
+       point of each aged grid at its twin group's setting and which grid
+       lines the refinement's bound still needs on the written tables.
+     - reports/budget.md sections 1 and 6, from the timed CI at 6a78c0e and
+       the scratch build, and reports/hinge.md. tests/test_budget.py: a
+       missing or garbled machine record fails the report.
    * - W4
      - The locked limits held only the first three sky130 corners, so the
        hot typical pair could neither be added without failing signoff's
