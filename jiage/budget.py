@@ -13,6 +13,7 @@ from jiage import logic
 from jiage.cli import typical
 from jiage.kit import KitError, all_kits
 from jiage.machine import head_commit
+from jiage.verify.aging_shift import STEP_SHARE
 
 CORES     = 2
 PLAN_MIN  = 55
@@ -322,9 +323,8 @@ def check_section(inputs, figures):
         "third of that as the target.", "",
         *table(["kit", "cell", "side-state arcs", "decks", "decks run", "CPU (s)", "CPU per arc (s)",
                 f"at {EARLIER} (s)", "target (s)", "largest step error (% of bound)"], rows),
-        f"The largest step error at {EARLIER} was {EARLIER_STEP * 100:.1f} % of the bound, so the target is "
-        f"{EARLIER_STEP / 3 * 100:.1f} %. On the scratch build it is {entry['step'] * 100:.1f} %, on "
-        f"{worst}.", ""]
+        f"The largest step error at {EARLIER} was {EARLIER_STEP * 100:.1f} % of the bound, against the check's "
+        f"limit of {STEP_SHARE * 100:.0f} % of it. On the scratch build it is {entry['step'] * 100:.1f} %, on {worst}.", ""]
 
 
 def faults_section(inputs):

@@ -104,7 +104,7 @@ def test_check_rows_beside_the_earlier_figures(runs):
     # clkinv_8 over two corners, 200 s on one arc; a2bb2o_1 at the kit's multi-input figure of 111 s
     assert rows["sky130_fd_sc_hd__clkinv_8"] == ["1", "8", "4", "200.0", "200.0", "233.0", "77.7", "1.4"]
     assert rows["sky130_fd_sc_hd__a2bb2o_1"] == ["12", "24", "24", "1320.0", "110.0", "111.0", "37.0", "12.0"]
-    assert ("so the target is 8.9 %. On the scratch build it is 30.0 %, on sg13g2_mux2_1."
+    assert ("against the check's limit of 10 % of it. On the scratch build it is 30.0 %, on sg13g2_mux2_1."
             in (runs / "budget.md").read_text())
 
 
