@@ -1,6 +1,6 @@
 # CPU budget
 
-CI is planned at 55 minutes on 2 cores, and a run past 120 minutes never lands. Machines differ in speed, so every run carries the ngspice CPU of one fixed reference deck (jiage/decks/machine.sp.j2), run three times by `python3 -m jiage.machine` at the start of `make library`. Each figure below names its run and that run's reference deck CPU. A deck found in the cache counts at the CPU of the run that filled it. This report was written by `python3 -m jiage.budget` at commit 2b5c934.
+CI is planned at 55 minutes on 2 cores, and a run past 120 minutes never lands. Machines differ in speed, so every run carries the ngspice CPU of one fixed reference deck (jiage/decks/machine.sp.j2), run three times by `python3 -m jiage.machine` at the start of `make library`. Each figure below names its run and that run's reference deck CPU. A deck found in the cache counts at the CPU of the run that filled it. This report was written by `python3 -m jiage.budget` at commit a6c0bc6.
 
 ## 1 Machines
 
@@ -44,7 +44,7 @@ On the scratch build, a scratch tree at 6a3d7df with sky130_fd_sc_hd__a2bb2o_1, 
 | sky130_fd_sc_hd | sky130_fd_sc_hd__a2bb2o_1 |              12 |   289 |         0 |   257.2 |            21.4 | 111.0          | 37.0       |                             6.5 |
 | sky130_fd_sc_hd | sky130_fd_sc_hd__mux2i_2  |               6 |   283 |        18 |   374.8 |            62.5 | 111.0          | 37.0       |                             7.9 |
 
-The largest step error at 9063569 was 26.6 % of the bound, so the target is 8.9 %. On the scratch build it is 8.1 %, on sg13g2_mux2_1.
+The largest step error at 9063569 was 26.6 % of the bound, against the check's limit of 10 % of it. On the scratch build it is 8.1 %, on sg13g2_mux2_1.
 
 ## 4 Planted faults
 
