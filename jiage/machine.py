@@ -5,14 +5,10 @@
 import datetime
 import json
 import os
-import re
-import resource
-import shutil
 import statistics
 import subprocess
 import sys
-import tempfile
-from pathlib import Path
+import time
 
 from jiage import spice
 from jiage.cli import typical
@@ -20,7 +16,6 @@ from jiage.kit import BUILD, ROOT, KitError, load_kit
 
 KIT     = "sg13g2_stdcell"
 REPEATS = 3
-MEASURE = re.compile(r"^chain\s*=\s*([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)\b", re.M)
 
 
 class MachineError(RuntimeError):
@@ -32,26 +27,13 @@ def deck_text(kit):
 
 
 def run_once(kit, text):
-    """ngspice CPU of one run of the deck in a fresh folder. The deck cache is bypassed on purpose, since a
-    cached folder returns the CPU of the run that filled it."""
-    if shutil.which("ngspice") is None:
-        raise MachineError("ngspice is not on the PATH")
-    with tempfile.TemporaryDirectory(prefix="jiage-machine-") as name:
-        folder = Path(name)
-        (folder / "deck.sp").write_text(text)
-        (folder / ".spiceinit").write_text(kit.spiceinit() + "set num_threads=1\n")
-        environment = {**os.environ, **kit.environment(), "SPICE_USERINIT_DIR": str(folder)}
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(folder / "ngspice.log", "w") as stream:
-            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream,
-                                  stderr=subprocess.STDOUT, env=environment)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        log = (folder / "ngspice.log").read_text(errors="replace")
-    cpu_s = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    if done.returncode != 0:
-        raise MachineError(f"the reference deck failed with exit code {done.returncode}: {log[-300:]}")
-    if not MEASURE.search(log):
-        raise MachineError(f"the reference deck printed no chain delay: {log[-300:]}")
+    """ngspice CPU of one run of the deck. A stamp makes each run a deck of its own, because a cached folder would
+    return the CPU of the run that filled it."""
+    deck = spice.Deck(f"{KIT} reference deck", text + f"* {time.time_ns()}\n", kit)
+    values = spice.run(deck)
+    if "chain" not in values:
+        raise MachineError(f"the reference deck printed no chain delay; see {deck.folder / 'ngspice.log'}")
+    cpu_s = spice.cpu_s(deck)
     if not cpu_s > 0:
         raise MachineError(f"the reference deck took {cpu_s!r} s of CPU, which is no run")
     return cpu_s
@@ -85,7 +67,7 @@ def record(runs):
 def main():
     try:
         runs = reference_runs()
-    except (MachineError, KitError, OSError) as error:
+    except (MachineError, KitError, spice.SpiceError, OSError) as error:
         print(f"machine: {error}", file=sys.stderr)
         return 1
     path = BUILD / "budget" / "machine.json"

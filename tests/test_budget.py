@@ -202,6 +202,7 @@ def test_failed_or_unparsed_reference_run_fails(monkeypatch, tmp_path, capsys, s
         (tmp_path / "bin" / "ngspice").chmod(0o755)
     monkeypatch.setenv("PATH", str(tmp_path / "bin"))
     monkeypatch.setattr(machine, "BUILD", tmp_path)
+    monkeypatch.setattr(machine.spice, "BUILD", tmp_path)
     assert machine.main() == 1
     assert "machine: " in capsys.readouterr().err
     assert not (tmp_path / "budget" / "machine.json").exists()

@@ -712,9 +712,9 @@ def check_corner(kit, corner, cells):
     results, cpu = simulate(kit, corner, aged, plans)
     cpu = {name: dict(found) for name, found in cpu.items()}
     notes = [note for plan in plans for note in plan.notes]
-    for _ in range(STEP_ROUNDS):
+    for round_index in range(STEP_ROUNDS + 1):
         rows = [row for plan in plans for row in rows_for(kit, corner, plan, results)]
-        refined = finer_steps(plans, rows)
+        refined = finer_steps(plans, rows) if round_index < STEP_ROUNDS else []
         if not refined:
             break
         notes += refined
@@ -725,7 +725,6 @@ def check_corner(kit, corner, cells):
             spent = cpu.setdefault(name, dict.fromkeys(found, 0))
             for field, value in found.items():
                 spent[field] += value
-    rows = [row for plan in plans for row in rows_for(kit, corner, plan, results)]
     spent = [{"kit": kit.name, "corner": corner.name, "cell": name, **found} for name, found in cpu.items()]
     return rows, notes, spent
 

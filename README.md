@@ -84,7 +84,7 @@ The logic-threshold study measures the switching voltage of each single-input in
 
 The hinge study (`python3 -m jiage.studies.hinge --build FOLDER ...`) reads the table and run records of one or more builds and writes reports/hinge.md. For every grid of a twin group it gives the CPU of a point at the pin's step rule beside the step sweep's other settings, and which interior grid lines the refinement's interval check still needs on the written tables. It runs no deck and changes no grid.
 
-The CPU of one fixed reference deck, an inverter chain on IHP's typical models at a fixed step (jiage/decks/machine.sp.j2), names the machine of every run. `python3 -m jiage.machine` runs it three times, each in a fresh folder outside the deck cache, and writes the median with the usable cores, the date and the commit to build/budget/machine.json. It is the first step of `make library`, so every CI run and build folder carries the figure, and a failed or unparsed run fails the step.
+The CPU of one fixed reference deck, an inverter chain on IHP's typical models at a fixed step (jiage/decks/machine.sp.j2), names the machine of every run. `python3 -m jiage.machine` runs it three times, each stamped as a deck of its own so that no run is read from the deck cache, and writes the median with the usable cores, the date and the commit to build/budget/machine.json. It is the first step of `make library`, so every CI run and build folder carries the figure, and a failed or unparsed run fails the step.
 
 The budget report reads three folders as the runs leave them, each with its machine record: a clean clone after a timed `.ci/run` on 2 cores with its log, an earlier timed CI run laid out the same way, whose planted faults ran before the check's decks were cached, and a scratch build with sky130_fd_sc_hd__a2bb2o_1, sky130_fd_sc_hd__mux2i_2, sg13g2_a21oi_1 and sg13g2_mux2_1 built beside the inverters. From them it takes each CI step's time, each fault's build and check time from its build.log and command.log, the scratch build's run records, aging-shift record and signoff reports, and it estimates all nine cells on 2 cores of the developers' machine and on a machine 1.71 times slower. A folder without a readable machine record, a CI log without a step's time and a fault log without its timing line each fail the report. Without `--scratch` the report is written without the nine-cell estimate and the command exits 1, which serves for a trial only.
 
