@@ -278,7 +278,7 @@ def aging_part():
     return (section(6, "Aging shift")
             + ["The aging shift of every table at the aged corners is compared with direct ngspice runs of the "
                "fresh and the reference aged netlist, simulated side by side in one transient for each input edge "
-               "(jiage/verify/aging_shift.py). The step of each transient follows its output edge: at most "
+               "that a table of its output edge checks at the point (jiage/verify/aging_shift.py). The step of each transient follows its output edge: at most "
                f"1/{record['edge_steps']} of the fresh transition at the point, and short enough that a crossing "
                "read by linear interpolation between time points is off by at most "
                f"{record['crossing_s'] * 1e12:g} ps on an exponential edge. The bound is 20 % of the direct "

@@ -507,6 +507,66 @@ def test_long_edge_step_held_by_the_crossing_error():
     assert step ** 2 / (8 * 1e-9 / np.log(4)) == pytest.approx(aging_shift.CROSSING_S, rel=1e-9)
 
 
+# Runs a point needs
+
+def two_state_cell():
+    """An inverting A>Y arc held by B=1 and its default arc, whose rise tables lie on a 3 x 3 grid and whose fall
+    tables on a 4 x 4 grid that shares no interval middle with it. Every value differs."""
+    rise = ([0.01, 0.1, 1.0], [0.001, 0.01, 0.1])
+    fall = ([0.02, 0.2, 0.5, 2.0], [0.002, 0.02, 0.05, 0.2])
+
+    def tables(offset):
+        found = {}
+        for name in aging_shift.TABLES:
+            index_1, index_2 = rise if aging_shift.table_edge(name) == "rise" else fall
+            found[name] = Table(index_1, index_2, [[offset + 0.1 * slew + 2.0 * load + 0.001 * k
+                                                    for k, load in enumerate(index_2)] for slew in index_1])
+        return found
+
+    def cell(offset):
+        arcs = [aging_shift.Arc("A", "Y", "negative_unate", "combinational", when, tables(offset))
+                for when in ("B", None)]
+        return aging_shift.Cell("two_state", ["A", "B"], ["Y"], arcs)
+    return cell(0.004), cell(0.0)
+
+
+def test_each_point_runs_the_output_edges_its_tables_need():
+    """A point that only the rise tables check runs the output's rise alone, from the input's fall, in one transient;
+    the 3 x 3 and 4 x 4 grids share no point, so no point runs both edges."""
+    aged, fresh = two_state_cell()
+    plan = aging_shift.plan_cell("two_state", aged, fresh)
+    stimulus = aging_shift.Stimulus("A", "Y", "negative_unate", (("B", 1),))
+    rise_points = {(slew, load) for _, _, table, slew, load, _ in plan.checks if aging_shift.table_edge(table) == "rise"}
+    fall_points = {(slew, load) for _, _, table, slew, load, _ in plan.checks if aging_shift.table_edge(table) == "fall"}
+    assert rise_points and fall_points and not rise_points & fall_points
+    assert {key: edges for key, edges in plan.edges.items()} == (
+        {(stimulus, *point): {"rise"} for point in rise_points} | {(stimulus, *point): {"fall"} for point in fall_points})
+    assert plan.probes and all((slew, load) in (rise_points if edge == "rise" else fall_points)
+                               for _, edge, slew, load in plan.probes)
+
+    slew, load = sorted(rise_points)[0]
+    runs = aging_shift.point_runs(0, stimulus, fresh.arcs[0], slew, load, 1.8, {"rise": 0})
+    assert [(run["input"], run["output"]) for run in runs["edges"]] == [("fall", "rise")]
+    with pytest.raises(AgingShiftError, match="no output edge"):
+        aging_shift.point_runs(0, stimulus, fresh.arcs[0], slew, load, 1.8, {})
+
+
+def test_run_shared_by_two_refined_tables_is_halved_once():
+    """The B=1 arc and the default arc check cell_rise at the same runs, and both pass a tenth of the bound in one
+    round: the shared runs go to half the step, not a quarter."""
+    aged, fresh = two_state_cell()
+    plan = aging_shift.plan_cell("two_state", aged, fresh)
+    rows = [Row(KIT, "corner", "two_state", arc.label, "cell_rise", slew, load, 100e-12, 101e-12, 200e-12, 201e-12,
+                100e-12, 101.06e-12)
+            for arc, _, table, slew, load, _ in plan.checks if table == "cell_rise"]
+    assert {row.arc for row in rows} == {"A>Y [B]", "A>Y"}
+    assert all(row.step_usage == pytest.approx(0.16) for row in rows)
+    notes = aging_shift.finer_steps([plan], rows)
+    assert len(notes) == 2 and all("1/2 of the step" in note for note in notes)
+    assert plan.refine and set(plan.levels) == plan.refine and set(plan.levels.values()) == {1}
+    assert {edge for _, edge, _, _ in plan.refine} == {"rise"}
+
+
 # Deck cache, with ngspice stood in for
 
 GRID_SLEWS = (0.01, 0.03, 0.06, 0.1, 0.2, 0.35, 0.5, 0.75, 1.0)
@@ -592,16 +652,18 @@ def test_second_run_reads_the_cache(build_folder, monkeypatch, capsys):
 
 def test_step_error_refined_at_a_finer_step(build, monkeypatch, capsys):
     """cell_rise's fine runs move by 0.0604 ps at the first step, a step error past a tenth of its 0.8 ps bound, and
-    by a quarter of that at half the step. Only cell_rise's points are run again, and the check passes."""
+    by a quarter of that at half the step. Only cell_rise's points are run again, at its output edge alone, and the
+    check passes."""
     place("clkinv_aged.lib")
     calls = []
 
     def simulate(kit, corner, cells, plans):
         results = {}
         for plan in plans:
-            calls.append(set(plan.requests))
-            for key in plan.requests:
-                level = plan.levels.get(key, 0)
+            calls.append({key: frozenset(plan.edges[key]) for key in plan.requests})
+            for stimulus, slew, load in plan.requests:
+                key = (stimulus, slew, load)
+                level = plan.levels.get((stimulus, "rise", slew, load), 0)
                 step = {"cell_rise": 0.0604e-12 / 4 ** level}
                 found, _ = direct_runs(step=step)(kit, corner, cells, [dataclasses.replace(plan, requests={
                     key: plan.requests[key]})])
@@ -614,6 +676,8 @@ def test_step_error_refined_at_a_finer_step(build, monkeypatch, capsys):
     assert code == 0 and lines[-1] == PASS
     assert any("cell_rise has a step error of 10.1%" in line and "1/2 of the step" in line for line in lines)
 
-    # The 3 x 3 grid's four points, all of them cell_rise's, run again once
-    assert len(calls) == 2 and calls[1] == calls[0] and len(calls[0]) == 4
+    # The 3 x 3 grid's four points, all of them cell_rise's, run again once at the output's rise alone
+    assert len(calls) == 2 and set(calls[1]) == set(calls[0]) and len(calls[0]) == 4
+    assert all(edges == {"rise", "fall"} for edges in calls[0].values())
+    assert all(edges == {"rise"} for edges in calls[1].values())
     assert record(build)["cpu"][0]["decks"] == 2 * SPENT["decks"]

@@ -364,7 +364,9 @@ def test_twins_of_equal_netlists_read_equal(build_folder):
 
 def test_operating_points_without_gmin_stepping(build_folder):
     """sg13g2_mux2_1 beside an aged copy needs source stepping at most operating points. Without gmin stepping
-    its delays and transitions moved by 0.035 % at most on the step sweep's deck, so 0.1 % is allowed here."""
+    its delays and transitions moved by 0.035 % at most on the step sweep's deck, so 0.1 % is allowed here against
+    ngspice's own gmin and source stepping. The four fixed source steps find every operating point here without
+    the fallback to a transient operating point."""
     kit = load_kit("sg13g2_stdcell")
     fresh, aged = build_folder / "fresh" / "sg13g2_mux2_1.sp", build_folder / "aged" / "sg13g2_mux2_1.sp"
     netlist.write_fresh(kit, "sg13g2_mux2_1", fresh)
@@ -379,11 +381,12 @@ def test_operating_points_without_gmin_stepping(build_folder):
     points = [characterise.Point(state, "X", edge, slew, load) for state in range(len(arcs))
               for edge in characterise.EDGES for slew, load in ((2.5e-9, 1e-15), (2e-11, 5e-14))]
     deck, fields = characterise.delay_deck(group, "A0", points, [4e-9] * len(points), "without gmin stepping")
-    assert "\n.option gminsteps=0\n" in deck.text
-    stepped = spice.Deck(deck.name + " stepped", deck.text.replace(".option gminsteps=0\n", ""), kit,
+    assert "\n.option gminsteps=0 srcsteps=4\n" in deck.text
+    stepped = spice.Deck(deck.name + " stepped", deck.text.replace(".option gminsteps=0 srcsteps=4\n", ""), kit,
                          deck.includes, deck.shared, deck.instances, deck.intervals)
     values, reference = spice.run(deck), spice.run(stepped)
-    assert "Starting source stepping" in (deck.folder / "ngspice.log").read_text()
+    log = (deck.folder / "ngspice.log").read_text()
+    assert "Starting source stepping" in log and "source stepping failed" not in log
     for point, field in zip(points, fields):
         for member, corner in enumerate(member.corner for member in members):
             found = characterise.read_point(values, field, f"m{member}", corner.supply_v, point.load)

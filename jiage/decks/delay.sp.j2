@@ -13,8 +13,11 @@
 
 * No gmin stepping where Newton alone misses an operating point. On
 * sg13g2_mux2_1 it failed at most points before source stepping found them,
-* and took 40 % of a deck's CPU.
-.option gminsteps=0
+* and took 40 % of a deck's CPU. Source stepping then goes in four fixed steps:
+* ngspice's own adaptive stepping failed at 10 of the 16 operating points of a
+* sg13g2_mux2_1 slow-corner deck and fell back to a transient operating point,
+* about 1100 Newton iterations a point against 145, and took half the deck.
+.option gminsteps=0 srcsteps=4
 {% if options %}
 * Integration tolerances of this cell, from the step sweep (jiage/parameters/step.toml)
 .option {{ options }}

@@ -376,14 +376,22 @@ def stimuli(cell, arc):
 
 # Arc matching
 
+def table_edge(table_name):
+    """The output edge that a delay or transition table times."""
+    return "rise" if table_name in ("cell_rise", "rise_transition") else "fall"
+
+
 @dataclass
 class Plan:
-    """Every arc, table and point of one cell, and the runs they need, each with the fresh arc that times it. The
-    probe points are also run at the fine step, so that the step error of the compared shift is known in each
-    table. A point's level halves its step that many times, and refine holds the points to run again."""
+    """Every arc, table and point of one cell, and the runs they need. Requests maps each (stimulus, slew, load) to
+    the fresh arc that times it, and edges to the output edges that some table needs there, each run once. The
+    probes, as (stimulus, edge, slew, load), are also run at the fine step, so that the step error of the compared
+    shift is known in each table. A run's level halves its step that many times, and refine holds the runs to make
+    again."""
     cell:     str
     checks:   list
     requests: dict
+    edges:    dict
     probes:   set
     notes:    list
     levels:   dict = dataclasses.field(default_factory=dict)
@@ -420,22 +428,23 @@ def plan_cell(name, aged_cell, fresh_cell):
             for stimulus in stimuli(aged_cell, arc):
                 own.setdefault(stimulus, fresh[key])
 
-    checks, requests, probes, notes = [], {}, set(), []
+    checks, requests, edges, probes, notes = [], {}, {}, set(), []
     for key, arc in aged.items():
         twin = fresh[key]
         group = stimuli(aged_cell, arc)
         if len(group) > 1:
             notes.append(f"{name} {arc.label} is checked as the maximum over its {len(group)} side states")
         for table_name in TABLES:
-            table = arc.tables[table_name]
+            table, edge = arc.tables[table_name], table_edge(table_name)
             probed = probe_points(table.index_1, table.index_2)
             for slew, load in table_points(table, twin.tables[table_name]):
                 checks.append((arc, twin, table_name, slew, load, group))
                 for stimulus in group:
                     requests[(stimulus, slew, load)] = own[stimulus]
+                    edges.setdefault((stimulus, slew, load), set()).add(edge)
                     if (slew, load) in probed:
-                        probes.add((stimulus, slew, load))
-    return Plan(name, checks, requests, probes, notes)
+                        probes.add((stimulus, edge, slew, load))
+    return Plan(name, checks, requests, edges, probes, notes)
 
 
 def edge_timing(twin, edge, slew, load):
@@ -507,10 +516,13 @@ def edge_run(twin, edge, slew, load, input_edge, supply, fine=False, level=0):
             "begin": text(low if edge == "rise" else high), "finish": text(high if edge == "rise" else low)}
 
 
-def point_runs(index, stimulus, twin, slew, load, supply, fine=False, level=0):
-    """The two transients of one point, for the input's rise and for its fall."""
-    runs = [edge_run(twin, output, slew, load, input_edge, supply, fine, level)
-            for input_edge, output in zip(("rise", "fall"), stimulus.edges)]
+def point_runs(index, stimulus, twin, slew, load, supply, levels, fine=False):
+    """The transients of one point, one for each output edge that levels maps to its level, in the order of the
+    input's rise and fall."""
+    runs = [edge_run(twin, output, slew, load, input_edge, supply, fine, levels[output])
+            for input_edge, output in zip(("rise", "fall"), stimulus.edges) if output in levels]
+    if not runs:
+        raise AgingShiftError(f"no output edge to run at slew {slew:g} s, load {load:g} F")
     return {"index": index, "slew": spice.engineering(slew), "load": spice.engineering(load), "edges": runs}
 
 
@@ -533,11 +545,11 @@ def aged_subcircuit(path, cell):
     return name, "\n".join(lines)
 
 
-def direct_deck(kit, corner, cell, stimulus, netlists, twin, slew, load, fine, level=0):
+def direct_deck(kit, corner, cell, stimulus, netlists, twin, slew, load, levels, fine):
     """One point of one side state, the fresh and the aged netlist side by side in each transient, so that both
-    see the same time points. A probe point is run again at a FINE_FACTOR times finer step. The deck's
-    text names only the point and the two netlists, so that its cache folder serves every later run that asks for
-    the same point on the same netlists."""
+    see the same time points. Levels maps each output edge to run to its level, and fine holds the edges that are
+    run again at a FINE_FACTOR times finer step. The deck's text names only the point, its runs and the two
+    netlists, so that its cache folder serves every later run that asks for the same runs on the same netlists."""
     fresh, aged = (Path(path) for path in netlists)
     aged_name, aged_text = aged_subcircuit(aged, cell.name)
     duts = []
@@ -547,9 +559,10 @@ def direct_deck(kit, corner, cell, stimulus, netlists, twin, slew, load, fine, l
         duts.append({"variant": name, "nodes": nodes, "subcircuit": subcircuit})
 
     supply = corner.supply_v
-    fields = [point_runs(0, stimulus, twin, slew, load, supply, level=level)]
+    fields = [point_runs(0, stimulus, twin, slew, load, supply, levels)]
     if fine:
-        fields.append(point_runs(1, stimulus, twin, slew, load, supply, fine=True, level=level))
+        fields.append(point_runs(1, stimulus, twin, slew, load, supply,
+                                 {edge: level for edge, level in levels.items() if edge in fine}, fine=True))
     lines, shared = models.product_lines(kit, corner)
     sides = [{"name": name, "level": spice.engineering(level * supply)} for name, level in stimulus.state]
     text = _decks.get_template("direct.sp.j2").render(
@@ -592,9 +605,10 @@ def simulate(kit, corner, cells, plans):
         cell = cells[plan.cell]
         netlists = (kit.netlist_path(fresh_corner, cell.name), kit.netlist_path(corner, cell.name))
         for (stimulus, slew, load), twin in plan.requests.items():
-            fine = (stimulus, slew, load) in plan.probes
-            level = plan.levels.get((stimulus, slew, load), 0)
-            deck, fields = direct_deck(kit, corner, cell, stimulus, netlists, twin, slew, load, fine, level)
+            edges = sorted(plan.edges[(stimulus, slew, load)])
+            levels = {edge: plan.levels.get((stimulus, edge, slew, load), 0) for edge in edges}
+            fine = {edge for edge in edges if (stimulus, edge, slew, load) in plan.probes}
+            deck, fields = direct_deck(kit, corner, cell, stimulus, netlists, twin, slew, load, levels, fine)
             batch.append((plan.cell, stimulus, slew, load, fields, deck))
 
     cached = [(deck.folder / "done").exists() for *_, deck in batch]
@@ -603,8 +617,8 @@ def simulate(kit, corner, cells, plans):
     for (name, stimulus, slew, load, fields, deck), values, was_cached in zip(batch, outcomes, cached):
         for field, fine in zip(fields, ("", FINE)):
             for variant in ("fresh", "aged"):
-                results[(name, variant + fine, stimulus, slew, load)] = read_point(values, field, corner.supply_v,
-                                                                                  deck, variant)
+                results.setdefault((name, variant + fine, stimulus, slew, load), {}).update(
+                    read_point(values, field, corner.supply_v, deck, variant))
         spent = cpu.setdefault(name, {"decks": 0, "decks_run": 0, "cpu_s": 0.0, "cpu_run_s": 0.0, "steps": 0})
         deck_cpu_s = spice.cpu_s(deck)
         spent["decks"] += 1
@@ -687,7 +701,7 @@ def rows_for(kit, corner, plan, results):
     rows = []
     for arc, twin, table_name, slew, load, group in plan.checks:
         fine = [None, None]
-        if all((stimulus, slew, load) in plan.probes for stimulus in group):
+        if all((stimulus, table_edge(table_name), slew, load) in plan.probes for stimulus in group):
             fine = [direct(variant + FINE, table_name, group, slew, load) for variant in ("fresh", "aged")]
         rows.append(Row(kit.name, corner.name, plan.cell, arc.label, table_name, slew, load,
                         direct("fresh", table_name, group, slew, load), direct("aged", table_name, group, slew, load),
@@ -718,9 +732,16 @@ def check_corner(kit, corner, cells):
         if not refined:
             break
         notes += refined
-        more, more_cpu = simulate(kit, corner, aged, [dataclasses.replace(plan, requests={
-            key: twin for key, twin in plan.requests.items() if key in plan.refine}) for plan in plans])
-        results.update(more)
+        again = []
+        for plan in plans:
+            edges = {}
+            for stimulus, edge, slew, load in plan.refine:
+                edges.setdefault((stimulus, slew, load), set()).add(edge)
+            again.append(dataclasses.replace(plan, edges=edges, requests={
+                key: twin for key, twin in plan.requests.items() if key in edges}))
+        more, more_cpu = simulate(kit, corner, aged, again)
+        for key, found in more.items():
+            results[key].update(found)
         for name, found in more_cpu.items():
             spent = cpu.setdefault(name, dict.fromkeys(found, 0))
             for field, value in found.items():
@@ -730,17 +751,20 @@ def check_corner(kit, corner, cells):
 
 
 def finer_steps(plans, rows):
-    """Halve the step at every point of each table whose step error passes a tenth of its bound. The refined points
+    """Halve the step of every run of each table whose step error passes a tenth of its bound. The level of a run is
+    set from the levels before this round, so that a run shared by two such tables is halved once. The refined runs
     of each plan are left in its refine set, and the notes name each table."""
     notes = []
     for plan in plans:
         plan.refine = set()
+        before = dict(plan.levels)
         for summary in summaries([row for row in rows if row.cell == plan.cell]):
             if summary.step.step_usage <= STEP_SHARE:
                 continue
-            points = {(stimulus, slew, load) for arc, _, table, slew, load, group in plan.checks
+            edge = table_edge(summary.table)
+            points = {(stimulus, edge, slew, load) for arc, _, table, slew, load, group in plan.checks
                       if arc.label == summary.arc and table == summary.table for stimulus in group}
-            level = max(plan.levels.get(point, 0) for point in points) + 1
+            level = max(before.get(point, 0) for point in points) + 1
             for point in points:
                 plan.levels[point] = max(plan.levels.get(point, 0), level)
             plan.refine |= points

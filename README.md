@@ -65,7 +65,7 @@ Each sky130 cell is extracted from the kit's layout by Magic with resistance and
 
 Delay and transition are taken from the time points that each product deck writes, with a cubic through the four points around each output crossing (jiage/waveform.py), because ngspice's linear interpolation of a crossing leaves errors that do not cancel between an aged output and its fresh twin. Each deck also prints the same intervals from ngspice's own meas, and a cubic crossing more than two steps from it is an error that names the deck. The verification decks measure with ngspice's meas alone.
 
-The aging-shift check (jiage/verify/aging_shift.py) compares the shift of each aged table, read from the two Liberty files by bilinear interpolation, with direct ngspice runs of the fresh netlist and the reference aged netlist. Its bound is 20 % of the direct shift or 0.5 ps, whichever is larger. The points of a table are fixed by its axes and its shift alone. They are the centres of the grid cells in its last slew and load intervals and of its four corner cells, eight cells picked by a Halton sequence in bases 2 and 3 over the cell indices, and the eight cells where the shift table bends most against the bound. Both netlists of a point share each transient, because in separate transients the step error of the IHP rise_transition shift was 20.6 % of the bound (design review K5), and each input edge has a transient of its own. The step of a transient follows its output edge, not the length of the run: it is at most a 20th of the fresh transition at the point, and short enough that a crossing read by ngspice's meas, which interpolates linearly between time points, is off by at most 0.02 ps on an exponential edge (h^2 / 8 tau). The edge and corner points are run again at half the step, the step error is taken as 4/3 of the shift's move there, and where a table's step error passes a tenth of the bound, every point of that table is run again at half the step, twice at most. The check fails where a table's step error still passes a tenth of the bound, as it does at any point outside the bound. It prints each table's worst use of the bound and its step error. Each point is a deck of its own, cached by its text like the product's decks, so a second run on an unchanged build runs no deck, and a run after an aged table changed runs only the points that the new table moves. Each planted fault rebuilds its cell at one aged corner on its fresh twin's written grids, sky130's at tt_100C_1v80_eol10y and IHP's at slow_1p08V_125C_eol10y, and ends in this check, which reruns only the points that its faulty shift moves, because the check simulates the reference writer's aged netlist, which no planted patch touches.
+The aging-shift check (jiage/verify/aging_shift.py) compares the shift of each aged table, read from the two Liberty files by bilinear interpolation, with direct ngspice runs of the fresh netlist and the reference aged netlist. Its bound is 20 % of the direct shift or 0.5 ps, whichever is larger. The points of a table are fixed by its axes and its shift alone. They are the centres of the grid cells in its last slew and load intervals and of its four corner cells, eight cells picked by a Halton sequence in bases 2 and 3 over the cell indices, and the eight cells where the shift table bends most against the bound. Both netlists of a point share each transient, because in separate transients the step error of the IHP rise_transition shift was 20.6 % of the bound (design review K5), and each input edge has a transient of its own, run only where a table of its output edge has a point, so a point of the rise tables alone runs no falling output. The step of a transient follows its output edge, not the length of the run: it is at most a 20th of the fresh transition at the point, and short enough that a crossing read by ngspice's meas, which interpolates linearly between time points, is off by at most 0.02 ps on an exponential edge (h^2 / 8 tau). The edge and corner points are run again at half the step, the step error is taken as 4/3 of the shift's move there, and where a table's step error passes a tenth of the bound, every point of that table is run again at half the step at that table's output edge, twice at most, and a run shared by two such tables is halved once a round. The check fails where a table's step error still passes a tenth of the bound, as it does at any point outside the bound. It prints each table's worst use of the bound and its step error. Each point of a side state is a deck of its own, holding the transients that its tables need, cached by its text like the product's decks, so a second run on an unchanged build runs no deck, and a run after an aged table changed runs only the points that the new table moves. Each planted fault rebuilds its cell at one aged corner on its fresh twin's written grids, sky130's at tt_100C_1v80_eol10y and IHP's at slow_1p08V_125C_eol10y, and ends in this check, which reruns only the points that its faulty shift moves, because the check simulates the reference writer's aged netlist, which no planted patch touches.
 
 The step limit and the integration tolerances of the product decks of each cell and input pin are read from jiage/parameters/step.toml, which the step sweep writes from the twin group of each aging base. A twin group and its base take the base's rule, and a fresh corner that no profile ages takes the finest of its bases' rules. A cell or base that the sweep has not run cannot be built, so the sweep is run again whenever a cell is added to a kit's `built` list or a base to its `aging_bases`. The sweep, the datasheet and the budget report are written from their own runs and committed.
 
