@@ -155,8 +155,8 @@ def read_runs(folder, kits):
             decks.append({"kit": kit.name, "cell": cell, "stress": field(entry, "stage", str, where) == "stress",
                           "cpu_s": field(entry, "cpu_s", float, where)})
         grids += [{name: field(entry, name, kind, f"{path}, grid {index}") for name, kind in (
-            ("cell", str), ("corner", str), ("pin", str), ("edge", str), ("slews", int), ("loads", int),
-            ("kept_points", int))} for index, entry in enumerate(field(record, "grids", list, path), 1)]
+            ("cell", str), ("corner", str), ("pin", str), ("state", int), ("edge", str), ("slews", int),
+            ("loads", int), ("kept_points", int))} for index, entry in enumerate(field(record, "grids", list, path), 1)]
     return {"decks": decks, "grids": grids}
 
 
@@ -355,13 +355,13 @@ def scratch_section(inputs, figures):
                                                           if deck["cell"] == cell and deck["stress"] == stress))
                                                  for stress in (False, True))]
             for kit, cell in dict.fromkeys((deck["kit"], deck["cell"]) for deck in scratch["decks"])]
-    grids = [[grid["cell"], grid["corner"], grid["pin"], grid["edge"], f"{grid['slews']} x {grid['loads']}",
-              grid["kept_points"]] for grid in scratch["grids"]]
+    grids = [[grid["cell"], grid["corner"], grid["pin"], grid["state"], grid["edge"],
+              f"{grid['slews']} x {grid['loads']}", grid["kept_points"]] for grid in scratch["grids"]]
     return ["## 5 Scratch build", "",
             f"The scratch build, {named(scratch)}, holds the cells below. Their CPU is read from its run records.",
             "", *table(["kit", "cell", "side-state arcs", "characterisation CPU (s)", "stress CPU (s)"], rows),
-            "Its grids after refinement are listed below, one a pin and output edge of a cell at a corner group.", "",
-            *table(["cell", "corner", "pin", "edge", "slews x loads", "kept points"], grids)]
+            "Its grids after refinement are listed below, one a pin, side state and output edge of a cell at a corner "
+            "group.", "", *table(["cell", "corner", "pin", "state", "edge", "slews x loads", "kept points"], grids)]
 
 
 def estimate_section(inputs, rows):

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from jiage import models, spice, waveform
+from jiage import default_arc, models, spice, waveform
 from jiage.kit import KitError
 from jiage.netlist import Subcircuit, read_subcircuit
 
@@ -263,10 +263,12 @@ def read_point(values, fields, tag, supply, load, linear=False):
 
 @dataclasses.dataclass
 class Grid:
-    """Index grid of one input pin's tables of one output edge, with the grid cells that passed their check."""
+    """Index grid of the tables of one input pin, side state and output edge, with the grid cells that passed their
+    check and the largest share of the bound that interpolation used in each."""
     slews: list
     loads: list
     passed: list = dataclasses.field(default_factory=list)
+    usages: list = dataclasses.field(default_factory=list)
     misses: list = dataclasses.field(default_factory=list)
     simulated: set = dataclasses.field(default_factory=set)
     rounds: int = 0
@@ -301,7 +303,9 @@ class Group:
             self.grids.setdefault(key, Grid(list(self.slews), list(self.loads)))
 
     def grid_keys(self):
-        return [(pin, edge) for pin in self.pins() for edge in EDGES]
+        """One grid per input pin, side state and output edge, each refined on its own tables."""
+        return [(pin, state, edge) for pin in self.pins() for state in range(len(self.arcs_of(pin)))
+                for edge in EDGES]
 
     def rule(self, pin):
         if pin not in self.rules:
@@ -315,12 +319,17 @@ class Group:
         return [arc for arc in self.arcs if arc.pin == pin]
 
     def fix(self, grids):
-        """Take given grids as final, as an aged corner rebuilt on its fresh twin's grid does."""
-        for key, (slews, loads) in grids.items():
+        """Take given grids as final, as an aged corner rebuilt on its fresh twin's grid does. Each is (slews, loads)
+        or (slews, loads, passed cells, their usages)."""
+        for key, given in grids.items():
             if key not in self.grids:
-                raise KitError(f"{self.cell} has no input pin and output edge {' '.join(key)} to take a grid for")
-            self.grids[key] = Grid(list(slews), list(loads), refined=True)
-        missing = [" ".join(key) for key in self.grid_keys() if key not in grids]
+                raise KitError(f"{self.cell} has no input pin, side state and output edge "
+                               f"{' '.join(map(str, key))} to take a grid for")
+            slews, loads, *checked = given
+            passed, usages = checked or ([], [])
+            self.grids[key] = Grid(list(slews), list(loads), [tuple(cell) for cell in passed], list(usages),
+                                   refined=True)
+        missing = [" ".join(map(str, key)) for key in self.grid_keys() if key not in grids]
         if missing:
             raise KitError(f"no grid is given for {', '.join(missing)} of {self.cell}")
 
@@ -335,15 +344,23 @@ def pin_points(group, pin, edge, places):
             for state, arc in enumerate(group.arcs_of(pin))]
 
 
+def state_points(group, pin, state, edge, places):
+    """One side state's point of one output edge at each (slew, load) place."""
+    output = group.arcs_of(pin)[state].output
+    return [Point(state, output, edge, slew, load) for slew, load in places]
+
+
 # Probes and grid decks
 
 def probe_decks(group):
     decks = []
     for pin in group.pins():
         points = []
-        for edge in EDGES:
-            grid = group.grids[(pin, edge)]
-            points += pin_points(group, pin, edge, [(grid.slews[0], grid.loads[0]), (grid.slews[0], grid.loads[-1])])
+        for state in range(len(group.arcs_of(pin))):
+            for edge in EDGES:
+                grid = group.grids[(pin, state, edge)]
+                points += state_points(group, pin, state, edge,
+                                       [(grid.slews[0], grid.loads[0]), (grid.slews[0], grid.loads[-1])])
         deck, fields = delay_deck(group, pin, points, [PROBE_WINDOW_S] * len(points), "probe")
         decks.append((group, deck, ("probe", pin, points, fields)))
     return decks
@@ -405,17 +422,17 @@ def take_grid(group, tag, values, deck):
             continue
         for index, result in enumerate(measured):
             group.results[table_key(index, pin, point)] = result[point.edge]
-        group.grids[(pin, point.edge)].simulated.add((point.slew, point.load))
+        group.grids[(pin, point.state, point.edge)].simulated.add((point.slew, point.load))
     return unsettled
 
 
-def wanted(group, pin, edge):
-    """Points not simulated yet: the grid, and the check points of the grid cells still open."""
-    grid = group.grids[(pin, edge)]
+def wanted(group, pin, state, edge):
+    """Points not simulated yet of one side state: its grid, and the check points of its grid cells still open."""
+    grid = group.grids[(pin, state, edge)]
     places = grid.points
     if not grid.refined:
         places += [place for cell in open_cells(grid) for place in cell_checks(*cell)]
-    return [point for point in pin_points(group, pin, edge, dict.fromkeys(places))
+    return [point for point in state_points(group, pin, state, edge, dict.fromkeys(places))
             if table_key(0, pin, point) not in group.results]
 
 
@@ -454,23 +471,23 @@ def shift_bound(value, step_error):
     return max(SHIFT_TOLERANCE * abs(value), SHIFT_FLOOR_S)
 
 
-def tables(group, pin, edge):
-    """Every table of a pin and output edge as (bound, function of (slew, load) giving the value or None): delay
-    and transition of each state and member, and the aged-minus-fresh shift of each."""
+def tables(group, pin, state, edge):
+    """Every table of a pin, side state and output edge as (bound, function of (slew, load) giving the value or
+    None): delay and transition of each member, and the aged-minus-fresh shift of each."""
     found = []
-    for state, arc in enumerate(group.arcs_of(pin)):
-        for quantity in QUANTITIES:
-            def value(slew, load, member, state=state, output=arc.output, quantity=quantity):
-                result = group.results.get((member, pin, state, output, edge, slew, load))
-                return None if result is None else result[quantity]
+    output = group.arcs_of(pin)[state].output
+    for quantity in QUANTITIES:
+        def value(slew, load, member, quantity=quantity):
+            result = group.results.get((member, pin, state, output, edge, slew, load))
+            return None if result is None else result[quantity]
 
-            for member in range(len(group.members)):
-                found.append((value_bound, lambda slew, load, member=member, value=value: value(slew, load, member)))
-            for member in range(1, len(group.members)):
-                def shift(slew, load, member=member, value=value):
-                    aged, fresh = value(slew, load, member), value(slew, load, 0)
-                    return None if aged is None or fresh is None else aged - fresh
-                found.append((shift_bound, shift))
+        for member in range(len(group.members)):
+            found.append((value_bound, lambda slew, load, member=member, value=value: value(slew, load, member)))
+        for member in range(1, len(group.members)):
+            def shift(slew, load, member=member, value=value):
+                aged, fresh = value(slew, load, member), value(slew, load, 0)
+                return None if aged is None or fresh is None else aged - fresh
+            found.append((shift_bound, shift))
     return found
 
 
@@ -532,16 +549,17 @@ def axis_usage(group, pin, grid, cell, place, checks, axis):
     return worst
 
 
-def refine_grid(group, pin, edge):
-    """Check every open grid cell at its check points; a cell that misses is split along the axis whose
-    curvature explains the miss, and along the other too where that alone would miss."""
-    grid = group.grids[(pin, edge)]
-    checks = tables(group, pin, edge)
+def refine_grid(group, pin, state, edge):
+    """Check every open grid cell of one side state at its check points; a cell that misses is split along the axis
+    whose curvature explains the miss, and along the other too where that alone would miss."""
+    grid = group.grids[(pin, state, edge)]
+    checks = tables(group, pin, state, edge)
     add_slews, add_loads, misses = set(), set(), []
     for cell in open_cells(grid):
-        usage, place = cell_usage(group, pin, f"{pin} {edge}", cell, checks)
+        usage, place = cell_usage(group, pin, f"{pin} state {state} {edge}", cell, checks)
         if usage <= 1.0:
             grid.passed.append(cell)
+            grid.usages.append(usage)
             continue
         misses.append({"cell": cell, "usage": usage})
         along_slew = axis_usage(group, pin, grid, cell, place, checks, 0)
@@ -558,8 +576,54 @@ def refine_grid(group, pin, edge):
     else:
         grid.refined = True
         if misses:
-            print(f"jiage: {group.cell} {pin} {edge} keeps {len(misses)} grid cells over the between-point bound "
+            print(f"jiage: {group.cell} {pin} state {state} {edge} keeps {len(misses)} grid cells over the "
+                  f"between-point bound "
                   f"after {grid.rounds} rounds", file=sys.stderr)
+
+
+# Default arcs
+
+def default_states(group, pin, output, edge, member, names):
+    """The side states of a pin's arcs to one output, each on its own grid with one member's tables of one output
+    edge, named by names as {table name: result field or function of (result, arc)}."""
+    found = []
+    for state, arc in enumerate(group.arcs_of(pin)):
+        if arc.output != output:
+            continue
+        grid = group.grids[(pin, state, edge)]
+        rows = [[group.results[(member, pin, state, output, edge, slew, load)] for load in grid.loads]
+                for slew in grid.slews]
+        tables = {name: [[field(result, arc) if callable(field) else result[field] for result in row] for row in rows]
+                  for name, field in names.items()}
+        found.append(default_arc.State(grid.slews, grid.loads, grid.passed, grid.usages, tables))
+    return found
+
+
+def default_index(group, pin, output, edge):
+    """The default arc's slews and loads for one pin, output and output edge, with the union cells whose excess
+    still passes the margin: the delay and transition of every member against the between-point bound, and each
+    aged member's shift against the shift bound, both less what refinement used of them."""
+    step_error = group.rule(pin).single_error
+    members = range(len(group.members))
+    per_member = [default_states(group, pin, output, edge, member,
+                                 {f"{member} {quantity}": quantity for quantity in QUANTITIES}) for member in members]
+    states = [default_arc.State(first.slews, first.loads, first.passed, first.usages,
+                                {name: rows for found in per_member for name, rows in found[index].tables.items()})
+              for index, first in enumerate(per_member[0])]
+    checks = [default_arc.Check((f"{member} {quantity}",), lambda value: value_bound(value, step_error))
+              for member in members for quantity in QUANTITIES]
+    checks += [default_arc.Check((f"{member} {quantity}", f"0 {quantity}"),
+                                 lambda value: shift_bound(value, step_error))
+               for member in members[1:] for quantity in QUANTITIES]
+    return default_arc.union_index(states, checks)
+
+
+def default_indexes(group):
+    """The default arc's index of every pin with side inputs, per output and output edge."""
+    if len(group.view.inputs) < 2:
+        return {}
+    return {(pin, output, edge): default_index(group, pin, output, edge) for pin in group.pins()
+            for output in dict.fromkeys(arc.output for arc in group.arcs_of(pin)) for edge in EDGES}
 
 
 def run_round(batch, stage):
@@ -587,14 +651,15 @@ def characterise(groups):
     round_index = 0
     while True:
         requests = [(group, pin, points) for group in groups for pin in group.pins()
-                    for points in [wanted(group, pin, "rise") + wanted(group, pin, "fall")] if points]
+                    for points in [[point for state in range(len(group.arcs_of(pin))) for edge in EDGES
+                                    for point in wanted(group, pin, state, edge)]] if points]
         if not requests:
             break
         run_round(grid_decks(requests, f"round {round_index}"), f"round {round_index}")
         for group in groups:
-            for pin, edge in group.grid_keys():
-                if not group.grids[(pin, edge)].refined:
-                    refine_grid(group, pin, edge)
+            for key in group.grid_keys():
+                if not group.grids[key].refined:
+                    refine_grid(group, *key)
         round_index += 1
     return groups
 
@@ -609,7 +674,7 @@ def pin_capacitance(group, member_index):
         charges = {"rise": [], "fall": []}
         for state_index, arc in enumerate(group.arcs_of(pin)):
             for ramp_edge, edge in zip(("rise", "fall"), arc.edges):
-                grid = group.grids[(pin, edge)]
+                grid = group.grids[(pin, state_index, edge)]
                 result = group.results[(member_index, pin, state_index, arc.output, edge, grid.slews[0],
                                         grid.loads[0])]
                 charges[ramp_edge].append(abs(result["input_charge_c"]) / supply)

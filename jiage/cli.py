@@ -10,7 +10,7 @@ import sys
 import time
 from pathlib import Path
 
-from jiage import aging, characterise, leftout, liberty, logic, netlist, spice, stress
+from jiage import aging, characterise, default_arc, leftout, liberty, logic, netlist, spice, stress
 from jiage.kit import BUILD, ROOT, SHIPPED_PROFILE, KitError, all_kits, liberty_cell_start, load_kit
 from jiage.profile import ProfileError, load_profile
 
@@ -130,46 +130,83 @@ def groups_for(plan):
 
 
 def twin_grids(kit, twin, cell, corner):
-    """The grid of each pin that the fresh twin was written with."""
+    """The grid of each pin, side state and output edge that the fresh twin was written with, with the cells that
+    passed refinement there and the share of the bound used in each."""
     record = kit.tables_out(twin, cell)
     if not record.exists():
         raise KitError(f"{corner.name} alone needs its fresh twin {twin.name} built first ({record} is missing)")
     measured = json.loads(record.read_text())
     try:
-        return {(pin, edge): (grid["slews_s"], grid["loads_f"]) for pin, edges in measured["grids"].items()
-                for edge, grid in edges.items()}
-    except (KeyError, TypeError, AttributeError):
-        raise KitError(f"{record} holds no grid per pin and output edge") from None
+        found, states = {}, {}
+        for arc in measured["arcs"]:
+            state = states[arc["pin"]] = states.get(arc["pin"], -1) + 1
+            for edge, grid in arc["grids"].items():
+                found[(arc["pin"], state, edge)] = (grid["slews_s"], grid["loads_f"],
+                                                    [entry[:4] for entry in grid["passed"]],
+                                                    [entry[4] for entry in grid["passed"]])
+        return found
+    except (KeyError, TypeError, AttributeError, IndexError):
+        raise KitError(f"{record} holds no grid per pin, side state and output edge") from None
 
 
-def measured_cell(group, member_index, capacitance, leakage):
+def template_names(group, pin, state, edge):
+    """Delay and energy template names of a side state's grid; a pin with one state keeps the pin's name."""
+    suffix = f"_s{state}" if len(group.arcs_of(pin)) > 1 else ""
+    return f"delay_{group.cell}_{pin}_{edge}{suffix}", f"energy_{group.cell}_{pin}_{edge}{suffix}"
+
+
+def grid_record(group, pin, state, edge):
+    grid = group.grids[(pin, state, edge)]
+    delay, energy = template_names(group, pin, state, edge)
+    return {"slews_s": grid.slews, "loads_f": grid.loads, "template": delay, "power_template": energy,
+            "kept_points": len(grid.points), "check_points": grid.check_points, "rounds": grid.rounds,
+            "passed": [[*cell, usage] for cell, usage in zip(grid.passed, grid.usages)],
+            "misses": [[*miss["cell"], miss["usage"]] for miss in grid.misses]}
+
+
+def measured_cell(group, member_index, capacitance, leakage, defaults):
+    """One member's record: each side state's tables on its own grid, and each default arc's on the union index
+    of its states in defaults, as {(pin, output, edge): (slews, loads, misses)}."""
     member = group.members[member_index]
     view = group.view
+    names = {"cell_{edge}": "delay_s", "{edge}_transition": "transition_s",
+             "{edge}_power": lambda result, arc: characterise.internal_energy_j(result, arc, arc.pin, leakage)}
     arcs = []
     for pin in group.pins():
         for state_index, arc in enumerate(group.arcs_of(pin)):
             tables = {}
             for edge in characterise.EDGES:
-                grid = group.grids[(pin, edge)]
+                grid = group.grids[(pin, state_index, edge)]
                 rows = [[group.results[(member_index, pin, state_index, arc.output, edge, slew, load)]
                          for load in grid.loads] for slew in grid.slews]
-                tables[f"cell_{edge}"] = [[result["delay_s"] for result in row] for row in rows]
-                tables[f"{edge}_transition"] = [[result["transition_s"] for result in row] for row in rows]
-                tables[f"{edge}_power"] = [[characterise.internal_energy_j(result, arc, pin, leakage)
-                                            for result in row] for row in rows]
-            arcs.append({"pin": pin, "output": arc.output, "sense": arc.sense, "state": arc.state, "tables": tables})
-    grids = {}
-    for (pin, edge), grid in group.grids.items():
-        grids.setdefault(pin, {})[edge] = {
-            "slews_s": grid.slews, "loads_f": grid.loads, "template": f"delay_{group.cell}_{pin}_{edge}",
-            "power_template": f"energy_{group.cell}_{pin}_{edge}", "kept_points": len(grid.points),
-            "check_points": grid.check_points, "rounds": grid.rounds,
-            "misses": [[*miss["cell"], miss["usage"]] for miss in grid.misses]}
+                for name, field in names.items():
+                    tables[name.format(edge=edge)] = [[field(result, arc) if callable(field) else result[field]
+                                                       for result in row] for row in rows]
+            arcs.append({"pin": pin, "output": arc.output, "sense": arc.sense, "state": arc.state, "tables": tables,
+                         "grids": {edge: grid_record(group, pin, state_index, edge) for edge in characterise.EDGES}})
+    default_arcs = []
+    for pin, output in dict.fromkeys((pin, output) for pin, output, _ in defaults):
+        senses = {arc.sense for arc in group.arcs_of(pin) if arc.output == output}
+        several = len({arc.output for arc in group.arcs_of(pin)}) > 1
+        entry = {"pin": pin, "output": output, "sense": senses.pop() if len(senses) == 1 else "non_unate",
+                 "tables": {}, "grids": {}}
+        for edge in characterise.EDGES:
+            slews, loads, misses = defaults[(pin, output, edge)]
+            states = characterise.default_states(group, pin, output, edge, member_index,
+                                                 {name.format(edge=edge): field for name, field in names.items()})
+            entry["tables"].update(default_arc.tables_on(states, [name.format(edge=edge) for name in names],
+                                                         slews, loads))
+            suffix = f"_{output}" if several else ""
+            entry["grids"][edge] = {"slews_s": slews, "loads_f": loads,
+                                    "template": f"delay_{group.cell}_{pin}_{edge}_default{suffix}",
+                                    "power_template": f"energy_{group.cell}_{pin}_{edge}_default{suffix}",
+                                    "misses": [list(miss) for miss in misses]}
+        default_arcs.append(entry)
     return {"cell": group.cell, "corner": member.corner.name, "netlist": str(member.netlist),
             "netlist_sha256": file_sha256(member.netlist),
             "area_um2": view.area_um2, "inputs": view.inputs,
             "outputs": [{"name": pin.name, "function": pin.function} for pin in view.outputs],
-            "grids": grids, "arcs": arcs, "capacitance_f": capacitance, "leakage": leakage,
+            "arcs": arcs, "defaults": default_arcs, "capacitance_f": capacitance, "leakage": leakage,
             "leakage_gmin_siemens": characterise.LEAKAGE_GMIN,
             "step_rules": {pin: dataclasses.asdict(rule) for pin, rule in group.rules.items()},
             "decks": group.decks_run}
@@ -358,6 +395,12 @@ def run(profile_path, kit_names=None, corners=("all",), cell_names=None, quiet=F
         leakages.setdefault((group.cell, corner.name), []).append({"state": state, **power})
 
     # Tables and Liberty, none for a corner that holds no cell
+    defaults = {id(group): characterise.default_indexes(group) for group in groups}
+    for group in groups:
+        for (pin, output, edge), (_, _, misses) in defaults[id(group)].items():
+            if misses:
+                print(f"jiage: {group.cell} {pin}>{output} {edge} default arc keeps {len(misses)} union cells over "
+                      f"the margin after {default_arc.ROUNDS} rounds of crossings", file=sys.stderr)
     for plan in plans:
         kit = plan.kit
         for corner in plan.corners:
@@ -366,7 +409,7 @@ def run(profile_path, kit_names=None, corners=("all",), cell_names=None, quiet=F
                 for index in written_members(plan, group):
                     if group.members[index].corner.name == corner.name:
                         entry = measured_cell(group, index, characterise.pin_capacitance(group, index),
-                                              leakages[(group.cell, corner.name)])
+                                              leakages[(group.cell, corner.name)], defaults[id(group)])
                         liberty.save_tables(kit.tables_out(corner, group.cell), entry)
                         measured.append(entry)
             if not measured:
@@ -388,11 +431,11 @@ def record_run(kit, profile, elapsed, groups):
     """The run record of one profile and kit, with the decks and grids of that kit alone."""
     budget = BUILD / "budget" / f"run_{profile.name}_{kit.name}.json"
     budget.parent.mkdir(parents=True, exist_ok=True)
-    grids = [{"cell": group.cell, "corner": group.members[-1].corner.name, "pin": pin, "edge": edge,
-              "kit": group.kit.name, "slews": len(grid.slews), "loads": len(grid.loads),
-              "tables": 2 * len(group.arcs_of(pin)), "members": len(group.members), "kept_points": len(grid.points),
+    grids = [{"cell": group.cell, "corner": group.members[-1].corner.name, "pin": pin, "state": state,
+              "edge": edge, "kit": group.kit.name, "slews": len(grid.slews), "loads": len(grid.loads),
+              "tables": 2, "members": len(group.members), "kept_points": len(grid.points),
               "check_points": grid.check_points, "rounds": grid.rounds, "fixed": grid.rounds == 0}
-             for group in groups for (pin, edge), grid in group.grids.items()]
+             for group in groups for (pin, state, edge), grid in group.grids.items()]
     decks = [entry for entry in spice.LEDGER if entry.get("kit") == kit.name]
     budget.write_text(json.dumps({"profile": profile.name, "kit": kit.name, "wall_s": elapsed,
                                   "workers": spice.jobs(), "decks": decks, "grids": grids}, indent=1))

@@ -99,7 +99,7 @@ def corners_part():
     return (section(2, "Corners")
             + ["Every corner below is written into build/lib/ by one run. Each aged corner sits at one aging base "
                "of its kit, at the base's models, supply and temperature, and is simulated beside that fresh twin "
-               f"in the same transients, on shared grids.{note}", ""]
+               f"in the same transients, on the grids they share.{note}", ""]
             + table(["kit", "corner", "models", "supply (V)", "temperature (C)", "kind", "Liberty file"], rows))
 
 
@@ -113,14 +113,16 @@ def cells_part():
                 arcs = ", ".join(sorted({f"{arc['pin']} to {arc['output']} {arc['sense']}"
                                          + (f" when {arc['state']}" if arc["state"] else "")
                                          for arc in measured["arcs"]}))
-                grids = ", ".join(f"{pin} {edge} {len(grid['slews_s'])} x {len(grid['loads_f'])}"
-                                  for pin, edges in measured["grids"].items() for edge, grid in edges.items())
-                rounds = ", ".join(f"{pin} {edge} {grid['rounds']}"
-                                   for pin, edges in measured["grids"].items() for edge, grid in edges.items())
+                grids = ", ".join(f"{arc_grid_label(arc)} {edge} {len(grid['slews_s'])} x {len(grid['loads_f'])}"
+                                  for arc in measured["arcs"] for edge, grid in arc["grids"].items())
+                rounds = ", ".join(f"{arc_grid_label(arc)} {edge} {grid['rounds']}"
+                                   for arc in measured["arcs"] for edge, grid in arc["grids"].items())
                 rows.append([cell, corner.name, arcs, grids, rounds])
     return (section(3, "Cells and arcs")
             + ["The built cells are listed below with their arcs and the grid that refinement settled on for each "
-               "input pin and output edge at each corner. Every arc carries cell_rise, cell_fall, rise_transition and fall_transition, and "
+               "input pin, side state and output edge at each corner. The arc without when of a pin with side "
+               "inputs takes the union of its states' grids, with the crossings of its slowest state added, and "
+               "costs no run. Every arc carries cell_rise, cell_fall, rise_transition and fall_transition, and "
                "internal_power with rise_power and fall_power. Each input pin has rise and fall capacitance, and "
                "each input state a leakage_power.", ""]
             + table(["cell", "corner", "arcs", "grid per pin and output edge (slews x loads)",
@@ -278,7 +280,8 @@ def aging_part():
     return (section(6, "Aging shift")
             + ["The aging shift of every table at the aged corners is compared with direct ngspice runs of the "
                "fresh and the reference aged netlist, simulated side by side in one transient for each input edge "
-               "that a table of its output edge checks at the point (jiage/verify/aging_shift.py). The step of each transient follows its output edge: at most "
+               "that a table of its output edge checks at the point (jiage/verify/aging_shift.py). The step of "
+               "each transient follows its output edge: at most "
                f"1/{record['edge_steps']} of the fresh transition at the point, and short enough that a crossing "
                "read by linear interpolation between time points is off by at most "
                f"{record['crossing_s'] * 1e12:g} ps on an exponential edge. The bound is 20 % of the direct "
@@ -325,6 +328,12 @@ def arc_key(arc):
     return arc["pin"], arc["output"], json.dumps(arc["state"], sort_keys=True)
 
 
+def arc_grid_label(arc):
+    """A grid's owner in the cells table: the pin, and its side state where it has one."""
+    state = " ".join(f"{pin}={bit}" for pin, bit in arc["state"].items())
+    return f"{arc['pin']} [{state}]" if state else arc["pin"]
+
+
 def arc_label(arc):
     state = " ".join(f"{pin}={bit}" for pin, bit in arc["state"].items()) if arc["state"] else ""
     return f"{arc['pin']} to {arc['output']}" + (f" when {state}" if state else "")
@@ -342,7 +351,7 @@ def twin_tables(kit, corner, cell):
             raise DatasheetError(f"{cell} at {corner.fresh} has no arc {arc_label(arc)}, which {corner.name} has")
         for name in TIMING_TABLES:
             edge = name.split("_")[1] if name.startswith("cell_") else name.split("_")[0]
-            grids = [record["grids"][arc["pin"]][edge] for record in (aged, fresh)]
+            grids = [arc["grids"][edge], twin["grids"][edge]]
             if any(grids[0][axis] != grids[1][axis] for axis in ("slews_s", "loads_f")):
                 raise DatasheetError(f"{cell} {arc_label(arc)} {name} is not on the same axes at {corner.name} and "
                                      f"{corner.fresh}")

@@ -7,7 +7,6 @@ import re
 from pathlib import Path
 
 import jinja2
-import numpy as np
 from liberty.parser import parse_liberty
 
 from jiage.kit import read_liberty_header
@@ -103,14 +102,13 @@ def cell_context(kit, measured, units):
             group = [arc for arc in measured["arcs"] if arc["pin"] == pin and arc["output"] == output["name"]]
             if not group:
                 continue
-            grids = measured["grids"][pin]
-            entries = [(arc["sense"], arc["state"], arc["tables"]) for arc in group]
-            if len(group) > 1 or group[0]["state"]:
-                senses = {arc["sense"] for arc in group}
-                worst = {name: np.max([arc["tables"][name] for arc in group], axis=0).tolist()
-                         for name in TABLES + POWER_TABLES}
-                entries.append((senses.pop() if len(senses) == 1 else "non_unate", {}, worst))
-            for sense, state, tables in entries:
+            defaults = [arc for arc in measured["defaults"] if arc["pin"] == pin and arc["output"] == output["name"]]
+            if (len(group) > 1 or group[0]["state"]) and len(defaults) != 1:
+                raise LibertyError(f"{measured['cell']} {pin}>{output['name']} has side states but "
+                                   f"{len(defaults)} default arcs")
+            entries = [(arc["sense"], arc["state"], arc["tables"], arc["grids"]) for arc in group]
+            entries += [(arc["sense"], {}, arc["tables"], arc["grids"]) for arc in defaults]
+            for sense, state, tables, grids in entries:
                 when = condition(state) or None
                 timing.append({"related_pin": pin, "sense": sense, "when": when, "sdf_cond": sdf_condition(state),
                                "tables": [table(name, grids[edge_of(name)], tables[name], time_scale, units)
@@ -118,8 +116,8 @@ def cell_context(kit, measured, units):
                 power.append({"related_pin": pin, "when": when,
                               "tables": [table(name, grids[edge_of(name)], tables[name], energy_scale, units,
                                                "power_template") for name in POWER_TABLES]})
-        largest = min(grid["loads_f"][-1] for edges in measured["grids"].values()
-                      for grid in edges.values()) * energy_scale
+        largest = min(grid["loads_f"][-1] for arc in measured["arcs"] + measured["defaults"]
+                      for grid in arc["grids"].values()) * energy_scale
         outputs[output["name"]] = {"name": output["name"], "function": output["function"], "timing": timing,
                                    "power": power, "max_capacitance": number(largest)}
 
@@ -142,12 +140,12 @@ def cell_context(kit, measured, units):
 
 
 def templates(cells, units):
-    """One delay and one energy template per input pin and output edge, on the grid its tables were measured on."""
+    """One delay and one energy template per grid: each side state's, and each default arc's union index."""
     time_scale = scale(units, "time_unit")
     energy_scale = scale(units, "capacitive_load_unit")
     found = {}
     for measured in cells:
-        for grid in (grid for edges in measured["grids"].values() for grid in edges.values()):
+        for grid in (grid for arc in measured["arcs"] + measured["defaults"] for grid in arc["grids"].values()):
             slews = ", ".join(number(value * time_scale) for value in grid["slews_s"])
             loads = ", ".join(number(value * energy_scale) for value in grid["loads_f"])
             found[grid["template"]] = {"group": "lu_table_template", "name": grid["template"],

@@ -536,11 +536,13 @@ def test_each_point_runs_the_output_edges_its_tables_need():
     aged, fresh = two_state_cell()
     plan = aging_shift.plan_cell("two_state", aged, fresh)
     stimulus = aging_shift.Stimulus("A", "Y", "negative_unate", (("B", 1),))
-    rise_points = {(slew, load) for _, _, table, slew, load, _ in plan.checks if aging_shift.table_edge(table) == "rise"}
-    fall_points = {(slew, load) for _, _, table, slew, load, _ in plan.checks if aging_shift.table_edge(table) == "fall"}
+    edges = {"rise": set(), "fall": set()}
+    for _, _, table, slew, load, _ in plan.checks:
+        edges[aging_shift.table_edge(table)].add((slew, load))
+    rise_points, fall_points = edges["rise"], edges["fall"]
     assert rise_points and fall_points and not rise_points & fall_points
-    assert {key: edges for key, edges in plan.edges.items()} == (
-        {(stimulus, *point): {"rise"} for point in rise_points} | {(stimulus, *point): {"fall"} for point in fall_points})
+    assert plan.edges == ({(stimulus, *point): {"rise"} for point in rise_points}
+                          | {(stimulus, *point): {"fall"} for point in fall_points})
     assert plan.probes and all((slew, load) in (rise_points if edge == "rise" else fall_points)
                                for _, edge, slew, load in plan.probes)
 

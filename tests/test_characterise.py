@@ -6,7 +6,7 @@ import shutil
 
 import pytest
 
-from jiage import characterise, logic, netlist, spice
+from jiage import characterise, cli, logic, netlist, spice
 from jiage.kit import CellView, KitError, Pin, load_kit
 from jiage.logic import Arc
 from jiage.netlist import read_subcircuit
@@ -30,7 +30,7 @@ def group_with(functions, step_error=0.0):
     return group
 
 
-EDGE = ("A", "fall")
+EDGE = ("A", 0, "fall")
 
 
 def simulate(group):
@@ -148,8 +148,88 @@ def test_missing_check_point_fails():
     group = group_with([linear])
     simulate(group)
     del group.results[characterise.table_key(0, "A", characterise.Point(0, "Y", "fall", *centre(0, 0)))]
-    with pytest.raises(spice.SpiceError, match="A fall: no result at the check point"):
+    with pytest.raises(spice.SpiceError, match="A state 0 fall: no result at the check point"):
         characterise.refine_grid(group, *EDGE)
+
+
+def test_each_side_state_refined_on_its_own_grid():
+    """Of two side states of one pin, only the one curved along slew gets slew lines; the other keeps the seed
+    grid and passes in the first round."""
+    arcs = [Arc("A", "Y", "negative_unate", {"B": 0}), Arc("A", "Y", "negative_unate", {"B": 1})]
+    view = CellView("nor", [Pin("A", "input"), Pin("B", "input"), Pin("Y", "output", "(!(A|B))")], 1.0, SLEWS,
+                    LOADS, SLEWS)
+    group = characterise.Group(None, "nor", view, [None], arcs, list(SLEWS), list(LOADS),
+                               {"A": characterise.StepRule(400, 0.0)})
+    assert group.grid_keys() == [("A", 0, "rise"), ("A", 0, "fall"), ("A", 1, "rise"), ("A", 1, "fall")]
+    functions = [linear, curved_along(0)]
+    for state, function in enumerate(functions):
+        for point in characterise.wanted(group, "A", state, "fall"):
+            assert point.state == state
+            group.results[characterise.table_key(0, "A", point)] = {"delay_s": function(point.slew, point.load),
+                                                                    "transition_s": 20e-12}
+        characterise.refine_grid(group, "A", state, "fall")
+    flat, curved = group.grids[("A", 0, "fall")], group.grids[("A", 1, "fall")]
+    assert flat.refined and flat.slews == SLEWS and len(flat.passed) == len(flat.usages) == 9
+    assert not curved.refined and len(curved.slews) > len(SLEWS) and curved.loads == LOADS
+
+
+def two_state_group(members=2):
+    """A NOR-like pin A with side states B=0 and B=1, each grid refined: B=0 on the seed grid, B=1 with one more
+    slew line, its delay larger at low slew and smaller at high slew than B=0's."""
+    arcs = [Arc("A", "Y", "negative_unate", {"B": 0}), Arc("A", "Y", "negative_unate", {"B": 1})]
+    view = CellView("nor", [Pin("A", "input"), Pin("B", "input"), Pin("Y", "output", "(!(A|B))")], 1.0, SLEWS,
+                    LOADS, SLEWS)
+    group = characterise.Group(None, "nor", view, [None] * members, arcs, list(SLEWS), list(LOADS),
+                               {"A": characterise.StepRule(400, 0.0)})
+    functions = [lambda s, l, m: linear(s, l) + m * 1e-12, lambda s, l, m: 300e-12 - 0.5 * s + 2e3 * l + m * 2e-12]
+    for state, function in enumerate(functions):
+        for edge in characterise.EDGES:
+            grid = group.grids[("A", state, edge)]
+            if state:
+                grid.slews = sorted(grid.slews + [6e-11])
+            cells = [(*slews, *loads) for slews in characterise.intervals(grid.slews)
+                     for loads in characterise.intervals(grid.loads)]
+            grid.passed, grid.usages, grid.refined = cells, [0.5] * len(cells), True
+            for slew, load in grid.points:
+                for member in range(members):
+                    group.results[(member, "A", state, "Y", edge, slew, load)] = {
+                        "delay_s": function(slew, load, member), "transition_s": 20e-12 + member * 1e-12,
+                        "supply_energy_j": 1e-15, "window_s": 1e-9, "input_charge_c": 1e-16}
+    return group
+
+
+def test_default_index_is_the_union_with_the_crossing():
+    """B=1's extra slew line is in the default arc's index, and so is the slew where B=0 overtakes it, about
+    200 ps by the two delay lines, which neither state's grid holds."""
+    group = two_state_group()
+    found = characterise.default_indexes(group)
+    assert set(found) == {("A", "Y", "rise"), ("A", "Y", "fall")}
+    slews, loads, misses = found[("A", "Y", "fall")]
+    assert set(SLEWS) | {6e-11} <= set(slews) and loads == LOADS and not misses
+    added = sorted(set(slews) - set(SLEWS) - {6e-11})
+    assert added and 9e-11 < added[0] < 27e-11
+
+
+def test_default_arc_in_the_record(tmp_path):
+    """The member's record holds each side state on its own grid and the default arc on the union index, with
+    each value the larger state's."""
+    group = two_state_group()
+    kit, netlist_path = load_kit("sg13g2_stdcell"), tmp_path / "nor.sp"
+    netlist_path.write_text("* nor\n")
+    group.members = [characterise.Member(kit.corner(name), netlist_path)
+                     for name in ("slow_1p08V_125C", "slow_1p08V_125C_eol10y")]
+    defaults = characterise.default_indexes(group)
+    leakage = [{"state": {"A": a, "B": b}, "supply_power_w": 0.0, "power_w": 0.0} for a in (0, 1) for b in (0, 1)]
+    record = cli.measured_cell(group, 1, {"A": [1e-15, 1e-15]}, leakage, defaults)
+    assert [len(arc["grids"]["fall"]["slews_s"]) for arc in record["arcs"]] == [4, 5]
+    default, = record["defaults"]
+    assert (default["pin"], default["output"], default["sense"]) == ("A", "Y", "negative_unate")
+    slews = default["grids"]["fall"]["slews_s"]
+    table = default["tables"]["cell_fall"]
+    for row, slew in enumerate(slews):
+        for column, load in enumerate(LOADS):
+            larger = max(linear(slew, load) + 1e-12, 300e-12 - 0.5 * slew + 2e3 * load + 2e-12)
+            assert table[row][column] == pytest.approx(larger, rel=1e-9)
 
 
 def test_checkpoints_of_wide_interval():
@@ -178,14 +258,16 @@ def test_quadratic_error_exact_on_parabola():
 
 # Grids taken as given
 
-def test_fix_takes_every_pin_and_edge():
+def test_fix_takes_every_pin_state_and_edge():
     group = group_with([linear])
-    group.fix({("A", "rise"): ([1e-11, 2e-11], [1e-15, 2e-15]), ("A", "fall"): ([1e-11, 3e-11], [1e-15, 2e-15])})
+    group.fix({("A", 0, "rise"): ([1e-11, 2e-11], [1e-15, 2e-15]),
+               ("A", 0, "fall"): ([1e-11, 3e-11], [1e-15, 2e-15], [(1e-11, 3e-11, 1e-15, 2e-15)], [0.4])})
     assert group.grids[EDGE].refined and group.grids[EDGE].slews == [1e-11, 3e-11]
-    with pytest.raises(KitError, match="no grid is given for A rise of inv"):
-        group_with([linear]).fix({("A", "fall"): ([1e-11], [1e-15])})
-    with pytest.raises(KitError, match="no input pin and output edge B rise"):
-        group_with([linear]).fix({("A", "rise"): ([1e-11], [1e-15]), ("B", "rise"): ([1e-11], [1e-15])})
+    assert group.grids[EDGE].usages == [0.4] and group.grids[("A", 0, "rise")].passed == []
+    with pytest.raises(KitError, match="no grid is given for A 0 rise of inv"):
+        group_with([linear]).fix({("A", 0, "fall"): ([1e-11], [1e-15])})
+    with pytest.raises(KitError, match="no input pin, side state and output edge B 0 rise"):
+        group_with([linear]).fix({("A", 0, "rise"): ([1e-11], [1e-15]), ("B", 0, "rise"): ([1e-11], [1e-15])})
 
 
 def test_settle_estimate_is_linear_in_load():

@@ -87,15 +87,18 @@ def test_aged_alone_takes_twin_grid(build_folder):
     record = kit.tables_out(twin, "sg13g2_inv_8")
     record.parent.mkdir(parents=True)
     record.write_text('{"slews_s": [1e-11, 2e-11, 4e-11], "loads_f": [1e-15, 3e-15]}')
-    with pytest.raises(cli.KitError, match="holds no grid per pin and output edge"):
+    with pytest.raises(cli.KitError, match="holds no grid per pin, side state and output edge"):
         cli.groups_for(plan)
-    record.write_text('{"grids": {"A": {"rise": {"slews_s": [1e-11, 2e-11, 4e-11], "loads_f": [1e-15, 3e-15]}, '
-                      '"fall": {"slews_s": [1e-11, 4e-11], "loads_f": [1e-15, 3e-15]}}}}')
+    passed = [[1e-11, 4e-11, 1e-15, 3e-15, 0.5]]
+    record.write_text(json.dumps({"arcs": [{"pin": "A", "grids": {
+        "rise": {"slews_s": [1e-11, 2e-11, 4e-11], "loads_f": [1e-15, 3e-15], "passed": passed},
+        "fall": {"slews_s": [1e-11, 4e-11], "loads_f": [1e-15, 3e-15], "passed": passed}}}]}))
     group, = cli.groups_for(plan)
     assert [member.corner.name for member in group.members] == [twin.name, aged.name]
-    grid = group.grids[("A", "rise")]
+    grid = group.grids[("A", 0, "rise")]
     assert (grid.slews, grid.loads, grid.refined) == ([1e-11, 2e-11, 4e-11], [1e-15, 3e-15], True)
-    assert group.grids[("A", "fall")].slews == [1e-11, 4e-11]
+    assert (grid.passed, grid.usages) == ([(1e-11, 4e-11, 1e-15, 3e-15)], [0.5])
+    assert group.grids[("A", 0, "fall")].slews == [1e-11, 4e-11]
     assert cli.written_members(plan, group) == [1]
 
 
@@ -233,8 +236,8 @@ def test_named_aged_cell_with_twin_written_keeps_the_twin(stubbed_run, build_fol
     """Where the list leaves the twin alone, an aged run of named cells reads the twin's grids and writes only
     the aged corner."""
     kit = load_kit("sg13g2_stdcell")
-    grids = {"grids": {"A": {edge: {"slews_s": [1e-11, 1e-10], "loads_f": [1e-15, 1e-13]}
-                             for edge in ("rise", "fall")}}}
+    grids = {"arcs": [{"pin": "A", "grids": {edge: {"slews_s": [1e-11, 1e-10], "loads_f": [1e-15, 1e-13],
+                                                    "passed": []} for edge in ("rise", "fall")}}]}
     record_path = kit.tables_out(kit.corner(SLOW), "sg13g2_inv_8")
     record_path.parent.mkdir(parents=True)
     record_path.write_text(json.dumps(grids))
@@ -313,10 +316,10 @@ def test_user_profile_on_two_bases_writes_the_one_that_holds_a_cell(stubbed_run,
     netlist = kit.netlist_path(base, SKY_CELL)
     netlist.parent.mkdir(parents=True)
     netlist.write_text("* fresh netlist\n")
-    grids = {"A": {edge: {"slews_s": [1e-11, 1e-10], "loads_f": [1e-15, 1e-13]} for edge in ("rise", "fall")}}
+    grids = {edge: {"slews_s": [1e-11, 1e-10], "loads_f": [1e-15, 1e-13], "passed": []} for edge in ("rise", "fall")}
     record = kit.tables_out(base, SKY_CELL)
     record.parent.mkdir(parents=True)
-    record.write_text(json.dumps({"grids": grids, "netlist_sha256": cli.file_sha256(netlist)}))
+    record.write_text(json.dumps({"arcs": [{"pin": "A", "grids": grids}], "netlist_sha256": cli.file_sha256(netlist)}))
     lib = kit.liberty_out(base)
     lib.parent.mkdir(parents=True)
     lib.write_text(f"library (base) {{\n  cell ({SKY_CELL}) {{ }}\n}}\n")
@@ -339,8 +342,8 @@ def test_cells_run_leaves_the_slow_pair_unless_named(stubbed_run, capsys):
     """W1: the fault build's words age the hot typical base alone; the slow pair is written only where --corners
     names it."""
     kit = load_kit("sky130_fd_sc_hd")
-    grids = {"grids": {"A": {edge: {"slews_s": [1e-11, 1e-10], "loads_f": [1e-15, 1e-13]}
-                             for edge in ("rise", "fall")}}}
+    grids = {"arcs": [{"pin": "A", "grids": {edge: {"slews_s": [1e-11, 1e-10], "loads_f": [1e-15, 1e-13],
+                                                    "passed": []} for edge in ("rise", "fall")}}]}
     record_path = kit.tables_out(kit.corner(SKY_TT), SKY_CELL)
     record_path.parent.mkdir(parents=True)
     record_path.write_text(json.dumps(grids))

@@ -62,8 +62,8 @@ def measured(kit, corner, cell):
     path = kit.tables_out(kit.corner(corner), cell)
     path.parent.mkdir(parents=True, exist_ok=True)
     grid = {"slews_s": [1e-11, 1e-10], "loads_f": [1e-15], "rounds": 2}
-    path.write_text(json.dumps({"arcs": [{"pin": "A", "output": "Y", "sense": "negative_unate", "state": ""}],
-                                "grids": {"A": {"rise": grid, "fall": grid}}}))
+    path.write_text(json.dumps({"arcs": [{"pin": "A", "output": "Y", "sense": "negative_unate", "state": {},
+                                          "grids": {"rise": grid, "fall": grid}}]}))
 
 
 def test_cells_only_where_written(build_folder, monkeypatch):
@@ -183,9 +183,9 @@ def timing_record(kit, corner, cell, tables, sha="fresh", slews=(1e-11, 2.4e-9),
     path = kit.tables_out(kit.corner(corner), cell)
     path.parent.mkdir(parents=True, exist_ok=True)
     grid = {"slews_s": list(slews), "loads_f": list(loads), "rounds": 1}
-    arc = {"pin": "A", "output": "Y", "sense": "negative_unate", "state": {}, "tables": tables}
-    path.write_text(json.dumps({"arcs": [arc], "grids": {"A": {"rise": grid, "fall": grid}},
-                                "netlist_sha256": sha}))
+    arc = {"pin": "A", "output": "Y", "sense": "negative_unate", "state": {}, "tables": tables,
+           "grids": {"rise": grid, "fall": grid}}
+    path.write_text(json.dumps({"arcs": [arc], "netlist_sha256": sha}))
 
 
 def inverter_tables(delay_rise, delay_fall, transition=((20e-12, 30e-12), (40e-12, 50e-12))):

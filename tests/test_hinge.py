@@ -33,8 +33,8 @@ def table_record(corner, delay, transition, slews=SLEWS, loads=LOADS, decks=2):
     tables = {"cell_rise": [[delay(slew, load) for load in loads] for slew in slews],
               "rise_transition": [[transition(slew, load) for load in loads] for slew in slews]}
     return {"cell": CELL, "corner": corner, "decks": decks, "step_rules": {"A": RULE},
-            "grids": {"A": {"rise": {"slews_s": slews, "loads_f": loads}}},
-            "arcs": [{"pin": "A", "output": "Y", "sense": "negative_unate", "state": {}, "tables": tables}]}
+            "arcs": [{"pin": "A", "output": "Y", "sense": "negative_unate", "state": {}, "tables": tables,
+                      "grids": {"rise": {"slews_s": slews, "loads_f": loads}}}]}
 
 
 def written(shift, slews=SLEWS, loads=LOADS):
@@ -45,7 +45,8 @@ def written(shift, slews=SLEWS, loads=LOADS):
 
 
 def member(record):
-    return {"slews": record["grids"]["A"]["rise"]["slews_s"], "loads": record["grids"]["A"]["rise"]["loads_f"],
+    grid = record["arcs"][0]["grids"]["rise"]
+    return {"slews": grid["slews_s"], "loads": grid["loads_f"],
             "rule": characterise.StepRule(**RULE), "decks": record["decks"],
             "states": [{"output": "Y", "state": {}, "values": {
                 "delay_s": record["arcs"][0]["tables"]["cell_rise"],
@@ -159,7 +160,7 @@ def make_build(tmp_path, decks=None, step_rule=RULE, aged_decks=2):
     ledger = decks if decks is not None else [
         {"deck": f"{CELL} A {FRESH}+{AGED} round {index} 0", "kit": KIT, "stage": f"round {index}",
          "cpu_s": 2.0 + index, "cached": False, "transients": 10, "instance_points": 20} for index in range(2)]
-    grid = {"cell": CELL, "corner": AGED, "pin": "A", "edge": "rise", "kit": KIT, "slews": len(SLEWS),
+    grid = {"cell": CELL, "corner": AGED, "pin": "A", "state": 0, "edge": "rise", "kit": KIT, "slews": len(SLEWS),
             "loads": len(LOADS), "tables": 2, "members": 2, "kept_points": len(SLEWS) * len(LOADS),
             "check_points": 7, "rounds": 3, "fixed": False}
     (build / "budget").mkdir()

@@ -91,11 +91,12 @@ def test_cell_figure_from_unequal_states(order):
     states = [{"state": {"A": 0}, "power_w": 1e-9}, {"state": {"A": 1}, "power_w": 5e-9}]
     if order:
         states.reverse()
-    arc = {"pin": "A", "output": "Y", "sense": "positive_unate", "state": {},
-           "tables": {name: [[1e-12, 2e-12], [3e-12, 4e-12]] for name in liberty.TABLES + liberty.POWER_TABLES}}
     grid = {"slews_s": [1e-11, 2e-11], "loads_f": [1e-15, 2e-15], "template": "delay", "power_template": "energy"}
+    arc = {"pin": "A", "output": "Y", "sense": "positive_unate", "state": {},
+           "tables": {name: [[1e-12, 2e-12], [3e-12, 4e-12]] for name in liberty.TABLES + liberty.POWER_TABLES},
+           "grids": {"rise": grid, "fall": grid}}
     measured = {"cell": "buf", "area_um2": 1.0, "inputs": ["A"], "outputs": [{"name": "Y", "function": "A"}],
-                "grids": {"A": {"rise": grid, "fall": grid}}, "arcs": [arc],
+                "arcs": [arc], "defaults": [],
                 "capacitance_f": {"A": [1e-15, 1e-15]}, "leakage": states}
     units = {"time_unit": "1ns", "capacitive_load_unit": "1pf", "leakage_power_unit": "1nw"}
     context = liberty.cell_context(load_kit("sg13g2_stdcell"), measured, units)

@@ -24,7 +24,7 @@ TYPICAL, SLOW, EOL10Y = "typ_1p20V_25C", "slow_1p08V_125C", "slow_1p08V_125C_eol
 AGED     = "slow_1p08V_125C_hot15y"
 
 # A small grid, so that the aged run costs a few pair decks an edge
-GRID = {"slews_s": [2e-11, 4e-10], "loads_f": [2e-15, 8e-14]}
+GRID = {"slews_s": [2e-11, 4e-10], "loads_f": [2e-15, 8e-14], "passed": []}
 
 
 def sha256(path):
@@ -46,7 +46,7 @@ def written_base(build_folder):
     record.parent.mkdir(parents=True)
     record.write_text(json.dumps({"cell": CELL, "corner": SLOW, "netlist": str(netlist),
                                   "netlist_sha256": sha256(netlist),
-                                  "grids": {"A": {"rise": GRID, "fall": GRID}}}))
+                                  "arcs": [{"pin": "A", "grids": {"rise": GRID, "fall": GRID}}]}))
     for corner in kit.corners:
         out = kit.liberty_out(corner)
         out.parent.mkdir(parents=True, exist_ok=True)
@@ -208,7 +208,7 @@ def test_base_without_cell(written_base, build_folder, capsys):
     assert f"holds no {CELL}; run `make library` first" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("record", ["{garbled", "[1, 2]", '{"grids": {}}'])
+@pytest.mark.parametrize("record", ["{garbled", "[1, 2]", '{"grids": {}}', '{"arcs": [{"pin": "A"}]}'])
 def test_base_record_garbled_or_old(written_base, capsys, record):
     written_base.tables_out(written_base.corner(SLOW), CELL).write_text(record)
     assert run(USER, "--kit", KIT) == 1

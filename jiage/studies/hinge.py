@@ -67,7 +67,8 @@ def run_records(build):
                        "instance_points": int(number(entry["instance_points"], f"{path} instance_points"))}
                       for entry in decks]
             grids = [{"cell": str(grid["cell"]), "corner": str(grid["corner"]), "pin": str(grid["pin"]),
-                      "edge": str(grid["edge"]), "slews": int(grid["slews"]), "loads": int(grid["loads"]),
+                      "state": int(grid["state"]), "edge": str(grid["edge"]), "slews": int(grid["slews"]),
+                      "loads": int(grid["loads"]),
                       "members": int(grid["members"]), "kept_points": int(grid["kept_points"]),
                       "check_points": int(grid["check_points"]), "rounds": int(grid["rounds"]),
                       "fixed": bool(grid["fixed"])} for grid in grids]
@@ -80,33 +81,32 @@ def run_records(build):
 
 # Written tables
 
-def written_tables(path, cell, pin, edge):
-    """Axes, step rule, arcs and the delay and transition of every side state of one pin and output edge, from a
-    table record."""
+def written_tables(path, cell, pin, state, edge):
+    """Axes, step rule, arc and the delay and transition of one side state of one pin and output edge, on that
+    state's own grid, from a table record."""
     record = read_json(path, "table record")
     try:
         if record["cell"] != cell:
             raise StudyError(f"{path} is a table record of {record['cell']}, not {cell}")
-        grid = record["grids"][pin][edge]
+        arcs = [arc for arc in record["arcs"] if arc["pin"] == pin]
+        if len(arcs) <= state:
+            raise StudyError(f"{path} holds no side state {state} of pin {pin}")
+        arc = arcs[state]
+        grid = arc["grids"][edge]
         slews = axis_of(grid["slews_s"], f"{path} {pin} {edge} slews_s")
         loads = axis_of(grid["loads_f"], f"{path} {pin} {edge} loads_f")
         rule = record["step_rules"][pin]
         rule = characterise.StepRule(int(rule["steps_per_window"]), number(rule["single_error"], f"{path} "
                                      f"single_error"), str(rule["options"]))
-        arcs = [arc for arc in record["arcs"] if arc["pin"] == pin]
-        if not arcs:
-            raise StudyError(f"{path} holds no arc of pin {pin}")
-        states = []
-        for arc in arcs:
-            values = {}
-            for quantity, name in TABLE_NAME.items():
-                table = arc["tables"][name.format(edge=edge)]
-                where = f"{path} {pin} {arc['output']} {name.format(edge=edge)}"
-                if not isinstance(table, list) or len(table) != len(slews) or \
-                        any(not isinstance(row, list) or len(row) != len(loads) for row in table):
-                    raise StudyError(f"{where} is not {len(slews)} x {len(loads)} values")
-                values[quantity] = [[number(value, where) for value in row] for row in table]
-            states.append({"output": str(arc["output"]), "state": arc["state"], "values": values})
+        values = {}
+        for quantity, name in TABLE_NAME.items():
+            table = arc["tables"][name.format(edge=edge)]
+            where = f"{path} {pin} {arc['output']} {name.format(edge=edge)}"
+            if not isinstance(table, list) or len(table) != len(slews) or \
+                    any(not isinstance(row, list) or len(row) != len(loads) for row in table):
+                raise StudyError(f"{where} is not {len(slews)} x {len(loads)} values")
+            values[quantity] = [[number(value, where) for value in row] for row in table]
+        states = [{"output": str(arc["output"]), "state": arc["state"], "values": values}]
     except (KeyError, TypeError, ValueError) as error:
         raise StudyError(f"{path} holds no usable {pin} {edge} tables ({type(error).__name__} {error})") from None
     return {"slews": slews, "loads": loads, "rule": rule, "states": states, "decks": record.get("decks")}
@@ -147,7 +147,8 @@ class Written:
                 table = TABLE_NAME[quantity].format(edge=self.edge)
                 labels += [f"{prefix}{names[member]} {table}" for member in range(len(self.members))]
                 labels += [f"{prefix}shift of {table}" for _ in range(1, len(self.members))]
-        checks = characterise.tables(self, self.pin, self.edge)
+        checks = [check for state in range(len(self.arcs))
+                  for check in characterise.tables(self, self.pin, state, self.edge)]
         if len(checks) != len(labels):
             raise StudyError(f"characterise.tables gave {len(checks)} tables for {self.pin} {self.edge}, "
                              f"not {len(labels)}")
@@ -371,8 +372,8 @@ def study_grid(build, record, entry, steps, path):
     if not aged.aged:
         raise StudyError(f"{record['path']}: {aged.name} is listed with {entry['members']} members but is fresh")
     corners = (aged.fresh, aged.name)
-    cell, pin, edge = entry["cell"], entry["pin"], entry["edge"]
-    members = [written_tables(Path(build) / "tables" / corner / f"{cell}.json", cell, pin, edge)
+    cell, pin, state, edge = entry["cell"], entry["pin"], entry["state"], entry["edge"]
+    members = [written_tables(Path(build) / "tables" / corner / f"{cell}.json", cell, pin, state, edge)
                for corner in corners]
     written = Written(pin, edge, members)
     if (len(written.slews), len(written.loads)) != (entry["slews"], entry["loads"]) or \
@@ -394,7 +395,8 @@ def study_grid(build, record, entry, steps, path):
     pruning = prune(checks, written.slews, written.loads, rule.single_error, lines)
     projected = prune(checks, written.slews, written.loads, rule.single_error, lines, projected=True)
     return {"build": str(build), "kit": record["kit"], "cell": cell, "corner": aged.name, "base": aged.fresh,
-            "pin": pin, "edge": edge, "states": len(written.arcs), "slews": written.slews, "loads": written.loads,
+            "pin": pin, "state": state, "edge": edge, "states": len(written.arcs), "slews": written.slews,
+            "loads": written.loads,
             "kept_points": entry["kept_points"], "check_points": entry["check_points"], "rounds": entry["rounds"],
             "fixed": entry["fixed"], "members": entry["members"], "rule": rule,
             "cost": pin_cost(decks.get(pin, []), f"{record['path']} {cell} {pin} at {'+'.join(corners)}"),
@@ -469,7 +471,12 @@ def place(found):
 
 
 def grid_title(grid):
-    return f"{grid['cell']} {grid['pin']} {grid['edge']} at {grid['corner']}"
+    return f"{grid['cell']} {pin_label(grid)} {grid['edge']} at {grid['corner']}"
+
+
+def pin_label(grid):
+    """The pin and the index of its side state, whose grid is its own."""
+    return f"{grid['pin']} state {grid['state']}"
 
 
 def line_value(line):
@@ -585,7 +592,7 @@ def summary_rows(grids):
     for grid in grids:
         saved = savings(grid)
         chosen, best = grid["sweep"]["chosen"], grid["sweep"]["cheapest"]
-        rows.append((grid["key"], grid["cell"], grid["corner"], f"{grid['pin']} {grid['edge']}",
+        rows.append((grid["key"], grid["cell"], grid["corner"], f"{pin_label(grid)} {grid['edge']}",
                      f"{len(grid['slews'])} x {len(grid['loads'])}", grid["kept_points"], grid["check_points"],
                      f"{grid['cost']['per_point_s'] * 1e3:.1f}", f"{saved['grid_cpu_s']:.0f}",
                      f"{chosen['cpu_per_point_s'] * 1e3:.1f}",

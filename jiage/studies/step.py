@@ -87,7 +87,7 @@ def twin_group(kit, cell, profile, parameters, corner):
 def sweep_points(group, pin):
     """Every other index value of both kit axes, from the smallest to the largest, and the middle of both. Three
     points alone missed a difference error of 0.32 ps at 2.5 ns and 0.41 pF on sky130 at 400 steps."""
-    grid = group.grids[(pin, "rise")]
+    grid = group.grids[(pin, 0, "rise")]
     slews, loads = grid.slews[::2] + grid.slews[-1:] * (len(grid.slews) % 2 == 0), \
         grid.loads[::2] + grid.loads[-1:] * (len(grid.loads) % 2 == 0)
     places = [(slew, load) for slew in slews for load in loads]

@@ -1,0 +1,188 @@
+# ----------------------------------------------------------------------
+#  default_arc.py   index and tables of a pin's arc without when
+# ----------------------------------------------------------------------
+
+# A pin with side inputs has one arc per side state, each on its own grid,
+# and a default arc without when that holds the slowest of them at every
+# point. The default arc costs no runs: its index is the union of its
+# states' indices, and each value is the largest of its states' tables read
+# at that point by the bilinear interpolation that OpenSTA applies. Within
+# a cell of the union grid each state's interpolation is bilinear, so where
+# one state is the largest at all four corners the default arc is that
+# state's own interpolation there. Where the slowest state changes inside a
+# cell, interpolating the maxima overstates the slowest state, so the
+# crossing is found on the cell's edges from the states' interpolations and
+# added to the index, until the excess fits within the margin that
+# refinement left: the bound less the share of it that interpolation used
+# in the states' grid cells.
+
+import bisect
+import dataclasses
+import itertools
+
+ROUNDS  = 8
+SAMPLES = (0.25, 0.5, 0.75)
+
+# Below this share of the value an excess is rounding, not a crossing
+ROUNDING = 1e-9
+
+
+class DefaultArcError(ValueError):
+    pass
+
+
+@dataclasses.dataclass
+class State:
+    """One side state's grid, the cells that passed refinement with the share of the bound used in each, and its
+    tables as {name: rows over slews of values over loads}."""
+    slews:  list
+    loads:  list
+    passed: list
+    usages: list
+    tables: dict
+
+    def __post_init__(self):
+        for name, rows in self.tables.items():
+            if len(rows) != len(self.slews) or any(len(row) != len(self.loads) for row in rows):
+                raise DefaultArcError(f"table {name} is not {len(self.slews)} x {len(self.loads)}")
+        if len(self.passed) != len(self.usages):
+            raise DefaultArcError(f"{len(self.passed)} passed cells but {len(self.usages)} usages")
+
+        # Each grid cell lies in at most one passed cell, since refinement checks only the cells outside them
+        self.cell_usages = [[1.0] * (len(self.loads) - 1) for _ in range(len(self.slews) - 1)]
+        for (slew_low, slew_high, load_low, load_high), usage in zip(self.passed, self.usages):
+            for i in range(len(self.slews) - 1):
+                if slew_low <= self.slews[i] and self.slews[i + 1] <= slew_high:
+                    for j in range(len(self.loads) - 1):
+                        if load_low <= self.loads[j] and self.loads[j + 1] <= load_high:
+                            self.cell_usages[i][j] = usage
+
+    def value(self, name, slew, load):
+        """The table's bilinear value at a point inside the grid."""
+        i, t = bracket(self.slews, slew)
+        j, u = bracket(self.loads, load)
+        rows = self.tables[name]
+        return ((1 - t) * (1 - u) * rows[i][j] + (1 - t) * u * rows[i][j + 1]
+                + t * (1 - u) * rows[i + 1][j] + t * u * rows[i + 1][j + 1])
+
+    def usage(self, slew, load):
+        """Share of the bound that interpolation used in the passed cell that holds the point; 1 where the cell
+        never passed."""
+        return self.cell_usages[bracket(self.slews, slew)[0]][bracket(self.loads, load)[0]]
+
+
+@dataclasses.dataclass(frozen=True)
+class Check:
+    """A quantity the default arc must hold: the largest over states of one table, or the difference of two such
+    largest values (an aged member's maximum less its fresh twin's), each with its bound as a function of the
+    value."""
+    names: tuple
+    bound: object
+
+
+def bracket(axis, value):
+    if not axis[0] <= value <= axis[-1]:
+        raise DefaultArcError(f"{value:g} lies outside the axis {axis[0]:g} to {axis[-1]:g}")
+    index = min(bisect.bisect_right(axis, value) - 1, len(axis) - 2)
+    return index, (value - axis[index]) / (axis[index + 1] - axis[index])
+
+
+def largest(states, name, slew, load):
+    """The slowest state's interpolated value, and which state it is."""
+    values = [state.value(name, slew, load) for state in states]
+    best = max(range(len(values)), key=values.__getitem__)
+    return values[best], best
+
+
+def quantity(states, check, slew, load):
+    """The default arc's true value of a check at a point: the largest state, or the difference of two largest."""
+    values = [largest(states, name, slew, load)[0] for name in check.names]
+    return values[0] if len(values) == 1 else values[0] - values[1]
+
+
+def cell_excess(states, checks, slews, loads, i, j):
+    """Largest share of its margin that interpolating the union nodes overstates inside one union cell, with the
+    check and place where it does."""
+    worst = (0.0, None, None)
+    corners = [(slews[a], loads[b]) for a in (i, i + 1) for b in (j, j + 1)]
+    for check in checks:
+        nodes = [quantity(states, check, slew, load) for slew, load in corners]
+        for t, u in itertools.product(SAMPLES, SAMPLES):
+            slew = slews[i] + t * (slews[i + 1] - slews[i])
+            load = loads[j] + u * (loads[j + 1] - loads[j])
+            interpolated = ((1 - t) * (1 - u) * nodes[0] + (1 - t) * u * nodes[1] + t * (1 - u) * nodes[2]
+                            + t * u * nodes[3])
+            truth = quantity(states, check, slew, load)
+            excess = abs(interpolated - truth)
+            if excess <= ROUNDING * abs(truth):
+                continue
+            margin = check.bound(truth) * (1.0 - max(state.usage(slew, load) for state in states))
+            share = excess / margin if margin > 0 else float("inf")
+            if share > worst[0]:
+                worst = (share, check, (slew, load))
+    return worst
+
+
+def crossings(states, check, slews, loads, i, j):
+    """Where the slowest state of the check's first table changes along the cell's edges, as the slews and loads to
+    add. Along an edge of a union cell each state's value is linear, so the crossing is exact."""
+    name = check.names[0]
+    add_slews, add_loads = set(), set()
+    edges = [((slews[i], loads[b]), (slews[i + 1], loads[b]), 0) for b in (j, j + 1)]
+    edges += [((slews[a], loads[j]), (slews[a], loads[j + 1]), 1) for a in (i, i + 1)]
+    for start, end, axis in edges:
+        _, first = largest(states, name, *start)
+        _, last = largest(states, name, *end)
+        if first == last:
+            continue
+        ahead = [states[first].value(name, *place) - states[last].value(name, *place) for place in (start, end)]
+        if ahead[0] == ahead[1]:
+            continue
+        share = ahead[0] / (ahead[0] - ahead[1])
+        if 0.0 < share < 1.0:
+            where = start[axis] + share * (end[axis] - start[axis])
+            (add_slews if axis == 0 else add_loads).add(where)
+    return add_slews, add_loads
+
+
+def union_index(states, checks, rounds=ROUNDS):
+    """The default arc's slews and loads: the union of its states' axes, with the crossings that bring every union
+    cell's excess within its margin, and the cells that still miss after the rounds as (slew low, slew high, load
+    low, load high, share)."""
+    if not states:
+        raise DefaultArcError("a default arc needs at least one side state")
+    slews = sorted(set().union(*(state.slews for state in states)))
+    loads = sorted(set().union(*(state.loads for state in states)))
+    if any(state.slews[0] != slews[0] or state.slews[-1] != slews[-1] or state.loads[0] != loads[0]
+           or state.loads[-1] != loads[-1] for state in states):
+        raise DefaultArcError("the side states' grids do not span the same slews and loads")
+    if len(states) == 1:
+        return slews, loads, []
+    misses = []
+    for _ in range(rounds):
+        add_slews, add_loads, misses = set(), set(), []
+        for i in range(len(slews) - 1):
+            for j in range(len(loads) - 1):
+                share, check, place = cell_excess(states, checks, slews, loads, i, j)
+                if share <= 1.0:
+                    continue
+                misses.append((slews[i], slews[i + 1], loads[j], loads[j + 1], share))
+                found = crossings(states, check, slews, loads, i, j)
+                if not any(found):
+                    found = ({place[0]}, {place[1]})
+                add_slews |= found[0]
+                add_loads |= found[1]
+        if not misses:
+            break
+        slews = sorted(set(slews) | add_slews)
+        loads = sorted(set(loads) | add_loads)
+    else:
+        misses = [miss for i in range(len(slews) - 1) for j in range(len(loads) - 1)
+                  for share, _, _ in [cell_excess(states, checks, slews, loads, i, j)] if share > 1.0
+                  for miss in [(slews[i], slews[i + 1], loads[j], loads[j + 1], share)]]
+    return slews, loads, misses
+
+
+def tables_on(states, names, slews, loads):
+    """Each named table of the default arc on the union index: the largest of the states' interpolations."""
+    return {name: [[largest(states, name, slew, load)[0] for load in loads] for slew in slews] for name in names}

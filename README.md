@@ -63,6 +63,8 @@ The build leaves out of a corner every cell that signoff/pending lists there as 
 
 Each sky130 cell is extracted from the kit's layout by Magic with resistance and capacitance. The extraction holds the contacts and diffusion of each device as they are laid out, which is also what the models' rsh times nrd and nrs stands for, so every device is written with nrd = nrs = 0 and each series resistance is counted once. Every device also carries BSIM4's sa, sb and sd, measured on the kit's GDS through any shared diffusion (jiage/layout.py) and matched to Magic's device by position, model, W, L and nets. A device that cannot be matched stops the build. reports/kit_agreement.md gives each cell's error against the kit's tables on this netlist at every fresh corner, with the drive ratio of each corner over the typical one on both model sets. The comparison with four other netlists and the fine-step diagnostic were last run at 590c635, and that report stays in the file's history.
 
+Each input pin, side state and output edge has a grid of its own. It starts on the kit's index and is refined on that state's tables alone until bilinear interpolation holds the between-point bound, less twice the step error, at the check points of every grid cell, and the share of the bound used in each cell is kept in the table record. A pin with side inputs also has an arc without when, which costs no run: its index is the union of its states' indices, and each value is the largest of its states' tables read there by bilinear interpolation. Where the slowest state changes inside a cell of the union grid, interpolating the maxima overstates it, so the place where the slowest state changes along the cell's edges is added to the index (jiage/default_arc.py) until the excess at nine points inside each cell fits within what refinement left of the bound there. The run says on stderr where a cell still misses after eight rounds.
+
 Delay and transition are taken from the time points that each product deck writes, with a cubic through the four points around each output crossing (jiage/waveform.py), because ngspice's linear interpolation of a crossing leaves errors that do not cancel between an aged output and its fresh twin. Each deck also prints the same intervals from ngspice's own meas, and a cubic crossing more than two steps from it is an error that names the deck. The verification decks measure with ngspice's meas alone.
 
 The aging-shift check (jiage/verify/aging_shift.py) compares the shift of each aged table, read from the two Liberty files by bilinear interpolation, with direct ngspice runs of the fresh netlist and the reference aged netlist. Its bound is 20 % of the direct shift or 0.5 ps, whichever is larger. The points of a table are fixed by its axes and its shift alone. They are the centres of the grid cells in its last slew and load intervals and of its four corner cells, eight cells picked by a Halton sequence in bases 2 and 3 over the cell indices, and the eight cells where the shift table bends most against the bound. Both netlists of a point share each transient, because in separate transients the step error of the IHP rise_transition shift was 20.6 % of the bound (design review K5), and each input edge has a transient of its own, run only where a table of its output edge has a point, so a point of the rise tables alone runs no falling output. The step of a transient follows its output edge, not the length of the run: it is at most a 20th of the fresh transition at the point, and short enough that a crossing read by ngspice's meas, which interpolates linearly between time points, is off by at most 0.02 ps on an exponential edge (h^2 / 8 tau). The edge and corner points are run again at half the step, the step error is taken as 4/3 of the shift's move there, and where a table's step error passes a tenth of the bound, every point of that table is run again at half the step at that table's output edge, twice at most, and a run shared by two such tables is halved once a round. The check fails where a table's step error still passes a tenth of the bound, as it does at any point outside the bound. It prints each table's worst use of the bound and its step error. Each point of a side state is a deck of its own, holding the transients that its tables need, cached by its text like the product's decks, so a second run on an unchanged build runs no deck, and a run after an aged table changed runs only the points that the new table moves. Each planted fault rebuilds its cell at one aged corner on its fresh twin's written grids, sky130's at tt_100C_1v80_eol10y and IHP's at slow_1p08V_125C_eol10y, and ends in this check, which reruns only the points that its faulty shift moves, because the check simulates the reference writer's aged netlist, which no planted patch touches.
