@@ -147,7 +147,7 @@ def test_deck_holds_both_twins_and_the_sweep(study_build):
     deck, pin, output = logic_threshold.vtc_deck(kit, corner, "sg13g2_inv_8", inverter_view(), fresh, aged)
     assert (pin, output) == ("A", "Y")
     assert deck.text.startswith("* sg13g2_inv_8 transfer curve, fresh and aged, at slow_1p08V_125C_eol10y\n* ---")
-    assert ".lib " in deck.text and " mos_ss\n" in deck.text and "\n.temp 125.0\n" in deck.text
+    assert "\n.include sg13g2_stdcell.mos_ss.spice\n" in deck.text and "\n.temp 125.0\n" in deck.text
     assert "\nVdd vdd 0 1.08\n" in deck.text
     assert "\nXm0 Y_m0 A vdd 0 sg13g2_inv_8\n" in deck.text
     assert "\nXm1 Y_m1 A vdd 0 sg13g2_inv_8__twin\n" in deck.text

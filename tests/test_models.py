@@ -9,6 +9,7 @@ import pytest
 
 from jiage import models, spice
 from jiage.kit import Corner, Kit, KitError, load_kit
+from jiage.netlist import read_subcircuit, write_fresh
 
 NETLISTS = Path(__file__).resolve().parent / "cases" / "netlists"
 CLKINV   = NETLISTS / "sky130_fd_sc_hd__clkinv_8.sp"
@@ -30,6 +31,26 @@ meas tran fall_delay trig v(A) val=0.8 rise=1 targ v(Y) val=0.8 fall=1
 meas tran rise_delay trig v(A) val=0.8 fall=1 targ v(Y) val=0.8 rise=1
 meas tran fall_transition trig v(Y) val=1.28 fall=1 targ v(Y) val=0.32 fall=1
 meas tran rise_transition trig v(Y) val=0.32 rise=1 targ v(Y) val=1.28 rise=1
+.endc
+.end
+"""
+
+IHP_EDGES = """* sg13g2_inv_8 delay and transition, {label} models
+{models}
+.include {netlist}
+.temp 125
+
+Vdd vdd 0 1.08
+Vin A 0 pwl(0 0 100p 0 180p 1.08 700p 1.08 780p 0)
+Xdut {ports} sg13g2_inv_8
+Cload Y 0 5f
+
+.control
+tran 1p 1.3n
+meas tran fall_delay trig v(A) val=0.54 rise=1 targ v(Y) val=0.54 fall=1
+meas tran rise_delay trig v(A) val=0.54 fall=1 targ v(Y) val=0.54 rise=1
+meas tran fall_transition trig v(Y) val=0.864 fall=1 targ v(Y) val=0.216 fall=1
+meas tran rise_transition trig v(Y) val=0.216 rise=1 targ v(Y) val=0.864 rise=1
 .endc
 .end
 """
@@ -115,10 +136,10 @@ def test_unchanged_file_keeps_its_inode(build_folder, sky130):
     assert models.write_reduced(sky130, "ss").read_text() == text
 
 
-def test_kit_without_reduce_keeps_its_lines(build_folder):
-    kit = load_kit("sg13g2_stdcell")
-    corner = kit.corner("slow_1p08V_125C")
-    assert models.product_lines(kit, corner) == (kit.model_lines(corner), [])
+def test_kit_without_reduce_keeps_its_lines(build_folder, tmp_path):
+    kit = toy_kit(tmp_path / "pdk")
+    del kit.data["reduce"]
+    assert models.product_lines(kit, kit.corners[0]) == (kit.model_lines(kit.corners[0]), [])
     models.check_netlist(kit, NETLISTS / "lvt_inverter.sp", "lvt_inverter")
     assert not (build_folder / "models").exists()
 
@@ -144,5 +165,23 @@ def test_reduced_models_give_equal_measures(build_folder, sky130):
     for label, lines, files in (("full", sky130.model_lines(corner), []), ("reduced", reduced, shared)):
         text = EDGES.format(label=label, models="\n".join(lines), netlist=CLKINV.name, ports=ports)
         found[label] = spice.run(spice.Deck(f"clkinv_8 {label} models", text, sky130, [CLKINV], files))
+    assert len(found["full"]) == 4
+    assert found["reduced"] == found["full"]
+
+
+def test_reduced_ihp_models_give_equal_measures(build_folder):
+    """IHP's mos_ss section cut to sg13_lv_nmos and sg13_lv_pmos, against the kit's own section."""
+    kit = load_kit("sg13g2_stdcell")
+    corner = kit.corner("slow_1p08V_125C")
+    reduced, shared = models.product_lines(kit, corner)
+    text = shared[0].read_text()
+    assert ".subckt sg13_lv_nmos" in text and ".subckt sg13_lv_pmos" in text and "nmoscl_2" not in text
+    netlist = build_folder / "sg13g2_inv_8.sp"
+    write_fresh(kit, "sg13g2_inv_8", netlist)
+    ports = " ".join(kit.deck_nodes(read_subcircuit(netlist, "sg13g2_inv_8").ports))
+    found = {}
+    for label, lines, files in (("full", kit.model_lines(corner), []), ("reduced", reduced, shared)):
+        deck = IHP_EDGES.format(label=label, models="\n".join(lines), netlist=netlist.name, ports=ports)
+        found[label] = spice.run(spice.Deck(f"inv_8 {label} models", deck, kit, [netlist], files))
     assert len(found["full"]) == 4
     assert found["reduced"] == found["full"]

@@ -112,10 +112,12 @@ def test_user_profile_ages_base_corner(written_base, build_folder, capsys):
     expected_v = hot15y_shift_v(0.2, 1.20, kit.tox_nm)
     assert float(sources[0][1]) == pytest.approx(expected_v, rel=1e-5)
 
-    # Every file that was there is as it was
+    # Every file that was there is as it was; the deck cache and the kit's reduced models are generated as decks
+    # need them
     after = snapshot(build_folder)
     assert {path: after[path] for path in before} == before
-    new = {path.parts[0] + "/" + path.parts[1] for path in set(after) - set(before) if path.parts[0] != "cache"}
+    new = {path.parts[0] + "/" + path.parts[1] for path in set(after) - set(before)
+           if path.parts[0] not in ("cache", "models")}
     assert new == {f"aged/{AGED}", f"shift/{AGED}", f"tables/{AGED}", f"budget/run_hot15y_{KIT}.json",
                    f"lib/sg13g2_stdcell_{AGED}.lib"}
 
