@@ -464,11 +464,11 @@ def open_cells(grid):
 
 
 def value_bound(value, step_error):
-    return max(BETWEEN_POINTS * abs(value), BETWEEN_POINTS_FLOOR_S) - 2 * step_error * abs(value)
+    return np.maximum(BETWEEN_POINTS * np.abs(value), BETWEEN_POINTS_FLOOR_S) - 2 * step_error * np.abs(value)
 
 
 def shift_bound(value, step_error):
-    return max(SHIFT_TOLERANCE * abs(value), SHIFT_FLOOR_S)
+    return np.maximum(SHIFT_TOLERANCE * np.abs(value), SHIFT_FLOOR_S)
 
 
 def tables(group, pin, state, edge):

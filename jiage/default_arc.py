@@ -20,6 +20,8 @@ import bisect
 import dataclasses
 import itertools
 
+import numpy as np
+
 ROUNDS  = 8
 SAMPLES = (0.25, 0.5, 0.75)
 
@@ -49,13 +51,12 @@ class State:
             raise DefaultArcError(f"{len(self.passed)} passed cells but {len(self.usages)} usages")
 
         # Each grid cell lies in at most one passed cell, since refinement checks only the cells outside them
-        self.cell_usages = [[1.0] * (len(self.loads) - 1) for _ in range(len(self.slews) - 1)]
+        self.cell_usages = np.ones((len(self.slews) - 1, len(self.loads) - 1))
+        slews, loads = np.asarray(self.slews), np.asarray(self.loads)
         for (slew_low, slew_high, load_low, load_high), usage in zip(self.passed, self.usages):
-            for i in range(len(self.slews) - 1):
-                if slew_low <= self.slews[i] and self.slews[i + 1] <= slew_high:
-                    for j in range(len(self.loads) - 1):
-                        if load_low <= self.loads[j] and self.loads[j + 1] <= load_high:
-                            self.cell_usages[i][j] = usage
+            inside_slews = (slew_low <= slews[:-1]) & (slews[1:] <= slew_high)
+            inside_loads = (load_low <= loads[:-1]) & (loads[1:] <= load_high)
+            self.cell_usages[np.ix_(inside_slews, inside_loads)] = usage
 
     def value(self, name, slew, load):
         """The table's bilinear value at a point inside the grid."""
@@ -69,6 +70,19 @@ class State:
         """Share of the bound that interpolation used in the passed cell that holds the point; 1 where the cell
         never passed."""
         return self.cell_usages[bracket(self.slews, slew)[0]][bracket(self.loads, load)[0]]
+
+    def on(self, name, slews, loads):
+        """The table's bilinear values over a tensor grid of slews and loads inside its own grid, as linear
+        interpolation along slew and then along load."""
+        rows = np.asarray(self.tables[name], dtype=float)
+        along = np.stack([np.interp(slews, self.slews, rows[:, column]) for column in range(rows.shape[1])], axis=1)
+        return np.stack([np.interp(loads, self.loads, row) for row in along])
+
+    def usages_on(self, slews, loads):
+        """Share of the bound used in the passed cell that holds each point of a tensor grid."""
+        rows = np.clip(np.searchsorted(self.slews, slews, side="right") - 1, 0, len(self.slews) - 2)
+        columns = np.clip(np.searchsorted(self.loads, loads, side="right") - 1, 0, len(self.loads) - 2)
+        return self.cell_usages[np.ix_(rows, columns)]
 
 
 @dataclasses.dataclass(frozen=True)
@@ -123,6 +137,40 @@ def cell_excess(states, checks, slews, loads, i, j):
     return worst
 
 
+def inner(axis):
+    """The axis with the samples of each interval between its nodes; node k sits at 4 k."""
+    axis = np.asarray(axis, dtype=float)
+    steps = axis[:-1, None] + np.outer(np.diff(axis), (0.0, *SAMPLES))
+    return np.append(steps.ravel(), axis[-1])
+
+
+def cell_shares(states, checks, slews, loads):
+    """Largest share of its margin that interpolating the union nodes overstates at the samples of every union
+    cell, over all checks, as the scalar cell_excess finds it cell by cell."""
+    fine_slews, fine_loads = inner(slews), inner(loads)
+    usage = np.max([state.usages_on(fine_slews, fine_loads) for state in states], axis=0)
+    largest_of = {name: np.max([state.on(name, fine_slews, fine_loads) for state in states], axis=0)
+                  for name in dict.fromkeys(name for check in checks for name in check.names)}
+    worst = np.zeros((len(slews) - 1, len(loads) - 1))
+    for check in checks:
+        values = [largest_of[name] for name in check.names]
+        truth = values[0] if len(values) == 1 else values[0] - values[1]
+        nodes = truth[::4, ::4]
+        along = np.stack([np.interp(fine_slews, slews, nodes[:, column]) for column in range(nodes.shape[1])],
+                         axis=1)
+        interpolated = np.stack([np.interp(fine_loads, loads, row) for row in along])
+        excess = np.abs(interpolated - truth)
+        margin = np.asarray(check.bound(truth), dtype=float) * (1.0 - usage)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            share = np.where(margin > 0, excess / margin, np.inf)
+        share[excess <= ROUNDING * np.abs(truth)] = 0.0
+        share[::4, :] = 0.0
+        share[:, ::4] = 0.0
+        cells = share[:-1, :-1].reshape(len(slews) - 1, 4, len(loads) - 1, 4).max(axis=(1, 3))
+        worst = np.maximum(worst, cells)
+    return worst
+
+
 def crossings(states, check, slews, loads, i, j):
     """Where the slowest state of the check's first table changes along the cell's edges, as the slews and loads to
     add. Along an edge of a union cell each state's value is linear, so the crossing is exact."""
@@ -158,31 +206,25 @@ def union_index(states, checks, rounds=ROUNDS):
         raise DefaultArcError("the side states' grids do not span the same slews and loads")
     if len(states) == 1:
         return slews, loads, []
-    misses = []
     for _ in range(rounds):
-        add_slews, add_loads, misses = set(), set(), []
-        for i in range(len(slews) - 1):
-            for j in range(len(loads) - 1):
-                share, check, place = cell_excess(states, checks, slews, loads, i, j)
-                if share <= 1.0:
-                    continue
-                misses.append((slews[i], slews[i + 1], loads[j], loads[j + 1], share))
-                found = crossings(states, check, slews, loads, i, j)
-                if not any(found):
-                    found = ({place[0]}, {place[1]})
-                add_slews |= found[0]
-                add_loads |= found[1]
-        if not misses:
+        add_slews, add_loads = set(), set()
+        for i, j in np.argwhere(cell_shares(states, checks, slews, loads) > 1.0):
+            _, check, place = cell_excess(states, checks, slews, loads, i, j)
+            found = crossings(states, check, slews, loads, i, j)
+            if not any(found):
+                found = ({place[0]}, {place[1]})
+            add_slews |= found[0]
+            add_loads |= found[1]
+        if not add_slews and not add_loads:
             break
         slews = sorted(set(slews) | add_slews)
         loads = sorted(set(loads) | add_loads)
-    else:
-        misses = [miss for i in range(len(slews) - 1) for j in range(len(loads) - 1)
-                  for share, _, _ in [cell_excess(states, checks, slews, loads, i, j)] if share > 1.0
-                  for miss in [(slews[i], slews[i + 1], loads[j], loads[j + 1], share)]]
+    shares = cell_shares(states, checks, slews, loads)
+    misses = [(slews[i], slews[i + 1], loads[j], loads[j + 1], float(shares[i, j]))
+              for i, j in np.argwhere(shares > 1.0)]
     return slews, loads, misses
 
 
 def tables_on(states, names, slews, loads):
     """Each named table of the default arc on the union index: the largest of the states' interpolations."""
-    return {name: [[largest(states, name, slew, load)[0] for load in loads] for slew in slews] for name in names}
+    return {name: np.max([state.on(name, slews, loads) for state in states], axis=0).tolist() for name in names}

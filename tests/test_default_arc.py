@@ -95,6 +95,20 @@ def test_shift_of_two_maxima():
     assert default_arc.union_index(states, [check])[0] == [0.0, 0.5, 1.0]
 
 
+def test_shares_of_every_cell_match_the_cell_by_cell_search():
+    """The array form that screens every union cell gives the scalar search's share in each, on two states with
+    their own grids and usages, a curved delay each and a crossing inside several cells."""
+    first = state([0.0, 0.4, 1.0, 2.0], [0.0, 1.0, 3.0], lambda s, l: 10.0 + 4 * s * s + l, usage=0.3)
+    second = state([0.0, 1.5, 2.0], [0.0, 0.5, 2.0, 3.0], lambda s, l: 13.0 - 2 * s + 0.5 * l * l, usage=0.6)
+    states = [first, second]
+    slews, loads = [0.0, 0.4, 1.0, 1.5, 2.0], [0.0, 0.5, 1.0, 2.0, 3.0]
+    shares = default_arc.cell_shares(states, [within(0.01)], slews, loads)
+    found = [[default_arc.cell_excess(states, [within(0.01)], slews, loads, i, j)[0] for j in range(4)]
+             for i in range(4)]
+    assert shares.ravel().tolist() == pytest.approx([share for row in found for share in row])
+    assert shares.max() > 1.0 and shares.min() == 0.0
+
+
 # Inputs that cannot be used
 
 def test_table_of_the_wrong_size_fails():
