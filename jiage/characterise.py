@@ -464,11 +464,11 @@ def open_cells(grid):
 
 
 def value_bound(value, step_error):
-    return np.maximum(BETWEEN_POINTS * np.abs(value), BETWEEN_POINTS_FLOOR_S) - 2 * step_error * np.abs(value)
+    return max(BETWEEN_POINTS * abs(value), BETWEEN_POINTS_FLOOR_S) - 2 * step_error * abs(value)
 
 
 def shift_bound(value, step_error):
-    return np.maximum(SHIFT_TOLERANCE * np.abs(value), SHIFT_FLOOR_S)
+    return max(SHIFT_TOLERANCE * abs(value), SHIFT_FLOOR_S)
 
 
 def tables(group, pin, state, edge):
@@ -601,8 +601,11 @@ def default_states(group, pin, output, edge, member, names):
 
 def default_index(group, pin, output, edge):
     """The default arc's slews and loads for one pin, output and output edge, with the union cells whose excess
-    still passes the margin: the delay and transition of every member against the between-point bound, and each
-    aged member's shift against the shift bound, both less what refinement used of them."""
+    still passes the margin. The excess is held on the delay and transition of every member against the
+    between-point bound less what refinement used of it. The default arc's aged-minus-fresh shift is left to the
+    aging-shift check, which compares it with the largest states of its direct runs. Held here as well, the shift of
+    sky130_fd_sc_hd__mux2i_2 A1's falling output, whose slowest state changes between the twins along a slanted
+    line, grew the index to 1003 x 763 in eight rounds."""
     step_error = group.rule(pin).single_error
     members = range(len(group.members))
     per_member = [default_states(group, pin, output, edge, member,
@@ -610,11 +613,8 @@ def default_index(group, pin, output, edge):
     states = [default_arc.State(first.slews, first.loads, first.passed, first.usages,
                                 {name: rows for found in per_member for name, rows in found[index].tables.items()})
               for index, first in enumerate(per_member[0])]
-    checks = [default_arc.Check((f"{member} {quantity}",), lambda value: value_bound(value, step_error))
+    checks = [default_arc.Check(f"{member} {quantity}", lambda value: value_bound(value, step_error))
               for member in members for quantity in QUANTITIES]
-    checks += [default_arc.Check((f"{member} {quantity}", f"0 {quantity}"),
-                                 lambda value: shift_bound(value, step_error))
-               for member in members[1:] for quantity in QUANTITIES]
     return default_arc.union_index(states, checks)
 
 

@@ -87,10 +87,9 @@ class State:
 
 @dataclasses.dataclass(frozen=True)
 class Check:
-    """A quantity the default arc must hold: the largest over states of one table, or the difference of two such
-    largest values (an aged member's maximum less its fresh twin's), each with its bound as a function of the
+    """A table whose largest value over the states the default arc must hold, with its bound as a function of the
     value."""
-    names: tuple
+    name:  str
     bound: object
 
 
@@ -108,25 +107,19 @@ def largest(states, name, slew, load):
     return values[best], best
 
 
-def quantity(states, check, slew, load):
-    """The default arc's true value of a check at a point: the largest state, or the difference of two largest."""
-    values = [largest(states, name, slew, load)[0] for name in check.names]
-    return values[0] if len(values) == 1 else values[0] - values[1]
-
-
 def cell_excess(states, checks, slews, loads, i, j):
     """Largest share of its margin that interpolating the union nodes overstates inside one union cell, with the
     check and place where it does."""
     worst = (0.0, None, None)
     corners = [(slews[a], loads[b]) for a in (i, i + 1) for b in (j, j + 1)]
     for check in checks:
-        nodes = [quantity(states, check, slew, load) for slew, load in corners]
+        nodes = [largest(states, check.name, slew, load)[0] for slew, load in corners]
         for t, u in itertools.product(SAMPLES, SAMPLES):
             slew = slews[i] + t * (slews[i + 1] - slews[i])
             load = loads[j] + u * (loads[j + 1] - loads[j])
             interpolated = ((1 - t) * (1 - u) * nodes[0] + (1 - t) * u * nodes[1] + t * (1 - u) * nodes[2]
                             + t * u * nodes[3])
-            truth = quantity(states, check, slew, load)
+            truth = largest(states, check.name, slew, load)[0]
             excess = abs(interpolated - truth)
             if excess <= ROUNDING * abs(truth):
                 continue
@@ -149,18 +142,15 @@ def cell_shares(states, checks, slews, loads):
     cell, over all checks, as the scalar cell_excess finds it cell by cell."""
     fine_slews, fine_loads = inner(slews), inner(loads)
     usage = np.max([state.usages_on(fine_slews, fine_loads) for state in states], axis=0)
-    largest_of = {name: np.max([state.on(name, fine_slews, fine_loads) for state in states], axis=0)
-                  for name in dict.fromkeys(name for check in checks for name in check.names)}
     worst = np.zeros((len(slews) - 1, len(loads) - 1))
     for check in checks:
-        values = [largest_of[name] for name in check.names]
-        truth = values[0] if len(values) == 1 else values[0] - values[1]
+        truth = np.max([state.on(check.name, fine_slews, fine_loads) for state in states], axis=0)
         nodes = truth[::4, ::4]
         along = np.stack([np.interp(fine_slews, slews, nodes[:, column]) for column in range(nodes.shape[1])],
                          axis=1)
         interpolated = np.stack([np.interp(fine_loads, loads, row) for row in along])
         excess = np.abs(interpolated - truth)
-        margin = np.asarray(check.bound(truth), dtype=float) * (1.0 - usage)
+        margin = np.vectorize(check.bound, otypes=[float])(truth) * (1.0 - usage)
         with np.errstate(divide="ignore", invalid="ignore"):
             share = np.where(margin > 0, excess / margin, np.inf)
         share[excess <= ROUNDING * np.abs(truth)] = 0.0
@@ -174,7 +164,7 @@ def cell_shares(states, checks, slews, loads):
 def crossings(states, check, slews, loads, i, j):
     """Where the slowest state of the check's first table changes along the cell's edges, as the slews and loads to
     add. Along an edge of a union cell each state's value is linear, so the crossing is exact."""
-    name = check.names[0]
+    name = check.name
     add_slews, add_loads = set(), set()
     edges = [((slews[i], loads[b]), (slews[i + 1], loads[b]), 0) for b in (j, j + 1)]
     edges += [((slews[a], loads[j]), (slews[a], loads[j + 1]), 1) for a in (i, i + 1)]

@@ -17,7 +17,7 @@ def state(slews, loads, function, usage=0.0):
 
 
 def within(share):
-    return Check(("delay",), lambda value: share * abs(value))
+    return Check("delay", lambda value: share * abs(value))
 
 
 # Maxima on the union index
@@ -79,20 +79,6 @@ def test_crossing_left_after_the_rounds_is_listed():
     slews, loads, misses = default_arc.union_index(trading(20.0), [within(0.05)], rounds=0)
     assert (slews, loads) == ([0.0, 1.0], [0.0, 1.0])
     assert len(misses) == 1 and misses[0][:4] == (0.0, 1.0, 0.0, 1.0) and misses[0][4] > 1
-
-
-def test_shift_of_two_maxima():
-    """A check on the difference of two tables' maxima: the aged pair trades places and the fresh pair does not, so
-    interpolating the maxima reads a shift of 12 at the centre against a true 8. With no cell passed in
-    refinement there is no margin left, and the crossing at half the slew is added."""
-    fresh = [[100.0, 100.0], [100.0, 100.0]]
-    states = [State([0.0, 1.0], [0.0, 1.0], [], [], {"aged": [[112.0, 112.0], [104.0, 104.0]], "fresh": fresh}),
-              State([0.0, 1.0], [0.0, 1.0], [], [], {"aged": [[104.0, 104.0], [112.0, 112.0]], "fresh": fresh})]
-    check = Check(("aged", "fresh"), lambda value: 0.10 * abs(value))
-    share, found, _ = default_arc.cell_excess(states, [check], [0.0, 1.0], [0.0, 1.0], 0, 0)
-    assert found is check and share == float("inf")
-    assert default_arc.quantity(states, check, 0.5, 0.5) == pytest.approx(8.0)
-    assert default_arc.union_index(states, [check])[0] == [0.0, 0.5, 1.0]
 
 
 def test_shares_of_every_cell_match_the_cell_by_cell_search():

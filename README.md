@@ -63,7 +63,7 @@ The build leaves out of a corner every cell that signoff/pending lists there as 
 
 Each sky130 cell is extracted from the kit's layout by Magic with resistance and capacitance. The extraction holds the contacts and diffusion of each device as they are laid out, which is also what the models' rsh times nrd and nrs stands for, so every device is written with nrd = nrs = 0 and each series resistance is counted once. Every device also carries BSIM4's sa, sb and sd, measured on the kit's GDS through any shared diffusion (jiage/layout.py) and matched to Magic's device by position, model, W, L and nets. A device that cannot be matched stops the build. reports/kit_agreement.md gives each cell's error against the kit's tables on this netlist at every fresh corner, with the drive ratio of each corner over the typical one on both model sets. The comparison with four other netlists and the fine-step diagnostic were last run at 590c635, and that report stays in the file's history.
 
-Each input pin, side state and output edge has a grid of its own. It starts on the kit's index and is refined on that state's tables alone until bilinear interpolation holds the between-point bound, less twice the step error, at the check points of every grid cell, and the share of the bound used in each cell is kept in the table record. A pin with side inputs also has an arc without when, which costs no run: its index is the union of its states' indices, and each value is the largest of its states' tables read there by bilinear interpolation. Where the slowest state changes inside a cell of the union grid, interpolating the maxima overstates it, so the place where the slowest state changes along the cell's edges is added to the index (jiage/default_arc.py) until the excess at nine points inside each cell fits within what refinement left of the bound there. The run says on stderr where a cell still misses after eight rounds.
+Each input pin, side state and output edge has a grid of its own. It starts on the kit's index and is refined on that state's tables alone until bilinear interpolation holds the between-point bound, less twice the step error, at the check points of every grid cell, and the share of the bound used in each cell is kept in the table record. A pin with side inputs also has an arc without when, which costs no run: its index is the union of its states' indices, and each value is the largest of its states' tables read there by bilinear interpolation. Where the slowest state changes inside a cell of the union grid, interpolating the maxima overstates it, so the place where the slowest state changes along the cell's edges is added to the index (jiage/default_arc.py) until the excess of each member's delay and transition at nine points inside each cell fits within what refinement left of the between-point bound there. The run says on stderr where a cell still misses after eight rounds. The default arc's aged-minus-fresh shift is judged by the aging-shift check alone, because held to the shift bound as well, one falling output of sky130_fd_sc_hd__mux2i_2 grew its index to 1003 x 763.
 
 Delay and transition are taken from the time points that each product deck writes, with a cubic through the four points around each output crossing (jiage/waveform.py), because ngspice's linear interpolation of a crossing leaves errors that do not cancel between an aged output and its fresh twin. Each deck also prints the same intervals from ngspice's own meas, and a cubic crossing more than two steps from it is an error that names the deck. The verification decks measure with ngspice's meas alone.
 
