@@ -28,6 +28,11 @@ SAMPLES = (0.25, 0.5, 0.75)
 # Below this share of the value an excess is rounding, not a crossing
 ROUNDING = 1e-9
 
+# A crossing this close to a node, as a share of its edge, is the node: on
+# sky130_fd_sc_hd__mux2i_2 one landed 4e-24 s past a slew line, and both were
+# written as the same 7-digit index value
+NEAR_NODE = 0.01
+
 
 class DefaultArcError(ValueError):
     pass
@@ -177,7 +182,7 @@ def crossings(states, check, slews, loads, i, j):
         if ahead[0] == ahead[1]:
             continue
         share = ahead[0] / (ahead[0] - ahead[1])
-        if 0.0 < share < 1.0:
+        if NEAR_NODE < share < 1.0 - NEAR_NODE:
             where = start[axis] + share * (end[axis] - start[axis])
             (add_slews if axis == 0 else add_loads).add(where)
     return add_slews, add_loads

@@ -75,11 +75,15 @@ def edge_of(name):
 
 
 def table(name, grid, values, factor, units, template="template"):
-    """One table on the grid of its pin and output edge."""
-    index_1 = [value * scale(units, "time_unit") for value in grid["slews_s"]]
-    index_2 = [value * scale(units, "capacitive_load_unit") for value in grid["loads_f"]]
-    return {"name": name, "template": grid[template], "index_1": ", ".join(number(value) for value in index_1),
-            "index_2": ", ".join(number(value) for value in index_2), "rows": rows(values, factor)}
+    """One table on its grid. An index that does not rise as written is refused, because a reader takes it for
+    another variable or fails."""
+    index_1 = [number(value * scale(units, "time_unit")) for value in grid["slews_s"]]
+    index_2 = [number(value * scale(units, "capacitive_load_unit")) for value in grid["loads_f"]]
+    for index in (index_1, index_2):
+        if any(float(low) >= float(high) for low, high in zip(index, index[1:])):
+            raise LibertyError(f"{name} on {grid[template]}: the index {', '.join(index)} does not rise as written")
+    return {"name": name, "template": grid[template], "index_1": ", ".join(index_1), "index_2": ", ".join(index_2),
+            "rows": rows(values, factor)}
 
 
 def sdf_condition(state):

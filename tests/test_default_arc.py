@@ -65,6 +65,18 @@ def test_states_trading_places_get_their_crossing():
     assert table[1] == [pytest.approx(110.0)] * 2
 
 
+@pytest.mark.parametrize("gap, added", [(0.0099, False), (0.0101, True)])
+def test_crossing_next_to_a_node_is_the_node(gap, added):
+    """Two states that trade places a share gap of the edge past its low node: within 1 % the node stands for the
+    crossing, past it the crossing is a line of its own."""
+    states = [state([0.0, 1.0], [0.0, 1.0], lambda s, l: 100.0 + 20 * (s - gap)),
+              state([0.0, 1.0], [0.0, 1.0], lambda s, l: 100.0 - 20 * (s - gap))]
+    check = within(0.05)
+    add_slews, add_loads = default_arc.crossings(states, check, [0.0, 1.0], [0.0, 1.0], 0, 0)
+    assert not add_loads and len(add_slews) == added
+    assert all(value == pytest.approx(gap) for value in add_slews)
+
+
 @pytest.mark.parametrize("usage, added", [(0.80, False), (0.82, True)])
 def test_margin_left_by_refinement(usage, added):
     """An excess of 1 at the centre against 5 % of 101: within the margin while refinement used 80 % of the bound

@@ -102,6 +102,14 @@ def test_each_pin_state_and_edge_has_its_own_grid(tmp_path):
                      "delay_mux_A_rise_default", "delay_mux_A_fall_default", "delay_mux_S_rise", "delay_mux_S_fall"}
 
 
+def test_index_that_does_not_rise_as_written_fails():
+    """Two slews 4e-24 s apart are one value at seven digits."""
+    entry = arc("A")
+    entry["grids"]["rise"]["slews_s"] = [1.0753715e-09, 1.0753715000000044e-09]
+    with pytest.raises(liberty.LibertyError, match="does not rise as written"):
+        liberty.cell_context(load_kit("sky130_fd_sc_hd"), measured([entry]), UNITS)
+
+
 def test_unknown_unit():
     with pytest.raises(liberty.LibertyError, match="not handled"):
         liberty.scale({"time_unit": "1fortnight"}, "time_unit")
