@@ -654,8 +654,8 @@ def report(grids, folders, command, commit, missing):
             "", "## 1 Method", "",
             "Each grid of a twin group is read from the table records of the fresh twin and the aged corner "
             "(build/tables/CORNER/CELL.json) and from the kit's run record (build/budget/run_PROFILE_KIT.json). The "
-            "tables checked are those of the refinement: the delay and transition of every side state and member, "
-            "and the aged-minus-fresh shift of each, with characterise.value_bound and characterise.shift_bound at "
+            "tables checked are those of the refinement: each grid belongs to one side state, and its tables are the "
+            "delay and transition of every member and the aged-minus-fresh shift of each, with characterise.value_bound and characterise.shift_bound at "
             "the single error of the pin's step rule.",
             "",
             "An interior slew or load line is needed when, with that line alone removed, bilinear interpolation "
@@ -689,8 +689,8 @@ def report(grids, folders, command, commit, missing):
                      folder["step"], folder["grids"]) for folder in folders]), ""]
     if missing:
         text += ["The grids below were not studied.", "", *(f"- {entry}" for entry in missing), ""]
-    text += ["## 3 One-state aged rise grids", "",
-             "The aged rise grids of every pin with one side state are summarised below. CPU/point is the ledger's "
+    text += ["## 3 Aged rise grids", "",
+             "The aged rise grids, one a pin and side state, are summarised below. CPU/point is the ledger's "
              "CPU per instance point at the chosen setting, chosen and its ms are the sweep's CPU a transient at the "
              "chosen and the cheapest admitted setting, and saved is the CPU that the pruning would save.", "",
              *table(SUMMARY, summary_rows(hinges)), "", *totals(hinges)]
