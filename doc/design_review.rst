@@ -346,17 +346,18 @@ stands on signoff/pending.
        and the reference writer's aged netlist, which no planted patch
        touches, and its decks are cached by their text like the product's,
        so a fault copy reruns only the points that its faulty shift moves.
-       Each input edge has a transient of its own, whose step follows the
+       Each input edge has a transient of its own, run only at the points
+       that a table of its output edge checks, whose step follows the
        output edge (at most a 20th of the fresh transition, and a linear
        crossing error within 0.02 ps) instead of a 4000th of the run, and
        a table whose step error passes a tenth of the bound is run again at
        half the step, twice at most.
      - reports/budget.md section 4: each fault's build and check time in the
-       timed 2-core CI at d91b60f and at 6a78c0e, where sky130's checks ran
-       3 to 15 of 45 to 48 decks (7 to 28 s, against 281 to 576 s before)
-       and its signoff run took 175 s against 1222 s. The step error on the
-       scratch build's multi-input cells is at most 8.1 % of the bound
-       (section 3). tests/test_aging_shift.py: a second run on an unchanged
+       timed 2-core CI at d91b60f and at 125f518, where sky130's checks ran
+       3 to 18 of 45 to 48 decks (4 to 14 s, against 281 to 576 s before)
+       and its signoff run took 117 s against 1222 s. The step error on the
+       scratch build's multi-input cells at 5f1d730 is at most 8.1 % of the
+       bound (section 3). tests/test_aging_shift.py: a second run on an unchanged
        build runs no deck, one after a bend is put into an aged table runs
        only the points it moves, and a table whose step error passes a
        tenth is run again at half the step.
@@ -373,8 +374,9 @@ stands on signoff/pending.
        machine and 1.71 times slower. The hinge study measures the CPU a
        point of each aged grid at its twin group's setting and which grid
        lines the refinement's bound still needs on the written tables.
-     - reports/budget.md sections 1 and 6, from the timed CI at 6a78c0e and
-       the scratch build, and reports/hinge.md. tests/test_budget.py: a
+     - reports/budget.md sections 1 and 6, from the timed CI at 125f518 and
+       the scratch build at 5f1d730, and reports/hinge.md on that scratch
+       build's grids, one a side state. tests/test_budget.py: a
        missing or garbled machine record fails the report.
    * - W4
      - The locked limits held only the first three sky130 corners, so the
