@@ -15,45 +15,32 @@ NETLISTS = Path(__file__).resolve().parent / "cases" / "netlists"
 CLKINV   = NETLISTS / "sky130_fd_sc_hd__clkinv_8.sp"
 
 
-EDGES = """* sky130_fd_sc_hd__clkinv_8 delay and transition, {label} models
+EDGES = """* {cell} delay and transition, {label} models
 {models}
 .include {netlist}
-.temp 100
+.temp {temperature}
 
-Vdd vdd 0 1.6
-Vin A 0 pwl(0 0 100p 0 180p 1.6 700p 1.6 780p 0)
-Xdut {ports} sky130_fd_sc_hd__clkinv_8
+Vdd vdd 0 {supply}
+Vin A 0 pwl(0 0 100p 0 180p {supply} 700p {supply} 780p 0)
+Xdut {ports} {cell}
 Cload Y 0 5f
 
 .control
 tran 1p 1.3n
-meas tran fall_delay trig v(A) val=0.8 rise=1 targ v(Y) val=0.8 fall=1
-meas tran rise_delay trig v(A) val=0.8 fall=1 targ v(Y) val=0.8 rise=1
-meas tran fall_transition trig v(Y) val=1.28 fall=1 targ v(Y) val=0.32 fall=1
-meas tran rise_transition trig v(Y) val=0.32 rise=1 targ v(Y) val=1.28 rise=1
+meas tran fall_delay trig v(A) val={half} rise=1 targ v(Y) val={half} fall=1
+meas tran rise_delay trig v(A) val={half} fall=1 targ v(Y) val={half} rise=1
+meas tran fall_transition trig v(Y) val={high} fall=1 targ v(Y) val={low} fall=1
+meas tran rise_transition trig v(Y) val={low} rise=1 targ v(Y) val={high} rise=1
 .endc
 .end
 """
 
-IHP_EDGES = """* sg13g2_inv_8 delay and transition, {label} models
-{models}
-.include {netlist}
-.temp 125
 
-Vdd vdd 0 1.08
-Vin A 0 pwl(0 0 100p 0 180p 1.08 700p 1.08 780p 0)
-Xdut {ports} sg13g2_inv_8
-Cload Y 0 5f
+def edges(cell, label, models, netlist, ports, temperature, supply):
+    """The deck of both output edges of an inverter, at 50 % delay and 20 to 80 % transition."""
+    return EDGES.format(cell=cell, label=label, models=models, netlist=netlist, ports=ports, temperature=temperature,
+                        supply=supply, half=0.5 * supply, low=0.2 * supply, high=0.8 * supply)
 
-.control
-tran 1p 1.3n
-meas tran fall_delay trig v(A) val=0.54 rise=1 targ v(Y) val=0.54 fall=1
-meas tran rise_delay trig v(A) val=0.54 fall=1 targ v(Y) val=0.54 rise=1
-meas tran fall_transition trig v(Y) val=0.864 fall=1 targ v(Y) val=0.216 fall=1
-meas tran rise_transition trig v(Y) val=0.216 rise=1 targ v(Y) val=0.864 rise=1
-.endc
-.end
-"""
 
 SECTIONS = """* toy corners
 .LIB mos_tt
@@ -163,7 +150,7 @@ def test_reduced_models_give_equal_measures(build_folder, sky130):
     reduced, shared = models.product_lines(sky130, corner)
     found = {}
     for label, lines, files in (("full", sky130.model_lines(corner), []), ("reduced", reduced, shared)):
-        text = EDGES.format(label=label, models="\n".join(lines), netlist=CLKINV.name, ports=ports)
+        text = edges("sky130_fd_sc_hd__clkinv_8", label, "\n".join(lines), CLKINV.name, ports, 100, 1.6)
         found[label] = spice.run(spice.Deck(f"clkinv_8 {label} models", text, sky130, [CLKINV], files))
     assert len(found["full"]) == 4
     assert found["reduced"] == found["full"]
@@ -181,7 +168,7 @@ def test_reduced_ihp_models_give_equal_measures(build_folder):
     ports = " ".join(kit.deck_nodes(read_subcircuit(netlist, "sg13g2_inv_8").ports))
     found = {}
     for label, lines, files in (("full", kit.model_lines(corner), []), ("reduced", reduced, shared)):
-        deck = IHP_EDGES.format(label=label, models="\n".join(lines), netlist=netlist.name, ports=ports)
+        deck = edges("sg13g2_inv_8", label, "\n".join(lines), netlist.name, ports, 125, 1.08)
         found[label] = spice.run(spice.Deck(f"inv_8 {label} models", deck, kit, [netlist], files))
     assert len(found["full"]) == 4
     assert found["reduced"] == found["full"]
