@@ -51,7 +51,8 @@ def age(kit, corner, cell, profile, parameters):
                        f"by jiage/netlist.py, profile {profile.name}")
     record = BUILD / "shift" / corner.name / f"{cell}.json"
     record.parent.mkdir(parents=True, exist_ok=True)
-    record.write_text(json.dumps({name: {**dataclasses.asdict(shift), "vectors": stressed[name].vectors}
+    record.write_text(json.dumps({name: {**dataclasses.asdict(shift), "vectors": stressed[name].vectors,
+                                         "biases_v": stressed[name].biases_v}
                                   for name, shift in shifts.items()}, indent=1, default=str))
     return shifts
 

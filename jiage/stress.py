@@ -12,10 +12,12 @@ from jiage.netlist import read_subcircuit
 
 @dataclasses.dataclass
 class DeviceStress:
+    """Stress probability and mean gate bias over the stressed vectors, with the gate bias in every vector."""
     device: str
     probability: float
     vgs_v: float
     vectors: list
+    biases_v: dict = dataclasses.field(default_factory=dict)
 
 
 def vectors(inputs):
@@ -61,19 +63,19 @@ def stress(kit, cell, view, netlist, profile):
     # Stressed while the gate is low against the higher of drain and source
     found = {}
     for device in devices:
-        weight, field_sum, stressed = 0.0, 0.0, []
+        weight, field_sum, stressed, biases = 0.0, 0.0, [], {}
         for case in cases:
             key = f"{case['name']}_{device.name}".lower()
             try:
                 gate, drain, source = (values[prefix + key] for prefix in "gds")
             except KeyError:
                 raise spice.SpiceError(f"deck {cell} stress printed no bias for {device.name}") from None
-            vgs = gate - max(drain, source)
+            vgs = biases[case["name"]] = gate - max(drain, source)
             if vgs < -supply_v / 2:
                 share = vector_probability(case["bits"], probability)
                 weight += share
                 field_sum += share * abs(vgs)
                 stressed.append(case["name"])
         mean_vgs = -field_sum / weight if weight > 0 else math.nan
-        found[device.name] = DeviceStress(device.name, min(weight, 1.0), mean_vgs, stressed)
+        found[device.name] = DeviceStress(device.name, min(weight, 1.0), mean_vgs, stressed, biases)
     return found

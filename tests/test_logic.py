@@ -4,8 +4,9 @@
 
 import pytest
 
-from jiage.kit import CellView, Pin
-from jiage.logic import LogicError, arcs, evaluate, timing_sense
+from jiage import liberty
+from jiage.kit import CellView, Pin, load_kit
+from jiage.logic import LogicError, arcs, evaluate, states, timing_sense
 
 
 @pytest.mark.parametrize("function, values, result", [
@@ -39,3 +40,29 @@ def test_mux_select_is_non_unate():
     found = [arc for arc in arcs(view("(A0&!S) | (A1&S)", ["A0", "A1", "S"])) if arc.pin == "S"]
     assert {(arc.sense, arc.when) for arc in found} == {("positive_unate", "!A0 & A1"), ("negative_unate", "A0 & !A1")}
     assert timing_sense(found) == "non_unate"
+
+
+def test_every_mux2i_when_against_its_function():
+    """sky130_fd_sc_hd__mux2i_2 from the kit's own view: six arcs, written out by hand from Y = !((A0&!S)|(A1&S)).
+    Each when string, read back as an expression, holds in exactly its side state, where the pin moves Y in the
+    arc's sense, and no other side state moves Y."""
+    kit = load_kit("sky130_fd_sc_hd")
+    cell = kit.cell_view("sky130_fd_sc_hd__mux2i_2", next(corner for corner in kit.corners if corner.typical))
+    function = cell.outputs[0].function
+    found = arcs(cell)
+    assert {(arc.pin, arc.sense, arc.when) for arc in found} == {
+        ("A0", "negative_unate", "!A1 & !S"), ("A0", "negative_unate", "A1 & !S"),
+        ("A1", "negative_unate", "!A0 & S"), ("A1", "negative_unate", "A0 & S"),
+        ("S", "positive_unate", "A0 & !A1"), ("S", "negative_unate", "!A0 & A1")}
+    for pin in cell.inputs:
+        mine = [arc for arc in found if arc.pin == pin]
+        for state in states(cell.inputs, pin):
+            holding = [arc for arc in mine if evaluate(arc.when, state)]
+            low, high = (evaluate(function, {**state, pin: level}) for level in (0, 1))
+            if low == high:
+                assert not holding
+                continue
+            arc, = holding
+            assert arc.state == state and arc.sense == ("positive_unate" if high else "negative_unate")
+            assert liberty.condition(arc.state) == arc.when
+

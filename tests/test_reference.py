@@ -147,6 +147,22 @@ def test_table_and_netlist_disagree(build, tmp_path, old, new, message):
     assert not kit.netlist_path(corner, cell).exists()
 
 
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read gate table"),
+    ('cell = "sg13g2_a21oi_1"\ninputs = ["A1", "A2", "B1"\n', "is not valid TOML"),
+    ('cell = "sg13g2_a21oi_1"\ninputs = ["A1", "A2", "B1"]\n', "no \\[device\\] table"),
+    ('cell = "sg13g2_a21oi_1"\ninputs = ["A1", "A2", "B1"]\n[device]\nXP2 = { gate = "B1", source = "!(A1 & A2)" }\n',
+     "device XP2 has no gate_net, source_net"),
+    ('cell = "sg13g2_a21oi_1"\ninputs = ["A1", "A2", "B1"]\n[device]\n'
+     'XP2 = { gate = "B1", source = "!(A1 & C1)", gate_net = "B1", source_net = "net2" }\n', "XP2"),
+])
+def test_missing_or_garbled_gate_table_fails(tmp_path, text, message):
+    if text is not None:
+        (tmp_path / "sg13g2_a21oi_1.toml").write_text(text)
+    with pytest.raises(reference.VerifyError, match=message):
+        reference.load_gates("sg13g2_a21oi_1", tmp_path)
+
+
 # Logic and stress probability
 
 def test_stress_probability_of_expressions():
@@ -255,3 +271,22 @@ def test_unreadable_list_fails(build, monkeypatch, capsys):
     monkeypatch.setattr(leftout, "PENDING", LEFTOUT / "unknown_cell")
     assert reference.main(["--kit", IHP[0]]) == 1
     assert "tests/cases/leftout/unknown_cell line 3" in capsys.readouterr().err
+
+
+# Stress through an internal node
+
+def test_stacked_pmos_stress_by_hand():
+    kit = load_kit("sky130_fd_sc_hd")
+    mission = reference.load_mission(kit, kit.corner("tt_100C_1v80_eol10y"))
+    table = reference.load_gates("sky130_fd_sc_hd__a2bb2o_1", GATES)
+    lows = {pin: mission.low(table.cell, pin) for pin in table.inputs}
+
+    # eol10y names none of these pins, so each takes the default and is low half the time
+    assert lows == {"A1_N": 0.5, "A2_N": 0.5, "B1": 0.5, "B2": 0.5}
+
+    # X4 is gated by the NOR a_226_47 = !A1_N & !A2_N and hangs from a_489_413, which is
+    # high unless B1 and B2 are both high. It is stressed in the nine vectors with A1_N or
+    # A2_N high and B1, B2 not both high (A1_N A2_N B1 B2 = 0100 0101 0110 1000 1001 1010
+    # 1100 1101 1110), each 0.5 * 0.5 * 0.5 * 0.5 = 0.0625, so 9 * 0.0625 = 0.5625.
+    probability = reference.stress_probability(table.devices["X4"], table.inputs, lows)
+    assert abs(probability - 0.5625) <= 1e-12
