@@ -167,8 +167,8 @@ def cell_shares(states, checks, slews, loads):
 
 
 def crossings(states, check, slews, loads, i, j):
-    """Where the slowest state of the check's first table changes along the cell's edges, as the slews and loads to
-    add. Along an edge of a union cell each state's value is linear, so the crossing is exact."""
+    """Where the slowest state of the check's table changes along the cell's edges, as the slews and loads to add.
+    Along an edge of a union cell each state's value is linear, so the crossing is exact."""
     name = check.name
     add_slews, add_loads = set(), set()
     edges = [((slews[i], loads[b]), (slews[i + 1], loads[b]), 0) for b in (j, j + 1)]

@@ -20,6 +20,8 @@ from jiage.verify.aging_shift import (FAIL, FINE, PASS, AgingShiftError, Row, Ta
                                       check_points, halton, interior_points, interpolate, probe_points, read_liberty,
                                       second_differences, spread_cells, summaries, worst, worst_step)
 
+pytestmark = pytest.mark.usefixtures("inverters_built")
+
 LIBERTY = Path(__file__).resolve().parent / "cases" / "liberty"
 LEFTOUT = Path(__file__).resolve().parent / "cases" / "leftout"
 KIT     = "sky130_fd_sc_hd"

@@ -12,6 +12,8 @@ from liberty.parser import parse_liberty
 from jiage import characterise, cli, leftout, liberty, spice, stress
 from jiage.kit import load_kit
 
+pytestmark = pytest.mark.usefixtures("inverters_built")
+
 CASES = Path(__file__).resolve().parent / "cases" / "leftout"
 TYPICAL, SLOW, AGED = "typ_1p20V_25C", "slow_1p08V_125C", "slow_1p08V_125C_eol10y"
 USER, USER_AGED = Path(__file__).resolve().parent / "cases" / "profiles" / "hot15y.toml", "slow_1p08V_125C_hot15y"

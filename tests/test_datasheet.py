@@ -10,6 +10,8 @@ import pytest
 from jiage import aging, datasheet, leftout
 from jiage.kit import Pin, load_kit
 
+pytestmark = pytest.mark.usefixtures("inverters_built")
+
 OUTPUTS = [Pin("Y", "output", "!A")]
 LEFTOUT = Path(__file__).resolve().parent / "cases" / "leftout"
 

@@ -12,6 +12,8 @@ from jiage.kit import load_kit
 from jiage.verify.device_shift import (DeviceShiftError, check_cell, compare, jobs, main,
                                        read_sources, worst)
 
+pytestmark = pytest.mark.usefixtures("inverters_built")
+
 LEFTOUT = Path(__file__).resolve().parent / "cases" / "leftout"
 
 KIT    = "sg13g2_stdcell"

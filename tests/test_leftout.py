@@ -9,6 +9,8 @@ import pytest
 from jiage import leftout
 from jiage.kit import KitError, load_kit
 
+pytestmark = pytest.mark.usefixtures("inverters_built")
+
 CASES = Path(__file__).resolve().parent / "cases" / "leftout"
 
 

@@ -14,6 +14,8 @@ from jiage.kit import load_kit
 from jiage.verify import reference
 from jiage.verify.device_shift import read_sources
 
+pytestmark = pytest.mark.usefixtures("inverters_built")
+
 ROOT     = Path(__file__).resolve().parent.parent
 NETLISTS = ROOT / "tests" / "cases" / "netlists"
 GATES    = ROOT / "tests" / "cases" / "gates"

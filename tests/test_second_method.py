@@ -13,6 +13,8 @@ from jiage import leftout
 from jiage.verify import second_method
 from jiage.verify.second_method import SecondFigures, product_point, swing_average
 
+pytestmark = pytest.mark.usefixtures("inverters_built")
+
 CASES   = Path(__file__).resolve().parent / "cases" / "second_method"
 LEFTOUT = Path(__file__).resolve().parent / "cases" / "leftout"
 LIB     = "sg13g2_stdcell_typ_1p20V_25C.lib"

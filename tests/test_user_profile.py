@@ -16,6 +16,8 @@ from liberty.parser import parse_liberty
 from jiage import cli
 from jiage.kit import ROOT, load_kit
 
+pytestmark = pytest.mark.usefixtures("inverters_built")
+
 PROFILES = Path(__file__).resolve().parent / "cases" / "profiles"
 USER     = PROFILES / "hot15y.toml"
 KIT      = "sg13g2_stdcell"
