@@ -130,6 +130,7 @@ def cells_part():
 
 
 def shifts_part(parameters):
+    """One row a group of PMOS of a cell that share their stress probability, field and shift."""
     rows = []
     for kit in all_kits():
         written = leftout.corner_cells(kit).written
@@ -138,15 +139,19 @@ def shifts_part(parameters):
                 continue
             for cell in written[corner.name]:
                 shifts = read(BUILD / "shift" / corner.name / f"{cell}.json")
-                values = sorted({round(entry["dvth_v"] * 1e3, 3) for entry in shifts.values()})
-                entry = next(iter(shifts.values()))
-                rows.append([cell, corner.name, str(len(shifts)), f"{entry['probability']:.2f}",
-                             f"{float(entry['field_mv_cm']):.2f}", f"{entry['dc_v'] * 1e3:.2f}",
-                             f"{entry['duty']:.3f}", ", ".join(f"{value:.2f}" for value in values)])
+                groups = {}
+                for name, entry in shifts.items():
+                    key = (f"{entry['probability']:.4f}", f"{float(entry['field_mv_cm']):.2f}",
+                           f"{entry['dc_v'] * 1e3:.2f}", f"{entry['duty']:.3f}", f"{entry['dvth_v'] * 1e3:.2f}")
+                    groups.setdefault(key, []).append(name)
+                for (probability, field, dc, duty, shift), names in sorted(groups.items(), key=lambda item: item[1]):
+                    devices = str(len(names)) if len(groups) == 1 else " ".join(names)
+                    rows.append([cell, corner.name, devices, probability, field, dc, duty, shift])
     half = aging.duty_factor(0.5, parameters["duty"]["class"])
     return (section(4, "Threshold shifts")
             + ["The shift of every PMOS at the aged corners is listed below, from the stress operating points and "
-               "the model of jiage/parameters/nbti.toml. Both inverters hold their input low half of the time.", ""]
+               "the model of jiage/parameters/nbti.toml. Where every PMOS of a cell shares its stress, one row gives "
+               "their number, and otherwise each row names its devices.", ""]
             + table(["cell", "corner", "PMOS", "stress probability", "oxide field (MV/cm)", "DC shift (mV)",
                      "duty factor", "shift (mV)"], rows)
             + [f"The duty factor at a stress probability of 0.5 is {half:.3f}, so an AC shift is half the DC one. "
@@ -154,17 +159,31 @@ def shifts_part(parameters):
                "3 times lower under 0.5 duty than under DC (III-A), against the factor of 2 used here.", ""])
 
 
-def worst_arc(report):
-    worst = None
+def arc_errors(report):
+    """Every compared arc of signoff's report as (error %, item, table ps, slowest side state's ps). Signoff gives the
+    least and the most of its direct runs over the arc's side states, and holds the table to the slowest."""
+    found = []
     for item in report["checks"]["arcs"]["items"]:
         if "table_ps" not in item:
             continue
-        simulated = statistics.mean(item["ngspice_ps"])
-        error = abs(item["table_ps"] - simulated) / simulated * 100
-        if worst is None or error > worst[0]:
-            worst = (error, item["name"], item["table_ps"], simulated)
-    if worst is None:
+        simulated = max(item["ngspice_ps"])
+        found.append((abs(item["table_ps"] - simulated) / simulated * 100, item["name"], item["table_ps"], simulated))
+    if not found:
         raise DatasheetError("signoff's report holds no compared arc")
+    return found
+
+
+def worst_arc(report):
+    return max(arc_errors(report))
+
+
+def worst_arc_by_cell(report):
+    """The worst compared arc of each cell, in the order the report names them."""
+    worst = {}
+    for entry in arc_errors(report):
+        cell = entry[1].split("/")[0]
+        if cell not in worst or entry[0] > worst[cell][0]:
+            worst[cell] = entry
     return worst
 
 
@@ -204,7 +223,7 @@ def product_results(study):
 
 
 def accuracy_part():
-    rows = []
+    rows, cell_rows = [], []
     for name in ("sky130hd_nbti", "sg13g2_nbti"):
         report = read(BUILD / "signoff" / name / "report.json")
         figures = report["figures"]
@@ -215,6 +234,8 @@ def accuracy_part():
                 rows.append([name, corner, f"{value:.2f}", "10" if "extracted" in figure else "25", ""])
         rows.append([name, "worst arc", f"{error:.2f}", "5 or 2 ps",
                      f"{item}, table {table_ps:.2f} ps against ngspice {simulated:.2f} ps"])
+        cell_rows += [[cell, f"{error:.2f}", item.split("/", 1)[1], f"{table_ps:.2f}", f"{simulated:.2f}"]
+                      for cell, (error, item, table_ps, simulated) in worst_arc_by_cell(report).items()]
     study = read(BUILD / "studies" / "kit_agreement.json")
     series_rows = [[row["model"], f"{row['width_um']:g}", f"{row['model_ohm']:.0f}",
                     f"{row['contact_diffusion_ohm']:.0f}", f"{row['diffusion_ohm']:.0f}"]
@@ -230,6 +251,10 @@ def accuracy_part():
                "slew entries) and every corner with fresh ngspice runs on and between grid points. Its figures "
                "are listed below, from build/signoff/NAME/report.json.", ""]
             + table(["configuration", "corner", "error (%)", "bound (%)", "worst item"], rows)
+            + ["The worst arc of each cell against signoff's direct runs is listed below, over every corner that "
+               "writes it. Signoff runs each side state of an arc and holds the table to the slowest of them, so "
+               "the error is taken against that one.", ""]
+            + table(["cell", "error (%)", "worst arc", "table (ps)", "slowest side state (ps)"], cell_rows)
             + ["Each sky130 cell is extracted from the kit's layout by Magic with resistance and capacitance, and "
                "each series resistance is counted once, in the extraction. The model file defines nrd and nrs as "
                "the distance from the gate to the middle of the contact over w, and the models' own series "

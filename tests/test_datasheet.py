@@ -341,3 +341,32 @@ def test_agreement_rows_refuse_gaps(corners, results, message):
     study = agreement(corners, [(cell, corner, "product") for cell, corner in results])
     with pytest.raises(datasheet.DatasheetError, match=message):
         datasheet.product_results(study)
+
+
+# Worst arc against signoff's direct runs
+
+def arc_item(name, table_ps, runs):
+    return {"name": name, "status": "pass", "text": "", "table_ps": table_ps, "ngspice_ps": runs}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_arc_of_each_cell_against_its_slowest_state(order):
+    """mux's default arc holds the slower of its two side states, 172.4 ps, so it is exact there, while its when
+    arc is 1 % off; inv's two arcs are 2 % and 3 % off. Either order of the states and of the items gives the
+    same worst arc per cell."""
+    items = [arc_item("mux/tt/delay/S-Y/fall", 172.4, [78.3, 172.4]),
+             arc_item("mux/tt/delay/A0-Y/fall", 101.0, [100.0, 100.0]),
+             arc_item("inv/tt/delay/A-Y/fall", 20.4, [20.0, 20.0]),
+             arc_item("inv/tt/delay/A-Y/rise", 30.9, [30.0, 30.0])]
+    if order:
+        items = [{**item, "ngspice_ps": item["ngspice_ps"][::-1]} for item in reversed(items)]
+    worst = datasheet.worst_arc_by_cell({"checks": {"arcs": {"items": items}}})
+    assert {cell: (entry[1], round(entry[0], 6)) for cell, entry in worst.items()} == {
+        "mux": ("mux/tt/delay/A0-Y/fall", 1.0), "inv": ("inv/tt/delay/A-Y/rise", 3.0)}
+    assert datasheet.worst_arc({"checks": {"arcs": {"items": items}}})[1] == "inv/tt/delay/A-Y/rise"
+
+
+def test_report_without_compared_arc_fails():
+    with pytest.raises(datasheet.DatasheetError, match="no compared arc"):
+        datasheet.worst_arc_by_cell({"checks": {"arcs": {"items": [{"name": "x", "status": "pass", "text": ""}]}}})
+
