@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from jiage import aging, characterise, leftout, logic
+from jiage import aging, characterise, default_arc, leftout, logic
 from jiage.kit import BUILD, KitError, all_kits, load_kit, read_liberty_cell
 from jiage.liberty import UNIT_SCALE
 from jiage.studies import logic_threshold
@@ -187,6 +187,115 @@ def worst_arc_by_cell(report):
     return worst
 
 
+# Own median against the kit
+
+KIT_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+# The study simulates the kit's grid points and the tables hold them where refinement kept the seed grid, so the
+# two medians differ by the tables' interpolation and step error alone
+STUDY_AGREEMENT_PP = 0.5
+
+
+def kit_timing(kit, corner, cell):
+    """The shipped timing groups of a cell as (pin, when, sense, {table: (slews s, loads F, values s)})."""
+    path = kit.shipped_liberty(corner)
+    library = read_liberty_cell(path, cell)
+    time_s = UNIT_SCALE.get(str(library.get("time_unit") or "").strip('"').lower())
+    load = library.get("capacitive_load_unit")
+    load_f = UNIT_SCALE.get(f"1{str(load[1]).strip(chr(34)).lower()}") if load else None
+    if not time_s or not load_f or float(load[0]) != 1.0:
+        raise DatasheetError(f"{path} has units {library.get('time_unit')} and {load}, which are not handled")
+    found = []
+    for pin in library.get_group("cell", cell).get_groups("pin"):
+        for group in pin.get_groups("timing"):
+            tables = {}
+            for name in KIT_TABLES:
+                entry = group.get_groups(name)
+                if len(entry) != 1:
+                    raise DatasheetError(f"{path} {cell} {group.get('related_pin')} has {len(entry)} {name} groups")
+                tables[name] = ([value / time_s for value in entry[0].get_array("index_1")[0]],
+                                [value / load_f for value in entry[0].get_array("index_2")[0]],
+                                entry[0].get_array("values") / time_s)
+            when = group.get("when")
+            found.append((str(group["related_pin"]).strip('"'), str(when).strip('"') if when is not None else None,
+                          str(group["timing_sense"]).strip('"'), tables))
+    return found
+
+
+def own_pairs(measured, shipped):
+    """Each shipped timing group with the written arc that stands for it: a group with when takes the side state
+    that satisfies it, the one group of a pin without when takes the default arc, and groups without when split by
+    sense take the one side state of that sense."""
+    pairs = []
+    for pin, when, sense, tables in shipped:
+        states = [arc for arc in measured["arcs"] if arc["pin"] == pin]
+        if when is not None:
+            found = [arc for arc in states if arc["state"] and logic.evaluate(when, arc["state"]) == 1]
+        elif sum(1 for entry in shipped if entry[0] == pin and entry[1] is None) == 1:
+            found = [arc for arc in measured["defaults"] if arc["pin"] == pin] or \
+                    [arc for arc in states if not arc["state"]]
+        else:
+            found = [arc for arc in states if arc["sense"] == sense]
+        if len(found) != 1:
+            raise DatasheetError(f"{measured['cell']} {pin} when {when} {sense}: {len(found)} written arcs match the "
+                                 f"kit's group")
+        pairs.append((found[0], tables))
+    return pairs
+
+
+def written_value(arc, name, slew, load):
+    """A written table read at one point by bilinear interpolation on its own grid. A kit index value that is an end
+    of the grid but for rounding in the unit conversion is taken as that end."""
+    grid = arc["grids"]["rise" if "rise" in name else "fall"]
+    slew, load = (min(max(value, axis[0]), axis[-1]) if math.isclose(value, axis[0], rel_tol=1e-9)
+                  or math.isclose(value, axis[-1], rel_tol=1e-9) else value
+                  for value, axis in ((slew, grid["slews_s"]), (load, grid["loads_f"])))
+    state = default_arc.State(grid["slews_s"], grid["loads_f"], [], [], {name: arc["tables"][name]})
+    return state.value(name, slew, load)
+
+
+def own_median(kit, corner, cell, measured):
+    """Median relative error of every delay and transition entry of the kit's tables against the written arcs,
+    read by bilinear interpolation at the kit's index points, with the number of entries."""
+    errors = []
+    for arc, tables in own_pairs(measured, kit_timing(kit, corner, cell)):
+        for name, (slews, loads, values) in tables.items():
+            for i, slew in enumerate(slews):
+                for j, load in enumerate(loads):
+                    errors.append(abs(written_value(arc, name, slew, load) / values[i][j] - 1.0) * 100)
+    if not errors:
+        raise DatasheetError(f"{cell} at {corner.name} has no entry to compare with the kit")
+    return statistics.median(errors), len(errors)
+
+
+def own_median_rows():
+    """Each written cell's own median at each fresh corner, with the bound of its kit's signoff configuration."""
+    rows = []
+    for kit, name in zip(all_kits(), ("sg13g2_nbti", "sky130hd_nbti")):
+        written = leftout.corner_cells(kit).written
+        figures = read(BUILD / "signoff" / name / "report.json")["figures"]
+        bound = "10" if any("extracted" in figure for figure in figures) else "25"
+        for corner in (corner for corner in kit.corners if not corner.aged):
+            for cell in written[corner.name]:
+                median, entries = own_median(kit, corner, cell, read(kit.tables_out(corner, cell)))
+                rows.append([cell, corner.name, median, entries, bound])
+    return rows
+
+
+def study_difference(rows, study_rows):
+    """Largest difference in percentage points between a written cell's own median and the kit-agreement study's
+    ngspice runs of the same netlist on the kit's grid, and the number of cell and corner pairs compared."""
+    study = {(entry[0], entry[1]): float(entry[2]) for entry in study_rows}
+    pairs = [(row[2], study[(row[0], row[1])]) for row in rows if (row[0], row[1]) in study]
+    if not pairs:
+        raise DatasheetError("no written cell and corner is in the kit-agreement study")
+    difference = max(abs(mine - theirs) for mine, theirs in pairs)
+    if difference > STUDY_AGREEMENT_PP:
+        raise DatasheetError(f"a written cell's own median differs from the kit-agreement study's by {difference:.2f} "
+                             f"percentage points, more than {STUDY_AGREEMENT_PP}")
+    return difference, len(pairs)
+
+
 def product_results(study):
     """The kit-agreement study's results on the product's netlist, cell by cell in the record's order and corner
     by corner in the kit file's order. Every cell must have one result at every corner that the record holds."""
@@ -242,6 +351,8 @@ def accuracy_part():
                    for row in study["series"]["rows"]]
     study_rows = [[entry["cell"], entry["corner"], f"{entry['median_pct']:.2f}",
                    f"{entry['signed_median_pct']:+.2f}", entry["simulation"]] for entry in product_results(study)]
+    own_rows = own_median_rows()
+    difference, pairs_compared = study_difference(own_rows, study_rows)
     others = [variant["name"] for variant in study["variants"] if variant["name"] != "product"]
     compared = (f"reports/kit_agreement.md compares {len(others)} other "
                 f"{'netlist' if len(others) == 1 else 'netlists'} and gives" if others else
@@ -255,6 +366,17 @@ def accuracy_part():
                "writes it. Signoff runs each side state of an arc and holds the table to the slowest of them, so "
                "the error is taken against that one.", ""]
             + table(["cell", "error (%)", "worst arc", "table (ps)", "slowest side state (ps)"], cell_rows)
+            + ["Each cell's own median error against the kit's tables at every fresh corner that writes it is listed "
+               "below: every delay and transition entry of the kit's timing groups, each against the written arc "
+               "that stands for it, read by bilinear interpolation at the kit's index points. A group with when "
+               "takes the side state that satisfies it, a pin's one group without when takes the default arc, and "
+               "groups without when split by sense take the side state of that sense. "
+               f"On the sky130 cells these figures and the kit-agreement study's own ngspice runs on the kit's grid "
+               f"(the last table of this section) differ by at most {difference:.2f} percentage points over "
+               f"{pairs_compared} cells and corners.", ""]
+            + table(["cell", "corner", "own median (%)", "entries", "bound (%)"],
+                    [[cell, corner, f"{median:.2f}", str(entries), bound]
+                     for cell, corner, median, entries, bound in own_rows])
             + ["Each sky130 cell is extracted from the kit's layout by Magic with resistance and capacitance, and "
                "each series resistance is counted once, in the extraction. The model file defines nrd and nrs as "
                "the distance from the gate to the middle of the contact over w, and the models' own series "

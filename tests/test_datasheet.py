@@ -370,3 +370,51 @@ def test_report_without_compared_arc_fails():
     with pytest.raises(datasheet.DatasheetError, match="no compared arc"):
         datasheet.worst_arc_by_cell({"checks": {"arcs": {"items": [{"name": "x", "status": "pass", "text": ""}]}}})
 
+
+# Own median against the kit
+
+def written_arc(pin, state, sense, values):
+    grid = {"slews_s": [1.0, 2.0, 4.0], "loads_f": [1.0, 3.0]}
+    return {"pin": pin, "state": state, "sense": sense, "grids": {"rise": grid, "fall": grid},
+            "tables": {name: values for name in datasheet.KIT_TABLES}}
+
+
+def test_written_value_off_the_grid_in_its_last_interval():
+    """At slew 3 and load 2, half way in the last slew interval and in the one load interval, the corners 5, 7, 11
+    and 17 all differ and give 10."""
+    arc = written_arc("A", {}, "negative_unate", [[1.0, 2.0], [5.0, 7.0], [11.0, 17.0]])
+    assert datasheet.written_value(arc, "cell_rise", 3.0, 2.0) == pytest.approx(0.25 * (5 + 7 + 11 + 17))
+    assert datasheet.written_value(arc, "cell_rise", 4.0 * (1 + 1e-12), 3.0) == pytest.approx(17.0)
+    with pytest.raises(Exception, match="outside the axis"):
+        datasheet.written_value(arc, "cell_rise", 4.1, 2.0)
+
+
+def test_kit_groups_take_their_written_arcs():
+    """A group with when takes the side state it holds in, a pin's one group without when its default arc, and
+    groups without when split by sense the side state of that sense."""
+    tables = {}
+    measured = {"cell": "mux", "arcs": [written_arc("A", {"S": 0}, "negative_unate", [[1.0]]),
+                                         written_arc("S", {"A": 1}, "positive_unate", [[2.0]]),
+                                         written_arc("S", {"A": 0}, "negative_unate", [[3.0]])],
+                "defaults": [written_arc("A", {}, "negative_unate", [[4.0]])]}
+    shipped = [("A", "!S", "negative_unate", tables), ("A", None, "negative_unate", tables),
+               ("S", None, "positive_unate", tables), ("S", None, "negative_unate", tables)]
+    pairs = datasheet.own_pairs(measured, shipped)
+    assert [arc["tables"]["cell_rise"][0][0] for arc, _ in pairs] == [1.0, 4.0, 2.0, 3.0]
+    with pytest.raises(datasheet.DatasheetError, match="0 written arcs match"):
+        datasheet.own_pairs(measured, [("A", "S", "negative_unate", tables)])
+
+
+@pytest.mark.parametrize("theirs, passes", [(5.49, True), (5.51, False), (4.51, True), (4.49, False)])
+def test_own_median_against_the_study(theirs, passes):
+    """The largest difference over the pairs, whichever side is higher, is held to half a percentage point."""
+    rows = [["inv", "tt", 5.0, 196, "10"], ["nand", "tt", 3.0, 784, "10"]]
+    study = [["inv", "tt", f"{theirs:.2f}", "+0.1", "product"], ["nand", "tt", "3.10", "+0.1", "product"]]
+    if passes:
+        assert datasheet.study_difference(rows, study) == (pytest.approx(abs(theirs - 5.0)), 2)
+    else:
+        with pytest.raises(datasheet.DatasheetError, match="more than 0.5"):
+            datasheet.study_difference(rows, study)
+    with pytest.raises(datasheet.DatasheetError, match="no written cell"):
+        datasheet.study_difference(rows, [["other", "tt", "1.00", "+0.1", "product"]])
+
