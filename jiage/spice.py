@@ -31,7 +31,7 @@ _environment = jinja2.Environment(loader=jinja2.FileSystemLoader(DECKS), undefin
 _ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|no such command|"
                     r"unable to open|could not find|undefined parameter|unknown subckt|too (few|many) parameters",
                     re.I)
-_VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
+_VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
 _FAILED = re.compile(r"^\s*(?:\.?meas(?:ure)?\s+\w+\s+(\w+)\s.*failed!|error: measure\s+(\w+)\s)", re.I)
 
 
@@ -97,9 +97,10 @@ def run(deck, may_fail=False):
     and every interval taken from a written waveform. With may_fail, a failed measure is returned as nan for the
     caller to retry, instead of raising."""
     folder = deck.folder
-    log = folder / "ngspice.log"
+    log, notes = folder / "ngspice.log", folder / "ngspice.err"
     if (folder / "done").exists():
-        values = parse(log.read_text(), deck, may_fail) | read_intervals(folder / INTERVALS, deck, may_fail)
+        text = notes.read_text() if notes.exists() else ""
+        values = parse(log.read_text(), deck, may_fail, text) | read_intervals(folder / INTERVALS, deck, may_fail)
         check_intervals(values, deck)
         return values
     if folder.exists():
@@ -116,16 +117,18 @@ def run(deck, may_fail=False):
     (folder / ".spiceinit").write_text(deck.kit.spiceinit() + "set num_threads=1\n")
     environment = {**os.environ, **deck.kit.environment(), "SPICE_USERINIT_DIR": str(folder.resolve())}
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+
+    # Notes go to a file of their own: written unbuffered into a shared log, one split a printed value in two
+    with open(log, "w") as stream, open(notes, "w") as errors:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream, stderr=errors,
                               env=environment)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_s = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     (folder / "cpu_s").write_text(f"{cpu_s:.3f}\n")
     text = log.read_text()
     if done.returncode != 0:
-        raise SpiceError(f"deck {deck.name} failed with exit code {done.returncode}; see {log}")
-    values = parse(text, deck, may_fail)
+        raise SpiceError(f"deck {deck.name} failed with exit code {done.returncode}; see {log} and {notes}")
+    values = parse(text, deck, may_fail, notes.read_text())
     if deck.intervals:
         values |= take_intervals(folder, deck, may_fail)
         check_intervals(values, deck)
@@ -191,11 +194,14 @@ def cpu_s(deck):
     return float(record.read_text()) if record.exists() else 0.0
 
 
-def parse(text, deck, may_fail=False):
-    errors = [line.strip() for line in text.splitlines() if _ERROR.search(line) and not _FAILED.match(line)]
+def parse(text, deck, may_fail=False, notes=""):
+    """Printed values of the standard output; errors and failed measures from it and from the notes on standard
+    error. A value must end at a space or the line's end, so a number cut off by other output is never read."""
+    lines = text.splitlines() + notes.splitlines()
+    errors = [line.strip() for line in lines if _ERROR.search(line) and not _FAILED.match(line)]
     if errors:
         raise SpiceError(f"deck {deck.name} failed: {errors[0][:160]}; see {deck.folder / 'ngspice.log'}")
-    failed = list(dict.fromkeys(match[1] or match[2] for match in map(_FAILED.match, text.splitlines()) if match))
+    failed = list(dict.fromkeys(match[1] or match[2] for match in map(_FAILED.match, lines) if match))
     if failed and not may_fail:
         raise SpiceError(f"deck {deck.name}: measure {failed[0]} failed; see {deck.folder / 'ngspice.log'}")
     values = {name.lower(): math.nan for name in failed}

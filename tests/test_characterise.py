@@ -467,8 +467,8 @@ def test_operating_points_without_gmin_stepping(build_folder):
     stepped = spice.Deck(deck.name + " stepped", deck.text.replace(".option gminsteps=0 srcsteps=4\n", ""), kit,
                          deck.includes, deck.shared, deck.instances, deck.intervals)
     values, reference = spice.run(deck), spice.run(stepped)
-    log = (deck.folder / "ngspice.log").read_text()
-    assert "Starting source stepping" in log and "source stepping failed" not in log
+    notes = (deck.folder / "ngspice.err").read_text()
+    assert "Starting source stepping" in notes and "source stepping failed" not in notes
     for point, field in zip(points, fields):
         for member, corner in enumerate(member.corner for member in members):
             found = characterise.read_point(values, field, f"m{member}", corner.supply_v, point.load)

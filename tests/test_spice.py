@@ -63,6 +63,27 @@ def test_failed_measure_names_deck(build_folder, plain_kit, tmp_path):
     assert math.isnan(spice.run(deck, may_fail=True)["never"])
 
 
+def test_value_cut_by_other_output_is_not_read(plain_kit, tmp_path):
+    """A note written into the middle of a printed value, as a shared log once held it, leaves the value unread
+    rather than read as 1 F; whole values beside it are read."""
+    deck = spice.Deck("garbled", "* garbled\n.end\n", plain_kit)
+    text = "c0_118 = 1.462890e-14\nc0_119 = 1.641945e-Note: Starting dynamic gmin stepping\n14\nvout = 5.000000e-01\n"
+    values = spice.parse(text, deck)
+    assert values == {"c0_118": pytest.approx(1.46289e-14), "vout": pytest.approx(0.5)}
+
+
+def test_notes_kept_apart_and_read_for_errors(build_folder, plain_kit, tmp_path):
+    """ngspice's notes on standard error go to ngspice.err, and an error among them fails the deck."""
+    netlist = tmp_path / "half.sp"
+    write_netlist(netlist, "1k")
+    deck = spice.Deck("divider notes", DIVIDER.format(netlist=netlist, extra=""), plain_kit, [netlist])
+    assert spice.run(deck)["vout"] == pytest.approx(0.5)
+    assert (deck.folder / "ngspice.err").exists()
+    assert "vout" not in (deck.folder / "ngspice.err").read_text()
+    with pytest.raises(spice.SpiceError, match="failed: doAnalyses: TRAN:  Timestep too small"):
+        spice.parse("vout = 5.000000e-01\n", deck, notes="doAnalyses: TRAN:  Timestep too small\n")
+
+
 @pytest.mark.parametrize("workers", ["1", "2"])
 def test_failed_deck_returned_when_asked(build_folder, plain_kit, tmp_path, monkeypatch, workers):
     """A sweep takes a failed deck as its result; without errors the same batch raises."""
