@@ -583,19 +583,26 @@ def refine_grid(group, pin, state, edge):
 
 # Default arcs
 
+def state_tables(group, pin, state, edge, member, names):
+    """One member's tables of one side state and output edge on that state's grid, named by names as {table name:
+    result field or function of (result, arc)}."""
+    arc = group.arcs_of(pin)[state]
+    grid = group.grids[(pin, state, edge)]
+    rows = [[group.results[(member, pin, state, arc.output, edge, slew, load)] for load in grid.loads]
+            for slew in grid.slews]
+    return {name: [[field(result, arc) if callable(field) else result[field] for result in row] for row in rows]
+            for name, field in names.items()}
+
+
 def default_states(group, pin, output, edge, member, names):
     """The side states of a pin's arcs to one output, each on its own grid with one member's tables of one output
-    edge, named by names as {table name: result field or function of (result, arc)}."""
+    edge, named as state_tables names them."""
     found = []
     for state, arc in enumerate(group.arcs_of(pin)):
-        if arc.output != output:
-            continue
-        grid = group.grids[(pin, state, edge)]
-        rows = [[group.results[(member, pin, state, output, edge, slew, load)] for load in grid.loads]
-                for slew in grid.slews]
-        tables = {name: [[field(result, arc) if callable(field) else result[field] for result in row] for row in rows]
-                  for name, field in names.items()}
-        found.append(default_arc.State(grid.slews, grid.loads, grid.passed, grid.usages, tables))
+        if arc.output == output:
+            grid = group.grids[(pin, state, edge)]
+            found.append(default_arc.State(grid.slews, grid.loads, grid.passed, grid.usages,
+                                           state_tables(group, pin, state, edge, member, names)))
     return found
 
 

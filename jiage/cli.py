@@ -177,12 +177,8 @@ def measured_cell(group, member_index, capacitance, leakage, defaults):
         for state_index, arc in enumerate(group.arcs_of(pin)):
             tables = {}
             for edge in characterise.EDGES:
-                grid = group.grids[(pin, state_index, edge)]
-                rows = [[group.results[(member_index, pin, state_index, arc.output, edge, slew, load)]
-                         for load in grid.loads] for slew in grid.slews]
-                for name, field in names.items():
-                    tables[name.format(edge=edge)] = [[field(result, arc) if callable(field) else result[field]
-                                                       for result in row] for row in rows]
+                named = {name.format(edge=edge): field for name, field in names.items()}
+                tables.update(characterise.state_tables(group, pin, state_index, edge, member_index, named))
             arcs.append({"pin": pin, "output": arc.output, "sense": arc.sense, "state": arc.state, "tables": tables,
                          "grids": {edge: grid_record(group, pin, state_index, edge) for edge in characterise.EDGES}})
     default_arcs = []
