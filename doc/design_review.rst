@@ -353,9 +353,9 @@ stands on signoff/pending.
        a table whose step error passes a tenth of the bound is run again at
        half the step, twice at most.
      - reports/budget.md section 4: each fault's build and check time in the
-       timed 2-core CI at d91b60f and at 125f518, where sky130's checks ran
-       3 to 18 of 45 to 48 decks (4 to 14 s, against 281 to 576 s before)
-       and its signoff run took 117 s against 1222 s. The step error on the
+       timed 2-core CI at d91b60f and at aedf31f, where sky130's checks ran
+       3 to 18 of 45 to 48 decks (6 to 20 s, against 281 to 576 s before)
+       and its signoff run took 193 s against 1222 s. The step error on the
        scratch build's multi-input cells at 5f1d730 is at most 8.1 % of the
        bound (section 3). tests/test_aging_shift.py: a second run on an unchanged
        build runs no deck, one after a bend is put into an aged table runs
@@ -374,7 +374,7 @@ stands on signoff/pending.
        machine and 1.71 times slower. The hinge study measures the CPU a
        point of each aged grid at its twin group's setting and which grid
        lines the refinement's bound still needs on the written tables.
-     - reports/budget.md sections 1 and 6, from the timed CI at 125f518 and
+     - reports/budget.md sections 1 and 6, from the timed CI at aedf31f and
        the scratch build at 5f1d730, and reports/hinge.md on that scratch
        build's grids, one a side state. tests/test_budget.py: a
        missing or garbled machine record fails the report.
