@@ -16,7 +16,7 @@ import numpy as np
 from jiage import aging, characterise, default_arc, leftout, logic
 from jiage.kit import BUILD, KitError, all_kits, load_kit, read_liberty_cell
 from jiage.liberty import UNIT_SCALE
-from jiage.studies import logic_threshold
+from jiage.studies import kit_agreement, logic_threshold
 
 DELAY_TABLES  = ("cell_rise", "cell_fall")
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -189,37 +189,18 @@ def worst_arc_by_cell(report):
 
 # Own median against the kit
 
-KIT_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-
 # The study simulates the kit's grid points and the tables hold them where refinement kept the seed grid, so the
 # two medians differ by the tables' interpolation and step error alone
 STUDY_AGREEMENT_PP = 0.5
 
 
 def kit_timing(kit, corner, cell):
-    """The shipped timing groups of a cell as (pin, when, sense, {table: (slews s, loads F, values s)})."""
-    path = kit.shipped_liberty(corner)
-    library = read_liberty_cell(path, cell)
-    time_s = UNIT_SCALE.get(str(library.get("time_unit") or "").strip('"').lower())
-    load = library.get("capacitive_load_unit")
-    load_f = UNIT_SCALE.get(f"1{str(load[1]).strip(chr(34)).lower()}") if load else None
-    if not time_s or not load_f or float(load[0]) != 1.0:
-        raise DatasheetError(f"{path} has units {library.get('time_unit')} and {load}, which are not handled")
-    found = []
-    for pin in library.get_group("cell", cell).get_groups("pin"):
-        for group in pin.get_groups("timing"):
-            tables = {}
-            for name in KIT_TABLES:
-                entry = group.get_groups(name)
-                if len(entry) != 1:
-                    raise DatasheetError(f"{path} {cell} {group.get('related_pin')} has {len(entry)} {name} groups")
-                tables[name] = ([value / time_s for value in entry[0].get_array("index_1")[0]],
-                                [value / load_f for value in entry[0].get_array("index_2")[0]],
-                                entry[0].get_array("values") / time_s)
-            when = group.get("when")
-            found.append((str(group["related_pin"]).strip('"'), str(when).strip('"') if when is not None else None,
-                          str(group["timing_sense"]).strip('"'), tables))
-    return found
+    """The shipped combinational timing groups of a cell, read as the kit-agreement study reads them."""
+    try:
+        entries = kit_agreement.kit_tables(kit.shipped_liberty(corner), cell)
+    except kit_agreement.StudyError as error:
+        raise DatasheetError(str(error)) from None
+    return [entry for entry in entries if entry["timing_type"] == "combinational"]
 
 
 def own_pairs(measured, shipped):
@@ -227,11 +208,12 @@ def own_pairs(measured, shipped):
     that satisfies it, the one group of a pin without when takes the default arc, and groups without when split by
     sense take the one side state of that sense."""
     pairs = []
-    for pin, when, sense, tables in shipped:
+    for entry in shipped:
+        pin, when, sense, tables = entry["related_pin"], entry["when"], entry["sense"], entry["tables"]
         states = [arc for arc in measured["arcs"] if arc["pin"] == pin]
         if when is not None:
             found = [arc for arc in states if arc["state"] and logic.evaluate(when, arc["state"]) == 1]
-        elif sum(1 for entry in shipped if entry[0] == pin and entry[1] is None) == 1:
+        elif sum(1 for other in shipped if other["related_pin"] == pin and other["when"] is None) == 1:
             found = [arc for arc in measured["defaults"] if arc["pin"] == pin] or \
                     [arc for arc in states if not arc["state"]]
         else:
@@ -259,10 +241,10 @@ def own_median(kit, corner, cell, measured):
     read by bilinear interpolation at the kit's index points, with the number of entries."""
     errors = []
     for arc, tables in own_pairs(measured, kit_timing(kit, corner, cell)):
-        for name, (slews, loads, values) in tables.items():
-            for i, slew in enumerate(slews):
-                for j, load in enumerate(loads):
-                    errors.append(abs(written_value(arc, name, slew, load) / values[i][j] - 1.0) * 100)
+        for name, table in tables.items():
+            for i, slew in enumerate(table["index_1"]):
+                for j, load in enumerate(table["index_2"]):
+                    errors.append(abs(written_value(arc, name, slew, load) / table["values"][i][j] - 1.0) * 100)
     if not errors:
         raise DatasheetError(f"{cell} at {corner.name} has no entry to compare with the kit")
     return statistics.median(errors), len(errors)

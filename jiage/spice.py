@@ -200,10 +200,12 @@ def parse(text, deck, may_fail=False, notes=""):
     lines = text.splitlines() + notes.splitlines()
     errors = [line.strip() for line in lines if _ERROR.search(line) and not _FAILED.match(line)]
     if errors:
-        raise SpiceError(f"deck {deck.name} failed: {errors[0][:160]}; see {deck.folder / 'ngspice.log'}")
+        raise SpiceError(f"deck {deck.name} failed: {errors[0][:160]}; see ngspice.log and ngspice.err in "
+                         f"{deck.folder}")
     failed = list(dict.fromkeys(match[1] or match[2] for match in map(_FAILED.match, lines) if match))
     if failed and not may_fail:
-        raise SpiceError(f"deck {deck.name}: measure {failed[0]} failed; see {deck.folder / 'ngspice.log'}")
+        raise SpiceError(f"deck {deck.name}: measure {failed[0]} failed; see ngspice.log and ngspice.err in "
+                         f"{deck.folder}")
     values = {name.lower(): math.nan for name in failed}
     for match in filter(None, map(_VALUE.match, text.splitlines())):
         number = float(match[2])

@@ -376,7 +376,7 @@ def test_report_without_compared_arc_fails():
 def written_arc(pin, state, sense, values):
     grid = {"slews_s": [1.0, 2.0, 4.0], "loads_f": [1.0, 3.0]}
     return {"pin": pin, "state": state, "sense": sense, "grids": {"rise": grid, "fall": grid},
-            "tables": {name: values for name in datasheet.KIT_TABLES}}
+            "tables": {name: values for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}}
 
 
 def test_written_value_off_the_grid_in_its_last_interval():
@@ -397,12 +397,15 @@ def test_kit_groups_take_their_written_arcs():
                                          written_arc("S", {"A": 1}, "positive_unate", [[2.0]]),
                                          written_arc("S", {"A": 0}, "negative_unate", [[3.0]])],
                 "defaults": [written_arc("A", {}, "negative_unate", [[4.0]])]}
-    shipped = [("A", "!S", "negative_unate", tables), ("A", None, "negative_unate", tables),
-               ("S", None, "positive_unate", tables), ("S", None, "negative_unate", tables)]
+    def group(pin, when, sense):
+        return {"related_pin": pin, "when": when, "sense": sense, "tables": tables}
+
+    shipped = [group("A", "!S", "negative_unate"), group("A", None, "negative_unate"),
+               group("S", None, "positive_unate"), group("S", None, "negative_unate")]
     pairs = datasheet.own_pairs(measured, shipped)
     assert [arc["tables"]["cell_rise"][0][0] for arc, _ in pairs] == [1.0, 4.0, 2.0, 3.0]
     with pytest.raises(datasheet.DatasheetError, match="0 written arcs match"):
-        datasheet.own_pairs(measured, [("A", "S", "negative_unate", tables)])
+        datasheet.own_pairs(measured, [group("A", "S", "negative_unate")])
 
 
 @pytest.mark.parametrize("theirs, passes", [(5.49, True), (5.51, False), (4.51, True), (4.49, False)])

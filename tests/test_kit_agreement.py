@@ -19,6 +19,10 @@ KIT   = np.ones((2, 2))
 LIBERTY = """library (demo) {
   time_unit : "1ns" ;
   capacitive_load_unit (1, pf) ;
+  lu_table_template (delay) {
+    variable_1 : input_net_transition ;
+    variable_2 : total_output_net_capacitance ;
+  }
   cell (demo_inv) {
     pin (A) { direction : input ; }
     pin (Y) {
@@ -82,6 +86,16 @@ def test_missing_kit_table_fails(tmp_path):
     path = tmp_path / "demo.lib"
     path.write_text(LIBERTY % "")
     with pytest.raises(extraction.StudyError, match="fall_transition"):
+        extraction.kit_tables(path, "demo_inv")
+
+
+def test_kit_table_over_load_then_slew_fails(tmp_path):
+    """A template with the load first would read every slew as a load."""
+    path = tmp_path / "demo.lib"
+    text = (LIBERTY % FALL_TRANSITION).replace("variable_1 : input_net_transition",
+                                               "variable_1 : total_output_net_capacitance", 1)
+    path.write_text(text.replace("variable_2 : total_output_net_capacitance", "variable_2 : input_net_transition", 1))
+    with pytest.raises(extraction.StudyError, match="not input_net_transition and total_output_net_capacitance"):
         extraction.kit_tables(path, "demo_inv")
 
 

@@ -156,6 +156,9 @@ def kit_tables(path, cell):
     if load_unit is None or len(load_unit) != 2:
         raise StudyError(f"{path}: no capacitive_load_unit")
     load_f = float(load_unit[0]) * unit_scale(load_unit[1], LOAD_UNITS, "load", path)
+    templates = {str(group.args[0]).strip('"'): tuple(str(group.get(key) or "").strip('"')
+                                                     for key in ("variable_1", "variable_2"))
+                 for group in library.get_groups("lu_table_template")}
 
     found = []
     for pin in library.get_group("cell", cell).get_groups("pin"):
@@ -171,6 +174,11 @@ def kit_tables(path, cell):
                 groups = timing.get_groups(name)
                 if len(groups) != 1:
                     raise StudyError(f"{path}: {label} has {len(groups)} {name} tables")
+                template = str(groups[0].args[0]).strip('"')
+                if templates.get(template) != ("input_net_transition", "total_output_net_capacitance"):
+                    raise StudyError(f"{path}: {name} of {label} is on template {template}, whose variables "
+                                     f"{templates.get(template, 'are not defined')} are not input_net_transition "
+                                     f"and total_output_net_capacitance")
                 try:
                     values = groups[0].get_array("values") * time_s
                     index_1 = groups[0].get_array("index_1")[0] * time_s
