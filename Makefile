@@ -14,6 +14,7 @@ library: $(STAMP)
 	$(PYTHON) -m jiage.verify.reference
 
 check: $(STAMP)
+	$(PYTHON) -m jiage.verify.groups
 	$(PYTHON) -m jiage.verify.device_shift
 	$(PYTHON) -m jiage.verify.aging_shift
 	$(PYTHON) -m jiage.verify.second_method

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from jiage import default_arc, models, spice, waveform
+from jiage import models, spice, waveform
 from jiage.kit import KitError
 from jiage.netlist import Subcircuit, read_subcircuit
 
@@ -296,6 +296,7 @@ class Group:
     results: dict = dataclasses.field(default_factory=dict)
     estimates: dict = dataclasses.field(default_factory=dict)
     grids: dict = dataclasses.field(default_factory=dict)
+    shared: list = dataclasses.field(default_factory=list)
     decks_run: int = 0
 
     def __post_init__(self):
@@ -581,7 +582,32 @@ def refine_grid(group, pin, state, edge):
                   f"after {grid.rounds} rounds", file=sys.stderr)
 
 
-# Default arcs
+# Shared grids
+
+def share_grids(group):
+    """Once every state of a pin in group.shared is refined, give the states to each output one grid per output
+    edge, the union of theirs, so that the largest state's interpolation errors cancel between the twins. The cells
+    that passed on a state's own grid still pass, because a part of a passed cell passes. Returns whether a grid
+    grew."""
+    grew = False
+    for pin in group.shared:
+        arcs = group.arcs_of(pin)
+        if pin not in group.pins() or len(arcs) < 2:
+            raise KitError(f"{group.cell} pin {pin} has no side states to share a grid")
+        for output in dict.fromkeys(arc.output for arc in arcs):
+            for edge in EDGES:
+                grids = [group.grids[(pin, state, edge)] for state, arc in enumerate(arcs) if arc.output == output]
+                if not all(grid.refined for grid in grids):
+                    continue
+                slews = sorted({slew for grid in grids for slew in grid.slews})
+                loads = sorted({load for grid in grids for load in grid.loads})
+                for grid in grids:
+                    if (grid.slews, grid.loads) != (slews, loads):
+                        grid.slews, grid.loads, grew = list(slews), list(loads), True
+    return grew
+
+
+# Tables of a side state
 
 def state_tables(group, pin, state, edge, member, names):
     """One member's tables of one side state and output edge on that state's grid, named by names as {table name:
@@ -594,43 +620,42 @@ def state_tables(group, pin, state, edge, member, names):
             for name, field in names.items()}
 
 
-def default_states(group, pin, output, edge, member, names):
-    """The side states of a pin's arcs to one output, each on its own grid with one member's tables of one output
-    edge, named as state_tables names them."""
-    found = []
-    for state, arc in enumerate(group.arcs_of(pin)):
-        if arc.output == output:
+def lookup(slews, loads, rows, slew, load):
+    """Bilinear value of a table at a point inside its grid, as OpenSTA reads it."""
+    i = min(max(int(np.searchsorted(slews, slew, side="right")) - 1, 0), len(slews) - 2)
+    j = min(max(int(np.searchsorted(loads, load, side="right")) - 1, 0), len(loads) - 2)
+    return bilinear(lambda x, y: rows[slews.index(x)][loads.index(y)],
+                    (slews[i], slews[i + 1], loads[j], loads[j + 1]), slew, load)
+
+
+def slowest_counts(states):
+    """How many points of the states' grids each state is the slowest at, from states as [(slews, loads, delay
+    rows)] of one output edge each, read at every point of the union of their indices. A tie goes to the state
+    given first."""
+    counts = [0] * len(states)
+    slews = sorted({slew for entry in states for slew in entry[0]})
+    loads = sorted({load for entry in states for load in entry[1]})
+    for slew in slews:
+        for load in loads:
+            delays = [lookup(*entry, slew, load) for entry in states]
+            counts[delays.index(max(delays))] += 1
+    return counts
+
+
+def default_state(group, pin, output, member):
+    """The side state of a pin's arcs to one output that is slowest at the most points of its grids, both output
+    edges counted, for one member. It is written first and carries default_timing, the arc that a tool takes when
+    it cannot evaluate when. A tie goes to the lower state."""
+    chosen = [state for state, arc in enumerate(group.arcs_of(pin)) if arc.output == output]
+    counts = [0] * len(chosen)
+    for edge in EDGES:
+        states = []
+        for state in chosen:
             grid = group.grids[(pin, state, edge)]
-            found.append(default_arc.State(grid.slews, grid.loads, grid.passed, grid.usages,
-                                           state_tables(group, pin, state, edge, member, names)))
-    return found
-
-
-def default_index(group, pin, output, edge):
-    """The default arc's slews and loads for one pin, output and output edge, with the union cells whose excess
-    still passes the margin. The excess is held on the delay and transition of every member against the
-    between-point bound less what refinement used of it. The default arc's aged-minus-fresh shift is left to the
-    aging-shift check, which compares it with the largest states of its direct runs. Held here as well, the shift of
-    sky130_fd_sc_hd__mux2i_2 A1's falling output, whose slowest state changes between the twins along a slanted
-    line, grew the index to 1003 x 763 in eight rounds."""
-    step_error = group.rule(pin).single_error
-    members = range(len(group.members))
-    per_member = [default_states(group, pin, output, edge, member,
-                                 {f"{member} {quantity}": quantity for quantity in QUANTITIES}) for member in members]
-    states = [default_arc.State(first.slews, first.loads, first.passed, first.usages,
-                                {name: rows for found in per_member for name, rows in found[index].tables.items()})
-              for index, first in enumerate(per_member[0])]
-    checks = [default_arc.Check(f"{member} {quantity}", lambda value: value_bound(value, step_error))
-              for member in members for quantity in QUANTITIES]
-    return default_arc.union_index(states, checks)
-
-
-def default_indexes(group):
-    """The default arc's index of every pin with side inputs, per output and output edge."""
-    if len(group.view.inputs) < 2:
-        return {}
-    return {(pin, output, edge): default_index(group, pin, output, edge) for pin in group.pins()
-            for output in dict.fromkeys(arc.output for arc in group.arcs_of(pin)) for edge in EDGES}
+            rows = state_tables(group, pin, state, edge, member, {"delay": "delay_s"})["delay"]
+            states.append((list(grid.slews), list(grid.loads), rows))
+        counts = [total + found for total, found in zip(counts, slowest_counts(states))]
+    return chosen[counts.index(max(counts))]
 
 
 def run_round(batch, stage):
@@ -667,6 +692,7 @@ def characterise(groups):
             for key in group.grid_keys():
                 if not group.grids[key].refined:
                     refine_grid(group, *key)
+            share_grids(group)
         round_index += 1
     return groups
 

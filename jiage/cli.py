@@ -10,7 +10,7 @@ import sys
 import time
 from pathlib import Path
 
-from jiage import aging, characterise, default_arc, leftout, liberty, logic, netlist, spice, stress
+from jiage import aging, characterise, leftout, liberty, logic, netlist, spice, stress
 from jiage.kit import BUILD, ROOT, SHIPPED_PROFILE, KitError, all_kits, liberty_cell_start, load_kit
 from jiage.profile import ProfileError, load_profile
 
@@ -83,12 +83,14 @@ def shown(pending):
 
 
 def announce(plan, quiet, pending):
+    """Each listed cell of each chosen corner on stderr. A row carried from the shipped profile's aged corner to a
+    user's is named even when quiet, because no CI run checks the user's corner."""
     for corner in plan.corners:
         for cell, leaving in plan.listed[corner.name].items():
             if cell in plan.written[corner.name]:
                 print(f"jiage: {cell} is built at {corner.name} although {shown(pending)} leaves it out "
                       f"({leaving.source}), because --corners names {corner.name}", file=sys.stderr)
-            elif not quiet:
+            elif not quiet or leaving.row.base:
                 print(f"jiage: {cell} left out of {plan.kit.name} {corner.name} ({leaving.source})", file=sys.stderr)
         if corner.aged:
             twin = corner.fresh
@@ -124,6 +126,7 @@ def groups_for(plan):
                 [characterise.Member(member, kit.characterised_netlist(member, cell)) for member in members],
                 logic.arcs(view), [value * 1e-9 for value in view.index_1], [value * 1e-12 for value in view.index_2])
             group.rules = characterise.step_rules(kit, cell, group.pins(), members[0])
+            group.shared = kit.shared_grids(cell)
             if corner.aged and corner.fresh not in plan.written and cell not in plan.listed[corner.fresh]:
                 group.fix(twin_grids(kit, kit.corner(corner.fresh), cell, corner))
             found.append(group)
@@ -165,45 +168,31 @@ def grid_record(group, pin, state, edge):
             "misses": [[*miss["cell"], miss["usage"]] for miss in grid.misses]}
 
 
-def measured_cell(group, member_index, capacitance, leakage, defaults):
-    """One member's record: each side state's tables on its own grid, and each default arc's on the union index
-    of its states in defaults, as {(pin, output, edge): (slews, loads, misses)}."""
+def measured_cell(group, member_index, capacitance, leakage):
+    """One member's record: each side state's tables on its own grid, in the order of the states. Of a pin's
+    states to one output, the one that is slowest at the most points carries default_timing."""
     member = group.members[member_index]
     view = group.view
     names = {"cell_{edge}": "delay_s", "{edge}_transition": "transition_s",
              "{edge}_power": lambda result, arc: characterise.internal_energy_j(result, arc, arc.pin, leakage)}
     arcs = []
     for pin in group.pins():
+        outputs = [arc.output for arc in group.arcs_of(pin)]
+        defaults = {output: characterise.default_state(group, pin, output, member_index)
+                    for output in outputs if outputs.count(output) > 1}
         for state_index, arc in enumerate(group.arcs_of(pin)):
             tables = {}
             for edge in characterise.EDGES:
                 named = {name.format(edge=edge): field for name, field in names.items()}
                 tables.update(characterise.state_tables(group, pin, state_index, edge, member_index, named))
             arcs.append({"pin": pin, "output": arc.output, "sense": arc.sense, "state": arc.state, "tables": tables,
+                         "default_timing": defaults.get(arc.output) == state_index,
                          "grids": {edge: grid_record(group, pin, state_index, edge) for edge in characterise.EDGES}})
-    default_arcs = []
-    for pin, output in dict.fromkeys((pin, output) for pin, output, _ in defaults):
-        senses = {arc.sense for arc in group.arcs_of(pin) if arc.output == output}
-        several = len({arc.output for arc in group.arcs_of(pin)}) > 1
-        entry = {"pin": pin, "output": output, "sense": senses.pop() if len(senses) == 1 else "non_unate",
-                 "tables": {}, "grids": {}}
-        for edge in characterise.EDGES:
-            slews, loads, misses = defaults[(pin, output, edge)]
-            states = characterise.default_states(group, pin, output, edge, member_index,
-                                                 {name.format(edge=edge): field for name, field in names.items()})
-            entry["tables"].update(default_arc.tables_on(states, [name.format(edge=edge) for name in names],
-                                                         slews, loads))
-            suffix = f"_{output}" if several else ""
-            entry["grids"][edge] = {"slews_s": slews, "loads_f": loads,
-                                    "template": f"delay_{group.cell}_{pin}_{edge}_default{suffix}",
-                                    "power_template": f"energy_{group.cell}_{pin}_{edge}_default{suffix}",
-                                    "misses": [list(miss) for miss in misses]}
-        default_arcs.append(entry)
     return {"cell": group.cell, "corner": member.corner.name, "netlist": str(member.netlist),
             "netlist_sha256": file_sha256(member.netlist),
             "area_um2": view.area_um2, "inputs": view.inputs,
             "outputs": [{"name": pin.name, "function": pin.function} for pin in view.outputs],
-            "arcs": arcs, "defaults": default_arcs, "capacitance_f": capacitance, "leakage": leakage,
+            "arcs": arcs, "capacitance_f": capacitance, "leakage": leakage,
             "leakage_gmin_siemens": characterise.LEAKAGE_GMIN,
             "step_rules": {pin: dataclasses.asdict(rule) for pin, rule in group.rules.items()},
             "decks": group.decks_run}
@@ -392,12 +381,6 @@ def run(profile_path, kit_names=None, corners=("all",), cell_names=None, quiet=F
         leakages.setdefault((group.cell, corner.name), []).append({"state": state, **power})
 
     # Tables and Liberty, none for a corner that holds no cell
-    defaults = {id(group): characterise.default_indexes(group) for group in groups}
-    for group in groups:
-        for (pin, output, edge), (_, _, misses) in defaults[id(group)].items():
-            if misses:
-                print(f"jiage: {group.cell} {pin}>{output} {edge} default arc keeps {len(misses)} union cells over "
-                      f"the margin after {default_arc.ROUNDS} rounds of crossings", file=sys.stderr)
     for plan in plans:
         kit = plan.kit
         for corner in plan.corners:
@@ -406,7 +389,7 @@ def run(profile_path, kit_names=None, corners=("all",), cell_names=None, quiet=F
                 for index in written_members(plan, group):
                     if group.members[index].corner.name == corner.name:
                         entry = measured_cell(group, index, characterise.pin_capacitance(group, index),
-                                              leakages[(group.cell, corner.name)], defaults[id(group)])
+                                              leakages[(group.cell, corner.name)])
                         liberty.save_tables(kit.tables_out(corner, group.cell), entry)
                         measured.append(entry)
             if not measured:

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from jiage import aging, characterise, default_arc, leftout, logic
+from jiage import aging, characterise, leftout, logic
 from jiage.kit import BUILD, KitError, all_kits, load_kit, read_liberty_cell
 from jiage.liberty import UNIT_SCALE
 from jiage.studies import kit_agreement, logic_threshold
@@ -204,36 +204,42 @@ def kit_timing(kit, corner, cell):
 
 
 def own_pairs(measured, shipped):
-    """Each shipped timing group with the written arc that stands for it: a group with when takes the side state
-    that satisfies it, the one group of a pin without when takes the default arc, and groups without when split by
-    sense take the one side state of that sense."""
+    """Each shipped timing group with the written state arcs that stand for it: a group with when takes the side
+    state that satisfies it, the one group of a pin without when takes every side state of the pin, and groups
+    without when split by sense take the side states of that sense. A group is compared with the slowest of its
+    states at each point, as OpenSTA times them."""
     pairs = []
     for entry in shipped:
         pin, when, sense, tables = entry["related_pin"], entry["when"], entry["sense"], entry["tables"]
         states = [arc for arc in measured["arcs"] if arc["pin"] == pin]
         if when is not None:
             found = [arc for arc in states if arc["state"] and logic.evaluate(when, arc["state"]) == 1]
+            if len(found) != 1:
+                found = []
         elif sum(1 for other in shipped if other["related_pin"] == pin and other["when"] is None) == 1:
-            found = [arc for arc in measured["defaults"] if arc["pin"] == pin] or \
-                    [arc for arc in states if not arc["state"]]
+            found = states
         else:
             found = [arc for arc in states if arc["sense"] == sense]
-        if len(found) != 1:
-            raise DatasheetError(f"{measured['cell']} {pin} when {when} {sense}: {len(found)} written arcs match the "
+        if not found:
+            raise DatasheetError(f"{measured['cell']} {pin} when {when} {sense}: no single written arc matches the "
                                  f"kit's group")
-        pairs.append((found[0], tables))
+        pairs.append((found, tables))
     return pairs
 
 
-def written_value(arc, name, slew, load):
-    """A written table read at one point by bilinear interpolation on its own grid. A kit index value that is an end
-    of the grid but for rounding in the unit conversion is taken as that end."""
-    grid = arc["grids"]["rise" if "rise" in name else "fall"]
-    slew, load = (min(max(value, axis[0]), axis[-1]) if math.isclose(value, axis[0], rel_tol=1e-9)
-                  or math.isclose(value, axis[-1], rel_tol=1e-9) else value
-                  for value, axis in ((slew, grid["slews_s"]), (load, grid["loads_f"])))
-    state = default_arc.State(grid["slews_s"], grid["loads_f"], [], [], {name: arc["tables"][name]})
-    return state.value(name, slew, load)
+def written_value(arcs, name, slew, load):
+    """The largest of the written state tables read at one point by bilinear interpolation, each on its own grid.
+    A kit index value that is an end of the grid but for rounding in the unit conversion is taken as that end."""
+    found = []
+    for arc in arcs:
+        grid = arc["grids"]["rise" if "rise" in name else "fall"]
+        at = [min(max(value, axis[0]), axis[-1]) if math.isclose(value, axis[0], rel_tol=1e-9)
+              or math.isclose(value, axis[-1], rel_tol=1e-9) else value
+              for value, axis in ((slew, grid["slews_s"]), (load, grid["loads_f"]))]
+        if not all(axis[0] <= value <= axis[-1] for value, axis in zip(at, (grid["slews_s"], grid["loads_f"]))):
+            raise DatasheetError(f"{arc['pin']} {name} is read at {slew:g} s, {load:g} F, outside its grid")
+        found.append(characterise.lookup(grid["slews_s"], grid["loads_f"], arc["tables"][name], *at))
+    return max(found)
 
 
 def own_median(kit, corner, cell, measured):

@@ -110,6 +110,18 @@ class Kit:
     def built(self):
         return list(self.data["built"])
 
+    def shared_grids(self, cell):
+        """The input pins of a cell whose side states take one grid, the union of theirs, because the largest-state
+        shift missed on the states' own grids. Each entry is CELL/PIN."""
+        found = []
+        for entry in self.data.get("shared_grids", []):
+            name, _, pin = str(entry).partition("/")
+            if name not in self.cells or not pin:
+                raise KitError(f"kit {self.name}: shared_grids entry {entry!r} is not CELL/PIN of one of its cells")
+            if name == cell:
+                found.append(pin)
+        return found
+
     @property
     def nominal_supply_v(self):
         return float(self.data["nominal_supply"])

@@ -7,7 +7,7 @@ import tomllib
 import typing
 from pathlib import Path
 
-from jiage.kit import ROOT, KitError, all_kits, load_kit
+from jiage.kit import ROOT, SHIPPED_PROFILE, KitError, all_kits, load_kit
 
 PENDING = ROOT / "signoff" / "pending"
 EVERY = "*"
@@ -19,6 +19,7 @@ class LeftOutError(ValueError):
 
 @dataclasses.dataclass(frozen=True)
 class Row:
+    """One liberty row of the list. Its copy at another profile's aged corner names the aging base they share."""
     line: int
     key: str
     reason: str
@@ -26,9 +27,14 @@ class Row:
     kit: str
     cell: str | None
     corner: str
+    base: str | None = None
 
     def covers(self, cell, corner):
         return self.corner in (EVERY, corner) and self.cell in (None, EVERY, cell)
+
+    @property
+    def source(self):
+        return self.key + (f", at every profile's aged corner on {self.base}" if self.base else "")
 
 
 # Configurations
@@ -89,9 +95,9 @@ def read_row(text, where, line, root, kits, configurations):
     return Row(line, key, parts[1].strip(), name, kit.name, cell, corner)
 
 
-def rows(path=PENDING, root=ROOT):
+def rows(path=None, root=ROOT):
     """Every liberty row of the list, each checked. Any row that cannot be read stops the reading."""
-    path = Path(path)
+    path = Path(path or PENDING)
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
@@ -110,16 +116,30 @@ def rows(path=PENDING, root=ROOT):
     return found
 
 
-def left_out(kit, path=PENDING, root=ROOT):
+def holding(row, cell, corner, shipped):
+    """The row as it holds for a cell at a corner, or None. A row of the shipped profile's aged corner also holds at
+    every other profile's aged corner on the same base, as a copy that names the base, because no CI run checks a
+    user's corner."""
+    if row.covers(cell, corner.name):
+        return row
+    if corner.aged and shipped.get(row.corner) == corner.fresh and row.covers(cell, row.corner):
+        return dataclasses.replace(row, base=corner.fresh)
+    return None
+
+
+def left_out(kit, path=None, root=ROOT):
     """For every corner of a kit, each cell that the list leaves out there and the first row that does so."""
     listed = [row for row in rows(path, root) if row.kit == kit.name]
+    shipped = {kit.aged_corner(SHIPPED_PROFILE, base).name: base.name for base in kit.aging_bases}
     found = {}
     for corner in kit.corners:
         found[corner.name] = {}
         for cell in kit.cells:
-            row = next((row for row in listed if row.covers(cell, corner.name)), None)
-            if row is not None:
-                found[corner.name][cell] = row
+            for row in listed:
+                held = holding(row, cell, corner, shipped)
+                if held is not None:
+                    found[corner.name][cell] = held
+                    break
     return found
 
 
@@ -132,7 +152,7 @@ class Leaving(typing.NamedTuple):
 
     @property
     def source(self):
-        return self.row.key + (f", at its fresh twin {self.twin}" if self.twin else "")
+        return self.row.source + (f", at its fresh twin {self.twin}" if self.twin else "")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -171,12 +191,14 @@ def corner_cells(kit, cells=None, forced=(), path=None, root=ROOT, left=None):
 
 # Cells that a check takes
 
-def selection(kit_names=None, cells=None, corners=None, aged=True):
+def selection(kit_names=None, cells=None, corners=None, aged=True, profile=None):
     """Each corner with the cells that a check takes there, and each cell that the list keeps out of a corner, as
     (kit, corner, cells) and (kit, corner, cell, leaving). Named cells are taken where the list leaves them in, and
     at a corner that corners names whatever the list says, as a build with the same words writes them. With aged,
-    only aged corners are taken."""
+    only aged corners are taken. A profile name puts that profile's aged corners in place of the shipped one's."""
     kits = [load_kit(name) for name in kit_names] if kit_names else all_kits()
+    if profile is not None:
+        kits = [kit.for_profile(profile) for kit in kits]
     unknown = sorted(set(cells or ()) - {cell for kit in kits for cell in kit.cells})
     if unknown:
         raise KitError(f"no selected kit has cell {', '.join(unknown)}")

@@ -106,21 +106,28 @@ def cell_context(kit, measured, units):
             group = [arc for arc in measured["arcs"] if arc["pin"] == pin and arc["output"] == output["name"]]
             if not group:
                 continue
-            defaults = [arc for arc in measured["defaults"] if arc["pin"] == pin and arc["output"] == output["name"]]
-            if (len(group) > 1 or group[0]["state"]) and len(defaults) != 1:
-                raise LibertyError(f"{measured['cell']} {pin}>{output['name']} has side states but "
-                                   f"{len(defaults)} default arcs")
-            entries = [(arc["sense"], arc["state"], arc["tables"], arc["grids"]) for arc in group]
-            entries += [(arc["sense"], {}, arc["tables"], arc["grids"]) for arc in defaults]
-            for sense, state, tables, grids in entries:
+            defaults = [arc for arc in group if arc.get("default_timing")]
+            if len(group) > 1 and len(defaults) != 1:
+                raise LibertyError(f"{measured['cell']} {pin}>{output['name']} has {len(group)} side states but "
+                                   f"{len(defaults)} of them carry default_timing")
+            if len(group) == 1 and defaults:
+                raise LibertyError(f"{measured['cell']} {pin}>{output['name']} has one side state, which carries "
+                                   f"default_timing")
+
+            # The default state first, because ABC times a pin by its first timing group
+            group.sort(key=lambda arc: not arc.get("default_timing"))
+            entries = [(arc["sense"], arc["state"], arc["tables"], arc["grids"], bool(arc.get("default_timing")))
+                       for arc in group]
+            for sense, state, tables, grids, default in entries:
                 when = condition(state) or None
                 timing.append({"related_pin": pin, "sense": sense, "when": when, "sdf_cond": sdf_condition(state),
+                               "default_timing": default,
                                "tables": [table(name, grids[edge_of(name)], tables[name], time_scale, units)
                                           for name in TABLES]})
                 power.append({"related_pin": pin, "when": when,
                               "tables": [table(name, grids[edge_of(name)], tables[name], energy_scale, units,
                                                "power_template") for name in POWER_TABLES]})
-        largest = min(grid["loads_f"][-1] for arc in measured["arcs"] + measured["defaults"]
+        largest = min(grid["loads_f"][-1] for arc in measured["arcs"]
                       for grid in arc["grids"].values()) * energy_scale
         outputs[output["name"]] = {"name": output["name"], "function": output["function"], "timing": timing,
                                    "power": power, "max_capacitance": number(largest)}
@@ -144,12 +151,12 @@ def cell_context(kit, measured, units):
 
 
 def templates(cells, units):
-    """One delay and one energy template per grid: each side state's, and each default arc's union index."""
+    """One delay and one energy template per grid of each side state."""
     time_scale = scale(units, "time_unit")
     energy_scale = scale(units, "capacitive_load_unit")
     found = {}
     for measured in cells:
-        for grid in (grid for arc in measured["arcs"] + measured["defaults"] for grid in arc["grids"].values()):
+        for grid in (grid for arc in measured["arcs"] for grid in arc["grids"].values()):
             slews = ", ".join(number(value * time_scale) for value in grid["slews_s"])
             loads = ", ".join(number(value * energy_scale) for value in grid["loads_f"])
             found[grid["template"]] = {"group": "lu_table_template", "name": grid["template"],

@@ -512,7 +512,7 @@ def test_long_edge_step_held_by_the_crossing_error():
 # Runs a point needs
 
 def two_state_cell():
-    """An inverting A>Y arc held by B=1 and its default arc, whose rise tables lie on a 3 x 3 grid and whose fall
+    """An inverting A>Y arc in two side states, B=1 and B=0, whose rise tables lie on a 3 x 3 grid and whose fall
     tables on a 4 x 4 grid that shares no interval middle with it. Every value differs."""
     rise = ([0.01, 0.1, 1.0], [0.001, 0.01, 0.1])
     fall = ([0.02, 0.2, 0.5, 2.0], [0.002, 0.02, 0.05, 0.2])
@@ -526,49 +526,148 @@ def two_state_cell():
         return found
 
     def cell(offset):
-        arcs = [aging_shift.Arc("A", "Y", "negative_unate", "combinational", when, tables(offset))
-                for when in ("B", None)]
+        arcs = [aging_shift.Arc("A", "Y", "negative_unate", "combinational", when, tables(offset + extra))
+                for when, extra in (("B", 0.0), ("!B", 0.0005))]
         return aging_shift.Cell("two_state", ["A", "B"], ["Y"], arcs)
     return cell(0.004), cell(0.0)
 
 
 def test_each_point_runs_the_output_edges_its_tables_need():
     """A point that only the rise tables check runs the output's rise alone, from the input's fall, in one transient;
-    the 3 x 3 and 4 x 4 grids share no point, so no point runs both edges."""
+    the 3 x 3 and 4 x 4 grids share no point, so no point runs both edges. Each point of the largest-state check
+    runs both states."""
     aged, fresh = two_state_cell()
     plan = aging_shift.plan_cell("two_state", aged, fresh)
-    stimulus = aging_shift.Stimulus("A", "Y", "negative_unate", (("B", 1),))
+    stimuli = [aging_shift.Stimulus("A", "Y", "negative_unate", (("B", level),)) for level in (1, 0)]
     edges = {"rise": set(), "fall": set()}
-    for _, _, table, slew, load, _ in plan.checks:
-        edges[aging_shift.table_edge(table)].add((slew, load))
+    for check in plan.checks:
+        edges[aging_shift.table_edge(check.table)].add((check.slew, check.load))
     rise_points, fall_points = edges["rise"], edges["fall"]
     assert rise_points and fall_points and not rise_points & fall_points
-    assert plan.edges == ({(stimulus, *point): {"rise"} for point in rise_points}
-                          | {(stimulus, *point): {"fall"} for point in fall_points})
+    assert plan.edges == ({(stimulus, *point): {"rise"} for point in rise_points for stimulus in stimuli}
+                          | {(stimulus, *point): {"fall"} for point in fall_points for stimulus in stimuli})
     assert plan.probes and all((slew, load) in (rise_points if edge == "rise" else fall_points)
                                for _, edge, slew, load in plan.probes)
+    assert {check.label for check in plan.checks} == {"A>Y [B]", "A>Y [!B]", "A>Y [largest of 2 states]"}
 
     slew, load = sorted(rise_points)[0]
-    runs = aging_shift.point_runs(0, stimulus, fresh.arcs[0], slew, load, 1.8, {"rise": 0})
+    runs = aging_shift.point_runs(0, stimuli[0], fresh.arcs[0], slew, load, 1.8, {"rise": 0})
     assert [(run["input"], run["output"]) for run in runs["edges"]] == [("fall", "rise")]
     with pytest.raises(AgingShiftError, match="no output edge"):
-        aging_shift.point_runs(0, stimulus, fresh.arcs[0], slew, load, 1.8, {})
+        aging_shift.point_runs(0, stimuli[0], fresh.arcs[0], slew, load, 1.8, {})
 
 
 def test_run_shared_by_two_refined_tables_is_halved_once():
-    """The B=1 arc and the default arc check cell_rise at the same runs, and both pass a tenth of the bound in one
-    round: the shared runs go to half the step, not a quarter."""
+    """The B=1 arc and the largest-state check read cell_rise at the same runs, and both pass a tenth of the bound
+    in one round: the shared runs go to half the step, not a quarter."""
     aged, fresh = two_state_cell()
     plan = aging_shift.plan_cell("two_state", aged, fresh)
-    rows = [Row(KIT, "corner", "two_state", arc.label, "cell_rise", slew, load, 100e-12, 101e-12, 200e-12, 201e-12,
-                100e-12, 101.06e-12)
-            for arc, _, table, slew, load, _ in plan.checks if table == "cell_rise"]
-    assert {row.arc for row in rows} == {"A>Y [B]", "A>Y"}
+    rows = [Row(KIT, "corner", "two_state", check.label, "cell_rise", check.slew, check.load, 100e-12, 101e-12,
+                200e-12, 201e-12, 100e-12, 101.06e-12)
+            for check in plan.checks if check.table == "cell_rise"]
+    assert {row.arc for row in rows} == {"A>Y [B]", "A>Y [!B]", "A>Y [largest of 2 states]"}
     assert all(row.step_usage == pytest.approx(0.16) for row in rows)
     notes = aging_shift.finer_steps([plan], rows)
-    assert len(notes) == 2 and all("1/2 of the step" in note for note in notes)
+    assert len(notes) == 3 and all("1/2 of the step" in note for note in notes)
     assert plan.refine and set(plan.levels) == plan.refine and set(plan.levels.values()) == {1}
     assert {edge for _, edge, _, _ in plan.refine} == {"rise"}
+
+
+def test_arc_without_when_beside_side_inputs_fails():
+    aged, fresh = two_state_cell()
+    for cell in (aged, fresh):
+        cell.arcs[1].when = None
+    with pytest.raises(AgingShiftError, match="has side inputs but no when"):
+        aging_shift.plan_cell("two_state", aged, fresh)
+
+
+# Largest state
+
+def trading_cell(aged_offset, order=(0, 1)):
+    """Two side states of A>Y whose delays cross in the last slew interval: B=1 rises with slew on a 2 x 2 grid
+    and B=0 falls on a 3 x 2 grid. The aged corner adds aged_offset to B=1 alone. Order lists the states in the
+    Liberty's order. Every corner value differs."""
+    def state(level, offset):
+        loads = [0.01, 0.1]
+        if level:
+            slews = [0.1, 1.0]
+            values = [[0.100 + offset, 0.110 + offset], [0.300 + offset, 0.320 + offset]]
+        else:
+            slews = [0.1, 0.3, 1.0]
+            values = [[0.305 - 0.1 * (slew - 0.1) / 0.9 + 0.01 * k for k in range(2)] for slew in slews]
+        return aging_shift.Arc("A", "Y", "negative_unate", "combinational", "B" if level else "!B",
+                               {name: Table(slews, loads, values) for name in aging_shift.TABLES})
+
+    def cell(offset):
+        arcs = [state(1, offset), state(0, 0.0)]
+        return aging_shift.Cell("trading", ["A", "B"], ["Y"], [arcs[index] for index in order])
+    return cell(aged_offset), cell(0.0)
+
+
+# B=1 and B=0 at slew 0.65 and load 0.055 by hand: B=1 at t = 0.55 / 0.9 and u = 0.5, B=0 on its line
+B1_FRESH = (1 - 0.55 / 0.9) * 0.105 + 0.55 / 0.9 * 0.310
+B0       = 0.305 - 0.1 * 0.55 / 0.9 + 0.005
+
+
+def test_largest_table_reads_each_state_on_the_union_index():
+    """B=0's slew line at 0.3 joins the union, and each value is the larger state's bilinear read, whichever state
+    comes first."""
+    for order in ((0, 1), (1, 0)):
+        aged, _ = trading_cell(0.0, order)
+        table = aging_shift.largest_table(aged.arcs, "cell_rise")
+        assert table.index_1 == [0.1, 0.3, 1.0] and table.index_2 == [0.01, 0.1]
+        assert table.values[1] == pytest.approx([0.305 - 0.1 * 0.2 / 0.9, 0.315 - 0.1 * 0.2 / 0.9])
+        assert table.values[2] == pytest.approx([0.300, 0.320])
+
+
+def direct_from_tables(aged, fresh, plan, aged_move=0.0):
+    """Direct results, at both steps, that equal each state's own tables at every requested point, the aged B=1
+    moved by aged_move."""
+    results = {}
+    for (stimulus, slew, load) in plan.requests:
+        when = "B" if dict(stimulus.state)["B"] else "!B"
+        for variant, cell in (("fresh", fresh), ("aged", aged)):
+            arc = next(arc for arc in cell.arcs if arc.when == when)
+            move = aged_move if variant == "aged" and when == "B" else 0.0
+            for step in ("", FINE):
+                results[("trading", variant + step, stimulus, slew, load)] = {
+                    name: interpolate(table, slew, load) + move for name, table in arc.tables.items()}
+    return results
+
+
+def largest_row(rows):
+    return next(row for row in rows if row.arc == "A>Y [largest of 2 states]" and row.table == "cell_rise"
+                and row.slew_s == pytest.approx(0.65) and row.load_f == pytest.approx(0.055))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_largest_state_shift_where_the_states_trade_places(order):
+    """With B=1 aged by 0.040 the largest aged state at slew 0.65 and load 0.055 is B=1 and the largest fresh state
+    B=0, whichever state the Liberty lists first, and the library reads the largest aged state less the largest
+    fresh one, not either state's own shift."""
+    aged, fresh = trading_cell(0.040, order)
+    plan = aging_shift.plan_cell("trading", aged, fresh)
+    kit = load_kit(KIT)
+    rows = aging_shift.rows_for(kit, kit.corner(HOT), plan, direct_from_tables(aged, fresh, plan))
+    row = largest_row(rows)
+    assert B1_FRESH < B0 < B1_FRESH + 0.040
+    assert row.library_fresh_s == pytest.approx(B0) and row.library_aged_s == pytest.approx(B1_FRESH + 0.040)
+    assert row.library_shift_s == pytest.approx(B1_FRESH + 0.040 - B0)
+    assert all(row.passed for row in rows)
+
+
+@pytest.mark.parametrize("share, passed", [(0.99, True), (1.01, False)])
+def test_largest_state_shift_just_past_the_bound_fails(share, passed):
+    """The direct aged B=1 runs move by share of the bound of the largest-state shift where B=1 is the largest aged
+    state, so that shift's error is just inside or just past its bound of 20 % of the direct shift."""
+    aged, fresh = trading_cell(0.040)
+    plan = aging_shift.plan_cell("trading", aged, fresh)
+    kit = load_kit(KIT)
+    shift = B1_FRESH + 0.040 - B0
+    move = aging_shift.RELATIVE_BOUND * share * shift / (1 - aging_shift.RELATIVE_BOUND * share)
+    row = largest_row(aging_shift.rows_for(kit, kit.corner(HOT), plan, direct_from_tables(aged, fresh, plan, move)))
+    assert row.usage == pytest.approx(share)
+    assert row.passed is passed
 
 
 # Deck cache, with ngspice stood in for

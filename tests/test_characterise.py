@@ -173,19 +173,22 @@ def test_each_side_state_refined_on_its_own_grid():
     assert not curved.refined and len(curved.slews) > len(SLEWS) and curved.loads == LOADS
 
 
-def two_state_group(members=2):
+def two_state_group(members=2, swapped=False):
     """A NOR-like pin A with side states B=0 and B=1, each grid refined: B=0 on the seed grid, B=1 with one more
-    slew line, its delay larger at low slew and smaller at high slew than B=0's."""
+    slew line, its delay larger at low slew and smaller at high slew than B=0's. Swapped gives B=0 the other
+    state's delay and grid."""
     arcs = [Arc("A", "Y", "negative_unate", {"B": 0}), Arc("A", "Y", "negative_unate", {"B": 1})]
     view = CellView("nor", [Pin("A", "input"), Pin("B", "input"), Pin("Y", "output", "(!(A|B))")], 1.0, SLEWS,
                     LOADS, SLEWS)
     group = characterise.Group(None, "nor", view, [None] * members, arcs, list(SLEWS), list(LOADS),
                                {"A": characterise.StepRule(400, 0.0)})
     functions = [lambda s, l, m: linear(s, l) + m * 1e-12, lambda s, l, m: 300e-12 - 0.5 * s + 2e3 * l + m * 2e-12]
+    if swapped:
+        functions.reverse()
     for state, function in enumerate(functions):
         for edge in characterise.EDGES:
             grid = group.grids[("A", state, edge)]
-            if state:
+            if state != swapped:
                 grid.slews = sorted(grid.slews + [6e-11])
             cells = [(*slews, *loads) for slews in characterise.intervals(grid.slews)
                      for loads in characterise.intervals(grid.loads)]
@@ -198,38 +201,53 @@ def two_state_group(members=2):
     return group
 
 
-def test_default_index_is_the_union_with_the_crossing():
-    """B=1's extra slew line is in the default arc's index, and so is the slew where B=0 overtakes it, about
-    200 ps by the two delay lines, which neither state's grid holds."""
-    group = two_state_group()
-    found = characterise.default_indexes(group)
-    assert set(found) == {("A", "Y", "rise"), ("A", "Y", "fall")}
-    slews, loads, misses = found[("A", "Y", "fall")]
-    assert set(SLEWS) | {6e-11} <= set(slews) and loads == LOADS and not misses
-    added = sorted(set(slews) - set(SLEWS) - {6e-11})
-    assert added and 9e-11 < added[0] < 27e-11
+def test_default_state_is_slowest_at_most_points():
+    """The rising state is slower at four of the five union slew lines (10, 30, 60 and 90 ps; the states cross at
+    200 ps), whichever place it is given."""
+    assert characterise.default_state(two_state_group(), "A", "Y", 0) == 1
+    assert characterise.default_state(two_state_group(swapped=True), "A", "Y", 0) == 0
 
 
-def test_default_arc_in_the_record(tmp_path):
-    """The member's record holds each side state on its own grid and the default arc on the union index, with
-    each value the larger state's."""
+def test_slowest_counts_read_off_grid_and_tie_to_the_first():
+    """The second state's grid lacks the slew 2, where the first state's line is read against its interpolation;
+    two equal states give every point to the first."""
+    first = ([1.0, 2.0, 3.0], [1.0, 2.0], [[1.0, 1.0], [5.0, 5.0], [1.0, 1.0]])
+    second = ([1.0, 3.0], [1.0, 2.0], [[2.0, 2.0], [2.0, 2.0]])
+    assert characterise.slowest_counts([first, second]) == [2, 4]
+    assert characterise.slowest_counts([second, first]) == [4, 2]
+    assert characterise.slowest_counts([second, second]) == [4, 0]
+
+
+def test_lookup_off_grid_and_in_the_last_interval():
+    """A table whose corners all differ, read off the grid in both axes and in the last interval of each."""
+    slews, loads = [1.0, 2.0, 4.0], [10.0, 20.0, 40.0]
+    rows = [[slew * 3 + load * 0.5 + slew * load * 0.01 for load in loads] for slew in slews]
+
+    def by_hand(slew, load, i, j):
+        t = (slew - slews[i]) / (slews[i + 1] - slews[i])
+        u = (load - loads[j]) / (loads[j + 1] - loads[j])
+        return ((1 - t) * (1 - u) * rows[i][j] + (1 - t) * u * rows[i][j + 1] + t * (1 - u) * rows[i + 1][j]
+                + t * u * rows[i + 1][j + 1])
+
+    assert characterise.lookup(slews, loads, rows, 1.5, 12.0) == pytest.approx(by_hand(1.5, 12.0, 0, 0))
+    assert characterise.lookup(slews, loads, rows, 3.5, 35.0) == pytest.approx(by_hand(3.5, 35.0, 1, 1))
+    assert characterise.lookup(slews, loads, rows, 4.0, 40.0) == pytest.approx(rows[2][2])
+
+
+def test_record_marks_the_default_state(tmp_path):
+    """The member's record holds each side state on its own grid, in state order, and the state that is slowest
+    at the most points carries default_timing."""
     group = two_state_group()
     kit, netlist_path = load_kit("sg13g2_stdcell"), tmp_path / "nor.sp"
     netlist_path.write_text("* nor\n")
     group.members = [characterise.Member(kit.corner(name), netlist_path)
                      for name in ("slow_1p08V_125C", "slow_1p08V_125C_eol10y")]
-    defaults = characterise.default_indexes(group)
     leakage = [{"state": {"A": a, "B": b}, "supply_power_w": 0.0, "power_w": 0.0} for a in (0, 1) for b in (0, 1)]
-    record = cli.measured_cell(group, 1, {"A": [1e-15, 1e-15]}, leakage, defaults)
+    record = cli.measured_cell(group, 1, {"A": [1e-15, 1e-15]}, leakage)
     assert [len(arc["grids"]["fall"]["slews_s"]) for arc in record["arcs"]] == [4, 5]
-    default, = record["defaults"]
-    assert (default["pin"], default["output"], default["sense"]) == ("A", "Y", "negative_unate")
-    slews = default["grids"]["fall"]["slews_s"]
-    table = default["tables"]["cell_fall"]
-    for row, slew in enumerate(slews):
-        for column, load in enumerate(LOADS):
-            larger = max(linear(slew, load) + 1e-12, 300e-12 - 0.5 * slew + 2e3 * load + 2e-12)
-            assert table[row][column] == pytest.approx(larger, rel=1e-9)
+    assert [arc["state"] for arc in record["arcs"]] == [{"B": 0}, {"B": 1}]
+    assert [arc["default_timing"] for arc in record["arcs"]] == [False, True]
+    assert "defaults" not in record
 
 
 def test_checkpoints_of_wide_interval():
@@ -509,3 +527,40 @@ def test_unsettled_point_names_deck():
     assert characterise.read_point(values, field, "m0", 1.08, 1e-15)["rise"]["delay_s"] == 1e-11
     del values["sp0am0"]
     assert characterise.read_point(values, field, "m0", 1.08, 1e-15) is None
+
+
+def test_shared_pin_takes_the_union_of_its_states_grids():
+    """B=1's extra slew line joins B=0's grid once both are refined, and B=0 then wants that line's points alone."""
+    group = two_state_group()
+    group.shared = ["A"]
+    assert characterise.share_grids(group)
+    for edge in characterise.EDGES:
+        first, second = group.grids[("A", 0, edge)], group.grids[("A", 1, edge)]
+        assert first.slews == second.slews == sorted(SLEWS + [6e-11]) and first.loads == second.loads == LOADS
+    assert {(point.slew, point.state) for point in characterise.wanted(group, "A", 0, "fall")} == {(6e-11, 0)}
+    assert not characterise.share_grids(group)
+
+
+def test_shared_grid_waits_for_every_state():
+    group = two_state_group()
+    group.shared = ["A"]
+    group.grids[("A", 0, "rise")].refined = False
+    characterise.share_grids(group)
+    assert group.grids[("A", 0, "rise")].slews == SLEWS and group.grids[("A", 0, "fall")].slews != SLEWS
+
+
+def test_shared_grid_of_a_pin_without_states_fails():
+    group = two_state_group()
+    group.shared = ["B"]
+    with pytest.raises(KitError, match="pin B has no side states"):
+        characterise.share_grids(group)
+
+
+def test_kit_shared_grid_entries(tmp_path):
+    kit = load_kit("sg13g2_stdcell")
+    kit.data["shared_grids"] = ["sg13g2_mux2_1/S", "sg13g2_a21oi_1/B1"]
+    assert kit.shared_grids("sg13g2_mux2_1") == ["S"] and kit.shared_grids("sg13g2_inv_8") == []
+    for entry in ("nokit_mux/S", "sg13g2_mux2_1"):
+        kit.data["shared_grids"] = [entry]
+        with pytest.raises(KitError, match="is not CELL/PIN"):
+            kit.shared_grids("sg13g2_mux2_1")

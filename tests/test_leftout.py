@@ -86,6 +86,7 @@ def test_shipped_list_parses(ihp, sky130):
     ("unknown_cell", "kit sg13g2_stdcell has no cell sky130_fd_sc_hd__clkinv_8"),
     ("unknown_corner", "kit sg13g2_stdcell has no corner tt_025C_1v80"),
     ("unknown_whole_corner", "kit sg13g2_stdcell has no corner ss_100C_1v60"),
+    ("profile_corner", "kit sg13g2_stdcell has no corner slow_1p08V_125C_hot15y"),
 ])
 def test_unreadable_row_fails(ihp, name, message):
     with pytest.raises(leftout.LeftOutError, match=f"tests/cases/leftout/{name} line 3 ") as error:
@@ -194,3 +195,106 @@ def test_default_list_read_at_call(ihp, monkeypatch):
     monkeypatch.setattr(leftout, "PENDING", CASES / "missing")
     with pytest.raises(leftout.LeftOutError, match="cannot read the pending list"):
         leftout.corner_cells(ihp)
+
+
+# Rows of the shipped profile's aged corners at another profile's
+
+HOT, INVERTER = "slow_1p08V_125C_hot15y", "sg13g2_inv_8"
+AGED_KEY = "sg13g2_nbti:liberty:sg13g2_inv_8/slow_1p08V_125C_eol10y/present"
+SKY_CELL = "sky130_fd_sc_hd__clkinv_8"
+
+
+@pytest.fixture(scope="module")
+def ihp_hot(ihp):
+    return ihp.for_profile("hot15y")
+
+
+def test_aged_row_holds_at_another_profiles_corner(ihp_hot):
+    found = leftout.corner_cells(ihp_hot, path=CASES / "aged_only")
+    assert found.written == {TYPICAL: [INVERTER], SLOW: [INVERTER], HOT: []}
+    leaving = found.listed[HOT][INVERTER]
+    assert (leaving.row.key, leaving.row.base, leaving.twin) == (AGED_KEY, SLOW, None)
+    assert leaving.source == f"{AGED_KEY}, at every profile's aged corner on {SLOW}"
+
+
+def test_profile_corner_without_the_row_holds_the_cell(ihp_hot):
+    found = leftout.corner_cells(ihp_hot, path=CASES / "nothing")
+    assert found.written[HOT] == [INVERTER]
+    assert found.listed[HOT] == {}
+
+
+def test_shipped_aged_corner_names_its_row_alone(ihp):
+    leaving = leftout.corner_cells(ihp, path=CASES / "aged_only").listed[AGED][INVERTER]
+    assert (leaving.row.base, leaving.source) == (None, AGED_KEY)
+
+
+@pytest.mark.parametrize("name, held, free", [
+    ("sky130_aged", "ss_100C_1v60", "tt_100C_1v80"),
+    ("sky130_hot_typical", "tt_100C_1v80", "ss_100C_1v60")])
+def test_aged_row_holds_on_its_own_base_alone(sky130, name, held, free):
+    found = leftout.left_out(sky130.for_profile("hot15y"), CASES / name)
+    assert found[f"{held}_hot15y"][SKY_CELL].base == held
+    assert found[f"{free}_hot15y"] == {}
+    assert found[held] == found[free] == {}
+
+
+def test_whole_aged_corner_holds_at_another_profiles_corner(sky130):
+    found = leftout.left_out(sky130.for_profile("hot15y"), CASES / "every_aged")
+    for base in ("tt_100C_1v80", "ss_100C_1v60"):
+        assert set(found[f"{base}_hot15y"]) == set(sky130.cells)
+        assert {(row.cell, row.base) for row in found[f"{base}_hot15y"].values()} == {(None, base)}
+
+
+@pytest.mark.parametrize("name", ["aged_first", "fresh_first"])
+def test_profile_corner_takes_the_aged_row_before_the_twin(ihp_hot, name):
+    leaving = leftout.corner_cells(ihp_hot, path=CASES / name).listed[HOT][INVERTER]
+    assert (leaving.row.reason, leaving.row.base, leaving.twin) == ("aged row", SLOW, None)
+
+
+def test_twin_row_still_leaves_profile_corner_out(ihp_hot):
+    leaving = leftout.corner_cells(ihp_hot, path=CASES / "fresh_twin").listed[HOT][INVERTER]
+    assert (leaving.row.key, leaving.row.base, leaving.twin) == (TWIN_KEY, None, SLOW)
+
+
+def test_forced_profile_corner_takes_the_listed_cell(ihp_hot):
+    found = leftout.corner_cells(ihp_hot, [INVERTER], {HOT}, path=CASES / "aged_only")
+    assert found.written[HOT] == [INVERTER]
+    assert found.not_written(HOT) == {}
+    assert found.listed[HOT][INVERTER].row.base == SLOW
+
+
+def test_shipped_list_holds_at_another_profiles_corners(ihp, sky130):
+    """Every row of signoff/pending at an aged corner of eol10y leaves its cells out of hot15y's corner on the same
+    base."""
+    rows = [row for row in leftout.rows() if row.corner.endswith("_eol10y")]
+    assert rows
+    for kit in (ihp, sky130):
+        found = leftout.left_out(kit.for_profile("hot15y"))
+        for row in (row for row in rows if row.kit == kit.name):
+            base = kit.corner(row.corner).fresh
+            for cell in ([row.cell] if row.cell not in (None, "*") else kit.cells):
+                assert found[f"{base}_hot15y"][cell].key == row.key
+
+
+def test_selection_at_another_profile(monkeypatch):
+    monkeypatch.setattr(leftout, "PENDING", CASES / "aged_only")
+    found, skipped = leftout.selection(["sg13g2_stdcell"], None, None, profile="hot15y")
+    assert found == []
+    assert [(corner.name, cell, leaving.source) for _, corner, cell, leaving in skipped] == [
+        (HOT, INVERTER, f"{AGED_KEY}, at every profile's aged corner on {SLOW}")]
+    found, skipped = leftout.selection(["sg13g2_stdcell"], [INVERTER], [HOT], profile="hot15y")
+    assert [(corner.name, cells) for _, corner, cells in found] == [(HOT, [INVERTER])]
+    assert skipped == []
+    with pytest.raises(KitError, match="no selected kit has corner slow_1p08V_125C_eol10y"):
+        leftout.selection(["sg13g2_stdcell"], [INVERTER], [AGED], profile="hot15y")
+
+
+def test_selection_at_a_profile_that_cannot_name_a_corner():
+    with pytest.raises(KitError, match="profile name 'hot-15y' cannot name a corner"):
+        leftout.selection(["sg13g2_stdcell"], profile="hot-15y")
+
+
+def test_default_list_read_at_call_by_every_reader(ihp, monkeypatch):
+    monkeypatch.setattr(leftout, "PENDING", CASES / "aged_only")
+    assert [row.key for row in leftout.rows()] == [AGED_KEY]
+    assert list(leftout.left_out(ihp.for_profile("hot15y"))[HOT]) == [INVERTER]

@@ -30,35 +30,41 @@ def arc(pin, state=None, sense="positive_unate", scale=1.0):
             "grids": {edge: grid(f"mux_{pin}_{edge}{suffix}", SLEWS[pin][edge]) for edge in ("rise", "fall")}}
 
 
-def default(pin, sense="positive_unate", scale=1.0):
-    entry = arc(pin, sense=sense, scale=scale)
-    entry["grids"] = {edge: grid(f"mux_{pin}_{edge}_default", SLEWS[pin][edge]) for edge in ("rise", "fall")}
-    return entry
-
-
-def measured(arcs, defaults=()):
+def measured(arcs):
     return {"cell": "mux", "area_um2": 2.5, "inputs": ["A", "S"],
-            "outputs": [{"name": "Y", "function": "(A&S)"}],
-            "arcs": arcs, "defaults": list(defaults),
+            "outputs": [{"name": "Y", "function": "(A&S)"}], "arcs": arcs,
             "capacitance_f": {"A": [2e-15, 3e-15], "S": [1e-15, 1e-15]},
             "leakage": [{"state": {"A": 0, "S": 0}, "power_w": 1e-9}, {"state": {"A": 1, "S": 1}, "power_w": 3e-9}]}
 
 
-def test_default_arc_written_from_its_record():
-    """The default arc follows its side states without when, with its own tables under its own template."""
-    arcs = [arc("A", {"S": 1}), arc("A", {"S": 0}, "negative_unate")]
-    context = liberty.cell_context(load_kit("sky130_fd_sc_hd"), measured(arcs, [default("A", "non_unate", 3.0)]),
-                                   UNITS)
-    timing = context["outputs"][0]["timing"]
-    assert [entry["when"] for entry in timing] == ["S", "!S", None]
-    assert [entry["sense"] for entry in timing] == ["positive_unate", "negative_unate", "non_unate"]
-    table = next(table for table in timing[-1]["tables"] if table["name"] == "cell_rise")
-    assert table["template"] == "delay_mux_A_rise_default" and table["rows"] == ["0.003, 0.006", "0.006, 0.009"]
+def test_default_state_written_first_and_no_arc_without_when():
+    """The state that carries default_timing comes first among the pin's groups to Y, in either record order, and
+    no group is written without when."""
+    for default in (0, 1):
+        arcs = [arc("A", {"S": 1}), arc("A", {"S": 0}, "negative_unate")]
+        arcs[default]["default_timing"] = True
+        context = liberty.cell_context(load_kit("sky130_fd_sc_hd"), measured(arcs), UNITS)
+        timing = context["outputs"][0]["timing"]
+        assert [entry["when"] for entry in timing] == [["S", "!S"], ["!S", "S"]][default]
+        assert [entry["default_timing"] for entry in timing] == [True, False]
+        assert [entry["when"] for entry in context["outputs"][0]["power"]] == [["S", "!S"], ["!S", "S"]][default]
 
 
-def test_side_states_without_default_arc_fail():
-    with pytest.raises(liberty.LibertyError, match="has side states but 0 default arcs"):
-        liberty.cell_context(load_kit("sky130_fd_sc_hd"), measured([arc("A", {"S": 1})]), UNITS)
+def test_side_states_without_one_default_fail():
+    arcs = [arc("A", {"S": 1}), arc("A", {"S": 0})]
+    with pytest.raises(liberty.LibertyError, match="2 side states but 0 of them carry default_timing"):
+        liberty.cell_context(load_kit("sky130_fd_sc_hd"), measured(arcs), UNITS)
+    for entry in arcs:
+        entry["default_timing"] = True
+    with pytest.raises(liberty.LibertyError, match="2 side states but 2 of them carry default_timing"):
+        liberty.cell_context(load_kit("sky130_fd_sc_hd"), measured(arcs), UNITS)
+
+
+def test_one_state_carries_no_default():
+    entry = arc("A", {"S": 1})
+    entry["default_timing"] = True
+    with pytest.raises(liberty.LibertyError, match="one side state, which carries default_timing"):
+        liberty.cell_context(load_kit("sky130_fd_sc_hd"), measured([entry]), UNITS)
 
 
 def test_units_and_leakage():
@@ -85,8 +91,9 @@ def test_each_pin_state_and_edge_has_its_own_grid(tmp_path):
     kit = load_kit("sg13g2_stdcell")
     arcs = [arc("A", {"S": 1}), arc("A", {"S": 0}), arc("S")]
     arcs[1]["grids"]["rise"]["slews_s"] = [1e-11, 5e-11]
+    arcs[1]["default_timing"] = True
     out = tmp_path / "corner.lib"
-    liberty.write(kit, kit.corner("typ_1p20V_25C"), [measured(arcs, [default("A")])], out, "test corner")
+    liberty.write(kit, kit.corner("typ_1p20V_25C"), [measured(arcs)], out, "test corner")
     library = parse_liberty(out.read_text())
     timing = library.get_group("cell", "mux").get_group("pin", "Y").get_groups("timing")
     found = {(str(group["related_pin"]).strip('"'), str(group["when"]).strip('"') if "when" in group else None): group
@@ -96,10 +103,12 @@ def test_each_pin_state_and_edge_has_its_own_grid(tmp_path):
     assert list(found[("A", "!S")].get_group("cell_rise").get_array("index_1")[0]) == pytest.approx([0.01, 0.05])
     assert list(found[("A", "S")].get_group("fall_transition").get_array("index_1")[0]) == pytest.approx([0.01, 0.04])
     assert list(found[("S", None)].get_group("cell_rise").get_array("index_1")[0]) == pytest.approx([0.01, 0.03])
-    assert str(found[("A", None)].get_group("cell_rise").args[0]) == "delay_mux_A_rise_default"
+    assert ("A", None) not in found
+    assert [str(group["default_timing"]) if "default_timing" in group else None for group in timing] == \
+        ["true", None, None]
     names = {str(group.args[0]) for group in library.get_groups("lu_table_template")}
     assert names == {"delay_mux_A_rise_S1", "delay_mux_A_fall_S1", "delay_mux_A_rise_S0", "delay_mux_A_fall_S0",
-                     "delay_mux_A_rise_default", "delay_mux_A_fall_default", "delay_mux_S_rise", "delay_mux_S_fall"}
+                     "delay_mux_S_rise", "delay_mux_S_fall"}
 
 
 def test_index_that_does_not_rise_as_written_fails():

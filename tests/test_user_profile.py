@@ -13,12 +13,14 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from jiage import cli
-from jiage.kit import ROOT, load_kit
+from jiage import characterise, cli, leftout, liberty, spice
+from jiage.kit import ROOT, Kit, load_kit
+from jiage.verify import aging_shift
 
 pytestmark = pytest.mark.usefixtures("inverters_built")
 
 PROFILES = Path(__file__).resolve().parent / "cases" / "profiles"
+LISTS    = Path(__file__).resolve().parent / "cases" / "leftout"
 USER     = PROFILES / "hot15y.toml"
 KIT      = "sg13g2_stdcell"
 CELL     = "sg13g2_inv_8"
@@ -258,3 +260,159 @@ def test_profile_names_other_kits_cell(written_base):
     assert (profile.name, shipped) == ("hot15y", False)
     assert profile.probability(CELL, "A") == 0.2
     assert profile.probability("sky130_fd_sc_hd__clkinv_8", "A") == 0.7
+
+
+# Rows of eol10y's aged corner at a user's corner on the same base
+
+MUX      = "sg13g2_mux2_1"
+MUX_KEY  = "sg13g2_nbti:liberty:sg13g2_mux2_1/slow_1p08V_125C_eol10y/present"
+SKY130   = "sky130_fd_sc_hd"
+SKY_CELL = "sky130_fd_sc_hd__clkinv_8"
+
+
+@pytest.fixture
+def mux_built(inverters_built, monkeypatch):
+    """The inverters and sg13g2_mux2_1 built, under tests/cases/leftout/aged_model, which leaves the mux out of
+    slow_1p08V_125C_eol10y and every sky130 cell out of ss_100C_1v60."""
+    cells = (CELL, MUX, SKY_CELL)
+    monkeypatch.setattr(Kit, "built", property(lambda kit: [cell for cell in kit.data["built"] if cell in cells]))
+    monkeypatch.setattr(leftout, "PENDING", LISTS / "aged_model")
+
+
+def hold_at_base(kit, cell):
+    """The base corner's netlist, grids and Liberty of one more cell, as make library leaves them."""
+    cli.fresh_netlists(kit, [cell])
+    slow = kit.corner(SLOW)
+    netlist = kit.netlist_path(slow, cell)
+    record = kit.tables_out(slow, cell)
+    record.write_text(json.dumps({"cell": cell, "corner": SLOW, "netlist_sha256": sha256(netlist), "arcs": []}))
+    lib = kit.liberty_out(slow)
+    lib.write_text(lib.read_text().rstrip().removesuffix("}") + f"  cell ({cell}) {{ area : 1; }}\n}}\n")
+
+
+@pytest.fixture
+def stubbed(monkeypatch):
+    """Every simulation of a run stood in, recording the cells written at each corner."""
+    written = {}
+    monkeypatch.setattr(cli, "age", lambda *arguments: None)
+    monkeypatch.setattr(characterise, "characterise", lambda groups: groups)
+    monkeypatch.setattr(characterise, "leakage", lambda kit, corner, cell, *rest: [(f"{cell} {corner.name}", {})])
+    monkeypatch.setattr(spice, "run_all", lambda decks, **keywords: [{} for _ in decks])
+    monkeypatch.setattr(characterise, "read_leakage", lambda *arguments: {"power_w": 1e-9})
+    monkeypatch.setattr(characterise, "pin_capacitance", lambda group, index: {})
+    monkeypatch.setattr(cli, "measured_cell", lambda group, index, *rest: {"cell": group.cell})
+
+    def write(kit, corner, cells, out, note):
+        written[corner.name] = [entry["cell"] for entry in cells]
+        out.write_text("library (stub) { }\n")
+    monkeypatch.setattr(liberty, "write", write)
+    return written
+
+
+def test_users_run_leaves_out_the_aged_rows_cell(written_base, mux_built, stubbed, capsys):
+    """The row that leaves the mux out of eol10y's slow corner holds at hot15y's, and is named even with
+    --quiet; the inverter is still written."""
+    assert run(USER, "--kit", KIT) == 0
+    assert stubbed == {AGED: [CELL]}
+    assert capsys.readouterr().err.splitlines() == [
+        f"jiage: {MUX} left out of {KIT} {AGED} ({MUX_KEY}, at every profile's aged corner on {SLOW})"]
+
+
+def test_users_run_without_the_row_writes_the_cell(written_base, mux_built, monkeypatch, capsys):
+    monkeypatch.setattr(leftout, "PENDING", LISTS / "nothing")
+    kit = written_base.for_profile("hot15y")
+    hold_at_base(kit, MUX)
+    profile, shipped = cli.read_profile(USER, [kit])
+    left = leftout.left_out(kit, leftout.PENDING)
+    plan, reason = cli.plan_run(kit, profile, shipped, {"aged"}, [], None, left, leftout.PENDING)
+    assert reason is None
+    assert plan.written == {AGED: [CELL, MUX]}
+
+
+def test_users_run_forces_the_cell_at_its_named_corner(written_base, mux_built, capsys):
+    kit = written_base.for_profile("hot15y")
+    hold_at_base(kit, MUX)
+    profile, shipped = cli.read_profile(USER, [kit])
+    pending = leftout.PENDING
+    left = leftout.left_out(kit, pending)
+
+    # --cells alone keeps the row
+    plan, reason = cli.plan_run(kit, profile, shipped, {"aged"}, [], [MUX], left, pending)
+    assert plan is None
+    assert reason == (f"tests/cases/leftout/aged_model leaves every chosen cell out of {AGED} ({MUX_KEY}, at every "
+                      f"profile's aged corner on {SLOW}), so no corner would hold a cell")
+
+    # --cells and --corners by name write it, with a line on stderr
+    plan, reason = cli.plan_run(kit, profile, shipped, set(), [AGED], [MUX], left, pending)
+    assert plan.written == {AGED: [MUX]}
+    cli.announce(plan, True, pending)
+    assert capsys.readouterr().err.splitlines() == [
+        f"jiage: {MUX} is built at {AGED} although tests/cases/leftout/aged_model leaves it out ({MUX_KEY}, at every "
+        f"profile's aged corner on {SLOW}), because --corners names {AGED}"]
+
+
+# Aging-shift check at a user's corners
+
+def test_aging_shift_takes_the_profiles_corners(mux_built):
+    jobs, skipped = aging_shift.selected(None, None, None, USER)
+    assert [(kit.name, corner.name, cells) for kit, corner, cells in jobs] == [
+        (KIT, AGED, [CELL]), (SKY130, "tt_100C_1v80_hot15y", [SKY_CELL])]
+    assert [(kit.name, corner.name, cell, leaving.source) for kit, corner, cell, leaving in skipped] == [
+        (KIT, AGED, MUX, f"{MUX_KEY}, at every profile's aged corner on {SLOW}"),
+        (SKY130, "ss_100C_1v60_hot15y", SKY_CELL,
+         "sky130hd_nbti:liberty:ss_100C_1v60/present, at its fresh twin ss_100C_1v60")]
+
+    # The shipped profile's corners when no profile or the shipped file is given
+    for profile in (None, ROOT / "profiles" / "eol10y.toml"):
+        jobs, _ = aging_shift.selected([KIT], None, None, profile)
+        assert [(corner.name, cells) for _, corner, cells in jobs] == [(EOL10Y, [CELL])]
+
+    # A named cell at a named corner, as the build writes it
+    jobs, skipped = aging_shift.selected([KIT], [MUX], [AGED], USER)
+    assert [(corner.name, cells) for _, corner, cells in jobs] == [(AGED, [MUX])]
+    assert skipped == []
+
+
+def test_aging_shift_runs_the_same_check_at_the_profiles_corners(written_base, build_folder, monkeypatch, capsys):
+    monkeypatch.setattr(leftout, "PENDING", LISTS / "nothing")
+    taken = []
+
+    def check_corner(kit, corner, cells):
+        taken.append((kit.name, corner.name, corner.fresh, cells))
+        raise aging_shift.AgingShiftError("stood in")
+    monkeypatch.setattr(aging_shift, "check_corner", check_corner)
+    assert aging_shift.main(["--profile", str(USER), "--kit", KIT]) == 1
+    assert taken == [(KIT, AGED, SLOW, [CELL])]
+
+    # The reference netlist of the profile's corner, aged by hot15y's shift of XP0 (A low 20 % of the time)
+    reference = (build_folder / "netlist" / AGED / f"{CELL}.sp").read_text()
+    assert reference.startswith(f"* {CELL} aged by the reference writer (jiage/verify/reference.py) at {AGED}")
+    values_v = [float(value) for value in re.findall(r"^V\S+ \S+ \S+ DC (\S+)", reference, re.M)]
+    assert values_v == pytest.approx([hot15y_shift_v(0.2, 1.20, written_base.tox_nm)], rel=1e-5)
+    out = capsys.readouterr().out
+    assert "cannot check, stood in" in out
+    assert out.rstrip().endswith(aging_shift.FAIL)
+
+
+def test_aging_shift_fails_without_the_profiles_liberty(written_base, build_folder, monkeypatch, capsys):
+    monkeypatch.setattr(leftout, "PENDING", LISTS / "nothing")
+    missing = written_base.for_profile("hot15y").liberty_out(written_base.for_profile("hot15y").corner(AGED))
+    assert aging_shift.main(["--profile", str(USER), "--kit", KIT]) == 1
+    out = capsys.readouterr().out
+    assert f"cannot check, cannot read {missing}" in out
+    assert out.rstrip().endswith(aging_shift.FAIL)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("missing.toml", "no profile file"),
+    ("hot15y.txt", "no profile file"),
+    ("eol10y.toml", "is named eol10y like the shipped profile profiles/eol10y.toml"),
+    ("hot-15y.toml", "profile name 'hot-15y' cannot name a corner")])
+def test_aging_shift_refuses_a_profile_it_cannot_take(tmp_path, capsys, name, message):
+    profile = tmp_path / name
+    if name != "missing.toml":
+        shutil.copyfile(USER, profile)
+    assert aging_shift.main(["--profile", str(profile)]) == 1
+    out = capsys.readouterr().out
+    assert message in out
+    assert out.rstrip().endswith(aging_shift.FAIL)

@@ -41,6 +41,9 @@
         related_pin : "{{ arc.related_pin }}";
         timing_sense : {{ arc.sense }};
         timing_type : combinational;
+{% if arc.default_timing %}
+        default_timing : true;
+{% endif %}
 {% if arc.when %}
         when : "{{ arc.when }}";
         sdf_cond : "{{ arc.sdf_cond }}";

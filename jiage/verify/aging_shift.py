@@ -19,6 +19,7 @@ from liberty.parser import parse_liberty
 from jiage import kit as kit_module
 from jiage import leftout, models, spice
 from jiage.kit import KitError
+from jiage.verify import reference
 
 # The planted faults patch jiage/netlist.py, aging.py and stress.py, so
 # this check reads netlists and writes its decks without them.
@@ -352,25 +353,17 @@ def side_state(when, pin, inputs):
 
 
 def stimuli(cell, arc):
-    """The side states that make up an arc, each with the sense it has there."""
+    """The side state of an arc, with its sense. An arc without when is taken only on a pin with no side input,
+    because a pin with several side states is written as state arcs alone."""
     if arc.timing_type != "combinational":
         raise AgingShiftError(f"{cell.name} {arc.label} has timing_type {arc.timing_type}, which is not handled")
-    if arc.when is not None:
-        if arc.timing_sense not in ("positive_unate", "negative_unate"):
-            raise AgingShiftError(f"{cell.name} {arc.label} is {arc.timing_sense or 'without sense'}")
-        return [Stimulus(arc.related_pin, arc.output, arc.timing_sense,
-                         side_state(arc.when, arc.related_pin, cell.inputs))]
-
-    # A default arc is the pointwise maximum of its when arcs
-    found = [stimulus for sibling in cell.arcs
-             if sibling.when is not None and sibling.related_pin == arc.related_pin and sibling.output == arc.output
-             for stimulus in stimuli(cell, sibling)]
-    if found:
-        return found
-    if set(cell.inputs) - {arc.related_pin}:
-        raise AgingShiftError(f"{cell.name} {arc.label} has side inputs but no when arc to take their states from")
     if arc.timing_sense not in ("positive_unate", "negative_unate"):
         raise AgingShiftError(f"{cell.name} {arc.label} is {arc.timing_sense or 'without sense'}")
+    if arc.when is not None:
+        return [Stimulus(arc.related_pin, arc.output, arc.timing_sense,
+                         side_state(arc.when, arc.related_pin, cell.inputs))]
+    if set(cell.inputs) - {arc.related_pin}:
+        raise AgingShiftError(f"{cell.name} {arc.label} has side inputs but no when")
     return [Stimulus(arc.related_pin, arc.output, arc.timing_sense, ())]
 
 
@@ -381,13 +374,26 @@ def table_edge(table_name):
     return "rise" if table_name in ("cell_rise", "rise_transition") else "fall"
 
 
+@dataclass(frozen=True)
+class Check:
+    """The tables that one compared value is read from at one point: one state's aged and fresh table, or every
+    state of a pin to one output, of which OpenSTA takes the largest, with the side states that the direct runs
+    take the largest of."""
+    label:   str
+    aged:    tuple
+    fresh:   tuple
+    table:   str
+    slew:    float
+    load:    float
+    group:   tuple
+
+
 @dataclass
 class Plan:
-    """Every arc, table and point of one cell, and the runs they need. Requests maps each (stimulus, slew, load) to
-    the fresh arc that times it, and edges to the output edges that some table needs there, each run once. The
-    probes, as (stimulus, edge, slew, load), are also run at the fine step, so that the step error of the compared
-    shift is known in each table. A run's level halves its step that many times, and refine holds the runs to make
-    again."""
+    """Every check and point of one cell, and the runs they need. Requests maps each (stimulus, slew, load) to the
+    fresh arc that times it, and edges to the output edges that some table needs there, each run once. The probes,
+    as (stimulus, edge, slew, load), are also run at the fine step, so that the step error of the compared shift is
+    known in each table. A run's level halves its step that many times, and refine holds the runs to make again."""
     cell:     str
     checks:   list
     requests: dict
@@ -396,6 +402,25 @@ class Plan:
     notes:    list
     levels:   dict = dataclasses.field(default_factory=dict)
     refine:   set = dataclasses.field(default_factory=set)
+
+
+def largest_table(arcs, table_name):
+    """The largest of several state tables on the union of their indices, each read by bilinear interpolation, as
+    OpenSTA takes the worst of the arcs that it times."""
+    index_1 = sorted({value for arc in arcs for value in arc.tables[table_name].index_1})
+    index_2 = sorted({value for arc in arcs for value in arc.tables[table_name].index_2})
+    values = [[max(interpolate(arc.tables[table_name], slew, load) for arc in arcs) for load in index_2]
+              for slew in index_1]
+    return Table(index_1, index_2, values)
+
+
+def state_sets(aged):
+    """The state arcs of each pin and output that has several, as {(pin, output): [keys]}."""
+    found = {}
+    for key, arc in aged.items():
+        if arc.when is not None:
+            found.setdefault((arc.related_pin, arc.output), []).append(key)
+    return {pair: keys for pair, keys in found.items() if len(keys) > 1}
 
 
 def plan_cell(name, aged_cell, fresh_cell):
@@ -421,29 +446,36 @@ def plan_cell(name, aged_cell, fresh_cell):
                 raise AgingShiftError(f"{name} {arc.label} {table_name} has other axes in the aged corner "
                                       f"than in its fresh twin")
 
-    # Each side state is timed from its own arc, which a default arc's maximum would make too slow
+    # Each state's own tables, then the largest state of each pin with several
     own = {}
+    tables = []
     for key, arc in aged.items():
-        if arc.when is not None or len(stimuli(aged_cell, arc)) == 1:
-            for stimulus in stimuli(aged_cell, arc):
-                own.setdefault(stimulus, fresh[key])
-
-    checks, requests, edges, probes, notes = [], {}, {}, set(), []
-    for key, arc in aged.items():
-        twin = fresh[key]
-        group = stimuli(aged_cell, arc)
-        if len(group) > 1:
-            notes.append(f"{name} {arc.label} is checked as the maximum over its {len(group)} side states")
+        stimulus, = stimuli(aged_cell, arc)
+        own[stimulus] = fresh[key]
         for table_name in TABLES:
-            table, edge = arc.tables[table_name], table_edge(table_name)
-            probed = probe_points(table.index_1, table.index_2)
-            for slew, load in table_points(table, twin.tables[table_name]):
-                checks.append((arc, twin, table_name, slew, load, group))
-                for stimulus in group:
-                    requests[(stimulus, slew, load)] = own[stimulus]
-                    edges.setdefault((stimulus, slew, load), set()).add(edge)
-                    if (slew, load) in probed:
-                        probes.add((stimulus, edge, slew, load))
+            tables.append((arc.label, (arc,), (fresh[key],), table_name, (stimulus,),
+                           arc.tables[table_name], fresh[key].tables[table_name]))
+    notes = []
+    for (pin, output), keys in state_sets(aged).items():
+        arcs, twins = tuple(aged[key] for key in keys), tuple(fresh[key] for key in keys)
+        group = tuple(stimulus for arc in arcs for stimulus in stimuli(aged_cell, arc))
+        label = f"{pin}>{output} [largest of {len(keys)} states]"
+        for table_name in TABLES:
+            tables.append((label, arcs, twins, table_name, group, largest_table(arcs, table_name),
+                           largest_table(twins, table_name)))
+        notes.append(f"{name} {label} is checked as the largest aged state less the largest fresh state")
+
+    checks, requests, edges, probes = [], {}, {}, set()
+    for label, arcs, twins, table_name, group, table, twin_table in tables:
+        edge = table_edge(table_name)
+        probed = probe_points(table.index_1, table.index_2)
+        for slew, load in table_points(table, twin_table):
+            checks.append(Check(label, arcs, twins, table_name, slew, load, group))
+            for stimulus in group:
+                requests[(stimulus, slew, load)] = own[stimulus]
+                edges.setdefault((stimulus, slew, load), set()).add(edge)
+                if (slew, load) in probed:
+                    probes.add((stimulus, edge, slew, load))
     return Plan(name, checks, requests, edges, probes, notes)
 
 
@@ -698,20 +730,25 @@ def rows_for(kit, corner, plan, results):
             raise AgingShiftError(f"no direct {variant} {table_name} of {plan.cell} at slew {slew:g} s, "
                                   f"load {load:g} F") from None
 
+    def library(arcs, table_name, slew, load):
+        return max(interpolate(arc.tables[table_name], slew, load) for arc in arcs)
+
     rows = []
-    for arc, twin, table_name, slew, load, group in plan.checks:
+    for check in plan.checks:
+        group, table_name, slew, load = check.group, check.table, check.slew, check.load
         fine = [None, None]
         if all((stimulus, table_edge(table_name), slew, load) in plan.probes for stimulus in group):
             fine = [direct(variant + FINE, table_name, group, slew, load) for variant in ("fresh", "aged")]
-        rows.append(Row(kit.name, corner.name, plan.cell, arc.label, table_name, slew, load,
+        rows.append(Row(kit.name, corner.name, plan.cell, check.label, table_name, slew, load,
                         direct("fresh", table_name, group, slew, load), direct("aged", table_name, group, slew, load),
-                        interpolate(twin.tables[table_name], slew, load),
-                        interpolate(arc.tables[table_name], slew, load), *fine))
+                        library(check.fresh, table_name, slew, load), library(check.aged, table_name, slew, load),
+                        *fine))
     return rows
 
 
 def check_corner(kit, corner, cells):
-    """Rows of every selected cell at one aged corner, the notes on default arcs, and each cell's decks and CPU."""
+    """Rows of every selected cell at one aged corner, the notes on largest-state checks and refined steps, and each
+    cell's decks and CPU."""
     if not corner.fresh:
         raise AgingShiftError(f"aged corner {corner.name} names no fresh twin")
     aged = read_liberty(kit.liberty_out(corner))
@@ -762,8 +799,8 @@ def finer_steps(plans, rows):
             if summary.step.step_usage <= STEP_SHARE:
                 continue
             edge = table_edge(summary.table)
-            points = {(stimulus, edge, slew, load) for arc, _, table, slew, load, group in plan.checks
-                      if arc.label == summary.arc and table == summary.table for stimulus in group}
+            points = {(stimulus, edge, check.slew, check.load) for check in plan.checks
+                      if check.label == summary.arc and check.table == summary.table for stimulus in check.group}
             level = max(before.get(point, 0) for point in points) + 1
             for point in points:
                 plan.levels[point] = max(plan.levels.get(point, 0), level)
@@ -837,19 +874,38 @@ def table_text(rows):
     return "\n".join(text)
 
 
-def selected(kit_names, cells, corners=None):
-    """Each aged corner with the cells checked there, and each cell that the pending list keeps out of one."""
-    return leftout.selection(kit_names, cells, corners)
+def selected(kit_names, cells, corners=None, profile=None):
+    """Each aged corner with the cells checked there, and each cell that the pending list keeps out of one, at the
+    shipped profile's aged corners or at those of the given profile file, named after its file name as the build
+    names them."""
+    if profile is None:
+        return leftout.selection(kit_names, cells, corners)
+    path = Path(profile)
+    shipped = kit_module.ROOT / "profiles" / f"{kit_module.SHIPPED_PROFILE}.toml"
+    if path.suffix != ".toml" or not path.is_file():
+        raise AgingShiftError(f"no profile file {path} (a TOML file named NAME.toml)")
+    if path.stem == kit_module.SHIPPED_PROFILE and path.resolve() != shipped.resolve():
+        raise AgingShiftError(f"profile {path} is named {path.stem} like the shipped profile "
+                              f"{shipped.relative_to(kit_module.ROOT)}, so its corners are the shipped ones; give the "
+                              f"file another name")
+    return leftout.selection(kit_names, cells, corners, profile=path.stem)
 
 
-def run(kit_names, cells, corners=None):
+def run(kit_names, cells, corners=None, profile=None):
     """Print every row and the verdict. Returns the exit code."""
     started = time.monotonic()
-    jobs, skipped = selected(kit_names, cells, corners)
+    jobs, skipped = selected(kit_names, cells, corners, profile)
     for kit, corner, cell, leaving in skipped:
         print(f"{kit.name} {corner.name} {cell} not checked, the pending list leaves it out ({leaving.source})")
     if not jobs:
         raise AgingShiftError("no aged corner and cell to check")
+
+    # Reference netlists of another profile, which make library does not write
+    if profile is not None and Path(profile).stem != kit_module.SHIPPED_PROFILE:
+        for kit, corner, chosen in jobs:
+            for cell in chosen:
+                reference.write_reference(kit, corner, cell, profiles=Path(profile).parent)
+                print(f"{kit.name} {corner.name} {cell} reference {reference.output_netlist(kit, corner, cell)}")
 
     rows, broken, spent = [], [], []
     for kit, corner, chosen in jobs:
@@ -873,7 +929,9 @@ def run(kit_names, cells, corners=None):
         print(f"table {summary.kit} {summary.corner} {summary.cell} {summary.arc} {summary.table}: "
               f"{summary.points} points, worst {row.usage:.0%} of the bound at {row.slew_s * 1e9:.5f} ns and "
               f"{row.load_f * 1e12:.5f} pF, step error at most {step.step_usage:.1%} of the bound")
-    record = kit_module.BUILD / "verify" / "aging_shift.json"
+    named = Path(profile).stem if profile is not None else kit_module.SHIPPED_PROFILE
+    record = kit_module.BUILD / "verify" / ("aging_shift.json" if named == kit_module.SHIPPED_PROFILE
+                                            else f"aging_shift_{named}.json")
     record.parent.mkdir(parents=True, exist_ok=True)
     rows_out = [{**dataclasses.asdict(row), "passed": row.passed, "floor_only": row.floor_only,
                  "usage": row.usage, "step_usage": row.step_usage} for row in rows]
@@ -922,6 +980,9 @@ def main(argv=None):
                              "writes it")
     parser.add_argument("--corners", nargs="+", metavar="CORNER",
                         help="aged corners to check, every aged corner when left out")
+    parser.add_argument("--profile", metavar="FILE",
+                        help="a mission profile whose aged corners are checked in place of the shipped profile's, "
+                             "after its reference netlists are written")
     try:
         arguments = parser.parse_args(argv)
     except SystemExit as stop:
@@ -931,7 +992,7 @@ def main(argv=None):
 
     # Any failure to run is a failed check, so nothing escapes as a traceback
     try:
-        code = run(arguments.kit, arguments.cells, arguments.corners)
+        code = run(arguments.kit, arguments.cells, arguments.corners, arguments.profile)
     except Exception as error:
         print(f"aging shift cannot run, {type(error).__name__}: {error}")
         code = 1

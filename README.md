@@ -57,17 +57,25 @@ Each kit file names its aging bases, the fresh corners that a profile ages: tt_1
 python3 -m jiage.cli run tests/cases/profiles/hot15y.toml
 ```
 
-It writes build/lib/sg13g2_stdcell_slow_1p08V_125C_hot15y.lib and build/lib/sky130_fd_sc_hd__tt_100C_1v80_hot15y.lib. The slow sky130 base holds no cell while signoff/pending leaves every sky130 cell out of ss_100C_1v60, so it gets no aged corner, and the run says so on stderr. Each run keeps a record per profile and kit, build/budget/run_PROFILE_KIT.json, so a run of one kit never overwrites another's. A profile outside the model's range in jiage/parameters/nbti.toml (30 years, 233 to 423 K, and 7 MV/cm at the stress supply across the core PMOS oxide) or with a field that cannot be read is refused before any file is removed or any deck runs, and so is a run that would write nothing (no built cell named by `--cells`, `--corners fresh` with another profile, every chosen cell left out of every chosen corner, or a profile named like a fresh corner or like eol10y outside profiles/). The project's own checks and signoff judge the shipped profile's corners only, and run nothing on a user's aged corner.
+It writes build/lib/sg13g2_stdcell_slow_1p08V_125C_hot15y.lib and build/lib/sky130_fd_sc_hd__tt_100C_1v80_hot15y.lib. The slow sky130 base holds no cell while signoff/pending leaves every sky130 cell out of ss_100C_1v60, so it gets no aged corner, and the run says so on stderr. Each run keeps a record per profile and kit, build/budget/run_PROFILE_KIT.json, so a run of one kit never overwrites another's. A profile outside the model's range in jiage/parameters/nbti.toml (30 years, 233 to 423 K, and 7 MV/cm at the stress supply across the core PMOS oxide) or with a field that cannot be read is refused before any file is removed or any deck runs, and so is a run that would write nothing (no built cell named by `--cells`, `--corners fresh` with another profile, every chosen cell left out of every chosen corner, or a profile named like a fresh corner or like eol10y outside profiles/).
+
+A row of signoff/pending at an aged corner of eol10y, such as one that leaves a cell out for a miss of its aged model, holds at every profile's aged corner on the same base, because no CI run checks a user's corner. While the list leaves sg13g2_a21oi_1 and sg13g2_mux2_1 out of slow_1p08V_125C_eol10y and sky130_fd_sc_hd__mux2i_2 out of tt_100C_1v80_eol10y, a run of hot15y writes none of them at its own corners. The run names each such row on stderr, also with `--quiet`. As at eol10y's corners, a cell is written there only when `--cells` names it and `--corners` names that corner by its name.
+
+Signoff and the device-shift check judge the shipped profile's corners only. The aging-shift check runs on a profile's own aged corners by the command below. It writes the reference aged netlists of those corners from the profile file, which `make library` does for eol10y alone, and then checks every cell that the build writes there against its base corner by the same method, with the same rows of signoff/pending. A corner whose aged Liberty is missing fails the check.
+
+```
+python3 -m jiage.verify.aging_shift --profile tests/cases/profiles/hot15y.toml
+```
 
 The build leaves out of a corner every cell that signoff/pending lists there as NAME:liberty:CELL/CORNER/present, and leaves out of an aged corner every cell that its fresh twin lacks, because an aged table faster than the kit's own fresh table would make end-of-life sign-off more optimistic than fresh sign-off. The project's own checks take the same cells. A corner that the list leaves with no cell has no lib in its signoff configuration, because a library with no cell cannot be read, and stands on the list whole as NAME:liberty:CORNER/present with the figures of the cells it lost. A run writes a cell that the list leaves out of a corner only when `--cells` names the cell and `--corners` names that corner by its name, and the run says so on stderr. Where the named corner is an aged corner whose twin leaves the cell out, the pair is refined together and the twin is written only if `--corners` names it too.
 
 Each sky130 cell is extracted from the kit's layout by Magic with resistance and capacitance. The extraction holds the contacts and diffusion of each device as they are laid out, which is also what the models' rsh times nrd and nrs stands for, so every device is written with nrd = nrs = 0 and each series resistance is counted once. Every device also carries BSIM4's sa, sb and sd, measured on the kit's GDS through any shared diffusion (jiage/layout.py) and matched to Magic's device by position, model, W, L and nets. A device that cannot be matched stops the build. reports/kit_agreement.md gives each cell's error against the kit's tables on this netlist at every fresh corner, with the drive ratio of each corner over the typical one on both model sets. The comparison with four other netlists and the fine-step diagnostic were last run at 590c635, and that report stays in the file's history.
 
-Each input pin, side state and output edge has a grid of its own. It starts on the kit's index and is refined on that state's tables alone until bilinear interpolation holds the between-point bound, less twice the step error, at the check points of every grid cell, and the share of the bound used in each cell is kept in the table record. A pin with side inputs also has an arc without when, which costs no run: its index is the union of its states' indices, and each value is the largest of its states' tables read there by bilinear interpolation. Where the slowest state changes inside a cell of the union grid, interpolating the maxima overstates it, so the place where the slowest state changes along the cell's edges is added to the index (jiage/default_arc.py) until the excess of each member's delay and transition at nine points inside each cell fits within what refinement left of the between-point bound there. The run says on stderr where a cell still misses after eight rounds. The default arc's aged-minus-fresh shift is judged by the aging-shift check alone, because held to the shift bound as well, one falling output of sky130_fd_sc_hd__mux2i_2 grew its index to 1003 x 763.
+Each input pin, side state and output edge has a grid of its own. It starts on the kit's index and is refined on that state's tables alone until bilinear interpolation holds the between-point bound, less twice the step error, at the check points of every grid cell, and the share of the bound used in each cell is kept in the table record. A pin with several side states is written as one timing group per state with `when` and `sdf_cond` and no group without `when`, so every written table is one that characterisation ran. Of a pin's states to one output, the state that is slowest at the most points of the union of their grids is written first and carries `default_timing : true`, the group that a tool takes when it cannot evaluate `when`. Every corner of a kit writes the same timing groups for a cell, and `make check` compares them (jiage/verify/groups.py). doc/liberty.rst gives the measured reasons for this rule and the order in which OpenSTA must read Jiage's corner and the kit's library. A pin that a kit file lists under `shared_grids` gives its states one grid per output edge, the union of their refined grids, because its largest-state shift missed the aging-shift bound on the states' own grids.
 
 Delay and transition are taken from the time points that each product deck writes, with a cubic through the four points around each output crossing (jiage/waveform.py), because ngspice's linear interpolation of a crossing leaves errors that do not cancel between an aged output and its fresh twin. Each deck also prints the same intervals from ngspice's own meas, and a cubic crossing more than two steps from it is an error that names the deck. The verification decks measure with ngspice's meas alone.
 
-The aging-shift check (jiage/verify/aging_shift.py) compares the shift of each aged table, read from the two Liberty files by bilinear interpolation, with direct ngspice runs of the fresh netlist and the reference aged netlist. Its bound is 20 % of the direct shift or 0.5 ps, whichever is larger. The points of a table are fixed by its axes and its shift alone. They are the centres of the grid cells in its last slew and load intervals and of its four corner cells, eight cells picked by a Halton sequence in bases 2 and 3 over the cell indices, and the eight cells where the shift table bends most against the bound. Both netlists of a point share each transient, because in separate transients the step error of the IHP rise_transition shift was 20.6 % of the bound (design review K5), and each input edge has a transient of its own, run only where a table of its output edge has a point, so a point of the rise tables alone runs no falling output. The step of a transient follows its output edge, not the length of the run: it is at most a 20th of the fresh transition at the point, and short enough that a crossing read by ngspice's meas, which interpolates linearly between time points, is off by at most 0.02 ps on an exponential edge (h^2 / 8 tau). The edge and corner points are run again at half the step, the step error is taken as 4/3 of the shift's move there, and where a table's step error passes a tenth of the bound, every point of that table is run again at half the step at that table's output edge, twice at most, and a run shared by two such tables is halved once a round. The check fails where a table's step error still passes a tenth of the bound, as it does at any point outside the bound. It prints each table's worst use of the bound and its step error. Each point of a side state is a deck of its own, holding the transients that its tables need, cached by its text like the product's decks, so a second run on an unchanged build runs no deck, and a run after an aged table changed runs only the points that the new table moves. Each planted fault rebuilds its cell at one aged corner on its fresh twin's written grids, sky130's at tt_100C_1v80_eol10y and IHP's at slow_1p08V_125C_eol10y, and ends in this check, which reruns only the points that its faulty shift moves, because the check simulates the reference writer's aged netlist, which no planted patch touches.
+The aging-shift check (jiage/verify/aging_shift.py) compares the shift of each aged table, read from the two Liberty files by bilinear interpolation, with direct ngspice runs of the fresh netlist and the reference aged netlist. Its bound is 20 % of the direct shift or 0.5 ps, whichever is larger. The points of a table are fixed by its axes and its shift alone. They are the centres of the grid cells in its last slew and load intervals and of its four corner cells, eight cells picked by a Halton sequence in bases 2 and 3 over the cell indices, and the eight cells where the shift table bends most against the bound. Both netlists of a point share each transient, because in separate transients the step error of the IHP rise_transition shift was 20.6 % of the bound (design review K5), and each input edge has a transient of its own, run only where a table of its output edge has a point, so a point of the rise tables alone runs no falling output. The step of a transient follows its output edge, not the length of the run: it is at most a 20th of the fresh transition at the point, and short enough that a crossing read by ngspice's meas, which interpolates linearly between time points, is off by at most 0.02 ps on an exponential edge (h^2 / 8 tau). The edge and corner points are run again at half the step, the step error is taken as 4/3 of the shift's move there, and where a table's step error passes a tenth of the bound, every point of that table is run again at half the step at that table's output edge, twice at most, and a run shared by two such tables is halved once a round. The check fails where a table's step error still passes a tenth of the bound, as it does at any point outside the bound. For a pin with several side states it also compares the largest aged state less the largest fresh state, each read by bilinear interpolation as OpenSTA takes the worst of the arcs that it times, with the largest of the direct aged runs less the largest of the direct fresh runs, at points picked by the same rule on the union of the states' indices. It prints each table's worst use of the bound and its step error. Each point of a side state is a deck of its own, holding the transients that its tables need, cached by its text like the product's decks, so a second run on an unchanged build runs no deck, and a run after an aged table changed runs only the points that the new table moves. Each planted fault rebuilds its cell at one aged corner on its fresh twin's written grids, sky130's at tt_100C_1v80_eol10y and IHP's at slow_1p08V_125C_eol10y, and ends in this check, which reruns only the points that its faulty shift moves, because the check simulates the reference writer's aged netlist, which no planted patch touches.
 
 The step limit and the integration tolerances of the product decks of each cell and input pin are read from jiage/parameters/step.toml, which the step sweep writes from the twin group of each aging base. A twin group and its base take the base's rule, and a fresh corner that no profile ages takes the finest of its bases' rules. A cell or base that the sweep has not run cannot be built, so the sweep is run again whenever a cell is added to a kit's `built` list or a base to its `aging_bases`. The sweep, the datasheet and the budget report are written from their own runs and committed.
 
