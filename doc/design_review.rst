@@ -17,7 +17,8 @@ raised K1 to K3 on the sky130 netlist and V1 and V2 on left-out cells, and a
 user's own profile tried as a new user would raised P1 and V3, and a probe
 of the aging-shift check with a looser refinement criterion raised K5. A
 reading of sky130's second aging base, the hot typical corner, raised W1 to
-W5. Each finding is listed below
+W5, and a reading of the state arcs that replace the arc without when raised
+X1 to X5. Each finding is listed below
 with the case that fails, its severity, the fix and the test or run that covers
 it. A finding whose part is not built yet, or whose figure is not met yet,
 stands on signoff/pending.
@@ -405,3 +406,64 @@ stands on signoff/pending.
        tests/test_characterise.py: the rule of each base, its aged corner
        and a corner that no profile ages, and a base that the sweep has not
        run, with the two bases written in both orders.
+   * - X1
+     - With the kit's library linked first, Jiage's aged corner is timed with
+       the kit's fresh arcs and Warning 1111, because Jiage's state groups have
+       no partner in the linked cell.
+     - high
+     - Jiage's corners are not drop-in replacements for the kit's library, and
+       doc/liberty.rst gives the measured reading order. The installed OpenSTA
+       3.1.0 lets the kit's library read after Jiage's take over the pins on
+       both kits and, on sg13g2, the S state groups, whose conditions pair
+       with Jiage's, so sta/corner_pair.tcl reads Jiage, kit, Jiage at each
+       corner. The Jiage-first order of the architecture stands on
+       signoff/pending until it is reviewed.
+     - tests/test_corner_pairing.py: a path of Jiage's mux and the kit's
+       inv_1 at a fresh and an aged corner of each kit, arrivals against a
+       hand interpolation off the grid and in the last interval, case
+       analysis on the data pins, the Warning 1111 and 1110 lines counted,
+       and the other two orders measured.
+   * - X2
+     - The aging shift that OpenSTA reads where the slowest state changes was
+       unchecked: sg13g2_mux2_1 S>X cell_rise at 2.196 ns and 11.4 fF is one
+       state's aged table less another state's fresh table.
+     - high
+     - The aging-shift check also compares the largest aged state less the
+       largest fresh state, each state read on its own grid, with the same
+       from the direct runs, at points picked on the union of the states'
+       indices. A pin that a kit file lists under shared_grids gives its
+       states one grid, the union of theirs, refined again on every state's
+       tables and on the largest state's shift.
+     - The aging-shift check in make check, and
+       tests/test_aging_shift.py: two states that trade places inside a grid
+       cell in both orders, and a largest-state shift just inside and just
+       past the bound. tests/test_characterise.py: the joined grid and its
+       largest-state reading.
+   * - X3
+     - With no arc without when, the per-cell kit median had no partner for a
+       kit group without when, and signoff's reference check would compare the
+       kit's slowest-state tables with faster states.
+     - high
+     - A kit group without when is compared with the largest of the state
+       arcs that stand for it at each kit index point, each read by bilinear
+       interpolation.
+     - tests/test_datasheet.py and doc/datasheet.rst from the build.
+   * - X4
+     - ABC times a pin by its first timing group, so a 300 ps state was timed
+       at 36.7 ps.
+     - medium
+     - The state that is slowest at the most points of its grids is written
+       first and carries default_timing.
+     - tests/test_liberty.py and tests/test_characterise.py for the order and
+       the choice. The mapping check that compares ABC's delay with that arc
+       is part of the step of timed paths, SDF and mapping
+       (jiage:check:mapping on signoff/pending).
+   * - X5
+     - OpenSTA's write_sdf writes only COND entries for state arcs, and an
+       entry annotates only a path with a matching condition, so IHP's
+       unconditional mux paths would be left unannotated.
+     - medium
+     - The readers check annotates the kit's Verilog models with each written
+       SDF and the project writes the entries those paths need.
+     - Part of the step of timed paths, SDF and mapping
+       (jiage:format:spef_sdf on signoff/pending).

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import dataclasses
+import functools
 import itertools
 import math
 import re
@@ -297,6 +298,8 @@ class Group:
     estimates: dict = dataclasses.field(default_factory=dict)
     grids: dict = dataclasses.field(default_factory=dict)
     shared: list = dataclasses.field(default_factory=list)
+    joint: dict = dataclasses.field(default_factory=dict)
+    fixed: bool = False
     decks_run: int = 0
 
     def __post_init__(self):
@@ -330,6 +333,7 @@ class Group:
             passed, usages = checked or ([], [])
             self.grids[key] = Grid(list(slews), list(loads), [tuple(cell) for cell in passed], list(usages),
                                    refined=True)
+        self.fixed = True
         missing = [" ".join(map(str, key)) for key in self.grid_keys() if key not in grids]
         if missing:
             raise KitError(f"no grid is given for {', '.join(missing)} of {self.cell}")
@@ -472,9 +476,10 @@ def shift_bound(value, step_error):
     return max(SHIFT_TOLERANCE * abs(value), SHIFT_FLOOR_S)
 
 
-def tables(group, pin, state, edge):
+def state_checks(group, pin, state, edge):
     """Every table of a pin, side state and output edge as (bound, function of (slew, load) giving the value or
-    None): delay and transition of each member, and the aged-minus-fresh shift of each."""
+    None, reading of (cell, slew, load) by interpolation): delay and transition of each member, and the
+    aged-minus-fresh shift of each."""
     found = []
     output = group.arcs_of(pin)[state].output
     for quantity in QUANTITIES:
@@ -483,13 +488,50 @@ def tables(group, pin, state, edge):
             return None if result is None else result[quantity]
 
         for member in range(len(group.members)):
-            found.append((value_bound, lambda slew, load, member=member, value=value: value(slew, load, member)))
+            function = functools.partial(value, member=member)
+            found.append((value_bound, function, functools.partial(bilinear, function)))
         for member in range(1, len(group.members)):
             def shift(slew, load, member=member, value=value):
                 aged, fresh = value(slew, load, member), value(slew, load, 0)
                 return None if aged is None or fresh is None else aged - fresh
-            found.append((shift_bound, shift))
+            found.append((shift_bound, shift, functools.partial(bilinear, shift)))
     return found
+
+
+def largest_checks(group, pin, states, edge):
+    """The largest aged state less the largest fresh state of each quantity, read as OpenSTA reads it: each
+    state's table interpolated on its own, then the largest taken."""
+    found = []
+    output = group.arcs_of(pin)[states[0]].output
+    for quantity in QUANTITIES:
+        def value(slew, load, member, state, quantity=quantity):
+            result = group.results.get((member, pin, state, output, edge, slew, load))
+            return None if result is None else result[quantity]
+
+        for member in range(1, len(group.members)):
+            def shift(slew, load, member=member, value=value):
+                aged = [value(slew, load, member, state) for state in states]
+                fresh = [value(slew, load, 0, state) for state in states]
+                return None if None in aged + fresh else max(aged) - max(fresh)
+
+            def reading(cell, slew, load, member=member, value=value):
+                aged = [bilinear(functools.partial(value, member=member, state=state), cell, slew, load)
+                        for state in states]
+                fresh = [bilinear(functools.partial(value, member=0, state=state), cell, slew, load)
+                         for state in states]
+                return max(aged) - max(fresh)
+            found.append((shift_bound, shift, reading))
+    return found
+
+
+def tables(group, pin, state, edge):
+    """Every check of the grid of a pin, side state and output edge: the state's own tables, or on a joined grid
+    every sharing state's tables and the largest state's shift."""
+    states = group.joint.get((pin, state, edge))
+    if states is None:
+        return state_checks(group, pin, state, edge)
+    return ([check for shared in states for check in state_checks(group, pin, shared, edge)]
+            + largest_checks(group, pin, states, edge))
 
 
 def bilinear(function, cell, slew, load):
@@ -504,12 +546,12 @@ def cell_usage(group, pin, label, cell, checks):
     """Largest share of its bound that interpolation uses at the cell's check points, and where."""
     step_error = group.rule(pin).single_error
     worst, where = 0.0, None
-    for bound, function in checks:
+    for bound, function, reading in checks:
         for slew, load in cell_checks(*cell):
             measured = function(slew, load)
             if measured is None:
                 raise spice.SpiceError(f"{group.cell} {label}: no result at the check point {slew:g} s, {load:g} F")
-            usage = abs(bilinear(function, cell, slew, load) - measured) / bound(measured, step_error)
+            usage = abs(reading(cell, slew, load) - measured) / bound(measured, step_error)
             if usage > worst:
                 worst, where = usage, (slew, load)
     return worst, where
@@ -536,7 +578,7 @@ def axis_usage(group, pin, grid, cell, place, checks, axis):
     lines through the cell's corners. Infinite where the axis has no neighbour interval to judge by."""
     step_error = group.rule(pin).single_error
     worst = 0.0
-    for bound, function in checks:
+    for bound, function, _ in checks:
         for edge in ((cell[2], cell[3]) if axis == 0 else (cell[0], cell[1])):
             if axis == 0:
                 found = quadratic_error(grid.slews, grid.slews.index(cell[0]), place[0],
@@ -586,25 +628,31 @@ def refine_grid(group, pin, state, edge):
 
 def share_grids(group):
     """Once every state of a pin in group.shared is refined, give the states to each output one grid per output
-    edge, the union of theirs, so that the largest state's interpolation errors cancel between the twins. The cells
-    that passed on a state's own grid still pass, because a part of a passed cell passes. Returns whether a grid
-    grew."""
-    grew = False
+    edge, the union of theirs, and refine it again on every state's tables and on the largest state's shift, which
+    OpenSTA reads as the largest aged state less the largest fresh state. A fresh corner alone has no shift and
+    keeps its states' grids, and grids that were given are kept as they are. Returns whether a grid was joined."""
+    if group.fixed or len(group.members) < 2:
+        return False
+    joined = False
     for pin in group.shared:
         arcs = group.arcs_of(pin)
         if pin not in group.pins() or len(arcs) < 2:
             raise KitError(f"{group.cell} pin {pin} has no side states to share a grid")
         for output in dict.fromkeys(arc.output for arc in arcs):
+            states = [state for state, arc in enumerate(arcs) if arc.output == output]
             for edge in EDGES:
-                grids = [group.grids[(pin, state, edge)] for state, arc in enumerate(arcs) if arc.output == output]
-                if not all(grid.refined for grid in grids):
+                keys = [(pin, state, edge) for state in states]
+                grids = [group.grids[key] for key in keys]
+                if keys[0] in group.joint or not all(grid.refined for grid in grids):
                     continue
-                slews = sorted({slew for grid in grids for slew in grid.slews})
-                loads = sorted({load for grid in grids for load in grid.loads})
-                for grid in grids:
-                    if (grid.slews, grid.loads) != (slews, loads):
-                        grid.slews, grid.loads, grew = list(slews), list(loads), True
-    return grew
+                joint = Grid(sorted({slew for grid in grids for slew in grid.slews}),
+                             sorted({load for grid in grids for load in grid.loads}))
+                joint.simulated = set().union(*(grid.simulated for grid in grids))
+                for key in keys:
+                    group.grids[key] = joint
+                    group.joint[key] = states
+                joined = True
+    return joined
 
 
 # Tables of a side state
@@ -689,8 +737,11 @@ def characterise(groups):
             break
         run_round(grid_decks(requests, f"round {round_index}"), f"round {round_index}")
         for group in groups:
+            done = set()
             for key in group.grid_keys():
-                if not group.grids[key].refined:
+                grid = group.grids[key]
+                if not grid.refined and id(grid) not in done:
+                    done.add(id(grid))
                     refine_grid(group, *key)
             share_grids(group)
         round_index += 1

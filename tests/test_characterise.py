@@ -530,15 +530,45 @@ def test_unsettled_point_names_deck():
 
 
 def test_shared_pin_takes_the_union_of_its_states_grids():
-    """B=1's extra slew line joins B=0's grid once both are refined, and B=0 then wants that line's points alone."""
+    """Once both states are refined they share one grid, the union of theirs, refined again from no passed cell:
+    B=0 then wants B=1's extra slew line and the check points of every cell."""
     group = two_state_group()
     group.shared = ["A"]
     assert characterise.share_grids(group)
     for edge in characterise.EDGES:
         first, second = group.grids[("A", 0, edge)], group.grids[("A", 1, edge)]
-        assert first.slews == second.slews == sorted(SLEWS + [6e-11]) and first.loads == second.loads == LOADS
-    assert {(point.slew, point.state) for point in characterise.wanted(group, "A", 0, "fall")} == {(6e-11, 0)}
+        assert first is second and not first.refined and not first.passed
+        assert first.slews == sorted(SLEWS + [6e-11]) and first.loads == LOADS
+        assert group.joint[("A", 0, edge)] == group.joint[("A", 1, edge)] == [0, 1]
+    wanted = {(point.slew, point.load) for point in characterise.wanted(group, "A", 0, "fall")}
+    assert (6e-11, LOADS[0]) in wanted and ((9e-11 + 27e-11) / 2, (LOADS[0] + LOADS[1]) / 2) in wanted
     assert not characterise.share_grids(group)
+
+
+def test_joint_grid_reads_the_largest_state_as_opensta_does():
+    """The states cross at 200 ps inside the cell from 90 to 270 ps. The aged B=1 is 2 ps slower and the aged B=0
+    1 ps, so at 180 ps the largest state's shift is B=1's 2 ps, which the largest of each state's interpolation
+    reads; interpolating the largest shift between its nodes would read 1.5 ps."""
+    group = two_state_group()
+    group.shared = ["A"]
+    characterise.share_grids(group)
+    checks = characterise.tables(group, "A", 0, "fall")
+    assert len(checks) == 2 * 2 * 3 + 2
+    bound, shift, reading = checks[-2]
+    cell = (9e-11, 27e-11, LOADS[1], LOADS[2])
+    place = (18e-11, (LOADS[1] + LOADS[2]) / 2)
+    assert bound is characterise.shift_bound
+    assert reading(cell, *place) == pytest.approx(2e-12, abs=1e-18)
+    assert characterise.bilinear(shift, cell, *place) == pytest.approx(1.5e-12, abs=1e-18)
+    assert shift(9e-11, LOADS[1]) == pytest.approx(2e-12) and shift(27e-11, LOADS[1]) == pytest.approx(1e-12)
+
+
+def test_given_grids_and_a_fresh_corner_alone_are_not_joined():
+    for group in (two_state_group(), two_state_group(members=1)):
+        group.shared = ["A"]
+        group.fixed = len(group.members) == 2
+        assert not characterise.share_grids(group)
+        assert group.grids[("A", 0, "fall")] is not group.grids[("A", 1, "fall")] and not group.joint
 
 
 def test_shared_grid_waits_for_every_state():

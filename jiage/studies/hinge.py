@@ -128,6 +128,7 @@ class Written:
         self.members = members
         self.arcs = [SimpleNamespace(output=entry["output"], state=entry["state"]) for entry in first["states"]]
         self.results = {}
+        self.joint = {}
         for index, member in enumerate(members):
             for state, entry in enumerate(member["states"]):
                 for row, slew in enumerate(self.slews):
@@ -152,7 +153,7 @@ class Written:
         if len(checks) != len(labels):
             raise StudyError(f"characterise.tables gave {len(checks)} tables for {self.pin} {self.edge}, "
                              f"not {len(labels)}")
-        return [(label, bound, function) for label, (bound, function) in zip(labels, checks)]
+        return [(label, bound, function) for label, (bound, function, _) in zip(labels, checks)]
 
 
 # Interval check
