@@ -31,6 +31,10 @@ SHIFT_TOLERANCE        = 0.10
 SHIFT_FLOOR_S          = 0.25e-12
 
 REFINE_ROUNDS          = 8
+
+# Shares of each state's aged-minus-fresh shift at which a joined grid holds
+# the largest state's shift
+SHIFT_SCALES           = (1.0, 0.5, 2.0)
 MOST_UNITS_PER_DECK    = 32
 LEAST_UNITS_PER_DECK   = 4
 STEP_RULE              = Path(__file__).resolve().parent / "parameters" / "step.toml"
@@ -274,6 +278,7 @@ class Grid:
     simulated: set = dataclasses.field(default_factory=set)
     rounds: int = 0
     refined: bool = False
+    exact: bool = False
 
     @property
     def points(self):
@@ -462,7 +467,13 @@ def cell_checks(slew_low, slew_high, load_low, load_high):
 
 def open_cells(grid):
     """Grid cells not inside a cell that passed. A part of a passed cell passes too, because the interpolation
-    error shrinks with the square of the interval."""
+    error shrinks with the square of the interval. On a joined grid only a cell that passed itself has passed,
+    because where the largest state changes inside a cell, the largest state's shift is one state's error less
+    another's, which need not shrink in a part of it."""
+    if grid.exact:
+        done = set(grid.passed)
+        return [(*slews, *loads) for slews in intervals(grid.slews) for loads in intervals(grid.loads)
+                if (*slews, *loads) not in done]
     return [(*slews, *loads) for slews in intervals(grid.slews) for loads in intervals(grid.loads)
             if not any(done[0] <= slews[0] and slews[1] <= done[1] and done[2] <= loads[0] and loads[1] <= done[3]
                        for done in grid.passed)]
@@ -500,7 +511,9 @@ def state_checks(group, pin, state, edge):
 
 def largest_checks(group, pin, states, edge):
     """The largest aged state less the largest fresh state of each quantity, read as OpenSTA reads it: each
-    state's table interpolated on its own, then the largest taken."""
+    state's table interpolated on its own, then the largest taken. It is also judged with every state's shift
+    scaled by each of SHIFT_SCALES, because another profile's aged corner is written on these grids and moves the
+    place where the largest state changes."""
     found = []
     output = group.arcs_of(pin)[states[0]].output
     for quantity in QUANTITIES:
@@ -509,18 +522,22 @@ def largest_checks(group, pin, states, edge):
             return None if result is None else result[quantity]
 
         for member in range(1, len(group.members)):
-            def shift(slew, load, member=member, value=value):
-                aged = [value(slew, load, member, state) for state in states]
-                fresh = [value(slew, load, 0, state) for state in states]
-                return None if None in aged + fresh else max(aged) - max(fresh)
+            for scale in SHIFT_SCALES:
+                def scaled(slew, load, state, member=member, scale=scale, value=value):
+                    aged, fresh = value(slew, load, member, state), value(slew, load, 0, state)
+                    return None if aged is None or fresh is None else fresh + scale * (aged - fresh)
 
-            def reading(cell, slew, load, member=member, value=value):
-                aged = [bilinear(functools.partial(value, member=member, state=state), cell, slew, load)
-                        for state in states]
-                fresh = [bilinear(functools.partial(value, member=0, state=state), cell, slew, load)
-                         for state in states]
-                return max(aged) - max(fresh)
-            found.append((shift_bound, shift, reading))
+                def shift(slew, load, scaled=scaled, value=value):
+                    aged = [scaled(slew, load, state) for state in states]
+                    fresh = [value(slew, load, 0, state) for state in states]
+                    return None if None in aged + fresh else max(aged) - max(fresh)
+
+                def reading(cell, slew, load, scaled=scaled, value=value):
+                    aged = [bilinear(functools.partial(scaled, state=state), cell, slew, load) for state in states]
+                    fresh = [bilinear(functools.partial(value, member=0, state=state), cell, slew, load)
+                             for state in states]
+                    return max(aged) - max(fresh)
+                found.append((shift_bound, shift, reading))
     return found
 
 
@@ -646,7 +663,7 @@ def share_grids(group):
                 if keys[0] in group.joint or not all(grid.refined for grid in grids):
                     continue
                 joint = Grid(sorted({slew for grid in grids for slew in grid.slews}),
-                             sorted({load for grid in grids for load in grid.loads}))
+                             sorted({load for grid in grids for load in grid.loads}), exact=True)
                 joint.simulated = set().union(*(grid.simulated for grid in grids))
                 for key in keys:
                     group.grids[key] = joint
@@ -733,9 +750,12 @@ def characterise(groups):
         requests = [(group, pin, points) for group in groups for pin in group.pins()
                     for points in [[point for state in range(len(group.arcs_of(pin))) for edge in EDGES
                                     for point in wanted(group, pin, state, edge)]] if points]
-        if not requests:
+
+        # A joined grid whose check points were all run already wants no point but is still to be refined
+        if not requests and all(grid.refined for group in groups for grid in group.grids.values()):
             break
-        run_round(grid_decks(requests, f"round {round_index}"), f"round {round_index}")
+        if requests:
+            run_round(grid_decks(requests, f"round {round_index}"), f"round {round_index}")
         for group in groups:
             done = set()
             for key in group.grid_keys():

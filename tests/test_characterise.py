@@ -548,19 +548,61 @@ def test_shared_pin_takes_the_union_of_its_states_grids():
 def test_joint_grid_reads_the_largest_state_as_opensta_does():
     """The states cross at 200 ps inside the cell from 90 to 270 ps. The aged B=1 is 2 ps slower and the aged B=0
     1 ps, so at 180 ps the largest state's shift is B=1's 2 ps, which the largest of each state's interpolation
-    reads; interpolating the largest shift between its nodes would read 1.5 ps."""
+    reads; interpolating the largest shift between its nodes would read 1.5 ps. With the shifts halved and doubled
+    it reads 1 and 4 ps."""
     group = two_state_group()
     group.shared = ["A"]
     characterise.share_grids(group)
     checks = characterise.tables(group, "A", 0, "fall")
-    assert len(checks) == 2 * 2 * 3 + 2
-    bound, shift, reading = checks[-2]
+    assert len(checks) == 2 * 2 * 3 + 2 * len(characterise.SHIFT_SCALES)
+    assert characterise.SHIFT_SCALES == (1.0, 0.5, 2.0)
     cell = (9e-11, 27e-11, LOADS[1], LOADS[2])
     place = (18e-11, (LOADS[1] + LOADS[2]) / 2)
-    assert bound is characterise.shift_bound
-    assert reading(cell, *place) == pytest.approx(2e-12, abs=1e-18)
+    for check, expected in zip(checks[12:15], (2e-12, 1e-12, 4e-12)):
+        bound, shift, reading = check
+        assert bound is characterise.shift_bound
+        assert reading(cell, *place) == pytest.approx(expected, abs=1e-18)
+    _, shift, _ = checks[12]
     assert characterise.bilinear(shift, cell, *place) == pytest.approx(1.5e-12, abs=1e-18)
     assert shift(9e-11, LOADS[1]) == pytest.approx(2e-12) and shift(27e-11, LOADS[1]) == pytest.approx(1e-12)
+
+
+def test_joint_grid_checks_each_part_of_a_passed_cell():
+    """On a joined grid a cell split after it passed is open again; on a state's own grid its parts stay passed."""
+    for exact, expected in ((True, 2), (False, 0)):
+        grid = characterise.Grid([0.0, 1.0, 2.0], [0.0, 1.0], exact=exact)
+        grid.passed = [(0.0, 2.0, 0.0, 1.0)]
+        assert len(characterise.open_cells(grid)) == expected
+
+
+def test_joined_grid_wanting_no_point_is_refined(monkeypatch):
+    """Two states on one seed grid, both linear, pass in their first round, and their joined grid then wants no
+    new point; it must still be refined before the run ends."""
+    arcs = [Arc("A", "Y", "negative_unate", {"B": 0}), Arc("A", "Y", "negative_unate", {"B": 1})]
+    view = CellView("nor", [Pin("A", "input"), Pin("B", "input"), Pin("Y", "output", "(!(A|B))")], 1.0, SLEWS,
+                    LOADS, SLEWS)
+    group = characterise.Group(None, "nor", view, [None, None], arcs, list(SLEWS), list(LOADS),
+                               {"A": characterise.StepRule(400, 0.0)})
+    group.shared = ["A"]
+
+    def run_round(batch, stage):
+        for owner, pin, points in batch:
+            for point in points:
+                for member in range(2):
+                    delay = linear(point.slew, point.load) + (point.state + 1) * member * 1e-12
+                    owner.results[characterise.table_key(member, pin, point)] = {"delay_s": delay,
+                                                                                 "transition_s": 20e-12}
+                owner.grids[(pin, point.state, point.edge)].simulated.add((point.slew, point.load))
+
+    monkeypatch.setattr(characterise, "probe_decks", lambda group: [])
+    monkeypatch.setattr(characterise.spice, "run_all", lambda decks, **options: [])
+    monkeypatch.setattr(characterise, "grid_decks", lambda requests, label, extension=1.0: requests)
+    monkeypatch.setattr(characterise, "run_round", run_round)
+    characterise.characterise([group])
+    for edge in characterise.EDGES:
+        grid = group.grids[("A", 0, edge)]
+        assert grid is group.grids[("A", 1, edge)] and grid.exact
+        assert grid.refined and len(grid.passed) == 9 and not grid.misses
 
 
 def test_given_grids_and_a_fresh_corner_alone_are_not_joined():
