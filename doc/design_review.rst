@@ -18,7 +18,8 @@ user's own profile tried as a new user would raised P1 and V3, and a probe
 of the aging-shift check with a looser refinement criterion raised K5. A
 reading of sky130's second aging base, the hot typical corner, raised W1 to
 W5, and a reading of the state arcs that replace the arc without when raised
-X1 to X5. Each finding is listed below
+X1 to X5. One reviewer read the joined grids of X2 before they landed and
+raised J1 to J4. Each finding is listed below
 with the case that fails, its severity, the fix and the test or run that covers
 it. A finding whose part is not built yet, or whose figure is not met yet,
 stands on signoff/pending.
@@ -467,3 +468,35 @@ stands on signoff/pending.
        SDF and the project writes the entries those paths need.
      - Part of the step of timed paths, SDF and mapping
        (jiage:format:spef_sdf on signoff/pending).
+   * - J1
+     - On a joined grid a part of a passed cell was taken as passed, and the
+       check read sg13g2_mux2_1 S>X's largest state at 1.963 ns and 31.2 fF at
+       148 % of the refinement's bound (74 % of the check's), a point that the
+       refinement never read.
+     - high
+     - On a joined grid only a cell that passed itself has passed.
+     - tests/test_characterise.py::test_joint_grid_checks_each_part_of_a_passed_cell,
+       and the aging-shift check in make check.
+   * - J2
+     - A joined grid whose check points were all run already wanted no point,
+       and the run ended with it unrefined when no other grid wanted one.
+     - medium
+     - The run ends only when no grid wants a point and every grid is refined.
+     - tests/test_characterise.py::test_joined_grid_wanting_no_point_is_refined.
+   * - J3
+     - The largest state's shift is one state's error less another's, which
+       does not scale with the profile's shift, and another profile's aged
+       corner is written on the same grids: in a worked model 27 of 277
+       joined grids that passed at their own shifts failed with them doubled.
+     - medium
+     - A joined grid also holds the largest state's shift with every state's
+       shift halved and doubled. A user's corner is checked with
+       ``python3 -m jiage.verify.aging_shift --profile FILE``.
+     - tests/test_characterise.py::test_joint_grid_reads_the_largest_state_as_opensta_does.
+   * - J4
+     - The joined grids' runs were not in the budget: 120 more decks and
+       816 s of ngspice CPU on the mux twin pair in the reviewer's reading.
+     - medium
+     - The budget report is written from a timed 2-core CI with the joined
+       grids built.
+     - reports/budget.md.

@@ -71,7 +71,7 @@ The build leaves out of a corner every cell that signoff/pending lists there as 
 
 Each sky130 cell is extracted from the kit's layout by Magic with resistance and capacitance. The extraction holds the contacts and diffusion of each device as they are laid out, which is also what the models' rsh times nrd and nrs stands for, so every device is written with nrd = nrs = 0 and each series resistance is counted once. Every device also carries BSIM4's sa, sb and sd, measured on the kit's GDS through any shared diffusion (jiage/layout.py) and matched to Magic's device by position, model, W, L and nets. A device that cannot be matched stops the build. reports/kit_agreement.md gives each cell's error against the kit's tables on this netlist at every fresh corner, with the drive ratio of each corner over the typical one on both model sets. The comparison with four other netlists and the fine-step diagnostic were last run at 590c635, and that report stays in the file's history.
 
-Each input pin, side state and output edge has a grid of its own. It starts on the kit's index and is refined on that state's tables alone until bilinear interpolation holds the between-point bound, less twice the step error, at the check points of every grid cell, and the share of the bound used in each cell is kept in the table record. A pin with several side states is written as one timing group per state with `when` and `sdf_cond` and no group without `when`, so every written table is one that characterisation ran. Of a pin's states to one output, the state that is slowest at the most points of the union of their grids is written first and carries `default_timing : true`, the group that a tool takes when it cannot evaluate `when`. Every corner of a kit writes the same timing groups for a cell, and `make check` compares them (jiage/verify/groups.py). doc/liberty.rst gives the measured reasons for this rule and the order in which OpenSTA must read Jiage's corner and the kit's library. A pin that a kit file lists under `shared_grids` gives its states one grid per output edge at each aged corner and its twin, the union of their refined grids, refined again on every state's tables and on the largest aged state less the largest fresh state, each state read by bilinear interpolation as OpenSTA reads it. sg13g2_mux2_1's S, A0 and A1 are listed, because on the states' own grids that shift missed the aging-shift bound by up to 1109 % and on the union alone by 207 % (reports/state_arcs.md).
+Each input pin, side state and output edge has a grid of its own. It starts on the kit's index and is refined on that state's tables alone until bilinear interpolation holds the between-point bound, less twice the step error, at the check points of every grid cell, and the share of the bound used in each cell is kept in the table record. A pin with several side states is written as one timing group per state with `when` and `sdf_cond` and no group without `when`, so every written table is one that characterisation ran. Of a pin's states to one output, the state that is slowest at the most points of the union of their grids is written first and carries `default_timing : true`, the group that a tool takes when it cannot evaluate `when`. Every corner of a kit writes the same timing groups for a cell, and `make check` compares them (jiage/verify/groups.py). doc/liberty.rst gives the measured reasons for this rule and the order in which OpenSTA must read Jiage's corner and the kit's library. A pin that a kit file lists under `shared_grids` gives its states one grid per output edge at each aged corner and its twin, the union of their refined grids, refined again on every state's tables and on the largest aged state less the largest fresh state, each state read by bilinear interpolation as OpenSTA reads it, with every state's shift also halved and doubled, because another profile's aged corner is written on the same grids. On a joined grid a cell that is split after it passed is checked again, because where the largest state changes inside a cell, that shift is one state's interpolation error less another's and need not shrink in a part of the cell. sg13g2_mux2_1's S, A0 and A1 are listed, because on the states' own grids that shift missed the aging-shift bound by up to 1109 % and on the union alone by 207 % (reports/state_arcs.md).
 
 Delay and transition are taken from the time points that each product deck writes, with a cubic through the four points around each output crossing (jiage/waveform.py), because ngspice's linear interpolation of a crossing leaves errors that do not cancel between an aged output and its fresh twin. Each deck also prints the same intervals from ngspice's own meas, and a cubic crossing more than two steps from it is an error that names the deck. The verification decks measure with ngspice's meas alone.
 
