@@ -12,6 +12,7 @@ The runs are listed below. All ran on this 8-core machine while other builds and
 | before | a clone of 3f0b353, the last commit with the arc without `when`, with the same pending list, built from the scratch build's deck cache on 2 workers, then `signoff run --only reference` on both configurations |
 | union | sg13g2_mux2_1 built again at slow_1p08V_125C and its aged corner with S, A0 and A1 listed under shared_grids, each pin's states on the union of their refined grids |
 | joined | the same, with the union grid refined again on every state's tables and on the largest state's shift (jiage/characterise.py share_grids), the IHP corners written again on 4 workers |
+| final | `make library` and `make check` of main at 36b20f3 on 4 workers, after one reviewer's reading of the joined grids (design review J1 to J3): a split cell of a joined grid is checked again, and the largest state's shift is also held with every state's shift halved and doubled |
 
 ## 2 Signoff on pins without an arc without when
 
@@ -57,9 +58,10 @@ The aging-shift check with the largest-state comparison (README section 1) ran o
 | scratch | slow_1p08V_125C_eol10y | sg13g2_mux2_1 | 18 | 49 % | 1109 % (S>X cell_rise) | 476 | 655.5 |
 | union | slow_1p08V_125C_eol10y | sg13g2_mux2_1 | 3 | 49 % | 207 % (S>X cell_rise) | 375 | 476.3 |
 | joined | slow_1p08V_125C_eol10y | sg13g2_mux2_1 | 0 | 50 % | 74 % (S>X cell_rise) | 420 | 477.8 |
+| final | slow_1p08V_125C_eol10y | sg13g2_mux2_1 | 0 | 39 % | 46 % (A0>X cell_rise) | 469 | 484.0 |
 
-Every state arc of sg13g2_mux2_1 passed on its own grid, while the largest aged state less the largest fresh state missed on S, A0 and A1, where the slowest state is not the same in the twins and each state's interpolation error falls on another grid. On the union of the states' grids it still missed on S>X by 207 %, at 2.196 ns and 17.8 fF, where the states' interpolation errors differ. Refined again on the largest state's shift, the joined grids stayed small (S rise 12 x 15 and fall 14 x 10, A0 and A1 rise 11 x 16), and every point passed. The kit file therefore lists S, A0 and A1 of sg13g2_mux2_1 under shared_grids. sky130_fd_sc_hd__mux2i_2 passed on its states' own grids.
+Every state arc of sg13g2_mux2_1 passed on its own grid, while the largest aged state less the largest fresh state missed on S, A0 and A1, where the slowest state is not the same in the twins and each state's interpolation error falls on another grid. On the union of the states' grids it still missed on S>X by 207 %, at 2.196 ns and 17.8 fF, where the states' interpolation errors differ. Refined again on the largest state's shift, the joined grids stayed small (S rise 12 x 15 and fall 14 x 10, A0 and A1 rise 11 x 16), and every point passed, the worst at 74 % at 1.963 ns and 31.2 fF, which lay in a part of a cell that had passed before it was split and that refinement never read again (design review J1). In the final build every cell of a joined grid passed itself, with the shifts halved and doubled too, and the grids grew to S rise 15 x 19 and fall 22 x 13, A0 rise 11 x 16 and fall 17 x 15, A1 rise 11 x 17 and fall 13 x 14. The kit file therefore lists S, A0 and A1 of sg13g2_mux2_1 under shared_grids. sky130_fd_sc_hd__mux2i_2 passed on its states' own grids.
 
 sg13g2_a21oi_1 misses on two of B1's own state arcs, not on their largest state, and the refinement of B1 [A1&!A2]'s rise grid kept 2 grid cells at 129 % of the between-point bound after 8 rounds. It stays out of slow_1p08V_125C_eol10y with that figure in signoff/pending.
 
-On the mux cells the check's decks fell with the default arcs' points: at 5f1d730 (reports/budget.md section 3) sg13g2_mux2_1 took 551 decks and 583.8 s of CPU, and sky130_fd_sc_hd__mux2i_2 358 decks and 379.5 s, against 420 decks and 477.8 s on the joined grids and 315 decks and 340.5 s here.
+On the mux cells the check's decks fell with the default arcs' points: at 5f1d730 (reports/budget.md section 3) sg13g2_mux2_1 took 551 decks and 583.8 s of CPU, and sky130_fd_sc_hd__mux2i_2 358 decks and 379.5 s, against 469 decks and 484.0 s in the final build and 315 decks and 340.5 s here.
