@@ -11,7 +11,7 @@ make library
 make test
 ```
 
-`make library` runs `jiage run profiles/eol10y.toml` and then writes the reference aged netlists that verification simulates. `make test` installs pytest with the package and runs the tests under tests/. `make check` runs the project's own checks on the written corners. They compare each PMOS's series source with the reference writer's, the aging shift of each arc with direct ngspice runs, and pin capacitance, leakage and internal energy with a second method. CI runs all three, then signoff on both kits, from .ci/run.
+`make library` runs `jiage run profiles/eol10y.toml` and then writes the reference aged netlists that verification simulates. `make test` installs pytest with the package and runs the tests under tests/. `make check` runs the project's own checks on the written corners. They compare each cell's timing groups across the corners of its kit, each PMOS's series source with the reference writer's, the aging shift of each arc with direct ngspice runs, and pin capacitance, leakage and internal energy with a second method. CI runs all three, then signoff on both kits, from .ci/run.
 
 The files that `make library` writes into build/lib/ are listed below. A corner that holds no cell gets no Liberty file, and a file left there by an earlier build is removed, because OpenSTA would read a library with no cell and turn every instance of a design into a black box. The run names each such corner on stderr with the rows of signoff/pending that empty it.
 
