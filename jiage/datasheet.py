@@ -15,7 +15,7 @@ import numpy as np
 
 from jiage import aging, characterise, leftout, logic
 from jiage.kit import BUILD, KitError, all_kits, load_kit, read_liberty_cell
-from jiage.liberty import UNIT_SCALE
+from jiage.liberty import UNIT_SCALE, condition
 from jiage.studies import kit_agreement, logic_threshold
 
 DELAY_TABLES  = ("cell_rise", "cell_fall")
@@ -111,7 +111,8 @@ def cells_part():
             for corner in (corner for corner in kit.corners if cell in written[corner.name]):
                 measured = read(kit.tables_out(corner, cell))
                 arcs = ", ".join(sorted({f"{arc['pin']} to {arc['output']} {arc['sense']}"
-                                         + (f" when {arc['state']}" if arc["state"] else "")
+                                         + (f" when {condition(arc['state'])}" if arc["state"] else "")
+                                         + (" (default_timing)" if arc.get("default_timing") else "")
                                          for arc in measured["arcs"]}))
                 grids = ", ".join(f"{arc_grid_label(arc)} {edge} {len(grid['slews_s'])} x {len(grid['loads_f'])}"
                                   for arc in measured["arcs"] for edge, grid in arc["grids"].items())
@@ -120,9 +121,10 @@ def cells_part():
                 rows.append([cell, corner.name, arcs, grids, rounds])
     return (section(3, "Cells and arcs")
             + ["The built cells are listed below with their arcs and the grid that refinement settled on for each "
-               "input pin, side state and output edge at each corner. The arc without when of a pin with side "
-               "inputs takes the union of its states' grids, with the crossings of its slowest state added, and "
-               "costs no run. Every arc carries cell_rise, cell_fall, rise_transition and fall_transition, and "
+               "input pin, side state and output edge at each corner. Each when is written as in the Liberty file. "
+               "A pin with several side states has one arc per state and no arc without when. Of its states to one "
+               "output, the one that is slowest at the most points of its grids is written first and carries "
+               "default_timing. Every arc carries cell_rise, cell_fall, rise_transition and fall_transition, and "
                "internal_power with rise_power and fall_power. Each input pin has rise and fall capacitance, and "
                "each input state a leakage_power.", ""]
             + table(["cell", "corner", "arcs", "grid per pin and output edge (slews x loads)",
@@ -150,8 +152,9 @@ def shifts_part(parameters):
     half = aging.duty_factor(0.5, parameters["duty"]["class"])
     return (section(4, "Threshold shifts")
             + ["The shift of every PMOS at the aged corners is listed below, from the stress operating points and "
-               "the model of jiage/parameters/nbti.toml. Where every PMOS of a cell shares its stress, one row gives "
-               "their number, and otherwise each row names its devices.", ""]
+               "the model of jiage/parameters/nbti.toml, as python3 -m jiage.cli run (make library) made them in the "
+               "run named in section 1. Where every PMOS of a cell shares its stress, one row gives their number, "
+               "and otherwise each row names its devices.", ""]
             + table(["cell", "corner", "PMOS", "stress probability", "oxide field (MV/cm)", "DC shift (mV)",
                      "duty factor", "shift (mV)"], rows)
             + [f"The duty factor at a stress probability of 0.5 is {half:.3f}, so an AC shift is half the DC one. "
@@ -204,53 +207,62 @@ def kit_timing(kit, corner, cell):
 
 
 def own_pairs(measured, shipped):
-    """Each shipped timing group with the written state arcs that stand for it: a group with when takes the side
-    state that satisfies it, the one group of a pin without when takes every side state of the pin, and groups
-    without when split by sense take the side states of that sense. A group is compared with the slowest of its
-    states at each point, as OpenSTA times them."""
+    """Each shipped timing group with the written state arcs of its pin and output that stand for it. A group with
+    when takes the one side state that satisfies it. A pin's one group without when takes every side state, and
+    groups without when split by sense take the side states of their sense. A group is compared with the slowest
+    of its states at each point, as OpenSTA times a pin's state arcs."""
     pairs = []
     for entry in shipped:
-        pin, when, sense, tables = entry["related_pin"], entry["when"], entry["sense"], entry["tables"]
-        states = [arc for arc in measured["arcs"] if arc["pin"] == pin]
+        pin, output, when, sense = entry["related_pin"], entry["output"], entry["when"], entry["sense"]
+        label = f"{measured['cell']} {pin} to {output} {sense}" + (f" when {when}" if when else "")
+        states = [arc for arc in measured["arcs"] if arc["pin"] == pin and arc["output"] == output]
         if when is not None:
-            found = [arc for arc in states if arc["state"] and logic.evaluate(when, arc["state"]) == 1]
-            if len(found) != 1:
-                found = []
-        elif sum(1 for other in shipped if other["related_pin"] == pin and other["when"] is None) == 1:
+            try:
+                found = [arc for arc in states if arc["state"] and logic.evaluate(when, arc["state"]) == 1]
+            except logic.LogicError as error:
+                raise DatasheetError(f"{label}: {error}") from None
+        elif sum(1 for other in shipped if (other["related_pin"], other["output"], other["when"]) ==
+                 (pin, output, None)) == 1:
             found = states
         else:
             found = [arc for arc in states if arc["sense"] == sense]
-        if not found:
-            raise DatasheetError(f"{measured['cell']} {pin} when {when} {sense}: no single written arc matches the "
-                                 f"kit's group")
-        pairs.append((found, tables))
+        if not found or (when is not None and len(found) > 1):
+            raise DatasheetError(f"{label}: {len(found)} written state arcs match the kit's group")
+        pairs.append((found, entry["tables"]))
     return pairs
 
 
 def written_value(arcs, name, slew, load):
     """The largest of the written state tables read at one point by bilinear interpolation, each on its own grid.
     A kit index value that is an end of the grid but for rounding in the unit conversion is taken as that end."""
+    if not arcs:
+        raise DatasheetError(f"{name} is read at {slew:g} s, {load:g} F from no written arc")
     found = []
     for arc in arcs:
-        grid = arc["grids"]["rise" if "rise" in name else "fall"]
+        grid = arc.get("grids", {}).get("rise" if "rise" in name else "fall", {})
+        slews, loads, rows = grid.get("slews_s"), grid.get("loads_f"), arc.get("tables", {}).get(name)
+        if (not slews or not loads or len(slews) < 2 or len(loads) < 2 or rows is None or len(rows) != len(slews)
+                or any(len(row) != len(loads) for row in rows)):
+            raise DatasheetError(f"{arc.get('pin')} {name} is no table over its grid of slews and loads")
         at = [min(max(value, axis[0]), axis[-1]) if math.isclose(value, axis[0], rel_tol=1e-9)
               or math.isclose(value, axis[-1], rel_tol=1e-9) else value
-              for value, axis in ((slew, grid["slews_s"]), (load, grid["loads_f"]))]
-        if not all(axis[0] <= value <= axis[-1] for value, axis in zip(at, (grid["slews_s"], grid["loads_f"]))):
+              for value, axis in ((slew, slews), (load, loads))]
+        if not all(axis[0] <= value <= axis[-1] for value, axis in zip(at, (slews, loads))):
             raise DatasheetError(f"{arc['pin']} {name} is read at {slew:g} s, {load:g} F, outside its grid")
-        found.append(characterise.lookup(grid["slews_s"], grid["loads_f"], arc["tables"][name], *at))
+        found.append(characterise.lookup(slews, loads, rows, *at))
     return max(found)
 
 
 def own_median(kit, corner, cell, measured):
-    """Median relative error of every delay and transition entry of the kit's tables against the written arcs,
-    read by bilinear interpolation at the kit's index points, with the number of entries."""
+    """Median relative error of every delay and transition entry of the kit's tables against the slowest of the
+    written state arcs that stand for its group, each read by bilinear interpolation at the kit's index points, with
+    the number of entries."""
     errors = []
-    for arc, tables in own_pairs(measured, kit_timing(kit, corner, cell)):
+    for arcs, tables in own_pairs(measured, kit_timing(kit, corner, cell)):
         for name, table in tables.items():
             for i, slew in enumerate(table["index_1"]):
                 for j, load in enumerate(table["index_2"]):
-                    errors.append(abs(written_value(arc, name, slew, load) / table["values"][i][j] - 1.0) * 100)
+                    errors.append(abs(written_value(arcs, name, slew, load) / table["values"][i][j] - 1.0) * 100)
     if not errors:
         raise DatasheetError(f"{cell} at {corner.name} has no entry to compare with the kit")
     return statistics.median(errors), len(errors)
@@ -351,14 +363,16 @@ def accuracy_part():
                "are listed below, from build/signoff/NAME/report.json.", ""]
             + table(["configuration", "corner", "error (%)", "bound (%)", "worst item"], rows)
             + ["The worst arc of each cell against signoff's direct runs is listed below, over every corner that "
-               "writes it. Signoff runs each side state of an arc and holds the table to the slowest of them, so "
-               "the error is taken against that one.", ""]
+               "writes it. Signoff runs each side state that an arc's when allows and holds the table to the "
+               "slowest of them, so the error is taken against that one.", ""]
             + table(["cell", "error (%)", "worst arc", "table (ps)", "slowest side state (ps)"], cell_rows)
             + ["Each cell's own median error against the kit's tables at every fresh corner that writes it is listed "
-               "below: every delay and transition entry of the kit's timing groups, each against the written arc "
-               "that stands for it, read by bilinear interpolation at the kit's index points. A group with when "
-               "takes the side state that satisfies it, a pin's one group without when takes the default arc, and "
-               "groups without when split by sense take the side state of that sense. "
+               "below: every delay and transition entry of the kit's timing groups, each against the written state "
+               "arcs that stand for it, read by bilinear interpolation at the kit's index points. A group with when "
+               "takes the one side state that satisfies it. A pin's one group without when takes every side state "
+               "of the pin, and groups without when split by sense take the side states of their sense. Such a "
+               "group is compared at each index point with the slowest of its states there, as OpenSTA times a "
+               "pin's state arcs, each state read on its own grid. "
                f"On the sky130 cells these figures and the kit-agreement study's own ngspice runs on the kit's grid "
                f"(the last table of this section) differ by at most {difference:.2f} percentage points over "
                f"{pairs_compared} cells and corners.", ""]
@@ -412,6 +426,15 @@ def aging_part():
                         f"{worst['usage'] * 100:.0f}", f"{step['cell']} {step['table']}",
                         f"{step['step_usage'] * 100:.1f}"])
 
+    # A cell's tables at each aged corner
+    per_cell = []
+    for key in dict.fromkeys((found["cell"], found["corner"]) for found in tables):
+        own = [found for found in tables if (found["cell"], found["corner"]) == key]
+        worst = max(own, key=lambda found: found["usage"])
+        step = max(own, key=lambda found: found["step_usage"])
+        per_cell.append([*key, len(own), sum(found["points"] for found in own), f"{worst['arc']} {worst['table']}",
+                         f"{worst['usage'] * 100:.0f}", f"{step['step_usage'] * 100:.1f}"])
+
     return (section(6, "Aging shift")
             + ["The aging shift of every table at the aged corners is compared with direct ngspice runs of the "
                "fresh and the reference aged netlist, simulated side by side in one transient for each input edge "
@@ -432,7 +455,12 @@ def aging_part():
                      "library shift (ps)", "use of bound (%)", "step error (% of bound)"], per_table)
             + ["The worst use of the bound and the largest step error of each kit are listed below.", ""]
             + table(["kit", "points", "worst table", "use of bound (%)", "largest step error",
-                     "step error (% of bound)"], per_kit))
+                     "step error (% of bound)"], per_kit)
+            + ["The aged figures of each cell at each aged corner are listed below: the tables checked, their "
+               "points, the worst table and its use of the bound, and the largest step error. They were made by "
+               "python3 -m jiage.verify.aging_shift (make check) in the run named in section 1.", ""]
+            + table(["cell", "corner", "tables", "points", "worst arc and table", "use of bound (%)",
+                     "step error (% of bound)"], per_cell))
 
 
 # Aged entries below their fresh twins
@@ -464,14 +492,12 @@ def arc_key(arc):
 
 
 def arc_grid_label(arc):
-    """A grid's owner in the cells table: the pin, and its side state where it has one."""
-    state = " ".join(f"{pin}={bit}" for pin, bit in arc["state"].items())
-    return f"{arc['pin']} [{state}]" if state else arc["pin"]
+    """A grid's owner in the cells table: the pin, and its side state as its when where it has one."""
+    return f"{arc['pin']} [{condition(arc['state'])}]" if arc["state"] else arc["pin"]
 
 
 def arc_label(arc):
-    state = " ".join(f"{pin}={bit}" for pin, bit in arc["state"].items()) if arc["state"] else ""
-    return f"{arc['pin']} to {arc['output']}" + (f" when {state}" if state else "")
+    return f"{arc['pin']} to {arc['output']}" + (f" when {condition(arc['state'])}" if arc["state"] else "")
 
 
 def twin_tables(kit, corner, cell):
@@ -517,6 +543,9 @@ def threshold_entry(study, kit, corner, cell, aged, fresh):
 
 def faster_part():
     study = read(BUILD / "studies" / "logic_threshold.json")
+    if not study.get("commit"):
+        raise DatasheetError("the logic-threshold record names no commit; run python3 -m jiage.studies.logic_threshold "
+                             "again")
     rows, causes = [], []
     for kit in all_kits():
         written = leftout.corner_cells(kit).written
@@ -551,10 +580,10 @@ def faster_part():
              "entries at the aged corners is listed below from build/tables/, with their number, the most negative "
              "shift (aged minus fresh), its slew and load and the fresh value there. For the delay tables of the "
              "single-input inverting cells, the hand figure is the shift of the switching voltage V_inv (where the "
-             "output equals the input, from jiage/studies/logic_threshold.py) over the rate of the input ramp at that "
-             "slew, which runs rail to rail in slew / 0.6. Its sign follows the input edge, because a rising input "
-             "reaches a lower V_inv earlier and a falling one later. An aged corner used for hold analysis sees each "
-             "of these entries.", ""]
+             f"output equals the input, from the run of jiage/studies/logic_threshold.py at commit {study['commit']}) "
+             "over the rate of the input ramp at that slew, which runs rail to rail in slew / 0.6. Its sign follows "
+             "the input edge, because a rising input reaches a lower V_inv earlier and a falling one later. An aged "
+             "corner used for hold analysis sees each of these entries.", ""]
             + table(["cell", "corner", "arc", "table", "entries below fresh", "most negative shift (ps)",
                      "slew (ns)", "load (pF)", "fresh (ps)", "hand figure (ps)"], rows)
             + causes)
@@ -649,10 +678,9 @@ def leakage_part():
                 shipped = [] if corner.aged else kit_leakage_w(kit, corner, cell)
                 outputs = [] if corner.aged else kit.cell_view(cell, corner).outputs
                 for entry in measured["leakage"]:
-                    state = " ".join(f"{pin}={bit}" for pin, bit in entry["state"].items())
+                    state = condition(entry["state"])
                     theirs = f"{kit_value(shipped, entry['state'], outputs) * 1e12:.3f}" if shipped else "none shipped"
-                    condition = "&".join(pin if bit else f"!{pin}" for pin, bit in entry["state"].items())
-                    compared = theirs_by_signoff.get((cell, corner.name, condition))
+                    compared = theirs_by_signoff.get((cell, corner.name, state.replace(" ", "")))
                     signoff = [f"{value * 1e12:.3f}" for value in compared] if compared else ["not compared"] * 2
                     rows.append([cell, corner.name, state, f"{entry['power_w'] * 1e12:.3f}", *signoff, theirs])
                     share = (entry["power_w"] - entry["supply_power_w"]) / entry["power_w"]

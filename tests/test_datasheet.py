@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from jiage import aging, datasheet, leftout
-from jiage.kit import Pin, load_kit
+from jiage.kit import Kit, Pin, load_kit
 
 pytestmark = pytest.mark.usefixtures("inverters_built")
 
@@ -95,6 +95,7 @@ def test_shifts_skip_aged_corner_of_listed_twin(build_folder, monkeypatch):
     lines = datasheet.shifts_part(aging.load_parameters())
     corners = [lines[number + 1] for number, line in enumerate(lines) if line.startswith("   * - s")]
     assert corners == ["     - slow_1p08V_125C_eol10y", "     - tt_100C_1v80_eol10y"]
+    assert "as python3 -m jiage.cli run (make library) made them in the run named in section 1" in lines[3]
 
 
 def test_no_written_cell_fails(build_folder, monkeypatch):
@@ -112,6 +113,38 @@ def test_unreadable_list_fails(build_folder, monkeypatch, tmp_path, capsys):
     assert datasheet.main(["--out", str(tmp_path / "datasheet.rst")]) == 1
     assert "tests/cases/leftout/unknown_cell line 3" in capsys.readouterr().err
     assert not (tmp_path / "datasheet.rst").exists()
+
+
+# Side states as Liberty writes them
+
+def state_arc(sense, state, default):
+    grid = {"slews_s": [1e-11, 1e-10, 1e-9], "loads_f": [1e-15, 1e-14], "rounds": 2}
+    return {"pin": "S", "output": "X", "sense": sense, "state": state, "default_timing": default,
+            "grids": {"rise": grid, "fall": grid}}
+
+
+def test_cells_write_each_when_as_liberty_does(build_folder, tmp_path, monkeypatch):
+    """The side states {'A0': 1, 'A1': 0} and {'A0': 0, 'A1': 1} are written as the Liberty file's when, and the
+    state that carries default_timing says so."""
+    monkeypatch.setattr(Kit, "built", property(lambda kit: ["sg13g2_mux2_1"] if kit.name == "sg13g2_stdcell"
+                                               else []))
+    pending(tmp_path, monkeypatch, SKY130_OUT)
+    kit = load_kit("sg13g2_stdcell")
+    arcs = [state_arc("negative_unate", {"A0": 1, "A1": 0}, False), state_arc("positive_unate", {"A0": 0, "A1": 1},
+                                                                               True)]
+    for corner in kit.corners:
+        path = kit.tables_out(corner, "sg13g2_mux2_1")
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps({"arcs": arcs}))
+    rows = [row[:5] for row in rows_of(datasheet.cells_part())]
+    assert len(rows) == len(kit.corners)
+    assert rows[0][2] == ("S to X negative_unate when A0 & !A1, "
+                          "S to X positive_unate when !A0 & A1 (default_timing)")
+    assert rows[0][3] == ("S [A0 & !A1] rise 3 x 2, S [A0 & !A1] fall 3 x 2, S [!A0 & A1] rise 3 x 2, "
+                          "S [!A0 & A1] fall 3 x 2")
+    assert not any("{" in row[2] or "=" in row[3] for row in rows)
+    assert datasheet.arc_label(arcs[1]) == "S to X when !A0 & A1"
+    assert datasheet.arc_label({"pin": "A", "output": "Y", "state": {}}) == "A to Y"
 
 
 # Aging-shift part
@@ -151,6 +184,13 @@ def test_aging_part_worst_per_kit(build_folder, order):
         ["   * - one", "     - 2", "     - one_inv cell_fall", "     - 60", "     - one_inv cell_rise", "     - 5.0"],
         ["   * - two", "     - 3", "     - two_inv cell_rise", "     - 20", "     - two_inv rise_transition",
          "     - 2.0"]]
+    start = lines.index("   * - cell", lines.index("   * - kit"))
+    assert lines[start - 5].endswith("made by python3 -m jiage.verify.aging_shift (make check) in the run named in "
+                                     "section 1.")
+    found = [lines[number:number + 7] for number, line in enumerate(lines[start:], start) if line.endswith("_inv")]
+    assert sorted(found) == [
+        ["   * - one_inv", "     - aged", "     - 2", "     - 2", "     - A>Y cell_fall", "     - 60", "     - 5.0"],
+        ["   * - two_inv", "     - aged", "     - 2", "     - 3", "     - A>Y cell_rise", "     - 20", "     - 2.0"]]
 
 
 def test_aging_part_old_record_fails(build_folder):
@@ -205,13 +245,13 @@ def twin_records(build_folder, aged_fall, **aged_options):
         ((31e-12, 61e-12), (150e-12, 190e-12)), aged_fall), "aged", **aged_options)
 
 
-def threshold_record(build_folder, **entry):
+def threshold_record(build_folder, commit="abc1234", **entry):
     path = build_folder / "studies" / "logic_threshold.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     found = {"kit": "sg13g2_stdcell", "cell": "sg13g2_inv_8", "corner": "slow_1p08V_125C_eol10y", "measured": True,
              "fresh_netlist_sha256": "fresh", "aged_netlist_sha256": "aged", "fresh_v": 0.550, "aged_v": 0.540,
              "shift_v": -0.010} | entry
-    path.write_text(json.dumps({"generator": "jiage/studies/logic_threshold.py", "cells": [found]}))
+    path.write_text(json.dumps({"generator": "jiage/studies/logic_threshold.py", "commit": commit, "cells": [found]}))
 
 
 def rows_of(lines):
@@ -229,7 +269,7 @@ def test_faster_table_and_hand_figure(build_folder, tmp_path, monkeypatch):
     rows = rows_of(lines)
     assert [row[:4] for row in rows] == [["sg13g2_inv_8", "slow_1p08V_125C_eol10y", "A to Y", "cell_fall"]]
     assert rows[0][4:10] == ["3 of 4", "-10.00", "2.4000", "0.0010", "135.00", "-37.04"]
-    assert "hold analysis" in lines[0]
+    assert "hold analysis" in lines[0] and "logic_threshold.py at commit abc1234" in lines[0]
     cause = next(line for line in lines if line.startswith("On sg13g2_inv_8"))
     assert "-37.0 ps against the table's -10.0 ps" in cause and "far off, at 3.70 times" in cause
 
@@ -259,6 +299,7 @@ def test_no_faster_entry(build_folder, tmp_path, monkeypatch):
     ("other cell", "holds no sg13g2_inv_8 at slow_1p08V_125C_eol10y"),
     ("other netlist", "on other netlists"),
     ("no figure", "holds no shift_v"),
+    ("no commit", "names no commit"),
     ("other axes", "not on the same axes"),
 ])
 def test_faster_part_needs_its_records(build_folder, tmp_path, monkeypatch, change, message):
@@ -271,6 +312,8 @@ def test_faster_part_needs_its_records(build_folder, tmp_path, monkeypatch, chan
         threshold_record(build_folder, aged_netlist_sha256="older")
     elif change == "no figure":
         threshold_record(build_folder, shift_v=float("nan"))
+    elif change == "no commit":
+        threshold_record(build_folder, commit="")
     elif change != "no record":
         threshold_record(build_folder)
     with pytest.raises(datasheet.DatasheetError, match=message):
@@ -351,9 +394,9 @@ def arc_item(name, table_ps, runs):
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_worst_arc_of_each_cell_against_its_slowest_state(order):
-    """mux's default arc holds the slower of its two side states, 172.4 ps, so it is exact there, while its when
-    arc is 1 % off; inv's two arcs are 2 % and 3 % off. Either order of the states and of the items gives the
-    same worst arc per cell."""
+    """mux's S arc is held to the slower of the two side states that signoff ran, 172.4 ps, so it is exact there,
+    while its A0 arc is 1 % off; inv's two arcs are 2 % and 3 % off. Either order of the states and of the items
+    gives the same worst arc per cell."""
     items = [arc_item("mux/tt/delay/S-Y/fall", 172.4, [78.3, 172.4]),
              arc_item("mux/tt/delay/A0-Y/fall", 101.0, [100.0, 100.0]),
              arc_item("inv/tt/delay/A-Y/fall", 20.4, [20.0, 20.0]),
@@ -373,39 +416,113 @@ def test_report_without_compared_arc_fails():
 
 # Own median against the kit
 
-def written_arc(pin, state, sense, values):
-    grid = {"slews_s": [1.0, 2.0, 4.0], "loads_f": [1.0, 3.0]}
-    return {"pin": pin, "state": state, "sense": sense, "grids": {"rise": grid, "fall": grid},
-            "tables": {name: values for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}}
+TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+# Two side states of S on their own grids, every corner of each table unlike the others. P is the slower at small
+# slews and Q at large ones.
+P_GRID = {"slews_s": [1.0, 2.0, 4.0], "loads_f": [1.0, 3.0]}
+P_ROWS = [[10.0, 14.0], [12.0, 17.0], [20.0, 29.0]]
+Q_GRID = {"slews_s": [1.0, 3.0, 4.0], "loads_f": [1.0, 2.0, 3.0]}
+Q_ROWS = [[6.0, 8.0, 11.0], [13.0, 16.0, 21.0], [22.0, 26.0, 37.0]]
 
 
-def test_written_value_off_the_grid_in_its_last_interval():
-    """At slew 3 and load 2, half way in the last slew interval and in the one load interval, the corners 5, 7, 11
-    and 17 all differ and give 10."""
-    arc = written_arc("A", {}, "negative_unate", [[1.0, 2.0], [5.0, 7.0], [11.0, 17.0]])
-    assert datasheet.written_value(arc, "cell_rise", 3.0, 2.0) == pytest.approx(0.25 * (5 + 7 + 11 + 17))
-    assert datasheet.written_value(arc, "cell_rise", 4.0 * (1 + 1e-12), 3.0) == pytest.approx(17.0)
-    with pytest.raises(Exception, match="outside the axis"):
-        datasheet.written_value(arc, "cell_rise", 4.1, 2.0)
+def written_arc(pin, state, sense, rows, grid=P_GRID, output="Y"):
+    return {"pin": pin, "output": output, "state": state, "sense": sense, "grids": {"rise": grid, "fall": grid},
+            "tables": {name: rows for name in TIMING}}
 
 
-def test_kit_groups_take_their_written_arcs():
-    """A group with when takes the side state it holds in, a pin's one group without when its default arc, and
-    groups without when split by sense the side state of that sense."""
-    tables = {}
-    measured = {"cell": "mux", "arcs": [written_arc("A", {"S": 0}, "negative_unate", [[1.0]]),
-                                         written_arc("S", {"A": 1}, "positive_unate", [[2.0]]),
-                                         written_arc("S", {"A": 0}, "negative_unate", [[3.0]])],
-                "defaults": [written_arc("A", {}, "negative_unate", [[4.0]])]}
-    def group(pin, when, sense):
-        return {"related_pin": pin, "when": when, "sense": sense, "tables": tables}
+def two_states(order):
+    found = [written_arc("S", {"A": 1}, "positive_unate", P_ROWS),
+             written_arc("S", {"A": 0}, "positive_unate", Q_ROWS, Q_GRID)]
+    return found[::order]
 
-    shipped = [group("A", "!S", "negative_unate"), group("A", None, "negative_unate"),
-               group("S", None, "positive_unate"), group("S", None, "negative_unate")]
-    pairs = datasheet.own_pairs(measured, shipped)
-    assert [arc["tables"]["cell_rise"][0][0] for arc, _ in pairs] == [1.0, 4.0, 2.0, 3.0]
-    with pytest.raises(datasheet.DatasheetError, match="0 written arcs match"):
-        datasheet.own_pairs(measured, [group("A", "S", "negative_unate")])
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_written_value_is_the_slowest_state_at_each_point(order):
+    """At slew 1.5 and load 2.5, P reads 0.25 * 10 + 0.75 * 14 between its first two slews, 14.375 against Q's
+    11.75. At slew 3.5 and load 2.5, in the last slew and load intervals of Q's grid and the last of P's, P reads
+    24 and Q 0.25 * (16 + 21 + 26 + 37) = 25. Whichever state is listed first, the slower one is taken."""
+    arcs = two_states(order)
+    assert datasheet.written_value(arcs, "cell_rise", 1.5, 2.5) == pytest.approx(14.375)
+    assert datasheet.written_value(arcs, "fall_transition", 3.5, 2.5) == pytest.approx(25.0)
+    assert datasheet.written_value(arcs[:1], "cell_rise", 3.5, 2.5) == pytest.approx(24.0 if order == 1 else 25.0)
+    assert datasheet.written_value(arcs, "cell_rise", 4.0 * (1 + 1e-12), 3.0) == pytest.approx(37.0)
+
+
+def test_written_value_refuses_what_it_cannot_read():
+    arcs = two_states(1)
+    with pytest.raises(datasheet.DatasheetError, match="outside its grid"):
+        datasheet.written_value(arcs, "cell_rise", 4.1, 2.0)
+    with pytest.raises(datasheet.DatasheetError, match="outside its grid"):
+        datasheet.written_value(arcs, "cell_rise", 2.0, 0.9)
+    with pytest.raises(datasheet.DatasheetError, match="from no written arc"):
+        datasheet.written_value([], "cell_rise", 2.0, 2.0)
+    short = written_arc("S", {"A": 1}, "positive_unate", P_ROWS[:2])
+    with pytest.raises(datasheet.DatasheetError, match="no table over its grid"):
+        datasheet.written_value([arcs[1], short], "cell_rise", 2.0, 2.0)
+    missing = {**arcs[0], "tables": {"cell_fall": P_ROWS}}
+    with pytest.raises(datasheet.DatasheetError, match="no table over its grid"):
+        datasheet.written_value([missing], "cell_rise", 2.0, 2.0)
+
+
+def kit_group(pin, when, sense, tables=None, output="Y"):
+    return {"related_pin": pin, "output": output, "when": when, "sense": sense, "tables": tables or {}}
+
+
+def paired(pairs):
+    return [sorted(arc["tables"]["cell_rise"][0][0] for arc in arcs) for arcs, _ in pairs]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_kit_groups_take_their_written_state_arcs(order):
+    """A group with when takes the one side state it holds in, a pin's one group without when every state of the
+    pin and output, and groups without when split by sense the states of their sense, in either order."""
+    arcs = [written_arc("A", {"S": 0, "B": 1}, "negative_unate", [[1.0]]),
+            written_arc("A", {"S": 1, "B": 1}, "negative_unate", [[2.0]]),
+            written_arc("A", {"S": 1, "B": 1}, "negative_unate", [[9.0]], output="Z"),
+            written_arc("S", {"A": 1, "B": 1}, "positive_unate", [[3.0]]),
+            written_arc("S", {"A": 0, "B": 1}, "negative_unate", [[4.0]]),
+            written_arc("S", {"A": 1, "B": 0}, "negative_unate", [[5.0]])][::order]
+    measured = {"cell": "mux", "arcs": arcs}
+    shipped = [kit_group("A", "!S", "negative_unate"), kit_group("A", None, "negative_unate"),
+               kit_group("S", None, "positive_unate"), kit_group("S", None, "negative_unate")]
+    assert paired(datasheet.own_pairs(measured, shipped)) == [[1.0], [1.0, 2.0], [3.0], [4.0, 5.0]]
+
+
+@pytest.mark.parametrize("group, message", [
+    (kit_group("A", "!S & !B", "negative_unate"), "0 written state arcs match"),
+    (kit_group("A", "B", "negative_unate"), "2 written state arcs match"),
+    (kit_group("C", None, "negative_unate"), "0 written state arcs match"),
+    (kit_group("A", None, "negative_unate", output="X"), "0 written state arcs match"),
+    (kit_group("A", "S & C", "negative_unate"), "names C, which has no value"),
+])
+def test_a_kit_group_without_its_written_state_fails(group, message):
+    measured = {"cell": "mux", "arcs": [written_arc("A", {"S": 0, "B": 1}, "negative_unate", [[1.0]]),
+                                         written_arc("A", {"S": 1, "B": 1}, "negative_unate", [[2.0]])]}
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.own_pairs(measured, [group])
+
+
+def test_kit_groups_split_by_sense_need_a_state_of_each():
+    measured = {"cell": "mux", "arcs": two_states(1)}
+    shipped = [kit_group("S", None, "positive_unate"), kit_group("S", None, "negative_unate")]
+    with pytest.raises(datasheet.DatasheetError, match="mux S to Y negative_unate: 0 written state arcs match"):
+        datasheet.own_pairs(measured, shipped)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_own_median_against_the_slowest_state(monkeypatch, order):
+    """The kit's one group of S without when, at slews 1.5 and 3.5 and load 2.5, where the slowest states are P
+    at 14.375 and Q at 25. The kit gives 1.1 and 0.96 times those, so the errors are 9.09 % and 4.17 % and their
+    median 6.63 %; P alone would give 4.55 % and Q alone 14.9 %."""
+    tables = {"cell_rise": {"index_1": [1.5, 3.5], "index_2": [2.5], "values": [[14.375 * 1.1], [25.0 * 0.96]]}}
+    monkeypatch.setattr(datasheet, "kit_timing", lambda kit, corner, cell: [kit_group("S", None, "positive_unate",
+                                                                                      tables)])
+    measured = {"cell": "mux", "arcs": two_states(order)}
+    corner = load_kit("sky130_fd_sc_hd").corner("tt_025C_1v80")
+    median, entries = datasheet.own_median(None, corner, "mux", measured)
+    assert entries == 2
+    assert median == pytest.approx(50 * (1 - 1 / 1.1) + 50 * (1 / 0.96 - 1))
 
 
 @pytest.mark.parametrize("theirs, passes", [(5.49, True), (5.51, False), (4.51, True), (4.49, False)])

@@ -181,6 +181,79 @@ def test_a_missing_point_fails():
         extraction.measured_table(group, "cell_rise", "S", "Y", [0])
 
 
+# A kit group without when against the slowest state at each index point
+
+SLEWS = [1e-9, 2e-9]
+LOADS = [1e-12, 2e-12]
+
+# A0 of the mux has two side states, A1 low and A1 high, whose delays in ps trade places over the grid
+STATE_PS = ([[1.0, 4.0], [2.0, 3.0]],
+            [[3.0, 2.0], [1.5, 5.0]])
+SLOWEST_PS = np.array([[3.0, 4.0], [2.0, 5.0]])
+
+
+def mux_on_the_kit_grid(order):
+    """The mux with each state's delays, the first list on A1 low where order is 1 and on A1 high where it is -1."""
+    group = characterise.Group(None, "demo_mux", View(), [], extraction.data_arcs(View()), SLEWS, LOADS)
+    states = {arc.state["A1"]: index for index, arc in enumerate(group.arcs_of("A0"))}
+    assert sorted(states) == [0, 1]
+    group.results = {}
+    for level, values in zip((0, 1), STATE_PS[::order]):
+        for edge in ("rise", "fall"):
+            for i, slew in enumerate(SLEWS):
+                for j, load in enumerate(LOADS):
+                    group.results[(0, "A0", states[level], "Y", edge, slew, load)] = {
+                        "delay_s": values[i][j] * 1e-12, "transition_s": 2 * values[i][j] * 1e-12}
+    return group
+
+
+def kit_entry(when, values_ps, sense="negative_unate"):
+    label = "demo_mux A0>Y " + sense + (f" when {when}" if when else "")
+    tables = {name: {"index_1": np.array(SLEWS), "index_2": np.array(LOADS),
+                     "values": np.array(values_ps) * 1e-12 * (2 if "transition" in name else 1)}
+              for name in extraction.TABLES}
+    return {"related_pin": "A0", "output": "Y", "when": when, "sense": sense, "timing_type": "combinational",
+            "label": label, "tables": tables}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_group_without_when_meets_the_slowest_state_at_each_point(order):
+    """The kit's group equals the larger state at every point, so its error is nil there; either state alone would
+    be 50 % off at one point at least. The study reads its own runs at the kit's points and interpolates nothing."""
+    group = mux_on_the_kit_grid(order)
+    entry = kit_entry(None, SLOWEST_PS)
+    found, measured = extraction.compare([group], [entry])
+    assert found["entries"] == 16
+    assert found["median_pct"] == pytest.approx(0.0) and found["worst_pct"] == pytest.approx(0.0)
+    assert measured[(entry["label"], "cell_fall")][0] == pytest.approx(SLOWEST_PS * 1e-12)
+    assert measured[(entry["label"], "fall_transition")][0] == pytest.approx(2 * SLOWEST_PS * 1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_group_with_when_meets_its_own_state(order):
+    """With groups with when beside it, the kit's group without when is left out and each state is compared alone."""
+    group = mux_on_the_kit_grid(order)
+    low, high = STATE_PS[::order]
+    shipped = [kit_entry("A1", high), kit_entry("!A1", low), kit_entry(None, SLOWEST_PS * 3)]
+    found, measured = extraction.compare([group], shipped)
+    assert found["entries"] == 32 and found["median_pct"] == pytest.approx(0.0)
+    assert measured[("demo_mux A0>Y negative_unate when A1", "cell_rise")][0] == pytest.approx(np.array(high) * 1e-12)
+
+
+def test_a_group_that_no_state_matches_fails():
+    group = mux_on_the_kit_grid(1)
+    with pytest.raises(extraction.StudyError, match="matches no arc of ours"):
+        extraction.compare([group], [kit_entry(None, SLOWEST_PS, "positive_unate")])
+    with pytest.raises(extraction.StudyError, match="not on a kit grid that was measured"):
+        entry = kit_entry(None, SLOWEST_PS)
+        entry["tables"]["cell_rise"]["index_2"] = np.array([1e-12, 3e-12])
+        extraction.compare([group], [entry])
+    del group.results[(0, "A0", 0, "Y", "fall", SLEWS[1], LOADS[1])]
+    group.members = [characterise.Member(load_kit("sky130_fd_sc_hd").corners[0], None)]
+    with pytest.raises(extraction.StudyError, match="no result"):
+        extraction.compare([group], [kit_entry(None, SLOWEST_PS)])
+
+
 # Drive ratio
 
 def test_drive_ratio_from_the_last_load_interval():

@@ -270,7 +270,11 @@ def on_grid(group, table):
 
 def compare(groups, shipped):
     """Our tables against every data timing group of the kit's cell, on the kit's own grid, each kit table
-    against the slowest of its side states. Each kit table is read from the group measured on its grid."""
+    against the slowest of its side states at each of the kit's index points. Each kit table is read from the group
+    measured on its grid, so every value is the study's own ngspice run at that point and nothing is interpolated
+    or read from the product's tables. A kit group without when thus meets the slowest state at each point, as
+    OpenSTA times the product's state arcs. Where the kit also writes groups with when for the same pin and output
+    (IHP's convention), the group without when is left out and those groups are compared state by state."""
     conditional = {(entry["related_pin"], entry["output"]) for entry in shipped if entry["when"]}
     ours, kits, per_table, not_covered, measured = [], [], {name: ([], []) for name in TABLES}, [], {}
     for entry in shipped:
@@ -697,7 +701,10 @@ def report_text(report):
               f"Each sky130_fd_sc_hd cell is simulated on the kit's own 7 x 7 grid of every data arc at each fresh "
               f"corner of the kit file, {corner_words}, with the product's decks (thresholds, ramp, step rules), "
               "every side state that drives the output measured. Each kit table is compared with the slowest of "
-              "the side states that its pin, output and sense allow, as signoff judges a delay. The error is "
+              "the side states that its pin, output and sense allow, as signoff judges a delay, at each of the "
+              "kit's index points from the study's own runs there, with no value read from the product's tables. "
+              "A kit group without when therefore meets the slowest state at each point, as OpenSTA times the "
+              "product's state arcs. The error is "
               "(simulated - kit) / kit. A median is taken over the absolute errors, and the worst is the signed "
               f"error of largest size. The bound is signoff's {KIT_BOUND_PCT:g} % median on an extracted netlist, "
               "which the build holds each cell to at each fresh corner.", "", coverage, ""]
