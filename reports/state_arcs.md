@@ -65,3 +65,18 @@ Every state arc of sg13g2_mux2_1 passed on its own grid, while the largest aged 
 sg13g2_a21oi_1 misses on two of B1's own state arcs, not on their largest state, and the refinement of B1 [A1&!A2]'s rise grid kept 2 grid cells at 129 % of the between-point bound after 8 rounds. It stays out of slow_1p08V_125C_eol10y with that figure in signoff/pending.
 
 On the mux cells the check's decks fell with the default arcs' points: at 5f1d730 (reports/budget.md section 3) sg13g2_mux2_1 took 551 decks and 583.8 s of CPU, and sky130_fd_sc_hd__mux2i_2 358 decks and 379.5 s, against 469 decks and 484.0 s in the final build and 315 decks and 340.5 s here.
+
+## 4 Kit medians
+
+With no arc without `when`, a kit group without `when` is compared with the largest of the state arcs that stand for it at each kit index point, each read by bilinear interpolation on its own grid (doc/datasheet.rst section 5). Both medians were measured again. The datasheet's per-cell medians come from the final build of section 1 with its signoff reports, and the kit-agreement study was run again with `python3 -m jiage.studies.kit_agreement --variants product --diagnostics` on 2 workers at 36b20f3 (594 decks, 6868 s of ngspice CPU). The study already compared each kit table with the slowest state at each kit index point from its own runs there, so its method did not change, and reports/kit_agreement.md keeps its run at 1e79e63, whose libs.tech/ngspice sections a product-only run would drop. The figures are listed below in percent.
+
+| cell | corner | datasheet before (6401825) | datasheet after | study at 1e79e63 | study again |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__clkinv_8 | tt_025C_1v80 / tt_100C_1v80 / ss_100C_1v60 | 5.09 / 5.82 / none | 5.09 / 5.82 / none | 5.09 / 5.82 / 10.09 | 5.09 / 5.82 / 10.09 |
+| sky130_fd_sc_hd__a2bb2o_1 | tt_025C_1v80 / tt_100C_1v80 / ss_100C_1v60 | 4.82 / 4.09 / none | 4.82 / 4.09 / none | 4.81 / 4.08 / 12.38 | 4.82 / 4.09 / 12.37 |
+| sky130_fd_sc_hd__mux2i_2 | tt_025C_1v80 / tt_100C_1v80 / ss_100C_1v60 | 8.89 / 8.23 / none | 8.89 / 8.23 / none | 8.94 / 8.30 / 10.10 | 8.89 / 8.23 / 10.09 |
+| sg13g2_inv_8 | typ_1p20V_25C / slow_1p08V_125C | 6.45 / 6.26 | 6.45 / 6.26 | not run | not run |
+| sg13g2_a21oi_1 | typ_1p20V_25C / slow_1p08V_125C | 3.61 / 2.64 | 3.61 / 2.64 | not run | not run |
+| sg13g2_mux2_1 | typ_1p20V_25C / slow_1p08V_125C | 1.56 / 1.26 | 1.56 / 1.27 | not run | not run |
+
+Every kit index point is a node of each state's grid, so the largest state read there equals the arc without `when` that the build wrote before. No written fresh corner misses its bound. At ss_100C_1v60, which signoff/pending already leaves out, the three sky130 cells still miss the 10 % bound, for the drive-ratio cause that reports/kit_agreement.md gives.
