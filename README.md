@@ -59,9 +59,9 @@ python3 -m jiage.cli run tests/cases/profiles/hot15y.toml
 
 It writes build/lib/sg13g2_stdcell_slow_1p08V_125C_hot15y.lib and build/lib/sky130_fd_sc_hd__tt_100C_1v80_hot15y.lib. The slow sky130 base holds no cell while signoff/pending leaves every sky130 cell out of ss_100C_1v60, so it gets no aged corner, and the run says so on stderr. Each run keeps a record per profile and kit, build/budget/run_PROFILE_KIT.json, so a run of one kit never overwrites another's. A profile outside the model's range in jiage/parameters/nbti.toml (30 years, 233 to 423 K, and 7 MV/cm at the stress supply across the core PMOS oxide) or with a field that cannot be read is refused before any file is removed or any deck runs, and so is a run that would write nothing (no built cell named by `--cells`, `--corners fresh` with another profile, every chosen cell left out of every chosen corner, or a profile named like a fresh corner or like eol10y outside profiles/).
 
-A row of signoff/pending at an aged corner of eol10y, such as one that leaves a cell out for a miss of its aged model, holds at every profile's aged corner on the same base, because no CI run checks a user's corner. While the list leaves sg13g2_a21oi_1 and sg13g2_mux2_1 out of slow_1p08V_125C_eol10y and sky130_fd_sc_hd__mux2i_2 out of tt_100C_1v80_eol10y, a run of hot15y writes none of them at its own corners. The run names each such row on stderr, also with `--quiet`. As at eol10y's corners, a cell is written there only when `--cells` names it and `--corners` names that corner by its name.
+A row of signoff/pending at an aged corner of eol10y, such as one that leaves a cell out for a miss of its aged model, holds at every profile's aged corner on the same base, because no CI run checks a user's corner. While the list leaves sg13g2_a21oi_1 out of slow_1p08V_125C_eol10y, a run of hot15y does not write it at slow_1p08V_125C_hot15y. The run names each such row on stderr, also with `--quiet`. As at eol10y's corners, a cell is written there only when `--cells` names it and `--corners` names that corner by its name.
 
-Signoff and the device-shift check judge the shipped profile's corners only. The aging-shift check runs on a profile's own aged corners by the command below. It writes the reference aged netlists of those corners from the profile file, which `make library` does for eol10y alone, and then checks every cell that the build writes there against its base corner by the same method, with the same rows of signoff/pending. A corner whose aged Liberty is missing fails the check.
+Signoff and the device-shift check judge the shipped profile's corners only. The aging-shift check runs on a profile's own aged corners by the command below. It writes the reference aged netlists of those corners from the profile file, which `make library` does for eol10y alone, and then checks every cell that the build writes there against its base corner by the same method, with the same rows of signoff/pending. A corner whose aged Liberty is missing fails the check. Its record is build/verify/aging_shift_PROFILE.json, beside the shipped profile's build/verify/aging_shift.json.
 
 ```
 python3 -m jiage.verify.aging_shift --profile tests/cases/profiles/hot15y.toml
