@@ -355,11 +355,11 @@ stands on signoff/pending.
        a table whose step error passes a tenth of the bound is run again at
        half the step, twice at most.
      - reports/budget.md section 4: each fault's build and check time in the
-       timed 2-core CI at d91b60f and at aedf31f, where sky130's checks ran
-       3 to 18 of 45 to 48 decks (6 to 20 s, against 281 to 576 s before)
-       and its signoff run took 193 s against 1222 s. The step error on the
-       scratch build's multi-input cells at 5f1d730 is at most 8.1 % of the
-       bound (section 3). tests/test_aging_shift.py: a second run on an unchanged
+       timed 2-core CIs at 3f0b353 and at 0a1cb10, where sky130's checks ran
+       3 to 18 of 45 to 48 decks (4 to 14 s) and its signoff run took 164 s.
+       Before the cache, at d91b60f, those checks took 281 to 576 s and that
+       signoff run 1222 s. The step error on the scratch build's multi-input
+       cells at 36b20f3 is at most 7.9 % of the bound (section 3). tests/test_aging_shift.py: a second run on an unchanged
        build runs no deck, one after a bend is put into an aged table runs
        only the points it moves, and a table whose step error passes a
        tenth is run again at half the step.
@@ -376,9 +376,9 @@ stands on signoff/pending.
        machine and 1.71 times slower. The hinge study measures the CPU a
        point of each aged grid at its twin group's setting and which grid
        lines the refinement's bound still needs on the written tables.
-     - reports/budget.md sections 1 and 6, from the timed CI at aedf31f and
-       the scratch build at 5f1d730, and reports/hinge.md on that scratch
-       build's grids, one a side state. tests/test_budget.py: a
+     - reports/budget.md sections 1 and 6, from the timed CI at 0a1cb10 and
+       the scratch build at 36b20f3, and reports/hinge.md on the scratch
+       build's grids at 5f1d730, one a side state. tests/test_budget.py: a
        missing or garbled machine record fails the report.
    * - W4
      - The locked limits held only the first three sky130 corners, so the
