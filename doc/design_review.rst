@@ -500,3 +500,9 @@ stands on signoff/pending.
      - The budget report is written from a timed 2-core CI with the joined
        grids built.
      - reports/budget.md.
+   * - M1
+     - Yosys abc -liberty maps no cell with any written Liberty, because the
+       built cells hold no two-input AND, NAND, OR or NOR.
+     - medium
+     - None yet.
+     - jiage:check:mapping on signoff/pending.
