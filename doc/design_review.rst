@@ -501,8 +501,7 @@ stands on signoff/pending.
        grids built.
      - reports/budget.md.
    * - M1
-     - Yosys abc -liberty maps no cell with any written Liberty, because the
-       built cells hold no two-input AND, NAND, OR or NOR.
+     - Yosys abc -liberty maps no cell with any written Liberty.
      - medium
      - None yet.
      - jiage:check:mapping on signoff/pending.
